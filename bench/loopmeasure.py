@@ -1,0 +1,78 @@
+"""Lock, count and sign figures of a loop run, from edge times and node voltages."""
+
+import numpy as np
+
+from spicerun import BenchError
+
+
+def pair_edges(ref_edges, fb_edges):
+    """Each reference edge with the feedback edge nearest to it: (ref, fb) arrays of equal length.
+
+    A feedback edge serves one reference edge at most, so a lost or extra count shows as a gap, not a
+    repeated pair.
+    """
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise BenchError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges: too few to pair")
+    period = np.median(np.diff(ref_edges))
+    nearest = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1)
+    nearest -= (ref_edges - fb_edges[nearest - 1]) < (fb_edges[nearest] - ref_edges)
+    kept = np.abs(fb_edges[nearest] - ref_edges) < period / 2
+    if np.unique(nearest[kept]).size != np.count_nonzero(kept):
+        raise BenchError("one feedback edge is nearest to two reference edges")
+    return ref_edges[kept], fb_edges[nearest[kept]]
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback minus reference edge time for each paired cycle; positive when the feedback is late."""
+    ref, fb = pair_edges(ref_edges, fb_edges)
+    return ref, fb - ref
+
+
+def lock_phase(ref_edges, fb_edges, last):
+    """Mean phase error over the last cycles, in seconds (signed)."""
+    ref, error = phase_errors(ref_edges, fb_edges)
+    if error.size < last:
+        raise BenchError(f"only {error.size} paired cycles, {last} wanted")
+    return float(np.mean(error[-last:]))
+
+
+def lock_frequency(vco_edges, start, stop, target):
+    """Relative frequency error of the oscillator between two times, from a straight-line fit of its edges."""
+    vco_edges = np.asarray(vco_edges, float)
+    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
+    if inside.size < 10:
+        raise BenchError(f"only {inside.size} oscillator edges between {start:.4g} s and {stop:.4g} s")
+    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return float(1.0 / period / target - 1.0)
+
+
+def counts(fin_edges, divclk_edges):
+    """Input cycles in each divider output period: the input edges after one divider edge, up to the next."""
+    fin_edges, divclk_edges = np.asarray(fin_edges, float), np.asarray(divclk_edges, float)
+    if divclk_edges.size < 2 or fin_edges.size < 2:
+        raise BenchError(f"{divclk_edges.size} divider and {fin_edges.size} input edges: nothing to count")
+    if fin_edges[0] > divclk_edges[0] or fin_edges[-1] < divclk_edges[-1]:
+        raise BenchError("the input edges do not span the divider edges")
+    return np.diff(np.searchsorted(fin_edges, divclk_edges))
+
+
+def count_errors(found, asked):
+    """Cycles whose count differs from the ratio asked; both sequences must be the same length."""
+    found, asked = np.asarray(found, int), np.asarray(asked, int)
+    if found.shape != asked.shape or found.size == 0:
+        raise BenchError(f"{found.size} counts against {asked.size} ratios asked")
+    return int(np.count_nonzero(found != asked))
+
+
+def sign_errors(errors, charges, dead_zone):
+    """Cycles whose pump charge has the wrong sign for their phase error.
+
+    A late feedback edge (positive error) must give positive charge, which raises VCTRL and the frequency.
+    Errors inside the dead zone have no required sign and are not judged.
+    """
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise BenchError(f"{errors.size} phase errors against {charges.size} charges")
+    judged = np.abs(errors) > dead_zone
+    return int(np.count_nonzero(judged & (np.sign(errors) != np.sign(charges))))

@@ -1,0 +1,33 @@
+"""Every command bench of signoff/mamvo.toml, one mode each: python3 bench/mamvo_bench.py MODE."""
+
+import importlib
+
+import spicerun
+
+
+def mode(module):
+    return lambda: importlib.import_module(module).run()
+
+
+def unbuilt(name):
+    def run():
+        raise spicerun.BenchError(f"the {name} mode is not built yet; signoff/pending lists its rows")
+    return run
+
+
+MODES = {
+    "ring": mode("mode_ring"),
+    "quad": unbuilt("quad"),
+    "div": mode("mode_div"),
+    "pfdcp": mode("mode_pfdcp"),
+    "noise": unbuilt("noise"),
+    "model": unbuilt("model"),
+    "loop": mode("mode_loop"),
+    "power": unbuilt("power"),
+    "ffwander": mode("mode_ffwander"),
+    "logic": unbuilt("logic"),
+    "flow": unbuilt("flow"),
+}
+
+if __name__ == "__main__":
+    spicerun.main(MODES)

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+import loopmeasure as lm
+from spicerun import BenchError
+
+PERIOD = 4e-9
+REF = np.arange(1, 101) * PERIOD
+
+# PHASE
+
+
+def test_late_feedback_gives_a_positive_error():
+    ref, errors = lm.phase_errors(REF, REF + 30e-12)
+    assert ref.size == 100 and np.allclose(errors, 30e-12)
+
+
+def test_early_feedback_gives_a_negative_error():
+    assert lm.lock_phase(REF, REF - 12e-12, 50) == pytest.approx(-12e-12)
+
+
+def test_lock_phase_takes_only_the_last_cycles():
+    fb = REF + np.where(np.arange(100) < 50, 200e-12, 10e-12)
+    assert lm.lock_phase(REF, fb, 50) == pytest.approx(10e-12)
+    assert lm.lock_phase(REF, fb, 100) == pytest.approx(105e-12)
+
+
+def test_a_lost_feedback_edge_is_a_gap_not_a_repeat():
+    fb = np.delete(REF + 5e-12, 40)
+    ref, errors = lm.phase_errors(REF, fb)
+    assert ref.size == 99 and np.allclose(errors, 5e-12)
+
+
+def test_too_few_cycles_fail():
+    with pytest.raises(BenchError):
+        lm.lock_phase(REF[:20], REF[:20], 50)
+    with pytest.raises(BenchError):
+        lm.phase_errors(REF, [])
+
+# FREQUENCY
+
+
+def test_frequency_error_of_a_fast_oscillator():
+    edges = np.arange(4000) / (4e9 * (1 + 150e-6))
+    assert lm.lock_frequency(edges, 0, 1e-6, 4e9) == pytest.approx(150e-6, rel=1e-3)
+
+
+def test_frequency_error_of_a_slow_oscillator():
+    edges = np.arange(4000) / (4e9 * (1 - 80e-6))
+    assert lm.lock_frequency(edges, 0, 1e-6, 4e9) == pytest.approx(-80e-6, rel=1e-3)
+
+
+def test_frequency_window_with_no_edges_fails():
+    with pytest.raises(BenchError):
+        lm.lock_frequency(np.arange(100) * 0.25e-9, 1e-6, 2e-6, 4e9)
+
+# COUNTS
+
+
+def divider(ratios, period=0.25e-9):
+    fin = np.arange(sum(ratios) + 3) * period + 0.1e-9
+    divclk = fin[np.concatenate([[0], np.cumsum(ratios)])] + 20e-12
+    return fin, divclk
+
+
+def test_counts_follow_the_ratios():
+    fin, divclk = divider([16, 15, 16, 8, 31, 4])
+    assert list(lm.counts(fin, divclk)) == [16, 15, 16, 8, 31, 4]
+
+
+def test_a_short_count_is_an_error_in_either_order():
+    assert lm.count_errors([16, 15, 8], [16, 15, 16]) == 1
+    assert lm.count_errors([16, 8, 16], [16, 15, 16]) == 1
+    assert lm.count_errors([16, 15, 16], [16, 15, 16]) == 0
+
+
+def test_counts_need_spanning_input():
+    fin, divclk = divider([16, 16])
+    with pytest.raises(BenchError):
+        lm.counts(fin[5:], divclk)
+    with pytest.raises(BenchError):
+        lm.count_errors([16], [16, 16])
+
+# SIGNS
+
+
+def test_late_feedback_needs_positive_charge():
+    assert lm.sign_errors([30e-12, -30e-12], [1e-15, -1e-15], 2e-12) == 0
+    assert lm.sign_errors([30e-12, -30e-12], [-1e-15, 1e-15], 2e-12) == 2
+    assert lm.sign_errors([30e-12, -30e-12], [1e-15, 1e-15], 2e-12) == 1
+
+
+def test_errors_inside_the_dead_zone_are_not_judged():
+    assert lm.sign_errors([1e-12, -1e-12], [-1e-15, 1e-15], 2e-12) == 0
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(BenchError):
+        lm.sign_errors([1e-12], [], 2e-12)
