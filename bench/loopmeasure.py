@@ -37,14 +37,18 @@ def lock_phase(ref_edges, fb_edges, last):
     return float(np.mean(error[-last:]))
 
 
-def lock_frequency(vco_edges, start, stop, target):
-    """Relative frequency error of the oscillator between two times, from a straight-line fit of its edges."""
-    vco_edges = np.asarray(vco_edges, float)
-    inside = vco_edges[(vco_edges >= start) & (vco_edges <= stop)]
-    if inside.size < 10:
-        raise BenchError(f"only {inside.size} oscillator edges between {start:.4g} s and {stop:.4g} s")
-    period = np.polyfit(np.arange(inside.size), inside, 1)[0]
-    return float(1.0 / period / target - 1.0)
+def lock_frequency(fb_edges, counts, target):
+    """Relative frequency error of the oscillator over whole divider periods.
+
+    counts[i] is the number of oscillator cycles from fb_edges[i] to fb_edges[i + 1], so the mean frequency is
+    exact whatever the modulator does inside the window.
+    """
+    fb_edges, counts = np.asarray(fb_edges, float), np.asarray(counts, float)
+    if fb_edges.size < 2 or counts.size != fb_edges.size - 1:
+        raise BenchError(f"{fb_edges.size} divider edges against {counts.size} counts")
+    if np.any(counts <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise BenchError("counts and divider edges must rise")
+    return float(np.sum(counts) / (fb_edges[-1] - fb_edges[0]) / target - 1.0)
 
 
 def counts(fin_edges, divclk_edges):

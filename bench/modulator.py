@@ -11,13 +11,14 @@ from spicerun import ROOT, BenchError, crossings
 MODULUS = 1 << 20
 RTL = [ROOT / "rtl" / name for name in ("mamvo_mash.sv", "mamvo_ratio_map.sv", "mamvo_modulator.sv")]
 HARNESSES = {"mash_cosim": ROOT / "bench" / "cosim" / "mash_cosim.sv",
-             "divider_behaviour": ROOT / "bench" / "cosim" / "divider_behaviour.sv"}
+             "divider_behaviour": ROOT / "bench" / "cosim" / "divider_behaviour.sv",
+             "ratio_sequence": ROOT / "bench" / "cosim" / "ratio_sequence.sv"}
 
 # an edge in the ratio file and on the wire are the same edge within this
 EDGE_TOLERANCE = 10e-12
 
 
-def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", feedback_delay=None):
+def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", feedback_delay=None, count=256):
     """Compile a d_cosim harness into FOLDER/HARNESS.vvp with its Nint, X, s1[0] and dither fixed.
 
     feedback_delay (seconds) is the behavioural divider's delay from the VCO edge to FB. Compile outside the run
@@ -36,6 +37,8 @@ def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="r
             raise BenchError(f"{harness} has no feedback delay")
         parameters["FB_DELAY"] = int(round(feedback_delay / 1e-12))
 
+    if harness == "ratio_sequence":
+        parameters["COUNT"] = count
     output = Path(folder) / f"{harness}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", harness, "-o", str(output)]
     command += [f"-P{harness}.{name}={value}" for name, value in parameters.items()]
@@ -152,3 +155,20 @@ def check_counts(ratios, vco_edges, feedback_edges):
         raise BenchError(f"count {row + 1} from {feedback_edges[row] * 1e9:.4f} ns spans {counts[row]} VCO edges, "
                          f"the ratio file says {launched[row]} ({wrong.size} of {counts.size} counts differ)")
     return int(counts.size)
+
+
+def ratio_sequence(folder, nint, x, count, seed=1, dither=True):
+    """Ratios of the modulator RTL in Icarus: [0] is held in reset, [k] is launched by the k-th edge after it."""
+    folder = Path(folder)
+    program = compile_harness(folder, "ratio_sequence", nint, x, seed, dither, "sequence.txt", count=count)
+    done = subprocess.run(["vvp", "-n", program.name], cwd=folder, capture_output=True, text=True)
+    path = folder / "sequence.txt"
+    if done.returncode != 0 or not path.exists():
+        raise BenchError(f"the ratio sequence did not run: {(done.stderr or done.stdout).strip()[:300]}")
+    words = path.read_text().split()
+    if len(words) != count + 1 or not all(word.isdigit() for word in words):
+        raise BenchError(f"{path} holds {len(words)} words, {count + 1} ratios wanted")
+    ratios = np.array([int(word) for word in words])
+    if np.any((ratios < 4) | (ratios > 31)):
+        raise BenchError(f"{path} holds a ratio outside 4 to 31")
+    return ratios

@@ -40,19 +40,28 @@ def test_too_few_cycles_fail():
 # FREQUENCY
 
 
+def divided(ratios, frequency):
+    edges = np.concatenate([[0], np.cumsum(ratios)]) / frequency + 1e-9
+    return edges, np.asarray(ratios)
+
+
 def test_frequency_error_of_a_fast_oscillator():
-    edges = np.arange(4000) / (4e9 * (1 + 150e-6))
-    assert lm.lock_frequency(edges, 0, 1e-6, 4e9) == pytest.approx(150e-6, rel=1e-3)
+    edges, ratios = divided([16, 15, 17, 16, 16, 14, 18], 4e9 * (1 + 150e-6))
+    assert lm.lock_frequency(edges, ratios, 4e9) == pytest.approx(150e-6, rel=1e-6)
 
 
 def test_frequency_error_of_a_slow_oscillator():
-    edges = np.arange(4000) / (4e9 * (1 - 80e-6))
-    assert lm.lock_frequency(edges, 0, 1e-6, 4e9) == pytest.approx(-80e-6, rel=1e-3)
+    edges, ratios = divided([16, 15, 17, 16], 4e9 * (1 - 80e-6))
+    assert lm.lock_frequency(edges, ratios, 4e9) == pytest.approx(-80e-6, rel=1e-6)
 
 
-def test_frequency_window_with_no_edges_fails():
+def test_counts_must_match_the_edges():
+    edges, ratios = divided([16, 15, 17, 16], 4e9)
     with pytest.raises(BenchError):
-        lm.lock_frequency(np.arange(100) * 0.25e-9, 1e-6, 2e-6, 4e9)
+        lm.lock_frequency(edges, ratios[:-1], 4e9)
+    with pytest.raises(BenchError):
+        lm.lock_frequency(edges[::-1], ratios, 4e9)
+
 
 # COUNTS
 

@@ -1,0 +1,85 @@
+* loop on transistors: the whole core with the modulator co-simulated on DIVCLK
+.include header.spice
+.include cells.spice
+.include drivers.spice
+.include mamvo_ring.spice
+.include mamvo_div.spice
+.include mamvo_core.spice
+.include run.spice
+
+vsupply vdd 0 {vdd}
+
+* REFERENCE
+vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+xref ref_ideal ref vdd 0 bench_driver
+
+* STATIC CODES
+vband0 band0_ideal 0 {band0*vdd}
+vband1 band1_ideal 0 {band1*vdd}
+vband2 band2_ideal 0 {band2*vdd}
+vband3 band3_ideal 0 {band3*vdd}
+vband4 band4_ideal 0 {band4*vdd}
+vband5 band5_ideal 0 {band5*vdd}
+vicp0 icp0_ideal 0 {icp0*vdd}
+vicp1 icp1_ideal 0 {icp1*vdd}
+vicp2 icp2_ideal 0 {icp2*vdd}
+vicp3 icp3_ideal 0 {icp3*vdd}
+vicp4 icp4_ideal 0 {icp4*vdd}
+vicp5 icp5_ideal 0 {icp5*vdd}
+vcpen cpen_ideal 0 {cpen*vdd}
+vlow low_ideal 0 0
+xband0 band0_ideal band0 vdd 0 bench_driver
+xband1 band1_ideal band1 vdd 0 bench_driver
+xband2 band2_ideal band2 vdd 0 bench_driver
+xband3 band3_ideal band3 vdd 0 bench_driver
+xband4 band4_ideal band4 vdd 0 bench_driver
+xband5 band5_ideal band5 vdd 0 bench_driver
+xicp0 icp0_ideal icp0 vdd 0 bench_driver
+xicp1 icp1_ideal icp1 vdd 0 bench_driver
+xicp2 icp2_ideal icp2 vdd 0 bench_driver
+xicp3 icp3_ideal icp3 vdd 0 bench_driver
+xicp4 icp4_ideal icp4 vdd 0 bench_driver
+xicp5 icp5_ideal icp5 vdd 0 bench_driver
+xcpen cpen_ideal cpen vdd 0 bench_driver
+xlow low_ideal low vdd 0 bench_driver
+
+* START
+* EN rises after the operating point, so the ring starts from its forced state.
+ven en_ideal 0 pwl(0 0 20p 0 40p {vdd})
+xen en_ideal en vdd 0 bench_driver
+
+* CORE
+xcore ref clk_ip clk_in clk_qp clk_qn divclk p0 p1 p2 p3 ext0 ext1
++ band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 icp5 cpen low low low en vdd 0 mamvo_core
+cclk_ip clk_ip 0 {15f*cscale}
+cclk_in clk_in 0 {15f*cscale}
+cclk_qp clk_qp 0 {15f*cscale}
+cclk_qn clk_qn 0 {15f*cscale}
+cdivclk divclk 0 {15f*cscale}
+
+* MODULATOR
+vreset rst_n 0 pwl(0 0 {reset_time} 0 {reset_time + 10p} {vdd})
+ainput [divclk rst_n] [divclk_digital rst_n_digital] input_bridge
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+amodulator [divclk_digital rst_n_digital] [ext1_digital ext0_digital p3_digital p2_digital p1_digital p0_digital] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["mash_cosim.vvp"] delay=20p
+aoutput [ext1_digital ext0_digital p3_digital p2_digital p1_digital p0_digital]
++ [ext1_bridge ext0_bridge p3_bridge p2_bridge p1_bridge p0_bridge] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
+xext1 ext1_bridge ext1 vdd 0 bench_driver
+xext0 ext0_bridge ext0 vdd 0 bench_driver
+xp3 p3_bridge p3 vdd 0 bench_driver
+xp2 p2_bridge p2 vdd 0 bench_driver
+xp1 p1_bridge p1 vdd 0 bench_driver
+xp0 p0_bridge p0 vdd 0 bench_driver
+
+.ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
+.option method=trap klu minbreak=1e-15
+.tran 0.5p {tstop} 0 {max_step}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(ref) v(divclk) v(xcore.divin) v(xcore.vctrl) v(xcore.xlf.vc1)
+.endc
+.end

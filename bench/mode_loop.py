@@ -1,0 +1,207 @@
+import numpy as np
+
+import loopmeasure
+import mode_pfdcp
+import mode_ring
+import modulator
+import spicerun
+from spicerun import BenchError, figure
+
+# FREQUENCY PLAN
+# N = 15.875 asks the divider for 12 to 19, so counts cross 16 in both directions.
+REFERENCE = 250e6
+NINT = 15
+FRACTION = 917505
+RATIO = NINT + FRACTION / modulator.MODULUS
+
+# LOOP DESIGN
+# Icp0 is the pump current for the plan's nominal gain at N = 16; the trim scales it by N/Kvco.
+ICP_NOMINAL = 28e-6
+KVCO_NOMINAL = 3.0e9
+ICP_BITS = 6
+
+# RUN LENGTHS
+# Counts, never seconds: 220 reference cycles cover five time constants of the slowest closed-loop pole at ss.
+SETTLE_CYCLES = 220
+LAST_CYCLES = 50
+CORE_CYCLES = 10
+PRESET_TOLERANCE = 2e-3
+PRESET_STEPS = 4
+START_CYCLES = 3
+RESET_TIME = 0.2e-9
+# Phase errors within this window have no required pump sign.
+DEAD_ZONE = 2e-12
+# The modulator moves DIVCLK up to about four VCO periods from the reference, so each cycle's charge is
+# taken from 1.5 ns before its reference edge to half a reference period after it.
+CHARGE_BEFORE = 1.5e-9
+
+
+def bits(code, count):
+    return {index: (code >> index) & 1 for index in range(count)}
+
+
+def lock_band(cor, target):
+    """Band, tuning curve, preset VCTRL and gain at lock, from short open-loop runs of the ring."""
+    low, high = spicerun.window(cor.vdd)
+    band = mode_ring.band_search(cor, target)
+    controls = np.linspace(low, high, mode_ring.LOCK_POINTS)
+    curve = np.array(mode_ring.tune(cor, band, controls, "lock_band"))
+    vctrl, gain = mode_ring.crossing_gain(controls, curve, target)
+
+    # PRESET
+    # Secant steps on the ring itself until the frequency left is under the tolerance times the gain.
+    for step in range(PRESET_STEPS):
+        found = mode_ring.tune(cor, band, [vctrl], f"preset_{step}")[0]
+        controls, curve = np.append(controls, vctrl), np.append(curve, found)
+        offset = (target - found) / gain
+        if abs(offset) < PRESET_TOLERANCE:
+            break
+        vctrl += offset
+    else:
+        raise BenchError(f"VCTRL not within {PRESET_TOLERANCE * 1e3:g} mV of lock after {PRESET_STEPS} steps")
+    order = np.argsort(controls)
+    return band, controls[order], curve[order], vctrl, gain
+
+
+def pump_code(cor, gain):
+    """ICP code for the nominal loop gain at this ratio and measured oscillator gain."""
+    up, down = mode_pfdcp.pump_current(cor, 1)
+    unit = (up + down) / 2
+    wanted = ICP_NOMINAL * RATIO * KVCO_NOMINAL / (16 * gain)
+    code = int(round(wanted / unit))
+    if not 1 <= code < 2 ** ICP_BITS:
+        raise BenchError(f"pump code {code} for {wanted * 1e6:.3g} uA at a {unit * 1e6:.3g} uA unit is outside the ICP range")
+    return code, unit
+
+
+def vco_fit(cor, controls, curve):
+    """ring_hz(v): the ring's measured tuning curve, piecewise linear and flat beyond the points."""
+    path = cor.folder / "fits" / "vco_fit.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    points = [(0.0, curve[0]), *zip(controls, curve), (cor.vdd, curve[-1])]
+    path.write_text(".func ring_hz(v) {pwl(v, " + ", ".join(f"{v:.6g}, {f:.8g}" for v, f in points) + ")}\n")
+    return path
+
+
+def sequence_states(cor, ratios):
+    """d_state file that steps through the ratios, one state for each divider edge, and stays on the last."""
+    path = cor.folder / "fits" / "sequence.txt"
+    lines = []
+    for state, ratio in enumerate(ratios):
+        following = min(state + 1, len(ratios) - 1)
+        bits = " ".join("1s" if ratio >> bit & 1 else "0s" for bit in reversed(range(5)))
+        lines += [f"{state} {bits} 0 -> {following}", f"{state} {bits} 1 -> {following}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def edges(table, column, vdd, after=0.0):
+    """Rising mid-supply crossings of one column after a time, which leaves out the blocks' power-up."""
+    found = spicerun.crossings(table[:, 0], table[:, column], vdd / 2)
+    return found[found > after]
+
+
+# SETTLING RUN
+def settle(cor, vctrl, code, fit, period):
+    """Behavioural ring and divider with the transistor PFD, pump and filter; returns the lock figures and run."""
+    ratios = modulator.ratio_sequence(cor.folder / "fits", NINT, FRACTION, SETTLE_CYCLES + 10)
+    states = sequence_states(cor, ratios)
+    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "100p"}
+    params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
+
+    # START
+    # A short run with the pump off gives the first feedback edges; the reference then starts one VCO period late.
+    start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 1.5) / REFERENCE}
+    run = spicerun.simulate(cor, "loop_settle", "settle_start", start, extra=[fit, states], stop=start["tstop"])
+    first = edges(run.table(), 2, cor.vdd, RESET_TIME)
+    if first.size < 1:
+        raise BenchError("the behavioural divider gave no feedback edge in the start run")
+
+    main = params | {"cpen": 1, "ref_delay": f"{first[0] + period:.6g}", "tstop": (SETTLE_CYCLES + 1.2) / REFERENCE}
+    run = spicerun.simulate(cor, "loop_settle", "settle", main, extra=[fit, states], stop=main["tstop"])
+    table = run.table()
+    ref, fb = edges(table, 1, cor.vdd, RESET_TIME), edges(table, 2, cor.vdd, RESET_TIME)
+    if ref.size < SETTLE_CYCLES or fb.size < SETTLE_CYCLES:
+        raise BenchError(f"{ref.size} reference and {fb.size} feedback edges in the settling run, {SETTLE_CYCLES} wanted")
+
+    # LOCK FIGURES
+    # The first feedback edge ends the count held in reset and launches ratios[1], so the count that follows
+    # edge k is ratios[k + 1].
+    phase = loopmeasure.lock_phase(ref, fb, LAST_CYCLES)
+    last = fb.size - 1
+    counts = ratios[last - LAST_CYCLES + 1:last + 1]
+    error = loopmeasure.lock_frequency(fb[last - LAST_CYCLES:], counts, RATIO * REFERENCE)
+    return phase, error, run
+
+
+# TRANSISTOR CYCLES
+def core(cor, band, vctrl, code, period):
+    """The whole core on transistors, started in lock with the reference one VCO period late."""
+    harness = modulator.compile_harness(cor.folder / "fits", "mash_cosim", NINT, FRACTION)
+    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "1p"}
+    params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
+    params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
+
+    start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 0.5) / REFERENCE}
+    run = spicerun.simulate(cor, "loop_core", "core_start", start, extra=[harness], stop=start["tstop"])
+    cpu = run.cpu_seconds
+    first = edges(run.table(), 2, cor.vdd)
+    if first.size < 2:
+        raise BenchError(f"{first.size} DIVCLK edges in the start run of the core: the ring or divider did not start")
+
+    # The reference is aligned to the second DIVCLK edge, since the divider's first count starts from its power-up state.
+    main = params | {"cpen": 1, "ref_delay": f"{first[1] + period:.6g}",
+                     "tstop": f"{first[1] + (CORE_CYCLES + 0.6) / REFERENCE:.6g}"}
+    run = spicerun.simulate(cor, "loop_core", "core", main, extra=[harness], stop=float(main["tstop"]))
+    table = run.table()
+    ref, divclk, fin = edges(table, 1, cor.vdd), edges(table, 2, cor.vdd), edges(table, 3, cor.vdd)
+    ratios = modulator.read_ratios(run.folder / "ratio.txt")
+
+    # COUNTS
+    # The count that follows a DIVCLK edge uses the ratio launched at that edge.
+    cycles = divclk[divclk >= first[1] - period / 2][:CORE_CYCLES + 1]
+    if cycles.size < CORE_CYCLES + 1:
+        raise BenchError(f"only {cycles.size - 1} whole DIVCLK cycles on transistors, {CORE_CYCLES} wanted")
+    found = loopmeasure.counts(fin, cycles)
+    asked = ratios.ratio[np.searchsorted(ratios.time, cycles[:-1] - period / 2)]
+    count_errors = loopmeasure.count_errors(found, asked)
+
+    # SIGNS
+    # Charge into the filter over each reference cycle, from the two capacitor voltages.
+    c1, c2 = 28e-12 * cor.cscale, 1.2e-12 * cor.cscale
+    ref_cycles, errors = loopmeasure.phase_errors(ref, cycles)
+    charge = []
+    for begin in ref_cycles:
+        before = np.searchsorted(table[:, 0], begin - CHARGE_BEFORE)
+        after = np.searchsorted(table[:, 0], begin + 0.5 / REFERENCE)
+        charge.append(c2 * (table[after, 4] - table[before, 4]) + c1 * (table[after, 5] - table[before, 5]))
+    sign_errors = loopmeasure.sign_errors(errors, charge, DEAD_ZONE)
+    nanoseconds = (float(main["tstop"]) + start["tstop"]) * 1e9
+    return count_errors, sign_errors, found.size, errors.size, cpu + run.cpu_seconds, nanoseconds
+
+
+# MODE
+def run():
+    cor = spicerun.corner()
+    target = RATIO * REFERENCE
+    period = 1 / target
+    band, controls, curve, vctrl, gain = lock_band(cor, target)
+    code, unit = pump_code(cor, gain)
+    figure("band", band)
+    figure("kvco_ghz_per_v", gain / 1e9)
+    figure("vctrl_preset_v", vctrl)
+    figure("icp_unit_ua", unit * 1e6)
+    figure("icp_code", code)
+
+    phase, error, _ = settle(cor, vctrl, code, vco_fit(cor, controls, curve), period)
+    figure("lock_phase_signed_ps", phase * 1e12)
+    figure("lock_phase_ps", abs(phase) * 1e12)
+    figure("lock_freq_signed_ppm", error * 1e6)
+    figure("lock_freq_ppm", abs(error) * 1e6)
+
+    count_errors, sign_errors, counted, judged, cpu, nanoseconds = core(cor, band, vctrl, code, period)
+    figure("count_errors", count_errors)
+    figure("counted_cycles", counted)
+    figure("sign_errors", sign_errors)
+    figure("signed_cycles", judged)
+    figure("core_cpu_s_per_ns", cpu / nanoseconds)

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by arithmetic. The table keeps each
+finding, the fix that went into the plan and the test or run that covers it now. Rows whose test is not built yet
+name the bench or row that will cover them; those items are listed in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The frequency cover moves with the kit's speed ratios and, at ff, with the capacitor spread. A 2.6 to 6.0 GHz
+       cover at tt misses 3.2 GHz at ff and has no margin for 4.8 GHz at ss.
+     - high
+     - Cover 2.2 to 6.6 GHz at tt with a 6-bit bank, steps of at most 3.5%.
+     - ring mode (``ring.fmin_ghz``, ``ring.fmax_ghz``) at every corner. Crossed corners outside CI: not run yet.
+   * - R2
+     - With the band frozen, a search that ends a step from mid plus 10% drift leaves the control window between
+       35 and 107 °C.
+     - high
+     - Search ends with a count on the neighbouring band; span at least 30% of f; drift at most 8%.
+     - ring mode prints each lock band's drift. Row ``ramp_window`` (model mode): not built yet.
+   * - R3
+     - A 64-cycle lock window misses a 1.1% frequency error, so loss of lock is never flagged.
+     - high
+     - Running count of REF minus DIVCLK edges with loss of lock at ±2.
+     - logic bench cases: not built yet.
+   * - R4
+     - Calibration that cannot succeed hangs the sequencer.
+     - medium
+     - Error state with a status code on four conditions.
+     - logic bench cases: not built yet.
+   * - R5
+     - Pump current sized by the approximate loop gain puts bandwidth and phase margin out at the passive corners.
+     - medium
+     - Exact loop gain; R1 = 6.4 kΩ, C1 = 28 pF, C2 = 1.2 pF, Icp0 = 28 µA at 3 GHz/V; trim taps at 0.41 and 0.59 VDD.
+     - The loop mode sets ICP from Icp0·N·K0/(16·Kvco) with the measured gain. Model mode with the code one step off:
+       not built yet.
+   * - R6
+     - A 125-cycle lock run at ss misreads a healthy loop.
+     - high
+     - At least 200 reference cycles, figures from the last 50, VCTRL preset within 2 mV by open-loop runs.
+     - loop mode: 220 cycles, last 50, preset by secant steps on the ring to within 2 mV. The run at ss with the
+       preset off by ±5 and ±10 mV is the make target ``loop-preset-ss``.
+   * - R7
+     - 200 transistor cycles take 32 to 50 minutes a corner, past the run limit.
+     - medium
+     - Two-run form: a behavioural settling run of 200 cycles and ten transistor cycles started in lock.
+     - loop mode prints the CPU seconds per simulated ns of the transistor core; the whole transistor run at tt is
+       the make target ``loop-full-tt``.
+   * - R8
+     - Phase 0 also drove the divider's d2s, so stage 0 carried 15% more load and the I to Q spacing was off by
+       2.3 ps before mismatch.
+     - high
+     - Equal loads on all eight phases, with dummy d2s; spacing measured at the outputs.
+     - ``mamvo_core`` gives every phase exactly one d2s as INP and one as INN; the ring bench loads every phase the
+       same way. Quad mode: not built yet.
+   * - R9
+     - During calibration the ring runs faster than the divider's first cell is rated.
+     - high
+     - The first cell and its d2s count at 1.2 times the ring's highest frequency at the same corner.
+     - row ``divider_counts`` (div mode) at every corner.
+   * - R10
+     - The modified MASH can reach −5 and +6, so the ratio spans 7 to 25.
+     - medium
+     - Divider covers 4 to 31 with two levels of range extension.
+     - RTL bench of the modulator (``make test-rtl``, ``make test-rtl-long``); row ``divider_counts`` at 4, 7, 8,
+       16, 25 and 31.
+
+Cases from a second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With ratios 8 to 15 the bypassed fourth cell is still clocked, so 16, 15, 16 counts 16, 15, 8.
+     - high
+     - Hold each bypassed cell in the state that starts a count.
+     - div mode: sequences 16-15-16 and 8-7-8 counted into ``div.count_errors``.
+   * - S2
+     - The pseudo-differential ring can latch with both outputs of each stage equal, and nothing starts it.
+     - high
+     - Start input EN forces stage 0's outputs apart while low.
+     - ring mode: one start from equal outputs, which fails the bench if no oscillation follows.
+   * - S3
+     - P and EXT may reach a cell after it has read them, so a count mixes two ratios.
+     - high
+     - State when each cell reads P and EXT; change the ratio at both ends of that window in the div bench.
+     - div mode: ratio changes at the earliest and latest times of the stated window.
+   * - S4
+     - The range rows pass at the ends of the window where calibration, which forces mid VCTRL, ends in error.
+     - medium
+     - Not yet decided.
+     - Open; listed in ``signoff/pending``.
+   * - S5
+     - The bandwidth trim counts before the forced VCTRL has settled through the ladder and R1.
+     - medium
+     - Ladder source resistance bounded so VCTRL settles to 0.1% within 1 µs at ss; a settling wait in the sequencer.
+     - The ladder is sized in ``mamvo_lf``; the sequencer and its bench are not built yet.
