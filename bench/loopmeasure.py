@@ -29,8 +29,31 @@ def phase_errors(ref_edges, fb_edges):
     return ref, fb - ref
 
 
-def lock_phase(ref_edges, fb_edges, last):
-    """Mean phase error over the last cycles, in seconds (signed)."""
+def quantization_phase(counts, ratio):
+    """Divider edge offsets, in oscillator periods, that the modulator's quantization alone gives.
+
+    Edge k of a fractional divider with these counts lies sum(counts[:k]) - k * ratio periods from where an ideal
+    divider by the mean ratio puts it. The offsets are returned about their own mean, which the loop cannot see.
+    """
+    counts = np.asarray(counts, float)
+    if counts.size < 2:
+        raise BenchError("a quantization phase needs at least two counts")
+    offset = np.concatenate([[0.0], np.cumsum(counts - ratio)])
+    return offset - offset.mean()
+
+
+def lock_phase(ref_edges, fb_edges, last, quantization=None, period=0.0):
+    """Mean phase error over the last cycles, in seconds (signed).
+
+    quantization gives each feedback edge's offset in oscillator periods of the given length; it is taken out, so
+    that what remains is the loop's own error.
+    """
+    ref_edges, fb_edges = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if quantization is not None:
+        quantization = np.asarray(quantization, float)
+        if quantization.shape != fb_edges.shape:
+            raise BenchError(f"{quantization.size} quantization offsets against {fb_edges.size} feedback edges")
+        fb_edges = fb_edges - quantization * period
     ref, error = phase_errors(ref_edges, fb_edges)
     if error.size < last:
         raise BenchError(f"only {error.size} paired cycles, {last} wanted")

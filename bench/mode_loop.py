@@ -104,7 +104,9 @@ def edges(table, column, vdd, after=0.0):
 # SETTLING RUN
 def settle(cor, vctrl, code, fit, period):
     """Behavioural ring and divider with the transistor PFD, pump and filter; returns the lock figures and run."""
-    ratios = modulator.ratio_sequence(cor.folder / "fits", NINT, FRACTION, SETTLE_CYCLES + 10)
+    # The divider's ratio register adds one count of latency, which the replay keeps.
+    launched = modulator.ratio_sequence(cor.folder / "fits", NINT, FRACTION, SETTLE_CYCLES + 10)
+    ratios = np.concatenate([launched[:1], launched])
     states = sequence_states(cor, ratios)
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "100p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
@@ -127,11 +129,14 @@ def settle(cor, vctrl, code, fit, period):
     # LOCK FIGURES
     # The first feedback edge ends the count held in reset and launches ratios[1], so the count that follows
     # edge k is ratios[k + 1].
-    phase = loopmeasure.lock_phase(ref, fb, LAST_CYCLES)
-    last = fb.size - 1
-    counts = ratios[last - LAST_CYCLES + 1:last + 1]
-    error = loopmeasure.lock_frequency(fb[last - LAST_CYCLES:], counts, RATIO * REFERENCE)
-    return phase, error, run
+    # The modulator moves each feedback edge by whole VCO periods; that offset is known from the counts and
+    # is taken out of the phase error, which leaves the loop's own error.
+    counts = ratios[1:fb.size]
+    quantization = loopmeasure.quantization_phase(counts, RATIO)
+    raw = loopmeasure.lock_phase(ref, fb, LAST_CYCLES)
+    phase = loopmeasure.lock_phase(ref, fb, LAST_CYCLES, quantization, period)
+    error = loopmeasure.lock_frequency(fb[-LAST_CYCLES - 1:], counts[-LAST_CYCLES:], RATIO * REFERENCE)
+    return phase, raw, error, run
 
 
 # TRANSISTOR CYCLES
@@ -158,12 +163,16 @@ def core(cor, band, vctrl, code, period):
     ratios = modulator.read_ratios(run.folder / "ratio.txt")
 
     # COUNTS
-    # The count that follows a DIVCLK edge uses the ratio launched at that edge.
+    # The divider loads P and EXT on DIVCLK, so the count that follows an edge uses the ratio launched at the
+    # edge before it.
     cycles = divclk[divclk >= first[1] - period / 2][:CORE_CYCLES + 1]
     if cycles.size < CORE_CYCLES + 1:
         raise BenchError(f"only {cycles.size - 1} whole DIVCLK cycles on transistors, {CORE_CYCLES} wanted")
     found = loopmeasure.counts(fin, cycles)
-    asked = ratios.ratio[np.searchsorted(ratios.time, cycles[:-1] - period / 2)]
+    logged = np.searchsorted(ratios.time, cycles[:-1] - period / 2)
+    if logged[0] < 1 or logged[-1] >= ratios.time.size:
+        raise BenchError("the ratio file does not cover the DIVCLK edges of the counted cycles")
+    asked = ratios.ratio[logged - 1]
     count_errors = loopmeasure.count_errors(found, asked)
 
     # SIGNS
@@ -193,7 +202,8 @@ def run():
     figure("icp_unit_ua", unit * 1e6)
     figure("icp_code", code)
 
-    phase, error, _ = settle(cor, vctrl, code, vco_fit(cor, controls, curve), period)
+    phase, raw, error, _ = settle(cor, vctrl, code, vco_fit(cor, controls, curve), period)
+    figure("lock_phase_raw_ps", raw * 1e12)
     figure("lock_phase_signed_ps", phase * 1e12)
     figure("lock_phase_ps", abs(phase) * 1e12)
     figure("lock_freq_signed_ppm", error * 1e6)

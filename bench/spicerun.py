@@ -162,11 +162,43 @@ def figure(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def standalone(name, folder):
+    """The environment signoff would give at one corner of signoff/mamvo.limits.toml, for runs longer than its limit.
+
+    Only the make targets of the long runs use this; every row is judged by signoff.
+    """
+    import tomllib
+    corners = {entry["name"]: entry for entry in tomllib.loads((ROOT / "signoff" / "mamvo.limits.toml").read_text())["corner"]}
+    if name not in corners:
+        raise BenchError(f"no corner {name} in signoff/mamvo.limits.toml")
+    entry, kit = corners[name], Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = [f".include {kit}/models/ngspice/7nm_{entry['process'].upper()}.pm", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    header += [f".param {key}={value}" for key, value in entry["params"].items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    leaves = sorted((ROOT / "build" / "spice").glob("mamvo_*.spice"))
+    if not leaves:
+        raise BenchError("no netlists in build/spice: run make netlists")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in leaves))
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {kit}/models/osdi/bsimcmg.osdi\n")
+    os.environ |= {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": entry["process"], "SIGNOFF_VDD": str(entry["vdd"]),
+                   "SIGNOFF_TEMP": str(entry["temp"]), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_DIR": str(folder / "runs"),
+                   "SPICE_USERINIT_DIR": str(folder)}
+    os.environ |= {f"SIGNOFF_{key.upper()}": str(value) for key, value in entry["params"].items()}
+
+
 def main(modes):
-    """Run the mode named on the command line; any failure exits non-zero with no figure for what failed."""
-    if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        sys.exit(f"usage: {sys.argv[0]} {'|'.join(modes)}")
+    """Run the mode named on the command line; any failure exits non-zero with no figure for what failed.
+
+    MODE alone runs under signoff; MODE CORNER FOLDER runs a make target's long run on its own.
+    """
+    if len(sys.argv) not in (2, 4) or sys.argv[1] not in modes:
+        sys.exit(f"usage: {sys.argv[0]} {'|'.join(modes)} [CORNER FOLDER]")
     try:
+        if len(sys.argv) == 4:
+            standalone(sys.argv[2], sys.argv[3])
         modes[sys.argv[1]]()
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)

@@ -25,6 +25,26 @@ def test_lock_phase_takes_only_the_last_cycles():
     assert lm.lock_phase(REF, fb, 100) == pytest.approx(105e-12)
 
 
+def test_quantization_is_taken_out_of_the_phase():
+    period = 0.25e-9
+    counts = np.tile([16, 15, 17, 14, 18, 16], 20)[:99]
+    offset = lm.quantization_phase(counts, 16.0)
+    fb = REF + 7e-12 + offset * period
+    assert abs(lm.lock_phase(REF, fb, 50) - 7e-12) > 1e-12
+    assert lm.lock_phase(REF, fb, 50, offset, period) == pytest.approx(7e-12)
+    assert lm.lock_phase(REF, REF - 7e-12 + offset * period, 50, offset, period) == pytest.approx(-7e-12)
+
+
+def test_quantization_phase_of_an_integer_word_is_flat():
+    assert np.allclose(lm.quantization_phase([16] * 10, 16.0), 0)
+    assert lm.quantization_phase([17, 15], 16.0) == pytest.approx([-1 / 3, 2 / 3, -1 / 3])
+
+
+def test_quantization_needs_one_offset_an_edge():
+    with pytest.raises(BenchError):
+        lm.lock_phase(REF, REF, 50, np.zeros(10), 0.25e-9)
+
+
 def test_a_lost_feedback_edge_is_a_gap_not_a_repeat():
     fb = np.delete(REF + 5e-12, 40)
     ref, errors = lm.phase_errors(REF, fb)
