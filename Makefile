@@ -1,5 +1,8 @@
 # Mamvo build, tests and sign-off
 
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
@@ -11,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl test test-rtl test-rtl-long signoff clean
+.PHONY: all netlists rtl test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss
 
 all: netlists rtl
 
@@ -56,9 +59,22 @@ clean:
 	rm -rf $(BUILD)
 
 # TESTS
-test:
+test: netlists test-rtl
 	$(PYTHON) -m pytest -q tests
 
 # SIGNOFF
 signoff: all
 	$(SIGNOFF) run signoff/mamvo.toml
+
+# LONG RUNS
+# Runs past the sign-off bench limit, at one corner each, outside signoff; their results are recorded in
+# doc/runs.rst, failures too.
+LONG := $(BUILD)/long
+
+loop-full-tt: all
+	@mkdir -p $(LONG)
+	$(PYTHON) bench/mamvo_bench.py loop-full tt $(LONG)/loop-full-tt 2>&1 | tee $(LONG)/loop-full-tt.log
+
+loop-preset-ss: all
+	@mkdir -p $(LONG)
+	$(PYTHON) bench/mamvo_bench.py loop-preset ss $(LONG)/loop-preset-ss 2>&1 | tee $(LONG)/loop-preset-ss.log

@@ -23,6 +23,8 @@ MODES = {
     "noise": unbuilt("noise"),
     "model": unbuilt("model"),
     "loop": mode("mode_loop"),
+    "loop-full": lambda: importlib.import_module("mode_loop").run_full(),
+    "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
     "logic": unbuilt("logic"),

@@ -102,7 +102,7 @@ def edges(table, column, vdd, after=0.0):
 
 
 # SETTLING RUN
-def settle(cor, vctrl, code, fit, period):
+def settle(cor, vctrl, code, fit, period, name="settle"):
     """Behavioural ring and divider with the transistor PFD, pump and filter; returns the lock figures and run."""
     # The divider's ratio register adds one count of latency, which the replay keeps.
     launched = modulator.ratio_sequence(cor.folder / "fits", NINT, FRACTION, SETTLE_CYCLES + 10)
@@ -114,13 +114,13 @@ def settle(cor, vctrl, code, fit, period):
     # START
     # A short run with the pump off gives the first feedback edges; the reference then starts one VCO period late.
     start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 1.5) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", "settle_start", start, extra=[fit, states], stop=start["tstop"])
+    run = spicerun.simulate(cor, "loop_settle", f"{name}_start", start, extra=[fit, states], stop=start["tstop"])
     first = edges(run.table(), 2, cor.vdd, RESET_TIME)
     if first.size < 1:
         raise BenchError("the behavioural divider gave no feedback edge in the start run")
 
     main = params | {"cpen": 1, "ref_delay": f"{first[0] + period:.6g}", "tstop": (SETTLE_CYCLES + 1.2) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", "settle", main, extra=[fit, states], stop=main["tstop"])
+    run = spicerun.simulate(cor, "loop_settle", name, main, extra=[fit, states], stop=main["tstop"])
     table = run.table()
     ref, fb = edges(table, 1, cor.vdd, RESET_TIME), edges(table, 2, cor.vdd, RESET_TIME)
     if ref.size < SETTLE_CYCLES or fb.size < SETTLE_CYCLES:
@@ -140,60 +140,72 @@ def settle(cor, vctrl, code, fit, period):
 
 
 # TRANSISTOR CYCLES
-def core(cor, band, vctrl, code, period):
-    """The whole core on transistors, started in lock with the reference one VCO period late."""
+def core(cor, band, vctrl, code, period, cycles, name="core"):
+    """The whole core on transistors, started in lock with the reference one VCO period late.
+
+    Returns the counts, signs and cost of the given number of reference cycles, and the lock figures of their
+    last LAST_CYCLES when there are enough of them.
+    """
     harness = modulator.compile_harness(cor.folder / "fits", "mash_cosim", NINT, FRACTION)
-    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "1p"}
+    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "2p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
     params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
 
+    # START
+    # The divider's first count starts from its power-up state, so the reference is aligned to the second
+    # DIVCLK edge of a short run with the pump off.
     start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 0.5) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_core", "core_start", start, extra=[harness], stop=start["tstop"])
-    cpu = run.cpu_seconds
-    first = edges(run.table(), 2, cor.vdd)
+    run = spicerun.simulate(cor, "loop_core", f"{name}_start", start, extra=[harness], stop=start["tstop"])
+    cpu, simulated = run.cpu_seconds, start["tstop"]
+    first = edges(run.table(), 2, cor.vdd, RESET_TIME)
     if first.size < 2:
         raise BenchError(f"{first.size} DIVCLK edges in the start run of the core: the ring or divider did not start")
 
-    # The reference is aligned to the second DIVCLK edge, since the divider's first count starts from its power-up state.
-    main = params | {"cpen": 1, "ref_delay": f"{first[1] + period:.6g}",
-                     "tstop": f"{first[1] + (CORE_CYCLES + 0.6) / REFERENCE:.6g}"}
-    run = spicerun.simulate(cor, "loop_core", "core", main, extra=[harness], stop=float(main["tstop"]))
+    stop = first[1] + (cycles + 0.6) / REFERENCE
+    main = params | {"cpen": 1, "ref_delay": f"{first[1] + period:.6g}", "tstop": f"{stop:.6g}"}
+    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness], stop=stop)
+    cpu, simulated = cpu + run.cpu_seconds, simulated + stop
     table = run.table()
-    ref, divclk, fin = edges(table, 1, cor.vdd), edges(table, 2, cor.vdd), edges(table, 3, cor.vdd)
+    ref = edges(table, 1, cor.vdd, RESET_TIME)
+    divclk, fin = edges(table, 2, cor.vdd, RESET_TIME), edges(table, 3, cor.vdd, RESET_TIME)
     ratios = modulator.read_ratios(run.folder / "ratio.txt")
 
     # COUNTS
     # The divider loads P and EXT on DIVCLK, so the count that follows an edge uses the ratio launched at the
     # edge before it.
-    cycles = divclk[divclk >= first[1] - period / 2][:CORE_CYCLES + 1]
-    if cycles.size < CORE_CYCLES + 1:
-        raise BenchError(f"only {cycles.size - 1} whole DIVCLK cycles on transistors, {CORE_CYCLES} wanted")
-    found = loopmeasure.counts(fin, cycles)
-    logged = np.searchsorted(ratios.time, cycles[:-1] - period / 2)
+    counted = divclk[divclk >= first[1] - period / 2][:cycles + 1]
+    if counted.size < cycles + 1:
+        raise BenchError(f"only {counted.size - 1} whole DIVCLK cycles on transistors, {cycles} wanted")
+    found = loopmeasure.counts(fin, counted)
+    logged = np.searchsorted(ratios.time, counted[:-1] - period / 2)
     if logged[0] < 1 or logged[-1] >= ratios.time.size:
         raise BenchError("the ratio file does not cover the DIVCLK edges of the counted cycles")
-    asked = ratios.ratio[logged - 1]
-    count_errors = loopmeasure.count_errors(found, asked)
+    result = {"count_errors": loopmeasure.count_errors(found, ratios.ratio[logged - 1]), "counted_cycles": found.size}
 
     # SIGNS
     # Charge into the filter over each reference cycle, from the two capacitor voltages.
     c1, c2 = 28e-12 * cor.cscale, 1.2e-12 * cor.cscale
-    ref_cycles, errors = loopmeasure.phase_errors(ref, cycles)
+    ref_cycles, errors = loopmeasure.phase_errors(ref, counted)
     charge = []
     for begin in ref_cycles:
         before = np.searchsorted(table[:, 0], begin - CHARGE_BEFORE)
         after = np.searchsorted(table[:, 0], begin + 0.5 / REFERENCE)
         charge.append(c2 * (table[after, 4] - table[before, 4]) + c1 * (table[after, 5] - table[before, 5]))
-    sign_errors = loopmeasure.sign_errors(errors, charge, DEAD_ZONE)
-    nanoseconds = (float(main["tstop"]) + start["tstop"]) * 1e9
-    return count_errors, sign_errors, found.size, errors.size, cpu + run.cpu_seconds, nanoseconds
+    result |= {"sign_errors": loopmeasure.sign_errors(errors, charge, DEAD_ZONE), "signed_cycles": errors.size}
+
+    # LOCK FIGURES
+    if cycles > LAST_CYCLES:
+        quantization = loopmeasure.quantization_phase(found, RATIO)
+        result["lock_phase_ps"] = loopmeasure.lock_phase(ref, counted, LAST_CYCLES, quantization, period) * 1e12
+        result["lock_freq_ppm"] = loopmeasure.lock_frequency(counted[-LAST_CYCLES - 1:], found[-LAST_CYCLES:],
+                                                             RATIO * REFERENCE) * 1e6
+    result |= {"cpu_s": cpu, "cpu_s_per_ns": cpu / (simulated * 1e9)}
+    return result
 
 
-# MODE
-def run():
-    cor = spicerun.corner()
+# MODES
+def prepare(cor):
     target = RATIO * REFERENCE
-    period = 1 / target
     band, controls, curve, vctrl, gain = lock_band(cor, target)
     code, unit = pump_code(cor, gain)
     figure("band", band)
@@ -201,7 +213,15 @@ def run():
     figure("vctrl_preset_v", vctrl)
     figure("icp_unit_ua", unit * 1e6)
     figure("icp_code", code)
+    return band, controls, curve, vctrl, code
 
+
+def run():
+    cor = spicerun.corner()
+    period = 1 / (RATIO * REFERENCE)
+    band, controls, curve, vctrl, code = prepare(cor)
+
+    # SETTLING RUN
     phase, raw, error, _ = settle(cor, vctrl, code, vco_fit(cor, controls, curve), period)
     figure("lock_phase_raw_ps", raw * 1e12)
     figure("lock_phase_signed_ps", phase * 1e12)
@@ -209,9 +229,31 @@ def run():
     figure("lock_freq_signed_ppm", error * 1e6)
     figure("lock_freq_ppm", abs(error) * 1e6)
 
-    count_errors, sign_errors, counted, judged, cpu, nanoseconds = core(cor, band, vctrl, code, period)
-    figure("count_errors", count_errors)
-    figure("counted_cycles", counted)
-    figure("sign_errors", sign_errors)
-    figure("signed_cycles", judged)
-    figure("core_cpu_s_per_ns", cpu / nanoseconds)
+    # TRANSISTOR CYCLES
+    result = core(cor, band, vctrl, code, period, CORE_CYCLES)
+    for name in ("count_errors", "counted_cycles", "sign_errors", "signed_cycles"):
+        figure(name, result[name])
+    figure("core_cpu_s_per_ns", result["cpu_s_per_ns"])
+
+
+def run_full():
+    """Every reference cycle of the settling run on transistors: the make target loop-full-tt."""
+    cor = spicerun.corner()
+    period = 1 / (RATIO * REFERENCE)
+    band, _, _, vctrl, code = prepare(cor)
+    result = core(cor, band, vctrl, code, period, SETTLE_CYCLES, "full")
+    for name, value in result.items():
+        figure(f"full_{name}", value)
+
+
+def run_preset():
+    """The settling run with VCTRL preset off lock by -10, -5, +5 and +10 mV: the make target loop-preset-ss."""
+    cor = spicerun.corner()
+    period = 1 / (RATIO * REFERENCE)
+    band, controls, curve, vctrl, code = prepare(cor)
+    fit = vco_fit(cor, controls, curve)
+    for offset in (-10e-3, -5e-3, 5e-3, 10e-3):
+        tag = f"{offset * 1e3:+.0f}mv".replace("+", "plus").replace("-", "minus")
+        phase, _, error, _ = settle(cor, vctrl + offset, code, fit, period, tag)
+        figure(f"lock_phase_ps_{tag}", abs(phase) * 1e12)
+        figure(f"lock_freq_ppm_{tag}", abs(error) * 1e6)

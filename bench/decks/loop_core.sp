@@ -74,7 +74,8 @@ xp1 p1_bridge p1 vdd 0 bench_driver
 xp0 p0_bridge p0 vdd 0 bench_driver
 
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
-.option method=trap klu minbreak=1e-15
+* chgtol and minbreak as in the settling run, for the same reasons.
+.option method=trap klu minbreak=1e-15 chgtol=1e-16
 .tran 0.5p {tstop} 0 {max_step}
 .control
 run
