@@ -1,0 +1,72 @@
+* ring with one d2s and output buffer on every phase, VCTRL low then high
+.include header.spice
+.include temperature.spice
+.include cells.spice
+.include mamvo_ring.spice
+.include run.spice
+
+* SUPPLIES
+* The ring has its own supply so that its power reads apart from the loads.
+vring vdd_ring 0 {vdd}
+vload vdd 0 {vdd}
+
+* CONTROLS
+vtune vctrl 0 pwl(0 {vctrl_low} {tswitch} {vctrl_low} {tswitch + 20p} {vctrl_high})
+vband0 band0 0 {vdd * bit0}
+vband1 band1 0 {vdd * bit1}
+vband2 band2 0 {vdd * bit2}
+vband3 band3 0 {vdd * bit3}
+vband4 band4 0 {vdd * bit4}
+vband5 band5 0 {vdd * bit5}
+
+* START
+* Every run starts with all phases held at 0 V and EN low, the state from which the ring must start. The .ic holds
+* the phases only through the operating point, so that the bias dividers start settled; uic would start them at 0 V,
+* where the floor is off and the keepers latch the ring.
+vstart start 0 pwl(0 0 {tenable} 0 {tenable + 20p} {vdd})
+nstart_fall1 start_bar start 0 0 nmos_lvt l=20n nfin=2
+nstart_rise1 start_bar start vdd vdd pmos_lvt l=20n nfin=2
+nstart_fall2 en start_bar 0 0 nmos_lvt l=20n nfin=2
+nstart_rise2 en start_bar vdd vdd pmos_lvt l=20n nfin=2
+
+* RING
+xring vctrl band0 band1 band2 band3 band4 band5 en ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd_ring 0 mamvo_ring
+
+* PHASE LOADS
+* One d2s on every phase as in the core, each driving an output buffer into 15 fF.
+xd2s0p ph0p ph0n d2s0p vdd 0 mamvo_d2s
+xd2s0n ph0n ph0p d2s0n vdd 0 mamvo_d2s
+xd2s1p ph1p ph1n d2s1p vdd 0 mamvo_d2s
+xd2s1n ph1n ph1p d2s1n vdd 0 mamvo_d2s
+xd2s2p ph2p ph2n d2s2p vdd 0 mamvo_d2s
+xd2s2n ph2n ph2p d2s2n vdd 0 mamvo_d2s
+xd2s3p ph3p ph3n d2s3p vdd 0 mamvo_d2s
+xd2s3n ph3n ph3p d2s3n vdd 0 mamvo_d2s
+xobuf0p d2s0p out0p vdd 0 mamvo_obuf
+xobuf0n d2s0n out0n vdd 0 mamvo_obuf
+xobuf1p d2s1p out1p vdd 0 mamvo_obuf
+xobuf1n d2s1n out1n vdd 0 mamvo_obuf
+xobuf2p d2s2p out2p vdd 0 mamvo_obuf
+xobuf2n d2s2n out2n vdd 0 mamvo_obuf
+xobuf3p d2s3p out3p vdd 0 mamvo_obuf
+xobuf3n d2s3n out3n vdd 0 mamvo_obuf
+cout0p out0p 0 15f
+cout0n out0n 0 15f
+cout1p out1p 0 15f
+cout1n out1n 0 15f
+cout2p out2p 0 15f
+cout2n out2n 0 15f
+cout3p out3p 0 15f
+cout3n out3n 0 15f
+
+* RUN
+.ic v(ph0p)=0 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0 v(ph2p)=0 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0
+.option method=trap
+.tran 1p {tstop}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) i(vring) v(en)
+.endc
+.end
