@@ -1,0 +1,162 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import mode_pfdcp
+from spicerun import BenchError, read_table
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+
+
+def pump_wave(widths, amplitude=28e-6, leakage=10e-9, step=0.5e-12):
+    """Pump current of one pulse a cycle after its REF edge, widths signed (negative for down), as the deck writes it."""
+    cycles = mode_pfdcp.SETTLE_CYCLES + len(widths)
+    stop = mode_pfdcp.FIRST_EDGE - 1e-9 + cycles * mode_pfdcp.PERIOD
+    time = np.arange(0, stop + step / 2, step)
+    current = np.full_like(time, leakage)
+    for cycle, width in enumerate([0.0] * mode_pfdcp.SETTLE_CYCLES + list(widths)):
+        edge = mode_pfdcp.FIRST_EDGE + cycle * mode_pfdcp.PERIOD
+        inside = (time >= edge) & (time < edge + abs(width))
+        current[inside] += np.sign(width) * amplitude
+    return time, current
+
+
+# PUMP SWEEP
+
+
+def test_sweep_reads_each_current_with_its_sign():
+    vctrl, up, down, idle = mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt"))
+    assert vctrl == pytest.approx([0.15, 0.25, 0.35, 0.45, 0.55])
+    assert up[0] == pytest.approx(25.7e-6)
+    assert down[0] == pytest.approx(25.6e-6)
+    assert idle[-1] == pytest.approx(-0.16e-9)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(BenchError):
+        read_table(CASES / "pump_sweep_garbled.txt")
+
+
+def test_sweep_with_a_missing_column_fails():
+    with pytest.raises(BenchError):
+        mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt")[:, :3])
+
+
+def test_value_at_mid_window():
+    vctrl, up, _, _ = mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt"))
+    assert mode_pfdcp.at_voltage(vctrl, up, 0.30) == pytest.approx(27.45e-6)
+    with pytest.raises(BenchError):
+        mode_pfdcp.at_voltage(vctrl, up, 0.60)
+
+
+def test_mismatch_is_the_worst_point_in_either_order():
+    assert mode_pfdcp.mismatch_pct([10e-6, 10.2e-6], [10e-6, 10e-6]) == pytest.approx(1.9802, rel=1e-4)
+    assert mode_pfdcp.mismatch_pct([10.2e-6, 10e-6], [10e-6, 10e-6]) == pytest.approx(1.9802, rel=1e-4)
+    assert mode_pfdcp.mismatch_pct([10e-6, 10e-6], [10.2e-6, 10e-6]) == pytest.approx(1.9802, rel=1e-4)
+
+
+def test_mismatch_rejects_a_dead_pump():
+    with pytest.raises(BenchError):
+        mode_pfdcp.mismatch_pct([10e-6, 0.0], [10e-6, 0.0])
+    with pytest.raises(BenchError):
+        mode_pfdcp.mismatch_pct([10e-6], [10e-6, 10e-6])
+
+
+def test_code_bits():
+    assert mode_pfdcp.code_bits(28) == {"bit0": 0, "bit1": 0, "bit2": 1, "bit3": 1, "bit4": 1, "bit5": 0}
+    assert mode_pfdcp.code_bits(1)["bit0"] == 1
+    for code in (64, -1, 1.5):
+        with pytest.raises(BenchError):
+            mode_pfdcp.code_bits(code)
+
+
+# CHARGE PER CYCLE
+
+
+def test_each_cycle_gets_its_own_pulse():
+    widths = [30 * PS, -20 * PS, 0.0, 50 * PS]
+    time, current = pump_wave(widths)
+    charges = mode_pfdcp.cycle_charges(time, current, len(widths))
+    expected = [28e-6 * width + 10e-9 * mode_pfdcp.PERIOD for width in widths]
+    assert charges == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_short_wave_fails():
+    time, current = pump_wave([30 * PS, 30 * PS])
+    keep = time < time[-1] - 1e-9
+    with pytest.raises(BenchError):
+        mode_pfdcp.cycle_charges(time[keep], current[keep], 2)
+    with pytest.raises(BenchError):
+        mode_pfdcp.cycle_charges(time, current[:-1], 2)
+
+
+def test_pulse_widths():
+    time, current = pump_wave([50 * PS])
+    start = mode_pfdcp.FIRST_EDGE - 1e-9 + mode_pfdcp.SETTLE_CYCLES * mode_pfdcp.PERIOD
+    widths = mode_pfdcp.pulse_widths(time, current / 28e-6, 0.5, start, start + mode_pfdcp.PERIOD)
+    assert widths == pytest.approx([50 * PS], abs=1 * PS)
+
+
+# ZERO CROSSING
+
+
+def test_zero_crossing_of_a_line():
+    offsets = np.arange(-40, 41, 10) * PS
+    charges = 28e-6 * (offsets - 7 * PS)
+    assert mode_pfdcp.zero_crossing(offsets, charges) == pytest.approx(7 * PS, abs=1e-15)
+    order = np.array([4, 0, 8, 2, 6, 1, 7, 3, 5])
+    assert mode_pfdcp.zero_crossing(offsets[order], charges[order]) == pytest.approx(7 * PS, abs=1e-15)
+
+
+def test_zero_crossing_between_unequal_slopes():
+    offsets = np.array([-20, -10, 10, 20]) * PS
+    charges = np.array([-3.0, -1.0, 3.0, 5.0]) * 1e-16
+    assert mode_pfdcp.zero_crossing(offsets, charges) == pytest.approx(-5 * PS, abs=1e-15)
+
+
+def test_swapped_up_and_down_fail():
+    offsets = np.arange(-40, 41, 10) * PS
+    with pytest.raises(BenchError, match="swapped"):
+        mode_pfdcp.zero_crossing(offsets, -28e-6 * (offsets - 7 * PS))
+
+
+def test_no_crossing_fails():
+    offsets = np.arange(-40, 41, 10) * PS
+    with pytest.raises(BenchError):
+        mode_pfdcp.zero_crossing(offsets, 28e-6 * (offsets + 60 * PS))
+    with pytest.raises(BenchError):
+        mode_pfdcp.zero_crossing(offsets, np.full(9, np.nan))
+    with pytest.raises(BenchError):
+        mode_pfdcp.zero_crossing(offsets[:3], 28e-6 * offsets)
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert mode_pfdcp.worst([3 * PS, -5 * PS]) == pytest.approx(-5 * PS)
+    assert mode_pfdcp.worst([-5 * PS, 3 * PS]) == pytest.approx(-5 * PS)
+    assert mode_pfdcp.worst([5 * PS, -3 * PS]) == pytest.approx(5 * PS)
+    with pytest.raises(BenchError):
+        mode_pfdcp.worst([])
+
+
+# FEEDBACK SOURCE
+
+
+def test_feedback_edges_follow_the_offsets():
+    offsets = [-20 * PS, 0.0, 30 * PS]
+    line = mode_pfdcp.feedback_source(offsets, 0.7)
+    numbers = [float(value) for value in re.search(r"pwl\((.*)\)", line)[1].split()]
+    time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
+    rises = time[1:][(level[:-1] == 0) & (level[1:] > 0)] - mode_pfdcp.EDGE
+    cycles = mode_pfdcp.SETTLE_CYCLES + len(offsets)
+    references = mode_pfdcp.FIRST_EDGE + np.arange(cycles) * mode_pfdcp.PERIOD
+    expected = [offsets[0]] * mode_pfdcp.SETTLE_CYCLES + offsets
+    assert rises - references == pytest.approx(expected, abs=1e-16)
+    assert np.all(np.diff(time) >= 0)
+
+
+def test_an_offset_past_a_quarter_period_fails():
+    with pytest.raises(BenchError):
+        mode_pfdcp.feedback_source([1.2e-9], 0.7)
