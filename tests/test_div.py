@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+import mode_div
+import spicerun
+from spicerun import BenchError
+
+VDD = 0.7
+CASES = spicerun.ROOT / "tests" / "cases"
+
+
+def divclk_table(counts, period=125e-12, high=None, points=40):
+    """time, FIN and DIVCLK columns: DIVCLK rises every counts[k] input periods and stays high high[k] periods."""
+    high = high or [2] * len(counts)
+    rises = np.concatenate([[0], np.cumsum(counts)]) + 3
+    stop = (rises[-1] + 4) * period
+    time = np.linspace(0, stop, int(stop / period * points) + 1)
+    fin = VDD * (np.mod(time / period, 1) < 0.5)
+    divclk = np.zeros_like(time)
+    for rise, length in zip(rises, high + [2]):
+        divclk[(time >= rise * period) & (time < (rise + length) * period)] = VDD
+    return np.column_stack([time, fin, divclk])
+
+
+# CONTROLS
+
+
+def test_controls_of_each_range():
+    assert mode_div.controls(16) == {"p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext0": 0, "ext1": 0}
+    assert mode_div.controls(25) == {"p0": 1, "p1": 0, "p2": 0, "p3": 1, "ext0": 0, "ext1": 0}
+    assert mode_div.controls(15) == {"p0": 1, "p1": 1, "p2": 1, "p3": 0, "ext0": 1, "ext1": 0}
+    assert mode_div.controls(7) == {"p0": 1, "p1": 1, "p2": 0, "p3": 0, "ext0": 1, "ext1": 1}
+    assert mode_div.controls(4) == {"p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext0": 1, "ext1": 1}
+
+
+def test_controls_reject_ratios_outside_the_range():
+    with pytest.raises(BenchError):
+        mode_div.controls(3)
+    with pytest.raises(BenchError):
+        mode_div.controls(32)
+
+
+# SCHEDULE
+
+
+def test_schedule_places_each_launch_in_the_count_after_its_edge():
+    period = 100e-12
+    edges, changes = mode_div.schedule(1e-9, period, [(4, mode_div.NORMAL), (7, mode_div.LATE), (31, mode_div.EARLY)])
+    assert edges == pytest.approx([1e-9, 2.6e-9, 3.0e-9, 3.7e-9, 6.8e-9])
+    assert changes[0] == (pytest.approx(1e-9 + mode_div.LOGIC_DELAY), 4)
+    assert changes[1] == (pytest.approx(3.0e-9 - mode_div.SETUP), 7)
+    assert changes[2] == (pytest.approx(3.0e-9), 31)
+
+
+def test_program_steps_only_the_bits_that_change(tmp_path):
+    path = mode_div.program_deck([(1e-9, 17), (2e-9, 15)], VDD, tmp_path / "program.spice")
+    lines = {line.split()[0]: line for line in path.read_text().splitlines()}
+    assert len(lines) == 6
+    start = 1e-9 - mode_div.BUFFER_DELAY - mode_div.EDGE / 2
+    assert f"{start:.6e} 0 " in lines["vsource_p0"]
+    assert lines["vsource_p3"].count("e-") == 0 and lines["vsource_p3"].endswith("pwl(0 0)")
+    assert lines["vsource_ext0"].count(" 0.7") == 1 and lines["vsource_ext1"].endswith("pwl(0 0)")
+
+
+# COUNTS
+
+
+def test_counts_of_a_known_sequence():
+    table = divclk_table([16, 15, 16, 8, 7, 8])
+    edges = mode_div.divclk_edges(table, VDD)
+    assert mode_div.cycle_counts(edges, 125e-12) == [16, 15, 16, 8, 7, 8]
+    assert mode_div.cycle_counts(edges, 250e-12) == [8, None, 8, 4, None, 4]
+
+
+def test_counts_use_rising_edges():
+    table = divclk_table([16, 15, 16], high=[2, 3, 2])
+    assert mode_div.cycle_counts(mode_div.divclk_edges(table, VDD), 125e-12) == [16, 15, 16]
+    table[:, 2] = VDD - table[:, 2]
+    assert mode_div.cycle_counts(mode_div.divclk_edges(table, VDD), 125e-12) == [17, 14, 16]
+
+
+def test_errors_against_the_expected_counts():
+    period = 125e-12
+    edges = mode_div.divclk_edges(divclk_table([16, 15, 8, 8, 7, 8]), VDD)
+    anchor = edges[0]
+    assert mode_div.count_errors(edges, anchor, [16, 15, 8, 8, 7, 8], period) == 0
+    assert mode_div.count_errors(edges, anchor, [16, 15, 16, 8, 7, 8], period) == 1
+    assert mode_div.count_errors(edges, anchor + 2 * period / 5, [16, 15, 8, 8, 7, 8], period) == 0
+    assert mode_div.count_errors(edges[:4], anchor, [16, 15, 8, 8, 7, 8], period) == 3
+    assert mode_div.count_errors([], anchor, [16, 15], period) == 2
+
+
+def test_errors_need_an_edge_at_the_anchor():
+    edges = mode_div.divclk_edges(divclk_table([16, 16]), VDD)
+    with pytest.raises(BenchError):
+        mode_div.count_errors(edges, edges[0] + 60e-12, [16, 16], 100e-12)
+
+
+def test_counts_reject_edges_out_of_order():
+    with pytest.raises(BenchError):
+        mode_div.cycle_counts([2e-9, 1e-9], 125e-12)
+
+
+# BAD WAVES
+
+
+def test_divclk_that_does_not_swing_fails():
+    table = divclk_table([16, 16])
+    table[:, 2] = 0.3 + 0.1 * table[:, 2]
+    with pytest.raises(BenchError):
+        mode_div.divclk_edges(table, VDD)
+
+
+def test_wave_without_divclk_fails():
+    with pytest.raises(BenchError):
+        mode_div.divclk_edges(divclk_table([16, 16])[:, :2], VDD)
+
+
+@pytest.mark.parametrize("name", ["waveform_empty.txt", "waveform_garbled.txt", "waveform_truncated.txt", "missing.txt"])
+def test_missing_or_garbled_wave_file_fails(name):
+    with pytest.raises(BenchError):
+        mode_div.divclk_edges(spicerun.read_table(CASES / name), VDD)
