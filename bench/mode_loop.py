@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 import loopmeasure
@@ -28,12 +30,27 @@ CORE_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
 PRESET_STEPS = 4
 START_CYCLES = 3
+CORE_START_CYCLES = 1.6
+CPEN_LEAD = 40e-12
+# Nodes left out of the operating point handed from one run to the next: those that sources and bridges drive,
+# on which KLU refuses a .nodeset, and those that the deck presets.
+CORE_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|rst_n)$|^xcore\.(vctrl|xlf\.vc1|xcp\.(vbp|vdump|vrep))$")
+# The settling run starts with uic, where a capacitor's charge comes from its nodes' .ic and an unlisted node
+# counts as 0 V, so every node of the operating point is listed, supplies too.
+SETTLE_SKIPPED = re.compile(r"^(vctrl|xlf\.vc1)$")
 RESET_TIME = 0.2e-9
 # Phase errors within this window have no required pump sign.
 DEAD_ZONE = 2e-12
 # The modulator moves DIVCLK up to about four VCO periods from the reference, so each cycle's charge is
 # taken from 1.5 ns before its reference edge to half a reference period after it.
 CHARGE_BEFORE = 1.5e-9
+
+
+def fits(cor):
+    """Folder of the files that the runs of one corner share: fits, harnesses, hints."""
+    folder = cor.folder / "fits"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 def bits(code, count):
@@ -76,8 +93,7 @@ def pump_code(cor, gain):
 
 def vco_fit(cor, controls, curve):
     """ring_hz(v): the ring's measured tuning curve, piecewise linear and flat beyond the points."""
-    path = cor.folder / "fits" / "vco_fit.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
+    path = fits(cor) / "vco_fit.spice"
     points = [(0.0, curve[0]), *zip(controls, curve), (cor.vdd, curve[-1])]
     path.write_text(".func ring_hz(v) {pwl(v, " + ", ".join(f"{v:.6g}, {f:.8g}" for v, f in points) + ")}\n")
     return path
@@ -85,7 +101,7 @@ def vco_fit(cor, controls, curve):
 
 def sequence_states(cor, ratios):
     """d_state file that steps through the ratios, one state for each divider edge, and stays on the last."""
-    path = cor.folder / "fits" / "sequence.txt"
+    path = fits(cor) / "sequence.txt"
     lines = []
     for state, ratio in enumerate(ratios):
         following = min(state + 1, len(ratios) - 1)
@@ -105,22 +121,30 @@ def edges(table, column, vdd, after=0.0):
 def settle(cor, vctrl, code, fit, period, name="settle"):
     """Behavioural ring and divider with the transistor PFD, pump and filter; returns the lock figures and run."""
     # The divider's ratio register adds one count of latency, which the replay keeps.
-    launched = modulator.ratio_sequence(cor.folder / "fits", NINT, FRACTION, SETTLE_CYCLES + 10)
+    launched = modulator.ratio_sequence(fits(cor), NINT, FRACTION, SETTLE_CYCLES + 10)
     ratios = np.concatenate([launched[:1], launched])
     states = sequence_states(cor, ratios)
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "100p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
 
+    # OPERATING POINT
+    point = params | {"cpen": 1, "ref_delay": 1.0, "tstop": 2e-12}
+    run = spicerun.simulate(cor, "loop_settle_op", f"{name}_op", point, stop=point["tstop"])
+    initial = fits(cor) / name / "initial.spice"
+    initial.parent.mkdir(parents=True, exist_ok=True)
+    initial.write_text(f".ic v(vctrl)={vctrl:.6g} v(xlf.vc1)={vctrl:.6g}\n"
+                       + operating_point(run.log, ".ic", SETTLE_SKIPPED))
+
     # START
     # A short run with the pump off gives the first feedback edges; the reference then starts one VCO period late.
     start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 1.5) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", f"{name}_start", start, extra=[fit, states], stop=start["tstop"])
+    run = spicerun.simulate(cor, "loop_settle", f"{name}_start", start, extra=[fit, states, initial], stop=start["tstop"])
     first = edges(run.table(), 2, cor.vdd, RESET_TIME)
     if first.size < 1:
         raise BenchError("the behavioural divider gave no feedback edge in the start run")
 
     main = params | {"cpen": 1, "ref_delay": f"{first[0] + period:.6g}", "tstop": (SETTLE_CYCLES + 1.2) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", name, main, extra=[fit, states], stop=main["tstop"])
+    run = spicerun.simulate(cor, "loop_settle", name, main, extra=[fit, states, initial], stop=main["tstop"])
     table = run.table()
     ref, fb = edges(table, 1, cor.vdd, RESET_TIME), edges(table, 2, cor.vdd, RESET_TIME)
     if ref.size < SETTLE_CYCLES or fb.size < SETTLE_CYCLES:
@@ -140,30 +164,59 @@ def settle(cor, vctrl, code, fit, period, name="settle"):
 
 
 # TRANSISTOR CYCLES
+def operating_point(log, card, skip):
+    """One card (.nodeset or .ic) for each node of the initial solution that a run printed, but those skipped."""
+    lines = log.split("\n")
+    try:
+        first = next(index for index, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]) + 2
+    except StopIteration:
+        raise BenchError("the operating-point run printed no initial solution") from None
+    cards = []
+    for line in lines[first:]:
+        words = line.split()
+        if len(words) != 2 or "#" in words[0]:
+            break
+        if not skip.search(words[0]):
+            cards.append(f"{card} v({words[0]})={float(words[1]):.6g}")
+    if len(cards) < 10:
+        raise BenchError(f"only {len(cards)} nodes in the initial solution")
+    return "\n".join(cards) + "\n"
+
+
 def core(cor, band, vctrl, code, period, cycles, name="core"):
     """The whole core on transistors, started in lock with the reference one VCO period late.
 
     Returns the counts, signs and cost of the given number of reference cycles, and the lock figures of their
     last LAST_CYCLES when there are enough of them.
     """
-    harness = modulator.compile_harness(cor.folder / "fits", "mash_cosim", NINT, FRACTION)
+    harness = modulator.compile_harness(fits(cor), "mash_cosim", NINT, FRACTION)
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "2p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
     params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
 
+    # OPERATING POINT
+    hints = fits(cor) / name / "nodeset.spice"
+    hints.parent.mkdir(parents=True, exist_ok=True)
+    hints.write_text("")
+    point = params | {"cpen_time": 1.0, "ref_delay": 1.0, "tstop": 2e-12}
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints], stop=point["tstop"])
+    hints.write_text(operating_point(run.log, ".nodeset", CORE_SKIPPED))
+    cpu = run.cpu_seconds
+
     # START
     # The divider's first count starts from its power-up state, so the reference is aligned to the second
     # DIVCLK edge of a short run with the pump off.
-    start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 0.5) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_core", f"{name}_start", start, extra=[harness], stop=start["tstop"])
-    cpu, simulated = run.cpu_seconds, start["tstop"]
+    start = params | {"cpen_time": 1.0, "ref_delay": 1.0, "tstop": CORE_START_CYCLES / REFERENCE}
+    run = spicerun.simulate(cor, "loop_core", f"{name}_start", start, extra=[harness, hints], stop=start["tstop"])
+    cpu, simulated = cpu + run.cpu_seconds, start["tstop"]
     first = edges(run.table(), 2, cor.vdd, RESET_TIME)
     if first.size < 2:
         raise BenchError(f"{first.size} DIVCLK edges in the start run of the core: the ring or divider did not start")
 
     stop = first[1] + (cycles + 0.6) / REFERENCE
-    main = params | {"cpen": 1, "ref_delay": f"{first[1] + period:.6g}", "tstop": f"{stop:.6g}"}
-    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness], stop=stop)
+    main = params | {"cpen_time": f"{first[1] - CPEN_LEAD:.6g}", "ref_delay": f"{first[1] + period:.6g}",
+                     "tstop": f"{stop:.6g}"}
+    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints], stop=stop)
     cpu, simulated = cpu + run.cpu_seconds, simulated + stop
     table = run.table()
     ref = edges(table, 1, cor.vdd, RESET_TIME)

@@ -71,10 +71,11 @@ class Run:
 
 
 # ngspice lines that void a run
-# A singular-matrix warning is not among them: the OSDI model's thermal nodes give one at every operating point,
-# and ngspice then converges by gmin stepping. A point that never converges ends in one of these lines.
+# Singular-matrix and stepping warnings are not among them: the OSDI model's thermal nodes give the first at every
+# operating point, and ngspice goes on from a failed gmin or source stepping to its transient operating point. A
+# point that never converges ends in one of these lines.
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no convergence|"
-                     r"gmin stepping failed|source stepping failed|transient op failed|"
+                     r"transient op failed|"
                      r"no such vector|could not find|unknown subckt|unable to find definition|too (few|many) parameters",
                      re.I | re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)", re.M)

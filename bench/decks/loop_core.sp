@@ -26,7 +26,9 @@ vicp2 icp2_ideal 0 {icp2*vdd}
 vicp3 icp3_ideal 0 {icp3*vdd}
 vicp4 icp4_ideal 0 {icp4*vdd}
 vicp5 icp5_ideal 0 {icp5*vdd}
-vcpen cpen_ideal 0 {cpen*vdd}
+* The pump is enabled just before the DIVCLK edge that the reference is aligned to. The first DIVCLK edge comes
+* with no reference edge and leaves DN high until then, so an earlier enable would sink that whole time.
+vcpen cpen_ideal 0 pwl(0 0 {cpen_time} 0 {cpen_time + 10p} {vdd})
 vlow low_ideal 0 0
 xband0 band0_ideal band0 vdd 0 bench_driver
 xband1 band1_ideal band1 vdd 0 bench_driver
@@ -44,8 +46,9 @@ xcpen cpen_ideal cpen vdd 0 bench_driver
 xlow low_ideal low vdd 0 bench_driver
 
 * START
-* EN rises after the operating point, so the ring starts from its forced state.
-ven en_ideal 0 pwl(0 0 20p 0 40p {vdd})
+* The operating point is taken with EN high, since the pump's amplifiers have none with the bias off. A 40 ps low
+* pulse on EN then forces the ring's stage 0 apart, and the ring starts from there.
+ven en_ideal 0 pwl(0 {vdd} 20p {vdd} 30p 0 70p 0 80p {vdd})
 xen en_ideal en vdd 0 bench_driver
 
 * CORE
@@ -73,9 +76,15 @@ xp2 p2_bridge p2 vdd 0 bench_driver
 xp1 p1_bridge p1 vdd 0 bench_driver
 xp0 p0_bridge p0 vdd 0 bench_driver
 
+* OPERATING POINT
+* Newton alone finds no operating point of the whole core, and ngspice's transient fallback drops the .ic on the
+* filter. So a first run takes the fallback's solution, and nodeset.spice gives it back as hints to later runs,
+* whose operating point then holds the preset filter voltages.
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
-* chgtol and minbreak as in the settling run, for the same reasons.
-.option method=trap klu minbreak=1e-15 chgtol=1e-16
+.nodeset v(xcore.xcp.vbp)={vdd - 0.27} v(xcore.xcp.vdump)={vpreset} v(xcore.xcp.vrep)={vpreset}
+.include nodeset.spice
+* minbreak as in the settling run, for the bridges' breakpoints.
+.option method=trap klu minbreak=1e-15
 .tran 0.5p {tstop} 0 {max_step}
 .control
 run

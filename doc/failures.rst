@@ -1,0 +1,114 @@
+Design failures
+===============
+
+Each entry is something that did not work while the first loop was built, with its cause and the fix.
+
+Ring
+----
+
+Plain binary bank capacitors
+   Steps were 4.3% at the carries against 1.5% for the lowest bit. An off bit keeps part of its capacitor
+   through the switch's drain capacitance and the fixed wire load, and the low bits keep more of theirs. We
+   doubled the stage and sized each capacitor for an exact binary step; the largest step is now 2.8%.
+
+Floor device gated from VDD
+   Drift over temperature was 20%: at −40 °C the floor alone ran the ring above 4.0 GHz. A source-follower level
+   shift on VCTRL left only 6% of span. The header and floor are now gated at their zero-temperature-coefficient
+   points and the keepers stay unstarved, which gives 7.8% drift.
+
+Starved keepers
+   Feeding the keepers through the header made drift worse (16 to 22%), because their weakening when hot is part
+   of the compensation. At 40 fins or more they latch the starved ring, so they are 24 fins.
+
+Ring stuck after a start with ``uic``
+   With every node at 0 V the floor was off and the header fully on, and the keepers held the forced state. The
+   ring benches start from an operating point with the phases held at 0 V instead.
+
+Phase detector and pump
+-----------------------
+
+Dump current steered into the replica node
+   With UP held on, the replica loop rebalanced that node and the up current ran to 236 µA at code 28. The
+   off currents now go to a dump node of their own, held at VCTRL by a follower.
+
+Five-transistor replica amplifier
+   Its output could not reach the up-source gate voltage, so the replica did not track below about 0.25 V. Both
+   input pairs now feed shared folded mirrors, and the amplifiers work across the window.
+
+Forcing VCTRL through R1 at ss
+   R1·C1 alone is 258 ns at ss, so VCTRL needed about 1.75 µs to settle to 0.1%. A second gate ties C1's node
+   straight to the ladder tap.
+
+Ladder gated by FORCE
+   The 16-fin gating switches added about 0.8 kΩ and pulled the high tap to 0.393 V. The 6 kΩ ladder is now
+   always on (82 µW), and its taps are exact.
+
+Static phase error of the first cut
+   The zero-offset charge was worth +11.9 ps and +5.0 ps at the window's ends with weak PFD drivers and one fin a
+   µA in the switches. Stronger drivers, halved up switches and quartered down switches give 0.04 ps and 1.46 ps.
+
+Reset overlap
+   The overlap grew to 61 to 63 ps with the larger drivers. Delay inverters at 40 nm in place of 60 nm give
+   52.7 ps.
+
+Divider
+-------
+
+Charge sharing in the TSPC stages
+   With the clocked transistor at the rail end of the stack, the stack's charge reached the dynamic node and the
+   cell toggled twice. The clocked transistor now sits next to the dynamic node.
+
+Names that differ only in case
+   SPICE names are case-insensitive, so ``mb`` and ``MB`` became one net and the cell stuck at mid-rail. The
+   schematic uses whole-word names.
+
+Bypassed cells left in any state
+   Plain range extension left the bypassed cell where it stopped, so 16, 15, 16 counted 16, 15, 8. Latch clock
+   gates now run a bypassed cell on to the state that starts a count and stop it there; cell 2's gate also
+   waits for cell 3.
+
+P read at the wrong edge
+   Reading P at the start of a cell's modulus pulse left a stale bit in a held cell (31 after 4 counted 19), and
+   EXT driving the modulus gates directly cut the count in progress (16 became 8). A register loads P and EXT on
+   DIVCLK, which adds one count of latency, and each cell reads its bit at its extra-cycle edge.
+
+Leaking precharged node at ff and 125 °C
+   With a 5 ns high phase of FIN, divide-by-3 became divide-by-2. Weak PMOS keepers (1 fin, 40 nm) hold the node.
+
+Modulator and co-simulation
+---------------------------
+
+Nint ahead of X
+   Nint went straight to the ratio map while X waited in the MASH register, so each integer crossing of the
+   spread lost or gained one count. A register on Nint in the modulator's top fixed it, and the RTL bench's
+   per-sample check catches it.
+
+d_cosim output delay
+   d_cosim has its own output delay of 1 ns besides the bridges', so the code reached the divider a nanosecond
+   late. It is set to 20 ps.
+
+Time-step collapse at bridge edges
+   Runs aborted with "Timestep too small" at the first breakpoint after the harness's outputs changed.
+   ``.option minbreak=1e-15`` fixed it.
+
+Time reversal in the behavioural divider
+   A divider that counted every ring edge inside d_cosim fell behind ngspice's time after rejected steps
+   ("time reversal in Icarus Shim VPI"), by up to 18 ps. The settling run now replays the modulator's ratios from
+   a d_state table and takes the divider's output from an oscillator at the ring's frequency over the ratio, so
+   no ring edge is simulated and nothing leaves ngspice.
+
+Loop
+----
+
+Step collapse with the kit's charges
+   With the default ``chgtol`` of 10 fC the step collapsed at quiet kit inverters once it grew past a few ps.
+   ``chgtol=1e-16`` keeps the step control stable and lets the settling run take steps up to 100 ps.
+
+Operating point with d_osc
+   The operating point never converged with d_osc in the circuit, so the settling run starts with ``uic`` from
+   the preset filter voltages, and its first 0.2 ns power the blocks up.
+
+Mean phase error dominated by the modulator
+   Over 50 cycles the raw mean of the PFD's phase error read −17 ps with a standard deviation of 160 ps, which is
+   the modulator's quantization moving the divider edges by whole VCO periods. The lock figure now takes out the
+   offset that the counts themselves give, and the raw mean is printed beside it.
