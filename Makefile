@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss
+.PHONY: all netlists rtl test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
 
 all: netlists rtl
 
@@ -78,3 +78,11 @@ loop-full-tt: all
 loop-preset-ss: all
 	@mkdir -p $(LONG)
 	$(PYTHON) bench/mamvo_bench.py loop-preset ss $(LONG)/loop-preset-ss 2>&1 | tee $(LONG)/loop-preset-ss.log
+
+# PLOTS
+# doc/plots/lock_tt.png comes from the loop bench's settling run at tt, so run the loop bench first.
+LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
+
+plots:
+	@mkdir -p doc/plots
+	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png 0.7

@@ -49,14 +49,16 @@ Findings of the first review
      - A 125-cycle lock run at ss misreads a healthy loop.
      - high
      - At least 200 reference cycles, figures from the last 50, VCTRL preset within 2 mV by open-loop runs.
-     - loop mode: 220 cycles, last 50, preset by secant steps on the ring to within 2 mV. The run at ss with the
-       preset off by ±5 and ±10 mV is the make target ``loop-preset-ss``.
+     - loop mode: 220 cycles, figures from the last 50, preset by secant steps on the ring until the frequency
+       left is worth under 2 mV. The settling run at ss with the preset off by ±5 and ±10 mV is the make target
+       ``loop-preset-ss`` (result in the notes on long runs).
    * - R7
      - 200 transistor cycles take 32 to 50 minutes a corner, past the run limit.
      - medium
      - Two-run form: a behavioural settling run of 200 cycles and ten transistor cycles started in lock.
-     - loop mode prints the CPU seconds per simulated ns of the transistor core; the whole transistor run at tt is
-       the make target ``loop-full-tt``.
+     - loop mode prints the CPU seconds per simulated ns of the transistor core (17.5 at tt, so 220 cycles would
+       take about 3.9 hours); CI uses the two-run form, and the whole transistor run is the make target
+       ``loop-full-tt``.
    * - R8
      - Phase 0 also drove the divider's d2s, so stage 0 carried 15% more load and the I to Q spacing was off by
        2.3 ps before mismatch.
@@ -101,15 +103,18 @@ Cases from a second review
    * - S3
      - P and EXT may reach a cell after it has read them, so a count mixes two ratios.
      - high
-     - State when each cell reads P and EXT; change the ratio at both ends of that window in the div bench.
-     - div mode: ratio changes at the earliest and latest times of the stated window.
+     - A register in the divider loads P and EXT on DIVCLK. They may change from one DIVCLK rising edge until
+       40 ps before the next, and the count that starts at that next edge uses them, one count of latency.
+     - div mode: ratio changes at the earliest and latest times of that window. The flow's earliest and latest
+       constraints on P and EXT come with the logic's flow, which is not built yet.
    * - S4
      - The range rows pass at the ends of the window where calibration, which forces mid VCTRL, ends in error.
      - medium
-     - Not yet decided.
+     - Not decided yet.
      - Open; listed in ``signoff/pending``.
    * - S5
      - The bandwidth trim counts before the forced VCTRL has settled through the ladder and R1.
      - medium
-     - Ladder source resistance bounded so VCTRL settles to 0.1% within 1 µs at ss; a settling wait in the sequencer.
-     - The ladder is sized in ``mamvo_lf``; the sequencer and its bench are not built yet.
+     - The ladder's largest source resistance is 1.5 kΩ·rscale, and FORCE ties C1's node straight to the tap as
+       well as VCTRL; the sequencer must still wait after each FSEL change.
+     - The sequencer and its bench are not built yet; listed in ``signoff/pending``.

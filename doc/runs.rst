@@ -1,0 +1,25 @@
+Long runs
+=========
+
+Runs that take longer than a sign-off bench may are make targets. Each runs on its own at one corner, from the
+corner's entry in ``signoff/mamvo.limits.toml``, and its result is recorded here, failures too. All figures
+come from schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Target
+     - What it runs
+     - Recorded result
+   * - ``test-rtl-long``
+     - The modulator's RTL bench in Verilator, 10^8 samples for each of its main cases.
+     - PASS, 4.3·10^8 samples, output within −3 to +4, largest mean error 1.34 counts, 519 s CPU.
+   * - ``loop-full-tt``
+     - The settling run's 220 reference cycles with every block on transistors and the modulator in d_cosim.
+     - Not run to the end. The loop bench's ten transistor cycles at tt took 17.5 CPU seconds per simulated ns
+       (936 s for 53.5 ns with its operating-point and start runs), so 220 cycles would take about 3.9 CPU hours.
+       That is why CI uses the two-run form.
+   * - ``loop-preset-ss``
+     - The settling run at ss with VCTRL preset 10 and 5 mV below and above lock.
+     - PRESET_SS_RESULT
