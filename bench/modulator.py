@@ -11,19 +11,17 @@ from spicerun import ROOT, BenchError, crossings
 MODULUS = 1 << 20
 RTL = [ROOT / "rtl" / name for name in ("mamvo_mash.sv", "mamvo_ratio_map.sv", "mamvo_modulator.sv")]
 HARNESSES = {"mash_cosim": ROOT / "bench" / "cosim" / "mash_cosim.sv",
-             "divider_behaviour": ROOT / "bench" / "cosim" / "divider_behaviour.sv",
              "ratio_sequence": ROOT / "bench" / "cosim" / "ratio_sequence.sv"}
 
 # an edge in the ratio file and on the wire are the same edge within this
 EDGE_TOLERANCE = 10e-12
 
 
-def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", feedback_delay=None, count=256):
+def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", count=256):
     """Compile a d_cosim harness into FOLDER/HARNESS.vvp with its Nint, X, s1[0] and dither fixed.
 
-    feedback_delay (seconds) is the behavioural divider's delay from the VCO edge to FB. Compile outside the run
-    folder, which spicerun.simulate empties, and pass the result in its extra list; ngspice then loads it by name and
-    the harness writes its ratio file in the run folder.
+    Compile outside the run folder, which spicerun.simulate empties, and pass the result in its extra list; ngspice
+    then loads it by name and the harness writes its ratio file in the run folder.
     """
     if harness not in HARNESSES:
         raise BenchError(f"no harness {harness}; the harnesses are {', '.join(HARNESSES)}")
@@ -32,11 +30,6 @@ def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="r
     if not 0 <= x < MODULUS:
         raise BenchError(f"X {x} is outside 0 to 2^20 - 1")
     parameters = {"NINT": nint, "X": x, "SEED": int(seed), "DITHER": int(bool(dither)), "RATIO_FILE": f'"{ratio_file}"'}
-    if feedback_delay is not None:
-        if harness != "divider_behaviour":
-            raise BenchError(f"{harness} has no feedback delay")
-        parameters["FB_DELAY"] = int(round(feedback_delay / 1e-12))
-
     if harness == "ratio_sequence":
         parameters["COUNT"] = count
     output = Path(folder) / f"{harness}.vvp"
@@ -134,32 +127,10 @@ def check_code(ratios, time, divclk, bits, vdd):
     return int(wire.size)
 
 
-def check_counts(ratios, vco_edges, feedback_edges):
-    """Check that each count from one FB edge to the next spans exactly the ratio launched at the first.
-
-    Edges are times in s. Returns the counts checked.
-    """
-    vco_edges, feedback_edges = np.asarray(vco_edges, float), np.asarray(feedback_edges, float)
-    if feedback_edges.size < 2:
-        raise BenchError("fewer than two FB edges")
-    if feedback_edges.size > ratios.time.size:
-        raise BenchError(f"{feedback_edges.size} FB edges against {ratios.time.size} in the ratio file")
-    shortest = np.min(np.diff(feedback_edges))
-    if np.max(np.abs(feedback_edges - ratios.time[:feedback_edges.size])) > shortest / 2:
-        raise BenchError("the FB edges do not line up with the edges of the ratio file")
-    counts = np.diff(np.searchsorted(vco_edges, feedback_edges, side="right"))
-    launched = ratios.ratio[:counts.size]
-    wrong = np.nonzero(counts != launched)[0]
-    if wrong.size:
-        row = wrong[0]
-        raise BenchError(f"count {row + 1} from {feedback_edges[row] * 1e9:.4f} ns spans {counts[row]} VCO edges, "
-                         f"the ratio file says {launched[row]} ({wrong.size} of {counts.size} counts differ)")
-    return int(counts.size)
-
-
 def ratio_sequence(folder, nint, x, count, seed=1, dither=True):
     """Ratios of the modulator RTL in Icarus: [0] is held in reset, [k] is launched by the k-th edge after it."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     program = compile_harness(folder, "ratio_sequence", nint, x, seed, dither, "sequence.txt", count=count)
     done = subprocess.run(["vvp", "-n", program.name], cwd=folder, capture_output=True, text=True)
     path = folder / "sequence.txt"

@@ -129,40 +129,6 @@ def test_missing_wave_fails(tmp_path):
     with pytest.raises(BenchError):
         modulator.check_code(ratio_file(tmp_path, edges), time, divclk, bits, VDD)
 
-# DIVIDER COUNTS
-
-
-def counted(ratios, vco_period=250e-12, start=20):
-    """VCO edges and the FB edges of a divider that counts each ratio in turn, FB 20 ps after its VCO edge."""
-    vco = vco_period * np.arange(sum(ratios) + start + 40)
-    index = start + np.concatenate([[0], np.cumsum(ratios)])
-    return vco, vco[index] + 20e-12, vco[index]
-
-
-def test_counts_match_the_ratio_file(tmp_path):
-    vco, feedback, logged = counted(SEQUENCE)
-    ratios = ratio_file(tmp_path, logged, SEQUENCE + [16])
-    assert modulator.check_counts(ratios, vco, feedback) == len(SEQUENCE)
-
-
-def test_swapped_counts_fail(tmp_path):
-    swapped = SEQUENCE[:2] + [SEQUENCE[3], SEQUENCE[2]] + SEQUENCE[4:]
-    vco, feedback, logged = counted(swapped)
-    with pytest.raises(BenchError):
-        modulator.check_counts(ratio_file(tmp_path, logged, SEQUENCE + [16]), vco, feedback)
-
-
-def test_counts_one_short_fail(tmp_path):
-    vco, feedback, logged = counted([ratio - 1 for ratio in SEQUENCE])
-    with pytest.raises(BenchError):
-        modulator.check_counts(ratio_file(tmp_path, logged, SEQUENCE + [16]), vco, feedback)
-
-
-def test_a_single_fb_edge_fails(tmp_path):
-    vco, feedback, logged = counted(SEQUENCE)
-    with pytest.raises(BenchError):
-        modulator.check_counts(ratio_file(tmp_path, logged, SEQUENCE + [16]), vco, feedback[:1])
-
 # HARNESS BUILD
 
 
@@ -175,6 +141,22 @@ def test_out_of_range_words_are_refused(tmp_path, nint, x):
 def test_unknown_harness_is_refused(tmp_path):
     with pytest.raises(BenchError):
         modulator.compile_harness(tmp_path, "mash_standard", 16, 1)
+
+# RATIO SEQUENCE
+
+
+def test_ratio_sequence_holds_reset_then_averages_the_word(tmp_path):
+    ratios = modulator.ratio_sequence(tmp_path, 15, 917505, 400)
+    assert ratios.size == 401 and ratios[0] == 16
+    # the summed error over n words stays within a few counts, so the mean is N within 3/n
+    assert abs(ratios[1:].mean() - (15 + 917505 / M)) < 3 / 400
+    assert ratios.min() >= 15 - 5 and ratios.max() <= 15 + 6
+
+
+def test_ratio_sequence_of_another_word_differs(tmp_path):
+    low = modulator.ratio_sequence(tmp_path / "low", 15, M // 4 + 1, 200)
+    high = modulator.ratio_sequence(tmp_path / "high", 15, 917505, 200)
+    assert abs(low[1:].mean() - 15.25) < 3 / 200 and high[1:].mean() > low[1:].mean() + 0.5
 
 # NGSPICE RUNS
 
@@ -210,16 +192,3 @@ def test_demo_deck_carries_the_ratio_file(tmp_path):
     assert modulator.check_code(ratios, table[:, 0], waves["divclk"], waves, VDD) >= 12
     # both EXT codes of 13 to 20 appear, so a stuck EXT bit would show
     assert set(ratios.ext) == {0, 1}
-
-
-def test_behavioural_divider_counts_the_ratio_file(tmp_path):
-    modulator.compile_harness(tmp_path, "divider_behaviour", 16, M // 2)
-    table = run_deck(tmp_path, ROOT / "tests" / "cases" / "divider_behaviour.sp",
-                     {"vdd": VDD, "tstop": "80n", "vco_period": "250p"}, kit=False)
-    ratios = modulator.read_ratios(tmp_path / "ratio.txt")
-    vco = spicerun.crossings(table[:, 0], table[:, 1], VDD / 2)
-    feedback = spicerun.crossings(table[:, 0], table[:, 2], VDD / 2)
-    # the FB wave rises once at time zero before the reset count
-    feedback = feedback[feedback > ratios.time[0] - 100e-12]
-    assert modulator.check_counts(ratios, vco, feedback) >= 12
-    assert len(set(ratios.ratio)) > 1
