@@ -1,5 +1,3 @@
-"""Lock, count and sign figures of a loop run, from edge times and node voltages."""
-
 import numpy as np
 
 from spicerun import BenchError

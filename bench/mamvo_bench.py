@@ -1,5 +1,3 @@
-"""Every command bench of signoff/mamvo.toml, one mode each: python3 bench/mamvo_bench.py MODE."""
-
 import importlib
 
 import spicerun

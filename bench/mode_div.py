@@ -1,5 +1,3 @@
-"""Divider mode: wrong counts of the divider chain, through its d2s, at 1.2 times the ring's highest frequency."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Wandering-spur tracks of the feedforward model for the standard and the modified MASH 1-1-1 at X = 3."""
-
 import sys
 
 import spicerun

@@ -1,5 +1,3 @@
-"""PFD, bias, charge pump and loop filter: pump currents, mismatch and static phase error."""
-
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Ring mode: band cover, overlap, start from equal outputs, and the gain and drift of the lock band."""
-
 import numpy as np
 
 import spicerun

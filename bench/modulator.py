@@ -1,5 +1,3 @@
-"""Modulator co-simulation: the harness build, its ratio file, and the divider code and counts seen in a run."""
-
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Corner, ngspice runs and waveform measurements shared by the bench modes."""
-
 import os
 import re
 import resource

@@ -1,7 +1,3 @@
-"""Feedforward model of the modulator's accumulated quantization error through a second-order distortion, and its
-wandering spurs (Mai and Kennedy, Wandering Spurs in MASH-Based Fractional-N Frequency Synthesizers, sections 2.2.2,
-2.3.3 and 4.3)."""
-
 import argparse
 from dataclasses import dataclass
 

@@ -1,7 +1,3 @@
-"""MASH 1-1-1 divider controllers as integer recursions, the standard one and the one whose third stage feeds back
-e3[n-1] + e3[n-2] (Mai and Kennedy, Wandering Spurs in MASH-Based Fractional-N Frequency Synthesizers, sections 4.1
-and 6.3.1.2)."""
-
 import numpy as np
 from numba import njit
 

@@ -1,5 +1,3 @@
-"""Spectrogram of a uniformly sampled waveform and the wander rate of the spurs that move through it."""
-
 from dataclasses import dataclass
 from pathlib import Path
 
