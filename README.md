@@ -20,7 +20,7 @@ Mamvo is a spread-spectrum quadrature clock generator for a DRAM interface: a ty
 
 ## Results
 
-Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in CI (run CI_RUN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the feedforward rows, which come from the model. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
+Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in CI (run `bash .ci/run` on a clean clone, SIGNOFF OPEN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the feedforward rows, which come from the model. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
 
 | Row | Limit | tt | ss | ff | Source, run | State |
 |---|---|---|---|---|---|---|
@@ -35,20 +35,22 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad mode | not built |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 1.46 | 3.14 | no figure | schematic, pfdcp mode | open |
 | power (power.total_mw) | ≤ 20 mW at tt | | | | power mode | not built |
-| lock_tt_phase (loop.lock_phase_ps) | ≤ 20 ps | LOCK_PHASE | | | schematic, loop mode settling run | LOCK_PHASE_STATE |
-| lock_tt_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | LOCK_FREQ | | | schematic, loop mode settling run | LOCK_FREQ_STATE |
-| lock_tt_count (loop.count_errors) | 0 | LOCK_COUNT | | | schematic, loop mode transistor cycles | LOCK_COUNT_STATE |
-| lock_tt_sign (loop.sign_errors) | 0 | LOCK_SIGN | | | schematic, loop mode transistor cycles | LOCK_SIGN_STATE |
-| lock_phase, lock_frequency, lock_count, lock_sign | as above, every corner | as above | LOOP_SS | LOOP_FF | schematic, loop mode | open |
+| lock_tt_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.16 | | | schematic, loop mode settling run | met |
+| lock_tt_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 42.4 | | | schematic, loop mode settling run | met |
+| lock_tt_count (loop.count_errors) | 0 | 0 of 10 | | | schematic, loop mode transistor cycles | met |
+| lock_tt_sign (loop.sign_errors) | 0 | 0 of 11 | | | schematic, loop mode transistor cycles | met |
+| lock_phase, lock_frequency, lock_count, lock_sign | as above, every corner | as above | 9.39 ps, 22.5 ppm, 0, 0 | no figure: the settling run's operating point does not converge | schematic, loop mode | open |
 | model_agreement (loop.agree_pct) | ≤ 20% | | | | loop mode against the model | not built |
 | wander_standard (ffwander.standard_tracks) | ≥ 1 | 31 | | | model, ffwander mode | met |
 | wander_modified (ffwander.modified_tracks) | 0 | 0 | | | model, ffwander mode | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | | | | logic mode | not built |
 | flow_routing, flow slacks | 0, ≥ 0 ns | | | | flow mode | not built |
 
-The lock rows come from the two-run form of the plan. The settling run has the PFD, bias, pump and filter on transistors, with the ring and divider behavioural: the ring's tuning curve measured at the corner drives an oscillator at the ring's frequency over the ratio, and the ratios are the modulator RTL's own sequence at N = 15.875 (Nint = 15, X = 917,505), with the divider's one count of latency. It runs 220 reference cycles from VCTRL preset within 2 mV of lock and the reference one VCO period late, and takes the figures from the last 50. The phase figure leaves out the offset that the modulator's counts put on each divider edge; the raw mean at the PFD is printed beside it. Ten reference cycles then run with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim, and give the count and sign rows. That transistor run costs 17.5 CPU seconds per simulated ns, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.9 hours; see the notes on long runs.
+![Settling run at tt](doc/plots/lock_tt.png)
 
-CI took CI_MINUTES minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
+The plot comes from the loop bench's settling run at tt in that CI run (`make plots` draws it with bench/plot_lock.py from build/signoff/mamvo/spec/loop/tt/settle). The lock rows come from the two-run form of the plan. The settling run has the PFD, bias, pump and filter on transistors, with the ring and divider behavioural: the ring's tuning curve measured at the corner drives an oscillator at the ring's frequency over the ratio, and the ratios are the modulator RTL's own sequence at N = 15.875 (Nint = 15, X = 917,505), with the divider's one count of latency. The ring's gain at lock is 5.8 GHz/V at tt, against the plan's 3 GHz/V, so the pump code comes out at 14 (about 14 µA). It runs 220 reference cycles from VCTRL preset within 2 mV of lock and the reference one VCO period late, and takes the figures from the last 50. The phase figure leaves out the offset that the modulator's counts put on each divider edge; the raw mean at the PFD is printed beside it. Ten reference cycles then run with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim, and give the count and sign rows. That transistor run cost 16.8 CPU seconds per simulated ns in CI (17.5 in an earlier run), so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.9 hours; see the notes on long runs.
+
+CI took about 36 minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
 
 ## Use
 
