@@ -112,3 +112,21 @@ Mean phase error dominated by the modulator
    Over 50 cycles the raw mean of the PFD's phase error read −17 ps with a standard deviation of 160 ps, which is
    the modulator's quantization moving the divider edges by whole VCO periods. The lock figure now takes out the
    offset that the counts themselves give, and the raw mean is printed beside it.
+
+Pump dead for the first 200 ns of the settling run
+   With ``uic`` and only the filter preset, the pump's amplifiers started from 0 V and took about 200 ns to bias
+   up, so the loop ran open and the phase error swung to 1.5 ns. Then, with the operating point handed over as
+   ``.ic`` but the supply left out, ``uic`` charged the capacitors to the supply as if it were at 0 V and put the
+   up-source gate at 1.13 V. Every node of the front end's own operating point, the supply too, now goes into
+   the ``.ic`` list, and the pump works from the first cycle.
+
+No operating point for the whole core
+   Newton failed on the whole core with EN low, since the pump's amplifiers have no operating point with the
+   bias off, and ngspice's transient fallback ignores the ``.ic`` on the filter. The operating point is now taken
+   with EN high, a first run hands its solution to the later runs as ``.nodeset`` hints (KLU refuses them on
+   nodes that sources drive, which are left out), and a 40 ps low pulse on EN starts the ring.
+
+Pump enabled before the reference
+   The first DIVCLK edge comes before any reference edge and leaves DN high, so a pump enabled from the start
+   would sink for a whole reference period. CPEN now rises 40 ps before the DIVCLK edge that the reference is
+   aligned to.
