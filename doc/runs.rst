@@ -22,4 +22,7 @@ come from schematics.
        That is why CI uses the two-run form.
    * - ``loop-preset-ss``
      - The settling run at ss with VCTRL preset 10 and 5 mV below and above lock.
-     - PRESET_SS_RESULT
+     - Band 4, gain 5.54 GHz/V, preset 0.3272 V, pump code 13. With the preset 10 mV low, 5 mV low and 5 mV
+       high the settling run gave 7.57, 0.80 and 18.2 ps and 62.6, 20.6 and 65.4 ppm, all inside the lock rows'
+       limits. The 10 mV high case did not finish: the session's own 50-minute time-out on the command stopped
+       it, so it has no figure.
