@@ -50,7 +50,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 
 The plot comes from the loop bench's settling run at tt in that CI run (`make plots` draws it with bench/plot_lock.py from build/signoff/mamvo/spec/loop/tt/settle). The lock rows come from the two-run form of the plan. The settling run has the PFD, bias, pump and filter on transistors, with the ring and divider behavioural: the ring's tuning curve measured at the corner drives an oscillator at the ring's frequency over the ratio, and the ratios are the modulator RTL's own sequence at N = 15.875 (Nint = 15, X = 917,505), with the divider's one count of latency. The ring's gain at lock is 5.8 GHz/V at tt, against the plan's 3 GHz/V, so the pump code comes out at 14 (about 14 µA). It runs 220 reference cycles from VCTRL preset within 2 mV of lock and the reference one VCO period late, and takes the figures from the last 50. The phase figure leaves out the offset that the modulator's counts put on each divider edge; the raw mean at the PFD is printed beside it. Ten reference cycles then run with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim, and give the count and sign rows. That transistor run cost 16.8 CPU seconds per simulated ns in CI (17.5 in an earlier run), so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.9 hours; see the notes on long runs.
 
-CI took about 36 minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
+CI took 36 to 38 minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
 
 ## Use
 
