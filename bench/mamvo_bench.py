@@ -1,6 +1,10 @@
 import importlib
+import sys
 
 import spicerun
+
+# The model package sits beside bench/
+sys.path.insert(0, str(spicerun.ROOT))
 
 
 def mode(module):

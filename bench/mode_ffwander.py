@@ -1,9 +1,7 @@
 import sys
 
 import spicerun
-
-sys.path.insert(0, str(spicerun.ROOT))
-from model import ffwander  # noqa: E402
+from model import ffwander
 
 FRACTION = 3
 S1 = 1

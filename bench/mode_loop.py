@@ -7,6 +7,7 @@ import mode_pfdcp
 import mode_ring
 import modulator
 import spicerun
+from model import loopfilter
 from spicerun import BenchError, figure
 
 # FREQUENCY PLAN
@@ -237,7 +238,8 @@ def core(cor, band, vctrl, code, period, cycles, name="core"):
 
     # SIGNS
     # Charge into the filter over each reference cycle, from the two capacitor voltages.
-    c1, c2 = 28e-12 * cor.cscale, 1.2e-12 * cor.cscale
+    loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
+    c1, c2 = loop_filter.c1, loop_filter.c2
     ref_cycles, errors = loopmeasure.phase_errors(ref, counted)
     charge = []
     for begin in ref_cycles:
