@@ -1,5 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 import spicerun
@@ -10,10 +8,20 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 SETTLE_CYCLES = 1
 STEP = 0.5e-12
+MAX_STEP = 10e-12
+BITS = 6
+
+# Unit current at tt, the mean of up and down at code 1 in the middle of the window (schematic, this bench's
+# sweep at tt with the parked pump); every corner's unit must follow it as VDD/Rb
+REFERENCE_UNIT = 0.992202e-6
+REFERENCE_VDD = 0.7
+
+# One sweep a corner serves every user in this process
+SWEEPS = {}
 
 # Icp0 of the loop design, the code the static phase error is read at
 NOMINAL_CODE = 28
-OFFSETS = np.arange(-40, 41, 10) * 1e-12
+OFFSETS = np.arange(-30, 31, 15) * 1e-12
 
 
 # PUMP CURRENTS
@@ -25,20 +33,36 @@ def code_bits(code):
 
 
 def sweep_currents(table):
-    """Control voltage and the up, down and idle currents of a sweep table, each positive into VCTRL for up."""
-    if table.ndim != 2 or table.shape[1] != 4:
-        raise BenchError("a pump sweep needs the control voltage and three currents")
+    """Control voltage, the up and down currents of each bit (rows bit 0 to 5) and the idle current, positive into VCTRL for up."""
+    if table.ndim != 2 or table.shape[1] != 2 + 2 * BITS:
+        raise BenchError(f"a pump sweep needs the control voltage and {2 * BITS + 1} currents")
     vctrl = table[:, 0]
-    up, down, idle = -table[:, 1], table[:, 2], -table[:, 3]
+    up, down, idle = -table[:, 1:-1:2].T, table[:, 2:-1:2].T, -table[:, -1]
     if np.any(np.diff(vctrl) <= 0):
         raise BenchError("the pump sweep's control voltage does not rise")
     return vctrl, up, down, idle
 
 
-def pump_sweep(cor, code):
-    """Up, down and idle currents in A over the control window at one code."""
-    run = spicerun.simulate(cor, "pfdcp_dc", f"sweep_code{code}", code_bits(code))
-    return sweep_currents(run.table("sweep.txt"))
+def code_currents(bits, codes):
+    """Currents of whole codes from the currents of their bits, one row a code."""
+    bits = np.asarray(bits, float)
+    if bits.ndim != 2 or bits.shape[0] != BITS:
+        raise BenchError(f"code currents need one row for each of the {BITS} bits")
+    weights = np.array([[(code >> bit) & 1 for bit in range(BITS)] for code in codes], float)
+    return weights @ bits
+
+
+def pump_sweep(cor):
+    """Bit currents over the control window, and the idle pump's bias nodes as .ic lines; one run a corner."""
+    key = str(cor.folder)
+    if key not in SWEEPS:
+        run = spicerun.simulate(cor, "pfdcp_dc", "sweep")
+        nodes = run.table("nodes.txt")
+        names = (run.folder / "nodes.txt").read_text().split("\n")[0].split()[1:]
+        if len(names) != nodes.shape[1] - 1:
+            raise BenchError("the node file's names do not match its columns")
+        SWEEPS[key] = (sweep_currents(run.table("sweep.txt")), nodes, names)
+    return SWEEPS[key]
 
 
 def at_voltage(vctrl, current, voltage):
@@ -47,12 +71,26 @@ def at_voltage(vctrl, current, voltage):
     return float(np.interp(voltage, vctrl, current))
 
 
+def middle(cor):
+    low, high = spicerun.window(cor.vdd)
+    return (low + high) / 2
+
+
 def pump_current(cor, code):
     """Measured up and down currents in A at the middle of the control window."""
-    low, high = spicerun.window(cor.vdd)
-    vctrl, up, down, _ = pump_sweep(cor, code)
-    middle = (low + high) / 2
-    return at_voltage(vctrl, up, middle), at_voltage(vctrl, down, middle)
+    (vctrl, up, down, _), _, _ = pump_sweep(cor)
+    up, down = code_currents(up, [code])[0], code_currents(down, [code])[0]
+    return at_voltage(vctrl, up, middle(cor)), at_voltage(vctrl, down, middle(cor))
+
+
+def tracking_pct(units, reference):
+    """Worst share by which unit currents miss the reference unit, signed, in %."""
+    units = np.asarray(units, float)
+    if reference <= 0 or units.size == 0 or not np.all(np.isfinite(units)):
+        raise BenchError("tracking needs finite unit currents and a positive reference")
+    if np.any(units <= 0):
+        raise BenchError("a pump current is zero or of the wrong sign")
+    return worst(units / reference - 1) * 100
 
 
 def mismatch_pct(up, down):
@@ -64,6 +102,16 @@ def mismatch_pct(up, down):
     if np.any(mean <= 0):
         raise BenchError("a pump current is zero or of the wrong sign")
     return float(np.max(np.abs(up - down) / mean) * 100)
+
+
+def bias_hints(cor, vctrl):
+    """.ic lines for the front end's bias and pump amplifiers, from the idle pump of the sweep at this VCTRL."""
+    _, nodes, names = pump_sweep(cor)
+    lines = []
+    for column, name in enumerate(names, start=1):
+        node = name[2:-1].replace("xbias_off.", "xbias.").replace("xpump_off.", "xpump.").replace("ibias_off", "ibias")
+        lines.append(f".ic v({node})={at_voltage(nodes[:, 0], nodes[:, column], vctrl):.6g}")
+    return "\n".join(lines) + "\n"
 
 
 # CHARGE AGAINST OFFSET
@@ -124,9 +172,11 @@ def front_end(cor, vctrl, offsets):
     source = cor.folder / "sources" / name / "feedback.spice"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(feedback_source(offsets, cor.vdd))
+    hints = source.parent / "bias.spice"
+    hints.write_text(bias_hints(cor, vctrl))
     stop = FIRST_EDGE - 1e-9 + (SETTLE_CYCLES + len(offsets)) * PERIOD + 20e-12
-    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", **code_bits(NOMINAL_CODE)}
-    run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source], stop=stop)
+    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", "tmax": f"{MAX_STEP:.3g}", **code_bits(NOMINAL_CODE)}
+    run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
     table = run.table()
     if table.shape[1] != 6:
         raise BenchError(f"{name}: the wave file holds {table.shape[1]} columns, not 6")
@@ -173,20 +223,27 @@ def run():
     cor = spicerun.corner()
     low, high = spicerun.window(cor.vdd)
 
-    # Pump currents from DC sweeps
-    vctrl, up, down, idle = pump_sweep(cor, NOMINAL_CODE)
-    unit_up, unit_down = pump_current(cor, 1)
-    middle = (low + high) / 2
-    spicerun.figure("unit_ua", (unit_up + unit_down) / 2 * 1e6)
-    spicerun.figure("unit_up_ua", unit_up * 1e6)
-    spicerun.figure("unit_down_ua", unit_down * 1e6)
-    spicerun.figure("icp_nominal_ua", (at_voltage(vctrl, up, middle) + at_voltage(vctrl, down, middle)) / 2 * 1e6)
-    spicerun.figure("mismatch_pct", mismatch_pct(up, down))
+    # Pump currents from one DC sweep of the bits
+    (vctrl, up, down, idle), _, _ = pump_sweep(cor)
+    codes = np.arange(1, 2 ** BITS)
+    up_codes, down_codes = code_currents(up, codes), code_currents(down, codes)
+    at_middle = lambda currents: np.array([at_voltage(vctrl, row, middle(cor)) for row in currents])
+    up_units, down_units = at_middle(up_codes) / codes, at_middle(down_codes) / codes
+    reference = REFERENCE_UNIT * (cor.vdd / REFERENCE_VDD) / cor.rscale
+    spicerun.figure("unit_ua", (up_units[0] + down_units[0]) / 2 * 1e6)
+    spicerun.figure("unit_up_ua", up_units[0] * 1e6)
+    spicerun.figure("unit_down_ua", down_units[0] * 1e6)
+    spicerun.figure("unit_reference_ua", reference * 1e6)
+    spicerun.figure("unit_tracking_up_pct", tracking_pct(up_units, reference))
+    spicerun.figure("unit_tracking_down_pct", tracking_pct(down_units, reference))
+    spicerun.figure("unit_tracking_pct", tracking_pct(np.concatenate((up_units, down_units)), reference))
+    nominal = NOMINAL_CODE - 1
+    spicerun.figure("icp_nominal_ua", (up_units[nominal] + down_units[nominal]) / 2 * NOMINAL_CODE * 1e6)
+    spicerun.figure("mismatch_pct", mismatch_pct(up_codes, down_codes))
     spicerun.figure("leakage_na", abs(worst(idle)) * 1e9)
 
-    # Static phase error at both window ends, two runs at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ends = list(pool.map(lambda voltage: front_end(cor, voltage, OFFSETS), (low, high)))
+    # Static phase error at both window ends, one run after the other
+    ends = [front_end(cor, voltage, OFFSETS) for voltage in (low, high)]
     errors = []
     for label, (table, offsets) in zip(("low", "high"), ends):
         charges = cycle_charges(table[:, 0], table[:, 1], len(offsets))

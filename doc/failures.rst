@@ -51,6 +51,28 @@ Reset overlap
    The overlap grew to 61 to 63 ps with the larger drivers. Delay inverters at 40 nm in place of 60 nm give
    52.7 ps.
 
+Off bits leaking into VCTRL at 125 °C
+   At ss the unit measured 1.30 µA up and 1.00 µA down at code 1, against 0.79 µA from VDD/Rb. The enable
+   switches of the five off bits (124 fins a side) leak about 4 nA a fin at 125 °C, and their sources and
+   steering switches carried it to VCTRL. An off bit's sources now have their gates turned off and sit parked
+   at the dump node, so the unit follows VDD/Rb within 2% at every corner and code.
+
+Front-end operating point at −40 °C
+   At ff Newton ended in NaN on the PFD and pump deck with or without the pump's hints, and gmin, source and
+   transient stepping all failed. At tt it settled the PFD's reset loop (five inversions) at mid-rail. A
+   supply ramp with uic does start, but the bias takes about 100 ns to slew its 1 pF compensation node and the
+   replica longer. The deck now starts with uic from the reset state of the PFD and the bias and amplifier
+   node voltages that the DC sweep found at the same corner and VCTRL.
+
+Capacitors to VDD under uic
+   With uic the supply node started at 0 V, so the bias and replica gates, whose capacitors return to VDD,
+   began 0.73 V above their set values. The supplies get their own .ic.
+
+Time steps past 0.5 ps
+   With the trapezoidal rule, maximum steps of 2 to 20 ps ended in a collapsed step at the drivers' edges,
+   with chgtol at 0.1 fC or not. Gear with 10 ps steps holds at every corner and cuts the front end's run from
+   about 7 CPU minutes to under half a minute.
+
 Divider
 -------
 

@@ -27,29 +27,69 @@ def pump_wave(widths, amplitude=28e-6, leakage=10e-9, step=0.5e-12):
 # PUMP SWEEP
 
 
-def test_sweep_reads_each_current_with_its_sign():
-    vctrl, up, down, idle = mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt"))
-    assert vctrl == pytest.approx([0.15, 0.25, 0.35, 0.45, 0.55])
-    assert up[0] == pytest.approx(25.7e-6)
-    assert down[0] == pytest.approx(25.6e-6)
-    assert idle[-1] == pytest.approx(-0.16e-9)
+def bits_table():
+    return read_table(CASES / "pump_bits.txt")
+
+
+def test_sweep_reads_each_bit_with_its_sign():
+    vctrl, up, down, idle = mode_pfdcp.sweep_currents(bits_table())
+    assert vctrl == pytest.approx([0.15, 0.35, 0.55])
+    assert up.shape == down.shape == (6, 3)
+    assert up[0] == pytest.approx([0.95e-6, 1.00e-6, 1.02e-6])
+    assert up[1, 1] == pytest.approx(2.08e-6)
+    assert down[5, 0] == pytest.approx(32 * 0.96e-6)
+    assert idle == pytest.approx([-2e-12, 1e-11, 5e-11])
 
 
 def test_garbled_sweep_fails():
     with pytest.raises(BenchError):
-        read_table(CASES / "pump_sweep_garbled.txt")
+        read_table(CASES / "pump_bits_garbled.txt")
 
 
 def test_sweep_with_a_missing_column_fails():
     with pytest.raises(BenchError):
-        mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt")[:, :3])
+        mode_pfdcp.sweep_currents(bits_table()[:, :-1])
 
 
 def test_value_at_mid_window():
-    vctrl, up, _, _ = mode_pfdcp.sweep_currents(read_table(CASES / "pump_sweep.txt"))
-    assert mode_pfdcp.at_voltage(vctrl, up, 0.30) == pytest.approx(27.45e-6)
+    vctrl, up, _, _ = mode_pfdcp.sweep_currents(bits_table())
+    assert mode_pfdcp.at_voltage(vctrl, up[1], 0.25) == pytest.approx(2.03e-6)
     with pytest.raises(BenchError):
-        mode_pfdcp.at_voltage(vctrl, up, 0.60)
+        mode_pfdcp.at_voltage(vctrl, up[1], 0.60)
+
+
+def test_code_currents_add_their_bits():
+    _, up, _, _ = mode_pfdcp.sweep_currents(bits_table())
+    currents = mode_pfdcp.code_currents(up, [1, 2, 5, 63])
+    assert currents[:, 1] == pytest.approx([1e-6, 2.08e-6, 5e-6, 63.08e-6])
+    with pytest.raises(BenchError):
+        mode_pfdcp.code_currents(up[:5], [1])
+
+
+def test_tracking_is_the_worst_code_in_either_order():
+    vctrl, up, _, _ = mode_pfdcp.sweep_currents(bits_table())
+    codes = np.arange(1, 64)
+    units = mode_pfdcp.code_currents(up, codes)[:, 1] / codes
+    assert mode_pfdcp.tracking_pct(units, 1e-6) == pytest.approx(4.0)
+    assert mode_pfdcp.tracking_pct(units[::-1], 1e-6) == pytest.approx(4.0)
+    assert mode_pfdcp.tracking_pct([0.97e-6, 1.02e-6], 1e-6) == pytest.approx(-3.0)
+    assert mode_pfdcp.tracking_pct([1.02e-6, 0.97e-6], 1e-6) == pytest.approx(-3.0)
+    assert mode_pfdcp.tracking_pct([0.5e-6], 1e-6) == pytest.approx(-50.0)
+
+
+def test_tracking_rejects_a_dead_or_garbled_pump():
+    for units in ([1e-6, 0.0], [1e-6, -1e-6], [1e-6, np.nan], []):
+        with pytest.raises(BenchError):
+            mode_pfdcp.tracking_pct(units, 1e-6)
+    with pytest.raises(BenchError):
+        mode_pfdcp.tracking_pct([1e-6], 0.0)
+
+
+def test_mismatch_over_codes_and_window():
+    _, up, down, _ = mode_pfdcp.sweep_currents(bits_table())
+    codes = np.arange(1, 64)
+    worst = mode_pfdcp.mismatch_pct(mode_pfdcp.code_currents(up, codes), mode_pfdcp.code_currents(down, codes))
+    assert worst == pytest.approx(0.10 / 2.07 * 100, rel=1e-6)
 
 
 def test_mismatch_is_the_worst_point_in_either_order():
@@ -160,3 +200,16 @@ def test_feedback_edges_follow_the_offsets():
 def test_an_offset_past_a_quarter_period_fails():
     with pytest.raises(BenchError):
         mode_pfdcp.feedback_source([1.2e-9], 0.7)
+
+
+# START OF THE FRONT END
+
+
+def test_bias_hints_rename_and_interpolate(tmp_path, monkeypatch):
+    cor = type("Corner", (), {"folder": tmp_path})()
+    nodes = np.array([[0.15, 0.40, 0.10], [0.55, 0.44, 0.50]])
+    names = ["v(xbias_off.pgate)", "v(xpump_off.vdump)"]
+    monkeypatch.setitem(mode_pfdcp.SWEEPS, str(tmp_path), (None, nodes, names))
+    assert mode_pfdcp.bias_hints(cor, 0.25).split("\n")[:2] == [".ic v(xbias.pgate)=0.41", ".ic v(xpump.vdump)=0.2"]
+    with pytest.raises(BenchError):
+        mode_pfdcp.bias_hints(cor, 0.60)
