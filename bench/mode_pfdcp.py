@@ -8,6 +8,8 @@ FIRST_EDGE = 1e-9
 EDGE = 20e-12
 SETTLE_CYCLES = 1
 STEP = 0.5e-12
+# At tt and the window's high end, 10 ps steps put the static phase error at 2.50 ps against 1.94 ps with 1 ps
+# steps (2 ps steps: 1.88), for a fifth of the CPU time
 MAX_STEP = 10e-12
 BITS = 6
 
@@ -53,7 +55,7 @@ def code_currents(bits, codes):
 
 
 def pump_sweep(cor):
-    """Bit currents over the control window, and the idle pump's bias nodes as .ic lines; one run a corner."""
+    """Bit currents over the control window and the idle pump's bias node voltages; one run a corner."""
     key = str(cor.folder)
     if key not in SWEEPS:
         run = spicerun.simulate(cor, "pfdcp_dc", "sweep")
