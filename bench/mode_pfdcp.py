@@ -13,8 +13,8 @@ STEP = 0.5e-12
 MAX_STEP = 10e-12
 BITS = 6
 
-# Unit current at tt, the mean of up and down at code 1 in the middle of the window (schematic, this bench's
-# sweep at tt with the parked pump); every corner's unit must follow it as VDD/Rb
+# Unit current at tt, the mean of up and down at code 1 in the middle of the window, as this bench printed it
+# (unit_ua) at tt on the schematic with the parked pump; every corner's unit must follow it as VDD/Rb
 REFERENCE_UNIT = 0.992202e-6
 REFERENCE_VDD = 0.7
 
