@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
+.PHONY: all netlists rtl lint model-lib test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
 
 all: netlists rtl
 
@@ -50,6 +50,28 @@ test-rtl: rtl
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/icarus.log
 	$(VERILATOR_BENCH) | tee $(BUILD)/rtl/verilator.log
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/verilator.log
+
+# MODEL LIBRARY
+# The Verilated mamvo_ctrl and its C interface in one shared library, which the model calls through
+# ctypes. Everything is compiled with -fPIC -O2.
+CTRL_RTL := $(sort $(wildcard rtl/*.sv))
+MODEL_OBJ := $(BUILD)/model/obj
+MODEL_LIB := $(BUILD)/model/libmamvo_ctrl.so
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
+MODEL_FLAGS := OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2
+
+model-lib: $(MODEL_LIB)
+
+$(MODEL_LIB): $(CTRL_RTL) model/ctrl_lib.cpp
+	@mkdir -p $(MODEL_OBJ)
+	verilator --cc -Wall --top-module mamvo_ctrl -Mdir $(MODEL_OBJ) -CFLAGS -fPIC $(CTRL_RTL) >$(BUILD)/model/build.log
+	$(MAKE) -j 2 -C $(MODEL_OBJ) -f Vmamvo_ctrl.mk $(MODEL_FLAGS) Vmamvo_ctrl__ALL.a libverilated.a >>$(BUILD)/model/build.log
+	$(CXX) -std=c++17 -shared -fPIC -O2 -I$(MODEL_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
+	  model/ctrl_lib.cpp $(MODEL_OBJ)/Vmamvo_ctrl__ALL.a $(MODEL_OBJ)/libverilated.a -pthread -o $@
+
+# LINT
+lint:
+	verilator --lint-only -Wall --top-module mamvo_ctrl $(CTRL_RTL)
 
 test-rtl-long: rtl
 	$(VERILATOR_BENCH) +samples=100000000 | tee $(BUILD)/rtl/verilator-long.log

@@ -8,6 +8,7 @@ module mamvo_mash #(
   input  logic [WIDTH-1:0]        x,        // fraction X
   input  logic                    dither_en,
   input  logic                    seed,     // s1[0], held while in reset
+  input  logic                    hold,     // clears the state as reset does, y = 0
   output logic signed [3:0]       y         // -5 to +6
 );
 
@@ -60,6 +61,17 @@ module mamvo_mash #(
   // REGISTERS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      e1         <= '0;
+      e2         <= '0;
+      e3         <= '0;
+      e3_delayed <= '0;
+      y2_last    <= 1'b0;
+      y3_last    <= 2'd0;
+      y3_before  <= 2'd0;
+      primed     <= 1'b0;
+      lfsr       <= 23'h5a5a5a;
+      y          <= 4'sd0;
+    end else if (hold) begin
       e1         <= '0;
       e2         <= '0;
       e3         <= '0;

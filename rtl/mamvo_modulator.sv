@@ -7,6 +7,7 @@ module mamvo_modulator (
   input  logic [19:0] x,
   input  logic        dither_en,
   input  logic        seed,       // s1[0]
+  input  logic        hold,       // integer mode, ratio Nint
   output logic [3:0]  p,
   output logic [1:0]  ext,
   output logic [4:0]  ratio
@@ -31,6 +32,7 @@ module mamvo_modulator (
     .x         (x),
     .dither_en (dither_en),
     .seed      (seed),
+    .hold      (hold),
     .y         (y)
   );
 

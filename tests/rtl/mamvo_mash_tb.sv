@@ -21,6 +21,7 @@ module mamvo_mash_tb;
   logic [19:0] x = '0;
   logic        dither_en = 1'b0;
   logic        seed = 1'b0;
+  logic        hold = 1'b0;
   logic [3:0]  p;
   logic [1:0]  ext;
   logic [4:0]  ratio;
@@ -32,6 +33,7 @@ module mamvo_mash_tb;
     .x         (x),
     .dither_en (dither_en),
     .seed      (seed),
+    .hold      (hold),
     .p         (p),
     .ext       (ext),
     .ratio     (ratio)

@@ -1,0 +1,135 @@
+// C interface to the Verilated mamvo_ctrl, one global instance, for the model's ctypes calls.
+
+#include <memory>
+
+#include "Vmamvo_ctrl.h"
+#include "verilated.h"
+
+namespace {
+
+std::unique_ptr<VerilatedContext> context;
+std::unique_ptr<Vmamvo_ctrl> control;
+
+// DIVIDER COUNT
+// EXT = 00 counts 16 + P, 01 counts 8 + P[2:0], 11 counts 4 + P[1:0]; a code the map never gives
+// reads as 0.
+int divider_ratio() {
+  int p = control->p;
+  switch (control->ext) {
+    case 0: return 16 + p;
+    case 1: return p < 8 ? 8 + p : 0;
+    case 3: return p < 4 ? 4 + p : 0;
+    default: return 0;
+  }
+}
+
+void ref_cycle() {
+  control->ref_clk = 1;
+  control->eval();
+  control->ref_clk = 0;
+  control->eval();
+}
+
+void div_cycle() {
+  control->div_clk = 1;
+  control->eval();
+  control->div_clk = 0;
+  control->eval();
+}
+
+}  // namespace
+
+extern "C" {
+
+int ctrl_outputs(void) {
+  return control->band | control->icp << 6 | control->cpen << 12 | control->force_vctrl << 13 |
+         control->fsel << 14 | control->en << 16 | control->locked << 17 | control->lol << 18 |
+         control->error << 19;
+}
+
+void ctrl_reset(int rst_n) {
+  control->rst_n = rst_n ? 1 : 0;
+  control->eval();
+}
+
+void ctrl_init(void) {
+  if (!control) {
+    context = std::make_unique<VerilatedContext>();
+    control = std::make_unique<Vmamvo_ctrl>(context.get());
+  }
+  control->ref_clk = 0;
+  control->div_clk = 0;
+  control->psel = 0;
+  control->penable = 0;
+  control->pwrite = 0;
+  control->paddr = 0;
+  control->pwdata = 0;
+  // The reset is asynchronous, so it must fall to act.
+  control->rst_n = 1;
+  control->eval();
+  control->rst_n = 0;
+  control->eval();
+  for (int cycle = 0; cycle < 4; cycle++) {
+    ref_cycle();
+    div_cycle();
+  }
+  // Two edges of each clock then carry the release through the synchronisers, so that both
+  // domains are out of reset on return.
+  control->rst_n = 1;
+  control->eval();
+  for (int cycle = 0; cycle < 2; cycle++) {
+    ref_cycle();
+    div_cycle();
+  }
+}
+
+int ctrl_ref_edge(void) {
+  ref_cycle();
+  return ctrl_outputs();
+}
+
+int ctrl_div_edge(void) {
+  div_cycle();
+  return divider_ratio();
+}
+
+int ctrl_div_run(int count, int *ratios) {
+  for (int cycle = 0; cycle < count; cycle++) {
+    div_cycle();
+    ratios[cycle] = divider_ratio();
+  }
+  return 0;
+}
+
+void ctrl_apb_write(int address, unsigned int data) {
+  control->psel = 1;
+  control->penable = 0;
+  control->pwrite = 1;
+  control->paddr = address & 0x3f;
+  control->pwdata = data;
+  ref_cycle();
+  control->penable = 1;
+  ref_cycle();
+  control->psel = 0;
+  control->penable = 0;
+  control->pwrite = 0;
+  control->eval();
+}
+
+unsigned int ctrl_apb_read(int address) {
+  control->psel = 1;
+  control->penable = 0;
+  control->pwrite = 0;
+  control->paddr = address & 0x3f;
+  ref_cycle();
+  control->penable = 1;
+  control->eval();
+  unsigned int data = control->prdata;
+  ref_cycle();
+  control->psel = 0;
+  control->penable = 0;
+  control->eval();
+  return data;
+}
+
+}  // extern "C"
