@@ -16,7 +16,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 
 
 .PHONY: all netlists rtl lint model-lib test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
 
-all: netlists rtl
+all: netlists rtl model-lib
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -31,11 +31,13 @@ $(BUILD)/spice/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym xschem/xsch
 # The modulator bench runs in both simulators. Icarus is about 200 times slower, so it checks the same
 # cases over fewer samples; Verilator runs the full 10^6 a case, and test-rtl-long runs 10^8.
 RTL := rtl/mamvo_mash.sv rtl/mamvo_ratio_map.sv rtl/mamvo_modulator.sv
+CTRL_RTL := $(sort $(wildcard rtl/*.sv))
 RTL_BENCH := tests/rtl/mamvo_mash_tb.sv
 ICARUS_BENCH := $(BUILD)/rtl/icarus/mamvo_mash_tb.vvp
 VERILATOR_BENCH := $(BUILD)/rtl/verilator/Vmamvo_mash_tb
+RESET_BENCH := $(BUILD)/rtl/icarus/mamvo_ctrl_reset_tb.vvp
 
-rtl: $(ICARUS_BENCH) $(VERILATOR_BENCH)
+rtl: $(ICARUS_BENCH) $(VERILATOR_BENCH) $(RESET_BENCH)
 
 $(ICARUS_BENCH): $(RTL) $(RTL_BENCH)
 	@mkdir -p $(dir $@)
@@ -45,7 +47,16 @@ $(VERILATOR_BENCH): $(RTL) $(RTL_BENCH)
 	@mkdir -p $(dir $@)
 	verilator --binary --timing -Wall --timescale 1ns/1ps -j 2 --top-module mamvo_mash_tb -Mdir $(dir $@) $(RTL) $(RTL_BENCH) >$(dir $@)build.log
 
-test-rtl: rtl
+$(RESET_BENCH): $(CTRL_RTL) tests/rtl/mamvo_ctrl_reset_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(CTRL_RTL) tests/rtl/mamvo_ctrl_reset_tb.sv
+
+lint:
+	verilator --lint-only -Wall --top-module mamvo_ctrl $(CTRL_RTL)
+
+test-rtl: rtl lint
+	vvp -n $(RESET_BENCH) | tee $(BUILD)/rtl/reset.log
+	@grep -q '^BENCH PASS' $(BUILD)/rtl/reset.log
 	vvp -n $(ICARUS_BENCH) +samples=50000 | tee $(BUILD)/rtl/icarus.log
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/icarus.log
 	$(VERILATOR_BENCH) | tee $(BUILD)/rtl/verilator.log
@@ -54,7 +65,6 @@ test-rtl: rtl
 # MODEL LIBRARY
 # The Verilated mamvo_ctrl and its C interface in one shared library, which the model calls through
 # ctypes. Everything is compiled with -fPIC -O2.
-CTRL_RTL := $(sort $(wildcard rtl/*.sv))
 MODEL_OBJ := $(BUILD)/model/obj
 MODEL_LIB := $(BUILD)/model/libmamvo_ctrl.so
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
@@ -68,10 +78,6 @@ $(MODEL_LIB): $(CTRL_RTL) model/ctrl_lib.cpp
 	$(MAKE) -j 2 -C $(MODEL_OBJ) -f Vmamvo_ctrl.mk $(MODEL_FLAGS) Vmamvo_ctrl__ALL.a libverilated.a >>$(BUILD)/model/build.log
 	$(CXX) -std=c++17 -shared -fPIC -O2 -I$(MODEL_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
 	  model/ctrl_lib.cpp $(MODEL_OBJ)/Vmamvo_ctrl__ALL.a $(MODEL_OBJ)/libverilated.a -pthread -o $@
-
-# LINT
-lint:
-	verilator --lint-only -Wall --top-module mamvo_ctrl $(CTRL_RTL)
 
 test-rtl-long: rtl
 	$(VERILATOR_BENCH) +samples=100000000 | tee $(BUILD)/rtl/verilator-long.log

@@ -29,7 +29,7 @@ MODES = {
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
-    "logic": unbuilt("logic"),
+    "logic": mode("mode_logic"),
     "flow": unbuilt("flow"),
 }
 
