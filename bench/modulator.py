@@ -7,7 +7,7 @@ import numpy as np
 from spicerun import ROOT, BenchError, crossings
 
 MODULUS = 1 << 20
-RTL = [ROOT / "rtl" / name for name in ("mamvo_mash.sv", "mamvo_ratio_map.sv", "mamvo_modulator.sv")]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESSES = {"mash_cosim": ROOT / "bench" / "cosim" / "mash_cosim.sv",
              "ratio_sequence": ROOT / "bench" / "cosim" / "ratio_sequence.sv"}
 
@@ -15,8 +15,11 @@ HARNESSES = {"mash_cosim": ROOT / "bench" / "cosim" / "mash_cosim.sv",
 EDGE_TOLERANCE = 10e-12
 
 
-def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", count=256):
-    """Compile a d_cosim harness into FOLDER/HARNESS.vvp with its Nint, X, s1[0] and dither fixed.
+def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", count=256, band=32, icp=28):
+    """Compile a harness of mamvo_ctrl into FOLDER/HARNESS.vvp with its Nint, X, s1[0] and dither fixed.
+
+    The harnesses set these, and the band and pump codes, as register reset values with calibration
+    bypassed, and run REF from DIVCLK.
 
     Compile outside the run folder, which spicerun.simulate empties, and pass the result in its extra list; ngspice
     then loads it by name and the harness writes its ratio file in the run folder.
@@ -27,7 +30,10 @@ def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="r
         raise BenchError(f"Nint {nint} is outside 12 to 19")
     if not 0 <= x < MODULUS:
         raise BenchError(f"X {x} is outside 0 to 2^20 - 1")
-    parameters = {"NINT": nint, "X": x, "SEED": int(seed), "DITHER": int(bool(dither)), "RATIO_FILE": f'"{ratio_file}"'}
+    if not (0 <= band < 64 and 0 <= icp < 64):
+        raise BenchError(f"band {band} or pump code {icp} is outside 0 to 63")
+    parameters = {"NINT": nint, "X": x, "SEED": int(seed), "DITHER": int(bool(dither)), "BAND": band, "ICP": icp,
+                  "RATIO_FILE": f'"{ratio_file}"'}
     if harness == "ratio_sequence":
         parameters["COUNT"] = count
     output = Path(folder) / f"{harness}.vvp"
@@ -126,7 +132,11 @@ def check_code(ratios, time, divclk, bits, vdd):
 
 
 def ratio_sequence(folder, nint, x, count, seed=1, dither=True):
-    """Ratios of the modulator RTL in Icarus: [0] is held in reset, [k] is launched by the k-th edge after it."""
+    """Ratios of the control logic in Icarus: [0] is held in reset, [k] is launched by the k-th edge after it.
+
+    Lines 1 to 3 hold 16 as well: two edges release the synchronised reset, and the first ratio out of it
+    carries no modulator output yet.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     program = compile_harness(folder, "ratio_sequence", nint, x, seed, dither, "sequence.txt", count=count)

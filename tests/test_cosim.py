@@ -138,6 +138,12 @@ def test_out_of_range_words_are_refused(tmp_path, nint, x):
         modulator.compile_harness(tmp_path, "mash_cosim", nint, x)
 
 
+@pytest.mark.parametrize("band, icp", [(64, 28), (32, -1)])
+def test_out_of_range_codes_are_refused(tmp_path, band, icp):
+    with pytest.raises(BenchError):
+        modulator.compile_harness(tmp_path, "mash_cosim", 16, 0, band=band, icp=icp)
+
+
 def test_unknown_harness_is_refused(tmp_path):
     with pytest.raises(BenchError):
         modulator.compile_harness(tmp_path, "mash_standard", 16, 1)
@@ -147,7 +153,8 @@ def test_unknown_harness_is_refused(tmp_path):
 
 def test_ratio_sequence_holds_reset_then_averages_the_word(tmp_path):
     ratios = modulator.ratio_sequence(tmp_path, 15, 917505, 400)
-    assert ratios.size == 401 and ratios[0] == 16
+    # reset, two edges of the reset synchroniser, and the first ratio out of reset
+    assert ratios.size == 401 and list(ratios[:4]) == [16] * 4 and ratios[4] != 16
     # the summed error over n words stays within a few counts, so the mean is N within 3/n
     assert abs(ratios[1:].mean() - (15 + 917505 / M)) < 3 / 400
     assert ratios.min() >= 15 - 5 and ratios.max() <= 15 + 6
