@@ -33,12 +33,12 @@ Findings of the first review
      - A 64-cycle lock window misses a 1.1% frequency error, so loss of lock is never flagged.
      - high
      - Running count of REF minus DIVCLK edges with loss of lock at ±2.
-     - logic bench cases: not built yet.
+     - ``mamvo_lockdet`` holds the running count. Logic bench cases: not built yet.
    * - R4
      - Calibration that cannot succeed hangs the sequencer.
      - medium
      - Error state with a status code on four conditions.
-     - logic bench cases: not built yet.
+     - ``mamvo_seq`` error codes 1 to 4. Logic bench cases: not built yet.
    * - R5
      - Pump current sized by the approximate loop gain puts bandwidth and phase margin out at the passive corners.
      - medium
@@ -117,4 +117,5 @@ Cases from a second review
      - medium
      - The ladder's largest source resistance is 1.5 kΩ·rscale, and FORCE ties C1's node straight to the tap as
        well as VCTRL; the sequencer must still wait after each FSEL change.
-     - The sequencer and its bench are not built yet; listed in ``signoff/pending``.
+     - Every count waits 160 REF cycles (10.6 time constants at rscale and cscale 1.2) before its window opens.
+       The logic bench's model of the settling is not built yet.

@@ -97,6 +97,14 @@ Time reversal in the behavioural divider
    a d_state table and takes the divider's output from an oscillator at the ring's frequency over the ratio, so
    no ring edge is simulated and nothing leaves ngspice.
 
+Control logic
+-------------
+
+First register write lost after reset
+   The C library's first APB write after ``ctrl_init`` was dropped. The release of rst_n reaches the registers
+   through the REF reset synchroniser two edges later, and the write's access edge came before that. ``ctrl_init``
+   now runs two edges of each clock after the release, so both domains are out of reset when it returns.
+
 Loop
 ----
 

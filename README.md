@@ -72,9 +72,9 @@ Run the tests:
 |---|---|
 | xschem/ | leaf schematics (xschem), netlisted by make into build/spice |
 | spice/ | hand-written SPICE above the leaves: ring, divider chain, core; the control window |
-| rtl/ | synthesisable SystemVerilog: modified MASH, ratio map |
+| rtl/ | synthesisable SystemVerilog: the control logic mamvo_ctrl, with the modified MASH, ratio map, spread, sequencer, calibration and lock detector |
 | bench/ | the bench script (one mode a bench of signoff/mamvo.toml), its ngspice decks and the co-simulation harnesses |
-| model/ | the Python model: modulators, spectrogram, feedforward wandering-spur model |
+| model/ | the Python model: modulators, spectrogram, feedforward wandering-spur model; the C interface of the Verilated logic |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurement code, RTL bench; tests/cases holds inputs that the project wrote |
 | doc/ | design notes, design review, failures |
