@@ -162,3 +162,105 @@ def test_spread_lowers_the_mean_by_half_the_depth(lib):
     # the deepest stretch of the triangle against its shallowest
     means = sequence[: 8000 * 8].reshape(-1, 500).mean(axis=1)
     assert means.max() - means.min() > 0.5 * depth
+
+# CALIBRATION
+# A behavioural ring: f = F0 0.985^band + K (VCTRL - 0.35 V), VCTRL at the forced tap of a 0.7 V supply, and
+# after the pump comes on a loop that holds DIVCLK at the reference rate times (1 + drift).
+F0 = 6.5e9
+REF = 4e-9
+TAPS = {0: 0.50, 1: 0.41, 2: 0.59}
+
+
+def ring(band, vctrl, gain):
+    return F0 * 0.985 ** band + gain * (vctrl - 0.35)
+
+
+def count_of(band, tap, gain):
+    """DIVCLK cycles at N = 16 over 1,024 REF cycles."""
+    return 1024 * REF * ring(band, 0.7 * tap, gain) / 16
+
+
+def calibrate(lib, nint, x, gain=3e9, stopped=False, drift=0.0, cycles=20000, until=None):
+    """REF and DIVCLK edges in time order; returns the packed outputs and REF cycles at the end."""
+    lib.ctrl_init()
+    lib.ctrl_apb_write(NINT, nint)
+    lib.ctrl_apb_write(FRAC, x)
+    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED)
+    ref_time, div_time, ratio, out = 0.0, 0.0, 16, lib.ctrl_outputs()
+    for cycle in range(cycles):
+        ref_time += REF
+        while not stopped and div_time < ref_time:
+            fields = unpack(out)
+            if fields["cpen"]:
+                div_time += REF / (1 + drift)
+            else:
+                div_time += ratio / ring(fields["band"], 0.7 * TAPS[fields["fsel"]], gain)
+            ratio = lib.ctrl_div_edge()
+        out = lib.ctrl_ref_edge()
+        if until and until(unpack(out)):
+            break
+    return unpack(out), cycle
+
+
+@pytest.mark.parametrize("nint, x", [(16, 0), (12, M // 2), (19, 123457)])
+def test_calibration_finds_the_nearest_band_and_trims(lib, nint, x):
+    n = nint + x / M
+    out, _ = calibrate(lib, nint, x, until=lambda fields: fields["cpen"] or fields["error"])
+    assert out["error"] == 0 and out["cpen"] == 1
+    target = round(64 * n)
+    nearest = min(range(64), key=lambda band: abs(count_of(band, 0.5, 3e9) - target))
+    assert out["band"] == nearest
+    low, high = lib.ctrl_apb_read(COUNT_LOW), lib.ctrl_apb_read(COUNT_HIGH)
+    assert low < target < high and abs(lib.ctrl_apb_read(COUNT_MID) - count_of(nearest, 0.5, 3e9)) <= 1
+    assert out["icp"] == round(28 * n / 16 * 97 / (high - low))
+    assert abs(out["icp"] - 28 * n / 16 * 96.8 / (count_of(nearest, 0.59, 3e9) - count_of(nearest, 0.41, 3e9))) <= 1
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_neighbour_count_keeps_the_nearer_band(lib, side):
+    """Targets 0.1 of a step from band 30 towards band 29 or 31: the search must end on band 30."""
+    here, there = count_of(30, 0.5, 3e9), count_of(30 + side, 0.5, 3e9)
+    word = round((here + 0.1 * (there - here)) / 64 * M)
+    out, _ = calibrate(lib, word >> 20, word & (M - 1), until=lambda fields: fields["cpen"] or fields["error"])
+    assert out["error"] == 0 and out["band"] == 30
+
+
+def error_code(lib):
+    return lib.ctrl_apb_read(STATUS) >> 4 & 15
+
+
+def test_stopped_divclk_is_an_error_within_the_time_out(lib):
+    out, cycle = calibrate(lib, 16, 0, stopped=True, until=lambda fields: fields["error"])
+    assert out["error"] == 1 and error_code(lib) == 1
+    # bias wait, settling wait, 1,100 cycles of time-out and a few of registers
+    assert cycle < 256 + 160 + 1100 + 20
+    assert out["cpen"] == 0 and out["force"] == 1
+
+
+def test_target_beyond_the_fastest_band_is_a_range_error(lib):
+    out, _ = calibrate(lib, 31, 0, until=lambda fields: fields["error"] or fields["cpen"])
+    assert out["error"] == 1 and error_code(lib) == 2
+
+
+def test_low_gain_saturates_the_pump_code(lib):
+    out, _ = calibrate(lib, 16, 0, gain=1e9, until=lambda fields: fields["error"] or fields["cpen"])
+    assert out["error"] == 1 and error_code(lib) == 3 and out["icp"] == 63
+
+
+def test_lock_then_loss_of_lock_at_one_percent(lib):
+    out, cycle = calibrate(lib, 16, 0, until=lambda fields: fields["locked"])
+    assert out["locked"] == 1 and out["lol"] == 0
+    locked_at = cycle
+    # held at the reference rate no loss of lock follows
+    out, _ = calibrate(lib, 16, 0, cycles=locked_at + 5000)
+    assert out["locked"] == 1 and out["lol"] == 0
+    # 1% fast from the pump on: the windows still count 64 or 65, so lock is declared and then lost
+    out, cycle = calibrate(lib, 16, 0, drift=0.01, cycles=locked_at + 5000, until=lambda fields: fields["lol"])
+    assert out["lol"] == 1 and out["locked"] == 0 and out["error"] == 0
+    assert cycle - locked_at < 2000
+
+
+def test_lock_not_declared_is_an_error(lib):
+    """DIVCLK 5% fast once the pump is on: no window holds 63 to 65 edges."""
+    out, _ = calibrate(lib, 16, 0, drift=0.05, cycles=30000, until=lambda fields: fields["error"])
+    assert out["error"] == 1 and error_code(lib) == 4
