@@ -270,12 +270,54 @@ module mamvo_mash_tb;
     end
   endtask
 
+  // HOLD
+  // Held, the ratio is Nint; released, the modulator starts over as it does out of reset.
+  task automatic check_hold();
+    int expected, mismatches;
+    rst_n = 1'b0;
+    @(negedge clk);
+    nint = 5'd13;
+    x = 20'(M / 4 + 1);
+    seed = 1'b1;
+    dither_en = 1'b1;
+    hold = 1'b0;
+    @(negedge clk);
+    rst_n = 1'b1;
+    repeat (100) @(negedge clk);
+    hold = 1'b1;
+    // one edge clears the MASH, the next launches Nint
+    repeat (2) @(negedge clk);
+    for (int k = 0; k < 200; k++) begin
+      @(posedge clk);
+      #1;
+      if (ratio !== 5'd13) fail($sformatf("hold: sample %0d ratio %0d, Nint 13", k, ratio));
+      @(negedge clk);
+    end
+    hold = 1'b0;
+    reference_reset(1'b1);
+    ref_y = 0;
+    mismatches = 0;
+    for (int k = 0; k < 2000; k++) begin
+      @(posedge clk);
+      #1;
+      expected = 13 + int'(ref_y);
+      if (int'(ratio) != expected) begin
+        mismatches++;
+        if (mismatches <= 3) fail($sformatf("hold released: sample %0d ratio %0d, reference %0d", k, ratio, expected));
+      end
+      reference_step(M / 4 + 1, 1'b1);
+      @(negedge clk);
+    end
+    $display("hold                     200 samples held at Nint, 2000 after release against the reference from reset");
+  endtask
+
   // SEQUENCE
   initial begin
     int samples;
     if (!$value$plusargs("samples=%d", samples)) samples = 1000000;
 
     check_ratio_map();
+    check_hold();
 
     run_case("X = 1", 16, 1, 1'b1, 1'b1, samples, 1'b0);
     run_case("X = M/4 + 1", 16, M / 4 + 1, 1'b1, 1'b1, samples, 1'b0);
