@@ -36,8 +36,9 @@ RTL_BENCH := tests/rtl/mamvo_mash_tb.sv
 ICARUS_BENCH := $(BUILD)/rtl/icarus/mamvo_mash_tb.vvp
 VERILATOR_BENCH := $(BUILD)/rtl/verilator/Vmamvo_mash_tb
 RESET_BENCH := $(BUILD)/rtl/icarus/mamvo_ctrl_reset_tb.vvp
+SPREAD_BENCH := $(BUILD)/rtl/icarus/mamvo_ssc_tb.vvp
 
-rtl: $(ICARUS_BENCH) $(VERILATOR_BENCH) $(RESET_BENCH)
+rtl: $(ICARUS_BENCH) $(VERILATOR_BENCH) $(RESET_BENCH) $(SPREAD_BENCH)
 
 $(ICARUS_BENCH): $(RTL) $(RTL_BENCH)
 	@mkdir -p $(dir $@)
@@ -54,9 +55,15 @@ $(RESET_BENCH): $(CTRL_RTL) tests/rtl/mamvo_ctrl_reset_tb.sv
 lint:
 	verilator --lint-only -Wall --top-module mamvo_ctrl $(CTRL_RTL)
 
+$(SPREAD_BENCH): rtl/mamvo_ssc.sv rtl/mamvo_divide.sv tests/rtl/mamvo_ssc_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
 test-rtl: rtl lint
 	vvp -n $(RESET_BENCH) | tee $(BUILD)/rtl/reset.log
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/reset.log
+	vvp -n $(SPREAD_BENCH) | tee $(BUILD)/rtl/spread.log
+	@grep -q '^BENCH PASS' $(BUILD)/rtl/spread.log
 	vvp -n $(ICARUS_BENCH) +samples=50000 | tee $(BUILD)/rtl/icarus.log
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/icarus.log
 	$(VERILATOR_BENCH) | tee $(BUILD)/rtl/verilator.log
