@@ -31,7 +31,10 @@ module mamvo_bwtrim (
   // floor((ICP0 D0 word + difference 2^23) / (difference 2^24)). The low 24 bits of the numerator
   // divide out first, which leaves the same floor.
   logic [15:0] difference;
+  logic [21:0] gain;
   logic [46:0] product;
+  logic [24:0] multiplier;
+  logic [4:0]  steps;
   logic [23:0] dividend, quotient;
   logic        divide_done;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -41,14 +44,14 @@ module mamvo_bwtrim (
   /* verilator lint_on UNUSEDSIGNAL */
 
   assign difference = count_high - count_low;
-  assign product    = 47'(icp0) * 47'(d0) * 47'(word);
+  assign gain       = 22'(icp0) * 22'(d0);
   assign rounded    = {1'b0, product} + {9'b0, difference, 23'b0};
   assign dividend   = rounded[47:24];
 
   mamvo_divide #(.DIVIDEND(24), .DIVISOR(16)) divide (
     .clk       (clk),
     .rst_n     (rst_n),
-    .start     (state == DIVIDE),
+    .start     (state == DIVIDE && steps == '0),
     .dividend  (dividend),
     .divisor   (difference),
     .busy      (divide_busy),
@@ -56,6 +59,24 @@ module mamvo_bwtrim (
     .quotient  (quotient),
     .remainder (remainder)
   );
+
+  // PRODUCT
+  // ICP0 D0 word by shift and add, a bit of the word a cycle, while the taps are counted.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      product    <= '0;
+      multiplier <= '0;
+      steps      <= '0;
+    end else if (state == IDLE) begin
+      product    <= '0;
+      multiplier <= word;
+      steps      <= 5'd25;
+    end else if (steps != '0) begin
+      product    <= {product[45:0], 1'b0} + (multiplier[24] ? 47'(gain) : 47'd0);
+      multiplier <= {multiplier[23:0], 1'b0};
+      steps      <= steps - 1'b1;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -108,7 +129,7 @@ module mamvo_bwtrim (
               saturated <= 1'b1;
               done      <= 1'b1;
               state     <= FINISHED;
-            end else begin
+            end else if (steps == '0) begin
               state <= WAIT;
             end
           end
