@@ -63,7 +63,7 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
      - EN high for 256 REF cycles (1 µs) while the bias and ring start. The modulator is held at N = 16.
    * - 2
      - band
-     - Binary search over BAND from code 32 down to bit 0: a trial that counts at or above the target keeps its
+     - Binary search over BAND from code 32 down to bit 0. A trial that counts at or above the target keeps its
        bit, since a higher code is slower. One more count on the band on the other side of the target follows,
        and the nearer of the two is kept, the faster on a tie.
    * - 3
@@ -80,7 +80,7 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
      - Spreading starts if the spread bit is set.
    * - 7
      - watch
-     - Locked operation. A loss of lock sets the sticky lol flag; the detector then looks for lock again.
+     - Locked operation. A loss of lock sets the sticky lol flag, and the detector looks for lock again.
    * - 8
      - error
      - CPEN low and VCTRL forced to the 0.50 tap, EN still high. A status clear returns to idle, and then
@@ -89,10 +89,11 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
 Each count waits 160 REF cycles before its window opens. FORCE ties C1's node to a ladder tap whose source
 resistance is at most 1.5 kΩ·rscale, so with rscale and cscale at 1.2 the time constant is 1.8 kΩ·33.6 pF =
 60.5 ns, and 160 cycles (640 ns) cover 10.6 of them. The wait precedes every count, so it also follows each
-change of FSEL or BAND; FORCE stays on from reset until the pump comes on.
+change of FSEL or BAND. FORCE stays on from reset until the pump comes on.
 
-A calibration takes about 11,000 REF cycles (44 µs): the bias wait, seven counts for the band and two for the
-trim at about 1,190 cycles each, and the division.
+A calibration takes about 11,000 REF cycles (44 µs), made of the bias wait, seven counts for the band and two
+for the trim at about 1,190 cycles each, and the division. The calibration tests of the Verilated library,
+with a behavioural ring, reach the pump-on state after 44.0 µs.
 
 Error codes
 -----------
@@ -106,10 +107,10 @@ Error codes
    * - 0
      - no error
    * - 1
-     - A count window did not return its count within 1,100 REF cycles of opening: DIVCLK stopped.
+     - A count window did not return its count within 1,100 REF cycles of opening, so DIVCLK has stopped.
    * - 2
-     - The target count lies outside the final band's counts at the 0.41 and 0.59 taps: the target is not
-       within the band's reach.
+     - The target count lies outside the final band's counts at the 0.41 and 0.59 taps, so the band cannot
+       reach the target.
    * - 3
      - ICP saturates: the trimmed code would pass 63 or fall below 1, or the two tap counts are equal. Not
        raised under the pump override.

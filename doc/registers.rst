@@ -2,7 +2,7 @@ Registers
 =========
 
 The register block of ``mamvo_ctrl`` is an APB slave on REF. Every access is a whole word at a word-aligned byte
-address; PADDR[5:2] selects the word and PADDR[1:0] is ignored. PREADY is always high, so a transfer takes its
+address. PADDR[5:2] selects the word and PADDR[1:0] is ignored. PREADY is always high, so a transfer takes its
 setup and access cycles and no more. Read data is taken in the setup cycle. Addresses 0x28 to 0x3C are reserved:
 they read 0 and ignore writes. Bits not listed read 0.
 
@@ -79,12 +79,12 @@ they read 0 and ignore writes. Bits not listed read 0.
      - band override
      - [12]
      - 0
-     - BAND follows the band field; the band search is skipped.
+     - BAND follows the band field, and the band search is skipped.
    * - 0x10
      - icp override
      - [13]
      - 0
-     - ICP follows the icp field; the trim still counts and checks the target, but no saturation error is raised.
+     - ICP follows the icp field. The trim still counts and checks the target, but raises no saturation error.
    * - 0x10
      - bypass
      - [14]

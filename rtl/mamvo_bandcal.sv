@@ -1,4 +1,4 @@
-// Band search: binary search over BAND on DIVCLK counts, then a count on the neighbouring band.
+// Binary search over BAND on DIVCLK counts, then a count on the neighbouring band.
 
 module mamvo_bandcal (
   input  logic        clk,          // REF
@@ -89,7 +89,7 @@ module mamvo_bandcal (
           end
           NEIGHBOUR: begin
             if (count_done) begin
-              // nearer of the two; the faster band on a tie
+              // nearer of the two, faster on a tie
               if (distance < first_distance || (distance == first_distance && band < first_band)) begin
                 count_kept <= count;
               end else begin

@@ -1,4 +1,4 @@
-// Bandwidth trim: counts at the 0.41 and 0.59 VDD taps give the ring's gain, and the gain the pump code.
+// Bandwidth trim, setting the pump code from the ring's gain counted at the 0.41 and 0.59 VDD taps.
 
 module mamvo_bwtrim (
   input  logic        clk,          // REF

@@ -1,4 +1,4 @@
-// Control logic of the PLL: registers, calibration sequencer, lock detector, modulator and spread.
+// Control logic of the PLL with registers, calibration sequencer, lock detector, modulator and spread.
 
 module mamvo_ctrl #(
   parameter logic [4:0]  RESET_CTRL     = 5'b01100,  // dither on, s1[0] = 1

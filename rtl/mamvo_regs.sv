@@ -1,4 +1,4 @@
-// APB register block on REF: controls, words, overrides, trim constants and status.
+// APB register block on REF with the controls, words, overrides, trim constants and status.
 
 module mamvo_regs #(
   parameter logic [4:0]  RESET_CTRL     = 5'b01100,  // dither on, s1[0] = 1

@@ -1,4 +1,4 @@
-// Sequencer: bias start, band search, trim, pump on, lock wait, spread on and watch, or an error code.
+// Sequencer from bias start through calibration to lock and spreading, with an error state and code.
 
 module mamvo_seq (
   input  logic       clk,             // REF
@@ -44,7 +44,7 @@ module mamvo_seq (
 
   // ERROR CODES
   localparam logic [3:0] NO_ERROR  = 4'd0;
-  localparam logic [3:0] STOPPED   = 4'd1;   // a count window did not close: DIVCLK stopped
+  localparam logic [3:0] STOPPED   = 4'd1;   // count window not closed, DIVCLK stopped
   localparam logic [3:0] RANGE     = 4'd2;   // target outside the band's counts at the trim taps
   localparam logic [3:0] SATURATED = 4'd3;   // ICP would pass 63 or fall below 1
   localparam logic [3:0] NO_LOCK   = 4'd4;   // no lock within 100 windows
