@@ -64,6 +64,10 @@ Run the tests:
 
     make test
 
+Lint the control logic and build its Verilated library for the model (`build/model/libmamvo_ctrl.so`, also part of `make all`):
+
+    make lint model-lib
+
 `bash .ci/run` installs what the project uses, builds, runs the tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
