@@ -264,3 +264,27 @@ def test_lock_not_declared_is_an_error(lib):
     """DIVCLK 5% fast once the pump is on: no window holds 63 to 65 edges."""
     out, _ = calibrate(lib, 16, 0, drift=0.05, cycles=30000, until=lambda fields: fields["error"])
     assert out["error"] == 1 and error_code(lib) == 4
+
+# SIMULATORS AGREE
+
+
+def test_library_and_icarus_harness_give_one_sequence(lib, tmp_path):
+    """The loop bench's Icarus sequence and the model's Verilated library, from a cleared MASH on one word."""
+    import modulator
+    nint, x = 15, 917505
+    icarus = modulator.ratio_sequence(tmp_path, nint, x, 400)
+    lib.ctrl_init()
+    lib.ctrl_apb_write(NINT, nint)
+    lib.ctrl_apb_write(FRAC, x)
+    lib.ctrl_apb_write(CTRL, HOLD | DITHER | SEED)
+    settle_words(lib)
+    lib.ctrl_apb_write(CTRL, DITHER | SEED)
+    # REF edges carry the release to DIVCLK, which launches Nint while the MASH starts
+    verilated = []
+    for _ in range(40):
+        lib.ctrl_ref_edge()
+        verilated.append(lib.ctrl_div_edge())
+    verilated = np.array(verilated + list(ratios(lib, 400)))
+    # icarus[4] is the first ratio with a MASH output in it, as is the one after the last held Nint here
+    matches = [offset for offset in range(40) if np.array_equal(verilated[offset:offset + 380], icarus[4:384])]
+    assert len(matches) == 1 and np.all(verilated[:matches[0]] == nint)
