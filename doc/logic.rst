@@ -141,9 +141,11 @@ Clock crossings
 - The words for DIVCLK (Nint, X, dither, s1[0], hold, spread enable, depth and half period) cross in one toggle
   handshake. The REF side holds the word still from its request until the acknowledge returns, and then sends
   the next, so DIVCLK follows the registers a few cycles behind. With DIVCLK stopped the words stay as they were.
-- A count opens and closes its window by two toggles. The DIVCLK side counts its cycles between them, holds the
-  count and answers with a third toggle, on which REF takes the held count. Both window toggles pass the same
-  synchroniser, so the window on DIVCLK lasts 1,024 REF cycles within one DIVCLK cycle.
+- A count raises a window level for 1,024 REF cycles. The DIVCLK side counts its cycles while the synchronised
+  level is high, holds the count when it falls and answers with a toggle, on which REF takes the held count.
+  Both edges of the level pass the same synchroniser, so the window on DIVCLK lasts 1,024 REF cycles within one
+  DIVCLK cycle. A DIVCLK that stops in a window and starts again later returns a stale count before the next
+  window closes, and REF drops it.
 - The lock detector reads a four-bit Gray count of DIVCLK edges through a two-flop synchroniser.
 
 After reset the DIVCLK side runs on the registers' reset words, with the modulator at N = 16 until the

@@ -1,4 +1,4 @@
-// Count of DIVCLK cycles over a window of REF cycles, opened and closed across the domains by toggles.
+// Count of DIVCLK cycles over a window of REF cycles, whose level crosses to DIVCLK and count comes back.
 
 module mamvo_count #(
   parameter int WINDOW  = 1024,   // REF cycles counted
@@ -27,7 +27,7 @@ module mamvo_count #(
   // REF SIDE
   logic [1:0]       state;
   logic [10:0]      timer;
-  logic             open_toggle, close_toggle;
+  logic             window;
   logic             done_sync, done_seen;
   logic [WIDTH-1:0] held;
 
@@ -35,8 +35,7 @@ module mamvo_count #(
     if (!ref_rst_n) begin
       state        <= IDLE;
       timer        <= '0;
-      open_toggle  <= 1'b0;
-      close_toggle <= 1'b0;
+      window       <= 1'b0;
       done_seen    <= 1'b0;
       done         <= 1'b0;
       timeout      <= 1'b0;
@@ -47,7 +46,8 @@ module mamvo_count #(
       timer     <= timer + 1'b1;
       done_seen <= done_sync;
       if (!enable) begin
-        state <= IDLE;
+        state  <= IDLE;
+        window <= 1'b0;
       end else begin
         case (state)
           IDLE: begin
@@ -56,15 +56,15 @@ module mamvo_count #(
           end
           WAIT: begin
             if (timer == 11'(SETTLE - 1)) begin
-              open_toggle <= ~open_toggle;
-              timer       <= '0;
-              state       <= OPEN;
+              window <= 1'b1;
+              timer  <= '0;
+              state  <= OPEN;
             end
           end
           OPEN: begin
             if (timer == 11'(WINDOW - 1)) begin
-              close_toggle <= ~close_toggle;
-              state        <= CLOSED;
+              window <= 1'b0;
+              state  <= CLOSED;
             end
           end
           CLOSED: begin
@@ -84,38 +84,34 @@ module mamvo_count #(
   end
 
   // DIVCLK SIDE
-  logic             open_sync, close_sync, open_seen, close_seen;
-  logic             counting, done_toggle;
+  // Both edges of the window pass the same synchroniser, so the window on DIVCLK lasts as long within
+  // a cycle. A DIVCLK that stops and starts again finds the level as it is and stays in step.
+  logic             window_sync, window_seen;
+  logic             done_toggle;
   logic [WIDTH-1:0] cycles;
 
-  mamvo_sync #(.WIDTH(2)) sync_window (
+  mamvo_sync sync_window (
     .clk   (div_clk),
     .rst_n (div_rst_n),
-    .d     ({open_toggle, close_toggle}),
-    .q     ({open_sync, close_sync})
+    .d     (window),
+    .q     (window_sync)
   );
 
   always_ff @(posedge div_clk or negedge div_rst_n) begin
     if (!div_rst_n) begin
-      open_seen   <= 1'b0;
-      close_seen  <= 1'b0;
-      counting    <= 1'b0;
+      window_seen <= 1'b0;
       done_toggle <= 1'b0;
       cycles      <= '0;
       held        <= '0;
     end else begin
-      open_seen  <= open_sync;
-      close_seen <= close_sync;
+      window_seen <= window_sync;
       // The cycle that the opening edge begins is counted.
-      if (open_sync != open_seen) begin
-        cycles   <= WIDTH'(1);
-        counting <= 1'b1;
-      end else if (counting && cycles != '1) begin
+      if (window_sync && !window_seen)
+        cycles <= WIDTH'(1);
+      else if (window_sync && cycles != '1)
         cycles <= cycles + 1'b1;
-      end
-      if (close_sync != close_seen) begin
+      if (!window_sync && window_seen) begin
         held        <= cycles;
-        counting    <= 1'b0;
         done_toggle <= ~done_toggle;
       end
     end

@@ -180,15 +180,22 @@ def count_of(band, tap, gain):
     return 1024 * REF * ring(band, 0.7 * tap, gain) / 16
 
 
-def calibrate(lib, nint, x, gain=3e9, stopped=False, drift=0.0, cycles=20000, until=None):
-    """REF and DIVCLK edges in time order; returns the packed outputs and REF cycles at the end."""
-    lib.ctrl_init()
+def calibrate(lib, nint, x, gain=3e9, stopped=False, drift=0.0, cycles=20000, until=None, again=False, stop_at=None):
+    """REF and DIVCLK edges in time order; returns the packed outputs and REF cycles at the end.
+
+    again clears the status of the calibration before instead of starting from reset; stop_at stops DIVCLK
+    from that REF cycle on.
+    """
+    if not again:
+        lib.ctrl_init()
     lib.ctrl_apb_write(NINT, nint)
     lib.ctrl_apb_write(FRAC, x)
-    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED)
+    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED | (1 << 5 if again else 0))
     ref_time, div_time, ratio, out = 0.0, 0.0, 16, lib.ctrl_outputs()
     for cycle in range(cycles):
         ref_time += REF
+        if stop_at is not None and cycle >= stop_at:
+            stopped = True
         while not stopped and div_time < ref_time:
             fields = unpack(out)
             if fields["cpen"]:
@@ -235,6 +242,20 @@ def test_stopped_divclk_is_an_error_within_the_time_out(lib):
     # bias wait, settling wait, 1,100 cycles of time-out and a few of registers
     assert cycle < 256 + 160 + 1100 + 20
     assert out["cpen"] == 0 and out["force"] == 1
+
+
+@pytest.mark.parametrize("stop_at", [0, 700])
+def test_ring_started_again_after_a_stop_calibrates_cleanly(lib, stop_at):
+    """DIVCLK stops before or inside the first window and runs again after a status clear.
+
+    No stale count may reach the new search.
+    """
+    out, cycle = calibrate(lib, 16, 0, stop_at=stop_at, until=lambda fields: fields["error"])
+    assert out["error"] == 1 and error_code(lib) == 1
+    out, _ = calibrate(lib, 16, 0, again=True, until=lambda fields: fields["cpen"] or fields["error"])
+    nearest = min(range(64), key=lambda band: abs(count_of(band, 0.5, 3e9) - 1024))
+    assert out["error"] == 0 and out["band"] == nearest
+    assert abs(lib.ctrl_apb_read(COUNT_MID) - count_of(nearest, 0.5, 3e9)) <= 1
 
 
 def test_target_beyond_the_fastest_band_is_a_range_error(lib):
