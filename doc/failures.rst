@@ -97,6 +97,13 @@ Time reversal in the behavioural divider
    a d_state table and takes the divider's output from an oscillator at the ring's frequency over the ratio, so
    no ring edge is simulated and nothing leaves ngspice.
 
+Three counts of 16 after reset
+   With the harnesses built on ``mamvo_ctrl`` the first three DIVCLK edges after reset launch 16 rather than one,
+   because the reset release passes a two-flop synchroniser. In the loop bench at tt (``signoff sim``, schematic)
+   the ten transistor cycles then gave one sign error in 11 (−6.6 ps with +0.125 fC of charge) against none with
+   the modulator-only harness, and the settling run 7.62 ps and 38.9 ppm against 6.16 ps and 42.4 ppm. This is
+   open: the loop bench could start its counted cycles at the first modulated ratio.
+
 Control logic
 -------------
 
