@@ -96,10 +96,10 @@ def check_waveform(time, value, tolerance=0.01):
 # SPECTROGRAM
 
 
-def spectrogram(value, window, hop=None, sample_rate=1.0, minimum_windows=2):
+def spectrogram(value, window, hop=None, sample_rate=1.0, minimum_windows=2, detrend=0):
     """Hann-windowed periodograms of successive windows of window samples, hop samples apart.
 
-    Each window's mean is removed first. Time stamps are window centres from the first sample (Mai and Kennedy,
+    Each window's mean is removed first, or with detrend above 0 its least-squares polynomial of that degree. Time stamps are window centres from the first sample (Mai and Kennedy,
     Wandering Spurs in MASH-Based Fractional-N Frequency Synthesizers, section 3.2.2).
     """
     value = np.asarray(value, float)
@@ -115,7 +115,12 @@ def spectrogram(value, window, hop=None, sample_rate=1.0, minimum_windows=2):
         raise WaveformError(f"{value.size} samples hold {count} windows of {window}; {minimum_windows} are needed")
 
     segments = np.lib.stride_tricks.sliding_window_view(value, window)[::hop][:count]
-    segments = segments - segments.mean(axis=1, keepdims=True)
+    if detrend > 0:
+        axis = np.linspace(-1, 1, window)
+        basis = np.vander(axis, detrend + 1)
+        segments = segments - (basis @ (np.linalg.pinv(basis) @ segments.T)).T
+    else:
+        segments = segments - segments.mean(axis=1, keepdims=True)
     taper = np.hanning(window)
     power = np.abs(np.fft.rfft(segments * taper, axis=1)) ** 2 / (sample_rate * np.sum(taper ** 2))
     times = (np.arange(count) * hop + window / 2) / sample_rate
