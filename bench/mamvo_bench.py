@@ -23,7 +23,7 @@ MODES = {
     "div": mode("mode_div"),
     "pfdcp": mode("mode_pfdcp"),
     "noise": unbuilt("noise"),
-    "model": unbuilt("model"),
+    "model": mode("mode_model"),
     "loop": mode("mode_loop"),
     "loop-full": lambda: importlib.import_module("mode_loop").run_full(),
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),

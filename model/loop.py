@@ -4,7 +4,7 @@ import numpy as np
 from numba import njit
 from scipy.optimize import brentq
 
-from model.ring import BITS, TABLE_POINTS
+from model.ring import BITS, TABLE_POINTS, TAPS
 
 REFERENCE = 250e6
 # FORCE ties VCTRL and C1's node to the ladder tap through at most this much, times rscale
@@ -49,55 +49,71 @@ TIME, VCTRL, NODE, PHASE, COUNT, PFD, PULSE, REF_INDEX, TOTAL, TEMPERATURE, DIV_
 STATE_SIZE = 11
 # Settings of one run, in one array
 (VDD, PERIOD, R1, C1, C2, SOURCE, RESET, MISMATCH, FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE, NOMINAL_CURRENT,
- NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, WINDOW_LOW, WINDOW_HIGH, RECORD_FROM) = range(21)
-SETTINGS_SIZE = 21
+ NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, WINDOW_LOW, WINDOW_HIGH, RECORD_FROM,
+ GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE) = range(26)
+SETTINGS_SIZE = 26
 # Controls of one run: band, pump code, pump enable, force, tap, ring enable
 BAND, CODE, CPEN, FORCE, TAP, ENABLE = range(6)
-TAPS = np.array([0.50, 0.41, 0.59, 0.50])
 # Results that every run keeps: least and greatest VCTRL from RECORD_FROM on, loss-of-lock rises, first loss
 # of lock (REF index, -1 for none), the temperatures seen before it, the REF index of the first lock, error
 LEAST, GREATEST, LOL_RISES, FIRST_LOL, COLDEST, HOTTEST, FIRST_LOCK, ERROR, LAST_OUTPUTS = range(9)
 SUMMARY_SIZE = 9
 
 
-@njit(cache=True)
-def _lookup(table, vdd, vctrl):
-    """Linear interpolation on the uniform grid over 0 to VDD: value and slope."""
-    step = vdd / (TABLE_POINTS - 1)
-    place = min(max(vctrl / step, 0.0), TABLE_POINTS - 1.000001)
-    index = int(place)
-    slope = (table[index + 1] - table[index]) / step
-    return table[index] + slope * (vctrl - index * step), slope
+@njit(cache=True, error_model="numpy")
+def _place(settings, vctrl):
+    """Index and fraction of VCTRL on the uniform grid over 0 to VDD; beyond it the end segments go on."""
+    place = vctrl * settings[GRID_SCALE]
+    index = min(max(int(place), 0), TABLE_POINTS - 2)
+    return index, place - index
 
 
-@njit(cache=True)
-def _frequency(fixed, bank, weights, settings, band, vctrl, temperature):
+@njit(cache=True, error_model="numpy")
+def _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table):
+    """The working tables for the band and pump code in force: fixed and weighted bank period, up and down."""
+    if keys[0] != controls[BAND]:
+        keys[0] = controls[BAND]
+        weight = 0.0
+        for bit in range(BITS):
+            if (controls[BAND] >> bit) & 1:
+                weight += weights[bit]
+        now[0, :] = fixed
+        now[1, :] = bank * weight
+    if keys[1] != controls[CODE]:
+        keys[1] = controls[CODE]
+        now[2, :] = 0.0
+        now[3, :] = 0.0
+        for bit in range(BITS):
+            if (controls[CODE] >> bit) & 1:
+                now[2, :] += up_table[bit]
+                now[3, :] += down_table[bit]
+
+
+@njit(cache=True, error_model="numpy")
+def _frequency(now, settings, vctrl, temperature):
     """Ring frequency in Hz and its slope in Hz/V."""
     shift = temperature - settings[FIT_TEMPERATURE]
-    weight = 0.0
-    for bit in range(BITS):
-        if (band >> bit) & 1:
-            weight += weights[bit]
-    base, base_slope = _lookup(fixed, settings[VDD], vctrl)
-    extra, extra_slope = _lookup(bank, settings[VDD], vctrl)
-    period = base * (1 + settings[FIXED_TEMPCO] * shift) + weight * extra * (1 + settings[BANK_TEMPCO] * shift)
-    slope = base_slope * (1 + settings[FIXED_TEMPCO] * shift) + weight * extra_slope * (1 + settings[BANK_TEMPCO] * shift)
-    period = max(period, 1e-11)
-    return 1 / period, -slope / period ** 2
+    index, fraction = _place(settings, vctrl)
+    scale_fixed = 1 + settings[FIXED_TEMPCO] * shift
+    scale_bank = 1 + settings[BANK_TEMPCO] * shift
+    low = now[0, index] * scale_fixed + now[1, index] * scale_bank
+    high = now[0, index + 1] * scale_fixed + now[1, index + 1] * scale_bank
+    period = max(low + (high - low) * fraction, 1e-11)
+    slope = (high - low) * settings[GRID_SCALE]
+    frequency = 1 / period
+    return frequency, -slope * frequency * frequency
 
 
-@njit(cache=True)
-def _pump(up_table, down_table, settings, code, vctrl):
-    up = 0.0
-    down = 0.0
-    for bit in range(BITS):
-        if (code >> bit) & 1:
-            up += _lookup(up_table[bit], settings[VDD], vctrl)[0]
-            down += _lookup(down_table[bit], settings[VDD], vctrl)[0]
+@njit(cache=True, error_model="numpy")
+def _pump(now, settings, vctrl):
+    """Up and down currents of the code in force at the applied mismatch."""
+    index, fraction = _place(settings, vctrl)
+    up = now[2, index] + (now[2, index + 1] - now[2, index]) * fraction
+    down = now[3, index] + (now[3, index + 1] - now[3, index]) * fraction
     return up * (1 + settings[MISMATCH] / 2), down * (1 - settings[MISMATCH] / 2)
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def _filter(state, settings, current, forced, tap, duration):
     """Advance the capacitor voltages by duration at a constant pump current; returns the mean of VCTRL."""
     if duration <= 0:
@@ -112,27 +128,25 @@ def _filter(state, settings, current, forced, tap, duration):
         return tap + (vctrl - tap) * constant * (1 - decay) / duration
 
     # Total charge ramps with the current; the difference across R1 settles with the series time constant
-    c1, c2 = settings[C1], settings[C2]
-    total = c1 + c2
-    constant = settings[R1] * c1 * c2 / total
-    charge = c2 * vctrl + c1 * node
+    charge = settings[C2] * vctrl + settings[C1] * node
     difference = vctrl - node
-    final = current * constant / c2
-    decay = np.exp(-duration / constant)
+    rate = settings[SERIES_RATE]
+    final = current / (rate * settings[C2])
+    decay = np.exp(-duration * rate)
     later = final + (difference - final) * decay
-    charge_later = charge + current * duration
-    state[VCTRL] = min(max((charge_later + c1 * later) / total, 0.0), settings[VDD])
-    state[NODE] = min(max((charge_later - c2 * later) / total, 0.0), settings[VDD])
-    charge_area = charge * duration + current * duration ** 2 / 2
-    difference_area = final * duration + (difference - final) * constant * (1 - decay)
-    return (charge_area + c1 * difference_area) / total / duration
+    charge_later = (charge + current * duration) * settings[TOTAL_INVERSE]
+    state[VCTRL] = min(max(charge_later + settings[NODE_SHARE] * later, 0.0), settings[VDD])
+    state[NODE] = min(max(charge_later - settings[VCTRL_SHARE] * later, 0.0), settings[VDD])
+    charge_area = (charge + current * duration / 2) * settings[TOTAL_INVERSE]
+    difference_area = final + (difference - final) * (1 - decay) / (rate * duration)
+    return charge_area + settings[NODE_SHARE] * difference_area
 
 
-@njit(cache=True)
-def _reset_charge(state, settings, up_table, down_table, offsets, residual, code, offset):
+@njit(cache=True, error_model="numpy")
+def _reset_charge(state, settings, now, offsets, residual, offset):
     """Charge that the PFD's reset adds beyond the straight pulse: the fitted residual and the mismatch's share."""
     nominal = settings[NOMINAL_CURRENT]
-    up, down = _pump(up_table, down_table, settings, code, state[VCTRL])
+    up, down = _pump(now, settings, state[VCTRL])
     scale = (up + down) / 2 / nominal if nominal > 0 else 0.0
     place = min(max(offset, offsets[0]), offsets[-1])
     index = 0
@@ -145,51 +159,56 @@ def _reset_charge(state, settings, up_table, down_table, offsets, residual, code
     return charge + settings[MISMATCH] * mean * settings[RESET]
 
 
-@njit(cache=True)
-def _advance(state, settings, controls, fixed, bank, weights, up_table, down_table, horizon):
+@njit(cache=True, error_model="numpy")
+def _tap(select):
+    """Fraction of VDD at the ladder tap that FSEL selects: 00 the middle, 01 the low, 10 the high one."""
+    if select == 1:
+        return TAPS[0]
+    if select == 2:
+        return TAPS[2]
+    return TAPS[1]
+
+
+@njit(cache=True, error_model="numpy")
+def _advance(state, settings, controls, now, horizon):
     """Advance to the next DIVCLK edge or to horizon (a time), whichever is first; True at a DIVCLK edge."""
     forced = controls[FORCE] != 0
-    tap = TAPS[controls[TAP]] * settings[VDD]
+    tap = _tap(controls[TAP]) * settings[VDD]
     current = 0.0
     if controls[CPEN] != 0 and not forced and state[PFD] != 0:
-        up, down = _pump(up_table, down_table, settings, controls[CODE], state[VCTRL])
+        up, down = _pump(now, settings, state[VCTRL])
         current = up if state[PFD] > 0 else -down
     duration = horizon - state[TIME]
     remaining = state[COUNT] - state[PHASE]
-    band = controls[BAND]
     temperature = state[TEMPERATURE]
     saved_vctrl, saved_node = state[VCTRL], state[NODE]
 
     # Whole span first
     mean = _filter(state, settings, current, forced, tap, duration)
-    frequency, _ = _frequency(fixed, bank, weights, settings, band, mean, temperature)
+    frequency, _ = _frequency(now, settings, mean, temperature)
     if controls[ENABLE] == 0 or frequency * duration < remaining:
         state[PHASE] += frequency * duration if controls[ENABLE] != 0 else 0.0
         state[TIME] = horizon
         return False
 
-    # DIVCLK edge inside: Newton on the phase gained
-    start_frequency, _ = _frequency(fixed, bank, weights, settings, band, saved_vctrl, temperature)
-    step = min(remaining / start_frequency, duration)
+    # DIVCLK edge inside: Newton on the phase gained, from the whole span's mean frequency
+    step = min(max(remaining / frequency, 0.0), duration)
     for _ in range(12):
         state[VCTRL], state[NODE] = saved_vctrl, saved_node
         mean = _filter(state, settings, current, forced, tap, step)
-        frequency, slope = _frequency(fixed, bank, weights, settings, band, mean, temperature)
+        frequency, slope = _frequency(now, settings, mean, temperature)
         error = frequency * step - remaining
-        rate = frequency + slope * (state[VCTRL] - mean)
-        change = error / rate
-        step = min(max(step - change, 0.0), duration)
-        if abs(change) < 1e-17:
+        if abs(error) < 1e-8:
             break
-    state[VCTRL], state[NODE] = saved_vctrl, saved_node
-    _filter(state, settings, current, forced, tap, step)
+        change = error / (frequency + slope * (state[VCTRL] - mean))
+        step = min(max(step - change, 0.0), duration)
     state[TIME] += step
     state[PHASE] = 0.0
     return True
 
 
-@njit(cache=True)
-def _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual, reference):
+@njit(cache=True, error_model="numpy")
+def _pfd_edge(state, settings, controls, now, offsets, residual, reference):
     """PFD state change at a REF edge (reference True) or a DIVCLK edge, with the reset's charge."""
     direction = 1.0 if reference else -1.0
     if state[PFD] == 0:
@@ -198,17 +217,17 @@ def _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual
     elif state[PFD] == -direction:
         offset = (state[TIME] - state[PULSE]) * (-direction)
         if controls[CPEN] != 0 and controls[FORCE] == 0:
-            charge = _reset_charge(state, settings, up_table, down_table, offsets, residual, controls[CODE], offset)
+            charge = _reset_charge(state, settings, now, offsets, residual, offset)
             state[VCTRL] += charge / settings[C2]
         state[PFD] = 0.0
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def _ref_time(state, settings):
     return settings[REF_OFFSET] + state[REF_INDEX] * settings[PERIOD]
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def _keep(state, settings, summary, records, phases, feedback):
     """Per-cycle records at a REF edge, before the edge acts."""
     index = int(state[REF_INDEX])
@@ -223,7 +242,7 @@ def _keep(state, settings, summary, records, phases, feedback):
         phases[slot] = (state[TOTAL] - index * whole) + state[PHASE] - index * (settings[NOMINAL_RATIO] - whole)
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def _temperature(settings, index):
     """Temperature of a REF cycle: held, then up at the ramp rate to the far end, then back, then held."""
     start, low, high, rate = settings[RAMP_START], settings[RAMP_LOW], settings[RAMP_HIGH], settings[RAMP_RATE]
@@ -238,36 +257,40 @@ def _temperature(settings, index):
     return low
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def run_ratios(cycles, state, settings, controls, fixed, bank, weights, up_table, down_table, offsets, residual,
                ratios, summary, records, phases, feedback):
     """Run with the DIVCLK counts taken from ratios (one for each edge); the logic is not involved.
 
     Stops after cycles REF edges or when ratios run out; returns the REF edges done. feedback receives the time
-    of each DIVCLK edge.
+    of each DIVCLK edge of the run.
     """
+    now = np.zeros((4, TABLE_POINTS))
+    keys = np.full(2, -1, np.int64)
+    _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
     done = 0
+    used = 0
     while done < cycles:
         reference = _ref_time(state, settings)
-        if _advance(state, settings, controls, fixed, bank, weights, up_table, down_table, reference):
-            _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual, False)
-            edge = int(state[DIV_INDEX])
-            if edge < feedback.size:
-                feedback[edge] = state[TIME]
-            if edge >= ratios.size:
+        if _advance(state, settings, controls, now, reference):
+            _pfd_edge(state, settings, controls, now, offsets, residual, False)
+            if used < feedback.size:
+                feedback[used] = state[TIME]
+            if used >= ratios.size:
                 break
             state[TOTAL] += state[COUNT]
-            state[COUNT] = ratios[edge]
+            state[COUNT] = ratios[used]
             state[DIV_INDEX] += 1
+            used += 1
         else:
             _keep(state, settings, summary, records, phases, feedback)
-            _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual, True)
+            _pfd_edge(state, settings, controls, now, offsets, residual, True)
             state[REF_INDEX] += 1
             done += 1
     return done
 
 
-@njit(cache=True)
+@njit(cache=True, error_model="numpy")
 def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table, down_table, offsets, residual,
               summary, records, phases, feedback, after_lock, ref_edge, div_edge):
     """Run with the Verilated logic called at every REF and DIVCLK edge in time order.
@@ -276,12 +299,15 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
     cycles REF edges, after_lock cycles after lock is first declared (when after_lock is not negative), or at the
     first REF edge that shows the error state. Returns the REF edges done.
     """
+    now = np.zeros((4, TABLE_POINTS))
+    keys = np.full(2, -1, np.int64)
+    _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
     done = 0
     lol = 0
     while done < cycles:
         reference = _ref_time(state, settings)
-        if _advance(state, settings, controls, fixed, bank, weights, up_table, down_table, reference):
-            _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual, False)
+        if _advance(state, settings, controls, now, reference):
+            _pfd_edge(state, settings, controls, now, offsets, residual, False)
             edge = int(state[DIV_INDEX])
             if edge < feedback.size:
                 feedback[edge] = state[TIME]
@@ -291,7 +317,7 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
             continue
 
         _keep(state, settings, summary, records, phases, feedback)
-        _pfd_edge(state, settings, controls, up_table, down_table, offsets, residual, True)
+        _pfd_edge(state, settings, controls, now, offsets, residual, True)
         outputs = ref_edge()
         controls[BAND] = outputs & 63
         controls[CODE] = (outputs >> 6) & 63
@@ -299,6 +325,7 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
         controls[FORCE] = (outputs >> 13) & 1
         controls[TAP] = (outputs >> 14) & 3
         controls[ENABLE] = (outputs >> 16) & 1
+        _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
         summary[LAST_OUTPUTS] = outputs
         index = state[REF_INDEX]
         state[REF_INDEX] += 1
@@ -308,12 +335,12 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
         # Lock, loss of lock and error
         if (outputs >> 17) & 1 and summary[FIRST_LOCK] < 0:
             summary[FIRST_LOCK] = index
-        now = (outputs >> 18) & 1
-        if now and not lol:
+        flagged = (outputs >> 18) & 1
+        if flagged and not lol:
             summary[LOL_RISES] += 1
             if summary[FIRST_LOL] < 0:
                 summary[FIRST_LOL] = index
-        lol = now
+        lol = flagged
         if summary[FIRST_LOL] < 0:
             summary[COLDEST] = min(summary[COLDEST], state[TEMPERATURE])
             summary[HOTTEST] = max(summary[HOTTEST], state[TEMPERATURE])
@@ -354,6 +381,10 @@ def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0
     values[NOMINAL_CURRENT] = pump.current(NOMINAL_CODE, (pump.controls[0] + pump.controls[-1]) / 2)
     values[[NOMINAL_RATIO, WINDOW_LOW, WINDOW_HIGH]] = ratio, window[0], window[1]
     values[[RAMP_LOW, RAMP_HIGH]] = ring.temperature, ring.temperature
+    total = loop_filter.c1 + loop_filter.c2
+    values[GRID_SCALE] = (TABLE_POINTS - 1) / vdd
+    values[SERIES_RATE] = total / (loop_filter.r1 * loop_filter.c1 * loop_filter.c2)
+    values[[NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE]] = loop_filter.c1 / total, loop_filter.c2 / total, 1 / total
     return values
 
 
@@ -452,12 +483,10 @@ def step_response(curve, vctrl, pump, code, loop_filter, counts, ratio, step, cy
     loop.controls[[CODE, CPEN, ENABLE]] = code, 1, 1
     loop.state[[VCTRL, NODE, COUNT, PFD]] = vctrl, vctrl, counts[0], -1
     loop.settings[REF_OFFSET] = step
-    feedback = np.full(cycles + 2, np.nan)
-    feedback[0] = 0.0
-    loop.state[DIV_INDEX] = 1
-    # The core keeps the first edge's slot, so the counts after the first are handed from index 1 on
-    done = loop.run_ratios(np.concatenate([[0], counts[1:]]), cycles + 1, feedback=feedback)
-    if done < cycles + 1 or np.any(np.isnan(feedback[:cycles])):
+    later = np.full(cycles, np.nan)
+    done = loop.run_ratios(counts[1:], cycles + 1, feedback=later)
+    feedback = np.concatenate([[0.0], later[:cycles - 1]])
+    if done < cycles + 1 or np.any(np.isnan(feedback)):
         raise ValueError("the model's divider stopped before the cycles asked for")
     reference_edges = step + np.arange(cycles) / reference
     period = 1 / (ratio * reference)

@@ -3,8 +3,9 @@ import numpy as np
 from model.spectrogram import WaveformError, spectrogram
 
 WINDOW = 5000
-# A peak counts when it stands this far above the median of the bins around it, its own lobe left out
-THRESHOLD_DB = 10.0
+# A peak counts when it stands this far above the median of the bins around it. Noise bins are exponential in
+# power, so one in 2 x 10^8 passes the median by 15 dB: no noise peak in the 2 x 10^6 bins of a long record.
+THRESHOLD_DB = 15.0
 FLOOR_BINS = 40
 LOBE_BINS = 2
 # Bins next to DC carry what is left of the carrier and the spread's trend after detrending
@@ -16,12 +17,20 @@ def tone_dbc(amplitude):
     return 20 * np.log10(amplitude / 2)
 
 
-def lobe_amplitudes(spec):
-    """Amplitude in rad of a phase tone centred on each bin, from the power of its Hann lobe (the bin and two
-    on each side), so that a tone between bins reads the same."""
-    padded = np.pad(spec.power, ((0, 0), (LOBE_BINS, LOBE_BINS)))
-    lobe = np.lib.stride_tricks.sliding_window_view(padded, 2 * LOBE_BINS + 1, axis=1).sum(axis=2)
-    return 2 * np.sqrt(spec.resolution * lobe)
+def bin_levels(spec, window=WINDOW):
+    """Level in dBc that a phase tone centred on each bin would have, from the spectrogram's power density."""
+    taper = np.hanning(window)
+    sample_rate = spec.resolution * window
+    amplitude = 2 * np.sqrt(np.maximum(spec.power, 1e-300) * sample_rate * np.sum(taper ** 2)) / np.sum(taper)
+    return tone_dbc(amplitude)
+
+
+def floors(level):
+    """Median level of the FLOOR_BINS bins on each side of every bin, its own lobe left out; ends reflected."""
+    reach = LOBE_BINS + FLOOR_BINS
+    padded = np.pad(level, reach, mode="reflect")
+    around = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
+    return np.median(np.concatenate([around[:, :FLOOR_BINS], around[:, -FLOOR_BINS:]], axis=1), axis=1)
 
 
 def spur_dbc(phase, reference, window=WINDOW, detrend=2):
@@ -29,26 +38,26 @@ def spur_dbc(phase, reference, window=WINDOW, detrend=2):
 
     Windows of window samples overlap by half. Each is Hann-tapered after a polynomial of degree detrend is taken
     out of it, which removes the carrier's offset and the spread's frequency ramp. A peak is a bin above both
-    neighbours whose lobe stands THRESHOLD_DB above the median of FLOOR_BINS bins on each side, its own lobe left
-    out. Returns the level of the largest peak and its window's time, or, when no window holds a peak, the
-    highest floor plus the threshold (the least level at which a peak could have been seen) and None.
+    neighbours that stands THRESHOLD_DB above its floor; its level is refined by a parabola through the three
+    bins in dB, so that a tone between bins reads its own amplitude. Returns the largest peak's level and its
+    window's time, or, when no window holds a peak, the highest floor plus the threshold (the least level at
+    which a peak would have shown) and None.
     """
     spec = spectrogram(np.asarray(phase, float), window, window // 2, reference, detrend=detrend)
-    levels = tone_dbc(np.maximum(lobe_amplitudes(spec), 1e-300))
-    bins = levels.shape[1]
-    inside = np.arange(max(LOWEST_BIN, LOBE_BINS + FLOOR_BINS + 1), bins - LOBE_BINS - FLOOR_BINS - 1)
-    if inside.size < 3:
-        raise WaveformError(f"a window of {window} samples holds too few bins for a floor")
-    reach = LOBE_BINS + FLOOR_BINS
+    levels = bin_levels(spec, window)
+    inside = np.arange(LOWEST_BIN, levels.shape[1] - 1)
     best, when, limit = -np.inf, None, -np.inf
-    for time, level, power in zip(spec.times, levels, spec.power):
-        around = np.lib.stride_tricks.sliding_window_view(level, 2 * reach + 1)[inside - reach]
-        floor = np.median(np.concatenate([around[:, :FLOOR_BINS], around[:, -FLOOR_BINS:]], axis=1), axis=1)
-        peak = (power[inside] > power[inside - 1]) & (power[inside] >= power[inside + 1])
-        standing = peak & (level[inside] >= floor + THRESHOLD_DB)
+    for time, level in zip(spec.times, levels):
+        floor = floors(level)[inside]
+        middle, left, right = level[inside], level[inside - 1], level[inside + 1]
+        standing = (middle > left) & (middle >= right) & (middle >= floor + THRESHOLD_DB)
         limit = max(limit, float(np.max(floor)) + THRESHOLD_DB)
-        if np.any(standing) and level[inside][standing].max() > best:
-            best, when = float(level[inside][standing].max()), float(time)
+        if np.any(standing):
+            middle, left, right = middle[standing], left[standing], right[standing]
+            shift = 0.5 * (left - right) / (left - 2 * middle + right)
+            peak = float(np.max(middle - 0.25 * (left - right) * shift))
+            if peak > best:
+                best, when = peak, float(time)
     if not np.isfinite(limit):
         raise WaveformError("the phase record holds no finite spectrum")
     return (best, when) if when is not None else (limit, None)

@@ -1,0 +1,216 @@
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import mode_pfdcp
+import mode_ring
+import spicerun
+from model import control, loop as core, loopfilter, pump as pumpfit, ring as ringfit, spur
+from model.spectrogram import WaveformError
+from spicerun import BenchError, figure
+
+REFERENCE = 250e6
+MODULUS = 1 << 20
+
+# FIT RUNS
+# Bands 0 and 63 at the window's ends and the three taps, each bank bit alone at the middle tap, and bands 0 and
+# 63 at the middle tap at both ends of the temperature range. The charge curve takes three offsets about zero,
+# where the reset overlap and the dead zone act; beyond them the pump's DC currents set the charge. Two ngspice
+# runs go at once.
+TEMPERATURES = (-40.0, 125.0)
+CHARGE_OFFSETS = (-10e-12, 0.0, 10e-12)
+WORKERS = 2
+
+# ROWS
+RATIOS = (12.8, 14.4, 16.0, 17.6, 19.2)
+SPUR_WORDS = (1, MODULUS // 4 + 1, MODULUS // 2)
+SPUR_SAMPLES = 1 << 21
+SPREAD_PERIOD = 8000
+SPREAD_PERIODS = 2
+RAMP_RATIOS = (12.8, 16.0, 19.2)
+RAMP_RATE = 10e3            # C/s
+
+
+def describe(text):
+    # The run behind each figure goes to stderr, so that signoff reads no number from it.
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# FITS
+
+def controls(vdd):
+    low, high = spicerun.window(vdd)
+    return [low] + [tap * vdd for tap in ringfit.TAPS] + [high]
+
+
+def measure(cor):
+    """Ring and pump runs at the corner, two at a time; returns the fit files' paths."""
+    points = controls(cor.vdd)
+    middle = ringfit.TAPS[1] * cor.vdd
+    single = [1 << bit for bit in range(ringfit.BITS)]
+
+    def ring_point(band, vctrl, name, temp=None):
+        return mode_ring.point(cor, band, vctrl, name, temp)[0]
+
+    def charge():
+        table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
+        charges = mode_pfdcp.cycle_charges(table[:, 0], table[:, 1], len(offsets))
+        # Reset width from the zero-offset cycle's UP and DN pulses
+        cycle = mode_pfdcp.SETTLE_CYCLES + int(np.argmin(np.abs(offsets)))
+        start = mode_pfdcp.FIRST_EDGE - 1e-9 + cycle * mode_pfdcp.PERIOD
+        widths = [mode_pfdcp.pulse_widths(table[:, 0], table[:, column], cor.vdd / 2, start, start + mode_pfdcp.PERIOD)
+                  for column in (3, 4)]
+        if any(width.size != 1 for width in widths):
+            raise BenchError("the zero-offset cycle of the charge run holds no single UP and DN pulse")
+        return charges, (widths[0][0] + widths[1][0]) / 2
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        charge_job = pool.submit(charge)
+        sweep_jobs = [pool.submit(mode_pfdcp.pump_sweep, cor, code) for code in single]
+        fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
+        slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
+        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in single]
+        fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
+        bit_frequencies = [job.result() for job in bits]
+        sweeps = [job.result() for job in sweep_jobs]
+        charges, reset = charge_job.result()
+
+        # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
+        ends = {}
+        for band in (0, 63):
+            jobs = [pool.submit(ring_point, band, middle, f"band{band}_{temp:g}C".replace("-", "minus"), temp)
+                    for temp in TEMPERATURES]
+            ends[band] = [job.result() for job in jobs]
+
+    cold = [ends[0][0], ends[63][0]]
+    hot = [ends[0][1], ends[63][1]]
+    try:
+        ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, bit_frequencies, cold, hot,
+                                *TEMPERATURES)
+        grid = sweeps[0][0]
+        if any(sweep[0].shape != grid.shape or np.any(sweep[0] != grid) for sweep in sweeps):
+            raise BenchError("the pump sweeps do not share their VCTRL points")
+        pump = pumpfit.fit_pump(cor.vdd, grid, [sweep[1] for sweep in sweeps], [sweep[2] for sweep in sweeps],
+                                CHARGE_OFFSETS, charges, reset)
+    except ringfit.FitError as error:
+        raise BenchError(f"fit: {error}") from None
+
+    folder = cor.folder / "fits"
+    folder.mkdir(parents=True, exist_ok=True)
+    ringfit.write_ring(ring, folder / "ring.json")
+    pumpfit.write_pump(pump, folder / "pump.json")
+    describe(f"ring fit from {len(points) * 2 + len(single) + 4} ring runs, band 0 at "
+             f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
+             f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
+    describe(f"pump fit from {len(single)} sweeps and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
+             f"{pump.current(28, middle) * 1e6:.3g} uA, reset {reset * 1e12:.3g} ps, residual "
+             + ", ".join(f"{value * 1e15:.3g}" for value in pump.residual) + " fC")
+    return folder / "ring.json", folder / "pump.json"
+
+
+def load(cor, ring_path, pump_path, mismatch=0.0):
+    try:
+        ring, pump = ringfit.read_ring(ring_path), pumpfit.read_pump(pump_path)
+        loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
+    except (ringfit.FitError, loopfilter.FilterError) as error:
+        raise BenchError(str(error)) from None
+    return core.Loop(ring, pump, loop_filter, cor.vdd, cor.rscale, mismatch, spicerun.window(cor.vdd), REFERENCE)
+
+
+# ROWS
+
+def dynamics(run, loop, cor):
+    """Bandwidth and phase margin after a cold start at each ratio, at the trimmed code and one step either side."""
+    results = {"": [], "_icp_low": [], "_icp_high": []}
+    for ratio in RATIOS:
+        lock = run.lock(ratio, cor.temp)
+        kvco = loop.ring.gain(lock.band, lock.vctrl, lock.temperature)
+        for label, step in (("", 0), ("_icp_low", -1), ("_icp_high", 1)):
+            code = lock.code if step == 0 else run.override_code(lock.code + step)
+            if code != lock.code + step:
+                raise BenchError(f"OVERRIDE gave pump code {code}, not {lock.code + step}")
+            bandwidth, margin = core.crossover(loop.pump.current(code, lock.vctrl), kvco, lock.ratio, loop.loop_filter)
+            results[label].append((bandwidth, margin))
+        bandwidth, margin = results[""][-1]
+        describe(f"N = {ratio:g}: band {lock.band}, code {lock.code}, VCTRL {lock.vctrl:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V, "
+                 f"Icp {loop.pump.current(lock.code, lock.vctrl) * 1e6:.3g} uA, lock after {lock.cycles} cycles: "
+                 f"{bandwidth / 1e6:.3f} MHz, {margin:.1f} deg")
+    for label, values in results.items():
+        values = np.array(values)
+        figure(f"bw{label}_min_mhz", values[:, 0].min() / 1e6)
+        figure(f"bw{label}_max_mhz", values[:, 0].max() / 1e6)
+        figure(f"pm{label}_min_deg", values[:, 1].min())
+
+
+def spurs(run, loop, cor):
+    """Largest spur over the spread profile at 4.0 GHz and three fixed words, 8% pump mismatch."""
+    loop.settings[core.MISMATCH] = core.SPUR_MISMATCH
+    cases = [("spread", 0, SPREAD_PERIODS * SPREAD_PERIOD, True)] + [(f"X = {x}", x, SPUR_SAMPLES, False) for x in SPUR_WORDS]
+    levels = []
+    for name, x, samples, spreading in cases:
+        run.lock(16, cor.temp, spreading=spreading, x=x)
+        ratios = run.ratios(samples + 64)
+        phases = np.zeros(samples)
+        loop.settings[core.RECORD_FROM] = loop.state[core.REF_INDEX]
+        done = loop.run_ratios(ratios, samples, phases=phases)
+        if done < samples:
+            raise BenchError(f"spur run {name}: {done} of {samples} cycles")
+        try:
+            level, when = spur.spur_dbc(2 * np.pi * phases, REFERENCE)
+        except WaveformError as error:
+            raise BenchError(f"spur run {name}: {error}") from None
+        where = f"at {when * 1e6:.1f} us" if when is not None else "no peak; the floor plus threshold"
+        describe(f"spur, N = 16 {name}, s1[0] = 1, {samples} cycles, 8% mismatch: {level:.1f} dBc ({where})")
+        levels.append(level)
+    loop.settings[core.MISMATCH] = 0.0
+    figure("spur_dbc", max(levels))
+
+
+def ramps(run, loop, cor, speed):
+    """Temperature ramps with the band frozen and spreading on, from each end of the range."""
+    low, high = spicerun.window(cor.vdd)
+    rate = RAMP_RATE / REFERENCE
+    flags, spans, margins = 0, [], []
+    for start, end in (TEMPERATURES, TEMPERATURES[::-1]):
+        for ratio in RAMP_RATIOS:
+            lock = run.lock(ratio, start, spreading=True)
+            cycles = int(round(2 * abs(end - start) / rate))
+            loop.settings[[core.RAMP_START, core.RAMP_LOW, core.RAMP_HIGH, core.RAMP_RATE]] = (
+                loop.state[core.REF_INDEX], start, end, rate)
+            loop.settings[core.RECORD_FROM] = loop.state[core.REF_INDEX]
+            loop.summary[[core.LEAST, core.GREATEST, core.COLDEST, core.HOTTEST]] = np.inf, -np.inf, np.inf, -np.inf
+            loop.summary[[core.LOL_RISES, core.FIRST_LOL]] = 0, -1
+            began = time.process_time()
+            done = run.edges(cycles)
+            speed.append((done, time.process_time() - began))
+            run.check(f"ramp from {start:g} C at N = {ratio:g}")
+            summary = loop.summary
+            margin = min(summary[core.LEAST] - low, high - summary[core.GREATEST])
+            span = summary[core.HOTTEST] - summary[core.COLDEST]
+            flags += int(summary[core.LOL_RISES])
+            spans.append(span)
+            margins.append(margin)
+            describe(f"ramp from {start:g} C at N = {ratio:g}: band {lock.band}, VCTRL {summary[core.LEAST]:.4f} to "
+                     f"{summary[core.GREATEST]:.4f} V, {int(summary[core.LOL_RISES])} loss-of-lock flags, "
+                     f"{span:.1f} C held, {done} cycles")
+    figure("ramp_lol_count", flags)
+    figure("ramp_span_c", min(spans))
+    figure("ramp_vctrl_margin_mv", min(margins) * 1e3)
+
+
+def run():
+    cor = spicerun.corner()
+    ring_path, pump_path = measure(cor)
+    loop = load(cor, ring_path, pump_path)
+    try:
+        logic = control.Run(loop)
+        dynamics(logic, loop, cor)
+        spurs(logic, loop, cor)
+        speed = []
+        ramps(logic, loop, cor, speed)
+    except control.LogicError as error:
+        raise BenchError(str(error)) from None
+    cycles, seconds = np.sum(speed, axis=0)
+    describe(f"{cycles / seconds / 1e6:.2f} M reference cycles a second over the ramps")
