@@ -16,11 +16,11 @@ MODULUS = 1 << 20
 
 # FIT RUNS
 # Bands 0 and 63 at the window's ends and the three taps, each bank bit alone at the middle tap, and bands 0 and
-# 63 at the middle tap at both ends of the temperature range. The charge curve takes three offsets about zero,
-# where the reset overlap and the dead zone act; beyond them the pump's DC currents set the charge. Two ngspice
-# runs go at once.
+# 63 at the middle tap at both ends of the temperature range (the corner's own runs serve for the end it sits
+# at). The charge run takes two offsets about zero, where the reset overlap and the dead zone act; beyond them the
+# pump's DC currents set the charge. Two ngspice runs go at once.
 TEMPERATURES = (-40.0, 125.0)
-CHARGE_OFFSETS = (-10e-12, 0.0, 10e-12)
+CHARGE_OFFSETS = (-10e-12, 10e-12)
 WORKERS = 2
 
 # ROWS
@@ -57,14 +57,13 @@ def measure(cor):
     def charge():
         table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
         charges = mode_pfdcp.cycle_charges(table[:, 0], table[:, 1], len(offsets))
-        # Reset width from the zero-offset cycle's UP and DN pulses
-        cycle = mode_pfdcp.SETTLE_CYCLES + int(np.argmin(np.abs(offsets)))
-        start = mode_pfdcp.FIRST_EDGE - 1e-9 + cycle * mode_pfdcp.PERIOD
+        # The shorter of the first measured cycle's UP and DN pulses is the reset overlap
+        start = mode_pfdcp.FIRST_EDGE - 1e-9 + mode_pfdcp.SETTLE_CYCLES * mode_pfdcp.PERIOD
         widths = [mode_pfdcp.pulse_widths(table[:, 0], table[:, column], cor.vdd / 2, start, start + mode_pfdcp.PERIOD)
                   for column in (3, 4)]
         if any(width.size != 1 for width in widths):
-            raise BenchError("the zero-offset cycle of the charge run holds no single UP and DN pulse")
-        return charges, (widths[0][0] + widths[1][0]) / 2
+            raise BenchError("the first cycle of the charge run holds no single UP and DN pulse")
+        return charges, min(widths[0][0], widths[1][0])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         charge_job = pool.submit(charge)
@@ -78,11 +77,13 @@ def measure(cor):
         charges, reset = charge_job.result()
 
         # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
-        ends = {}
+        ends = {0: [], 63: []}
         for band in (0, 63):
-            jobs = [pool.submit(ring_point, band, middle, f"band{band}_{temp:g}C".replace("-", "minus"), temp)
+            jobs = [None if temp == cor.temp else
+                    pool.submit(ring_point, band, middle, f"band{band}_{temp:g}C".replace("-", "minus"), temp)
                     for temp in TEMPERATURES]
-            ends[band] = [job.result() for job in jobs]
+            corner_run = fastest[2] if band == 0 else slowest[2]
+            ends[band] = [corner_run if job is None else job.result() for job in jobs]
 
     cold = [ends[0][0], ends[63][0]]
     hot = [ends[0][1], ends[63][1]]
@@ -101,7 +102,8 @@ def measure(cor):
     folder.mkdir(parents=True, exist_ok=True)
     ringfit.write_ring(ring, folder / "ring.json")
     pumpfit.write_pump(pump, folder / "pump.json")
-    describe(f"ring fit from {len(points) * 2 + len(single) + 4} ring runs, band 0 at "
+    runs = len(points) * 2 + len(single) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
+    describe(f"ring fit from {runs} ring runs, band 0 at "
              f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
              f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
     describe(f"pump fit from {len(single)} sweeps and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "

@@ -68,7 +68,7 @@ class Lock:
     ratio: float
     band: int
     code: int
-    vctrl: float           # mean VCTRL over the last cycles in lock
+    vctrl: float           # mean of C1's voltage over the last cycles in lock
     temperature: float
     cycles: int            # REF cycles from start to lock
 
@@ -107,7 +107,8 @@ class Run:
                               int(after_lock), lib.ctrl_ref_edge, lib.ctrl_div_edge)
 
     def lock(self, ratio, temperature, spreading=False, x=None, settle=SETTLE_AFTER_LOCK):
-        """Cold start through the logic to lock; returns the Lock, with VCTRL averaged over the settle cycles."""
+        """Cold start through the logic to lock; returns the Lock, with VCTRL taken as C1's mean voltage over the
+        second half of the settle cycles, which leaves out the pump's ripple."""
         self.start(ratio, temperature, spreading, x=x)
         self.edges(CALIBRATION_CYCLES, after_lock=0)
         self.check(f"cold start at N = {ratio:.5g}")

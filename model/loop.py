@@ -50,8 +50,8 @@ STATE_SIZE = 11
 # Settings of one run, in one array
 (VDD, PERIOD, R1, C1, C2, SOURCE, RESET, MISMATCH, FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE, NOMINAL_CURRENT,
  NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, WINDOW_LOW, WINDOW_HIGH, RECORD_FROM,
- GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE) = range(26)
-SETTINGS_SIZE = 26
+ GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE, FIXED_CURVATURE, BANK_CURVATURE) = range(28)
+SETTINGS_SIZE = 28
 # Controls of one run: band, pump code, pump enable, force, tap, ring enable
 BAND, CODE, CPEN, FORCE, TAP, ENABLE = range(6)
 # Results that every run keeps: least and greatest VCTRL from RECORD_FROM on, loss-of-lock rises, first loss
@@ -94,8 +94,8 @@ def _frequency(now, settings, vctrl, temperature):
     """Ring frequency in Hz and its slope in Hz/V."""
     shift = temperature - settings[FIT_TEMPERATURE]
     index, fraction = _place(settings, vctrl)
-    scale_fixed = 1 + settings[FIXED_TEMPCO] * shift
-    scale_bank = 1 + settings[BANK_TEMPCO] * shift
+    scale_fixed = 1 + (settings[FIXED_TEMPCO] + settings[FIXED_CURVATURE] * shift) * shift
+    scale_bank = 1 + (settings[BANK_TEMPCO] + settings[BANK_CURVATURE] * shift) * shift
     low = now[0, index] * scale_fixed + now[1, index] * scale_bank
     high = now[0, index + 1] * scale_fixed + now[1, index + 1] * scale_bank
     period = max(low + (high - low) * fraction, 1e-11)
@@ -229,14 +229,15 @@ def _ref_time(state, settings):
 
 @njit(cache=True, error_model="numpy")
 def _keep(state, settings, summary, records, phases, feedback):
-    """Per-cycle records at a REF edge, before the edge acts."""
+    """Per-cycle records at a REF edge, before the edge acts: the extremes of VCTRL, C1's voltage (VCTRL without
+    the pump's ripple) and the ring's phase against the nominal ratio, in cycles."""
     index = int(state[REF_INDEX])
     if index >= settings[RECORD_FROM]:
         summary[LEAST] = min(summary[LEAST], state[VCTRL])
         summary[GREATEST] = max(summary[GREATEST], state[VCTRL])
     slot = index - int(settings[RECORD_FROM])
     if 0 <= slot < records.size:
-        records[slot] = state[VCTRL]
+        records[slot] = state[NODE]
     if 0 <= slot < phases.size:
         whole = np.floor(settings[NOMINAL_RATIO])
         phases[slot] = (state[TOTAL] - index * whole) + state[PHASE] - index * (settings[NOMINAL_RATIO] - whole)
@@ -378,6 +379,7 @@ def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0
     values[[VDD, PERIOD, R1, C1, C2]] = vdd, 1 / reference, loop_filter.r1, loop_filter.c1, loop_filter.c2
     values[[SOURCE, RESET, MISMATCH]] = FORCE_RESISTANCE * rscale, pump.reset, mismatch
     values[[FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE]] = ring.fixed_tempco, ring.bank_tempco, ring.temperature
+    values[[FIXED_CURVATURE, BANK_CURVATURE]] = ring.fixed_curvature, ring.bank_curvature
     values[NOMINAL_CURRENT] = pump.current(NOMINAL_CODE, (pump.controls[0] + pump.controls[-1]) / 2)
     values[[NOMINAL_RATIO, WINDOW_LOW, WINDOW_HIGH]] = ratio, window[0], window[1]
     values[[RAMP_LOW, RAMP_HIGH]] = ring.temperature, ring.temperature
@@ -418,7 +420,7 @@ class TuningCurve:
                 or not np.all(np.isfinite(self.frequencies)) or np.any(self.frequencies <= 0)):
             raise ValueError("a tuning curve needs two or more rising VCTRL points, each with a positive frequency")
         self.weights = np.zeros(BITS)
-        self.fixed_tempco = self.bank_tempco = 0.0
+        self.fixed_tempco = self.bank_tempco = self.fixed_curvature = self.bank_curvature = 0.0
 
     def frequency(self, band, vctrl, temperature=None):
         return float(np.interp(vctrl, self.controls, self.frequencies))

@@ -21,9 +21,9 @@ class RingFit:
     """Period of the ring as 1/f = fixed(V) + sum of bits * weight * bank(V), with a temperature coefficient each.
 
     fixed is the period of band 0 (every bank bit off) and bank the period that band 63 adds to it, both at the
-    VCTRL points; weights are each bank bit's share of bank, from the single-bit bands at mid VCTRL. The
-    temperature coefficients are relative slopes per degree of the fixed and bank parts from runs at -40 and
-    125 C, about the corner's own temperature.
+    VCTRL points; weights are each bank bit's share of bank, from the single-bit bands and band 63 at mid VCTRL. The
+    temperature coefficients are relative slopes per degree of the fixed and bank parts about the corner's own
+    temperature, with a curvature per degree squared where the corner lies between the runs at -40 and 125 C.
     """
     vdd: float
     temperature: float
@@ -33,6 +33,8 @@ class RingFit:
     weights: np.ndarray
     fixed_tempco: float
     bank_tempco: float
+    fixed_curvature: float = 0.0
+    bank_curvature: float = 0.0
 
     def __post_init__(self):
         self.controls = np.asarray(self.controls, float)
@@ -45,8 +47,8 @@ class RingFit:
         temperature = self.temperature if temperature is None else temperature
         shift = temperature - self.temperature
         weight = np.sum(self.weights * ((int(band) >> np.arange(BITS)) & 1))
-        return (smooth(self.controls, self.fixed, vctrl) * (1 + self.fixed_tempco * shift)
-                + weight * smooth(self.controls, self.bank, vctrl) * (1 + self.bank_tempco * shift))
+        return (smooth(self.controls, self.fixed, vctrl) * (1 + (self.fixed_tempco + self.fixed_curvature * shift) * shift)
+                + weight * smooth(self.controls, self.bank, vctrl) * (1 + (self.bank_tempco + self.bank_curvature * shift) * shift))
 
     def frequency(self, band, vctrl, temperature=None):
         return 1 / self.period(band, vctrl, temperature)
@@ -77,7 +79,8 @@ def check_ring(fit):
     if count < 3 or fit.fixed.shape != (count,) or fit.bank.shape != (count,) or fit.weights.shape != (BITS,):
         raise FitError("a ring fit needs three or more VCTRL points, a fixed and a bank period at each, and six weights")
     values = np.concatenate([fit.controls, fit.fixed, fit.bank, fit.weights,
-                             [fit.vdd, fit.temperature, fit.fixed_tempco, fit.bank_tempco]])
+                             [fit.vdd, fit.temperature, fit.fixed_tempco, fit.bank_tempco, fit.fixed_curvature,
+                              fit.bank_curvature]])
     if not np.all(np.isfinite(values)):
         raise FitError("the ring fit holds a value that is not finite")
     if np.any(np.diff(fit.controls) <= 0) or fit.controls[0] < 0 or fit.controls[-1] > fit.vdd:
@@ -102,14 +105,30 @@ def fit_ring(vdd, temperature, controls, fastest, slowest, middle, single_bits, 
     bank = 1 / np.asarray(slowest, float) - fixed
     fixed_middle = smooth(controls, fixed, middle)
     bank_middle = smooth(controls, bank, middle)
-    weights = (1 / np.asarray(single_bits, float) - fixed_middle) / bank_middle
+    # Each bit's share of band 63's bank, least squares over the single-bit runs and band 63 itself
+    shares = (1 / np.asarray(single_bits, float) - fixed_middle) / bank_middle
+    weights = shares + (1 - shares.sum()) / (BITS + 1)
 
-    # Temperature coefficients from the two ends, about the corner's own temperature
+    # Temperature coefficients through the two ends and the corner's own runs
     cold, hot = np.asarray(cold, float), np.asarray(hot, float)
-    span = hot_temperature - cold_temperature
-    fixed_tempco = (1 / hot[0] - 1 / cold[0]) / span / fixed_middle
-    bank_tempco = ((1 / hot[1] - 1 / hot[0]) - (1 / cold[1] - 1 / cold[0])) / span / bank_middle
-    return RingFit(vdd, temperature, controls, fixed, bank, weights, float(fixed_tempco), float(bank_tempco))
+    fixed_ratios = np.array([1 / cold[0], 1 / hot[0]]) / fixed_middle
+    bank_ratios = np.array([1 / cold[1] - 1 / cold[0], 1 / hot[1] - 1 / hot[0]]) / bank_middle
+    shifts = np.array([cold_temperature, hot_temperature]) - temperature
+    fixed_terms = tempco(shifts, fixed_ratios - 1)
+    bank_terms = tempco(shifts, bank_ratios - 1)
+    return RingFit(vdd, temperature, controls, fixed, bank, weights, fixed_terms[0], bank_terms[0],
+                   fixed_terms[1], bank_terms[1])
+
+
+def tempco(shifts, changes):
+    """Slope and curvature of a relative change against temperature shift; a straight line when one shift is 0."""
+    inside = shifts != 0
+    if np.all(inside):
+        slope, curvature = np.linalg.solve(np.column_stack([shifts, shifts ** 2]), changes)
+        return float(slope), float(curvature)
+    if not np.any(inside):
+        raise FitError("the temperature runs sit at the corner's own temperature")
+    return float(changes[inside][0] / shifts[inside][0]), 0.0
 
 
 # FILES
@@ -117,7 +136,8 @@ def fit_ring(vdd, temperature, controls, fastest, slowest, middle, single_bits, 
 def write_ring(fit, path):
     record = {"kind": "ring", "vdd": fit.vdd, "temperature": fit.temperature, "controls": fit.controls.tolist(),
               "fixed": fit.fixed.tolist(), "bank": fit.bank.tolist(), "weights": fit.weights.tolist(),
-              "fixed_tempco": fit.fixed_tempco, "bank_tempco": fit.bank_tempco}
+              "fixed_tempco": fit.fixed_tempco, "bank_tempco": fit.bank_tempco, "fixed_curvature": fit.fixed_curvature,
+              "bank_curvature": fit.bank_curvature}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -142,7 +162,8 @@ def read_record(path, kind, fields):
 
 
 def read_ring(path):
-    fields = ["vdd", "temperature", "controls", "fixed", "bank", "weights", "fixed_tempco", "bank_tempco"]
+    fields = ["vdd", "temperature", "controls", "fixed", "bank", "weights", "fixed_tempco", "bank_tempco",
+              "fixed_curvature", "bank_curvature"]
     values = read_record(path, "ring", fields)
     try:
         return RingFit(**values)
