@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
+.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
 
 all: netlists rtl model-lib
 
@@ -89,6 +89,12 @@ clean:
 # TESTS
 test: netlists test-rtl
 	$(PYTHON) -m pytest -q tests
+
+# MODEL SPEED
+# One 33 ms temperature ramp of the model at 4.0 GHz through the Verilated logic, with a ring and pump of the
+# plan's figures, so that it needs no simulation.
+bench-model: netlists model-lib
+	$(PYTHON) bench/model_speed.py
 
 # SIGNOFF
 signoff: all
