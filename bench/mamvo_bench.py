@@ -1,7 +1,11 @@
 import importlib
+import os
 import sys
 
-import spicerun
+# One thread for numpy's BLAS, whose idle workers otherwise spin and count as the bench's CPU time
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import spicerun  # noqa: E402
 
 # The model package sits beside bench/
 sys.path.insert(0, str(spicerun.ROOT))

@@ -50,8 +50,9 @@ STATE_SIZE = 11
 # Settings of one run, in one array
 (VDD, PERIOD, R1, C1, C2, SOURCE, RESET, MISMATCH, FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE, NOMINAL_CURRENT,
  NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, WINDOW_LOW, WINDOW_HIGH, RECORD_FROM,
- GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE, FIXED_CURVATURE, BANK_CURVATURE) = range(28)
-SETTINGS_SIZE = 28
+ GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE, FIXED_CURVATURE, BANK_CURVATURE,
+ FINAL_FACTOR) = range(29)
+SETTINGS_SIZE = 29
 # Controls of one run: band, pump code, pump enable, force, tap, ring enable
 BAND, CODE, CPEN, FORCE, TAP, ENABLE = range(6)
 # Results that every run keeps: least and greatest VCTRL from RECORD_FROM on, loss-of-lock rises, first loss
@@ -131,7 +132,7 @@ def _filter(state, settings, current, forced, tap, duration):
     charge = settings[C2] * vctrl + settings[C1] * node
     difference = vctrl - node
     rate = settings[SERIES_RATE]
-    final = current / (rate * settings[C2])
+    final = current * settings[FINAL_FACTOR]
     decay = np.exp(-duration * rate)
     later = final + (difference - final) * decay
     charge_later = (charge + current * duration) * settings[TOTAL_INVERSE]
@@ -183,15 +184,21 @@ def _advance(state, settings, controls, now, horizon):
     temperature = state[TEMPERATURE]
     saved_vctrl, saved_node = state[VCTRL], state[NODE]
 
-    # Whole span first
-    mean = _filter(state, settings, current, forced, tap, duration)
-    frequency, _ = _frequency(now, settings, mean, temperature)
-    if controls[ENABLE] == 0 or frequency * duration < remaining:
-        state[PHASE] += frequency * duration if controls[ENABLE] != 0 else 0.0
+    # An edge well inside the span goes straight to Newton; otherwise the whole span tells whether there is one
+    if controls[ENABLE] == 0:
+        _filter(state, settings, current, forced, tap, duration)
         state[TIME] = horizon
         return False
+    frequency, _ = _frequency(now, settings, saved_vctrl, temperature)
+    if remaining > 0.9 * frequency * duration:
+        mean = _filter(state, settings, current, forced, tap, duration)
+        frequency, _ = _frequency(now, settings, mean, temperature)
+        if frequency * duration < remaining:
+            state[PHASE] += frequency * duration
+            state[TIME] = horizon
+            return False
 
-    # DIVCLK edge inside: Newton on the phase gained, from the whole span's mean frequency
+    # Newton on the phase gained
     step = min(max(remaining / frequency, 0.0), duration)
     for _ in range(12):
         state[VCTRL], state[NODE] = saved_vctrl, saved_node
@@ -202,6 +209,11 @@ def _advance(state, settings, controls, now, horizon):
             break
         change = error / (frequency + slope * (state[VCTRL] - mean))
         step = min(max(step - change, 0.0), duration)
+    if step >= duration and error < 0:
+        # Never reached: the ring slowed within the span
+        state[PHASE] += frequency * step
+        state[TIME] = horizon
+        return False
     state[TIME] += step
     state[PHASE] = 0.0
     return True
@@ -386,6 +398,7 @@ def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0
     total = loop_filter.c1 + loop_filter.c2
     values[GRID_SCALE] = (TABLE_POINTS - 1) / vdd
     values[SERIES_RATE] = total / (loop_filter.r1 * loop_filter.c1 * loop_filter.c2)
+    values[FINAL_FACTOR] = 1 / (values[SERIES_RATE] * loop_filter.c2)
     values[[NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE]] = loop_filter.c1 / total, loop_filter.c2 / total, 1 / total
     return values
 
