@@ -152,7 +152,7 @@ def spurs(run, loop, cor):
     cases = [("spread", 0, SPREAD_PERIODS * SPREAD_PERIOD, True)] + [(f"X = {x}", x, SPUR_SAMPLES, False) for x in SPUR_WORDS]
     levels = []
     for name, x, samples, spreading in cases:
-        run.lock(16, cor.temp, spreading=spreading, x=x)
+        lock = run.lock(16, cor.temp, spreading=spreading, x=x)
         ratios = run.ratios(samples + 64)
         phases = np.zeros(samples)
         loop.settings[core.RECORD_FROM] = loop.state[core.REF_INDEX]
@@ -160,11 +160,16 @@ def spurs(run, loop, cor):
         if done < samples:
             raise BenchError(f"spur run {name}: {done} of {samples} cycles")
         try:
+            if spreading:
+                # The ring's phase against the ideal spread carrier
+                depth, half = run.spread()
+                phases -= spur.spread_phase(ratios, 16, x, depth, half)[:samples]
             level, when = spur.spur_dbc(2 * np.pi * phases, REFERENCE)
         except WaveformError as error:
             raise BenchError(f"spur run {name}: {error}") from None
         where = f"at {when * 1e6:.1f} us" if when is not None else "no peak; the floor plus threshold"
-        describe(f"spur, N = 16 {name}, s1[0] = 1, {samples} cycles, 8% mismatch: {level:.1f} dBc ({where})")
+        describe(f"spur, N = 16 {name}, s1[0] = 1, band {lock.band}, code {lock.code}, {samples} cycles, "
+                 f"8% mismatch: {level:.1f} dBc ({where})")
         levels.append(level)
     loop.settings[core.MISMATCH] = 0.0
     figure("spur_dbc", max(levels))

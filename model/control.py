@@ -86,6 +86,7 @@ class Run:
         nint, fraction = split(ratio) if x is None else (int(ratio), int(x))
         lib.ctrl_apb_write(NINT, nint)
         lib.ctrl_apb_write(FRAC, fraction)
+        self.spread_word = lib.ctrl_apb_read(SPREAD)
         lib.ctrl_apb_write(CTRL, START | DITHER | (SEED if seed else 0) | (SPREADING if spreading else 0))
         loop.state[:] = core.initial_state(0.0, temperature)
         loop.state[core.COUNT] = 16
@@ -138,6 +139,11 @@ class Run:
         value = lib.ctrl_apb_read(OVERRIDE) & ~(63 << 6 | ICP_OVERRIDE)
         lib.ctrl_apb_write(OVERRIDE, value | (int(code) & 63) << 6 | ICP_OVERRIDE)
         return self.apply(lib.ctrl_ref_edge())["icp"]
+
+    def spread(self):
+        """Spread depth in LSB of X and half period in DIVCLK cycles, from the SPREAD register."""
+        value = self.spread_word
+        return value & (MODULUS - 1), 4 * (value >> 20)
 
     def ratios(self, count):
         """DIVCLK counts of the logic with no REF edge between them, for runs where the loop does not feed it back."""

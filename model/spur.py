@@ -61,3 +61,43 @@ def spur_dbc(phase, reference, window=WINDOW, detrend=2):
     if not np.isfinite(limit):
         raise WaveformError("the phase record holds no finite spectrum")
     return (best, when) if when is not None else (limit, None)
+
+
+# SPREAD
+
+def spread_offsets(count, depth, half, start):
+    """Offset that the spread profile takes off the word in each of count DIVCLK cycles, from start cycles into
+    its period: floor(depth k / half) up the rising leg and the same down the falling one."""
+    place = (np.arange(count) + start) % (2 * half)
+    leg = np.where(place <= half, place, 2 * half - place)
+    return (depth * leg) // half
+
+
+def spread_phase(ratios, nint, x, depth, half, modulus=1 << 20):
+    """Phase of the ideal spread carrier against the mean of the counts, in cycles at each count's start.
+
+    The profile's place in its period is found as the one that keeps the counts' own phase nearest the ideal
+    one, coarse then fine; the modulator's quantization stays within a few cycles of the right place and drifts
+    away from any other.
+    """
+    ratios = np.asarray(ratios, float)
+    period = 2 * half
+    if ratios.size < period:
+        raise WaveformError(f"{ratios.size} counts hold less than one spread period of {period}")
+    counted = np.concatenate([[0.0], np.cumsum(ratios - nint)])
+
+    def ideal(start):
+        words = x - spread_offsets(ratios.size, depth, half, start)
+        return np.concatenate([[0.0], np.cumsum(words / modulus)])
+
+    def spread(start):
+        gap = counted - ideal(start)
+        return np.ptp(gap)
+
+    coarse = min(range(0, period, 16), key=spread)
+    best = min(range(coarse - 16, coarse + 17), key=lambda start: spread(start % period))
+    gap = spread(best % period)
+    if gap > 16:
+        raise WaveformError(f"no place in the spread period keeps the counts within {gap:.1f} cycles of it")
+    phase = ideal(best % period)
+    return phase - phase.mean()

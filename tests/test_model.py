@@ -267,3 +267,26 @@ def test_ring_fit_refuses_a_falling_curve():
     ring, _ = synthetic_ring()
     with pytest.raises(FitError):
         RingFit(ring.vdd, ring.temperature, ring.controls, ring.fixed[::-1], ring.bank, ring.weights, 0.0, 0.0)
+
+
+# SPREAD CARRIER
+
+@pytest.mark.parametrize("start", [0, 2999, 5003])
+def test_spread_phase_finds_the_profile(start):
+    from model import mash
+    depth, half, x = 83886, 4000, 1 << 19
+    words = x - spur.spread_offsets(16000, depth, half, start)
+    ratios = 16 + mash.modified(words, dither=True, s1=1)
+    phase = spur.spread_phase(ratios, 16, x, depth, half)
+    counted = np.concatenate([[0.0], np.cumsum(ratios - 16)])
+    gap = counted - phase
+    # What is left is the modulator's quantization, a few cycles
+    assert np.ptp(gap) < 8
+    # The wrong place in the period drifts off by far more
+    wrong = np.concatenate([[0.0], np.cumsum((x - spur.spread_offsets(16000, depth, half, start + 400)) / 2 ** 20)])
+    assert np.ptp(counted - wrong) > 20
+
+
+def test_spread_phase_refuses_a_short_record():
+    with pytest.raises(spur.WaveformError):
+        spur.spread_phase(np.full(100, 16), 16, 0, 83886, 4000)
