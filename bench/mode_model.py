@@ -1,3 +1,4 @@
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -221,3 +222,6 @@ def run():
         raise BenchError(str(error)) from None
     cycles, seconds = np.sum(speed, axis=0)
     describe(f"{cycles / seconds / 1e6:.2f} M reference cycles a second over the ramps")
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    describe(f"CPU {children.ru_utime + children.ru_stime:.0f} s in ngspice and {own.ru_utime + own.ru_stime:.0f} s "
+             "in the bench and model")

@@ -1,0 +1,94 @@
+Loop model
+==========
+
+The model is a reference-rate phase-domain loop (``model/loop.py``). Time moves from event to event: REF edges,
+DIVCLK edges and the PFD's resets. Between two events the pump current is constant, so the two capacitor voltages
+of the filter follow exactly (the total charge ramps with the current and the voltage across R1 settles with
+R1·C1·C2/(C1 + C2)), and the ring's phase gains f(band, mean VCTRL, T) times the time. A DIVCLK edge is the time
+at which the ring has counted the ratio that the logic chose, found by Newton's method on the phase. The PFD is a
+tristate: each REF edge raises UP unless DN is high, each DIVCLK edge raises DN unless UP is high, and the reset
+that ends a pulse adds the fitted reset charge to C2.
+
+The band search, trim, sequencer, lock detector, modulator and spread profile that act on the model are the RTL
+itself. ``make model-lib`` builds the Verilated ``mamvo_ctrl`` into ``build/model/libmamvo_ctrl.so``, and the
+numba loop calls its C functions through ctypes at every REF and DIVCLK edge in time order. Where the loop does
+not feed the logic back (the spur runs, once locked) the counts come from ``ctrl_div_run`` in one call.
+
+Fits
+----
+
+The model bench re-simulates the ring and the pump at its corner and writes two fit files, ``ring.json`` and
+``pump.json``, into its run folder. The model reads them back, and a missing or garbled file stops the bench.
+The loop filter's R1, C1 and C2 come from the built netlist of ``mamvo_lf``, times the corner's rscale and cscale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Fit
+     - Runs
+     - Form
+   * - ring
+     - Bands 0 and 63 at the window's ends and the 0.41, 0.50 and 0.59 VDD taps; each bank bit alone at the 0.50
+       tap; bands 0 and 63 at the 0.50 tap at −40 and 125 °C (the corner's own run serves for the end it sits at).
+       20 runs at tt, 18 at ss and ff, each a ring bench point.
+     - 1/f = fixed(V) + Σ bit·weight·bank(V). fixed and bank are polynomials through the five points, held on
+       their end tangents beyond them. The weights are each bit's share of band 63's bank, least squares over the
+       single-bit runs and band 63. Each part has a relative temperature slope about the corner, and a curvature
+       where the corner lies between −40 and 125 °C.
+   * - pump
+     - DC sweeps of each single-bit code over the window; one charge run of the PFD, pump and filter at offsets
+       of −10 and +10 ps at mid VCTRL, with the reset width from its UP and DN pulses.
+     - Up and down current of each bit against VCTRL. The charge of a reset is the measured charge less the
+       straight-line part that the DC currents give; it holds the reset overlap and the dead zone, is scaled with
+       the code's current and held at its end values beyond the measured offsets.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - How it is taken
+   * - ``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``
+     - Cold start through the logic at N = 12.8, 14.4, 16, 17.6 and 19.2, 3,000 cycles after lock. VCTRL is the
+       mean of C1's voltage over the last 1,500, which leaves out the pump's ripple. The open-loop gain
+       Icp·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)) uses the fit's tangent Kvco there and the pump's mean current at
+       the trimmed code.
+   * - ``bw_icp_low_*``, ``bw_icp_high_*``, ``pm_icp_*``
+     - The same with the code one step low and one step high through OVERRIDE. Informative, they bind no row.
+   * - ``spur_dbc``
+     - 8% pump mismatch (up high). Locked at N = 16 with s1[0] = 1, then two spread periods (16,000 cycles)
+       and 2^21 cycles at X = 1, M/4 + 1 and M/2. The ring's phase at each REF edge, against the ideal spread
+       carrier in the spread case, goes into 5,000-sample Hann windows that overlap by half, each detrended by a
+       quadratic. A peak is a bin above both neighbours standing 15 dB over the median of 40 bins on each side,
+       read by a parabola in dB (a tone reads within 0.35 dB). With no peak in any window the figure is the
+       highest floor plus 15 dB, the least level at which a spur would have shown.
+   * - ``ramp_lol_count``, ``ramp_span_c``, ``ramp_vctrl_margin_mv``
+     - Locked with spreading at −40 °C, then 10 °C/ms to 125 °C and back (8.25 million cycles), at N = 12.8, 16
+       and 19.2; and the same from 125 °C. Loss-of-lock rises of the RTL's flag, the temperature span covered
+       before the first one, and the least distance of VCTRL (at each REF edge, ripple included) to the window.
+
+The ideal spread carrier is found from the counts: the spread profile's offset after k cycles is
+floor(depth·k/half), and the place in its period that keeps the counts' phase within a few cycles of the ideal
+one is the profile's own.
+
+Speed
+-----
+
+``make bench-model`` runs one 33 ms ramp at 4.0 GHz through the logic with a ring and pump of the plan's figures
+and prints reference cycles a second. Two things share each cycle about equally: the Verilated logic (a REF and a
+DIVCLK edge, each a rising and a falling evaluation, 300 to 400 ns) and the loop's own events (two filter spans
+with an exponential each and two or three Newton steps for the DIVCLK edge, 400 to 500 ns). The ramps cannot use
+``ctrl_div_run``, because the lock detector must see the REF and DIVCLK edges interleaved.
+
+Comparison with the settling run
+--------------------------------
+
+``model.loop.step_response`` runs the model from the loop bench's preset: a tuning curve of the ring's band
+(scaled to the settling run's own frequency at the preset), the pump fit and its code, the filter at the corner,
+the settling run's counts and the reference step. It returns FB minus REF of each reference cycle with the offset
+that the counts alone put on each DIVCLK edge taken out, counted from the first edge, for the row
+``model_agreement``.
