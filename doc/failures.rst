@@ -138,3 +138,26 @@ Pump enabled before the reference
    The first DIVCLK edge comes before any reference edge and leaves DN high, so a pump enabled from the start
    would sink for a whole reference period. CPEN now rises 40 ps before the DIVCLK edge that the reference is
    aligned to.
+
+Model
+-----
+
+Lock point read off the pump's ripple
+   VCTRL sampled at each REF edge read the lock point 1.6 mV low at N = 16 with LSB dither, a 0.1% frequency
+   error, because a DN pulse that starts before the REF edge has already pulled C2 down when it is sampled. The
+   lock point for Kvco is now the mean of C1's voltage, which carries no ripple.
+
+Spread trend read as a spur
+   The spread case gave a −1.9 dBc peak at tt. A quadratic taken out of each 20 µs window cannot follow the
+   phase of a triangular frequency profile through its turning point, and the residue leaks into narrow lobes.
+   The ring's phase is now taken against the ideal spread carrier, whose place in its period is found from the
+   counts themselves.
+
+Straight-line temperature coefficient
+   A slope through the −40 and 125 °C runs, anchored at the corner's own run, read band 63 at 125 °C 0.7% fast
+   at tt, since the ring's period is curved in temperature. Where the corner lies between the two ends the fit
+   now passes through all three.
+
+BLAS threads counted as bench time
+   numpy's BLAS started worker threads for the fits, which spin while idle and counted 11% of the model's CPU
+   time. The bench script now asks for one BLAS thread.
