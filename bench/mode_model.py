@@ -16,6 +16,7 @@ REFERENCE = 250e6
 MODULUS = 1 << 20
 
 # FIT RUNS
+# The pump's DC currents of each bit at mid window and the charge run come from the pump bench's functions.
 # Bands 0 and 63 at the window's ends and the three taps, each bank bit alone at the middle tap, and bands 0 and
 # 63 at the middle tap at both ends of the temperature range (the corner's own runs serve for the end it sits
 # at). The charge run takes two offsets about zero, where the reset overlap and the dead zone act; beyond them the
@@ -66,15 +67,15 @@ def measure(cor):
             raise BenchError("the first cycle of the charge run holds no single UP and DN pulse")
         return charges, min(widths[0][0], widths[1][0])
 
+    # The pump bench may keep one sweep for all its users, so its currents come first and alone
+    currents = np.array([mode_pfdcp.pump_current(cor, code) for code in single])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         charge_job = pool.submit(charge)
-        sweep_jobs = [pool.submit(mode_pfdcp.pump_sweep, cor, code) for code in single]
         fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
         slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
         bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in single]
         fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
         bit_frequencies = [job.result() for job in bits]
-        sweeps = [job.result() for job in sweep_jobs]
         charges, reset = charge_job.result()
 
         # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
@@ -91,11 +92,10 @@ def measure(cor):
     try:
         ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, bit_frequencies, cold, hot,
                                 *TEMPERATURES)
-        grid = sweeps[0][0]
-        if any(sweep[0].shape != grid.shape or np.any(sweep[0] != grid) for sweep in sweeps):
-            raise BenchError("the pump sweeps do not share their VCTRL points")
-        pump = pumpfit.fit_pump(cor.vdd, grid, [sweep[1] for sweep in sweeps], [sweep[2] for sweep in sweeps],
-                                CHARGE_OFFSETS, charges, reset)
+        # The pump bench gives each bit's currents at mid window; the fit holds them over the window
+        window = spicerun.window(cor.vdd)
+        pump = pumpfit.fit_pump(cor.vdd, window, np.repeat(currents[:, :1], 2, axis=1),
+                                np.repeat(currents[:, 1:], 2, axis=1), CHARGE_OFFSETS, charges, reset)
     except ringfit.FitError as error:
         raise BenchError(f"fit: {error}") from None
 
@@ -107,7 +107,7 @@ def measure(cor):
     describe(f"ring fit from {runs} ring runs, band 0 at "
              f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
              f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
-    describe(f"pump fit from {len(single)} sweeps and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
+    describe(f"pump fit from the currents of {len(single)} codes and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
              f"{pump.current(28, middle) * 1e6:.3g} uA, reset {reset * 1e12:.3g} ps, residual "
              + ", ".join(f"{value * 1e15:.3g}" for value in pump.residual) + " fC")
     return folder / "ring.json", folder / "pump.json"

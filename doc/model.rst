@@ -37,9 +37,9 @@ The loop filter's R1, C1 and C2 come from the built netlist of ``mamvo_lf``, tim
        single-bit runs and band 63. Each part has a relative temperature slope about the corner, and a curvature
        where the corner lies between −40 and 125 °C.
    * - pump
-     - DC sweeps of each single-bit code over the window; one charge run of the PFD, pump and filter at offsets
+     - DC currents of each single-bit code at mid window from the pump bench; one charge run of the PFD, pump and filter at offsets
        of −10 and +10 ps at mid VCTRL, with the reset width from its UP and DN pulses.
-     - Up and down current of each bit against VCTRL. The charge of a reset is the measured charge less the
+     - Up and down current of each bit, held over the window. The charge of a reset is the measured charge less the
        straight-line part that the DC currents give; it holds the reset overlap and the dead zone, is scaled with
        the code's current and held at its end values beyond the measured offsets.
 
