@@ -17,11 +17,13 @@ MODULUS = 1 << 20
 
 # FIT RUNS
 # The pump's DC currents of each bit at mid window and the charge run come from the pump bench's functions.
-# Bands 0 and 63 at the window's ends and the three taps, each bank bit alone at the middle tap, and bands 0 and
+# Bands 0 and 63 at the window's ends and the three taps, the bank bits at the middle tap, and bands 0 and
 # 63 at the middle tap at both ends of the temperature range (the corner's own runs serve for the end it sits
 # at). The charge run takes two offsets about zero, where the reset overlap and the dead zone act; beyond them the
 # pump's DC currents set the charge. Two ngspice runs go at once.
 TEMPERATURES = (-40.0, 125.0)
+# The three high bits alone and the three low ones together, which move a band least
+BIT_BANDS = (7, 8, 16, 32)
 CHARGE_OFFSETS = (-10e-12, 10e-12)
 WORKERS = 2
 
@@ -73,7 +75,7 @@ def measure(cor):
         charge_job = pool.submit(charge)
         fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
         slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
-        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in single]
+        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in BIT_BANDS]
         fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
         bit_frequencies = [job.result() for job in bits]
         charges, reset = charge_job.result()
@@ -90,8 +92,8 @@ def measure(cor):
     cold = [ends[0][0], ends[63][0]]
     hot = [ends[0][1], ends[63][1]]
     try:
-        ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, bit_frequencies, cold, hot,
-                                *TEMPERATURES)
+        ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, BIT_BANDS, bit_frequencies,
+                                cold, hot, *TEMPERATURES)
         # The pump bench gives each bit's currents at mid window; the fit holds them over the window
         window = spicerun.window(cor.vdd)
         pump = pumpfit.fit_pump(cor.vdd, window, np.repeat(currents[:, :1], 2, axis=1),
@@ -103,7 +105,7 @@ def measure(cor):
     folder.mkdir(parents=True, exist_ok=True)
     ringfit.write_ring(ring, folder / "ring.json")
     pumpfit.write_pump(pump, folder / "pump.json")
-    runs = len(points) * 2 + len(single) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
+    runs = len(points) * 2 + len(BIT_BANDS) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
     describe(f"ring fit from {runs} ring runs, band 0 at "
              f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
              f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")

@@ -24,7 +24,8 @@ def plan_ring():
     points = [0.15, 0.41 * VDD, 0.5 * VDD, 0.59 * VDD, 0.55]
     runs = [[1 / period(band, vctrl) for vctrl in points] for band in (0, 63)]
     ends = [[1 / period(band, 0.35, temperature) for band in (0, 63)] for temperature in RAMP]
-    return fit_ring(VDD, 25.0, points, *runs, 0.35, [1 / period(1 << bit, 0.35) for bit in range(6)], *ends, *RAMP)
+    bands = [1 << bit for bit in range(6)]
+    return fit_ring(VDD, 25.0, points, *runs, 0.35, bands, [1 / period(band, 0.35) for band in bands], *ends, *RAMP)
 
 
 def plan_pump():

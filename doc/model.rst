@@ -29,12 +29,12 @@ The loop filter's R1, C1 and C2 come from the built netlist of ``mamvo_lf``, tim
      - Runs
      - Form
    * - ring
-     - Bands 0 and 63 at the window's ends and the 0.41, 0.50 and 0.59 VDD taps; each bank bit alone at the 0.50
-       tap; bands 0 and 63 at the 0.50 tap at −40 and 125 °C (the corner's own run serves for the end it sits at).
-       20 runs at tt, 18 at ss and ff, each a ring bench point.
+     - Bands 0 and 63 at the window's ends and the 0.41, 0.50 and 0.59 VDD taps; bands 7, 8, 16 and 32 at the
+       0.50 tap; bands 0 and 63 at the 0.50 tap at −40 and 125 °C (the corner's own run serves for the end it
+       sits at). 18 runs at tt, 16 at ss and ff, each a ring bench point.
      - 1/f = fixed(V) + Σ bit·weight·bank(V). fixed and bank are polynomials through the five points, held on
-       their end tangents beyond them. The weights are each bit's share of band 63's bank, least squares over the
-       single-bit runs and band 63. Each part has a relative temperature slope about the corner, and a curvature
+       their end tangents beyond them. The weights are each bit's share of band 63's bank: binary, corrected by
+       the least change that fits bands 7, 8, 16, 32 and 63. Each part has a relative temperature slope about the corner, and a curvature
        where the corner lies between −40 and 125 °C.
    * - pump
      - DC currents of each single-bit code at mid window from the pump bench; one charge run of the PFD, pump and filter at offsets

@@ -208,6 +208,14 @@ def _advance(state, settings, controls, now, horizon):
         if abs(error) < 1e-8:
             break
         change = error / (frequency + slope * (state[VCTRL] - mean))
+        if abs(change) < 1e-13 and not forced and 0 < step - change < duration:
+            # The last small step is taken along the voltages' slopes, which leaves an error of order change^2
+            across = state[VCTRL] - state[NODE]
+            rate = settings[SERIES_RATE]
+            state[VCTRL] -= change * (current * settings[FINAL_FACTOR] * rate - across * rate * settings[NODE_SHARE])
+            state[NODE] -= change * across * rate * settings[VCTRL_SHARE]
+            step -= change
+            break
         step = min(max(step - change, 0.0), duration)
     if step >= duration and error < 0:
         # Never reached: the ring slowed within the span

@@ -21,7 +21,7 @@ class RingFit:
     """Period of the ring as 1/f = fixed(V) + sum of bits * weight * bank(V), with a temperature coefficient each.
 
     fixed is the period of band 0 (every bank bit off) and bank the period that band 63 adds to it, both at the
-    VCTRL points; weights are each bank bit's share of bank, from the single-bit bands and band 63 at mid VCTRL. The
+    VCTRL points; weights are each bank bit's share of bank, from a few bands and band 63 at mid VCTRL. The
     temperature coefficients are relative slopes per degree of the fixed and bank parts about the corner's own
     temperature, with a curvature per degree squared where the corner lies between the runs at -40 and 125 C.
     """
@@ -93,21 +93,24 @@ def check_ring(fit):
 
 # FIT
 
-def fit_ring(vdd, temperature, controls, fastest, slowest, middle, single_bits, cold, hot, cold_temperature, hot_temperature):
+def fit_ring(vdd, temperature, controls, fastest, slowest, middle, bands, band_frequencies, cold, hot,
+             cold_temperature, hot_temperature):
     """RingFit from measured frequencies in Hz.
 
-    fastest and slowest are bands 0 and 63 at the VCTRL points, middle the VCTRL of the single-bit runs,
-    single_bits the frequency of band 2^b at middle for each bit b, and cold and hot the frequencies of bands 0
-    and 63 at middle at the two temperatures.
+    fastest and slowest are bands 0 and 63 at the VCTRL points, middle the VCTRL at which the given bands ran
+    with band_frequencies, and cold and hot the frequencies of bands 0 and 63 at middle at the two temperatures.
     """
     controls = np.asarray(controls, float)
     fixed = 1 / np.asarray(fastest, float)
     bank = 1 / np.asarray(slowest, float) - fixed
     fixed_middle = smooth(controls, fixed, middle)
     bank_middle = smooth(controls, bank, middle)
-    # Each bit's share of band 63's bank, least squares over the single-bit runs and band 63 itself
-    shares = (1 / np.asarray(single_bits, float) - fixed_middle) / bank_middle
-    weights = shares + (1 - shares.sum()) / (BITS + 1)
+
+    # Bit weights: binary, corrected by the least change that fits the measured bands and band 63
+    rows = np.array([[(band >> bit) & 1 for bit in range(BITS)] for band in list(bands) + [SLOWEST]], float)
+    shares = np.append((1 / np.asarray(band_frequencies, float) - fixed_middle) / bank_middle, 1.0)
+    binary = 2.0 ** np.arange(BITS) / SLOWEST
+    weights = binary + np.linalg.lstsq(rows, shares - rows @ binary, rcond=None)[0]
 
     # Temperature coefficients through the two ends and the corner's own runs
     cold, hot = np.asarray(cold, float), np.asarray(hot, float)

@@ -177,8 +177,9 @@ def synthetic_ring():
         return 1 / ring_period(band, vctrl)
     points = [0.15, 0.287, 0.35, 0.413, 0.55]
     middle = [frequency(0, 0.35), frequency(63, 0.35)]
+    bands = (7, 8, 16, 32)
     return fit_ring(VDD, 25.0, points, [frequency(0, v) for v in points], [frequency(63, v) for v in points], 0.35,
-                    [frequency(1 << bit, 0.35) for bit in range(6)], [1.04 * f for f in middle],
+                    bands, [frequency(band, 0.35) for band in bands], [1.04 * f for f in middle],
                     [0.96 * f for f in middle], -40.0, 125.0), frequency
 
 
@@ -187,8 +188,11 @@ def test_ring_fit_passes_through_its_runs():
     for vctrl in (0.15, 0.287, 0.35, 0.55):
         assert ring.frequency(0, vctrl) == pytest.approx(frequency(0, vctrl), rel=1e-9)
         assert ring.frequency(63, vctrl) == pytest.approx(frequency(63, vctrl), rel=1e-9)
-    for band in (1, 8, 21, 42):
+    for band in (7, 8, 16, 32, 56):
         assert ring.frequency(band, 0.35) == pytest.approx(frequency(band, 0.35), rel=1e-9)
+    # The low bits are split by their binary weights
+    for band in (1, 21, 42):
+        assert ring.frequency(band, 0.35) == pytest.approx(frequency(band, 0.35), rel=1e-3)
     # Between the points the polynomial holds the curve
     assert ring.frequency(21, 0.2) == pytest.approx(frequency(21, 0.2), rel=1e-3)
     # Cold is fast and hot is slow
