@@ -28,7 +28,8 @@ Findings of the first review
        35 and 107 °C.
      - high
      - Search ends with a count on the neighbouring band; span at least 30% of f; drift at most 8%.
-     - ring mode prints each lock band's drift. Row ``ramp_window`` (model mode): not built yet.
+     - ring mode prints each lock band's drift. Row ``ramp_window`` (model mode): the model ramps at 3.2, 4.0
+       and 4.8 GHz from both ends of the range with the band frozen and prints the least VCTRL margin.
    * - R3
      - A 64-cycle lock window misses a 1.1% frequency error, so loss of lock is never flagged.
      - high
@@ -43,8 +44,10 @@ Findings of the first review
      - Pump current sized by the approximate loop gain puts bandwidth and phase margin out at the passive corners.
      - medium
      - Exact loop gain; R1 = 6.4 kΩ, C1 = 28 pF, C2 = 1.2 pF, Icp0 = 28 µA at 3 GHz/V; trim taps at 0.41 and 0.59 VDD.
-     - The loop mode sets ICP from Icp0·N·K0/(16·Kvco) with the measured gain. Model mode with the code one step off:
-       not built yet.
+     - The loop mode sets ICP from Icp0·N·K0/(16·Kvco) with the measured gain. The model mode prints bandwidth and
+       phase margin with the trimmed code forced one step low and one step high through OVERRIDE
+       (``model.bw_icp_low_*``, ``model.bw_icp_high_*``), and a model test checks the linear loop against
+       5.07 MHz and 63.2°.
    * - R6
      - A 125-cycle lock run at ss misreads a healthy loop.
      - high
@@ -118,4 +121,5 @@ Cases from a second review
      - The ladder's largest source resistance is 1.5 kΩ·rscale, and FORCE ties C1's node straight to the tap as
        well as VCTRL; the sequencer must still wait after each FSEL change.
      - Every count waits 160 REF cycles (10.6 time constants at rscale and cscale 1.2) before its window opens.
-       The logic bench's model of the settling is not built yet.
+       The loop model settles the forced VCTRL and C1 through 1.5 kΩ·rscale; the logic bench's own cases are not
+       built yet.

@@ -27,10 +27,10 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | range_low (ring.fmin_ghz) | ≤ 3.2 GHz | 1.86 | no figure | 3.50 | schematic, ring mode | open |
 | range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 7.15 | no figure | 9.82 | schematic, ring mode | open |
 | band_overlap (ring.overlap_min_pct) | ≥ 20% | 90.3 | no figure | 91.1 | schematic, ring mode | open |
-| bandwidth_low, bandwidth_high, phase_margin | 3.75 to 6.25 MHz, ≥ 55° | | | | model mode | not built |
+| bandwidth_low, bandwidth_high, phase_margin | 3.75 to 6.25 MHz, ≥ 55° | 5.25, 5.42 MHz, 62.7° | no figure | no figure | model, model mode (`signoff sim` at each corner, not CI) | open |
 | random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise mode | not built |
-| spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | | | | model mode | not built |
-| ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | | | | model mode | not built |
+| spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | −28.9 (no peak; quantization floor plus threshold) | no figure | no figure | model, model mode (`signoff sim`, not CI) | open |
+| ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | 0, 165 °C, 133.7 mV | no figure | no figure | model, model mode (`signoff sim`, not CI) | open |
 | divider_counts (div.count_errors) | 0 | 0 at 8.57 GHz | 1 at 6.26 GHz | no figure | schematic, div mode | open |
 | quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad mode | not built |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 1.46 | 3.14 | no figure | schematic, pfdcp mode | open |
@@ -64,6 +64,10 @@ Run the tests:
 
     make test
 
+Measure the loop model's speed (reference cycles a second over one 33 ms temperature ramp through the Verilated logic):
+
+    make bench-model
+
 `bash .ci/run` installs what the project uses, builds, runs the tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
@@ -74,7 +78,7 @@ Run the tests:
 | spice/ | hand-written SPICE above the leaves: ring, divider chain, core; the control window |
 | rtl/ | synthesisable SystemVerilog: the control logic mamvo_ctrl, with the modified MASH, ratio map, spread, sequencer, calibration and lock detector |
 | bench/ | the bench script (one mode a bench of signoff/mamvo.toml), its ngspice decks and the co-simulation harnesses |
-| model/ | the Python model: modulators, spectrogram, feedforward wandering-spur model; the C interface of the Verilated logic |
+| model/ | the Python model: the reference-rate loop with numba and its ring and pump fits, modulators, spectrogram and spur measure, feedforward wandering-spur model; the C interface of the Verilated logic |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest tests of the measurement code, RTL bench; tests/cases holds inputs that the project wrote |
 | doc/ | design notes, design review, failures |
