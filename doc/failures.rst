@@ -166,7 +166,8 @@ Spur row under the modulator's quantization floor
    At tt no window of the spur runs holds a narrow peak above its floor except at X = 1 (−51.5 dBc) and M/2
    (−40.7 dBc); the floor itself reaches −44 dBc in a 50 kHz bin near 10 to 15 MHz, 0.2 rad rms of phase. The
    modified third stage feeds back e3[n−1] + e3[n−2], so its quantization reaches the output through
-   (1 − z^−1)²(1 − z^−1 − z^−2), shaped to second order rather than third, about 13 dB above a standard
-   MASH 1-1-1 at 10 MHz, and the loop's single pole above crossover (21.6 MHz) passes it. The spur figure is
+   (1 − z^−1)²(1 − z^−1 − z^−2), shaped to second order rather than third. The same model with a standard
+   MASH 1-1-1 at X = M/4 + 1 reads 14 dB lower at 10 MHz, and the loop's single pole above crossover
+   (21.6 MHz) passes the difference. The spur figure is
    then the detection bound, −28.9 dBc. No fix is made yet; a further pole in the loop filter or a lower
    bandwidth would lower the floor.
