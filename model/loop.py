@@ -311,6 +311,10 @@ def run_ratios(cycles, state, settings, controls, fixed, bank, weights, up_table
     return done
 
 
+# Speed: each cycle costs about as much in the Verilated logic (a REF and a DIVCLK edge, each a rising and a
+# falling evaluation) as in the loop's own events (two filter spans, each with an exponential, and Newton steps
+# for the DIVCLK edge). The lock detector must see REF and DIVCLK edges interleaved, so a run that watches it
+# cannot take its counts from ctrl_div_run in bulk.
 @njit(cache=True, error_model="numpy")
 def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table, down_table, offsets, residual,
               summary, records, phases, feedback, after_lock, ref_edge, div_edge):
