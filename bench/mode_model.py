@@ -25,6 +25,8 @@ TEMPERATURES = (-40.0, 125.0)
 # The three high bits alone and the three low ones together, which move a band least
 BIT_BANDS = (7, 8, 16, 32)
 CHARGE_OFFSETS = (-10e-12, 10e-12)
+# Two periods of a band as slow as 1 GHz
+SLOW_WINDOW = 2.2e-9
 WORKERS = 2
 
 # ROWS
@@ -56,7 +58,13 @@ def measure(cor):
     single = [1 << bit for bit in range(ringfit.BITS)]
 
     def ring_point(band, vctrl, name, temp=None):
-        return mode_ring.point(cor, band, vctrl, name, temp)[0]
+        try:
+            return mode_ring.point(cor, band, vctrl, name, temp)[0]
+        except BenchError:
+            # A band too slow for the ring bench's point gets a run with two of its periods
+            stop = mode_ring.ENABLE + mode_ring.SETTLE + SLOW_WINDOW
+            table = mode_ring.oscillate(cor, band, vctrl, vctrl, f"{name}_long", stop, stop, temp).table()
+            return mode_ring.phase_frequency(table, cor.vdd, mode_ring.ENABLE + mode_ring.SETTLE, stop)
 
     def charge():
         table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
