@@ -51,8 +51,11 @@ def controls(vdd):
     return [low] + [tap * vdd for tap in ringfit.TAPS] + [high]
 
 
-def measure(cor):
-    """Ring and pump runs at the corner, two at a time; returns the fit files' paths."""
+def measure(cor, with_charge=True):
+    """Ring and pump runs at the corner, two at a time; returns the fit files' paths.
+
+    Without the charge run the pump fit holds the DC currents alone, with no reset charge.
+    """
     points = controls(cor.vdd)
     middle = ringfit.TAPS[1] * cor.vdd
     single = [1 << bit for bit in range(ringfit.BITS)]
@@ -80,13 +83,13 @@ def measure(cor):
     # The pump bench may keep one sweep for all its users, so its currents come first and alone
     currents = np.array([mode_pfdcp.pump_current(cor, code) for code in single])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        charge_job = pool.submit(charge)
+        charge_job = pool.submit(charge) if with_charge else None
         fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
         slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
         bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in BIT_BANDS]
         fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
         bit_frequencies = [job.result() for job in bits]
-        charges, reset = charge_job.result()
+        charges, reset = charge_job.result() if with_charge else (np.zeros(len(CHARGE_OFFSETS)), 0.0)
 
         # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
         ends = {0: [], 63: []}
@@ -104,8 +107,11 @@ def measure(cor):
                                 cold, hot, *TEMPERATURES)
         # The pump bench gives each bit's currents at mid window; the fit holds them over the window
         window = spicerun.window(cor.vdd)
-        pump = pumpfit.fit_pump(cor.vdd, window, np.repeat(currents[:, :1], 2, axis=1),
-                                np.repeat(currents[:, 1:], 2, axis=1), CHARGE_OFFSETS, charges, reset)
+        up, down = np.repeat(currents[:, :1], 2, axis=1), np.repeat(currents[:, 1:], 2, axis=1)
+        if with_charge:
+            pump = pumpfit.fit_pump(cor.vdd, window, up, down, CHARGE_OFFSETS, charges, reset)
+        else:
+            pump = pumpfit.PumpFit(cor.vdd, window, up, down, CHARGE_OFFSETS, charges, reset)
     except ringfit.FitError as error:
         raise BenchError(f"fit: {error}") from None
 
@@ -117,7 +123,7 @@ def measure(cor):
     describe(f"ring fit from {runs} ring runs, band 0 at "
              f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
              f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
-    describe(f"pump fit from the currents of {len(single)} codes and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
+    describe(f"pump fit from the currents of {len(single)} codes and {'a' if with_charge else 'no'} charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
              f"{pump.current(28, middle) * 1e6:.3g} uA, reset {reset * 1e12:.3g} ps, residual "
              + ", ".join(f"{value * 1e15:.3g}" for value in pump.residual) + " fC")
     return folder / "ring.json", folder / "pump.json"

@@ -15,12 +15,13 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def main(folder, output):
-    """Ring and pump fits at each corner, and each band's frequency at the three taps, into one JSON file."""
+    """Ring fit and pump currents at each corner, and each band's frequency at the three taps, into one JSON file."""
     tables = {"generated": "by make model-tables from the model bench's ring and pump runs; do not edit"}
     for name in CORNERS:
         spicerun.standalone(name, Path(folder) / name)
         cor = spicerun.corner()
-        ring_path, pump_path = mode_model.measure(cor)
+        # The logic bench needs the ring and the pump's currents, not its reset charge
+        ring_path, pump_path = mode_model.measure(cor, with_charge=False)
         ring, record = ringfit.read_ring(ring_path), json.loads(ring_path.read_text())
         pumpfit.read_pump(pump_path)
         taps = {f"{int(tap * 100)}": [ring.frequency(band, tap * cor.vdd) for band in range(64)] for tap in ringfit.TAPS}
