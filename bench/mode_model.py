@@ -228,16 +228,21 @@ def run():
     cor = spicerun.corner()
     ring_path, pump_path = measure(cor)
     loop = load(cor, ring_path, pump_path)
+    speed = []
     try:
         logic = control.Run(loop)
-        dynamics(logic, loop, cor)
-        spurs(logic, loop, cor)
-        speed = []
-        ramps(logic, loop, cor, speed)
+        # A loop that cannot calibrate or lock for one group leaves that group's rows without a figure, which
+        # signoff counts as not measured; the other groups still print theirs.
+        for group in (dynamics, spurs, lambda *arguments: ramps(*arguments, speed)):
+            try:
+                group(logic, loop, cor)
+            except control.CalibrationError as error:
+                describe(f"{error}; this group's figures are not printed")
     except control.LogicError as error:
         raise BenchError(str(error)) from None
-    cycles, seconds = np.sum(speed, axis=0)
-    describe(f"{cycles / seconds / 1e6:.2f} M reference cycles a second over the ramps")
+    if speed:
+        cycles, seconds = np.sum(speed, axis=0)
+        describe(f"{cycles / seconds / 1e6:.2f} M reference cycles a second over the ramps")
     own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     describe(f"CPU {children.ru_utime + children.ru_stime:.0f} s in ngspice and {own.ru_utime + own.ru_stime:.0f} s "
              "in the bench and model")

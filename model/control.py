@@ -23,7 +23,11 @@ SETTLE_AFTER_LOCK = 3000
 
 
 class LogicError(RuntimeError):
-    """The control library is missing, or the logic ended in its error state."""
+    """The control library is missing or misbehaves."""
+
+
+class CalibrationError(LogicError):
+    """The loop did not calibrate and lock: the logic's error state, or no lock declared."""
 
 
 _library = None
@@ -114,7 +118,7 @@ class Run:
         self.edges(CALIBRATION_CYCLES, after_lock=0)
         self.check(f"cold start at N = {ratio:.5g}")
         if self.loop.summary[core.FIRST_LOCK] < 0:
-            raise LogicError(f"no lock within {CALIBRATION_CYCLES} REF cycles at N = {ratio:.5g}; "
+            raise CalibrationError(f"no lock within {CALIBRATION_CYCLES} REF cycles at N = {ratio:.5g}; "
                              f"status {self.lib.ctrl_apb_read(STATUS):#x}")
         cycles = int(self.loop.state[core.REF_INDEX])
         records = np.zeros(settle)
@@ -123,7 +127,7 @@ class Run:
         self.check(f"lock at N = {ratio:.5g}")
         out = fields(self.lib.ctrl_outputs())
         if not out["locked"] or out["lol"]:
-            raise LogicError(f"lock not held for {settle} cycles at N = {ratio:.5g}")
+            raise CalibrationError(f"lock not held for {settle} cycles at N = {ratio:.5g}")
         half = records[settle // 2:]
         return Lock(self.loop.settings[core.NOMINAL_RATIO], out["band"], out["icp"], float(half.mean()),
                     float(self.loop.state[core.TEMPERATURE]), cycles)
@@ -131,7 +135,7 @@ class Run:
     def check(self, what):
         if self.loop.summary[core.ERROR]:
             status = self.lib.ctrl_apb_read(STATUS)
-            raise LogicError(f"{what}: the logic entered its error state, code {status >> 4 & 15}, state {status & 15}")
+            raise CalibrationError(f"{what}: the logic entered its error state, code {status >> 4 & 15}, state {status & 15}")
 
     def override_code(self, code):
         """Force the pump code through OVERRIDE; returns the code the logic drives after one REF edge."""

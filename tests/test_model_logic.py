@@ -56,7 +56,7 @@ def test_ring_stopped_ends_in_the_error_state(loop):
     finally:
         loop.tables.fixed[:] = loop.ring.tables()[1]
     assert loop.summary[core.ERROR] == 1
-    with pytest.raises(control.LogicError):
+    with pytest.raises(control.CalibrationError):
         run.check("stopped ring")
 
 
