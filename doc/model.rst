@@ -31,7 +31,8 @@ The loop filter's R1, C1 and C2 come from the built netlist of ``mamvo_lf``, tim
    * - ring
      - Bands 0 and 63 at the window's ends and the 0.41, 0.50 and 0.59 VDD taps; bands 7, 8, 16 and 32 at the
        0.50 tap; bands 0 and 63 at the 0.50 tap at −40 and 125 °C (the corner's own run serves for the end it
-       sits at). 18 runs at tt, 16 at ss and ff, each a ring bench point.
+       sits at). 18 runs at tt, 16 at ss and ff, each a ring bench point; a band too slow for the point's
+       window (band 63 at ss) is run again over two periods of 1 GHz.
      - 1/f = fixed(V) + Σ bit·weight·bank(V). fixed and bank are polynomials through the five points, held on
        their end tangents beyond them. The weights are each bit's share of band 63's bank: binary, corrected by
        the least change that fits bands 7, 8, 16, 32 and 63. Each part has a relative temperature slope about the corner, and a curvature
@@ -70,6 +71,10 @@ Rows
      - Locked with spreading at −40 °C, then 10 °C/ms to 125 °C and back (8.25 million cycles), at N = 12.8, 16
        and 19.2; and the same from 125 °C. Loss-of-lock rises of the RTL's flag, the temperature span covered
        before the first one, and the least distance of VCTRL (at each REF edge, ripple included) to the window.
+
+When the loop cannot calibrate or lock in one group of rows (the logic's error state, or no lock declared),
+that group prints no figure, which signoff counts as not measured, and the other groups still print theirs. A
+simulation that fails stops the bench.
 
 The ideal spread carrier is found from the counts: the spread profile's offset after k cycles is
 floor(depth·k/half), and the place in its period that keeps the counts' phase within a few cycles of the ideal
