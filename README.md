@@ -27,10 +27,10 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | range_low (ring.fmin_ghz) | ≤ 3.2 GHz | 1.86 | no figure | 3.50 | schematic, ring mode | open |
 | range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 7.15 | no figure | 9.82 | schematic, ring mode | open |
 | band_overlap (ring.overlap_min_pct) | ≥ 20% | 90.3 | no figure | 91.1 | schematic, ring mode | open |
-| bandwidth_low, bandwidth_high, phase_margin | 3.75 to 6.25 MHz, ≥ 55° | 5.25, 5.42 MHz, 62.7° | no figure | no figure | model, model mode (`signoff sim` at each corner, not CI) | open |
+| bandwidth_low, bandwidth_high, phase_margin | 3.75 to 6.25 MHz, ≥ 55° | 5.25, 5.42 MHz, 62.7° | 4.61, 5.60 MHz, 59.2° | no figure | model, model mode (`signoff sim` at each corner, not CI) | open |
 | random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise mode | not built |
-| spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | −28.9 (no peak; quantization floor plus threshold) | no figure | no figure | model, model mode (`signoff sim`, not CI) | open |
-| ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | 0, 165 °C, 133.7 mV | no figure | no figure | model, model mode (`signoff sim`, not CI) | open |
+| spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | −28.9 (no peak; quantization floor plus threshold) | −28.1 (the same) | no figure | model, model mode (`signoff sim`, not CI) | open |
+| ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | 0, 165 °C, 134.2 mV | no figure (4.8 GHz out of reach at −40 °C) | no figure | model, model mode (`signoff sim`, not CI) | open |
 | divider_counts (div.count_errors) | 0 | 0 at 8.57 GHz | 1 at 6.26 GHz | no figure | schematic, div mode | open |
 | quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad mode | not built |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 1.46 | 3.14 | no figure | schematic, pfdcp mode | open |
