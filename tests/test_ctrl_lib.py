@@ -180,15 +180,22 @@ def count_of(band, tap, gain):
     return 1024 * REF * ring(band, 0.7 * tap, gain) / 16
 
 
-def calibrate(lib, nint, x, gain=3e9, stopped=False, drift=0.0, cycles=20000, until=None):
-    """REF and DIVCLK edges in time order; returns the packed outputs and REF cycles at the end."""
-    lib.ctrl_init()
+def calibrate(lib, nint, x, gain=3e9, stopped=False, drift=0.0, cycles=20000, until=None, again=False, stop_at=None):
+    """REF and DIVCLK edges in time order; returns the packed outputs and REF cycles at the end.
+
+    again clears the status of the calibration before instead of starting from reset; stop_at stops DIVCLK
+    from that REF cycle on.
+    """
+    if not again:
+        lib.ctrl_init()
     lib.ctrl_apb_write(NINT, nint)
     lib.ctrl_apb_write(FRAC, x)
-    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED)
+    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED | (1 << 5 if again else 0))
     ref_time, div_time, ratio, out = 0.0, 0.0, 16, lib.ctrl_outputs()
     for cycle in range(cycles):
         ref_time += REF
+        if stop_at is not None and cycle >= stop_at:
+            stopped = True
         while not stopped and div_time < ref_time:
             fields = unpack(out)
             if fields["cpen"]:
@@ -237,6 +244,20 @@ def test_stopped_divclk_is_an_error_within_the_time_out(lib):
     assert out["cpen"] == 0 and out["force"] == 1
 
 
+@pytest.mark.parametrize("stop_at", [0, 700])
+def test_ring_started_again_after_a_stop_calibrates_cleanly(lib, stop_at):
+    """DIVCLK stops before or inside the first window and runs again after a status clear.
+
+    No stale count may reach the new search.
+    """
+    out, cycle = calibrate(lib, 16, 0, stop_at=stop_at, until=lambda fields: fields["error"])
+    assert out["error"] == 1 and error_code(lib) == 1
+    out, _ = calibrate(lib, 16, 0, again=True, until=lambda fields: fields["cpen"] or fields["error"])
+    nearest = min(range(64), key=lambda band: abs(count_of(band, 0.5, 3e9) - 1024))
+    assert out["error"] == 0 and out["band"] == nearest
+    assert abs(lib.ctrl_apb_read(COUNT_MID) - count_of(nearest, 0.5, 3e9)) <= 1
+
+
 def test_target_beyond_the_fastest_band_is_a_range_error(lib):
     out, _ = calibrate(lib, 31, 0, until=lambda fields: fields["error"] or fields["cpen"])
     assert out["error"] == 1 and error_code(lib) == 2
@@ -264,3 +285,27 @@ def test_lock_not_declared_is_an_error(lib):
     """DIVCLK 5% fast once the pump is on: no window holds 63 to 65 edges."""
     out, _ = calibrate(lib, 16, 0, drift=0.05, cycles=30000, until=lambda fields: fields["error"])
     assert out["error"] == 1 and error_code(lib) == 4
+
+# SIMULATORS AGREE
+
+
+def test_library_and_icarus_harness_give_one_sequence(lib, tmp_path):
+    """The loop bench's Icarus sequence and the model's Verilated library, from a cleared MASH on one word."""
+    import modulator
+    nint, x = 15, 917505
+    icarus = modulator.ratio_sequence(tmp_path, nint, x, 400)
+    lib.ctrl_init()
+    lib.ctrl_apb_write(NINT, nint)
+    lib.ctrl_apb_write(FRAC, x)
+    lib.ctrl_apb_write(CTRL, HOLD | DITHER | SEED)
+    settle_words(lib)
+    lib.ctrl_apb_write(CTRL, DITHER | SEED)
+    # REF edges carry the release to DIVCLK, which launches Nint while the MASH starts
+    verilated = []
+    for _ in range(40):
+        lib.ctrl_ref_edge()
+        verilated.append(lib.ctrl_div_edge())
+    verilated = np.array(verilated + list(ratios(lib, 400)))
+    # icarus[4] is the first ratio with a MASH output in it, as is the one after the last held Nint here
+    matches = [offset for offset in range(40) if np.array_equal(verilated[offset:offset + 380], icarus[4:384])]
+    assert len(matches) == 1 and np.all(verilated[:matches[0]] == nint)

@@ -64,6 +64,10 @@ Run the tests:
 
     make test
 
+Lint the control logic and build its Verilated library for the model (`build/model/libmamvo_ctrl.so`, also part of `make all`):
+
+    make lint model-lib
+
 Measure the loop model's speed (reference cycles a second over one 33 ms temperature ramp through the Verilated logic):
 
     make bench-model
