@@ -22,7 +22,7 @@ MODULUS = 1 << 20
 # at). The charge run takes two offsets about zero, where the reset overlap and the dead zone act; beyond them the
 # pump's DC currents set the charge. Two ngspice runs go at once.
 TEMPERATURES = (-40.0, 125.0)
-# The three high bits alone and the three low ones together, which move a band least
+# Bits 3 to 5 alone and bits 0 to 2 together, whose share of a band is least
 BIT_BANDS = (7, 8, 16, 32)
 CHARGE_OFFSETS = (-10e-12, 10e-12)
 # Two periods of a band as slow as 1 GHz
