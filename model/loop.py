@@ -71,7 +71,8 @@ def _place(settings, vctrl):
 
 @njit(cache=True, error_model="numpy")
 def _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table):
-    """The working tables for the band and pump code in force: fixed and weighted bank period, up and down."""
+    """The working tables for the band and pump code in force: fixed and weighted bank period, up, down and
+    their mean."""
     if keys[0] != controls[BAND]:
         keys[0] = controls[BAND]
         weight = 0.0
@@ -88,6 +89,7 @@ def _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table):
             if (controls[CODE] >> bit) & 1:
                 now[2, :] += up_table[bit]
                 now[3, :] += down_table[bit]
+        now[4, :] = (now[2, :] + now[3, :]) / 2
 
 
 @njit(cache=True, error_model="numpy")
@@ -147,8 +149,9 @@ def _filter(state, settings, current, forced, tap, duration):
 def _reset_charge(state, settings, now, offsets, residual, offset):
     """Charge that the PFD's reset adds beyond the straight pulse: the fitted residual and the mismatch's share."""
     nominal = settings[NOMINAL_CURRENT]
-    up, down = _pump(now, settings, state[VCTRL])
-    scale = (up + down) / 2 / nominal if nominal > 0 else 0.0
+    where, part = _place(settings, state[VCTRL])
+    mean = now[4, where] + (now[4, where + 1] - now[4, where]) * part
+    scale = mean / nominal if nominal > 0 else 0.0
     place = min(max(offset, offsets[0]), offsets[-1])
     index = 0
     while index < offsets.size - 2 and offsets[index + 1] < place:
@@ -156,7 +159,6 @@ def _reset_charge(state, settings, now, offsets, residual, offset):
     fraction = (place - offsets[index]) / (offsets[index + 1] - offsets[index])
     charge = (residual[index] + fraction * (residual[index + 1] - residual[index])) * scale
     # Overlap of the two reset pulses at the applied mismatch
-    mean = (up / (1 + settings[MISMATCH] / 2) + down / (1 - settings[MISMATCH] / 2)) / 2
     return charge + settings[MISMATCH] * mean * settings[RESET]
 
 
@@ -286,7 +288,7 @@ def run_ratios(cycles, state, settings, controls, fixed, bank, weights, up_table
     Stops after cycles REF edges or when ratios run out; returns the REF edges done. feedback receives the time
     of each DIVCLK edge of the run.
     """
-    now = np.zeros((4, TABLE_POINTS))
+    now = np.zeros((5, TABLE_POINTS))
     keys = np.full(2, -1, np.int64)
     _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
     done = 0
@@ -324,7 +326,7 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
     cycles REF edges, after_lock cycles after lock is first declared (when after_lock is not negative), or at the
     first REF edge that shows the error state. Returns the REF edges done.
     """
-    now = np.zeros((4, TABLE_POINTS))
+    now = np.zeros((5, TABLE_POINTS))
     keys = np.full(2, -1, np.int64)
     _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
     done = 0
