@@ -135,7 +135,7 @@ def load(cor, ring_path, pump_path, mismatch=0.0):
         loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
     except (ringfit.FitError, loopfilter.FilterError) as error:
         raise BenchError(str(error)) from None
-    return core.Loop(ring, pump, loop_filter, cor.vdd, cor.rscale, mismatch, spicerun.window(cor.vdd), REFERENCE)
+    return core.Loop(ring, pump, loop_filter, cor.vdd, cor.rscale, mismatch, REFERENCE)
 
 
 # ROWS

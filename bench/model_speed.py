@@ -43,7 +43,7 @@ def logic_alone(cycles, ref_edge, div_edge):
 
 
 def main():
-    loop = core.Loop(plan_ring(), plan_pump(), loopfilter.read_filter(), VDD, 1.0, window=(0.15, 0.55))
+    loop = core.Loop(plan_ring(), plan_pump(), loopfilter.read_filter(), VDD, 1.0)
     run = control.Run(loop)
     run.lock(RATIO, RAMP[0], spreading=True)
     cycles = int(round(2 * (RAMP[1] - RAMP[0]) / RATE))

@@ -49,10 +49,10 @@ TIME, VCTRL, NODE, PHASE, COUNT, PFD, PULSE, REF_INDEX, TOTAL, TEMPERATURE, DIV_
 STATE_SIZE = 11
 # Settings of one run, in one array
 (VDD, PERIOD, R1, C1, C2, SOURCE, RESET, MISMATCH, FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE, NOMINAL_CURRENT,
- NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, WINDOW_LOW, WINDOW_HIGH, RECORD_FROM,
+ NOMINAL_RATIO, REF_OFFSET, RAMP_START, RAMP_LOW, RAMP_HIGH, RAMP_RATE, RECORD_FROM,
  GRID_SCALE, SERIES_RATE, NODE_SHARE, VCTRL_SHARE, TOTAL_INVERSE, FIXED_CURVATURE, BANK_CURVATURE,
- FINAL_FACTOR) = range(29)
-SETTINGS_SIZE = 29
+ FINAL_FACTOR) = range(27)
+SETTINGS_SIZE = 27
 # Controls of one run: band, pump code, pump enable, force, tap, ring enable
 BAND, CODE, CPEN, FORCE, TAP, ENABLE = range(6)
 # Results that every run keeps: least and greatest VCTRL from RECORD_FROM on, loss-of-lock rises, first loss
@@ -399,7 +399,7 @@ def tables(ring, pump):
     return Tables(fixed, bank, ring.weights.copy(), up, down, pump.offsets.copy(), pump.residual.copy())
 
 
-def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0, window=(0.0, 0.0), reference=REFERENCE):
+def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0, reference=REFERENCE):
     from model.pump import NOMINAL_CODE
     values = np.zeros(SETTINGS_SIZE)
     values[[VDD, PERIOD, R1, C1, C2]] = vdd, 1 / reference, loop_filter.r1, loop_filter.c1, loop_filter.c2
@@ -407,7 +407,7 @@ def make_settings(ring, pump, loop_filter, vdd, rscale, mismatch=0.0, ratio=16.0
     values[[FIXED_TEMPCO, BANK_TEMPCO, FIT_TEMPERATURE]] = ring.fixed_tempco, ring.bank_tempco, ring.temperature
     values[[FIXED_CURVATURE, BANK_CURVATURE]] = ring.fixed_curvature, ring.bank_curvature
     values[NOMINAL_CURRENT] = pump.current(NOMINAL_CODE, (pump.controls[0] + pump.controls[-1]) / 2)
-    values[[NOMINAL_RATIO, WINDOW_LOW, WINDOW_HIGH]] = ratio, window[0], window[1]
+    values[NOMINAL_RATIO] = ratio
     values[[RAMP_LOW, RAMP_HIGH]] = ring.temperature, ring.temperature
     total = loop_filter.c1 + loop_filter.c2
     values[GRID_SCALE] = (TABLE_POINTS - 1) / vdd
@@ -460,10 +460,10 @@ class TuningCurve:
 class Loop:
     """The loop at one corner: ring, pump and filter fits packed for the core, its state and controls."""
 
-    def __init__(self, ring, pump, loop_filter, vdd, rscale, mismatch=0.0, window=(0.0, 0.0), reference=REFERENCE):
+    def __init__(self, ring, pump, loop_filter, vdd, rscale, mismatch=0.0, reference=REFERENCE):
         self.ring, self.pump, self.loop_filter, self.vdd = ring, pump, loop_filter, vdd
         self.tables = tables(ring, pump)
-        self.settings = make_settings(ring, pump, loop_filter, vdd, rscale, mismatch, window=window, reference=reference)
+        self.settings = make_settings(ring, pump, loop_filter, vdd, rscale, mismatch, reference=reference)
         self.state = initial_state(0.0, ring.temperature)
         self.controls = np.zeros(6, np.int64)
         self.summary = new_summary()

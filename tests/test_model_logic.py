@@ -20,7 +20,7 @@ def loop():
     grid = np.linspace(0.15, 0.55, 41)
     unit = np.outer(2.0 ** np.arange(6), np.ones(grid.size)) * 1e-6
     pump = fit_pump(VDD, grid, unit, unit, [-10e-12, 10e-12], [-0.33e-15, 0.23e-15], 50e-12)
-    return core.Loop(ring, pump, PLAN_FILTER, VDD, 1.0, window=(0.15, 0.55))
+    return core.Loop(ring, pump, PLAN_FILTER, VDD, 1.0)
 
 
 def count(ring, band, tap):
