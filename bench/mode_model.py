@@ -60,14 +60,18 @@ def measure(cor, with_charge=True):
     middle = ringfit.TAPS[1] * cor.vdd
     single = [1 << bit for bit in range(ringfit.BITS)]
 
+    slow = set()
+
     def ring_point(band, vctrl, name, temp=None):
-        try:
-            return mode_ring.point(cor, band, vctrl, name, temp)[0]
-        except BenchError:
-            # A band too slow for the ring bench's point gets a run with two of its periods
-            stop = mode_ring.ENABLE + mode_ring.SETTLE + SLOW_WINDOW
-            table = mode_ring.oscillate(cor, band, vctrl, vctrl, f"{name}_long", stop, stop, temp).table()
-            return mode_ring.phase_frequency(table, cor.vdd, mode_ring.ENABLE + mode_ring.SETTLE, stop)
+        if band not in slow:
+            try:
+                return mode_ring.point(cor, band, vctrl, name, temp)[0]
+            except BenchError:
+                slow.add(band)
+        # A band too slow for the ring bench's point gets runs with two of its periods
+        stop = mode_ring.ENABLE + mode_ring.SETTLE + SLOW_WINDOW
+        table = mode_ring.oscillate(cor, band, vctrl, vctrl, f"{name}_long", stop, stop, temp).table()
+        return mode_ring.phase_frequency(table, cor.vdd, mode_ring.ENABLE + mode_ring.SETTLE, stop)
 
     def charge():
         table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
@@ -85,9 +89,11 @@ def measure(cor, with_charge=True):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         charge_job = pool.submit(charge) if with_charge else None
         fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
-        slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
+        # Band 63 from the top of the window down: once its short run fails, the slower points go long at once
+        slowest_jobs = [pool.submit(ring_point, 63, vctrl, f"band63_{index}")
+                        for index, vctrl in reversed(list(enumerate(points)))]
         bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in BIT_BANDS]
-        fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
+        fastest, slowest = [job.result() for job in fast], [job.result() for job in slowest_jobs][::-1]
         bit_frequencies = [job.result() for job in bits]
         charges, reset = charge_job.result() if with_charge else (np.zeros(len(CHARGE_OFFSETS)), 0.0)
 
