@@ -126,10 +126,11 @@ def measure(cor, with_charge=True):
     ringfit.write_ring(ring, folder / "ring.json")
     pumpfit.write_pump(pump, folder / "pump.json")
     runs = len(points) * 2 + len(BIT_BANDS) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
-    describe(f"ring fit from {runs} ring runs, band 0 at "
-             f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
-             f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
-    describe(f"pump fit from the currents of {len(single)} codes and {'a' if with_charge else 'no'} charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
+    describe(f"ring fit from {runs} ring runs, band 0 at {fastest[2] / 1e9:.4g} GHz and band 63 at "
+             f"{slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to {ring.weights.sum():.4f} of band 63's, "
+             f"tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
+    charge_run = f"a charge run at {len(CHARGE_OFFSETS)} offsets" if with_charge else "no charge run"
+    describe(f"pump fit from the currents of {len(single)} codes and {charge_run}, code 28 "
              f"{pump.current(28, middle) * 1e6:.3g} uA, reset {reset * 1e12:.3g} ps, residual "
              + ", ".join(f"{value * 1e15:.3g}" for value in pump.residual) + " fC")
     return folder / "ring.json", folder / "pump.json"

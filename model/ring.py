@@ -47,8 +47,10 @@ class RingFit:
         temperature = self.temperature if temperature is None else temperature
         shift = temperature - self.temperature
         weight = np.sum(self.weights * ((int(band) >> np.arange(BITS)) & 1))
-        return (smooth(self.controls, self.fixed, vctrl) * (1 + (self.fixed_tempco + self.fixed_curvature * shift) * shift)
-                + weight * smooth(self.controls, self.bank, vctrl) * (1 + (self.bank_tempco + self.bank_curvature * shift) * shift))
+        fixed_scale = 1 + (self.fixed_tempco + self.fixed_curvature * shift) * shift
+        bank_scale = 1 + (self.bank_tempco + self.bank_curvature * shift) * shift
+        return (smooth(self.controls, self.fixed, vctrl) * fixed_scale
+                + weight * smooth(self.controls, self.bank, vctrl) * bank_scale)
 
     def frequency(self, band, vctrl, temperature=None):
         return 1 / self.period(band, vctrl, temperature)

@@ -99,7 +99,8 @@ def check_waveform(time, value, tolerance=0.01):
 def spectrogram(value, window, hop=None, sample_rate=1.0, minimum_windows=2, detrend=0):
     """Hann-windowed periodograms of successive windows of window samples, hop samples apart.
 
-    Each window's mean is removed first, or with detrend above 0 its least-squares polynomial of that degree. Time stamps are window centres from the first sample (Mai and Kennedy,
+    Each window's mean is removed first, or with detrend above 0 its least-squares polynomial of that degree.
+    Time stamps are window centres from the first sample (Mai and Kennedy,
     Wandering Spurs in MASH-Based Fractional-N Frequency Synthesizers, section 3.2.2).
     """
     value = np.asarray(value, float)
