@@ -1,0 +1,103 @@
+import numpy as np
+
+from model.spectrogram import WaveformError, spectrogram
+
+WINDOW = 5000
+# A peak counts when it stands this far above the median of the bins around it. Noise bins are exponential in
+# power, so one in 2 x 10^8 passes the median by 15 dB: no noise peak in the 2 x 10^6 bins of a long record.
+THRESHOLD_DB = 15.0
+FLOOR_BINS = 40
+LOBE_BINS = 2
+# Bins next to DC carry what is left of the carrier and the spread's trend after detrending
+LOWEST_BIN = 4
+
+
+def tone_dbc(amplitude):
+    """Level of a phase tone of amplitude A rad relative to the carrier: each sideband is A/2."""
+    return 20 * np.log10(amplitude / 2)
+
+
+def bin_levels(spec, window=WINDOW):
+    """Level in dBc that a phase tone centred on each bin would have, from the spectrogram's power density."""
+    taper = np.hanning(window)
+    sample_rate = spec.resolution * window
+    amplitude = 2 * np.sqrt(np.maximum(spec.power, 1e-300) * sample_rate * np.sum(taper ** 2)) / np.sum(taper)
+    return tone_dbc(amplitude)
+
+
+def floors(level):
+    """Median level of the FLOOR_BINS bins on each side of every bin, its own lobe left out; ends reflected."""
+    reach = LOBE_BINS + FLOOR_BINS
+    padded = np.pad(level, reach, mode="reflect")
+    around = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
+    return np.median(np.concatenate([around[:, :FLOOR_BINS], around[:, -FLOOR_BINS:]], axis=1), axis=1)
+
+
+def spur_dbc(phase, reference, window=WINDOW, detrend=2):
+    """Largest narrow peak of the ring's phase (rad, one sample a reference cycle) over every window, in dBc.
+
+    Windows of window samples overlap by half. Each is Hann-tapered after a polynomial of degree detrend is taken
+    out of it, which removes the carrier's offset and the spread's frequency ramp. A peak is a bin above both
+    neighbours that stands THRESHOLD_DB above its floor; its level is refined by a parabola through the three
+    bins in dB, so that a tone between bins reads its own amplitude. Returns the largest peak's level and its
+    window's time, or, when no window holds a peak, the highest floor plus the threshold (the least level at
+    which a peak would have shown) and None.
+    """
+    spec = spectrogram(np.asarray(phase, float), window, window // 2, reference, detrend=detrend)
+    levels = bin_levels(spec, window)
+    inside = np.arange(LOWEST_BIN, levels.shape[1] - 1)
+    best, when, limit = -np.inf, None, -np.inf
+    for time, level in zip(spec.times, levels):
+        floor = floors(level)[inside]
+        middle, left, right = level[inside], level[inside - 1], level[inside + 1]
+        standing = (middle > left) & (middle >= right) & (middle >= floor + THRESHOLD_DB)
+        limit = max(limit, float(np.max(floor)) + THRESHOLD_DB)
+        if np.any(standing):
+            middle, left, right = middle[standing], left[standing], right[standing]
+            shift = 0.5 * (left - right) / (left - 2 * middle + right)
+            peak = float(np.max(middle - 0.25 * (left - right) * shift))
+            if peak > best:
+                best, when = peak, float(time)
+    if not np.isfinite(limit):
+        raise WaveformError("the phase record holds no finite spectrum")
+    return (best, when) if when is not None else (limit, None)
+
+
+# SPREAD
+
+def spread_offsets(count, depth, half, start):
+    """Offset that the spread profile takes off the word in each of count DIVCLK cycles, from start cycles into
+    its period: floor(depth k / half) up the rising leg and the same down the falling one."""
+    place = (np.arange(count) + start) % (2 * half)
+    leg = np.where(place <= half, place, 2 * half - place)
+    return (depth * leg) // half
+
+
+def spread_phase(ratios, nint, x, depth, half, modulus=1 << 20):
+    """Phase of the ideal spread carrier against the mean of the counts, in cycles at each count's start.
+
+    The profile's place in its period is found as the one that keeps the counts' own phase nearest the ideal
+    one, coarse then fine; the modulator's quantization stays within a few cycles of the right place and drifts
+    away from any other.
+    """
+    ratios = np.asarray(ratios, float)
+    period = 2 * half
+    if ratios.size < period:
+        raise WaveformError(f"{ratios.size} counts hold less than one spread period of {period}")
+    counted = np.concatenate([[0.0], np.cumsum(ratios - nint)])
+
+    def ideal(start):
+        words = x - spread_offsets(ratios.size, depth, half, start)
+        return np.concatenate([[0.0], np.cumsum(words / modulus)])
+
+    def spread(start):
+        gap = counted - ideal(start)
+        return np.ptp(gap)
+
+    coarse = min(range(0, period, 16), key=spread)
+    best = min(range(coarse - 16, coarse + 17), key=lambda start: spread(start % period))
+    gap = spread(best % period)
+    if gap > 16:
+        raise WaveformError(f"no place in the spread period keeps the counts within {gap:.1f} cycles of it")
+    phase = ideal(best % period)
+    return phase - phase.mean()
