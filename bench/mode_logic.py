@@ -14,6 +14,7 @@ from spicerun import ROOT, BenchError
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 RESET_BENCH = ROOT / "tests" / "rtl" / "mamvo_ctrl_reset_tb.sv"
+ERROR_BENCH = ROOT / "tests" / "rtl" / "mamvo_ctrl_error_tb.sv"
 LIMITS = ROOT / "signoff" / "mamvo.limits.toml"
 
 REFERENCE = 250e6
@@ -104,6 +105,61 @@ def reset_unknown(path, rtl=RTL):
     if done.returncode != 0:
         raise BenchError(f"vvp failed on the reset test: {log.strip()[-300:]}")
     return read_reset_log(log)
+
+
+# ERROR STATE IN FOUR STATES
+# Verilator has two states, so the outputs of the error state are also checked for unknown bits in Icarus,
+# around a behavioural ring of the same bands.
+
+def build_error_test(path, rtl=RTL):
+    program = path / "mamvo_ctrl_error_tb.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program)] + [str(file) for file in rtl]
+    done = subprocess.run(command + [str(ERROR_BENCH)], capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
+        raise BenchError(f"iverilog failed on the error-state test: {(done.stderr or done.stdout).strip()[:300]}")
+    return program
+
+
+def read_error_log(log):
+    """Cycles to the error state (-1 for none), STATUS and unknown output bits that the error-state test printed."""
+    values = {}
+    for name in ("error_cycles", "status", "error_unknown"):
+        found = re.findall(rf"^{name} = (-?\d+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the error-state test did not finish: {log.strip()[-300:]!r}")
+        values[name] = int(found[0])
+    if len(re.findall(r"^BENCH DONE$", log, re.MULTILINE)) != 1:
+        raise BenchError(f"the error-state test did not finish: {log.strip()[-300:]!r}")
+    if values["error_unknown"] < 0 or values["status"] < 0:
+        raise BenchError(f"the error-state test printed a negative count: {values}")
+    return values
+
+
+def error_test(program, table, ratio, limit):
+    """One calibration in Icarus with the ring of the band table, to the error state or to limit REF cycles."""
+    from model.control import split
+    nint, fraction = split(ratio)
+    arguments = [f"+fastest={table[0, 1]:.9e}", f"+slowest={table[-1, 1]:.9e}", f"+low={table[0, 0] / table[0, 1]:.9f}",
+                 f"+high={table[0, 2] / table[0, 1]:.9f}", f"+nint={nint}", f"+frac={fraction}", f"+limit={limit}"]
+    done = subprocess.run(["vvp", "-n", program.name] + arguments, cwd=program.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (program.parent / f"error_{nint}_{fraction}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"vvp failed on the error-state test: {log.strip()[-300:]}")
+    return read_error_log(log)
+
+
+def check_four_state(result, code, bound):
+    failed = []
+    if result["error_cycles"] < 0:
+        return ["no error state in Icarus"]
+    if result["status"] >> 4 & 15 != code or result["status"] & 15 != ERROR_STATE:
+        failed.append(f"Icarus STATUS {result['status']:#x}, not state {ERROR_STATE} with code {code}")
+    if result["error_cycles"] > bound:
+        failed.append(f"error after {result['error_cycles']} cycles in Icarus, bound {bound}")
+    if result["error_unknown"]:
+        failed.append(f"{result['error_unknown']} output bits unknown in the error state")
+    return failed
 
 
 # CORNERS
@@ -249,7 +305,8 @@ def check_cold_start(record, bands, code):
     if record["lock"] is None:
         failed.append("no lock declared")
     if not record["spreading"]:
-        failed.append(f"spreading did not start: {record['deficit']:.4g} VCO cycles lost of {record['spread_area']:.4g}")
+        failed.append(f"spreading did not start: {record['deficit']:.4g} VCO cycles lost of "
+                      f"{record['spread_area']:.4g}")
     if record["lol_rises"] != 0:
         failed.append(f"{record['lol_rises']} loss-of-lock flags over {record['locked_cycles']} cycles")
     if record["locked_cycles"] < LOCKED_CYCLES:
@@ -331,7 +388,8 @@ def check_recalibration(record, clean, reset_outputs):
     if record["error"]:
         failed.append(f"error state, code {record['code_status']}")
     if (record["band"], record["icp"]) != (clean["band"], clean["icp"]):
-        failed.append(f"band {record['band']} and code {record['icp']}, the clean run {clean['band']} and {clean['icp']}")
+        failed.append(f"band {record['band']} and code {record['icp']}, "
+                      f"the clean run {clean['band']} and {clean['icp']}")
     if record["lock"] is None:
         failed.append("no lock declared")
     if record["lol_rises"]:
@@ -352,6 +410,7 @@ class Bench:
     corners: dict
     loops: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
+    error_program: Path = None
 
     def loop(self, name, span=SPAN, speed=None):
         from model import loop as core, loopfilter
@@ -498,7 +557,10 @@ def outside_cover(bench):
             posed += 1
             record = calibrate(control.Run(bench.loop(name)), ratio, cor.temp)
             problems = check_error(record, RANGE, CALIBRATION_BOUND)
-            say(f"  outside the cover {name} {side}, {ratio * REFERENCE / 1e9:.4g} GHz, {describe_record(record)}"
+            result = error_test(bench.error_program, table, ratio, LOCK_LIMIT)
+            problems += check_four_state(result, RANGE, CALIBRATION_BOUND)
+            say(f"  outside the cover {name} {side}, {ratio * REFERENCE / 1e9:.4g} GHz, {describe_record(record)}; "
+                f"Icarus error after {result['error_cycles']} cycles, {result['error_unknown']} output bits unknown"
                 + (f": {'; '.join(problems)}" if problems else ""))
             failed += [f"{name} {side}: {problem}" for problem in problems]
     if posed == 0:
@@ -526,7 +588,8 @@ def stopped(bench):
         edges(run, SETTLE + 240)
         held_ring(loop, 1.0)
         cycles = edges(run, 2 * STOP_WITHIN)
-        record = {"error": bool(loop.summary[core.ERROR]), "cycles": cycles, "error_at": cycles, "outputs": outputs(run)}
+        record = {"error": bool(loop.summary[core.ERROR]), "cycles": cycles, "error_at": cycles,
+                  "outputs": outputs(run)}
         if record["error"]:
             record |= error_state(run)
         problems = check_error(record, STOPPED, STOP_WITHIN)
@@ -678,7 +741,7 @@ def run():
         control.library()
     except control.LogicError as error:
         raise BenchError(str(error)) from None
-    bench = Bench(read_corners())
+    bench = Bench(read_corners(), error_program=build_error_test(path))
     for name, cor in bench.corners.items():
         table = band_table(bench.loop(name).ring, cor.vdd)
         problems = check_plan(table)
@@ -704,7 +767,8 @@ def run():
         finished += 1
         failures += len(failed)
         say(f"case {number}, {name}: " + ("PASS" if not failed else f"FAIL, {len(failed)} checks: {'; '.join(failed)}"))
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    say(f"CPU {own.ru_utime + own.ru_stime:.1f} s in the bench and model")
+    own, children = (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    say(f"CPU {own.ru_utime + own.ru_stime:.1f} s in the bench and model, "
+        f"{children.ru_utime + children.ru_stime:.1f} s in Icarus")
     spicerun.figure("failures", failures)
     spicerun.figure("cases", finished)

@@ -19,7 +19,8 @@ def packed(**values):
 
 def status_of(outputs, code, state=8):
     out = fields(outputs)
-    return state | code << 4 | out["band"] << 8 | out["icp"] << 14 | out["locked"] << 20 | out["lol"] << 21 | out["error"] << 22
+    return (state | code << 4 | out["band"] << 8 | out["icp"] << 14 | out["locked"] << 20 | out["lol"] << 21
+            | out["error"] << 22)
 
 
 # CORNERS
@@ -38,7 +39,8 @@ def test_missing_corner_table_fails(tmp_path):
 
 @pytest.mark.parametrize("text", ["[[corner]\nname = 'tt'\n", "kind = 'models'\n",
                                   "[[corner]]\nname = 'tt'\nvdd = 0.7\ntemp = 25\n",
-                                  "[[corner]]\nname = 'tt'\nvdd = 'x'\ntemp = 25\nparams = { rscale = 1.0, cscale = 1.0 }\n"])
+                                  "[[corner]]\nname = 'tt'\nvdd = 'x'\ntemp = 25\n"
+                                  "params = { rscale = 1.0, cscale = 1.0 }\n"])
 def test_garbled_corner_table_fails(tmp_path, text):
     path = tmp_path / "limits.toml"
     path.write_text(text)
@@ -259,10 +261,11 @@ def test_register_mismatch_is_listed():
 # THROUGH THE LOGIC
 
 @pytest.fixture(scope="module")
-def bench():
+def bench(tmp_path_factory):
     done = subprocess.run(["make", "-s", "model-lib", "netlists"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr[-500:]
-    bench = mode_logic.Bench(mode_logic.read_corners())
+    program = mode_logic.build_error_test(tmp_path_factory.mktemp("error"))
+    bench = mode_logic.Bench(mode_logic.read_corners(), error_program=program)
     bench.tables = {name: mode_logic.band_table(bench.loop(name).ring, cor.vdd) for name, cor in bench.corners.items()}
     return bench
 
@@ -283,3 +286,58 @@ def test_registers_read_back(bench):
 
 def test_target_outside_the_cover_is_a_range_error(bench):
     assert mode_logic.outside_cover(bench) == []
+
+
+# ERROR STATE IN ICARUS
+
+@pytest.mark.parametrize("log, values", [
+    ("error_cycles = 9800\nstatus = 4669224\nerror_unknown = 0\nBENCH DONE\n", (9800, 4669224, 0)),
+    ("unknown or high-impedance: bit 3\nerror_cycles = -1\nstatus = 7\nerror_unknown = 1\nBENCH DONE\n", (-1, 7, 1))])
+def test_error_log_reads(log, values):
+    result = mode_logic.read_error_log(log)
+    assert (result["error_cycles"], result["status"], result["error_unknown"]) == values
+
+
+@pytest.mark.parametrize("log", ["", "error_cycles = 9800\nstatus = 1\nerror_unknown = 0\n",
+                                 "error_cycles = 9800\nstatus = x\nerror_unknown = 0\nBENCH DONE\n",
+                                 "error_cycles = 1\nerror_cycles = 2\nstatus = 1\nerror_unknown = 0\nBENCH DONE\n",
+                                 "error_cycles = 9800\nstatus = 1\nerror_unknown = -2\nBENCH DONE\n"])
+def test_garbled_error_log_fails(log):
+    with pytest.raises(BenchError):
+        mode_logic.read_error_log(log)
+
+
+@pytest.mark.parametrize("result, failures", [({"error_cycles": 9800, "status": 8 | 2 << 4, "error_unknown": 0}, 0),
+                                              ({"error_cycles": -1, "status": 7, "error_unknown": 0}, 1),
+                                              ({"error_cycles": 9800, "status": 8 | 3 << 4, "error_unknown": 0}, 1),
+                                              ({"error_cycles": 12000, "status": 8 | 2 << 4, "error_unknown": 0}, 1),
+                                              ({"error_cycles": 9800, "status": 8 | 2 << 4, "error_unknown": 2}, 1)])
+def test_four_state_check(result, failures):
+    assert len(mode_logic.check_four_state(result, mode_logic.RANGE, mode_logic.CALIBRATION_BOUND)) == failures
+
+
+def test_icarus_range_error_known(tmp_path):
+    program = mode_logic.build_error_test(tmp_path)
+    table = table_at(1.0)
+    result = mode_logic.error_test(program, table, 9.0, 20000)
+    assert mode_logic.check_four_state(result, mode_logic.RANGE, mode_logic.CALIBRATION_BOUND) == []
+    # a target inside the cover calibrates with no error
+    assert mode_logic.error_test(program, table, 16.0, 20000)["error_cycles"] == -1
+
+
+def test_icarus_finds_an_unknown_tap_select(tmp_path):
+    """The trim drives FSEL unknown when disabled: the error state then holds unknown bits."""
+    broken = []
+    for path in mode_logic.RTL:
+        text = path.read_text()
+        if path.name == "mamvo_bwtrim.sv":
+            text = text.replace("        state <= IDLE;\n        fsel  <= TAP_MID;",
+                                "        state <= IDLE;\n        fsel  <= 2'bxx;")
+            assert "2'bxx" in text
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        broken.append(copy)
+    program = mode_logic.build_error_test(tmp_path, broken)
+    result = mode_logic.error_test(program, table_at(1.0), 9.0, 20000)
+    assert result["error_unknown"] == 2
+    assert mode_logic.check_four_state(result, mode_logic.RANGE, mode_logic.CALIBRATION_BOUND)
