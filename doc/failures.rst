@@ -105,6 +105,19 @@ First register write lost after reset
    through the REF reset synchroniser two edges later, and the write's access edge came before that. ``ctrl_init``
    now runs two edges of each clock after the release, so both domains are out of reset when it returns.
 
+Loss of lock flagged after the first slip
+   With the ring held 0.2% and 0.1% slow after lock, the flag rose 3 REF cycles after the first cycle slip, and
+   held 1% fast only at the second slip. The lock detector samples the DIVCLK count at REF's rising edge, where a
+   locked DIVCLK edge lands, so the count cleared at lock sits on either side of it, and the synchroniser adds
+   3 cycles. Sampling the count on REF's falling edge and flagging at ±1 would flag at half a cycle of phase
+   error, before the slip. The model library calls both REF edges at one time, so it would need them apart to
+   show this.
+
+Nearest band closer than one count
+   At ff the stated ring's bands 60 and 61 lie 15.36 and 15.33 MHz from 3.2 GHz. Their counts differ from the
+   target by the same 4, and the search keeps the faster band on a tie, while the bench's table picked band 61.
+   The bench now takes bands within one count (3.9 MHz) of the least distance as equally near.
+
 Loop
 ----
 

@@ -148,12 +148,117 @@ Clock crossings
 After reset the DIVCLK side runs on the registers' reset words, with the modulator at N = 16 until the
 synchronised reset is released two edges later.
 
+Logic bench
+-----------
+
+The logic bench (``bench/mode_logic.py``, mode ``logic``) checks the control logic in closed loop. It drives the
+loop model through the same Verilated library as the model bench, so the band search, trim, lock detector,
+modulator and spread that act are the RTL itself, and it checks each case itself. It prints
+``logic.reset_unknown`` from the Icarus reset test, ``logic.failures`` (failed checks over all cases) and
+``logic.cases`` (cases run to the end), with one verdict line a case on stderr.
+
+The bench has no corner and reads no other bench's output, so its rings are stated in the bench and shaped like
+the plan. Band b has the period (1/f0 + b·(1/f63 − 1/f0)/63)/g(VCTRL), where g is linear over the control window
+and spans 30% of f, which is 3 GHz/V at 4 GHz. At tt band 0 runs at 6.1 GHz and band 63 at 2.5 GHz at the 0.50
+tap, and the whole ring is 1.25 times slower at ss and faster at ff. The pump unit is 1 µA at tt and follows
+VDD/Rb, with up and down equal. VDD, rscale and cscale come from the corners of the limits file, and the filter
+from the built netlist of ``mamvo_lf``. The bench stops if a stated ring misses 3.2 to 4.8 GHz at the 0.50 tap or
+has a step above 3.5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 22 34
+
+   * - Corner
+     - VDD
+     - Band 0 at the 0.50 tap
+     - Band 63 at the 0.50 tap
+     - Largest step
+   * - tt
+     - 0.70 V
+     - 6.10 GHz
+     - 2.50 GHz
+     - 2.3%, at band 0
+   * - ss
+     - 0.665 V
+     - 4.88 GHz
+     - 2.00 GHz
+     - 2.3%
+   * - ff
+     - 0.735 V
+     - 7.63 GHz
+     - 3.13 GHz
+     - 2.3%
+
+The expected band comes from an exhaustive table of the model's 64 bands at the 0.50 tap. The search compares
+counts, and one count is 3.9 MHz of the ring, so bands whose distances to the target differ by less than that are
+taken as equally near. The expected pump code is ICP0·(N/16)·K0·0.7 V/(Kvco·VDD), with Kvco the model's gain
+between the 0.41 and 0.59 taps of that band. A cycle slip is a DIVCLK edge that lands a whole REF period or more
+from its partner, paired over the 200 edges before the ring is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 38 28
+
+   * - Case
+     - Runs
+     - Passes when
+     - Result (model with the stated rings)
+   * - 1
+     - cold start at 3.2, 4.0 and 4.8 GHz at tt, ss and ff, spreading on
+     - the table's band, code within one step of the model's, lock, the ring's phase falls by the spread
+       triangle's area within 10% over the first 8,000 cycles, no loss of lock over 10^6 cycles
+     - pass, 9 runs. At ff and 3.2 GHz the search keeps band 60, and band 61 lies 0.03 MHz nearer, inside one
+       count.
+   * - 2
+     - target 0.9 of a step faster and slower than the band nearest 4.0 GHz, each corner
+     - the nearer band is kept
+     - pass, 6 runs
+   * - 3
+     - 0.9 times the slowest band's 0.41-tap frequency and 1.1 times the fastest band's 0.59-tap frequency, with
+       the ratio kept within 9 to 25
+     - error code 2 within 11,596 cycles, the error state's outputs, and no unknown output bit in Icarus
+     - pass at tt slow, ss fast and ff slow. The other three targets fall inside the cover once the ratio is
+       kept within 9 to 25, so they are not posed.
+   * - 4
+     - ring stopped 400 cycles into a count window of the search and of the trim, tt
+     - error code 1 within 1,100 cycles of the stop
+     - pass, 861 cycles in both
+   * - 5
+     - a ring of 10% span (about 1 GHz/V), each corner
+     - error code 3
+     - pass, model codes 81 to 87
+   * - 6
+     - ring held 1% fast, 0.2% and 0.1% slow, its frequency no longer following VCTRL, 3,000 cycles after lock
+       at 4.0 GHz, tt
+     - flag within 2,000 cycles at 1%, and at every drift no later than the first slip
+     - fail, see below
+   * - 7
+     - reset for 16 cycles in the third trial of the search, then a new start
+     - reset values under reset, then the clean run's band and code and lock
+     - pass
+   * - 8
+     - every register written with four patterns and read back, read-only registers written, reserved addresses
+     - the written bits, the reset values, reserved addresses read 0 and disturb nothing
+     - pass, 49 reads
+
+In the run of ``signoff sim signoff/mamvo.toml logic`` the bench printed ``logic.failures`` = 3, ``logic.cases`` = 8
+and ``logic.reset_unknown`` = 0, in 12 CPU seconds. The three failures are case 6. Held 0.2% and 0.1% slow, the ring
+slipped its first cycle 471 and 941 cycles after the hold and the flag rose 3 cycles later, the depth of the Gray
+count's synchroniser and the registered flag. Held 1% fast, the first slip came after 93 cycles and the flag
+only at the second, 196 cycles after the hold. The detector counts DIVCLK edges at REF's rising edge, where a
+locked DIVCLK edge also lands, so the count it clears at lock is taken on either side of that edge. The running
+count then reaches ±2 at the first slip in one direction and at the second in the other.
+
 Builds and tests
 ----------------
 
 - ``make lint`` runs ``verilator --lint-only -Wall`` over the whole of ``rtl/``.
 - ``make test-rtl`` runs the Icarus reset test (``tests/rtl/mamvo_ctrl_reset_tb.sv``) and the modulator's bench
   in both simulators. The logic bench prints the reset test's count as ``logic.reset_unknown``.
+- ``tests/rtl/mamvo_ctrl_error_tb.sv`` runs a calibration in Icarus around a behavioural ring of the stated bands
+  and counts unknown output bits in the error state; the logic bench runs it for each target outside the cover.
+- ``tests/test_logic_bench.py`` feeds each of the bench's checks good and known-bad records.
 - ``make model-lib`` builds ``build/model/libmamvo_ctrl.so``, the Verilated ``mamvo_ctrl`` with the C interface
   in ``model/ctrl_lib.cpp``, for the model's ctypes calls. ``tests/test_ctrl_lib.py`` checks it.
 - ``bench/cosim/`` holds the Icarus harnesses of ``mamvo_ctrl`` that the loop and core benches use: one for

@@ -43,7 +43,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | model_agreement (loop.agree_pct) | ≤ 20% | | | | loop mode against the model | not built |
 | wander_standard (ffwander.standard_tracks) | ≥ 1 | 31 | | | model, ffwander mode | met |
 | wander_modified (ffwander.modified_tracks) | 0 | 0 | | | model, ffwander mode | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | | | | logic mode | not built |
+| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 3, 8, 0 | | | model with stated rings, logic mode | open: loss of lock flagged after the first slip |
 | flow_routing, flow slacks | 0, ≥ 0 ns | | | | flow mode | not built |
 
 ![Settling run at tt](doc/plots/lock_tt.png)
