@@ -17,12 +17,16 @@ MODULUS = 1 << 20
 
 # FIT RUNS
 # The pump's DC currents of each bit at mid window and the charge run come from the pump bench's functions.
-# Bands 0 and 63 at the window's ends and the three taps, each bank bit alone at the middle tap, and bands 0 and
+# Bands 0 and 63 at the window's ends and the three taps, the bank bits at the middle tap, and bands 0 and
 # 63 at the middle tap at both ends of the temperature range (the corner's own runs serve for the end it sits
 # at). The charge run takes two offsets about zero, where the reset overlap and the dead zone act; beyond them the
 # pump's DC currents set the charge. Two ngspice runs go at once.
 TEMPERATURES = (-40.0, 125.0)
+# The three high bits alone and the three low ones together, which move a band least
+BIT_BANDS = (7, 8, 16, 32)
 CHARGE_OFFSETS = (-10e-12, 10e-12)
+# Two periods of a band as slow as 1 GHz
+SLOW_WINDOW = 2.2e-9
 WORKERS = 2
 
 # ROWS
@@ -47,14 +51,23 @@ def controls(vdd):
     return [low] + [tap * vdd for tap in ringfit.TAPS] + [high]
 
 
-def measure(cor):
-    """Ring and pump runs at the corner, two at a time; returns the fit files' paths."""
+def measure(cor, with_charge=True):
+    """Ring and pump runs at the corner, two at a time; returns the fit files' paths.
+
+    Without the charge run the pump fit holds the DC currents alone, with no reset charge.
+    """
     points = controls(cor.vdd)
     middle = ringfit.TAPS[1] * cor.vdd
     single = [1 << bit for bit in range(ringfit.BITS)]
 
     def ring_point(band, vctrl, name, temp=None):
-        return mode_ring.point(cor, band, vctrl, name, temp)[0]
+        try:
+            return mode_ring.point(cor, band, vctrl, name, temp)[0]
+        except BenchError:
+            # A band too slow for the ring bench's point gets a run with two of its periods
+            stop = mode_ring.ENABLE + mode_ring.SETTLE + SLOW_WINDOW
+            table = mode_ring.oscillate(cor, band, vctrl, vctrl, f"{name}_long", stop, stop, temp).table()
+            return mode_ring.phase_frequency(table, cor.vdd, mode_ring.ENABLE + mode_ring.SETTLE, stop)
 
     def charge():
         table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
@@ -70,13 +83,13 @@ def measure(cor):
     # The pump bench may keep one sweep for all its users, so its currents come first and alone
     currents = np.array([mode_pfdcp.pump_current(cor, code) for code in single])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        charge_job = pool.submit(charge)
+        charge_job = pool.submit(charge) if with_charge else None
         fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
         slow = [pool.submit(ring_point, 63, vctrl, f"band63_{index}") for index, vctrl in enumerate(points)]
-        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in single]
+        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in BIT_BANDS]
         fastest, slowest = [job.result() for job in fast], [job.result() for job in slow]
         bit_frequencies = [job.result() for job in bits]
-        charges, reset = charge_job.result()
+        charges, reset = charge_job.result() if with_charge else (np.zeros(len(CHARGE_OFFSETS)), 0.0)
 
         # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
         ends = {0: [], 63: []}
@@ -90,12 +103,15 @@ def measure(cor):
     cold = [ends[0][0], ends[63][0]]
     hot = [ends[0][1], ends[63][1]]
     try:
-        ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, bit_frequencies, cold, hot,
-                                *TEMPERATURES)
+        ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, BIT_BANDS, bit_frequencies,
+                                cold, hot, *TEMPERATURES)
         # The pump bench gives each bit's currents at mid window; the fit holds them over the window
         window = spicerun.window(cor.vdd)
-        pump = pumpfit.fit_pump(cor.vdd, window, np.repeat(currents[:, :1], 2, axis=1),
-                                np.repeat(currents[:, 1:], 2, axis=1), CHARGE_OFFSETS, charges, reset)
+        up, down = np.repeat(currents[:, :1], 2, axis=1), np.repeat(currents[:, 1:], 2, axis=1)
+        if with_charge:
+            pump = pumpfit.fit_pump(cor.vdd, window, up, down, CHARGE_OFFSETS, charges, reset)
+        else:
+            pump = pumpfit.PumpFit(cor.vdd, window, up, down, CHARGE_OFFSETS, charges, reset)
     except ringfit.FitError as error:
         raise BenchError(f"fit: {error}") from None
 
@@ -103,11 +119,11 @@ def measure(cor):
     folder.mkdir(parents=True, exist_ok=True)
     ringfit.write_ring(ring, folder / "ring.json")
     pumpfit.write_pump(pump, folder / "pump.json")
-    runs = len(points) * 2 + len(single) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
+    runs = len(points) * 2 + len(BIT_BANDS) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
     describe(f"ring fit from {runs} ring runs, band 0 at "
              f"{fastest[2] / 1e9:.4g} GHz and band 63 at {slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to "
              f"{ring.weights.sum():.4f} of band 63's, tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
-    describe(f"pump fit from the currents of {len(single)} codes and a charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
+    describe(f"pump fit from the currents of {len(single)} codes and {'a' if with_charge else 'no'} charge run at {len(CHARGE_OFFSETS)} offsets, code 28 "
              f"{pump.current(28, middle) * 1e6:.3g} uA, reset {reset * 1e12:.3g} ps, residual "
              + ", ".join(f"{value * 1e15:.3g}" for value in pump.residual) + " fC")
     return folder / "ring.json", folder / "pump.json"
