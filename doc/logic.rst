@@ -63,7 +63,7 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
      - EN high for 256 REF cycles (1 µs) while the bias and ring start. The modulator is held at N = 16.
    * - 2
      - band
-     - Binary search over BAND from code 32 down to bit 0: a trial that counts at or above the target keeps its
+     - Binary search over BAND from code 32 down to bit 0. A trial that counts at or above the target keeps its
        bit, since a higher code is slower. One more count on the band on the other side of the target follows,
        and the nearer of the two is kept, the faster on a tie.
    * - 3
@@ -80,7 +80,7 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
      - Spreading starts if the spread bit is set.
    * - 7
      - watch
-     - Locked operation. A loss of lock sets the sticky lol flag; the detector then looks for lock again.
+     - Locked operation. A loss of lock sets the sticky lol flag, and the detector looks for lock again.
    * - 8
      - error
      - CPEN low and VCTRL forced to the 0.50 tap, EN still high. A status clear returns to idle, and then
@@ -89,10 +89,11 @@ Setting start runs the sequence below. Clearing start returns to idle from any s
 Each count waits 160 REF cycles before its window opens. FORCE ties C1's node to a ladder tap whose source
 resistance is at most 1.5 kΩ·rscale, so with rscale and cscale at 1.2 the time constant is 1.8 kΩ·33.6 pF =
 60.5 ns, and 160 cycles (640 ns) cover 10.6 of them. The wait precedes every count, so it also follows each
-change of FSEL or BAND; FORCE stays on from reset until the pump comes on.
+change of FSEL or BAND. FORCE stays on from reset until the pump comes on.
 
-A calibration takes about 11,000 REF cycles (44 µs): the bias wait, seven counts for the band and two for the
-trim at about 1,190 cycles each, and the division.
+A calibration takes about 11,000 REF cycles (44 µs), made of the bias wait, seven counts for the band and two
+for the trim at about 1,190 cycles each, and the division. The calibration tests of the Verilated library,
+with a behavioural ring, reach the pump-on state after 44.0 µs.
 
 Error codes
 -----------
@@ -106,10 +107,10 @@ Error codes
    * - 0
      - no error
    * - 1
-     - A count window did not return its count within 1,100 REF cycles of opening: DIVCLK stopped.
+     - A count window did not return its count within 1,100 REF cycles of opening, so DIVCLK has stopped.
    * - 2
-     - The target count lies outside the final band's counts at the 0.41 and 0.59 taps: the target is not
-       within the band's reach.
+     - The target count lies outside the final band's counts at the 0.41 and 0.59 taps, so the band cannot
+       reach the target.
    * - 3
      - ICP saturates: the trimmed code would pass 63 or fall below 1, or the two tap counts are equal. Not
        raised under the pump override.
@@ -140,9 +141,11 @@ Clock crossings
 - The words for DIVCLK (Nint, X, dither, s1[0], hold, spread enable, depth and half period) cross in one toggle
   handshake. The REF side holds the word still from its request until the acknowledge returns, and then sends
   the next, so DIVCLK follows the registers a few cycles behind. With DIVCLK stopped the words stay as they were.
-- A count opens and closes its window by two toggles. The DIVCLK side counts its cycles between them, holds the
-  count and answers with a third toggle, on which REF takes the held count. Both window toggles pass the same
-  synchroniser, so the window on DIVCLK lasts 1,024 REF cycles within one DIVCLK cycle.
+- A count raises a window level for 1,024 REF cycles. The DIVCLK side counts its cycles while the synchronised
+  level is high, holds the count when it falls and answers with a toggle, on which REF takes the held count.
+  Both edges of the level pass the same synchroniser, so the window on DIVCLK lasts 1,024 REF cycles within one
+  DIVCLK cycle. A DIVCLK that stops in a window and starts again later returns a stale count before the next
+  window closes, and REF drops it.
 - The lock detector reads a four-bit Gray count of DIVCLK edges through a two-flop synchroniser.
 
 After reset the DIVCLK side runs on the registers' reset words, with the modulator at N = 16 until the

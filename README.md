@@ -68,6 +68,10 @@ Measure the loop model's speed (reference cycles a second over one 33 ms tempera
 
     make bench-model
 
+Lint the control logic and build its Verilated library for the model (`build/model/libmamvo_ctrl.so`, also part of `make all`):
+
+    make lint model-lib
+
 `bash .ci/run` installs what the project uses, builds, runs the tests and signs off every configuration in `signoff/`.
 
 ## Layout of the repository
