@@ -10,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 import spicerun
+from model import control, loop as core, loopfilter, pump as pumpfit, ring as ringfit
+from model.control import (COUNT_HIGH, COUNT_LOW, COUNT_MID, CTRL, DITHER, FRAC, NINT, OVERRIDE, SEED, SPREAD, START,
+                           STATUS, TRIM, fields, split)
+from model.ring import TAPS
 from spicerun import ROOT, BenchError
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -137,7 +141,6 @@ def read_error_log(log):
 
 def error_test(program, table, ratio, limit):
     """One calibration in Icarus with the ring of the band table, to the error state or to limit REF cycles."""
-    from model.control import split
     nint, fraction = split(ratio)
     arguments = [f"+fastest={table[0, 1]:.9e}", f"+slowest={table[-1, 1]:.9e}", f"+low={table[0, 0] / table[0, 1]:.9f}",
                  f"+high={table[0, 2] / table[0, 1]:.9f}", f"+nint={nint}", f"+frac={fraction}", f"+limit={limit}"]
@@ -197,7 +200,6 @@ def read_corners(path=LIMITS):
 
 def plan_ring(vdd, temp, speed, span=SPAN):
     """RingFit of the plan's shape: period (P0 + b PB / 63) / g(VCTRL), g linear over the window."""
-    from model import ring as ringfit
     low, high = spicerun.window(vdd)
     controls = np.linspace(low, high, CONTROL_POINTS)
     shape = 1 + span * (controls - vdd / 2) / (high - low)
@@ -209,7 +211,6 @@ def plan_ring(vdd, temp, speed, span=SPAN):
 
 def plan_pump(vdd, rscale):
     """Pump of 1 uA a unit at tt following VDD/Rb, up and down equal, no reset charge."""
-    from model import pump as pumpfit
     unit = UNIT * vdd / K0_SUPPLY / rscale
     currents = np.outer(2.0 ** np.arange(pumpfit.BITS), [unit, unit])
     return pumpfit.PumpFit(vdd, [0.0, vdd], currents, currents, [-1e-9, 1e-9], [0.0, 0.0], 0.0)
@@ -217,7 +218,6 @@ def plan_pump(vdd, rscale):
 
 def band_table(ring, vdd):
     """Each band's frequency at the 0.41, 0.50 and 0.59 taps, from the model itself."""
-    from model.ring import TAPS
     return np.array([[ring.frequency(band, tap * vdd) for tap in TAPS] for band in range(64)])
 
 
@@ -247,7 +247,6 @@ def nearest_bands(middle, target):
 
 def expected_code(row, vdd, ratio):
     """ICP0 (N/16) K0 0.7 V / (Kvco VDD) with Kvco the model's gain between the trim taps."""
-    from model.ring import TAPS
     gain = (row[2] - row[0]) / ((TAPS[2] - TAPS[0]) * vdd)
     return ICP0 * ratio / 16 * K0 * K0_SUPPLY / (gain * vdd)
 
@@ -347,7 +346,6 @@ def check_error(record, code, bound):
 
 def check_error_outputs(outputs, status):
     """The error state drives EN high, the pump off, VCTRL forced to the 0.50 tap, no lock; STATUS agrees."""
-    from model.control import fields
     out = fields(outputs)
     failed = []
     wanted = {"en": 1, "cpen": 0, "force": 1, "fsel": 0, "locked": 0, "error": 1}
@@ -378,7 +376,6 @@ def check_drift(record, drift):
 
 def check_recalibration(record, clean, reset_outputs):
     """Reset values while held, then the clean run's band and code, lock, no error."""
-    from model.control import fields
     failed = []
     out = fields(reset_outputs)
     wanted = {"en": 0, "cpen": 0, "force": 1, "fsel": 0, "locked": 0, "lol": 0, "error": 0, "band": 32}
@@ -408,14 +405,12 @@ def check_registers(accesses):
 class Bench:
     """The loop of each corner around the Verilated logic, and the model's band table there."""
     corners: dict
-    loops: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     error_program: Path = None
 
-    def loop(self, name, span=SPAN, speed=None):
-        from model import loop as core, loopfilter
+    def loop(self, name, span=SPAN):
         cor = self.corners[name]
-        ring = plan_ring(cor.vdd, cor.temp, SPEED[name] if speed is None else speed, span)
+        ring = plan_ring(cor.vdd, cor.temp, SPEED[name], span)
         try:
             loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
         except loopfilter.FilterError as error:
@@ -426,7 +421,6 @@ class Bench:
 
 def edges(run, cycles, after_lock=-1, phases=None, feedback=None):
     """REF cycles of the loop with the logic at every edge, keeping DIVCLK edge times when asked."""
-    from model import loop as core
     loop, lib = run.loop, run.lib
     return core.run_logic(int(cycles), *loop.arrays(), loop.summary, core.NOTHING,
                           core.NOTHING if phases is None else phases, core.NOTHING if feedback is None else feedback,
@@ -434,7 +428,6 @@ def edges(run, cycles, after_lock=-1, phases=None, feedback=None):
 
 
 def outputs(run):
-    from model import loop as core
     return int(run.loop.summary[core.LAST_OUTPUTS])
 
 
@@ -449,8 +442,6 @@ def until(run, wanted, limit):
 
 def calibrate(run, ratio, temp, spreading=False):
     """Cold start to lock or to the error state; the record of what the logic did."""
-    from model import loop as core
-    from model.control import fields
     run.start(ratio, temp, spreading=spreading)
     cycles = edges(run, LOCK_LIMIT, after_lock=0)
     summary = run.loop.summary
@@ -465,7 +456,6 @@ def calibrate(run, ratio, temp, spreading=False):
 
 def error_state(run):
     """Outputs and STATUS once the error state has held for a few REF cycles, FSEL's return to mid included."""
-    from model.control import STATUS
     for _ in range(ERROR_HOLD):
         edges(run, 1)
     status = run.lib.ctrl_apb_read(STATUS)
@@ -489,7 +479,6 @@ def describe_record(record):
 # Each returns the checks that failed; its runs are described on stderr.
 
 def cold_start(bench, clean):
-    from model import control, loop as core
     failed = []
     for name, cor in bench.corners.items():
         table = bench.tables[name]
@@ -513,7 +502,7 @@ def cold_start(bench, clean):
                            "lol_rises": int(loop.summary[core.LOL_RISES]), "locked_cycles": done,
                            "error": bool(loop.summary[core.ERROR])}
                 if record["error"]:
-                    record["code_status"] = run.lib.ctrl_apb_read(control.STATUS) >> 4 & 15
+                    record["code_status"] = run.lib.ctrl_apb_read(STATUS) >> 4 & 15
             problems = check_cold_start(record, bands, code)
             say(f"  cold start {name} {target / 1e9:g} GHz, {describe_record(record)}; table band "
                 f"{' or '.join(map(str, bands))}, "
@@ -527,7 +516,6 @@ def cold_start(bench, clean):
 
 
 def neighbour(bench):
-    from model import control
     failed = []
     for name, cor in bench.corners.items():
         middle = bench.tables[name][:, 1]
@@ -543,7 +531,6 @@ def neighbour(bench):
 
 
 def outside_cover(bench):
-    from model import control
     failed = []
     posed = 0
     for name, cor in bench.corners.items():
@@ -570,8 +557,6 @@ def outside_cover(bench):
 
 def stopped(bench):
     """The ring stopped inside an open count window of the search and of the trim."""
-    from model import control, loop as core
-    from model.control import fields
     cor = bench.corners["tt"]
     failed = []
     for stage in ("band search", "trim"):
@@ -601,7 +586,6 @@ def stopped(bench):
 
 
 def saturation(bench):
-    from model import control
     failed = []
     for name, cor in bench.corners.items():
         loop = bench.loop(name, span=LOW_SPAN)
@@ -619,8 +603,6 @@ def saturation(bench):
 
 
 def drift(bench):
-    from model import control, loop as core
-    from model.control import fields
     cor = bench.corners["tt"]
     failed = []
     for change in DRIFTS:
@@ -653,8 +635,6 @@ def drift(bench):
 
 
 def reset_in_search(bench, clean):
-    from model import control, loop as core
-    from model.control import CTRL, DITHER, FRAC, NINT, SEED, START, fields
     cor = bench.corners["tt"]
     loop = bench.loop("tt")
     run = control.Run(loop)
@@ -679,7 +659,7 @@ def reset_in_search(bench, clean):
               "lock": None if loop.summary[core.FIRST_LOCK] < 0 else int(loop.summary[core.FIRST_LOCK]) - began,
               "cycles": cycles}
     if record["error"]:
-        record["code_status"] = run.lib.ctrl_apb_read(control.STATUS) >> 4 & 15
+        record["code_status"] = run.lib.ctrl_apb_read(STATUS) >> 4 & 15
         record["error_at"] = cycles
     else:
         edges(run, SETTLE_AFTER_LOCK)
@@ -692,8 +672,6 @@ def reset_in_search(bench, clean):
 
 
 def registers():
-    from model import control
-    from model.control import COUNT_HIGH, COUNT_LOW, COUNT_MID, CTRL, FRAC, NINT, OVERRIDE, SPREAD, STATUS, TRIM
     lib = control.library()
     lib.ctrl_init()
     accesses = []
@@ -736,7 +714,6 @@ def run():
     spicerun.figure("reset_unknown", unknown)
 
     # MODELS
-    from model import control
     try:
         control.library()
     except control.LogicError as error:
