@@ -245,13 +245,13 @@ from its partner, paired over the 200 edges before the ring is held.
      - the written bits, the reset values, reserved addresses read 0 and disturb nothing
      - pass, 49 reads
 
-In the run of ``signoff sim signoff/mamvo.toml logic`` the bench printed ``logic.failures`` = 3, ``logic.cases`` = 8
-and ``logic.reset_unknown`` = 0, in 13 CPU seconds (1 of them in Icarus). The three failures are case 6. Held 0.2% and 0.1% slow, the ring
-slipped its first cycle 471 and 941 cycles after the hold and the flag rose 3 cycles later, the depth of the Gray
-count's synchroniser and the registered flag. Held 1% fast, the first slip came after 93 cycles and the flag
-only at the second, 196 cycles after the hold. The detector counts DIVCLK edges at REF's rising edge, where a
-locked DIVCLK edge also lands, so the count it clears at lock is taken on either side of that edge. The running
-count then reaches ±2 at the first slip in one direction and at the second in the other.
+In the run of ``signoff sim signoff/mamvo.toml logic`` the bench printed ``logic.failures`` = 3, ``logic.cases`` =
+8 and ``logic.reset_unknown`` = 0, in 13 CPU seconds (1 of them in Icarus). The three failures are case 6. Held
+0.2% and 0.1% slow, the ring slipped its first cycle 471 and 941 cycles after the hold and the flag rose 3 cycles
+later, the depth of the Gray count's synchroniser and the registered flag. Held 1% fast, the first slip came after
+93 cycles and the flag only at the second, 196 cycles after the hold. The detector counts DIVCLK edges at REF's
+rising edge, where a locked DIVCLK edge also lands, so the count it clears at lock is taken on either side of that
+edge. The running count then reaches ±2 at the first slip in one direction and at the second in the other.
 
 Builds and tests
 ----------------
