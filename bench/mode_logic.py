@@ -415,8 +415,7 @@ class Bench:
             loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
         except loopfilter.FilterError as error:
             raise BenchError(str(error)) from None
-        return core.Loop(ring, plan_pump(cor.vdd, cor.rscale), loop_filter, cor.vdd, cor.rscale,
-                         window=spicerun.window(cor.vdd), reference=REFERENCE)
+        return core.Loop(ring, plan_pump(cor.vdd, cor.rscale), loop_filter, cor.vdd, cor.rscale, reference=REFERENCE)
 
 
 def edges(run, cycles, after_lock=-1, phases=None, feedback=None):
