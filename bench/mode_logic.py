@@ -423,7 +423,7 @@ def edges(run, cycles, after_lock=-1, phases=None, feedback=None):
     loop, lib = run.loop, run.lib
     return core.run_logic(int(cycles), *loop.arrays(), loop.summary, core.NOTHING,
                           core.NOTHING if phases is None else phases, core.NOTHING if feedback is None else feedback,
-                          int(after_lock), lib.ctrl_ref_edge, lib.ctrl_div_edge)
+                          int(after_lock), lib.ctrl_ref_rise, lib.ctrl_ref_fall, lib.ctrl_div_edge)
 
 
 def outputs(run):

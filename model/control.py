@@ -42,8 +42,9 @@ def library():
         lib = ctypes.CDLL(str(LIBRARY))
         lib.ctrl_init.argtypes, lib.ctrl_init.restype = [], None
         lib.ctrl_reset.argtypes, lib.ctrl_reset.restype = [ctypes.c_int], None
-        for name in ("ctrl_ref_edge", "ctrl_div_edge", "ctrl_outputs"):
+        for name in ("ctrl_ref_edge", "ctrl_ref_rise", "ctrl_div_edge", "ctrl_outputs"):
             getattr(lib, name).argtypes, getattr(lib, name).restype = [], ctypes.c_int
+        lib.ctrl_ref_fall.argtypes, lib.ctrl_ref_fall.restype = [], None
         lib.ctrl_div_run.argtypes, lib.ctrl_div_run.restype = [ctypes.c_int, ctypes.c_void_p], ctypes.c_int
         lib.ctrl_apb_write.argtypes, lib.ctrl_apb_write.restype = [ctypes.c_int, ctypes.c_uint], None
         lib.ctrl_apb_read.argtypes, lib.ctrl_apb_read.restype = [ctypes.c_int], ctypes.c_uint
@@ -109,7 +110,7 @@ class Run:
         """REF cycles with the logic at every edge; returns the cycles done."""
         lib = self.lib
         return core.run_logic(int(cycles), *self.loop.arrays(), self.loop.summary, records, phases, core.NOTHING,
-                              int(after_lock), lib.ctrl_ref_edge, lib.ctrl_div_edge)
+                              int(after_lock), lib.ctrl_ref_rise, lib.ctrl_ref_fall, lib.ctrl_div_edge)
 
     def lock(self, ratio, temperature, spreading=False, x=None, settle=SETTLE_AFTER_LOCK):
         """Cold start through the logic to lock; returns the Lock, with VCTRL taken as C1's mean voltage over the

@@ -23,7 +23,16 @@ int divider_ratio() {
   }
 }
 
+// REF's falling edge, if ctrl_ref_rise left one pending
+void ref_fall() {
+  if (control->ref_clk) {
+    control->ref_clk = 0;
+    control->eval();
+  }
+}
+
 void ref_cycle() {
+  ref_fall();
   control->ref_clk = 1;
   control->eval();
   control->ref_clk = 0;
@@ -86,6 +95,19 @@ void ctrl_init(void) {
 int ctrl_ref_edge(void) {
   ref_cycle();
   return ctrl_outputs();
+}
+
+// The lock detector samples DIVCLK's count on REF's falling edge, so a loop that places DIVCLK edges
+// between the two REF edges calls them apart.
+int ctrl_ref_rise(void) {
+  ref_fall();
+  control->ref_clk = 1;
+  control->eval();
+  return ctrl_outputs();
+}
+
+void ctrl_ref_fall(void) {
+  ref_fall();
 }
 
 int ctrl_div_edge(void) {

@@ -319,9 +319,11 @@ def run_ratios(cycles, state, settings, controls, fixed, bank, weights, up_table
 # cannot take its counts from ctrl_div_run in bulk.
 @njit(cache=True, error_model="numpy")
 def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table, down_table, offsets, residual,
-              summary, records, phases, feedback, after_lock, ref_edge, div_edge):
+              summary, records, phases, feedback, after_lock, ref_rise, ref_fall, div_edge):
     """Run with the Verilated logic called at every REF and DIVCLK edge in time order.
 
+    REF's falling edge comes half a period after its rising edge. It changes nothing in the loop, so it is
+    called just before the first DIVCLK or REF rising edge that follows it, and no filter span is split there.
     The logic's outputs set band, pump code, pump enable, FORCE, FSEL and EN from each REF edge on. Stops after
     cycles REF edges, after_lock cycles after lock is first declared (when after_lock is not negative), or at the
     first REF edge that shows the error state. Returns the REF edges done.
@@ -331,9 +333,14 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
     _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
     done = 0
     lol = 0
+    # the last rising edge's fall, which a run before this one may have left pending
+    falling = _ref_time(state, settings) - 0.5 * settings[PERIOD]
     while done < cycles:
         reference = _ref_time(state, settings)
         if _advance(state, settings, controls, now, reference):
+            if state[TIME] >= falling:
+                ref_fall()
+                falling = np.inf
             _pfd_edge(state, settings, controls, now, offsets, residual, False)
             edge = int(state[DIV_INDEX])
             if edge < feedback.size:
@@ -345,7 +352,9 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
 
         _keep(state, settings, summary, records, phases, feedback)
         _pfd_edge(state, settings, controls, now, offsets, residual, True)
-        outputs = ref_edge()
+        ref_fall()
+        outputs = ref_rise()
+        falling = reference + 0.5 * settings[PERIOD]
         controls[BAND] = outputs & 63
         controls[CODE] = (outputs >> 6) & 63
         controls[CPEN] = (outputs >> 12) & 1

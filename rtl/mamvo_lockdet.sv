@@ -25,12 +25,23 @@ module mamvo_lockdet (
     end
   end
 
-  logic [3:0] gray_sync, binary, binary_last, edges;
+  // REF FALLING EDGE
+  // A locked DIVCLK edge lands within a few VCO periods of REF's rising edge, so the count taken half a
+  // REF period later is the same in every locked cycle. This flop can still go metastable when DIVCLK
+  // drifts, so the synchroniser follows it.
+  logic [3:0] gray_fall, gray_sync, binary, binary_last, edges;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      gray_fall <= '0;
+    else
+      gray_fall <= div_gray;
+  end
 
   mamvo_sync #(.WIDTH(4)) sync_gray (
     .clk   (ref_clk),
     .rst_n (ref_rst_n),
-    .d     (div_gray),
+    .d     (gray_fall),
     .q     (gray_sync)
   );
 
@@ -42,7 +53,7 @@ module mamvo_lockdet (
   // WINDOWS
   // Lock is declared after 16 windows in a row of 64 REF cycles, each holding 63 to 65 DIVCLK edges.
   // Once locked, the running count of REF minus DIVCLK edges starts from zero and loss of lock is
-  // flagged when it reaches +2 or -2.
+  // flagged when it reaches +1 or -1, which is one DIVCLK edge passing REF's falling edge.
   logic [5:0]        window_cycles;
   logic [7:0]        window_edges, window_total;
   logic [4:0]        good_windows;
@@ -89,7 +100,7 @@ module mamvo_lockdet (
           running <= '0;
           if (window_cycles == 6'd63 && good && good_windows == 5'd15)
             locked <= 1'b1;
-        end else if (running_next >= 4'sd2 || running_next <= -4'sd2) begin
+        end else if (running_next != 4'sd0) begin
           running      <= '0;
           locked       <= 1'b0;
           lost         <= 1'b1;
