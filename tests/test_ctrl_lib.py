@@ -22,8 +22,9 @@ def lib():
     for name in ("ctrl_init",):
         getattr(library, name).argtypes, getattr(library, name).restype = [], None
     library.ctrl_reset.argtypes, library.ctrl_reset.restype = [ctypes.c_int], None
-    for name in ("ctrl_ref_edge", "ctrl_div_edge", "ctrl_outputs"):
+    for name in ("ctrl_ref_edge", "ctrl_ref_rise", "ctrl_div_edge", "ctrl_outputs"):
         getattr(library, name).argtypes, getattr(library, name).restype = [], ctypes.c_int
+    library.ctrl_ref_fall.argtypes, library.ctrl_ref_fall.restype = [], None
     library.ctrl_div_run.argtypes = [ctypes.c_int, ctypes.POINTER(ctypes.c_int)]
     library.ctrl_div_run.restype = ctypes.c_int
     library.ctrl_apb_write.argtypes, library.ctrl_apb_write.restype = [ctypes.c_int, ctypes.c_uint], None
@@ -285,6 +286,65 @@ def test_lock_not_declared_is_an_error(lib):
     """DIVCLK 5% fast once the pump is on: no window holds 63 to 65 edges."""
     out, _ = calibrate(lib, 16, 0, drift=0.05, cycles=30000, until=lambda fields: fields["error"])
     assert out["error"] == 1 and error_code(lib) == 4
+
+# LOCK DETECTOR
+# Calibration bypassed and REF and DIVCLK at one rate, so lock is declared after 16 windows. The detector takes
+# DIVCLK's count on REF's falling edge, half a period from where a locked DIVCLK edge lands.
+
+
+def bypassed_lock(lib):
+    lib.ctrl_init()
+    lib.ctrl_apb_write(OVERRIDE, 1 << 14)
+    lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED)
+    for _ in range(256 + 17 * 64 + 40):
+        lib.ctrl_ref_rise()
+        lib.ctrl_div_edge()
+        lib.ctrl_ref_fall()
+    out = unpack(lib.ctrl_outputs())
+    assert out["locked"] == 1 and out["lol"] == 0
+
+
+def test_divclk_either_side_of_the_ref_rise_holds_lock(lib):
+    """Each DIVCLK edge lands just before or just after REF's rising edge at random, which moves the count taken
+    on the rising edge by one either way."""
+    bypassed_lock(lib)
+    after = np.random.default_rng(7).random(20000) < 0.5
+    for late in after:
+        if not late:
+            lib.ctrl_div_edge()
+        lib.ctrl_ref_rise()
+        if late:
+            lib.ctrl_div_edge()
+        lib.ctrl_ref_fall()
+    out = unpack(lib.ctrl_outputs())
+    assert out["locked"] == 1 and out["lol"] == 0
+
+
+@pytest.mark.parametrize("extra", [0, 2])
+def test_one_slip_flags_loss_of_lock(lib, extra):
+    """One REF cycle with no DIVCLK edge or with two, once locked."""
+    bypassed_lock(lib)
+    for cycle in range(200):
+        lib.ctrl_ref_rise()
+        for _ in range(extra if cycle == 100 else 1):
+            lib.ctrl_div_edge()
+        lib.ctrl_ref_fall()
+        out = unpack(lib.ctrl_outputs())
+        if cycle < 100:
+            assert out["lol"] == 0
+    assert out["lol"] == 1 and out["locked"] == 0
+
+
+def test_rising_edges_alone_are_whole_ref_cycles(lib):
+    """A rising edge with its fall left pending runs the fall first: 300 rises pass the 256-cycle bias wait."""
+    states = []
+    for step in (lambda: lib.ctrl_ref_edge(), lambda: lib.ctrl_ref_rise()):
+        lib.ctrl_init()
+        lib.ctrl_apb_write(CTRL, 1 | DITHER | SEED)
+        for _ in range(300):
+            step()
+        states.append(lib.ctrl_apb_read(STATUS) & 15)
+    assert states == [2, 2]
 
 # SIMULATORS AGREE
 

@@ -1,3 +1,4 @@
+import ctypes
 import subprocess
 
 import numpy as np
@@ -73,3 +74,43 @@ def test_ramp_holds_lock_and_reads_its_span(loop):
     assert loop.summary[core.HOTTEST] - loop.summary[core.COLDEST] == pytest.approx(50.0, abs=0.01)
     # The ring slows as it warms, so VCTRL rises
     assert loop.summary[core.GREATEST] - loop.summary[core.LEAST] > 0.01
+
+
+def test_ref_falls_half_a_period_after_its_rise_in_time_order(loop):
+    """Stand-ins for the library record the calls. The ring runs forced at 3.96 GHz, so DIVCLK sweeps every phase
+    of REF, and the two runs leave a fall pending between them."""
+    calls, high = [], [False]
+    outputs = 24 | 28 << 6 | 1 << 13 | 1 << 16   # band 24, FORCE at the 0.50 tap, EN
+
+    def rise():
+        calls.append(("rise", loop.state[core.TIME]))
+        high[0] = True
+        return outputs
+
+    def fall():
+        if high[0]:
+            calls.append(("fall", np.nan))
+            high[0] = False
+
+    def divide():
+        calls.append(("div", loop.state[core.TIME]))
+        return 16
+
+    rise_call = ctypes.CFUNCTYPE(ctypes.c_int)(rise)
+    fall_call = ctypes.CFUNCTYPE(None)(fall)
+    divide_call = ctypes.CFUNCTYPE(ctypes.c_int)(divide)
+    loop.state[:] = core.initial_state(0.5 * VDD, 25.0)
+    loop.state[core.COUNT] = 16
+    loop.summary[:] = core.new_summary()
+    loop.controls[[core.BAND, core.CODE, core.CPEN, core.FORCE, core.TAP, core.ENABLE]] = 24, 28, 0, 1, 0, 1
+    for _ in range(2):
+        core.run_logic(300, *loop.arrays(), loop.summary, core.NOTHING, core.NOTHING, core.NOTHING, -1,
+                       rise_call, fall_call, divide_call)
+    # The order the times give, each fall half a period after its rise
+    half = 0.5 * loop.settings[core.PERIOD]
+    timed = [(time, kind) for kind, time in calls if kind != "fall"]
+    timed += [(time + half, "fall") for kind, time in calls if kind == "rise"]
+    wanted = [kind for _, kind in sorted(timed)][:len(calls)]
+    assert [kind for kind, _ in calls] == wanted
+    between = [index for index, (kind, _) in enumerate(calls) if kind == "div" and calls[index - 1][0] == "rise"]
+    assert 100 < len(between) < 500
