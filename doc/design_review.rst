@@ -33,8 +33,10 @@ Findings of the first review
    * - R3
      - A 64-cycle lock window misses a 1.1% frequency error, so loss of lock is never flagged.
      - high
-     - Running count of REF minus DIVCLK edges with loss of lock at ±2.
-     - ``mamvo_lockdet`` holds the running count. Logic bench cases: not built yet.
+     - Running count of REF minus DIVCLK edges with loss of lock at ±2. Built with DIVCLK's count taken on REF's
+       falling edge and loss of lock at ±1, so that the flag rises before the first cycle slip.
+     - ``mamvo_lockdet`` holds the running count. Logic bench case 6 (held 1% fast, 0.2% and 0.1% slow) and the
+       cold starts' 10^6 locked cycles with spreading on.
    * - R4
      - Calibration that cannot succeed hangs the sequencer.
      - medium

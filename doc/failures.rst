@@ -138,9 +138,9 @@ Loss of lock flagged after the first slip
    With the ring held 0.2% and 0.1% slow after lock, the flag rose 3 REF cycles after the first cycle slip, and
    held 1% fast only at the second slip. The lock detector samples the DIVCLK count at REF's rising edge, where a
    locked DIVCLK edge lands, so the count cleared at lock sits on either side of it, and the synchroniser adds
-   3 cycles. Sampling the count on REF's falling edge and flagging at ±1 would flag at half a cycle of phase
-   error, before the slip. The model library calls both REF edges at one time, so it would need them apart to
-   show this.
+   3 cycles. The count is now registered on REF's falling edge, where it holds still in lock, and loss of lock is
+   flagged at ±1, which is half a cycle of phase error. The model library calls REF's falling edge on its own,
+   and the logic bench's flag now rises 44 to 497 cycles before the first slip.
 
 Nearest band closer than one count
    At ff the stated ring's bands 60 and 61 lie 15.36 and 15.33 MHz from 3.2 GHz. Their counts differ from the

@@ -29,7 +29,7 @@ spread profile run on DIVCLK, so that each new ratio is retimed by the edge that
      - DIVCLK cycles over 1,024 REF cycles, with the settling wait and the time-out
    * - ``mamvo_lockdet``
      - both
-     - lock and loss of lock from REF minus DIVCLK edges
+     - lock and loss of lock from REF minus DIVCLK edges, DIVCLK's count taken on REF's falling edge
    * - ``mamvo_ssc``
      - DIVCLK
      - triangular downspread of the division word
@@ -122,8 +122,15 @@ Lock detector
 
 The detector counts REF edges minus DIVCLK edges. Lock is declared after 16 windows in a row of 64 REF cycles,
 each holding 63 to 65 DIVCLK edges, and the running count then starts from zero. Loss of lock is flagged when the
-running count reaches +2 or −2. The modulator moves a DIVCLK edge by at most a few VCO periods, so a locked loop
-keeps the running count within ±1.
+running count reaches +1 or −1.
+
+The DIVCLK count is taken on REF's falling edge. A locked DIVCLK edge lands within a few VCO periods of REF's
+rising edge, since the modulator moves it by about ±2 VCO periods (0.6 ns at 3.2 GHz), and half a REF period is
+2 ns. So in lock every REF cycle holds exactly one DIVCLK edge between two falling edges, and the running count
+stays at zero. A count of ±1 means that a DIVCLK edge has crossed REF's falling edge, which is half a cycle of
+phase error. The flag therefore rises before the first cycle slip, and no slip goes unflagged. The falling-edge
+register, the two-flop synchroniser and the registered flag add a few REF cycles, which the half cycle of phase
+covers at any drift the bench poses.
 
 Spread
 ------
@@ -146,7 +153,9 @@ Clock crossings
   Both edges of the level pass the same synchroniser, so the window on DIVCLK lasts 1,024 REF cycles within one
   DIVCLK cycle. A DIVCLK that stops in a window and starts again later returns a stale count before the next
   window closes, and REF drops it.
-- The lock detector reads a four-bit Gray count of DIVCLK edges through a two-flop synchroniser.
+- The lock detector takes a four-bit Gray count of DIVCLK edges into a register on REF's falling edge, and then
+  through a two-flop synchroniser. That register samples an asynchronous count, so it keeps the synchroniser
+  behind it.
 
 After reset the DIVCLK side runs on the registers' reset words, with the modulator at N = 16 until the
 synchronised reset is released two edges later.
@@ -234,8 +243,10 @@ from its partner, paired over the 200 edges before the ring is held.
    * - 6
      - ring held 1% fast, 0.2% and 0.1% slow, its frequency no longer following VCTRL, 3,000 cycles after lock
        at 4.0 GHz, tt
-     - flag within 2,000 cycles at 1%, and at every drift no later than the first slip
-     - fail, see below
+     - flag within 2,000 cycles at 1%, and at every drift no later than the first slip, which also leaves no
+       slip unflagged
+     - pass. The flag rose 49, 223 and 444 cycles after the hold, and the first slips came 93, 471 and 941
+       cycles after it.
    * - 7
      - reset for 16 cycles in the third trial of the search, then a new start
      - reset values under reset, then the clean run's band and code and lock
@@ -245,13 +256,14 @@ from its partner, paired over the 200 edges before the ring is held.
      - the written bits, the reset values, reserved addresses read 0 and disturb nothing
      - pass, 49 reads
 
-In the run of ``signoff sim signoff/mamvo.toml logic`` the bench printed ``logic.failures`` = 3, ``logic.cases`` =
-8 and ``logic.reset_unknown`` = 0, in 13 CPU seconds (1 of them in Icarus). The three failures are case 6. Held
-0.2% and 0.1% slow, the ring slipped its first cycle 471 and 941 cycles after the hold and the flag rose 3 cycles
-later, the depth of the Gray count's synchroniser and the registered flag. Held 1% fast, the first slip came after
-93 cycles and the flag only at the second, 196 cycles after the hold. The detector counts DIVCLK edges at REF's
-rising edge, where a locked DIVCLK edge also lands, so the count it clears at lock is taken on either side of that
-edge. The running count then reaches ±2 at the first slip in one direction and at the second in the other.
+In the run of ``signoff sim signoff/mamvo.toml logic`` the bench printed ``logic.failures`` = 0, ``logic.cases`` =
+8 and ``logic.reset_unknown`` = 0, in 14.5 CPU seconds (1.1 of them in Icarus). In case 6 the flag rose at half a
+cycle of phase error, 44, 248 and 497 cycles before the first slip at 1% fast, 0.2% and 0.1% slow. The nine cold
+starts raised no flag in their 10^6 locked cycles with spreading on.
+
+While the detector sampled DIVCLK's count on REF's rising edge and flagged at ±2, case 6 failed three times. The
+flag rose 3 cycles after the first slip at 0.2% and 0.1% slow, and only at the second slip at 1% fast (see the
+design failures, section Control logic).
 
 Builds and tests
 ----------------

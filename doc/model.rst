@@ -14,6 +14,37 @@ itself. ``make model-lib`` builds the Verilated ``mamvo_ctrl`` into ``build/mode
 numba loop calls its C functions through ctypes at every REF and DIVCLK edge in time order. Where the loop does
 not feed the logic back (the spur runs, once locked) the counts come from ``ctrl_div_run`` in one call.
 
+The lock detector takes DIVCLK's count on REF's falling edge, so the loop calls REF's two edges apart. The
+falling edge comes half a reference period after the rising edge. It changes nothing in the loop, so the loop
+calls it just before the first DIVCLK edge or REF rising edge that follows it, and splits no filter span there.
+A run that ends on a rising edge leaves its fall to the next run, which places it the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Does
+   * - ``ctrl_init()``
+     - builds the instance, holds reset for 4 cycles of each clock and runs 2 more after the release
+   * - ``ctrl_reset(rst_n)``
+     - sets rst_n without clocking
+   * - ``ctrl_ref_rise()``
+     - REF's rising edge, after any falling edge still pending; returns the packed outputs
+   * - ``ctrl_ref_fall()``
+     - REF's falling edge, if one is pending
+   * - ``ctrl_ref_edge()``
+     - one whole REF cycle, rise and fall at one time; returns the packed outputs
+   * - ``ctrl_div_edge()``
+     - one DIVCLK cycle; returns the ratio the divider counts from this edge on, or 0 for a code the map never
+       gives
+   * - ``ctrl_div_run(count, ratios)``
+     - count DIVCLK cycles with no REF edge between them, writing each ratio
+   * - ``ctrl_outputs()``
+     - band at bit 0, icp at 6, cpen 12, force 13, fsel at 14, en 16, locked 17, lol 18, error 19
+   * - ``ctrl_apb_write(address, data)``, ``ctrl_apb_read(address)``
+     - one APB access over two whole REF cycles
+
 Fits
 ----
 
