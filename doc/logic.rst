@@ -155,7 +155,7 @@ Clock crossings
   window closes, and REF drops it.
 - The lock detector takes a four-bit Gray count of DIVCLK edges into a register on REF's falling edge, and then
   through a two-flop synchroniser. That register samples an asynchronous count, so it keeps the synchroniser
-  behind it.
+  behind it. The path from it to the synchroniser's first flop is a half-cycle path of 2 ns.
 
 After reset the DIVCLK side runs on the registers' reset words, with the modulator at N = 16 until the
 synchronised reset is released two edges later.
