@@ -5,7 +5,7 @@ import pytest
 from scipy import signal
 from scipy.integrate import solve_ivp
 
-from model import loop as core, spur
+from model import loop as core, mash, spur
 from model.loopfilter import LoopFilter
 from model.pump import PumpFit, fit_pump, read_pump, write_pump
 from model.ring import FitError, RingFit, fit_ring, read_ring, write_ring
@@ -111,10 +111,10 @@ def test_step_response_scales_the_curve_to_the_preset():
 
 # SPURS
 
-def model_phase(ratios, mismatch, cycles):
+def model_phase(ratios, mismatch, cycles, unit=0.5e-6):
     gain = 5e9
     curve = core.TuningCurve(VDD, [0, VDD], [4e9 - 0.35 * gain, 4e9 + 0.35 * gain])
-    pump = fit_pump(VDD, [0.15, 0.55], np.full((6, 2), 0.5e-6), np.full((6, 2), 0.5e-6), [-10e-12, 10e-12],
+    pump = fit_pump(VDD, [0.15, 0.55], np.full((6, 2), unit), np.full((6, 2), unit), [-10e-12, 10e-12],
                     [-0.22e-15, 0.06e-15], 50e-12)
     loop = core.Loop(curve, pump, PLAN_FILTER, VDD, 1.0, mismatch)
     loop.controls[[core.CODE, core.CPEN, core.ENABLE]] = 28, 1, 1
@@ -143,6 +143,38 @@ def test_divider_tone_reads_the_linear_transfer():
     gain = core.open_loop(REFERENCE / period, 28 * 0.5e-6, 5e9, 16, PLAN_FILTER)
     assert when is not None
     assert level == pytest.approx(spur.tone_dbc(4 * abs(gain / (1 + gain))), abs=1.0)
+
+
+def median_floor(phase):
+    """Median over the windows of each bin's floor, in dBc, and the bins' frequencies."""
+    spec = spur.spectrogram(phase, spur.WINDOW, spur.WINDOW // 2, REFERENCE, detrend=2)
+    return np.median([spur.floors(row) for row in spur.bin_levels(spec)], axis=0), spec.frequencies
+
+
+def test_floor_reads_white_noise():
+    # A bin of white phase noise of variance s^2 holds 1.5 s^2 / WINDOW through the Hann taper; the median of
+    # the bins' exponential power is ln 2 of their mean
+    phase = 1e-3 * np.random.default_rng(3).normal(size=1 << 18)
+    floor, _ = median_floor(phase)
+    assert np.median(floor) == pytest.approx(10 * np.log10(1.5e-6 / spur.WINDOW * np.log(2)), abs=0.3)
+
+
+@pytest.mark.parametrize("modified, mismatch", [(True, 0.0), (True, 0.08), (False, 0.0)])
+def test_floor_follows_the_modulator_through_the_loop(modified, mismatch):
+    # Quantization reaches the output phase as (2 pi)^2 / (12 fref) |NTF / (1 - z^-1)|^2 rad^2/Hz times the
+    # closed loop. With the modified third stage the pump's mismatch folds noise down only below a few MHz and
+    # leaves 8 to 25 MHz alone; the standard MASH's floor there is 9 dB lower, and the fold shows in it.
+    cycles = 1 << 17
+    y = mash.mash111((1 << 18) + 1, cycles + 3000, modified=modified, dither=True, s1=1)
+    phase = model_phase(16 + y, mismatch, cycles, unit=5e-6)
+    floor, frequency = median_floor(phase)
+    band = (frequency >= 8e6) & (frequency <= 25e6)
+    z = np.exp(-2j * np.pi * frequency[band] / REFERENCE)
+    shaping = (1 - z) * (1 - z - z ** 2) if modified else (1 - z) ** 2
+    gain = core.open_loop(frequency[band], 15e-6, 5e9, 16 + 0.25, PLAN_FILTER)
+    density = (2 * np.pi) ** 2 / (12 * REFERENCE) * np.abs(shaping) ** 2 * np.abs(gain / (1 + gain)) ** 2
+    expected = 10 * np.log10(density * 1.5 * REFERENCE / spur.WINDOW * np.log(2))
+    assert np.mean(floor[band] - expected) == pytest.approx(0.0, abs=0.75)
 
 
 @pytest.mark.parametrize("frequency", [3.1234e6, 25.0e6, 25.025e6, 62.5e6 + 238])
