@@ -191,7 +191,7 @@ def spurs(run, loop, cor):
             level, when = spur.spur_dbc(2 * np.pi * phases, REFERENCE)
         except WaveformError as error:
             raise BenchError(f"spur run {name}: {error}") from None
-        where = f"at {when * 1e6:.1f} us" if when is not None else "no peak; the floor plus threshold"
+        where = f"at {when * 1e6:.1f} us" if when is not None else "no peak above the highest floor plus threshold"
         describe(f"spur, N = 16 {name}, s1[0] = 1, band {lock.band}, code {lock.code}, {samples} cycles, "
                  f"8% mismatch: {level:.1f} dBc ({where})")
         levels.append(level)

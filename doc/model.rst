@@ -65,8 +65,8 @@ Rows
        and 2^21 cycles at X = 1, M/4 + 1 and M/2. The ring's phase at each REF edge, against the ideal spread
        carrier in the spread case, goes into 5,000-sample Hann windows that overlap by half, each detrended by a
        quadratic. A peak is a bin above both neighbours standing 15 dB over the median of 40 bins on each side,
-       read by a parabola in dB (a tone reads within 0.35 dB). With no peak in any window the figure is the
-       highest floor plus 15 dB, the least level at which a spur would have shown.
+       read by a parabola in dB (a tone reads within 0.35 dB). The figure is the largest peak, but never less
+       than the highest floor plus 15 dB, the least level at which a spur would have shown in every bin.
    * - ``ramp_lol_count``, ``ramp_span_c``, ``ramp_vctrl_margin_mv``
      - Locked with spreading at −40 °C, then 10 °C/ms to 125 °C and back (8.25 million cycles), at N = 12.8, 16
        and 19.2; and the same from 125 °C. Loss-of-lock rises of the RTL's flag, the temperature span covered

@@ -3,8 +3,10 @@ import numpy as np
 from model.spectrogram import WaveformError, spectrogram
 
 WINDOW = 5000
-# A peak counts when it stands this far above the median of the bins around it. Noise bins are exponential in
-# power, so one in 2 x 10^8 passes the median by 15 dB: no noise peak in the 2 x 10^6 bins of a long record.
+# A peak counts when it stands this far above the median of the bins around it. The median of 80 noise bins
+# scatters by 0.7 dB, so about one noise bin in 10^7 passes it by 15 dB (one in 8.4 x 10^6 bins of white noise,
+# four at 14 dB): under one false peak in the 6.3 x 10^6 bins of the four spur records, and such a peak reads
+# within a dB of the detection bound.
 THRESHOLD_DB = 15.0
 FLOOR_BINS = 40
 LOBE_BINS = 2
@@ -40,8 +42,9 @@ def spur_dbc(phase, reference, window=WINDOW, detrend=2):
     out of it, which removes the carrier's offset and the spread's frequency ramp. A peak is a bin above both
     neighbours that stands THRESHOLD_DB above its floor; its level is refined by a parabola through the three
     bins in dB, so that a tone between bins reads its own amplitude. Returns the largest peak's level and its
-    window's time, or, when no window holds a peak, the highest floor plus the threshold (the least level at
-    which a peak would have shown) and None.
+    window's time, or, when no peak stands higher than the highest floor plus the threshold (the least level
+    at which a peak would have shown in every bin of every window), that bound and None. A weaker peak found
+    in one bin rules out no spur under the bound in another.
     """
     spec = spectrogram(np.asarray(phase, float), window, window // 2, reference, detrend=detrend)
     levels = bin_levels(spec, window)
@@ -60,7 +63,7 @@ def spur_dbc(phase, reference, window=WINDOW, detrend=2):
                 best, when = peak, float(time)
     if not np.isfinite(limit):
         raise WaveformError("the phase record holds no finite spectrum")
-    return (best, when) if when is not None else (limit, None)
+    return (best, when) if best >= limit else (limit, None)
 
 
 # SPREAD

@@ -195,6 +195,22 @@ def test_largest_of_two_tones_in_either_order():
         assert spur.spur_dbc(phase, REFERENCE)[0] == pytest.approx(spur.tone_dbc(3e-3), abs=0.5)
 
 
+@pytest.mark.parametrize("amplitude, found", [(1e-5, False), (0.1, True)])
+def test_peak_under_another_bins_bound_reads_the_bound(amplitude, found):
+    # Noise 70 dB above the rest between 30 and 40 MHz sets the bound; a tone at 5 MHz stands on the low floor
+    index = np.arange(1 << 16)
+    rng = np.random.default_rng(5)
+    band = signal.sosfilt(signal.butter(6, [30e6, 40e6], "bandpass", fs=REFERENCE, output="sos"), rng.normal(size=index.size))
+    phase = 1e-6 * rng.normal(size=index.size) + 3e-3 * band + amplitude * np.sin(2 * np.pi * 5e6 * index / REFERENCE)
+    level, when = spur.spur_dbc(phase, REFERENCE)
+    floor, frequency = median_floor(phase)
+    bound = floor[(frequency > 32e6) & (frequency < 38e6)].max() + spur.THRESHOLD_DB
+    if found:
+        assert when is not None and level == pytest.approx(spur.tone_dbc(amplitude), abs=0.5)
+    else:
+        assert when is None and bound - 0.5 < level < bound + 3
+
+
 # FIT FILES
 
 def ring_period(band, vctrl):
