@@ -210,6 +210,12 @@ Spur row under the modulator's quantization floor
    modified third stage feeds back e3[n−1] + e3[n−2], so its quantization reaches the output through
    (1 − z^−1)²(1 − z^−1 − z^−2), shaped to second order rather than third. The same model with a standard
    MASH 1-1-1 at X = M/4 + 1 reads 14 dB lower at 10 MHz, and the loop's single pole above crossover
-   (21.6 MHz) passes the difference. The spur figure is
-   then the detection bound, −28.9 dBc. No fix is made yet; a further pole in the loop filter or a lower
-   bandwidth would lower the floor.
+   (21.6 MHz) passes the difference. The spur figure is then the detection bound, −28.8 dBc. The floor
+   matches the modulator's quantization through the closed loop within 0.5 dB, and three filters (a larger
+   C2, a lower crossover, both) gained at most 2.2 dB while each missed a bandwidth or margin row at ss, so the
+   row stays unmet. The runs notes, section Spur row, hold the figures and what the row would need.
+
+Weak peak reported under the detection bound
+   At X = 1 the spur run reported a −51.5 dBc peak at 6 MHz while its floor elsewhere reached −44 dBc, so a
+   spur up to −29 dBc in that bin could have gone unseen. The figure of a run is now never below its highest
+   floor plus the threshold, whether or not a weaker peak was found.

@@ -37,3 +37,102 @@ come from schematics.
        plan's figures.
      - 1.0 to 1.2 million reference cycles a second on one core of a loaded machine; the logic and the loop's
        events each take 300 to 600 ns of a cycle.
+
+Spur row
+--------
+
+The spur row is missed at every corner we ran, and no window of the four spur runs holds a narrow peak above
+the detection bound. The figure is therefore the bound itself, the highest floor of any bin in any window plus
+15 dB. All figures below are model figures, from the model bench's own ring and pump fits at the corner
+(``signoff sim signoff/mamvo.toml model``), with 8% pump mismatch unless a row says otherwise.
+
+The floor is the modulator's quantization through the closed loop. The modified third stage puts
+(1 − z^−1)(1 − z^−1 − z^−2) between its error and the divider's phase, so the phase noise is shaped to second
+order, and the loop passes it up to its crossover and flattens it between the crossover and the ripple pole at
+21.6 MHz. The table compares the median over the windows of each bin's floor with
+(2π)²/(12·fref)·|(1 − z^−1)(1 − z^−1 − z^−2)|²·|G/(1 + G)|² in a Hann bin of 75 kHz noise bandwidth, less
+1.6 dB for the median of exponential bins (tt, N = 16, band 18 to 20, code 15).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - Case
+     - Highest floor, 8% mismatch
+     - Highest floor, no mismatch
+     - Median floor's peak
+     - Expected peak
+   * - spread
+     - −44.7 dBc at 8.7 MHz
+     - −44.9 dBc at 12.4 MHz
+     - −46.1 dBc at 9.5 MHz
+     - −47.0 dBc at 12.4 MHz
+   * - X = 1
+     - −44.1 dBc at 16.3 MHz
+     - −44.2 dBc at 10.0 MHz
+     - −47.1 dBc at 14.7 MHz
+     - −47.0 dBc at 12.4 MHz
+   * - X = M/4 + 1
+     - −43.9 dBc at 14.6 MHz
+     - −44.1 dBc at 14.6 MHz
+     - −47.0 dBc at 13.1 MHz
+     - −46.9 dBc at 12.5 MHz
+   * - X = M/2
+     - −43.8 dBc at 14.5 MHz
+     - −44.1 dBc at 8.4 MHz
+     - −47.0 dBc at 16.2 MHz
+     - −46.9 dBc at 12.5 MHz
+
+The median floor follows the prediction within 0.5 dB from 8 to 30 MHz. The highest floor lies 3 dB above the
+median, which is the scatter of a median of 80 bins over 837 windows of 2,496 bins. The mismatch folds noise
+down only below a few MHz (at 1 MHz it lifts the floor from −59.7 to −54.4 dBc against −62.8 dBc expected),
+which is 10 dB under the peak, so it does not set the figure. Near fref/2 the floor has fallen to −61 dBc. The
+threshold holds its false-peak rate: white noise gave one bin in 8.4·10^6 at 15 dB over its floor and four at
+14 dB, so the four runs' 6.3·10^6 bins hold less than one noise peak, and a lower threshold would only report
+the noise's own largest bin, about as high as the bound. The RTL, the Python modulator and the book's
+structure agree (Mai and Kennedy, *Wandering Spurs in MASH-Based Fractional-N Frequency Synthesizers*,
+section 6.3.1.2), and a wrong sign of the e3[n−2] feedback would read 3.8 dB off the prediction.
+
+To meet −35 dBc the median floor's peak must come down by about 6 dB. It scales with the square of the
+crossover, and the bandwidth row leaves room for about 15% less at ss. We tried three filters in the model,
+each with the tt and ss fits of the runs above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 24 12 24
+
+   * - Filter (R1, C1, C2)
+     - Spur, tt
+     - Bandwidth and margin, tt
+     - Spur, ss
+     - Bandwidth and margin, ss
+   * - 6.4 kΩ, 28 pF, 1.2 pF (the design)
+     - −28.8 dBc
+     - 5.23 to 5.41 MHz, 62.7°
+     - −28.4 dBc
+     - 4.42 to 5.36 MHz, 59.9°
+   * - 6.4 kΩ, 28 pF, 2.0 pF (ripple pole at 13 MHz)
+     - −29.2 dBc
+     - 4.92 to 5.08 MHz, 55.6°
+     - −29.2 dBc
+     - 4.11 to 4.90 MHz, 51.4°
+   * - 5.2 kΩ, 34 pF, 1.5 pF (crossover 18% lower)
+     - −29.8 dBc
+     - 4.31 to 4.46 MHz, 63.6°
+     - −30.2 dBc
+     - 3.65 to 4.44 MHz, 62.1°
+   * - 5.2 kΩ, 45 pF, 2.6 pF (both)
+     - −31.0 dBc
+     - 4.09 to 4.22 MHz, 59.1°
+     - −31.0 dBc
+     - 3.43 to 4.16 MHz, 54.8°
+
+Each attempt misses the spur row and also a bandwidth or margin row at ss, so the filter stays as it was. A
+further pole does no better. In the linear loop, which the floor test holds to the model within 0.75 dB, a pole
+at 25 to 60 MHz raised the floor's peak by 0.6 to 1.2 dB, because the margin it takes sharpens the peaking at
+the crossover more than it cuts the plateau. Even a loop that passed everything up to 3.75 MHz and nothing
+above would leave a floor of −52.0 dBc there, a figure near −34 dBc with the floor's scatter. The row needs a smaller quantization step at
+the divider (the ring's eight phases give an eighth of a VCO period), cancellation of the quantization in the
+pump, or third-order shaping in the modified stage, and each of these changes the architecture. The standard
+MASH 1-1-1 in the same loop would give a floor peak of −55.7 dBc and a figure near −38 dBc, but it brings back
+the wandering spurs.
