@@ -216,6 +216,6 @@ Spur row under the modulator's quantization floor
    row stays unmet. The runs notes, section Spur row, hold the figures and what the row would need.
 
 Weak peak reported under the detection bound
-   At X = 1 the spur run reported a −51.5 dBc peak at 6 MHz while its floor elsewhere reached −44 dBc, so a
-   spur up to −29 dBc in that bin could have gone unseen. The figure of a run is now never below its highest
+   At X = 1 the spur run reported a −51.5 dBc peak in its window at 8.24 ms while its floor elsewhere reached
+   −44 dBc, so a spur up to −29 dBc in another bin could have gone unseen. The figure of a run is now never below its highest
    floor plus the threshold, whether or not a weaker peak was found.
