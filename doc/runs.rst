@@ -127,6 +127,10 @@ each with the tt and ss fits of the runs above.
      - −31.0 dBc
      - 3.43 to 4.16 MHz, 54.8°
 
+At ff the design reads −27.1 dBc, in band 60 to 63 with code 18. Its bandwidth rows have no figure there,
+because the cold start at N = 12.8 ends in the logic's error state (band 63 runs at 4.01 GHz at the 0.50 tap),
+so the attempts were not run at ff.
+
 Each attempt misses the spur row and also a bandwidth or margin row at ss, so the filter stays as it was. A
 further pole does no better. In the linear loop, which the floor test holds to the model within 0.75 dB, a pole
 at 25 to 60 MHz raised the floor's peak by 0.6 to 1.2 dB, because the margin it takes sharpens the peaking at
