@@ -10,12 +10,13 @@ OVERSPEED = 1.2
 TOP_BAND = 0
 
 # SOURCES
+# The supply ramps from 0 V and the input starts once it is up.
+RAMP = 100e-12
+START = 150e-12
 EDGE = 10e-12
-START = 20e-12
 STEP = 1e-12
-# The P and EXT buffers of the deck (two kit inverters) take about this long, so a step meant to reach the pins at
-# a given time starts this much earlier.
-BUFFER_DELAY = 7e-12
+# Steps up to 3 ps move the DIVCLK edges by under 1 ps against 1 ps steps; 8 ps steps collapse at the input buffers.
+MAX_STEP = 4e-12
 
 # WINDOW
 # P and EXT may change from the DIVCLK rising edge to SETUP before the next one. The register inside the chain
@@ -24,14 +25,19 @@ LOGIC_DELAY = 30e-12
 SETUP = 40e-12
 
 # PROGRAM
-# The anchor run counts 16 from the start. The ratio run repeats it and starts its program at the second DIVCLK edge.
-# Each entry is launched on one DIVCLK edge and sets the count that starts on the next edge. The last three cross
-# both extension levels at the ends of the window, and the 31 is held for only 40 ps around its load.
-ANCHOR_EDGE = 1
-RESET_RATIO = 16
+# The chain powers up counting the reset ratio, and the anchor run finds its DIVCLK edge ANCHOR_EDGE within
+# ANCHOR_PERIODS input periods. The ratio run repeats that start and launches its program from the anchor edge. Each
+# entry is launched on one DIVCLK edge and sets the count that starts on the next edge. After power-up the bypassed
+# cells run on to their start state for a few counts, so the program holds the range extension for two more counts
+# before it first lets them count. All six bits then change at the window's late end (4 to 31), the four P bits at
+# its early end (31 to 16), and both extension levels change at the early end (8 to 25 and 25 to 4), so that the
+# 8 and 25 counts run with the next ratio already on the pins.
+ANCHOR_EDGE = 2
+ANCHOR_PERIODS = 12
+RESET_RATIO = 4
 NORMAL, EARLY, LATE = "normal", "early", "late"
-PROGRAM = [(4, NORMAL), (8, NORMAL), (7, NORMAL), (8, NORMAL), (16, NORMAL), (15, NORMAL), (16, NORMAL), (25, NORMAL),
-           (31, NORMAL), (7, EARLY), (31, LATE), (4, EARLY)]
+PROGRAM = [(7, NORMAL), (4, NORMAL), (31, LATE), (16, EARLY), (15, NORMAL), (16, NORMAL), (8, NORMAL), (7, NORMAL),
+           (8, NORMAL), (25, EARLY), (4, EARLY)]
 BITS = ["p0", "p1", "p2", "p3", "ext0", "ext1"]
 
 
@@ -83,9 +89,9 @@ def program_deck(changes, vdd, path):
     for bit in BITS:
         points = [f"0 {levels[bit][0][1] * vdd:.4g}"]
         for (time, value), (_, before) in zip(levels[bit][1:], levels[bit]):
-            start = time - BUFFER_DELAY - EDGE / 2
+            start = time - EDGE / 2
             points.append(f"{start:.6e} {before * vdd:.4g} {start + EDGE:.6e} {value * vdd:.4g}")
-        lines.append(f"vsource_{bit} source_{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"vsource_{bit} {bit} 0 pwl({' '.join(points)})")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -135,8 +141,8 @@ def simulate(cor, name, finput, stop, changes):
     folder = cor.folder / "program" / name
     folder.mkdir(parents=True, exist_ok=True)
     program = program_deck(changes, cor.vdd, folder / "program.spice")
-    params = {"finput": f"{finput:.6g}", "tedge": f"{EDGE:.3g}", "tdelay": f"{START:.3g}", "tstep": f"{STEP:.3g}",
-              "tstop": f"{stop:.9g}"}
+    params = {"finput": f"{finput:.6g}", "tedge": f"{EDGE:.3g}", "tdelay": f"{START:.3g}", "tramp": f"{RAMP:.3g}",
+              "tstep": f"{STEP:.3g}", "tmax": f"{MAX_STEP:.3g}", "tstop": f"{stop:.9g}"}
     return spicerun.simulate(cor, "div", name, params, extra=[program], stop=stop)
 
 
@@ -149,17 +155,17 @@ def run():
     finput = OVERSPEED * top
     period = 1 / finput
 
-    # Anchor: the second DIVCLK edge at the reset ratio
-    first = simulate(cor, "anchor", finput, START + (ANCHOR_EDGE + 1.5) * RESET_RATIO * period, [])
+    # Anchor: a DIVCLK edge of the reset ratio after power-up
+    first = simulate(cor, "anchor", finput, START + ANCHOR_PERIODS * period, [])
     edges = divclk_edges(first.table(), cor.vdd)
     if edges.size <= ANCHOR_EDGE:
-        raise BenchError(f"only {edges.size} DIVCLK edges at the reset ratio; see {first.folder}")
+        raise BenchError(f"only {edges.size} DIVCLK edges in {ANCHOR_PERIODS} input periods; see {first.folder}")
     anchor = float(edges[ANCHOR_EDGE])
 
     # Ratio program
     predicted, changes = schedule(anchor, period, PROGRAM)
     expected = [RESET_RATIO] + [ratio for ratio, _ in PROGRAM]
-    counted = simulate(cor, "ratios", finput, predicted[-1] + period * 4, changes)
+    counted = simulate(cor, "ratios", finput, predicted[-1] + period * 2, changes)
     errors = count_errors(divclk_edges(counted.table(), cor.vdd), anchor, expected, period)
     print(f"div: {len(expected)} counts from the edge at {anchor * 1e9:.4f} ns in {counted.folder}, "
           f"{first.cpu_seconds + counted.cpu_seconds:.0f} s of CPU", file=sys.stderr)

@@ -5,7 +5,9 @@
 .include run.spice
 
 * SUPPLY
-vdd vdd 0 {vdd}
+* At -40 C Newton's operating point of the latches ends in NaN on every node, so the run starts from 0 V with uic
+* and the supply ramps up. The chain then powers up in some state; the bench counts only from its anchor edge.
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * INPUT
 * An ideal differential clock through two kit inverters a side gives the d2s real edges and a real source impedance.
@@ -18,12 +20,6 @@ xd2s phase_p phase_n fin vdd 0 mamvo_d2s
 * RATIO
 * program.spice holds one PWL source for each of P0 to P3, EXT0 and EXT1, stepping at times set from DIVCLK.
 .include program.spice
-xlogic0 source_p0 p0 vdd 0 bench_buffer
-xlogic1 source_p1 p1 vdd 0 bench_buffer
-xlogic2 source_p2 p2 vdd 0 bench_buffer
-xlogic3 source_p3 p3 vdd 0 bench_buffer
-xlogic4 source_ext0 ext0 vdd 0 bench_buffer
-xlogic5 source_ext1 ext1 vdd 0 bench_buffer
 
 * DIVIDER
 xdiv fin p0 p1 p2 p3 ext0 ext1 divclk vdd 0 mamvo_div
@@ -37,8 +33,8 @@ nrise2 out mid vdd vdd pmos_lvt l=20n nfin=6
 .ends
 
 * RUN
-.option method=trap
-.tran {tstep} {tstop}
+.option method=trap chgtol=1e-15
+.tran {tstep} {tstop} 0 {tmax} uic
 .control
 run
 set wr_singlescale
