@@ -7,7 +7,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BUILD := build
 
-LEAVES := mamvo_pfd mamvo_bias mamvo_cp mamvo_lf mamvo_vco_stage mamvo_d2s mamvo_div23 mamvo_obuf
+LEAVES := mamvo_pfd mamvo_bias mamvo_cp mamvo_lf mamvo_vco_stage mamvo_d2s mamvo_div23 mamvo_obuf \
+	mamvo_div_inv mamvo_div_driver mamvo_div_nand mamvo_div_nand3 mamvo_div_or mamvo_div_start_state \
+	mamvo_div_clock_gate mamvo_div_flop
 NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 
 # xschem wants a writable ~/.xschem, which an empty HOME lacks

@@ -45,21 +45,36 @@ def test_controls_reject_ratios_outside_the_range():
 
 def test_schedule_places_each_launch_in_the_count_after_its_edge():
     period = 100e-12
+    reset = mode_div.RESET_RATIO * period
     edges, changes = mode_div.schedule(1e-9, period, [(4, mode_div.NORMAL), (7, mode_div.LATE), (31, mode_div.EARLY)])
-    assert edges == pytest.approx([1e-9, 2.6e-9, 3.0e-9, 3.7e-9, 6.8e-9])
+    assert edges == pytest.approx([1e-9, 1e-9 + reset, 1.4e-9 + reset, 2.1e-9 + reset, 5.2e-9 + reset])
     assert changes[0] == (pytest.approx(1e-9 + mode_div.LOGIC_DELAY), 4)
-    assert changes[1] == (pytest.approx(3.0e-9 - mode_div.SETUP), 7)
-    assert changes[2] == (pytest.approx(3.0e-9), 31)
+    assert changes[1] == (pytest.approx(1.4e-9 + reset - mode_div.SETUP), 7)
+    assert changes[2] == (pytest.approx(1.4e-9 + reset), 31)
 
 
 def test_program_steps_only_the_bits_that_change(tmp_path):
+    assert mode_div.RESET_RATIO == 4
     path = mode_div.program_deck([(1e-9, 17), (2e-9, 15)], VDD, tmp_path / "program.spice")
     lines = {line.split()[0]: line for line in path.read_text().splitlines()}
     assert len(lines) == 6
-    start = 1e-9 - mode_div.BUFFER_DELAY - mode_div.EDGE / 2
-    assert f"{start:.6e} 0 " in lines["vsource_p0"]
-    assert lines["vsource_p3"].count("e-") == 0 and lines["vsource_p3"].endswith("pwl(0 0)")
-    assert lines["vsource_ext0"].count(" 0.7") == 1 and lines["vsource_ext1"].endswith("pwl(0 0)")
+    assert all(lines[f"vsource_{bit}"].split()[1] == bit for bit in mode_div.BITS)
+    start = 1e-9 - mode_div.EDGE / 2
+    assert f"pwl(0 0 {start:.6e} 0 {start + mode_div.EDGE:.6e} 0.7)" in lines["vsource_p0"]
+    assert lines["vsource_p3"].endswith("pwl(0 0)")
+    assert lines["vsource_ext0"].startswith("vsource_ext0 ext0 0 pwl(0 0.7 ") and lines["vsource_ext0"].count(" 0.7") == 3
+    assert lines["vsource_ext1"].startswith("vsource_ext1 ext1 0 pwl(0 0.7 ") and lines["vsource_ext1"].count(" 0.7") == 2
+
+
+def test_program_covers_the_row():
+    counts = [mode_div.RESET_RATIO] + [ratio for ratio, _ in mode_div.PROGRAM]
+    assert {4, 7, 8, 16, 25, 31} <= set(counts)
+    text = " ".join(map(str, counts))
+    assert " 16 15 16 " in text and " 8 7 8 " in text
+    ranges = [mode_div.controls(ratio)["ext0"] + mode_div.controls(ratio)["ext1"] for ratio in counts]
+    crossings = {timing for (ratio, timing), before, after in zip(mode_div.PROGRAM, ranges, ranges[1:])
+                 if abs(after - before) == 2}
+    assert crossings == {mode_div.EARLY, mode_div.LATE}
 
 
 # COUNTS
