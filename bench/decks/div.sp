@@ -33,7 +33,7 @@ nrise2 out mid vdd vdd pmos_lvt l=20n nfin=6
 .ends
 
 * RUN
-.option method=trap chgtol=1e-16
+.option method=trap klu chgtol=1e-16
 .tran {tstep} {tstop} 0 {tmax} uic
 .control
 run
