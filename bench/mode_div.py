@@ -15,7 +15,8 @@ RAMP = 100e-12
 START = 150e-12
 EDGE = 10e-12
 STEP = 1e-12
-# Steps up to 3 ps move the DIVCLK edges by under 1 ps against 1 ps steps; 8 ps steps collapse at the input buffers.
+# Steps of up to 4 ps move the DIVCLK edges by under 2 ps against 1 ps steps and halve the CPU time. Longer steps
+# cost more Newton iterations than they save.
 MAX_STEP = 4e-12
 
 # WINDOW
@@ -25,15 +26,15 @@ LOGIC_DELAY = 30e-12
 SETUP = 40e-12
 
 # PROGRAM
-# The chain powers up counting the reset ratio, and the anchor run finds its DIVCLK edge ANCHOR_EDGE within
+# The chain powers up counting the reset ratio, and the anchor run finds DIVCLK edge ANCHOR_EDGE (from 0) within
 # ANCHOR_PERIODS input periods. The ratio run repeats that start and launches its program from the anchor edge. Each
 # entry is launched on one DIVCLK edge and sets the count that starts on the next edge. After power-up the bypassed
-# cells run on to their start state for a few counts, so the program holds the range extension for two more counts
-# before it first lets them count. All six bits then change at the window's late end (4 to 31), the four P bits at
-# its early end (31 to 16), and both extension levels change at the early end (8 to 25 and 25 to 4), so that the
-# 8 and 25 counts run with the next ratio already on the pins.
-ANCHOR_EDGE = 2
-ANCHOR_PERIODS = 12
+# cells run on to their start state for about three counts, so the program holds the range extension for two counts
+# after the anchor's before it first lets them count. All six bits then change at the window's late end (4 to 31), the
+# four P bits at its early end (31 to 16), and both extension levels change at the early end (8 to 25 and 25 to 4), so
+# that the 8 and 25 counts run with the next ratio already on the pins.
+ANCHOR_EDGE = 1
+ANCHOR_PERIODS = 9
 RESET_RATIO = 4
 NORMAL, EARLY, LATE = "normal", "early", "late"
 PROGRAM = [(7, NORMAL), (4, NORMAL), (31, LATE), (16, EARLY), (15, NORMAL), (16, NORMAL), (8, NORMAL), (7, NORMAL),

@@ -76,9 +76,9 @@ Leaking precharged node at ff and 125 °C
    With a 5 ns high phase of FIN, divide-by-3 became divide-by-2. Weak PMOS keepers (1 fin, 40 nm) hold the node.
 
 No operating point at −40 °C
-   At ff (−40 °C) the div bench's operating point ended in NaN on every node, so the row had no figure. The
-   latches give Newton no single solution when cold. The div deck now starts from 0 V with ``uic`` and ramps
-   the supply over 100 ps before the input starts.
+   At ff (−40 °C) Newton's operating point of the div deck ended in NaN on every node, as in every deck with
+   latches when cold, so the row had no figure. The div deck now starts from 0 V with ``uic`` and ramps the
+   supply over 100 ps before the input starts.
 
 First count after power-up
    Started from 0 V with the extension on, the first count that let cells 2 and 3 count read 4 in place of 16.
@@ -86,10 +86,11 @@ First count after power-up
    bench holds the extension for two more counts before it first lets them count.
 
 Step collapse at the bench's input inverters
-   With the maximum step raised from 1 to 4 ps the run aborted with "Timestep too small" at the kit inverters
-   that drive the d2s, at ff. ``chgtol=1e-16``, as in the loop's settling run, keeps the step control stable.
-   A sine source, the d2s fed straight from the source or through 2 kΩ, ``reltol=2e-3`` and gear integration
-   each collapsed the same way at ff, so the deck keeps the pulse through two kit inverters.
+   With the maximum step raised from 1 to 4 ps the run aborted at ff with "Timestep too small" at the kit
+   inverters that feed the d2s, on nodes settled at a rail while the ideal clock held their gates exactly on the
+   other rail. A sine source, the d2s fed straight from the source or through 2 kΩ, ``reltol=2e-3``, gear
+   integration, ``itl4``, ``gmin``, ``rshunt`` and ``minbreak`` each failed the same way. ``chgtol=1e-16``, as
+   in the loop's settling run, with the clock 10 mV inside the rails, runs at ff from 8.5 to 14.7 GHz.
 
 Modulator and co-simulation
 ---------------------------

@@ -11,8 +11,11 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * INPUT
 * An ideal differential clock through two kit inverters a side gives the d2s real edges and a real source impedance.
-vclock_p clock_p 0 pulse(0 {vdd} {tdelay} {tedge} {tedge} {0.5/finput - tedge} {1/finput})
-vclock_n clock_n 0 pulse({vdd} 0 {tdelay} {tedge} {tedge} {0.5/finput - tedge} {1/finput})
+* It swings 10 mV inside the rails: at -40 C the step collapsed at these inverters, on nodes settled at a rail,
+* while their gates sat exactly on the other rail.
+vclock_p clock_p 0 pulse({swing_low} {vdd - swing_low} {tdelay} {tedge} {tedge} {0.5/finput - tedge} {1/finput})
+vclock_n clock_n 0 pulse({vdd - swing_low} {swing_low} {tdelay} {tedge} {tedge} {0.5/finput - tedge} {1/finput})
+.param swing_low=10m
 xsource_p clock_p phase_p vdd 0 bench_buffer
 xsource_n clock_n phase_n vdd 0 bench_buffer
 xd2s phase_p phase_n fin vdd 0 mamvo_d2s

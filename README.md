@@ -31,7 +31,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise mode | not built |
 | spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | | | | model mode | not built |
 | ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | | | | model mode | not built |
-| divider_counts (div.count_errors) | 0 | 0 at 8.57 GHz | 1 at 6.26 GHz | no figure | schematic, div mode | open |
+| divider_counts (div.count_errors) | 0 | 0 at 8.57 GHz | 0 at 6.26 GHz | 0 at 11.76 GHz | schematic, div mode (signoff sim at each corner) | met |
 | quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad mode | not built |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 1.46 | 3.14 | no figure | schematic, pfdcp mode | open |
 | power (power.total_mw) | ≤ 20 mW at tt | | | | power mode | not built |
