@@ -92,6 +92,14 @@ Step collapse at the bench's input inverters
    integration, ``itl4``, ``gmin``, ``rshunt`` and ``minbreak`` each failed the same way. ``chgtol=1e-16``, as
    in the loop's settling run, with the clock 10 mV inside the rails, runs at ff from 8.5 to 14.7 GHz.
 
+Register setup at ss
+   With all six bits changing 36 ps before DIVCLK at ss, EXT was loaded but the rising P bits were not, so 31
+   counted 16; the window allows changes until 40 ps before DIVCLK. The register clock led DIVCLK by 31 ps at ss
+   (13 ps at ff), since the 6-fin DIVCLK driver was slow into 15 fF, and the 1-fin master latch was slow to set.
+   DIVCLK now has a 4 and 12-fin buffer straight from mod1, the register clock two 4-fin inverters, and the
+   flip-flop's master pass gate, master inverter and clock inverter have 2 fins. At ss a change 28 ps before
+   DIVCLK is loaded, and at ff a change 5 ps before DIVCLK is not.
+
 Modulator and co-simulation
 ---------------------------
 

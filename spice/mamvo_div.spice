@@ -2,7 +2,7 @@
 * Counting from the input edge that raises mod1 (DIVCLK), each cell reads its P bit at the edge that ends its MODOUT
 * pulse: cell 0 at the second edge, cell 1 at 2 + P0, cell 2 at 2 + P0 + 2*P1 and cell 3 at most at the ninth.
 * EXT acts at the first clock of cells 2 and 3 in a count and on the MODIN of cells 1 and 2 from the fourth edge.
-* All of them read a register that loads P and EXT on the rising edge of mod1, about 20 ps ahead of DIVCLK. P and EXT
+* All of them read a register that loads P and EXT on the rising edge of mod1, ahead of DIVCLK. P and EXT
 * may therefore change at any time from one DIVCLK rising edge to 40 ps before the next, and the count that starts
 * at that next edge uses them.
 .subckt mamvo_div FIN P0 P1 P2 P3 EXT0 EXT1 DIVCLK VDD VSS
@@ -12,10 +12,11 @@ x2 clock2 p2_held modin2 out2 mod2 VDD VSS mamvo_div23
 x3 clock3 p3_held VDD out3 mod3 VDD VSS mamvo_div23
 
 * OUTPUT AND LOAD CLOCK
-* mod1 also feeds cell 0, which must see it within one input period, so one small inverter takes it off the net.
-xdiv1 mod1 mod1_b VDD VSS mamvo_div_inv
-xdiv2 mod1_b DIVCLK VDD VSS mamvo_div_driver
-xload mod1_b load VDD VSS mamvo_div_inv
+* mod1 also feeds cell 0, which must see it within one input period, so small first stages take it off the net.
+* The register's clock leads DIVCLK, so that P and EXT may change at DIVCLK itself.
+xdivclk mod1 DIVCLK VDD VSS mamvo_div_driver
+xload1 mod1 mod1_b VDD VSS mamvo_div_inv
+xload2 mod1_b load VDD VSS mamvo_div_inv
 
 * RATIO REGISTER
 xreg0 P0 load p0_held VDD VSS mamvo_div_flop

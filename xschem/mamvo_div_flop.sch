@@ -11,18 +11,18 @@ C {devices/iopin.sym} -400 -540 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -520 0 0 {name=p5 lab=VSS}
 T {Static master-slave flip-flop on the rising edge of CK, for the P and EXT register} 0 -700 0 0 0.3 0.3 {}
 T {CLOCKS} -400 -80 0 0 0.4 0.4 {}
-C {pfet.sym} 0 0 0 0 {name=Nclock_b_rise l=20n nfin=1}
+C {pfet.sym} 0 0 0 0 {name=Nclock_b_rise l=20n nfin=2}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=clock_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {1 fin: four pass and keeper gates} 40 40 0 0 0.15 0.15 {}
-C {nfet.sym} 420 0 0 0 {name=Nclock_b_fall l=20n nfin=1}
+T {2 fins: turns the 2-fin master pass gate off fast, for hold} 40 40 0 0 0.15 0.15 {}
+C {nfet.sym} 420 0 0 0 {name=Nclock_b_fall l=20n nfin=2}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=clock_b}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=CK}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
-T {1 fin: four pass and keeper gates} 460 40 0 0 0.15 0.15 {}
+T {2 fins: turns the 2-fin master pass gate off fast, for hold} 460 40 0 0 0.15 0.15 {}
 C {pfet.sym} 840 0 0 0 {name=Nclock_rise l=20n nfin=1}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=clock}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=clock_b}
@@ -36,30 +36,30 @@ C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
 T {1 fin: four pass and keeper gates} 1300 40 0 0 0.15 0.15 {}
 T {MASTER, TRANSPARENT WHILE CK IS LOW} -400 120 0 0 0.4 0.4 {}
-C {pfet.sym} 0 200 0 0 {name=Nmaster_pass_p l=20n nfin=1}
+C {pfet.sym} 0 200 0 0 {name=Nmaster_pass_p l=20n nfin=2}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=master}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18 lab=CK}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=D}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l20 lab=VDD}
-T {1 fin: register loads once a count} 40 240 0 0 0.15 0.15 {}
-C {nfet.sym} 420 200 0 0 {name=Nmaster_pass_n l=20n nfin=1}
+T {2 fins: a rising D settles the master 40 ps before DIVCLK at ss} 40 240 0 0 0.15 0.15 {}
+C {nfet.sym} 420 200 0 0 {name=Nmaster_pass_n l=20n nfin=2}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l21 lab=master}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l22 lab=clock_b}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l23 lab=D}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l24 lab=VSS}
-T {1 fin: register loads once a count} 460 240 0 0 0.15 0.15 {}
-C {pfet.sym} 840 200 0 0 {name=Nmaster_b_rise l=20n nfin=1}
+T {2 fins: a rising D settles the master 40 ps before DIVCLK at ss} 460 240 0 0 0.15 0.15 {}
+C {pfet.sym} 840 200 0 0 {name=Nmaster_b_rise l=20n nfin=2}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l25 lab=master_b}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l26 lab=master}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l28 lab=VDD}
-T {1 fin: drives the slave pass gate} 880 240 0 0 0.15 0.15 {}
-C {nfet.sym} 1260 200 0 0 {name=Nmaster_b_fall l=20n nfin=1}
+T {2 fins: setup at ss, with the 2-fin pass gate} 880 240 0 0 0.15 0.15 {}
+C {nfet.sym} 1260 200 0 0 {name=Nmaster_b_fall l=20n nfin=2}
 C {devices/lab_pin.sym} 1280 170 0 1 {name=l29 lab=master_b}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l30 lab=master}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l32 lab=VSS}
-T {1 fin: drives the slave pass gate} 1300 240 0 0 0.15 0.15 {}
+T {2 fins: setup at ss, with the 2-fin pass gate} 1300 240 0 0 0.15 0.15 {}
 C {pfet.sym} 1680 200 0 0 {name=Nmaster_keep_rise l=20n nfin=1}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l33 lab=master_p}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l34 lab=master_b}
