@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=clock}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=clock_b}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {1 fin: four pass and keeper gates} 880 40 0 0 0.15 0.15 {}
+T {1 fin: the slave pass gate and two keeper gates} 880 40 0 0 0.15 0.15 {}
 C {nfet.sym} 1260 0 0 0 {name=Nclock_fall l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=clock}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=clock_b}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-T {1 fin: four pass and keeper gates} 1300 40 0 0 0.15 0.15 {}
+T {1 fin: the slave pass gate and two keeper gates} 1300 40 0 0 0.15 0.15 {}
 T {MASTER, TRANSPARENT WHILE CK IS LOW} -400 120 0 0 0.4 0.4 {}
 C {pfet.sym} 0 200 0 0 {name=Nmaster_pass_p l=20n nfin=2}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l17 lab=master}
