@@ -97,6 +97,31 @@ P read at the wrong edge
 Leaking precharged node at ff and 125 °C
    With a 5 ns high phase of FIN, divide-by-3 became divide-by-2. Weak PMOS keepers (1 fin, 40 nm) hold the node.
 
+No operating point at −40 °C
+   At ff (−40 °C) Newton's operating point of the div deck ended in NaN on every node, as in every deck with
+   latches when cold, so the row had no figure. The div deck now starts from 0 V with ``uic`` and ramps the
+   supply over 100 ps before the input starts.
+
+First count after power-up
+   Started from 0 V with the extension on, the first count that let cells 2 and 3 count read 4 in place of 16.
+   The bypassed cells were still running on to their start state, which takes a few counts after power-up. The
+   bench holds the extension for two more counts before it first lets them count.
+
+Step collapse at the bench's input inverters
+   With the maximum step raised from 1 to 4 ps the run aborted at ff with "Timestep too small" at the kit
+   inverters that feed the d2s, on nodes settled at a rail while the ideal clock held their gates exactly on the
+   other rail. A sine source, the d2s fed straight from the source or through 2 kΩ, ``reltol=2e-3``, gear
+   integration, ``itl4``, ``gmin``, ``rshunt`` and ``minbreak`` each failed the same way. ``chgtol=1e-16``, as
+   in the loop's settling run, with the clock 10 mV inside the rails, runs at ff from 8.5 to 14.7 GHz.
+
+Register setup at ss
+   With all six bits changing 36 ps before DIVCLK at ss, EXT was loaded but the rising P bits were not, so 31
+   counted 16; the window allows changes until 40 ps before DIVCLK. The register clock led DIVCLK by 31 ps at ss
+   (13 ps at ff), since the 6-fin DIVCLK driver was slow into 15 fF, and the 1-fin master latch was slow to set.
+   DIVCLK now has a 4 and 12-fin buffer straight from mod1, the register clock two 4-fin inverters, and the
+   flip-flop's master pass gate, master inverter and clock inverter have 2 fins. At ss a change 28 ps before
+   DIVCLK is loaded, and at ff a change 5 ps before DIVCLK is not.
+
 Modulator and co-simulation
 ---------------------------
 
