@@ -1,3 +1,5 @@
+from dataclasses import dataclass, replace
+
 import numpy as np
 
 import spicerun
@@ -7,23 +9,48 @@ PHASES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n"]
 BITS = 6
 SLOWEST = 2 ** BITS - 1
 
-# RUN TIMES
-# EN rises at 50 ps (0.3 ns in the start run); the first 0.4 ns after it hold the start-up and are never measured.
-# Each measured window holds two periods of the slowest band at its VCTRL (1.9 and 2.6 GHz), so that every phase
-# gives at least one whole period.
+# CALIBRATION TAPS
+# The band search forces VCTRL to the 0.50 VDD tap and the trim counts at the 0.41 and 0.59 taps.
+TAPS = (0.41, 0.50, 0.59)
+
+# RUN LENGTHS
+# Every window counts periods, never seconds. Before a run, each segment's period is bounded from the periods of
+# bands 0 and 63 at the window's low end, which the start run measures: the bank adds capacitance in equal steps,
+# so a band's slowest period lies on the line between theirs. A segment that runs slower than its bound is run
+# again with the measured period. The start run itself begins from a guess that it corrects the same way.
+# Settling after EN and after a bank bit turns off counts periods of the slowest bound in the run: the bias nodes
+# recover from the held start, and an off bit's floating channel charges up, in about a nanosecond whatever the band.
+# A VCTRL step or a bit turning on settles within a period of the band itself.
 ENABLE = 50e-12
-HOLD = 0.3e-9
-SETTLE = 0.4e-9
-POINT = 1.5e-9
-SWITCH = 1.65e-9
-PAIR = 2.65e-9
-STEP_SETTLE = 0.15e-9
+FIRST_GUESS = 1 / 1.6e9
+FIRST_SETTLE = 3.0
+BIT_OFF_SETTLE = 1.5
+SETTLE = 0.5
+# Two periods hold at least two rising crossings of every phase
+MEASURE = 2.0
+MARGIN = 1.05
+# 75 steps in a bounded period leave about 50 at the top of the window
+STEPS_PER_PERIOD = 75
+RETRIES = 3
+STEP_TIME = 20e-12
 
 # Band 0 to 1, the largest step by share of f, and the pairs whose steps carry one to five bits
 PAIRS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
 LOCK_TARGET = 4.0e9
 LOCK_POINTS = 9
 TEMPERATURES = (-40.0, 125.0)
+
+
+class ShortWindow(BenchError):
+    """A window that held too few periods: the ring ran slower than its bound."""
+
+
+@dataclass(frozen=True)
+class Segment:
+    """One band and VCTRL held for a settling time and a window, both counted in periods of the bound."""
+    band: int
+    vctrl: float
+    period: float
 
 
 # SIMULATION
@@ -36,59 +63,109 @@ def temperature_file(cor, temp):
     return path
 
 
-def oscillate(cor, band, vctrl_low, vctrl_high, name, stop, switch, temp=None, enable=ENABLE):
-    """One transient of the loaded ring at one band, VCTRL stepping from low to high at switch."""
-    if not 0 <= band <= SLOWEST:
-        raise BenchError(f"{name}: band {band} is outside 0 to {SLOWEST}")
-    params = {"vctrl_low": f"{vctrl_low:.6g}", "vctrl_high": f"{vctrl_high:.6g}", "tswitch": f"{switch:.6g}",
-              "tstop": f"{stop:.6g}", "tenable": f"{enable:.6g}"}
-    params.update({f"bit{bit}": (band >> bit) & 1 for bit in range(BITS)})
+def layout(segments):
+    """Switch times and measurement windows of a run's segments, from EN rising."""
+    slowest = max(segment.period for segment in segments)
+    switches, windows = [], []
+    time, previous = ENABLE, None
+    for segment in segments:
+        if previous is None:
+            settle = FIRST_SETTLE * slowest
+        elif previous.band & ~segment.band:
+            settle = BIT_OFF_SETTLE * slowest
+        else:
+            settle = SETTLE * segment.period
+        switches.append(time if previous is not None else 0.0)
+        start = time + settle
+        windows.append((start, start + MEASURE * segment.period))
+        time, previous = start + MEASURE * segment.period, segment
+    return switches, windows
+
+
+def pwl(levels, switches):
+    """A PWL source text that holds each level from its switch time, with STEP_TIME edges."""
+    points = [f"0 {levels[0]:.6g}"]
+    for before, level, switch in zip(levels, levels[1:], switches[1:]):
+        points.append(f"{switch:.6g} {before:.6g} {switch + STEP_TIME:.6g} {level:.6g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def schedule_file(cor, name, segments, switches):
+    """The VCTRL source and the band code's ideal sources of one run, as schedule.spice."""
+    for segment in segments:
+        if not 0 <= segment.band <= SLOWEST:
+            raise BenchError(f"{name}: band {segment.band} is outside 0 to {SLOWEST}")
+    lines = [f"vtune vctrl 0 {pwl([segment.vctrl for segment in segments], switches)}"]
+    for bit in range(BITS):
+        levels = [cor.vdd * ((segment.band >> bit) & 1) for segment in segments]
+        lines.append(f"vband{bit} band{bit}_ideal 0 {pwl(levels, switches)}")
+    folder = cor.folder / "schedules" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "schedule.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sweep(cor, segments, name, temp=None):
+    """Frequency in Hz and ring power in watts of each segment, from one transient of the loaded ring."""
+    segments = list(segments)
+    if not segments:
+        raise BenchError(f"{name}: a run needs at least one segment")
     heat = temperature_file(cor, cor.temp if temp is None else temp)
-    return spicerun.simulate(cor, "ring", name, params, extra=[heat], stop=stop)
+    for _ in range(RETRIES):
+        switches, windows = layout(segments)
+        stop = float(f"{windows[-1][1]:.6g}")
+        windows[-1] = (windows[-1][0], stop)
+        params = {"tstop": f"{stop:.6g}", "tenable": f"{ENABLE:.6g}",
+                  "tstep": f"{min(segment.period for segment in segments) / STEPS_PER_PERIOD:.6g}"}
+        plan = schedule_file(cor, name, segments, switches)
+        table = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop).table()
+        try:
+            found = [(phase_frequency(table, cor.vdd, *window), supply_power(table, cor.vdd, *window))
+                     for window in windows]
+        except ShortWindow:
+            segments = [replace(segment, period=2 * segment.period) for segment in segments]
+            continue
+        if all(1 / frequency <= segment.period for (frequency, _), segment in zip(found, segments)):
+            return found
+        segments = [replace(segment, period=max(segment.period, MARGIN / frequency))
+                    for (frequency, _), segment in zip(found, segments)]
+    raise BenchError(f"{name}: the ring ran slower than its windows after {RETRIES} runs")
 
 
-def phase_frequency(table, vdd, start, end):
-    """Mean frequency of the eight phases over one time window, from their rising mid-supply crossings.
+# PERIOD BOUNDS
+# Periods of bands 0 and 63 at the window's low end, by corner folder, measured once in a process.
+_ENDS = {}
 
-    Every phase must swing through 10% and 90% of the supply in the window, so that a ring stuck with equal outputs
-    or a phase that only wobbles gives no figure.
+
+def start(cor):
+    """The start run: band 63 at the window's low end from equal outputs, then band 0 there.
+
+    Returns both frequencies in Hz and keeps their periods as the bounds of later runs in this process.
     """
-    time = table[:, 0]
-    inside = (time >= start) & (time <= end)
-    if table.shape[1] < 1 + len(PHASES) or np.count_nonzero(inside) < 10:
-        raise BenchError(f"the window {start * 1e9:.3g} to {end * 1e9:.3g} ns holds no phase waves")
-    periods = []
-    for column in range(1, 1 + len(PHASES)):
-        wave = table[inside, column]
-        if wave.min() > 0.1 * vdd or wave.max() < 0.9 * vdd:
-            raise BenchError(f"{PHASES[column - 1]} does not swing from {start * 1e9:.3g} to {end * 1e9:.3g} ns: "
-                             "no oscillation")
-        edges = spicerun.crossings(time[inside], wave, vdd / 2)
-        periods.extend(np.diff(edges))
-    if len(periods) < len(PHASES):
-        raise BenchError(f"only {len(periods)} periods from {start * 1e9:.3g} to {end * 1e9:.3g} ns: no steady oscillation")
-    return 1 / np.mean(periods)
+    low, _ = spicerun.window(cor.vdd)
+    segments = [Segment(SLOWEST, low, FIRST_GUESS), Segment(0, low, FIRST_GUESS / 2)]
+    (slowest, _), (fastest, _) = sweep(cor, segments, "start")
+    _ENDS[str(cor.folder)] = (1 / fastest, 1 / slowest)
+    return slowest, fastest
 
 
-def supply_power(table, vdd, start, end):
-    """Mean power of the ring's own supply over one window, in watts."""
-    time = table[:, 0]
-    inside = (time >= start) & (time <= end)
-    current = table[inside, 1 + len(PHASES)]
-    return -vdd * np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0])
+def bound(cor, band):
+    """Upper bound on the period of a band at the window's low end."""
+    if str(cor.folder) not in _ENDS:
+        start(cor)
+    fastest, slowest = _ENDS[str(cor.folder)]
+    return MARGIN * (fastest + (slowest - fastest) * band / SLOWEST)
 
 
 def point(cor, band, vctrl, name, temp=None):
     """Frequency and ring power at one band and VCTRL."""
-    run = oscillate(cor, band, vctrl, vctrl, name, POINT, POINT, temp)
-    table = run.table()
-    start = ENABLE + SETTLE
-    return phase_frequency(table, cor.vdd, start, POINT), supply_power(table, cor.vdd, start, POINT)
+    return sweep(cor, [Segment(band, vctrl, bound(cor, band))], name, temp)[0]
 
 
 def tune(cor, band, vctrls, name):
-    """Frequencies in Hz of the loaded ring at one band, one short transient for each VCTRL."""
-    return [point(cor, band, vctrl, f"{name}_{index}")[0] for index, vctrl in enumerate(vctrls)]
+    """Frequencies in Hz of the loaded ring at one band, every VCTRL in one transient."""
+    return [frequency for frequency, _ in sweep(cor, [Segment(band, vctrl, bound(cor, band)) for vctrl in vctrls], name)]
 
 
 def band_search(cor, f_target, measured=None):
@@ -96,7 +173,7 @@ def band_search(cor, f_target, measured=None):
 
     A higher code is slower. The search keeps each bit that leaves the band at or above the target, so that it ends
     on the slowest band still above it; the next slower band is then measured and the nearer one kept. measured, when
-    given, collects the mid-window frequency of every band tried.
+    given, collects the mid-window frequency of every band tried, and any band already in it is not run again.
     """
     low, high = spicerun.window(cor.vdd)
     middle = (low + high) / 2
@@ -116,12 +193,89 @@ def band_search(cor, f_target, measured=None):
     return min(candidates, key=lambda band: abs(frequency(band) - f_target))
 
 
+def search_candidates(middles, f_target, margin=0.015):
+    """Bands that the binary search may visit, predicted from the mid-tap frequencies of the bands measured so far.
+
+    The period is interpolated on the code between measured bands. Where a decision lies within margin of the
+    target, both ways are followed. Bands already measured are left out.
+    """
+    codes = sorted(middles)
+    if len(codes) < 2:
+        raise BenchError("a search prediction needs at least two measured bands")
+    periods = [1 / middles[code] for code in codes]
+    found = set()
+
+    def walk(code, bit):
+        if bit < 0:
+            found.update({code, min(code + 1, SLOWEST)})
+            return
+        trial = code | (1 << bit)
+        found.add(trial)
+        predicted = 1 / np.interp(trial, codes, periods)
+        if predicted >= f_target * (1 - margin):
+            walk(trial, bit - 1)
+        if predicted < f_target * (1 + margin):
+            walk(code, bit - 1)
+
+    walk(0, BITS - 1)
+    return sorted(found - set(codes))
+
+
 # MEASUREMENTS
+def phase_frequency(table, vdd, start, end):
+    """Mean frequency of the eight phases over one time window, from their rising mid-supply crossings.
+
+    Every phase must swing through 10% and 90% of the supply in the window, so that a ring stuck with equal outputs
+    or a phase that only wobbles gives no figure. A window in which some phase has fewer than two rising crossings
+    raises ShortWindow.
+    """
+    time = table[:, 0]
+    inside = (time >= start) & (time <= end)
+    if table.shape[1] < 1 + len(PHASES) or np.count_nonzero(inside) < 10:
+        raise BenchError(f"the window {start * 1e9:.4g} to {end * 1e9:.4g} ns holds no phase waves")
+    periods = []
+    for column in range(1, 1 + len(PHASES)):
+        wave = table[inside, column]
+        if wave.min() > 0.1 * vdd or wave.max() < 0.9 * vdd:
+            raise BenchError(f"{PHASES[column - 1]} does not swing from {start * 1e9:.4g} to {end * 1e9:.4g} ns: "
+                             "no oscillation")
+        edges = spicerun.crossings(time[inside], wave, vdd / 2)
+        if edges.size < 2:
+            raise ShortWindow(f"{PHASES[column - 1]} has {edges.size} rising crossings from {start * 1e9:.4g} to "
+                              f"{end * 1e9:.4g} ns")
+        periods.extend(np.diff(edges))
+    return 1 / np.mean(periods)
+
+
+def supply_power(table, vdd, start, end):
+    """Mean power of the ring's own supply over one window, in watts."""
+    time = table[:, 0]
+    inside = (time >= start) & (time <= end)
+    if table.shape[1] < 2 + len(PHASES) or np.count_nonzero(inside) < 2:
+        raise BenchError(f"no ring supply current from {start * 1e9:.4g} to {end * 1e9:.4g} ns")
+    current = table[inside, 1 + len(PHASES)]
+    return -vdd * np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def overlap_percent(lower_a, upper_a, lower_b, upper_b):
     """Overlap of two bands as a share of the wider one, in percent; negative for a gap."""
     if upper_a <= lower_a or upper_b <= lower_b:
         raise BenchError("a band whose top lies below its bottom: frequency does not rise with VCTRL")
     return 100 * (min(upper_a, upper_b) - max(lower_a, lower_b)) / max(upper_a - lower_a, upper_b - lower_b)
+
+
+def step_percent(faster, slower):
+    """Step from one band to the next slower one, as a share of the slower band's frequency."""
+    if not faster > slower > 0:
+        raise BenchError(f"band step from {faster / 1e9:.4g} to {slower / 1e9:.4g} GHz: a higher code must be slower")
+    return 100 * (faster / slower - 1)
+
+
+def span_percent(lower, upper):
+    """Span of a band between two VCTRL points, as a share of their mean frequency."""
+    if upper <= lower:
+        raise BenchError("a band whose top lies below its bottom: frequency does not rise with VCTRL")
+    return 200 * (upper - lower) / (upper + lower)
 
 
 def crossing_gain(vctrls, frequencies, target):
@@ -142,45 +296,65 @@ def crossing_gain(vctrls, frequencies, target):
     return vctrl, float(np.polyval(np.polyder(curve), vctrl))
 
 
+def band_figures(taps):
+    """Cover, overlap and step figures from each band's frequencies at the 0.41, 0.50 and 0.59 taps."""
+    missing = sorted(({band for pair in PAIRS for band in pair} | {0, SLOWEST}) - set(taps))
+    if missing or any(len(frequencies) != len(TAPS) for frequencies in taps.values()):
+        raise BenchError(f"band figures need three tap frequencies of every band; missing bands {missing}")
+    return {
+        "fmin_ghz": taps[SLOWEST][1] / 1e9,
+        "fmax_ghz": taps[0][1] / 1e9,
+        "overlap_min_pct": min(overlap_percent(taps[a][0], taps[a][2], taps[b][0], taps[b][2]) for a, b in PAIRS),
+        "step_max_pct": max(step_percent(taps[a][tap], taps[b][tap]) for a, b in PAIRS for tap in range(len(TAPS))),
+    }
+
+
 # MODE
 def run():
     cor = spicerun.corner()
     low, high = spicerun.window(cor.vdd)
 
-    # Start from equal outputs at the slowest setting
-    stop = HOLD + SETTLE + 1.2e-9
-    start = oscillate(cor, SLOWEST, low, low, "start", stop, stop, enable=HOLD)
-    phase_frequency(start.table(), cor.vdd, HOLD + SETTLE, stop)
+    # Start from equal outputs at the slowest setting, and the period bounds
+    slowest_low, fastest_low = start(cor)
 
-    # Window ends of the fastest, slowest and carry bands
-    ends = {}
-    for band in sorted({band for pair in PAIRS for band in pair} | {SLOWEST}):
-        table = oscillate(cor, band, low, high, f"ends_band{band}", PAIR, SWITCH).table()
-        ends[band] = (phase_frequency(table, cor.vdd, ENABLE + SETTLE, SWITCH),
-                      phase_frequency(table, cor.vdd, SWITCH + STEP_SETTLE, PAIR))
-    spicerun.figure("fmin_ghz", ends[SLOWEST][0] / 1e9)
-    spicerun.figure("fmax_ghz", ends[0][1] / 1e9)
-    spicerun.figure("overlap_min_pct", min(overlap_percent(*ends[a], *ends[b]) for a, b in PAIRS))
-    spicerun.figure("step_max_pct", max(100 * (ends[a][side] / ends[b][side] - 1) for a, b in PAIRS for side in (0, 1)))
-    spicerun.figure("span_min_pct", min(200 * (upper - lower) / (upper + lower) for lower, upper in ends.values()))
+    # Carry pairs and end bands at the three taps, the end bands also at the window's high end
+    # Bands whose bits only turn on come first, so that few segments wait for an off bit's channel.
+    bands = sorted({band for pair in PAIRS for band in pair} | {0, SLOWEST}, key=lambda band: (band & (band + 1) != 0, band))
+    segments = []
+    for band in bands:
+        levels = [tap * cor.vdd for tap in TAPS] + ([high] if band in (0, SLOWEST) else [])
+        segments += [Segment(band, level, bound(cor, band)) for level in levels]
+    found = iter(frequency for frequency, _ in sweep(cor, segments, "bands"))
+    taps, ends = {}, {}
+    for band in bands:
+        taps[band] = [next(found) for _ in TAPS]
+        if band in (0, SLOWEST):
+            ends[band] = (fastest_low if band == 0 else slowest_low, next(found))
+    for name, value in band_figures(taps).items():
+        spicerun.figure(name, value)
 
-    # Lock band at 4.0 GHz
-    searched = {}
+    # Lock band at 4.0 GHz: the bands that the search may visit run in one transient at the 0.50 tap first
+    searched = {band: frequencies[1] for band, frequencies in taps.items()}
+    middle = TAPS[1] * cor.vdd
+    visits = search_candidates(searched, LOCK_TARGET)
+    if visits:
+        found = sweep(cor, [Segment(band, middle, bound(cor, band)) for band in visits], "search")
+        searched.update({band: frequency for band, (frequency, _) in zip(visits, found)})
     band = band_search(cor, LOCK_TARGET, searched)
     spicerun.figure("lock_band", band, 2)
     vctrls = np.linspace(low, high, LOCK_POINTS)
-    middle = LOCK_POINTS // 2
-    others = np.delete(vctrls, middle)
-    measured = [point(cor, band, vctrl, f"lock_{index}") for index, vctrl in enumerate(vctrls) if index != middle]
+    measured = sweep(cor, [Segment(band, vctrl, bound(cor, band)) for vctrl in vctrls], "lock")
     frequencies = [frequency for frequency, _ in measured]
-    frequencies.insert(middle, searched[band])
     powers = [power for _, power in measured]
     vctrl, gain = crossing_gain(vctrls, frequencies, LOCK_TARGET)
     spicerun.figure("lock_vctrl_v", vctrl, 4)
     spicerun.figure("kvco_ghz_per_v", gain / 1e9, 4)
-    spicerun.figure("lock_span_pct", 200 * (frequencies[-1] - frequencies[0]) / (frequencies[-1] + frequencies[0]), 4)
-    spicerun.figure("lock_power_mw", np.interp(vctrl, others, powers) * 1e3, 4)
+    spicerun.figure("lock_span_pct", span_percent(frequencies[0], frequencies[-1]), 4)
+    ends[band] = (frequencies[0], frequencies[-1])
+    spicerun.figure("span_min_pct", min(span_percent(lower, upper) for lower, upper in ends.values()), 4)
+    spicerun.figure("lock_power_mw", np.interp(vctrl, vctrls, powers) * 1e3, 4)
 
     # Drift of the lock band at fixed VCTRL over temperature
     cold, hot = (point(cor, band, vctrl, f"drift_{temp:g}C".replace("-", "minus"), temp)[0] for temp in TEMPERATURES)
-    spicerun.figure("drift_pct", 100 * (cold - hot) / LOCK_TARGET, 4)
+    spicerun.figure("drift_pct", 100 * abs(cold - hot) / LOCK_TARGET, 4)
+    spicerun.figure("drift_cold_minus_hot_pct", 100 * (cold - hot) / LOCK_TARGET, 4)

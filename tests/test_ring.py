@@ -50,7 +50,7 @@ def test_one_phase_that_only_wobbles_fails():
 
 
 def test_too_few_periods_fail():
-    with pytest.raises(BenchError):
+    with pytest.raises(mode_ring.ShortWindow):
         mode_ring.phase_frequency(phases(2e9), VDD, 0.4e-9, 0.7e-9)
 
 
@@ -81,6 +81,147 @@ def test_a_gap_between_bands_is_negative():
 def test_a_band_that_falls_with_vctrl_fails():
     with pytest.raises(BenchError):
         mode_ring.overlap_percent(5.0, 4.0, 3.8, 4.8)
+
+
+# STEPS, SPANS AND BAND FIGURES
+
+
+def test_step_is_a_share_of_the_slower_band():
+    assert mode_ring.step_percent(4.14e9, 4.0e9) == pytest.approx(3.5)
+
+
+def test_a_step_the_wrong_way_fails():
+    with pytest.raises(BenchError):
+        mode_ring.step_percent(4.0e9, 4.14e9)
+    with pytest.raises(BenchError):
+        mode_ring.step_percent(4.0e9, 0.0)
+
+
+def test_span_is_a_share_of_the_mean():
+    assert mode_ring.span_percent(3.4e9, 4.6e9) == pytest.approx(30)
+    with pytest.raises(BenchError):
+        mode_ring.span_percent(4.6e9, 3.4e9)
+
+
+def bank(top=6.6e9, step=0.03, extent=0.09):
+    """Tap frequencies of a bank whose codes are each step slower, each band extent wide between its taps."""
+    return {band: [top / (1 + step) ** band * (1 + extent * (tap - 0.5) / 0.18) for tap in mode_ring.TAPS]
+            for band in {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63}}
+
+
+def test_band_figures_of_a_known_bank():
+    figures = mode_ring.band_figures(bank())
+    assert figures["fmax_ghz"] == pytest.approx(6.6)
+    assert figures["fmin_ghz"] == pytest.approx(6.6 / 1.03 ** 63)
+    assert figures["step_max_pct"] == pytest.approx(3.0)
+    # Bands 9% wide and 3% apart overlap by about two thirds of a band
+    lower = {band: values[0] for band, values in bank().items()}
+    upper = {band: values[2] for band, values in bank().items()}
+    expected = min(100 * (upper[b] - lower[a]) / (upper[a] - lower[a]) for a, b in mode_ring.PAIRS)
+    assert figures["overlap_min_pct"] == pytest.approx(expected)
+    assert 60 < expected < 70
+
+
+def test_the_worst_step_is_found_wherever_it_sits():
+    taps = bank()
+    taps[16] = [value / 1.01 for value in taps[16]]
+    assert mode_ring.band_figures(taps)["step_max_pct"] == pytest.approx(100 * (1.03 * 1.01 - 1))
+    taps = bank()
+    taps[1] = [value / 1.01 for value in taps[1]]
+    assert mode_ring.band_figures(taps)["step_max_pct"] == pytest.approx(100 * (1.03 * 1.01 - 1))
+
+
+def test_band_figures_without_a_band_fail():
+    taps = bank()
+    del taps[31]
+    with pytest.raises(BenchError):
+        mode_ring.band_figures(taps)
+    taps = bank()
+    taps[8] = taps[8][:2]
+    with pytest.raises(BenchError):
+        mode_ring.band_figures(taps)
+
+
+# RUN LAYOUT
+
+
+def test_windows_count_periods_of_each_segment():
+    segments = [mode_ring.Segment(63, 0.15, 0.5e-9), mode_ring.Segment(63, 0.3, 0.5e-9), mode_ring.Segment(0, 0.3, 0.2e-9),
+                mode_ring.Segment(1, 0.3, 0.2e-9)]
+    switches, windows = mode_ring.layout(segments)
+    first = mode_ring.ENABLE + mode_ring.FIRST_SETTLE * 0.5e-9
+    assert windows[0] == pytest.approx((first, first + mode_ring.MEASURE * 0.5e-9))
+    assert switches[1] == pytest.approx(windows[0][1])
+    assert windows[1][0] == pytest.approx(switches[1] + mode_ring.SETTLE * 0.5e-9)
+    # Bits turning off wait periods of the slowest segment, bits turning on a share of their own
+    assert windows[2][0] == pytest.approx(switches[2] + mode_ring.BIT_OFF_SETTLE * 0.5e-9)
+    assert windows[3][0] == pytest.approx(switches[3] + mode_ring.SETTLE * 0.2e-9)
+    assert windows[2][1] - windows[2][0] == pytest.approx(mode_ring.MEASURE * 0.2e-9)
+
+
+def test_pwl_holds_each_level_until_its_switch():
+    text = mode_ring.pwl([0.1, 0.3, 0.2], [0.0, 1e-9, 2e-9])
+    values = [float(value) for value in text[4:-1].split()]
+    assert values == pytest.approx([0, 0.1, 1e-9, 0.1, 1.02e-9, 0.3, 2e-9, 0.3, 2.02e-9, 0.2])
+
+
+class Simulator:
+    """Stands in for spicerun.simulate: the ring runs at the given frequency in every segment."""
+
+    def __init__(self, monkeypatch, frequency):
+        self.frequency = frequency
+        self.stops = []
+        monkeypatch.setattr(mode_ring.spicerun, "simulate", self.simulate)
+
+    def simulate(self, cor, deck, name, params, extra=(), stop=None):
+        self.stops.append(float(params["tstop"]))
+        table = phases(self.frequency, stop=float(params["tstop"]), points_per_period=100)
+
+        class Run:
+            def table(self):
+                return table
+        return Run()
+
+
+class RunCorner:
+    vdd = VDD
+    temp = 25.0
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_sweep_reads_each_segment(monkeypatch, tmp_path):
+    simulator = Simulator(monkeypatch, 4e9)
+    found = mode_ring.sweep(RunCorner(tmp_path), [mode_ring.Segment(5, 0.3, 0.3e-9), mode_ring.Segment(5, 0.4, 0.3e-9)], "run")
+    assert [frequency for frequency, _ in found] == pytest.approx([4e9, 4e9], rel=1e-3)
+    assert [power for _, power in found] == pytest.approx([0.7e-3, 0.7e-3])
+    assert len(simulator.stops) == 1
+
+
+def test_a_ring_slower_than_its_bound_runs_again_longer(monkeypatch, tmp_path):
+    simulator = Simulator(monkeypatch, 2e9)
+    found = mode_ring.sweep(RunCorner(tmp_path), [mode_ring.Segment(5, 0.3, 0.4e-9)], "run")
+    assert found[0][0] == pytest.approx(2e9, rel=1e-3)
+    assert len(simulator.stops) == 2 and simulator.stops[1] > simulator.stops[0]
+
+
+def test_a_window_far_too_short_doubles_the_bound(monkeypatch, tmp_path):
+    simulator = Simulator(monkeypatch, 1e9)
+    found = mode_ring.sweep(RunCorner(tmp_path), [mode_ring.Segment(5, 0.3, 0.3e-9)], "run")
+    assert found[0][0] == pytest.approx(1e9, rel=1e-3)
+    assert len(simulator.stops) >= 2
+
+
+def test_a_sweep_without_segments_fails(tmp_path):
+    with pytest.raises(BenchError):
+        mode_ring.sweep(RunCorner(tmp_path), [], "run")
+
+
+def test_a_band_outside_the_code_fails(monkeypatch, tmp_path):
+    Simulator(monkeypatch, 4e9)
+    with pytest.raises(BenchError):
+        mode_ring.sweep(RunCorner(tmp_path), [mode_ring.Segment(64, 0.3, 0.3e-9)], "run")
 
 
 # GAIN AT THE TARGET
@@ -158,3 +299,24 @@ def test_band_search_hands_back_what_it_measured(monkeypatch):
     band = mode_ring.band_search(Corner(), 4.0e9, measured)
     assert band in measured and measured[band] == pytest.approx(ring.frequency(band))
     assert set(measured) == set(ring.calls)
+
+
+# SEARCH PREDICTION
+
+
+def test_the_predicted_path_holds_the_band_that_the_search_ends_on(monkeypatch):
+    ring = Ring(monkeypatch)
+    measured = {band: ring.frequency(band) for band in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)}
+    for target in (3.2e9, 4.0e9, 4.8e9):
+        visits = mode_ring.search_candidates(measured, target)
+        seeded = dict(measured) | {band: ring.frequency(band) for band in visits}
+        ring.calls.clear()
+        band = mode_ring.band_search(Corner(), target, seeded)
+        assert ring.calls == []
+        assert band == min(range(64), key=lambda code: abs(ring.frequency(code) - target))
+        assert len(visits) <= 12
+
+
+def test_a_prediction_from_one_band_fails():
+    with pytest.raises(BenchError):
+        mode_ring.search_candidates({0: 6e9}, 4e9)

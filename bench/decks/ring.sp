@@ -1,8 +1,9 @@
-* ring with one d2s and output buffer on every phase, VCTRL low then high
+* ring with one d2s and output buffer on every phase, VCTRL and the band code stepping as the run's schedule says
 .include header.spice
 .include temperature.spice
 .include cells.spice
 .include mamvo_ring.spice
+.include drivers.spice
 .include run.spice
 
 * SUPPLIES
@@ -11,13 +12,15 @@ vring vdd_ring 0 {vdd}
 vload vdd 0 {vdd}
 
 * CONTROLS
-vtune vctrl 0 pwl(0 {vctrl_low} {tswitch} {vctrl_low} {tswitch + 20p} {vctrl_high})
-vband0 band0 0 {vdd * bit0}
-vband1 band1 0 {vdd * bit1}
-vband2 band2 0 {vdd * bit2}
-vband3 band3 0 {vdd * bit3}
-vband4 band4 0 {vdd * bit4}
-vband5 band5 0 {vdd * bit5}
+* schedule.spice holds the VCTRL steps (vtune onto vctrl) and the band code's bits (vband0 to vband5 onto
+* band0_ideal to band5_ideal), each held for one segment of the run.
+.include schedule.spice
+xband0 band0_ideal band0 vdd 0 bench_driver
+xband1 band1_ideal band1 vdd 0 bench_driver
+xband2 band2_ideal band2 vdd 0 bench_driver
+xband3 band3_ideal band3 vdd 0 bench_driver
+xband4 band4_ideal band4 vdd 0 bench_driver
+xband5 band5_ideal band5 vdd 0 bench_driver
 
 * START
 * Every run starts with all phases held at 0 V and EN low, the state from which the ring must start. The .ic holds
@@ -60,9 +63,12 @@ cout3p out3p 0 15f
 cout3n out3n 0 15f
 
 * RUN
+* The time step is a share of the fastest period that the run can reach, set by the bench.
 .ic v(ph0p)=0 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0 v(ph2p)=0 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0
-.option method=trap
-.tran 1p {tstop}
+* Gmin stepping leaves the held phases in an operating point from which the first time step fails at -40 C;
+* Newton and source stepping alone do not.
+.option method=trap gminsteps=0
+.tran {tstep} {tstop}
 .control
 run
 set wr_singlescale
