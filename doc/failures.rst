@@ -24,6 +24,35 @@ Ring stuck after a start with ``uic``
    With every node at 0 V the floor was off and the header fully on, and the keepers held the forced state. The
    ring benches start from an operating point with the phases held at 0 V instead.
 
+Floor and header gated at fixed shares of VDD
+   At ff the slowest band ran 1.8 times faster than at tt and at ss band 0 ran at 0.74 of tt, so no bank of 3.5%
+   steps could cover 3.2 to 4.8 GHz at all three corners. The kit's corners move the gate oxide (0.75 to 1.25 nm),
+   which scales the drive by about ±30%, while the metal bank capacitors move the other way with cscale. The bank
+   is now gate capacitance, which follows the oxide, and the slowest band at ff runs 1.21 times tt.
+
+Bank bits tied to VDD when off
+   Holding an off bit's channel at VDD through a PMOS, instead of leaving it floating, kept the gate's overlap and
+   fringe capacitance on the output, and band 0 fell from 6.6 to 4.4 GHz at tt. The off bits float again. Their
+   channels charge up within about a nanosecond of turning off, and the bench waits for it.
+
+Temperature drift that changed sign with the corner
+   With the starving gates at fixed shares of VDD, drift over 165 °C was −20% at ss (hot faster, the gates near
+   threshold at 0.665 V) and +8% at ff. Gates at a diode's voltage plus 5% of VDD gave nearly one drift at every
+   corner, but cold-faster by 7 to 11%: the overdrive held, so the mobility's fall when hot set the drift, and
+   lower gate levels moved it by only a point for each 15 mV while the ring slowed. Each gate now takes 0.92 of
+   its diode's voltage and 0.051 of VDD, so it falls a little less than the threshold when hot.
+
+Slow bias recovery after the start
+   With 100 kΩ dividers and 50 fF on the bias nodes, the header's gate-drain charge kept PHEAD moving for about
+   5 ns after the start, and band 0 read 5% slow in a 1 ns window. The dividers are now 20 kΩ with 30-fin diodes at
+   the same current density, and the ring settles within about 1 ns.
+
+Step collapse at the bank's switches
+   The start run failed with "timestep too small" at the bench driver's inner node when band 63 switched to band 0
+   (all bits turning off, their channels left floating), and a drift run failed at its first time step at −40 °C.
+   Taking the operating point without gmin stepping fixed the second. chgtol=1e-16 fixed the first but doubled
+   the run time; trtol=1 fixes it at about the default's speed.
+
 Phase detector and pump
 -----------------------
 

@@ -66,8 +66,9 @@ cout3n out3n 0 15f
 * The time step is a share of the fastest period that the run can reach, set by the bench.
 .ic v(ph0p)=0 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0 v(ph2p)=0 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0
 * Gmin stepping leaves the held phases in an operating point from which the first time step fails at -40 C;
-* Newton and source stepping alone do not.
-.option method=trap gminsteps=0
+* Newton and source stepping alone do not. At ff the step collapses where a bank bit turns off and its channel
+* floats, unless the truncation error is held tighter (trtol=1, about as fast here as the default).
+.option method=trap gminsteps=0 trtol=1
 .tran {tstep} {tstop}
 .control
 run
