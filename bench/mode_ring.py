@@ -1,3 +1,4 @@
+import sys
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -19,12 +20,13 @@ TAPS = (0.41, 0.50, 0.59)
 # so a band's slowest period lies on the line between theirs. A segment that runs slower than its bound is run
 # again with the measured period. The start run itself begins from a guess that it corrects the same way.
 # Settling after EN and after a bank bit turns off counts periods of the slowest bound in the run: the bias nodes
-# recover from the held start, and an off bit's floating channel charges up, in about a nanosecond whatever the band.
+# recover from the held start, and an off bit's floating channel charges up, with a time constant near 0.35 ns
+# whatever the band.
 # A VCTRL step or a bit turning on settles within a period of the band itself.
 ENABLE = 50e-12
 FIRST_GUESS = 1 / 1.6e9
-FIRST_SETTLE = 3.0
-BIT_OFF_SETTLE = 1.5
+FIRST_SETTLE = 3.5
+BIT_OFF_SETTLE = 2.5
 SETTLE = 0.5
 # Two periods hold at least two rising crossings of every phase
 MEASURE = 2.0
@@ -119,7 +121,9 @@ def sweep(cor, segments, name, temp=None):
         params = {"tstop": f"{stop:.6g}", "tenable": f"{ENABLE:.6g}",
                   "tstep": f"{min(segment.period for segment in segments) / STEPS_PER_PERIOD:.6g}"}
         plan = schedule_file(cor, name, segments, switches)
-        table = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop).table()
+        run = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop)
+        print(f"{name}: {stop * 1e9:.3g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+        table = run.table()
         try:
             found = [(phase_frequency(table, cor.vdd, *window), supply_power(table, cor.vdd, *window))
                      for window in windows]
@@ -330,6 +334,9 @@ def run():
         taps[band] = [next(found) for _ in TAPS]
         if band in (0, SLOWEST):
             ends[band] = (fastest_low if band == 0 else slowest_low, next(found))
+    for band in bands:
+        print(f"band {band}: " + " ".join(f"{frequency / 1e9:.4f}" for frequency in taps[band]) + " GHz at the taps",
+              file=sys.stderr)
     for name, value in band_figures(taps).items():
         spicerun.figure(name, value)
 

@@ -178,6 +178,8 @@ class Simulator:
         table = phases(self.frequency, stop=float(params["tstop"]), points_per_period=100)
 
         class Run:
+            cpu_seconds = 1.0
+
             def table(self):
                 return table
         return Run()

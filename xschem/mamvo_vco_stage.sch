@@ -221,13 +221,13 @@ C {devices/lab_pin.sym} 720 930 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l128 lab=VSS}
 T {16 fins: with EN low, holds OUTP low; tied off in stages 1 to 3 as a matched load} 640 945 0 0 0.25 0.25 {}
 T {BAND CAPACITORS} -400 1050 0 0 0.4 0.4 {}
-T {Binary bank of gate capacitors on each output, 9 fins a code, switched to VSS by BAND. Gate capacitance follows the oxide that sets the drive, so a band's frequency holds over process where metal capacitors would move against it. An off bit floats its channel, which rises within about a nanosecond until the capacitor leaves inversion, so an off bit adds little more than its overlap. 9 fins keep the step from band 0 to 1 under 3.5% at ff.} -400 1080 0 0 0.25 0.25 {}
-C {nfet.sym} 0 1200 0 0 {name=Ncap0_p l=40n nfin=9}
+T {Binary bank of gate capacitors on each output, switched to VSS by BAND. Gate capacitance follows the oxide that sets the drive, so a band's frequency holds over process where metal capacitors would move against it. An off bit floats its channel, which rises within about a nanosecond until the capacitor leaves inversion. Each bit is 8.7 fins a code plus 1.3 fins, about what an off bit keeps through its channel and the wire on it, so that the steps stay near 2.5% with the wire load at 0.15 or 0.3 fF.} -400 1080 0 0 0.25 0.25 {}
+C {nfet.sym} 0 1200 0 0 {name=Ncap0_p l=40n nfin=10}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l129 lab=BANK0_P}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l130 lab=OUTP}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l131 lab=BANK0_P}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l132 lab=VSS}
-T {9 fins: 9 fins a code} -60 1245 0 0 0.25 0.25 {}
+T {10 fins} -60 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 20 1400 0 0 {name=Nband0_p l=20n nfin=4}
 C {devices/lab_pin.sym} 40 1370 0 1 {name=l133 lab=BANK0_P}
 C {devices/lab_pin.sym} 0 1400 0 0 {name=l134 lab=BAND0}
@@ -237,7 +237,7 @@ T {4 fins: same RC in every bit} -40 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 170 1200 0 0 {name=Cwire11 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 170 1170 0 1 {name=l137 lab=BANK0_P}
 C {devices/lab_pin.sym} 170 1230 0 1 {name=l138 lab=VSS}
-C {nfet.sym} 0 1600 0 0 {name=Ncap0_n l=40n nfin=9}
+C {nfet.sym} 0 1600 0 0 {name=Ncap0_n l=40n nfin=10}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l139 lab=BANK0_N}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l140 lab=OUTN}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l141 lab=BANK0_N}
@@ -250,12 +250,12 @@ C {devices/lab_pin.sym} 40 1800 0 1 {name=l146 lab=VSS}
 C {devices/capa.sym} 170 1600 0 0 {name=Cwire12 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 170 1570 0 1 {name=l147 lab=BANK0_N}
 C {devices/lab_pin.sym} 170 1630 0 1 {name=l148 lab=VSS}
-C {nfet.sym} 350 1200 0 0 {name=Ncap1_p l=40n nfin=18}
+C {nfet.sym} 350 1200 0 0 {name=Ncap1_p l=40n nfin=19}
 C {devices/lab_pin.sym} 370 1170 0 1 {name=l149 lab=BANK1_P}
 C {devices/lab_pin.sym} 330 1200 0 0 {name=l150 lab=OUTP}
 C {devices/lab_pin.sym} 370 1230 0 1 {name=l151 lab=BANK1_P}
 C {devices/lab_pin.sym} 370 1200 0 1 {name=l152 lab=VSS}
-T {18 fins: 9 fins a code} 290 1245 0 0 0.25 0.25 {}
+T {19 fins} 290 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 370 1400 0 0 {name=Nband1_p l=20n nfin=8}
 C {devices/lab_pin.sym} 390 1370 0 1 {name=l153 lab=BANK1_P}
 C {devices/lab_pin.sym} 350 1400 0 0 {name=l154 lab=BAND1}
@@ -265,7 +265,7 @@ T {8 fins: same RC in every bit} 310 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 520 1200 0 0 {name=Cwire13 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l157 lab=BANK1_P}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l158 lab=VSS}
-C {nfet.sym} 350 1600 0 0 {name=Ncap1_n l=40n nfin=18}
+C {nfet.sym} 350 1600 0 0 {name=Ncap1_n l=40n nfin=19}
 C {devices/lab_pin.sym} 370 1570 0 1 {name=l159 lab=BANK1_N}
 C {devices/lab_pin.sym} 330 1600 0 0 {name=l160 lab=OUTN}
 C {devices/lab_pin.sym} 370 1630 0 1 {name=l161 lab=BANK1_N}
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 720 1170 0 1 {name=l169 lab=BANK2_P}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l170 lab=OUTP}
 C {devices/lab_pin.sym} 720 1230 0 1 {name=l171 lab=BANK2_P}
 C {devices/lab_pin.sym} 720 1200 0 1 {name=l172 lab=VSS}
-T {36 fins: 9 fins a code} 640 1245 0 0 0.25 0.25 {}
+T {36 fins} 640 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 720 1400 0 0 {name=Nband2_p l=20n nfin=16}
 C {devices/lab_pin.sym} 740 1370 0 1 {name=l173 lab=BANK2_P}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l174 lab=BAND2}
@@ -306,12 +306,12 @@ C {devices/lab_pin.sym} 740 1800 0 1 {name=l186 lab=VSS}
 C {devices/capa.sym} 870 1600 0 0 {name=Cwire16 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 870 1570 0 1 {name=l187 lab=BANK2_N}
 C {devices/lab_pin.sym} 870 1630 0 1 {name=l188 lab=VSS}
-C {nfet.sym} 1050 1200 0 0 {name=Ncap3_p l=40n nfin=72}
+C {nfet.sym} 1050 1200 0 0 {name=Ncap3_p l=40n nfin=71}
 C {devices/lab_pin.sym} 1070 1170 0 1 {name=l189 lab=BANK3_P}
 C {devices/lab_pin.sym} 1030 1200 0 0 {name=l190 lab=OUTP}
 C {devices/lab_pin.sym} 1070 1230 0 1 {name=l191 lab=BANK3_P}
 C {devices/lab_pin.sym} 1070 1200 0 1 {name=l192 lab=VSS}
-T {72 fins: 9 fins a code} 990 1245 0 0 0.25 0.25 {}
+T {71 fins} 990 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 1070 1400 0 0 {name=Nband3_p l=20n nfin=32}
 C {devices/lab_pin.sym} 1090 1370 0 1 {name=l193 lab=BANK3_P}
 C {devices/lab_pin.sym} 1050 1400 0 0 {name=l194 lab=BAND3}
@@ -321,7 +321,7 @@ T {32 fins: same RC in every bit} 1010 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1220 1200 0 0 {name=Cwire17 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l197 lab=BANK3_P}
 C {devices/lab_pin.sym} 1220 1230 0 1 {name=l198 lab=VSS}
-C {nfet.sym} 1050 1600 0 0 {name=Ncap3_n l=40n nfin=72}
+C {nfet.sym} 1050 1600 0 0 {name=Ncap3_n l=40n nfin=71}
 C {devices/lab_pin.sym} 1070 1570 0 1 {name=l199 lab=BANK3_N}
 C {devices/lab_pin.sym} 1030 1600 0 0 {name=l200 lab=OUTN}
 C {devices/lab_pin.sym} 1070 1630 0 1 {name=l201 lab=BANK3_N}
@@ -334,12 +334,12 @@ C {devices/lab_pin.sym} 1090 1800 0 1 {name=l206 lab=VSS}
 C {devices/capa.sym} 1220 1600 0 0 {name=Cwire18 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1220 1570 0 1 {name=l207 lab=BANK3_N}
 C {devices/lab_pin.sym} 1220 1630 0 1 {name=l208 lab=VSS}
-C {nfet.sym} 1400 1200 0 0 {name=Ncap4_p l=40n nfin=144}
+C {nfet.sym} 1400 1200 0 0 {name=Ncap4_p l=40n nfin=140}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l209 lab=BANK4_P}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l210 lab=OUTP}
 C {devices/lab_pin.sym} 1420 1230 0 1 {name=l211 lab=BANK4_P}
 C {devices/lab_pin.sym} 1420 1200 0 1 {name=l212 lab=VSS}
-T {144 fins: 9 fins a code} 1340 1245 0 0 0.25 0.25 {}
+T {140 fins} 1340 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 1420 1400 0 0 {name=Nband4_p l=20n nfin=64}
 C {devices/lab_pin.sym} 1440 1370 0 1 {name=l213 lab=BANK4_P}
 C {devices/lab_pin.sym} 1400 1400 0 0 {name=l214 lab=BAND4}
@@ -349,7 +349,7 @@ T {64 fins: same RC in every bit} 1360 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1570 1200 0 0 {name=Cwire19 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1570 1170 0 1 {name=l217 lab=BANK4_P}
 C {devices/lab_pin.sym} 1570 1230 0 1 {name=l218 lab=VSS}
-C {nfet.sym} 1400 1600 0 0 {name=Ncap4_n l=40n nfin=144}
+C {nfet.sym} 1400 1600 0 0 {name=Ncap4_n l=40n nfin=140}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l219 lab=BANK4_N}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l220 lab=OUTN}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l221 lab=BANK4_N}
@@ -362,12 +362,12 @@ C {devices/lab_pin.sym} 1440 1800 0 1 {name=l226 lab=VSS}
 C {devices/capa.sym} 1570 1600 0 0 {name=Cwire20 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1570 1570 0 1 {name=l227 lab=BANK4_N}
 C {devices/lab_pin.sym} 1570 1630 0 1 {name=l228 lab=VSS}
-C {nfet.sym} 1750 1200 0 0 {name=Ncap5_p l=40n nfin=288}
+C {nfet.sym} 1750 1200 0 0 {name=Ncap5_p l=40n nfin=280}
 C {devices/lab_pin.sym} 1770 1170 0 1 {name=l229 lab=BANK5_P}
 C {devices/lab_pin.sym} 1730 1200 0 0 {name=l230 lab=OUTP}
 C {devices/lab_pin.sym} 1770 1230 0 1 {name=l231 lab=BANK5_P}
 C {devices/lab_pin.sym} 1770 1200 0 1 {name=l232 lab=VSS}
-T {288 fins: 9 fins a code} 1690 1245 0 0 0.25 0.25 {}
+T {280 fins} 1690 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 1770 1400 0 0 {name=Nband5_p l=20n nfin=128}
 C {devices/lab_pin.sym} 1790 1370 0 1 {name=l233 lab=BANK5_P}
 C {devices/lab_pin.sym} 1750 1400 0 0 {name=l234 lab=BAND5}
@@ -377,7 +377,7 @@ T {128 fins: same RC in every bit} 1710 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1920 1200 0 0 {name=Cwire21 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1920 1170 0 1 {name=l237 lab=BANK5_P}
 C {devices/lab_pin.sym} 1920 1230 0 1 {name=l238 lab=VSS}
-C {nfet.sym} 1750 1600 0 0 {name=Ncap5_n l=40n nfin=288}
+C {nfet.sym} 1750 1600 0 0 {name=Ncap5_n l=40n nfin=280}
 C {devices/lab_pin.sym} 1770 1570 0 1 {name=l239 lab=BANK5_N}
 C {devices/lab_pin.sym} 1730 1600 0 0 {name=l240 lab=OUTN}
 C {devices/lab_pin.sym} 1770 1630 0 1 {name=l241 lab=BANK5_N}
