@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l99 lab=OUTN}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l100 lab=OUTP}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l102 lab=VSS}
-T {unstarved: weaker when hot} -60 545 0 0 0.25 0.25 {}
+T {24 fins} -60 545 0 0 0.25 0.25 {}
 C {pfet.sym} 700 300 0 0 {name=Nkeep_rise_p l=20n nfin=24}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l103 lab=OUTP}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l104 lab=OUTN}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 720 470 0 1 {name=l107 lab=OUTP}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l108 lab=OUTN}
 C {devices/lab_pin.sym} 720 530 0 1 {name=l109 lab=VSS}
 C {devices/lab_pin.sym} 720 500 0 1 {name=l110 lab=VSS}
-T {unstarved: weaker when hot} 640 545 0 0 0.25 0.25 {}
+T {24 fins} 640 545 0 0 0.25 0.25 {}
 T {START FORCE} -400 600 0 0 0.4 0.4 {}
 C {pfet.sym} 0 700 0 0 {name=Nenable_rise l=20n nfin=1}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l111 lab=ENB}
