@@ -17,7 +17,7 @@ TAPS = (0.41, 0.50, 0.59)
 # RUN LENGTHS
 # Every window counts periods, never seconds. Before a run, each segment's period is bounded from the periods of
 # bands 0 and 63 at the window's low end, which the start run measures: the bank adds capacitance in equal steps,
-# so a band's slowest period lies on the line between theirs. A segment that runs slower than its bound is run
+# so a band's slowest period lies near the line between theirs. A segment that runs slower than its bound is run
 # again with the measured period. The start run itself begins from a guess that it corrects the same way.
 # Settling after EN and after a bank bit turns off counts periods of the slowest bound in the run: the bias nodes
 # recover from the held start, and an off bit's floating channel charges up, with a time constant near 0.35 ns
@@ -36,7 +36,7 @@ STEPS_PER_PERIOD = 75
 RETRIES = 3
 STEP_TIME = 20e-12
 
-# Band 0 to 1, the largest step by share of f, and the pairs whose steps carry one to five bits
+# Band 0 to 1 and the pairs whose steps carry one to five bits
 PAIRS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
 LOCK_TARGET = 4.0e9
 LOCK_POINTS = 9
@@ -322,8 +322,10 @@ def run():
     slowest_low, fastest_low = start(cor)
 
     # Carry pairs and end bands at the three taps, the end bands also at the window's high end
-    # Bands whose bits only turn on come first, so that few segments wait for an off bit's channel.
-    bands = sorted({band for pair in PAIRS for band in pair} | {0, SLOWEST}, key=lambda band: (band & (band + 1) != 0, band))
+    # Bands whose bits only turn on come first, so that few segments wait for an off bit's channel; the rest follow
+    # from the top, so that the largest change of the bank lands on the carry with the smallest step.
+    bands = sorted({band for pair in PAIRS for band in pair} | {0, SLOWEST},
+                   key=lambda band: (band & (band + 1) != 0, band if band & (band + 1) == 0 else -band))
     segments = []
     for band in bands:
         levels = [tap * cor.vdd for tap in TAPS] + ([high] if band in (0, SLOWEST) else [])

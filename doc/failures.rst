@@ -57,12 +57,13 @@ Bank bits sized as plain binary multiples
    An off bit keeps about 1.3 fins' worth of capacitance through its floating channel and the wire on it, the same
    for every bit, so the low bits lost more of their weight than the high ones. Band 0 to 1 stepped 2.2% while the
    carries stepped up to 3.2%, and with the wire load doubled to 0.3 fF the carries reached 3.9% at ff. Each bit is
-   now 8.7 fins a code plus 1.3 fins.
+   now about 8.7 fins a code plus 1.3 fins, with bit 1 a fin short for the carry from band 1 to 2.
 
 Short settling in the first ring bench
    Segments read right after the start or after bits turned off came out up to 1% slow, which made the step from
    band 1 to band 2 read 3.6% at ff against 3.1% at the other taps. The bench now waits 3.5 periods of the
-   slowest band after the start and 2.5 after a bit turns off.
+   slowest band after the start and 2.5 after a bit turns off, and takes the bands that need bits turned off
+   from the top down, so that the largest change of the bank falls on the carry with the smallest step.
 
 Phase detector and pump
 -----------------------

@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 720 930 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l128 lab=VSS}
 T {16 fins: with EN low, holds OUTP low; tied off in stages 1 to 3 as a matched load} 640 945 0 0 0.25 0.25 {}
 T {BAND CAPACITORS} -400 1050 0 0 0.4 0.4 {}
-T {Binary bank of gate capacitors on each output, switched to VSS by BAND. Gate capacitance follows the oxide that sets the drive, so a band's frequency holds over process where metal capacitors would move against it. An off bit floats its channel, which rises within about a nanosecond until the capacitor leaves inversion. Each bit is 8.7 fins a code plus 1.3 fins, about what an off bit keeps through its channel and the wire on it, so that the steps stay near 2.5% with the wire load at 0.15 or 0.3 fF.} -400 1080 0 0 0.25 0.25 {}
+T {Binary bank of gate capacitors on each output, switched to VSS by BAND. Gate capacitance follows the oxide that sets the drive, so a band's frequency holds over process where metal capacitors would move against it. An off bit floats its channel, which rises within about a nanosecond until the capacitor leaves inversion. The bits are about 8.7 fins a code plus 1.3 fins, what an off bit keeps through its channel and the wire on it, so that the carries step about as far as the lowest bit with the wire load at 0.15 or 0.3 fF. Bit 1 is a fin short of that, since the carry from band 1 to 2 falls where the bank is smallest.} -400 1080 0 0 0.25 0.25 {}
 C {nfet.sym} 0 1200 0 0 {name=Ncap0_p l=40n nfin=10}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l129 lab=BANK0_P}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l130 lab=OUTP}
@@ -250,12 +250,12 @@ C {devices/lab_pin.sym} 40 1800 0 1 {name=l146 lab=VSS}
 C {devices/capa.sym} 170 1600 0 0 {name=Cwire12 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 170 1570 0 1 {name=l147 lab=BANK0_N}
 C {devices/lab_pin.sym} 170 1630 0 1 {name=l148 lab=VSS}
-C {nfet.sym} 350 1200 0 0 {name=Ncap1_p l=40n nfin=19}
+C {nfet.sym} 350 1200 0 0 {name=Ncap1_p l=40n nfin=18}
 C {devices/lab_pin.sym} 370 1170 0 1 {name=l149 lab=BANK1_P}
 C {devices/lab_pin.sym} 330 1200 0 0 {name=l150 lab=OUTP}
 C {devices/lab_pin.sym} 370 1230 0 1 {name=l151 lab=BANK1_P}
 C {devices/lab_pin.sym} 370 1200 0 1 {name=l152 lab=VSS}
-T {19 fins} 290 1245 0 0 0.25 0.25 {}
+T {18 fins} 290 1245 0 0 0.25 0.25 {}
 C {nfet.sym} 370 1400 0 0 {name=Nband1_p l=20n nfin=8}
 C {devices/lab_pin.sym} 390 1370 0 1 {name=l153 lab=BANK1_P}
 C {devices/lab_pin.sym} 350 1400 0 0 {name=l154 lab=BAND1}
@@ -265,7 +265,7 @@ T {8 fins: same RC in every bit} 310 1445 0 0 0.25 0.25 {}
 C {devices/capa.sym} 520 1200 0 0 {name=Cwire13 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l157 lab=BANK1_P}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l158 lab=VSS}
-C {nfet.sym} 350 1600 0 0 {name=Ncap1_n l=40n nfin=19}
+C {nfet.sym} 350 1600 0 0 {name=Ncap1_n l=40n nfin=18}
 C {devices/lab_pin.sym} 370 1570 0 1 {name=l159 lab=BANK1_N}
 C {devices/lab_pin.sym} 330 1600 0 0 {name=l160 lab=OUTN}
 C {devices/lab_pin.sym} 370 1630 0 1 {name=l161 lab=BANK1_N}
