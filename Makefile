@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib bench-model model-tables test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
+.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
 
 all: netlists rtl model-lib
 
@@ -104,13 +104,6 @@ test: netlists test-rtl
 # plan's figures, so that it needs no simulation.
 bench-model: netlists model-lib
 	$(PYTHON) bench/model_speed.py
-
-# MODEL TABLES
-# Ring and pump fits at tt, ss and ff for the logic bench, which has no corner and reads no other bench's
-# output. The file is generated and committed with this target.
-model-tables: netlists
-	@mkdir -p $(LONG) model/tables
-	$(PYTHON) bench/model_tables.py $(LONG)/model-tables model/tables/mamvo_corners.json 2>&1 | tee $(LONG)/model-tables.log
 
 # SIGNOFF
 signoff: all

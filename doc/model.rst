@@ -129,11 +129,3 @@ the settling run's counts and the reference step. It returns FB minus REF of eac
 that the counts alone put on each DIVCLK edge taken out, counted from the first edge, for the row
 ``model_agreement``.
 
-Tables for the logic bench
---------------------------
-
-The logic bench has no corner and reads no other bench's output, so ``make model-tables`` writes the ring fit,
-the pump's bit currents and each band's frequency at the three taps at tt, ss and ff into
-``model/tables/mamvo_corners.json``, which is committed with the target and marked as generated. It leaves out
-the charge run, which the logic's cases do not need. The committed tables come from the first-cut ring and pump
-and must be made again when either changes.

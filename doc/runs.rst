@@ -26,12 +26,6 @@ come from schematics.
        high the settling run gave 7.57, 0.80 and 18.2 ps and 62.6, 20.6 and 65.4 ppm, all inside the lock rows'
        limits. The 10 mV high case did not finish: the session's own 50-minute time-out on the command stopped
        it, so it has no figure.
-   * - ``model-tables``
-     - The model bench's ring runs and the pump's bit currents at tt, ss and ff, written to
-       ``model/tables/mamvo_corners.json`` for the logic bench.
-     - Written and committed, 482 CPU s. Band 0 and band 63 at the 0.50 VDD tap (model fit of the schematic):
-       6.20 and 2.23 GHz at tt, 4.60 and 1.35 GHz at ss, 8.76 and 4.01 GHz at ff; pump code 28 gives 27.6, 22.9
-       and 36.5 µA.
    * - ``bench-model``
      - One 33 ms ramp of the loop model at 4.0 GHz through the Verilated logic, with a ring and pump of the
        plan's figures.
