@@ -18,6 +18,9 @@ STEP = 1e-12
 # Steps of up to 4 ps move the DIVCLK edges by under 2 ps against 1 ps steps and halve the CPU time. Longer steps
 # cost more Newton iterations than they save.
 MAX_STEP = 4e-12
+# The P and EXT buffers of the deck (two kit inverters) take about this long, so a step meant to reach the pins at
+# a given time starts this much earlier.
+BUFFER_DELAY = 7e-12
 
 # WINDOW
 # P and EXT may change from the DIVCLK rising edge to SETUP before the next one. The register inside the chain
@@ -90,9 +93,9 @@ def program_deck(changes, vdd, path):
     for bit in BITS:
         points = [f"0 {levels[bit][0][1] * vdd:.4g}"]
         for (time, value), (_, before) in zip(levels[bit][1:], levels[bit]):
-            start = time - EDGE / 2
+            start = time - BUFFER_DELAY - EDGE / 2
             points.append(f"{start:.6e} {before * vdd:.4g} {start + EDGE:.6e} {value * vdd:.4g}")
-        lines.append(f"vsource_{bit} {bit} 0 pwl({' '.join(points)})")
+        lines.append(f"vsource_{bit} source_{bit} 0 pwl({' '.join(points)})")
     path.write_text("\n".join(lines) + "\n")
     return path
 

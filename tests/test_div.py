@@ -58,12 +58,12 @@ def test_program_steps_only_the_bits_that_change(tmp_path):
     path = mode_div.program_deck([(1e-9, 17), (2e-9, 15)], VDD, tmp_path / "program.spice")
     lines = {line.split()[0]: line for line in path.read_text().splitlines()}
     assert len(lines) == 6
-    assert all(lines[f"vsource_{bit}"].split()[1] == bit for bit in mode_div.BITS)
-    start = 1e-9 - mode_div.EDGE / 2
+    assert all(lines[f"vsource_{bit}"].split()[1] == f"source_{bit}" for bit in mode_div.BITS)
+    start = 1e-9 - mode_div.BUFFER_DELAY - mode_div.EDGE / 2
     assert f"pwl(0 0 {start:.6e} 0 {start + mode_div.EDGE:.6e} 0.7)" in lines["vsource_p0"]
     assert lines["vsource_p3"].endswith("pwl(0 0)")
-    assert lines["vsource_ext0"].startswith("vsource_ext0 ext0 0 pwl(0 0.7 ") and lines["vsource_ext0"].count(" 0.7") == 3
-    assert lines["vsource_ext1"].startswith("vsource_ext1 ext1 0 pwl(0 0.7 ") and lines["vsource_ext1"].count(" 0.7") == 2
+    assert lines["vsource_ext0"].startswith("vsource_ext0 source_ext0 0 pwl(0 0.7 ") and lines["vsource_ext0"].count(" 0.7") == 3
+    assert lines["vsource_ext1"].startswith("vsource_ext1 source_ext1 0 pwl(0 0.7 ") and lines["vsource_ext1"].count(" 0.7") == 2
 
 
 def test_program_covers_the_row():

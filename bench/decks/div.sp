@@ -22,7 +22,14 @@ xd2s phase_p phase_n fin vdd 0 mamvo_d2s
 
 * RATIO
 * program.spice holds one PWL source for each of P0 to P3, EXT0 and EXT1, stepping at times set from DIVCLK.
+* Each reaches its pin through the same two kit inverters as the clock, as the logic's output cells would drive it.
 .include program.spice
+xlogic0 source_p0 p0 vdd 0 bench_buffer
+xlogic1 source_p1 p1 vdd 0 bench_buffer
+xlogic2 source_p2 p2 vdd 0 bench_buffer
+xlogic3 source_p3 p3 vdd 0 bench_buffer
+xlogic4 source_ext0 ext0 vdd 0 bench_buffer
+xlogic5 source_ext1 ext1 vdd 0 bench_buffer
 
 * DIVIDER
 xdiv fin p0 p1 p2 p3 ext0 ext1 divclk vdd 0 mamvo_div
