@@ -25,8 +25,6 @@ TEMPERATURES = (-40.0, 125.0)
 # Bits 3 to 5 alone and bits 0 to 2 together, whose share of a band is least
 BIT_BANDS = (7, 8, 16, 32)
 CHARGE_OFFSETS = (-10e-12, 10e-12)
-# Two periods of a band as slow as 1 GHz
-SLOW_WINDOW = 2.2e-9
 WORKERS = 2
 
 # ROWS
@@ -60,18 +58,9 @@ def measure(cor, with_charge=True):
     middle = ringfit.TAPS[1] * cor.vdd
     single = [1 << bit for bit in range(ringfit.BITS)]
 
-    slow = set()
-
-    def ring_point(band, vctrl, name, temp=None):
-        if band not in slow:
-            try:
-                return mode_ring.point(cor, band, vctrl, name, temp)[0]
-            except BenchError:
-                slow.add(band)
-        # A band too slow for the ring bench's point gets runs with two of its periods
-        stop = mode_ring.ENABLE + mode_ring.SETTLE + SLOW_WINDOW
-        table = mode_ring.oscillate(cor, band, vctrl, vctrl, f"{name}_long", stop, stop, temp).table()
-        return mode_ring.phase_frequency(table, cor.vdd, mode_ring.ENABLE + mode_ring.SETTLE, stop)
+    def ring_sweep(bands_and_controls, name, temp=None):
+        segments = [mode_ring.Segment(band, vctrl, mode_ring.bound(cor, band)) for band, vctrl in bands_and_controls]
+        return [frequency for frequency, _ in mode_ring.sweep(cor, segments, name, temp)]
 
     def charge():
         table, offsets = mode_pfdcp.front_end(cor, middle, CHARGE_OFFSETS)
@@ -84,30 +73,25 @@ def measure(cor, with_charge=True):
             raise BenchError("the first cycle of the charge run holds no single UP and DN pulse")
         return charges, min(widths[0][0], widths[1][0])
 
-    # The pump bench may keep one sweep for all its users, so its currents come first and alone
+    # The pump bench may keep one sweep for all its users, so its currents come first and alone. The ring's start
+    # run sets the period bounds of every later ring run, so it comes before them too.
     currents = np.array([mode_pfdcp.pump_current(cor, code) for code in single])
+    mode_ring.start(cor)
+    others = [temp for temp in TEMPERATURES if temp != cor.temp]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         charge_job = pool.submit(charge) if with_charge else None
-        fast = [pool.submit(ring_point, 0, vctrl, f"band0_{index}") for index, vctrl in enumerate(points)]
-        # Band 63 from the top of the window down: once its short run fails, the slower points go long at once
-        slowest_jobs = [pool.submit(ring_point, 63, vctrl, f"band63_{index}")
-                        for index, vctrl in reversed(list(enumerate(points)))]
-        bits = [pool.submit(ring_point, band, middle, f"band{band}_mid") for band in BIT_BANDS]
-        fastest, slowest = [job.result() for job in fast], [job.result() for job in slowest_jobs][::-1]
-        bit_frequencies = [job.result() for job in bits]
+        fast = pool.submit(ring_sweep, [(0, vctrl) for vctrl in points], "band0")
+        slow = pool.submit(ring_sweep, [(63, vctrl) for vctrl in points], "band63")
+        bits = pool.submit(ring_sweep, [(band, middle) for band in BIT_BANDS], "bits")
+        heat = {temp: pool.submit(ring_sweep, [(0, middle), (63, middle)], f"ends_{temp:g}C".replace("-", "minus"), temp)
+                for temp in others}
+        fastest, slowest, bit_frequencies = fast.result(), slow.result(), bits.result()
         charges, reset = charge_job.result() if with_charge else (np.zeros(len(CHARGE_OFFSETS)), 0.0)
 
-        # Each temperature's include file is rewritten by every run at it, so a pair holds one run of each
-        ends = {0: [], 63: []}
-        for band in (0, 63):
-            jobs = [None if temp == cor.temp else
-                    pool.submit(ring_point, band, middle, f"band{band}_{temp:g}C".replace("-", "minus"), temp)
-                    for temp in TEMPERATURES]
-            corner_run = fastest[2] if band == 0 else slowest[2]
-            ends[band] = [corner_run if job is None else job.result() for job in jobs]
+        # The corner's own runs serve for the end of the range it sits at
+        ends = {temp: heat[temp].result() if temp in heat else [fastest[2], slowest[2]] for temp in TEMPERATURES}
 
-    cold = [ends[0][0], ends[63][0]]
-    hot = [ends[0][1], ends[63][1]]
+    cold, hot = ends[TEMPERATURES[0]], ends[TEMPERATURES[1]]
     try:
         ring = ringfit.fit_ring(cor.vdd, cor.temp, points, fastest, slowest, middle, BIT_BANDS, bit_frequencies,
                                 cold, hot, *TEMPERATURES)
@@ -125,8 +109,7 @@ def measure(cor, with_charge=True):
     folder.mkdir(parents=True, exist_ok=True)
     ringfit.write_ring(ring, folder / "ring.json")
     pumpfit.write_pump(pump, folder / "pump.json")
-    runs = len(points) * 2 + len(BIT_BANDS) + 2 * sum(temp != cor.temp for temp in TEMPERATURES)
-    describe(f"ring fit from {runs} ring runs, band 0 at {fastest[2] / 1e9:.4g} GHz and band 63 at "
+    describe(f"ring fit from {3 + len(others)} ring runs after the start run, band 0 at {fastest[2] / 1e9:.4g} GHz and band 63 at "
              f"{slowest[2] / 1e9:.4g} GHz at the 0.50 tap, bank bits sum to {ring.weights.sum():.4f} of band 63's, "
              f"tempco {ring.fixed_tempco * 1e6:.1f} and {ring.bank_tempco * 1e6:.1f} ppm/C")
     charge_run = f"a charge run at {len(CHARGE_OFFSETS)} offsets" if with_charge else "no charge run"

@@ -61,7 +61,10 @@ def temperature_file(cor, temp):
     folder = cor.folder / "temperature" / f"{temp:g}".replace("-", "minus")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "temperature.spice"
-    path.write_text(f".temp {temp:g}\n")
+    # Written once: runs side by side read it, and a rewrite could hand one of them an empty file
+    text = f".temp {temp:g}\n"
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
     return path
 
 
