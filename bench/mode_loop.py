@@ -1,4 +1,6 @@
+import json
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -27,18 +29,24 @@ ICP_BITS = 6
 # Counts, never seconds: 220 reference cycles cover five time constants of the slowest closed-loop pole at ss.
 SETTLE_CYCLES = 220
 LAST_CYCLES = 50
-CORE_CYCLES = 10
 PRESET_TOLERANCE = 2e-3
 PRESET_STEPS = 4
-START_CYCLES = 3
-CORE_START_CYCLES = 1.6
-CPEN_LEAD = 40e-12
-# Nodes left out of the operating point handed from one run to the next: those that sources and bridges drive,
-# on which KLU refuses a .nodeset, and those that the deck presets.
-CORE_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|rst_n)$|^xcore\.(vctrl|xlf\.vc1|xcp\.(vbp|vdump|vrep))$")
-# The settling run starts with uic, where a capacitor's charge comes from its nodes' .ic and an unlisted node
-# counts as 0 V, so every node of the operating point is listed, supplies too.
-SETTLE_SKIPPED = re.compile(r"^(vctrl|xlf\.vc1)$")
+MAX_STEP = "100p"
+# The first feedback edge of both runs and of the wave are the same crossing.
+ALIGN_TOLERANCE = 1e-13
+
+# FRONT END START
+# One REF and one FB edge START_EDGE into the front end's run reset the PFD, and the bias and pump must then be
+# still, within STILL_VOLTAGE over the last STILL_SHARE of the run, before it gives the settling run its hints.
+# The PFD's keeper nodes drift by a few mV for longer, which does not matter.
+START_EDGE = 0.2e-9
+START_TIME = 4e-9
+STILL_SHARE = 0.2
+STILL_VOLTAGE = 1e-3
+STILL_NODES = re.compile(r"^(xbias|xcp)\.|^(ibias|vctrl)$")
+# Nodes left out of the hints that the front end's run gives the settling run: those that sources
+# and bridges drive, on which KLU refuses a .nodeset, and the filter, which the settling run presets.
+HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1)$")
 RESET_TIME = 0.2e-9
 # Phase errors within this window have no required pump sign.
 DEAD_ZONE = 2e-12
@@ -58,12 +66,18 @@ def bits(code, count):
     return {index: (code >> index) & 1 for index in range(count)}
 
 
-def lock_band(cor, target):
+def lock_band(cor, target, points=mode_ring.LOCK_POINTS):
     """Band, tuning curve, preset VCTRL and gain at lock, from short open-loop runs of the ring."""
     low, high = spicerun.window(cor.vdd)
-    band = mode_ring.band_search(cor, target)
-    controls = np.linspace(low, high, mode_ring.LOCK_POINTS)
-    curve = np.array(mode_ring.tune(cor, band, controls, "lock_band"))
+    searched = {}
+    band = mode_ring.band_search(cor, target, searched)
+
+    # CURVE
+    # The search has measured the band at mid window already.
+    controls = np.linspace(low, high, points)
+    middle = points // 2
+    curve = mode_ring.tune(cor, band, np.delete(controls, middle), "lock_band")
+    curve = np.array(curve[:middle] + [searched[band]] + curve[middle:])
     vctrl, gain = mode_ring.crossing_gain(controls, curve, target)
 
     # PRESET
@@ -118,197 +132,233 @@ def edges(table, column, vdd, after=0.0):
     return found[found > after]
 
 
-# SETTLING RUN
-def settle(cor, vctrl, code, fit, period, name="settle"):
-    """Behavioural ring and divider with the transistor PFD, pump and filter; returns the lock figures and run."""
-    # The divider's ratio register adds one count of latency, which the replay keeps.
-    launched = modulator.ratio_sequence(fits(cor), NINT, FRACTION, SETTLE_CYCLES + 10)
-    ratios = np.concatenate([launched[:1], launched])
-    states = sequence_states(cor, ratios)
-    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "100p"}
+# START
+def front_state(cor, vctrl, code, name):
+    """Node voltages of the front end at rest with the filter preset: an operating point, then one aligned edge."""
+    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "cpen": 1, "ref_delay": START_EDGE,
+              "tstop": START_TIME, "max_step": "100p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
-
-    # OPERATING POINT
-    point = params | {"cpen": 1, "ref_delay": 1.0, "tstop": 2e-12}
-    run = spicerun.simulate(cor, "loop_settle_op", f"{name}_op", point, stop=point["tstop"])
-    initial = fits(cor) / name / "initial.spice"
-    initial.parent.mkdir(parents=True, exist_ok=True)
-    initial.write_text(f".ic v(vctrl)={vctrl:.6g} v(xlf.vc1)={vctrl:.6g}\n"
-                       + operating_point(run.log, ".ic", SETTLE_SKIPPED))
-
-    # START
-    # A short run with the pump off gives the first feedback edges; the reference then starts one VCO period late.
-    start = params | {"cpen": 0, "ref_delay": 1.0, "tstop": (START_CYCLES + 1.5) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", f"{name}_start", start, extra=[fit, states, initial], stop=start["tstop"])
-    first = edges(run.table(), 2, cor.vdd, RESET_TIME)
-    if first.size < 1:
-        raise BenchError("the behavioural divider gave no feedback edge in the start run")
-
-    main = params | {"cpen": 1, "ref_delay": f"{first[0] + period:.6g}", "tstop": (SETTLE_CYCLES + 1.2) / REFERENCE}
-    run = spicerun.simulate(cor, "loop_settle", name, main, extra=[fit, states, initial], stop=main["tstop"])
-    table = run.table()
-    ref, fb = edges(table, 1, cor.vdd, RESET_TIME), edges(table, 2, cor.vdd, RESET_TIME)
-    if ref.size < SETTLE_CYCLES or fb.size < SETTLE_CYCLES:
-        raise BenchError(f"{ref.size} reference and {fb.size} feedback edges in the settling run, {SETTLE_CYCLES} wanted")
-
-    # LOCK FIGURES
-    # The first feedback edge ends the count held in reset and launches ratios[1], so the count that follows
-    # edge k is ratios[k + 1].
-    # The modulator moves each feedback edge by whole VCO periods; that offset is known from the counts and
-    # is taken out of the phase error, which leaves the loop's own error.
-    counts = ratios[1:fb.size]
-    quantization = loopmeasure.quantization_phase(counts, RATIO)
-    raw = loopmeasure.lock_phase(ref, fb, LAST_CYCLES)
-    phase = loopmeasure.lock_phase(ref, fb, LAST_CYCLES, quantization, period)
-    error = loopmeasure.lock_frequency(fb[-LAST_CYCLES - 1:], counts[-LAST_CYCLES:], RATIO * REFERENCE)
-    return phase, raw, error, run
+    run = spicerun.simulate(cor, "loop_front_op", f"{name}_op", params)
+    names, table = read_state(run.folder / "state.txt")
+    if table[-1, 0] < START_TIME * (1 - 1e-6):
+        raise BenchError(f"{name}: the front end's run stopped at {table[-1, 0]:.4g} s of {START_TIME:.4g} s")
+    return still_state(names, table, HINTS_SKIPPED, STILL_NODES) | {"vctrl": vctrl, "xlf.vc1": vctrl}
 
 
-# TRANSISTOR CYCLES
-def operating_point(log, card, skip):
-    """One card (.nodeset or .ic) for each node of the initial solution that a run printed, but those skipped."""
+def cards(state, card):
+    return "".join(f"{card} v({name})={value:.6g}\n" for name, value in state.items())
+
+
+def read_state(path):
+    """Vector names and rows of a wrdata file written with 'all'."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    header = path.read_text().split("\n", 1)[0].split()
+    return header, spicerun.read_table(path)
+
+
+def still_state(names, table, skip, still):
+    """Voltage of each node at the last row of a run, which must be at rest by then.
+
+    Branch currents and internal nodes (names with '#') are left out, and so are the nodes that skip matches.
+    Nodes that still matches must have moved less than STILL_VOLTAGE over the last STILL_SHARE of the run.
+    """
+    if len(names) != table.shape[1] or names[0] != "time":
+        raise BenchError(f"{len(names)} names against {table.shape[1]} columns in the run's state")
+    time = table[:, 0]
+    before = np.searchsorted(time, time[-1] * (1 - STILL_SHARE))
+    if before >= time.size - 1:
+        raise BenchError("the run's state has no rows in its last part")
+    state = {}
+    for column, name in enumerate(names[1:], 1):
+        if name == "time" or "#" in name or skip.search(name):
+            continue
+        drift = abs(table[-1, column] - table[before, column])
+        if still.search(name) and drift > STILL_VOLTAGE:
+            raise BenchError(f"{name} still moves by {drift * 1e3:.2f} mV at the end of the run")
+        state[name] = float(table[-1, column])
+    if len(state) < 10:
+        raise BenchError(f"only {len(state)} nodes in the run's state")
+    return state
+
+
+def log_state(log, skip):
+    """Voltage of each node of the initial solution that a run printed, but those skipped."""
     lines = log.split("\n")
     try:
         first = next(index for index, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]) + 2
     except StopIteration:
         raise BenchError("the operating-point run printed no initial solution") from None
-    cards = []
+    state = {}
     for line in lines[first:]:
         words = line.split()
         if len(words) != 2 or "#" in words[0]:
             break
         if not skip.search(words[0]):
-            cards.append(f"{card} v({words[0]})={float(words[1]):.6g}")
-    if len(cards) < 10:
-        raise BenchError(f"only {len(cards)} nodes in the initial solution")
-    return "\n".join(cards) + "\n"
+            state[words[0]] = float(words[1])
+    if len(state) < 10:
+        raise BenchError(f"only {len(state)} nodes in the initial solution")
+    return state
 
 
-def core(cor, band, vctrl, code, period, cycles, name="core"):
-    """The whole core on transistors, started in lock with the reference one VCO period late.
+# SETTLING RUN
+def settle(cor, vctrl, code, fit, name="settle"):
+    """Behavioural ring and divider with the transistor PFD, pump and filter.
 
-    Returns the counts, signs and cost of the given number of reference cycles, and the lock figures of their
-    last LAST_CYCLES when there are enough of them.
+    Returns the run and its record: edges, ratios and the phase error of every reference cycle.
     """
-    harness = modulator.compile_harness(fits(cor), "mash_cosim", NINT, FRACTION)
-    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": "2p"}
+    # The divider's ratio register adds one count of latency, which the replay keeps.
+    launched = modulator.ratio_sequence(fits(cor), NINT, FRACTION, SETTLE_CYCLES + 10)
+    ratios = np.concatenate([launched[:1], launched])
+    states = sequence_states(cor, ratios)
+    initial = fits(cor) / name / "initial.spice"
+    initial.parent.mkdir(parents=True, exist_ok=True)
+    initial.write_text(cards(front_state(cor, vctrl, code, name), ".ic"))
+
+    # ALIGNMENT
+    # The first run stops at the first feedback edge; the second starts the reference one VCO period after it
+    # and runs SETTLE_CYCLES + 1.5 reference periods from that edge, which holds SETTLE_CYCLES + 1 pairs.
+    period = 1 / (RATIO * REFERENCE)
+    params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": MAX_STEP,
+              "cpen": 1, "settle_time": f"{(SETTLE_CYCLES + 1.5) / REFERENCE:.9g}",
+              "tstop": f"{(SETTLE_CYCLES + 4) / REFERENCE:.9g}"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
-    params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
+    files = [fit, states, initial]
+    run = spicerun.simulate(cor, "loop_settle", f"{name}_align", params | {"ref_delay": 1.0, "align_only": 1}, extra=files)
+    aligned = run.value("aligned")
 
-    # OPERATING POINT
-    hints = fits(cor) / name / "nodeset.spice"
-    hints.parent.mkdir(parents=True, exist_ok=True)
-    hints.write_text("")
-    point = params | {"cpen_time": 1.0, "ref_delay": 1.0, "tstop": 2e-12}
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints], stop=point["tstop"])
-    hints.write_text(operating_point(run.log, ".nodeset", CORE_SKIPPED))
-    cpu = run.cpu_seconds
+    # SETTLING
+    run = spicerun.simulate(cor, "loop_settle", name, params | {"ref_delay": f"{aligned + period:.12g}", "align_only": 0},
+                            extra=files)
+    if abs(run.value("aligned") - aligned) > ALIGN_TOLERANCE:
+        raise BenchError(f"{name}: the first feedback edge moved from {aligned:.6g} s to {run.value('aligned'):.6g} s")
+    end, table = run.value("settle_end"), run.table()
+    if table[-1, 0] < end * (1 - 1e-9):
+        raise BenchError(f"{name}: the run stopped at {table[-1, 0]:.4g} s of {end:.4g} s")
+    record = settling_record(table, cor.vdd, ratios, aligned, period)
+    record |= {"vpreset": vctrl, "icp_code": code}
+    return run, record
 
-    # START
-    # The divider's first count starts from its power-up state, so the reference is aligned to the second
-    # DIVCLK edge of a short run with the pump off.
-    start = params | {"cpen_time": 1.0, "ref_delay": 1.0, "tstop": CORE_START_CYCLES / REFERENCE}
-    run = spicerun.simulate(cor, "loop_core", f"{name}_start", start, extra=[harness, hints], stop=start["tstop"])
-    cpu, simulated = cpu + run.cpu_seconds, start["tstop"]
-    first = edges(run.table(), 2, cor.vdd, RESET_TIME)
-    if first.size < 2:
-        raise BenchError(f"{first.size} DIVCLK edges in the start run of the core: the ring or divider did not start")
 
-    stop = first[1] + (cycles + 0.6) / REFERENCE
-    main = params | {"cpen_time": f"{first[1] - CPEN_LEAD:.6g}", "ref_delay": f"{first[1] + period:.6g}",
-                     "tstop": f"{stop:.6g}"}
-    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints], stop=stop)
-    cpu, simulated = cpu + run.cpu_seconds, simulated + stop
-    table = run.table()
-    ref = edges(table, 1, cor.vdd, RESET_TIME)
-    divclk, fin = edges(table, 2, cor.vdd, RESET_TIME), edges(table, 3, cor.vdd, RESET_TIME)
-    ratios = modulator.read_ratios(run.folder / "ratio.txt")
+def settling_record(table, vdd, ratios, aligned, period):
+    """Edges, counts and phase errors of a settling run.
 
-    # COUNTS
-    # The divider loads P and EXT on DIVCLK, so the count that follows an edge uses the ratio launched at the
-    # edge before it.
-    counted = divclk[divclk >= first[1] - period / 2][:cycles + 1]
-    if counted.size < cycles + 1:
-        raise BenchError(f"only {counted.size - 1} whole DIVCLK cycles on transistors, {cycles} wanted")
-    found = loopmeasure.counts(fin, counted)
-    logged = np.searchsorted(ratios.time, counted[:-1] - period / 2)
-    if logged[0] < 1 or logged[-1] >= ratios.time.size:
-        raise BenchError("the ratio file does not cover the DIVCLK edges of the counted cycles")
-    result = {"count_errors": loopmeasure.count_errors(found, ratios.ratio[logged - 1]), "counted_cycles": found.size}
+    The first feedback edge ends the count held in reset and launches ratios[1], so the count that follows edge k
+    is ratios[k + 1]. The modulator moves each feedback edge by whole VCO periods; that offset is known from the
+    counts and is taken out of the phase error, which leaves the loop's own error.
+    """
+    ref, fb = edges(table, 1, vdd, RESET_TIME), edges(table, 2, vdd, RESET_TIME)
+    if fb.size < 1 or abs(fb[0] - aligned) > ALIGN_TOLERANCE:
+        raise BenchError("the first feedback edge of the wave is not the one the run aligned the reference to")
+    if ref.size < SETTLE_CYCLES + 1:
+        raise BenchError(f"{ref.size} reference edges in the settling run, {SETTLE_CYCLES + 1} wanted")
+    ref_paired, fb_paired = loopmeasure.pair_edges(ref[:SETTLE_CYCLES + 1], fb)
+    if ref_paired.size != SETTLE_CYCLES + 1 or not np.array_equal(fb_paired, fb[:SETTLE_CYCLES + 1]):
+        raise BenchError(f"the first {SETTLE_CYCLES + 1} reference edges do not pair with the first feedback edges")
+    ref, fb = ref_paired, fb_paired
+    counts = ratios[1:fb.size]
+    quantization = loopmeasure.quantization_phase(counts, RATIO)
+    raw = fb - ref
+    error = fb - quantization * period - ref
+    return {"ref": ref, "fb": fb, "counts": counts, "raw_error": raw, "phase_error": error,
+            "quantization": quantization}
 
-    # SIGNS
-    # Charge into the filter over each reference cycle, from the two capacitor voltages.
+
+def lock_figures(record):
+    """Signed phase (s), raw phase at the PFD (s) and frequency error over the last LAST_CYCLES cycles."""
+    phase = float(np.mean(record["phase_error"][-LAST_CYCLES:]))
+    raw = float(np.mean(record["raw_error"][-LAST_CYCLES:]))
+    error = loopmeasure.lock_frequency(record["fb"][-LAST_CYCLES - 1:], record["counts"][-LAST_CYCLES:],
+                                       RATIO * REFERENCE)
+    return phase, raw, error
+
+
+# RECORD FOR THE MODEL
+# The model's comparison reads the settling run back from settle.json in its run folder.
+RECORD = "settle.json"
+
+
+def write_record(folder, cor, record, band, controls, curve, unit):
+    """The settling run's inputs and phase-error response as plain lists, in SI units."""
     loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
-    c1, c2 = loop_filter.c1, loop_filter.c2
-    ref_cycles, errors = loopmeasure.phase_errors(ref, counted)
-    charge = []
-    for begin in ref_cycles:
-        before = np.searchsorted(table[:, 0], begin - CHARGE_BEFORE)
-        after = np.searchsorted(table[:, 0], begin + 0.5 / REFERENCE)
-        charge.append(c2 * (table[after, 4] - table[before, 4]) + c1 * (table[after, 5] - table[before, 5]))
-    result |= {"sign_errors": loopmeasure.sign_errors(errors, charge, DEAD_ZONE), "signed_cycles": errors.size}
+    data = {"corner": cor.name, "vdd": cor.vdd, "temp": cor.temp, "fref": REFERENCE, "nint": NINT,
+            "fraction": FRACTION, "modulus": modulator.MODULUS, "ratio": RATIO, "band": band,
+            "icp_code": record["icp_code"], "icp_unit": unit, "vpreset": record["vpreset"],
+            "f_preset": float(np.interp(record["vpreset"], controls, curve)),
+            "phase_step": 1 / (RATIO * REFERENCE), "r1": loop_filter.r1, "c1": loop_filter.c1, "c2": loop_filter.c2,
+            "curve_vctrl": list(map(float, controls)), "curve_hz": list(map(float, curve)),
+            "counts": list(map(int, record["counts"])), "ref_edges": list(map(float, record["ref"])),
+            "fb_edges": list(map(float, record["fb"])), "phase_error": list(map(float, record["phase_error"])),
+            "quantization": list(map(float, record["quantization"]))}
+    path = Path(folder) / RECORD
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
 
-    # LOCK FIGURES
-    if cycles > LAST_CYCLES:
-        quantization = loopmeasure.quantization_phase(found, RATIO)
-        result["lock_phase_ps"] = loopmeasure.lock_phase(ref, counted, LAST_CYCLES, quantization, period) * 1e12
-        result["lock_freq_ppm"] = loopmeasure.lock_frequency(counted[-LAST_CYCLES - 1:], found[-LAST_CYCLES:],
-                                                             RATIO * REFERENCE) * 1e6
-    result |= {"cpu_s": cpu, "cpu_s_per_ns": cpu / (simulated * 1e9)}
-    return result
+
+def read_record(folder):
+    """The settling run's record: a dict of floats, ints and numpy arrays, checked for what the model needs."""
+    path = Path(folder) / RECORD
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    arrays = ("curve_vctrl", "curve_hz", "counts", "ref_edges", "fb_edges", "phase_error", "quantization")
+    scalars = ("fref", "ratio", "band", "icp_code", "icp_unit", "vpreset", "f_preset", "phase_step", "r1", "c1", "c2")
+    missing = [key for key in arrays + scalars if key not in data]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    for key in arrays:
+        data[key] = np.asarray(data[key], float)
+        if data[key].size < 2 or not np.all(np.isfinite(data[key])):
+            raise BenchError(f"{path}: {key} is empty or not finite")
+    data["counts"] = data["counts"].astype(int)
+    if data["phase_error"].size != data["ref_edges"].size or data["counts"].size + 1 != data["fb_edges"].size:
+        raise BenchError(f"{path}: edges, counts and phase errors do not match")
+    return data
 
 
 # MODES
-def prepare(cor):
+def prepare(cor, points=mode_ring.LOCK_POINTS):
+    """Lock band, curve, preset and pump code at this corner, printed as they are found."""
     target = RATIO * REFERENCE
-    band, controls, curve, vctrl, gain = lock_band(cor, target)
+    band, controls, curve, vctrl, gain = lock_band(cor, target, points)
     code, unit = pump_code(cor, gain)
     figure("band", band)
     figure("kvco_ghz_per_v", gain / 1e9)
     figure("vctrl_preset_v", vctrl)
     figure("icp_unit_ua", unit * 1e6)
     figure("icp_code", code)
-    return band, controls, curve, vctrl, code
+    return band, controls, curve, vctrl, code, unit
 
 
 def run():
     cor = spicerun.corner()
-    period = 1 / (RATIO * REFERENCE)
-    band, controls, curve, vctrl, code = prepare(cor)
+    band, controls, curve, vctrl, code, unit = prepare(cor)
 
     # SETTLING RUN
-    phase, raw, error, _ = settle(cor, vctrl, code, vco_fit(cor, controls, curve), period)
+    run, record = settle(cor, vctrl, code, vco_fit(cor, controls, curve))
+    write_record(run.folder, cor, record, band, controls, curve, unit)
+    phase, raw, error = lock_figures(record)
     figure("lock_phase_raw_ps", raw * 1e12)
     figure("lock_phase_signed_ps", phase * 1e12)
     figure("lock_phase_ps", abs(phase) * 1e12)
     figure("lock_freq_signed_ppm", error * 1e6)
     figure("lock_freq_ppm", abs(error) * 1e6)
-
-    # TRANSISTOR CYCLES
-    result = core(cor, band, vctrl, code, period, CORE_CYCLES)
-    for name in ("count_errors", "counted_cycles", "sign_errors", "signed_cycles"):
-        figure(name, result[name])
-    figure("core_cpu_s_per_ns", result["cpu_s_per_ns"])
-
-
-def run_full():
-    """Every reference cycle of the settling run on transistors: the make target loop-full-tt."""
-    cor = spicerun.corner()
-    period = 1 / (RATIO * REFERENCE)
-    band, _, _, vctrl, code = prepare(cor)
-    result = core(cor, band, vctrl, code, period, SETTLE_CYCLES, "full")
-    for name, value in result.items():
-        figure(f"full_{name}", value)
+    figure("settle_cpu_s", run.cpu_seconds)
 
 
 def run_preset():
     """The settling run with VCTRL preset off lock by -10, -5, +5 and +10 mV: the make target loop-preset-ss."""
     cor = spicerun.corner()
-    period = 1 / (RATIO * REFERENCE)
-    band, controls, curve, vctrl, code = prepare(cor)
+    band, controls, curve, vctrl, code, unit = prepare(cor)
     fit = vco_fit(cor, controls, curve)
     for offset in (-10e-3, -5e-3, 5e-3, 10e-3):
         tag = f"{offset * 1e3:+.0f}mv".replace("+", "plus").replace("-", "minus")
-        phase, _, error, _ = settle(cor, vctrl + offset, code, fit, period, tag)
+        run, record = settle(cor, vctrl + offset, code, fit, tag)
+        write_record(run.folder, cor, record, band, controls, curve, unit)
+        phase, _, error = lock_figures(record)
         figure(f"lock_phase_ps_{tag}", abs(phase) * 1e12)
         figure(f"lock_freq_ppm_{tag}", abs(error) * 1e6)

@@ -1,5 +1,7 @@
+import json
 import re
 
+import numpy as np
 import pytest
 
 import mode_loop
@@ -28,19 +30,148 @@ n.xcp.nnd2#t                                 0
 vsupply#branch                    -1.23456e-05
 """
 
-
-def test_operating_point_gives_one_card_a_node():
-    cards = mode_loop.operating_point(LOG, ".ic", re.compile(r"^(vctrl|xlf\.vc1)$")).split("\n")
-    assert ".ic v(vdd)=0.7" in cards and ".ic v(xcp.vbp)=0.434599" in cards
-    assert not any("vctrl" in card or "vc1" in card or "#" in card for card in cards)
-    assert len([card for card in cards if card]) == 12
+# OPERATING POINT
 
 
-def test_operating_point_skips_driven_nodes_for_nodeset():
-    cards = mode_loop.operating_point(LOG.replace("xcp.vbp", "xcore.xcp.vbp"), ".nodeset", mode_loop.CORE_SKIPPED)
-    assert "v(vdd)" not in cards and "v(ref_ideal)" not in cards and "xcore.xcp.vbp" not in cards
+def test_log_state_gives_each_node_but_those_skipped():
+    state = mode_loop.log_state(LOG, mode_loop.HINTS_SKIPPED)
+    assert state["xcp.vbp"] == pytest.approx(0.434599) and state["up"] == pytest.approx(0.699991)
+    assert not any(name in state for name in ("vdd", "ref_ideal", "vctrl", "xlf.vc1"))
+    assert not any("#" in name for name in state) and len(state) == 10
 
 
 def test_a_log_with_no_solution_fails():
     with pytest.raises(BenchError):
-        mode_loop.operating_point("Circuit: x\nno analysis\n", ".ic", mode_loop.SETTLE_SKIPPED)
+        mode_loop.log_state("Circuit: x\nno analysis\n", mode_loop.HINTS_SKIPPED)
+
+
+def test_cards_name_each_node():
+    assert mode_loop.cards({"xcp.vbp": 0.4346, "up": 0.0}, ".ic") == ".ic v(xcp.vbp)=0.4346\n.ic v(up)=0\n"
+
+
+# FRONT END AT REST
+
+
+def rest_table(pump_drift=0.0, keeper_drift=0.0):
+    time = np.linspace(0, 4e-9, 41)
+    names = ["time", "vdd", "xcp.vbp", "xpfd.dmk_p", "vsupply#branch"] + [f"xcp.n{index}" for index in range(10)]
+    table = np.column_stack([time, np.full_like(time, 0.7), 0.43 + pump_drift * time / 4e-9,
+                             0.73 - keeper_drift * time / 4e-9, np.full_like(time, -1e-5)]
+                            + [np.full_like(time, 0.1 * index) for index in range(10)])
+    return names, table
+
+
+def test_a_front_end_at_rest_gives_its_last_row():
+    names, table = rest_table(keeper_drift=20e-3)
+    state = mode_loop.still_state(names, table, mode_loop.HINTS_SKIPPED, mode_loop.STILL_NODES)
+    assert state["xcp.vbp"] == pytest.approx(0.43) and state["xpfd.dmk_p"] == pytest.approx(0.71)
+    assert "vdd" not in state and "vsupply#branch" not in state
+
+
+def test_a_pump_still_moving_fails():
+    names, table = rest_table(pump_drift=10e-3)
+    with pytest.raises(BenchError, match="xcp.vbp"):
+        mode_loop.still_state(names, table, mode_loop.HINTS_SKIPPED, mode_loop.STILL_NODES)
+
+
+def test_a_state_whose_names_do_not_match_fails():
+    names, table = rest_table()
+    with pytest.raises(BenchError):
+        mode_loop.still_state(names[:-1], table, mode_loop.HINTS_SKIPPED, mode_loop.STILL_NODES)
+
+
+# SETTLING RECORD
+
+PERIOD = 1 / (mode_loop.RATIO * mode_loop.REFERENCE)
+
+
+def settling_table(counts, loop_error, vdd=0.7):
+    """Square waves of REF and FB whose FB edges lie at the counts' quantization plus a loop error."""
+    first = 2e-9
+    fb = first + np.concatenate([[0.0], np.cumsum(counts)]) * PERIOD
+    ref = first + PERIOD + np.arange(fb.size + 1) / mode_loop.REFERENCE
+    # an ideal divider by the mean ratio puts FB at ref - PERIOD, which the loop shifts by loop_error
+    quantization = fb - (first + np.arange(fb.size) * mode_loop.RATIO * PERIOD)
+    fb = ref[:fb.size] + quantization - quantization.mean() + loop_error
+    time = np.sort(np.concatenate([np.arange(0, ref[-1] + 1e-9, 50e-12), ref - 1e-12, ref + 1e-12, fb - 1e-12, fb + 1e-12]))
+    wave = lambda edges: vdd * (((time[:, None] >= edges) & (time[:, None] < edges + 1e-9)).any(axis=1))
+    table = np.column_stack([time, wave(ref), wave(fb), np.full_like(time, 0.35), np.full_like(time, 0.35),
+                             np.zeros_like(time), np.zeros_like(time)])
+    return table, fb[0]
+
+
+def ratios(count):
+    pattern = np.array([16, 15, 17, 16, 15, 16, 17, 15])
+    return np.resize(pattern, count)
+
+
+@pytest.fixture
+def short_run(monkeypatch):
+    monkeypatch.setattr(mode_loop, "SETTLE_CYCLES", 30)
+    monkeypatch.setattr(mode_loop, "LAST_CYCLES", 10)
+
+
+@pytest.mark.parametrize("loop_error", [12e-12, -7e-12])
+def test_the_record_takes_the_quantization_out(short_run, loop_error):
+    sequence = ratios(40)
+    table, aligned = settling_table(sequence[1:31], loop_error)
+    record = mode_loop.settling_record(table, 0.7, sequence, aligned, PERIOD)
+    assert record["ref"].size == 31 and record["counts"].size == 30
+    phase, raw, _ = mode_loop.lock_figures(record)
+    assert phase == pytest.approx(loop_error, abs=0.05e-12)
+    assert abs(raw - loop_error) > 1e-12
+
+
+def test_a_record_aligned_to_another_edge_fails(short_run):
+    sequence = ratios(40)
+    table, aligned = settling_table(sequence[1:31], 0.0)
+    with pytest.raises(BenchError):
+        mode_loop.settling_record(table, 0.7, sequence, aligned + PERIOD, PERIOD)
+
+
+def test_a_short_record_fails(short_run):
+    sequence = ratios(40)
+    table, aligned = settling_table(sequence[1:20], 0.0)
+    with pytest.raises(BenchError):
+        mode_loop.settling_record(table, 0.7, sequence, aligned, PERIOD)
+
+
+# RECORD FOR THE MODEL
+
+
+def record():
+    sequence = ratios(40)
+    table, aligned = settling_table(sequence[1:31], 5e-12)
+    data = mode_loop.settling_record(table, 0.7, sequence, aligned, PERIOD)
+    return data | {"vpreset": 0.35, "icp_code": 14}
+
+
+class Corner:
+    name, vdd, temp, rscale, cscale = "tt", 0.7, 25.0, 1.0, 1.0
+
+
+def test_the_record_reads_back(short_run, tmp_path):
+    controls, curve = np.linspace(0.15, 0.55, 5), np.linspace(3.2e9, 4.8e9, 5)
+    mode_loop.write_record(tmp_path, Corner, record(), 20, controls, curve, 1.0e-6)
+    data = mode_loop.read_record(tmp_path)
+    assert data["band"] == 20 and data["icp_code"] == 14 and data["counts"].dtype.kind == "i"
+    assert data["phase_error"] == pytest.approx(np.full(31, 5e-12), abs=0.05e-12)
+    assert data["f_preset"] == pytest.approx(4.0e9) and data["phase_step"] == pytest.approx(PERIOD)
+
+
+def test_a_missing_or_garbled_record_fails(short_run, tmp_path):
+    with pytest.raises(BenchError):
+        mode_loop.read_record(tmp_path)
+    (tmp_path / mode_loop.RECORD).write_text("{\"fref\": 250e6, ")
+    with pytest.raises(BenchError):
+        mode_loop.read_record(tmp_path)
+
+
+def test_a_record_lacking_a_field_fails(short_run, tmp_path):
+    controls, curve = np.linspace(0.15, 0.55, 5), np.linspace(3.2e9, 4.8e9, 5)
+    path = mode_loop.write_record(tmp_path, Corner, record(), 20, controls, curve, 1.0e-6)
+    data = json.loads(path.read_text())
+    del data["counts"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="counts"):
+        mode_loop.read_record(tmp_path)

@@ -10,7 +10,11 @@
 vsupply vdd 0 {vdd}
 
 * REFERENCE
-vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+* The run sets ref_start once it has seen the DIVCLK edge that the reference is aligned to; until then it lies
+* a second away. The time step stays under max_step, which resolves the 20 ps edges.
+vref_start ref_start 0 1
+bref ref_ideal 0 v = {vdd} * (time > v(ref_start)) * min(1, max(0, min(time - v(ref_start) - floor((time - v(ref_start)) * {fref}) / {fref},
++ {0.5/fref + 20p} - (time - v(ref_start) - floor((time - v(ref_start)) * {fref}) / {fref})) / 20p))
 xref ref_ideal ref vdd 0 bench_driver
 
 * STATIC CODES
@@ -26,9 +30,10 @@ vicp2 icp2_ideal 0 {icp2*vdd}
 vicp3 icp3_ideal 0 {icp3*vdd}
 vicp4 icp4_ideal 0 {icp4*vdd}
 vicp5 icp5_ideal 0 {icp5*vdd}
-* The pump is enabled just before the DIVCLK edge that the reference is aligned to. The first DIVCLK edge comes
-* with no reference edge and leaves DN high until then, so an earlier enable would sink that whole time.
-vcpen cpen_ideal 0 pwl(0 0 {cpen_time} 0 {cpen_time + 10p} {vdd})
+* The pump is enabled at the DIVCLK edge that the reference is aligned to. The first DIVCLK edge comes with no
+* reference edge and leaves DN high until then, so an earlier enable would sink that whole time.
+vcpen_start cpen_start 0 1
+bcpen cpen_ideal 0 v = {vdd} * (time > v(cpen_start)) * min(1, max(0, (time - v(cpen_start)) / 10p))
 vlow low_ideal 0 0
 xband0 band0_ideal band0 vdd 0 bench_driver
 xband1 band1_ideal band1 vdd 0 bench_driver
@@ -78,16 +83,55 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 
 * OPERATING POINT
 * Newton alone finds no operating point of the whole core, and ngspice's transient fallback drops the .ic on the
-* filter. So a first run takes the fallback's solution, and nodeset.spice gives it back as hints to later runs,
-* whose operating point then holds the preset filter voltages.
+* filter. So a first run takes the fallback's solution, and initial.spice gives it back to the main run as
+* initial conditions on every node, with the front end's nodes from its own start at the preset. At -40 C the
+* fallback's gmin stepping needs more than the default 100 iterations (itl1).
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
-.nodeset v(xcore.xcp.vbp)={vdd - 0.27} v(xcore.xcp.vdump)={vpreset} v(xcore.xcp.vrep)={vpreset}
-.include nodeset.spice
+.include initial.spice
 * minbreak as in the settling run, for the bridges' breakpoints.
-.option method=trap klu minbreak=1e-15
+.option method=trap klu minbreak=1e-15 itl1=2000
+.csparam half_vdd={vdd/2}
+.csparam reset_end={reset_time + 10p}
+.csparam vco_period={vco_period}
+.csparam core_time={core_time}
+.csparam op_only={op_only}
 .tran 0.5p {tstop} 0 {max_step}
 .control
+if op_only = 1
+  run
+  quit
+end
+
+* ALIGNMENT
+* The divider's first count starts from its power-up state, so the run stops at the second rising DIVCLK edge
+* after reset, starts the reference one VCO period after it with the pump enabled, and runs the given time
+* from that edge.
+stop when time > $&reset_end
 run
+delete all
+stop when v(divclk) < $&half_vdd
+resume
+delete all
+stop when v(divclk) > $&half_vdd
+resume
+delete all
+stop when v(divclk) < $&half_vdd
+resume
+delete all
+stop when v(divclk) > $&half_vdd
+resume
+delete all
+let last = length(time) - 1
+let aligned = time[last] - (v(divclk)[last] - half_vdd) * (time[last] - time[last - 1]) / (v(divclk)[last] - v(divclk)[last - 1])
+let ref_begin = aligned + vco_period
+let cpen_begin = time[last]
+let core_end = aligned + core_time
+print aligned core_end
+alter vref_start dc = $&ref_begin
+alter vcpen_start dc = $&cpen_begin
+stop when time > $&core_end
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ref) v(divclk) v(xcore.divin) v(xcore.vctrl) v(xcore.xlf.vc1)

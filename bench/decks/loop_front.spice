@@ -1,6 +1,4 @@
-* Loop front end of the settling run: supply, reference, codes, PFD, bias, pump and filter
-
-vsupply vdd 0 {vdd}
+* Loop front end of the settling run: reference, codes, PFD, bias, pump and filter
 
 * REFERENCE
 vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})

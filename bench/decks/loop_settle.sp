@@ -6,6 +6,7 @@
 .include vco_fit.spice
 
 .include loop_front.spice
+vsupply vdd 0 {vdd}
 
 * BEHAVIOURAL RING AND DIVIDER
 * vco_fit.spice holds ring_hz(v), the ring's tuning curve measured at this corner. An oscillator at the ring's
@@ -14,29 +15,68 @@
 * sequence.txt replays the modulator's ratios from its RTL, one state for each edge after reset.
 vzero zero 0 0
 vreset reset 0 pwl(0 {vdd} {reset_time} {vdd} {reset_time + 10p} 0)
-ainput [zero reset] [zero_digital reset_digital] input_bridge
+ainput [zero reset ref_ideal] [zero_digital reset_digital ref_digital] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-asequence [zero_digital] fb_digital reset_digital [ratio4 ratio3 ratio2 ratio1 ratio0] sequence
+asequence [zero_digital] divided_digital reset_digital [ratio4 ratio3 ratio2 ratio1 ratio0] sequence
 .model sequence d_state(clk_delay=1p reset_delay=1p state_file="sequence.txt" reset_state=0)
 aratio [ratio4 ratio3 ratio2 ratio1 ratio0] [ratio4_a ratio3_a ratio2_a ratio1_a ratio0_a] ratio_bridge
 .model ratio_bridge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 bdivided divided 0 v = ring_hz(v(vctrl)) / 1e9 / max(4, 16*v(ratio4_a) + 8*v(ratio3_a) + 4*v(ratio2_a) + 2*v(ratio1_a) + v(ratio0_a))
-adivider divided fb_digital divider
-.model divider d_osc(cntl_array=[-1 0.1 1] freq_array=[1e8 1e8 1e9] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
+adivider divided divided_digital divider
+.model divider d_osc(cntl_array=[-1 0.1 1] freq_array=[1e8 1e8 1e9] duty_cycle=0.05 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
+
+* FEEDBACK EDGES
+* FB rises with the oscillator and falls with REF, so that the two falling edges, which the PFD ignores, share
+* their fine time steps. The oscillator's short pulse sets FB and has ended before REF falls while the loop is
+* within 1.8 ns of lock.
+aref_fall ref_digital ref_fall inverter
+.model inverter d_inverter(rise_delay=1p fall_delay=1p)
+afeedback zero_digital ref_fall divided_digital null fb_digital null feedback
+.model feedback d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 afb [fb_digital] [fb_bridge] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
-* initial.spice holds the operating point of the front end from loop_settle_op.sp, with the filter preset.
+* OPERATING POINT
+* initial.spice holds the front end's own operating point as hints, with the filter preset. At -40 C dynamic gmin
+* stepping needs more than the default 100 iterations (itl1).
 .include initial.spice
 * The kit's FinFET charges lie far below the default chgtol of 10 fC, and with it the step collapses once it
 * grows past a few ps. 0.1 fC keeps the step control stable. minbreak lets breakpoints of the bridges and the
-* behavioural ring lie close together.
-.option method=trap klu minbreak=1e-15 chgtol=1e-16
-* The operating point does not converge with d_osc in the circuit, so the run starts from the front end's own
-* operating point, taken without the behavioural blocks.
-.tran 5p {tstop} 0 {max_step} uic
+* behavioural ring lie close together. The pump's devices have internal nodes that go singular a few hundred ns
+* into the run and collapse the step; rshunt ties every node to ground through 1 TOhm (0.4 pA at VCTRL).
+* At -40 C trap collapses the step at the PFD's input edges, and gear does not.
+.option method=gear klu minbreak=1e-15 chgtol=1e-16 itl1=2000 rshunt=1e12
+.csparam half_vdd={vdd/2}
+.csparam reset_end={reset_time + 10p}
+.csparam settle_time={settle_time}
+.csparam align_only={align_only}
+.tran 5p {tstop} 0 {max_step}
 .control
+* XSPICE cuts trtol to 1 in any deck with A devices, which adds a third to the time steps; this restores the
+* default of 7.
+set xtrtol=7
+
+* ALIGNMENT
+* Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
+* second has its reference start one VCO period after that edge and runs the given time from it.
+stop when time > $&reset_end
 run
+delete all
+stop when v(fb) < $&half_vdd
+resume
+delete all
+stop when v(fb) > $&half_vdd
+resume
+delete all
+let last = length(time) - 1
+let aligned = time[last] - (v(fb)[last] - half_vdd) * (time[last] - time[last - 1]) / (v(fb)[last] - v(fb)[last - 1])
+let settle_end = aligned + settle_time
+print aligned settle_end
+if align_only = 0
+  stop when time > $&settle_end
+  resume
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ref) v(fb) v(vctrl) v(xlf.vc1) v(up) v(dn)
