@@ -261,8 +261,10 @@ def settling_record(table, vdd, ratios, aligned, period):
     quantization = loopmeasure.quantization_phase(counts, RATIO)
     raw = fb - ref
     error = fb - quantization * period - ref
+    # The same with the offset counted from the first edge, as the model counts it
+    from_first = fb - (quantization - quantization[0]) * period - ref
     return {"ref": ref, "fb": fb, "counts": counts, "raw_error": raw, "phase_error": error,
-            "quantization": quantization}
+            "phase_error_from_first": from_first, "quantization": quantization}
 
 
 def lock_figures(record):
@@ -275,7 +277,10 @@ def lock_figures(record):
 
 
 # RECORD FOR THE MODEL
-# The model's comparison reads the settling run back from settle.json in its run folder.
+# The model's comparison reads the settling run back from settle.json in its run folder: the preset, the ring's
+# curve and its frequency at the preset, the pump code and unit, the filter, the phase step of one VCO period,
+# the counts from the first FB edge on, and each cycle's FB minus REF edge with the quantization taken out,
+# about its mean (phase_error) and counted from the first edge (phase_error_from_first). Units are SI.
 RECORD = "settle.json"
 
 
@@ -290,6 +295,7 @@ def write_record(folder, cor, record, band, controls, curve, unit):
             "curve_vctrl": list(map(float, controls)), "curve_hz": list(map(float, curve)),
             "counts": list(map(int, record["counts"])), "ref_edges": list(map(float, record["ref"])),
             "fb_edges": list(map(float, record["fb"])), "phase_error": list(map(float, record["phase_error"])),
+            "phase_error_from_first": list(map(float, record["phase_error_from_first"])),
             "quantization": list(map(float, record["quantization"]))}
     path = Path(folder) / RECORD
     path.write_text(json.dumps(data, indent=1) + "\n")
@@ -305,7 +311,8 @@ def read_record(folder):
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise BenchError(f"{path} is garbled: {error}") from None
-    arrays = ("curve_vctrl", "curve_hz", "counts", "ref_edges", "fb_edges", "phase_error", "quantization")
+    arrays = ("curve_vctrl", "curve_hz", "counts", "ref_edges", "fb_edges", "phase_error", "phase_error_from_first",
+              "quantization")
     scalars = ("fref", "ratio", "band", "icp_code", "icp_unit", "vpreset", "f_preset", "phase_step", "r1", "c1", "c2")
     missing = [key for key in arrays + scalars if key not in data]
     if missing:

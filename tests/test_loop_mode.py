@@ -157,6 +157,8 @@ def test_the_record_reads_back(short_run, tmp_path):
     assert data["band"] == 20 and data["icp_code"] == 14 and data["counts"].dtype.kind == "i"
     assert data["phase_error"] == pytest.approx(np.full(31, 5e-12), abs=0.05e-12)
     assert data["f_preset"] == pytest.approx(4.0e9) and data["phase_step"] == pytest.approx(PERIOD)
+    quantization = np.concatenate([[0.0], np.cumsum(data["counts"] - mode_loop.RATIO)]) * PERIOD
+    assert data["phase_error_from_first"] == pytest.approx(data["fb_edges"] - quantization - data["ref_edges"])
 
 
 def test_a_missing_or_garbled_record_fails(short_run, tmp_path):
