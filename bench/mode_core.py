@@ -49,6 +49,8 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     figures of their last LAST_CYCLES when there are enough of them.
     """
     harness = modulator.compile_harness(fits(cor), "mash_cosim", NINT, FRACTION)
+    method = fits(cor) / "method.spice"
+    method.write_text(f".option method={'gear' if cor.temp < 0 else 'trap'}\n")
     period = 1 / (RATIO * REFERENCE)
     core_time = (cycles + CORE_TAIL) / REFERENCE
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": MAX_STEP,
@@ -61,7 +63,7 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     hints.parent.mkdir(parents=True, exist_ok=True)
     hints.write_text("")
     point = params | {"op_only": 1, "tstop": 2e-12}
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints])
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, method])
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
     cpu = run.cpu_seconds
 
@@ -74,7 +76,7 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     # MAIN RUN
     # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
-    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints])
+    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints, method])
     aligned, end = run.value("aligned"), run.value("core_end")
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:

@@ -130,3 +130,39 @@ Pump enabled before the reference
    The first DIVCLK edge comes before any reference edge and leaves DN high, so a pump enabled from the start
    would sink for a whole reference period. CPEN now rises 40 ps before the DIVCLK edge that the reference is
    aligned to.
+
+Operating point at −40 °C
+   At ff and −40 °C Newton's operating point of the front end ended in NaN on every node, from a cold guess and
+   from .nodeset hints taken at 25 °C alike; the pump alone was enough to do it. Dynamic gmin stepping reaches
+   the point once it may take more than the default 100 iterations, so the loop and core decks set ``itl1=2000``.
+
+Trap at −40 °C
+   At −40 °C trap collapsed the step at the first REF and FB edges, with the PFD and its drivers alone too,
+   whatever the step bound or ``chgtol``. Gear runs through them, and the settling run uses it at every corner.
+
+``uic`` and the devices' internal nodes
+   ``uic`` starts the OSDI devices' internal nodes at 0 V whatever the ``.ic`` on their terminals, so every
+   device jolts at the first step. At ff the jolt collapsed the step. The settling run now solves its operating
+   point with ``.ic`` on every node of the front end's own start, which keeps the internal nodes consistent.
+
+PFD left half way
+   The operating point leaves the PFD's latches at mid-rail with UP and DN both high. The first FB edge of the
+   settling run went into resolving them and was lost, so the reference met the next one a whole cycle late and
+   the loop slipped cycles. The front end's start run now gives REF and FB one edge together, which resets the
+   PFD, and the settling run starts from that state.
+
+Preset lost in the core
+   With ``.nodeset`` hints from a run whose VCTRL sat elsewhere, Newton still failed on the whole core, and the
+   transient fallback dropped the preset: the core ran at 0.237 V against 0.349 V, 15% slow at tt. The main run
+   now holds every node at its ``.ic`` (the front end's from its own start at the preset), and the bench fails
+   when VCTRL does not start at the preset.
+
+Reference altered at a stop
+   Changing the delay of the reference's pulse source at a ``stop`` collapsed the step before the new edge. The
+   core's reference is a B-source whose start is a DC level that the run sets with ``alter`` once it has seen
+   the DIVCLK edge it aligns to, so the start run is no longer simulated twice.
+
+Looser step control in the settling run
+   XSPICE cuts ``trtol`` to 1 in a deck with A devices, and ``set xtrtol`` gives it back. With 3 or 7 the
+   settling run took a quarter fewer steps, but at tt it collapsed the step at a feedback edge 262 or 290 ns
+   in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. It stays at 1.

@@ -88,8 +88,10 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 * fallback's gmin stepping needs more than the default 100 iterations (itl1).
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
 .include initial.spice
-* minbreak as in the settling run, for the bridges' breakpoints.
-.option method=trap klu minbreak=1e-15 itl1=2000
+* minbreak as in the settling run, for the bridges' breakpoints. method.spice sets gear below 0 C, where trap
+* collapses the step at the PFD's input edges, and trap elsewhere, which takes fewer steps.
+.include method.spice
+.option klu minbreak=1e-15 itl1=2000
 .csparam half_vdd={vdd/2}
 .csparam reset_end={reset_time + 10p}
 .csparam vco_period={vco_period}

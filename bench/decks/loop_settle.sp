@@ -52,9 +52,8 @@ afb [fb_digital] [fb_bridge] output_bridge
 .csparam align_only={align_only}
 .tran 5p {tstop} 0 {max_step}
 .control
-* XSPICE cuts trtol to 1 in any deck with A devices, which adds a third to the time steps; this restores the
-* default of 7.
-set xtrtol=7
+* XSPICE cuts trtol to 1 in any deck with A devices. A trtol of 3 or 7 saves a quarter of the steps but
+* collapsed the step at a feedback edge a few hundred ns into the run, so it stays at 1.
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
