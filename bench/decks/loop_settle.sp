@@ -42,8 +42,8 @@ afb [fb_digital] [fb_bridge] output_bridge
 .include initial.spice
 * The kit's FinFET charges lie far below the default chgtol of 10 fC, and with it the step collapses once it
 * grows past a few ps. 0.1 fC keeps the step control stable. minbreak lets breakpoints of the bridges and the
-* behavioural ring lie close together. The pump's devices have internal nodes that go singular a few hundred ns
-* into the run and collapse the step; rshunt ties every node to ground through 1 TOhm (0.4 pA at VCTRL).
+* behavioural ring lie close together. The pump's devices have internal nodes that ngspice finds singular now
+* and then; rshunt ties every node to ground through 1 TOhm (0.4 pA at VCTRL).
 * At -40 C trap collapses the step at the PFD's input edges, and gear does not.
 .option method=gear klu minbreak=1e-15 chgtol=1e-16 itl1=2000 rshunt=1e12
 .csparam half_vdd={vdd/2}
