@@ -85,4 +85,4 @@ LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
 
 plots:
 	@mkdir -p doc/plots
-	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png 0.7
+	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png

@@ -7,7 +7,6 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import loopmeasure  # noqa: E402
 import mode_loop  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -18,16 +17,13 @@ def sequence(path):
     return np.array([int("".join(word[0] for word in line[1:6]), 2) for line in lines[0::2]])
 
 
-def main(run_folder, output, vdd):
+def main(run_folder, output):
     run_folder = Path(run_folder)
     table = spicerun.read_table(run_folder / "wave.txt")
-    ratios = sequence(run_folder / "sequence.txt")
-    ref = mode_loop.edges(table, 1, vdd, mode_loop.RESET_TIME)
-    fb = mode_loop.edges(table, 2, vdd, mode_loop.RESET_TIME)
-    period = 1 / (mode_loop.RATIO * mode_loop.REFERENCE)
-    quantization = loopmeasure.quantization_phase(ratios[1:fb.size], mode_loop.RATIO)
-    ref_paired, raw = loopmeasure.phase_errors(ref, fb)
-    _, loop = loopmeasure.phase_errors(ref, fb - quantization * period)
+    record = mode_loop.read_record(run_folder)
+    ref_paired = record["ref_edges"]
+    raw = record["fb_edges"] - ref_paired
+    loop = record["phase_error"]
 
     # PLOT
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
@@ -47,6 +43,6 @@ def main(run_folder, output, vdd):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit(f"usage: {sys.argv[0]} RUN_FOLDER OUTPUT.png VDD")
-    main(sys.argv[1], sys.argv[2], float(sys.argv[3]))
+    if len(sys.argv) != 3:
+        sys.exit(f"usage: {sys.argv[0]} RUN_FOLDER OUTPUT.png")
+    main(sys.argv[1], sys.argv[2])
