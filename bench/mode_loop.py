@@ -358,11 +358,11 @@ def run():
 
 
 def run_preset():
-    """The settling run with VCTRL preset off lock by -10, -5, +5 and +10 mV: the make target loop-preset-ss."""
+    """The settling run with VCTRL preset off lock by +10, +5, -5 and -10 mV: the make target loop-preset-ss."""
     cor = spicerun.corner()
     band, controls, curve, vctrl, code, unit = prepare(cor)
     fit = vco_fit(cor, controls, curve)
-    for offset in (-10e-3, -5e-3, 5e-3, 10e-3):
+    for offset in (10e-3, 5e-3, -5e-3, -10e-3):
         tag = f"{offset * 1e3:+.0f}mv".replace("+", "plus").replace("-", "minus")
         run, record = settle(cor, vctrl + offset, code, fit, tag)
         write_record(run.folder, cor, record, band, controls, curve, unit)
