@@ -166,3 +166,10 @@ Looser step control in the settling run
    XSPICE cuts ``trtol`` to 1 in a deck with A devices, and ``set xtrtol`` gives it back. With 3 or 7 the
    settling run took a quarter fewer steps, but at tt it collapsed the step at a feedback edge 262 or 290 ns
    in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. It stays at 1.
+
+Core's ring slower than its bench
+   The first core run at tt read −6,861 ppm over its ten cycles, past the 0.5% of lock_core_frequency. Before
+   the pump acted, the core's ring ran at 3.9523 GHz where the ring bench gave 3.9686 GHz at the same band (20)
+   and VCTRL (0.3494 V). mamvo_core puts a ``cwire`` load on each of the eight phases, which the ring bench
+   leaves out; with them added the ring bench's deck gives 3.9437 GHz, 0.63% slow. The ring's bench and the
+   core must carry the same phase loads, so that the band search and the loop's fit see the core's own ring.
