@@ -148,6 +148,7 @@ def run():
     figure("freq_ppm", abs(result["freq_signed_ppm"]))
     figure("core_cpu_s", result["cpu_s"])
     figure("core_cpu_s_per_ns", result["cpu_s_per_ns"])
+    figure("cpu_s", spicerun.cpu_seconds())
 
 
 def run_full():

@@ -355,6 +355,7 @@ def run():
     figure("lock_freq_signed_ppm", error * 1e6)
     figure("lock_freq_ppm", abs(error) * 1e6)
     figure("settle_cpu_s", run.cpu_seconds)
+    figure("cpu_s", spicerun.cpu_seconds())
 
 
 def run_preset():

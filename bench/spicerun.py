@@ -154,6 +154,12 @@ def frequency(time, wave, level, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cpu_seconds():
+    """CPU time of every simulator and compiler run so far, the bench's own cost."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def figure(name, value, digits=6):
     """Print one figure as signoff reads it; a value that is not finite is a failed measure."""
     if value is None or not np.isfinite(value):
