@@ -7,8 +7,11 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-import mode_loop  # noqa: E402
 import spicerun  # noqa: E402
+
+# The model package sits beside bench/
+sys.path.insert(0, str(spicerun.ROOT))
+import mode_loop  # noqa: E402
 
 
 def sequence(path):
