@@ -173,3 +173,12 @@ Core's ring slower than its bench
    and VCTRL (0.3494 V). mamvo_core puts a ``cwire`` load on each of the eight phases, which the ring bench
    leaves out; with them added the ring bench's deck gives 3.9437 GHz, 0.63% slow. The ring's bench and the
    core must carry the same phase loads, so that the band search and the loop's fit see the core's own ring.
+
+Preset off lock at ss
+   With VCTRL preset 5 mV high the settling run at ss read 18.2 ps, against 0.80 ps at 5 mV low, and 10 mV high
+   now misses both lock rows (24.3 ps, 101 ppm). The signed figures of the settling runs show why: the loop's
+   own static error at ss is −9.4 ps (preset within 2 mV), and the frequency step that a preset error gives
+   leaves a tail of about −1.5 ps per mV of preset after 220 cycles, since it decays with a time constant of
+   about 190 ns (R1·C1 is 258 ns at ss). A high preset adds the tail to the static error, a low one cancels
+   it (−16.8 and −2.2 ps at ±5 mV). This comes from the settling runs, not from the model. The lock rows at
+   ss hold only while calibration leaves VCTRL within about 6 mV of lock, less than half a band step.
