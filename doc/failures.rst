@@ -180,5 +180,5 @@ Preset off lock at ss
    own static error at ss is −9.4 ps (preset within 2 mV), and the frequency step that a preset error gives
    leaves a tail of about −1.5 ps per mV of preset after 220 cycles, since it decays with a time constant of
    about 190 ns (R1·C1 is 258 ns at ss). A high preset adds the tail to the static error, a low one cancels
-   it (−16.8 and −2.2 ps at ±5 mV). This comes from the settling runs, not from the model. The lock rows at
+   it (−16.8 and −2.2 ps at ±5 mV, −24.3 and +4.7 ps at ±10 mV). This comes from the settling runs, not from the model. The lock rows at
    ss hold only while calibration leaves VCTRL within about 6 mV of lock, less than half a band step.
