@@ -37,22 +37,17 @@ ALIGN_TOLERANCE = 1e-13
 
 # FRONT END START
 # One REF and one FB edge START_EDGE into the front end's run reset the PFD, and the bias and pump must then be
-# still, within STILL_VOLTAGE over the last STILL_SHARE of the run, before it gives the settling run its hints.
+# still, within STILL_VOLTAGE over the last STILL_SHARE of the run, before it gives the settling run its state.
 # The PFD's keeper nodes drift by a few mV for longer, which does not matter.
 START_EDGE = 0.2e-9
 START_TIME = 4e-9
 STILL_SHARE = 0.2
 STILL_VOLTAGE = 1e-3
-STILL_NODES = re.compile(r"^(xbias|xcp)\.|^(ibias|vctrl)$")
-# Nodes left out of the hints that the front end's run gives the settling run: those that sources
-# and bridges drive, on which KLU refuses a .nodeset, and the filter, which the settling run presets.
+STILL_NODES = re.compile(r"^(xbias|xcp)\.|^ibias$")
+# Nodes left out of the initial conditions that the front end's run gives the settling run: those that sources
+# and bridges drive, on which KLU refuses them, and the filter, which the runs preset.
 HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1)$")
 RESET_TIME = 0.2e-9
-# Phase errors within this window have no required pump sign.
-DEAD_ZONE = 2e-12
-# The modulator moves DIVCLK up to about four VCO periods from the reference, so each cycle's charge is
-# taken from 1.5 ns before its reference edge to half a reference period after it.
-CHARGE_BEFORE = 1.5e-9
 
 
 def fits(cor):
