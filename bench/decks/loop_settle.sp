@@ -37,8 +37,8 @@ afb [fb_digital] [fb_bridge] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 * OPERATING POINT
-* initial.spice holds the front end's own operating point as hints, with the filter preset. At -40 C dynamic gmin
-* stepping needs more than the default 100 iterations (itl1).
+* initial.spice holds the front end's state at rest after its start run, with the filter preset, as initial
+* conditions on every node; they hold the PFD reset, where the operating point alone would leave it half way.
 .include initial.spice
 * The kit's FinFET charges lie far below the default chgtol of 10 fC, and with it the step collapses once it
 * grows past a few ps. 0.1 fC keeps the step control stable. minbreak lets breakpoints of the bridges and the
