@@ -63,7 +63,8 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     hints.parent.mkdir(parents=True, exist_ok=True)
     hints.write_text("")
     point = params | {"op_only": 1, "tstop": 2e-12}
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, method])
+    warm = mode_ring.temperature_file(cor, mode_loop.WARM)
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, method, warm])
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
     cpu = run.cpu_seconds
 
@@ -76,7 +77,8 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     # MAIN RUN
     # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
-    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints, method])
+    run = spicerun.simulate(cor, "loop_core", name, main,
+                            extra=[harness, hints, method, mode_ring.temperature_file(cor, cor.temp)])
     aligned, end = run.value("aligned"), run.value("core_end")
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:

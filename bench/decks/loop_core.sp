@@ -1,5 +1,6 @@
 * loop on transistors: the whole core with the modulator co-simulated on DIVCLK
 .include header.spice
+.include temperature.spice
 .include cells.spice
 .include drivers.spice
 .include mamvo_ring.spice
@@ -85,7 +86,8 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 * Newton alone finds no operating point of the whole core, and ngspice's transient fallback drops the .ic on the
 * filter. So a first run takes the fallback's solution, and initial.spice gives it back to the main run as
 * initial conditions on every node, with the front end's nodes from its own start at the preset. At -40 C the
-* fallback's gmin stepping needs more than the default 100 iterations (itl1).
+* fallback fails too, so the first run is taken at 25 C at every corner (temperature.spice), and the main run
+* settles from there at the corner's own temperature.
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
 .include initial.spice
 * minbreak as in the settling run, for the bridges' breakpoints. method.spice sets gear below 0 C, where trap
