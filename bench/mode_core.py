@@ -42,6 +42,16 @@ DEAD_ZONE = 2e-12
 CHARGE_BEFORE = 1.5e-9
 
 
+def method(cor, temp):
+    """method.spice for a run at this temperature: gear below 0 C, where trap collapses the step at the PFD's
+    edges, and trap elsewhere, which takes fewer steps and finds the whole core's first point."""
+    folder = fits(cor) / f"method_{temp:g}".replace("-", "minus")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "method.spice"
+    path.write_text(f".option method={'gear' if temp < 0 else 'trap'}\n")
+    return path
+
+
 def core(cor, band, vctrl, code, cycles, name="core"):
     """The whole core on transistors, started in lock with the reference one VCO period late.
 
@@ -49,8 +59,6 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     figures of their last LAST_CYCLES when there are enough of them.
     """
     harness = modulator.compile_harness(fits(cor), "mash_cosim", NINT, FRACTION)
-    method = fits(cor) / "method.spice"
-    method.write_text(f".option method={'gear' if cor.temp < 0 else 'trap'}\n")
     period = 1 / (RATIO * REFERENCE)
     core_time = (cycles + CORE_TAIL) / REFERENCE
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": MAX_STEP,
@@ -64,7 +72,7 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     hints.write_text("")
     point = params | {"op_only": 1, "tstop": 2e-12}
     warm = mode_ring.temperature_file(cor, mode_loop.WARM)
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, method, warm])
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, warm, method(cor, mode_loop.WARM)])
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
     cpu = run.cpu_seconds
 
@@ -78,7 +86,7 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
     run = spicerun.simulate(cor, "loop_core", name, main,
-                            extra=[harness, hints, method, mode_ring.temperature_file(cor, cor.temp)])
+                            extra=[harness, hints, mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)])
     aligned, end = run.value("aligned"), run.value("core_end")
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:
