@@ -44,7 +44,7 @@ CHARGE_BEFORE = 1.5e-9
 
 def method(cor, temp):
     """method.spice for a run at this temperature: gear below 0 C, where trap collapses the step at the PFD's
-    edges, and trap elsewhere, which takes fewer steps and finds the whole core's first point."""
+    edges, and trap elsewhere, which takes fewer steps."""
     folder = fits(cor) / f"method_{temp:g}".replace("-", "minus")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "method.spice"
@@ -71,8 +71,8 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     hints.parent.mkdir(parents=True, exist_ok=True)
     hints.write_text("")
     point = params | {"op_only": 1, "tstop": 2e-12}
-    warm = mode_ring.temperature_file(cor, mode_loop.WARM)
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints, warm, method(cor, mode_loop.WARM)])
+    heat = [mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)]
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints] + heat)
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
     cpu = run.cpu_seconds
 
@@ -85,8 +85,7 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     # MAIN RUN
     # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
-    run = spicerun.simulate(cor, "loop_core", name, main,
-                            extra=[harness, hints, mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)])
+    run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints] + heat)
     aligned, end = run.value("aligned"), run.value("core_end")
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:

@@ -48,8 +48,6 @@ STILL_NODES = re.compile(r"^(xbias|xcp)\.|^ibias$")
 # and bridges drive, on which KLU refuses them, and the filter, which the runs preset.
 HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1)$")
 RESET_TIME = 0.2e-9
-# Temperature of the core's first run, where ngspice finds an operating point at every process corner
-WARM = 25.0
 
 
 def fits(cor):

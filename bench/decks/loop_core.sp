@@ -85,9 +85,8 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 * OPERATING POINT
 * Newton alone finds no operating point of the whole core, and ngspice's transient fallback drops the .ic on the
 * filter. So a first run takes the fallback's solution, and initial.spice gives it back to the main run as
-* initial conditions on every node, with the front end's nodes from its own start at the preset. At -40 C the
-* fallback fails too, so the first run is taken at 25 C at every corner (temperature.spice), and the main run
-* settles from there at the corner's own temperature.
+* initial conditions on every node, with the front end's nodes from its own start at the preset. At ff the
+* fallback fails as well, at -40 C and at 25 C alike, so the core bench has no figure there.
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
 .include initial.spice
 * minbreak as in the settling run, for the bridges' breakpoints. method.spice sets gear below 0 C, where trap
