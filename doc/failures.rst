@@ -182,3 +182,9 @@ Preset off lock at ss
    about 190 ns (R1·C1 is 258 ns at ss). A high preset adds the tail to the static error, a low one cancels
    it (−16.8 and −2.2 ps at ±5 mV, −24.3 and +4.7 ps at ±10 mV). This comes from the settling runs, not from the model. The lock rows at
    ss hold only while calibration leaves VCTRL within about 6 mV of lock, less than half a band step.
+
+No operating point of the whole core at ff
+   At ff Newton, gmin stepping, source stepping and the transient fallback all fail on the whole core, at
+   −40 °C and at 25 °C, with trap and with gear, and with the front end held at its own state by ``.ic``. The
+   front end alone reaches its point (``itl1``), so what remains is the ring, the phase buffers and the
+   divider, whose own bench has no operating point at ff either. The core bench gives no figure at ff yet.
