@@ -23,8 +23,8 @@ MAX_STEP = "2p"
 ALIGN_TOLERANCE = 1e-13
 
 # OPERATING POINT
-# Nodes left out of the hints that the first run hands to the main run: those that sources and bridges drive,
-# on which KLU refuses a .nodeset, and those that the deck presets.
+# Nodes left out of the initial conditions that the first run hands to the main run: those that sources and
+# bridges drive, on which KLU refuses them, and the front end's, which come from its own start.
 CORE_SKIPPED = re.compile(r"(_ideal|_bridge|_start)$|^(vdd|rst_n)$|^xcore\.(vctrl|xlf\.vc1|xcp\.(vdump|vrep))$")
 # Nodes of the front end's start run that lie inside the core
 FRONT_NODES = re.compile(r"^(xpfd|xbias|xcp|xlf)\.|^(up|upb|dn|dnb|ibias)$")
