@@ -89,9 +89,9 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 * fallback fails as well, at -40 C and at 25 C alike, so the core bench has no figure there.
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
 .include initial.spice
-* minbreak as in the settling run, for the bridges' breakpoints, and itl1 as in the front end's run. method.spice
-* sets gear below 0 C, where trap
-* collapses the step at the PFD's input edges, and trap elsewhere, which takes fewer steps.
+* minbreak as in the settling run, for the bridges' breakpoints, and itl1 as in the front end's run.
+* method.spice sets gear below 0 C, where trap collapses the step at the PFD's input edges, and trap elsewhere,
+* which takes fewer steps.
 .include method.spice
 .option klu minbreak=1e-15 itl1=2000
 .csparam half_vdd={vdd/2}
