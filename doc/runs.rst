@@ -17,8 +17,8 @@ come from schematics.
      - PASS, 4.3·10^8 samples, output within −3 to +4, largest mean error 1.34 counts, 519 s CPU.
    * - ``loop-full-tt``
      - The settling run's 220 reference cycles with every block on transistors and the modulator in d_cosim.
-     - Not run to the end. The core bench's ten transistor cycles at tt took 13.7 CPU seconds per simulated ns
-       (644 s for 47 ns with its operating-point run), so 220 cycles would take about 3.4 CPU hours. That is
+     - Not run to the end. The core bench's ten transistor cycles at tt took 14.1 CPU seconds per simulated ns
+       (666 s for 47 ns with its operating-point run), so 220 cycles would take about 3.5 CPU hours. That is
        why the loop and core benches use the two-run form.
    * - ``loop-preset-ss``
      - The settling run at ss with VCTRL preset 10 and 5 mV above and below lock.

@@ -54,12 +54,12 @@ The lock rows above come from `signoff sim` runs of the loop and core benches on
 
 The loop bench measures the lock band and the pump at the corner and runs the settling run. That run has the PFD, bias, pump and filter on transistors, with the ring and divider behavioural: the ring's tuning curve measured at the corner drives an oscillator at the ring's frequency over the ratio, and the ratios are the modulator RTL's own sequence at N = 15.875 (Nint = 15, X = 917,505), with the divider's one count of latency. The ring's gain at lock is 5.8 GHz/V at tt, against the plan's 3 GHz/V, so the pump code comes out at 14 (about 14 µA). The front end starts from its own operating point at the preset, where one REF and one FB edge together reset the PFD. The run stops at the first FB edge, and a second run starts the reference one VCO period after it and goes on for 220 reference cycles; the figures come from the last 50. The phase figure leaves out the offset that the modulator's counts put on each divider edge, and the raw mean at the PFD is printed beside it. The run leaves settle.json beside its waves: the preset, curve, pump code, filter, counts and the phase error of every cycle, for the model's comparison.
 
-The core bench measures the lock band and pump again and runs ten reference cycles with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim. One run finds the second DIVCLK edge, starts the reference one VCO period after it with the pump enabled, and runs the ten cycles from there. It gives the count and sign rows and the core's mean frequency over the ten cycles. That frequency misses at tt and ss: at tt the core's ring runs 0.41% slow at the preset (0.87% at ss), because the ring bench leaves out the wire loads that `mamvo_core` puts on the eight phases, and the phase step of one VCO period moves the ten-cycle mean by another 0.34% (the settling run's own ten cycles read −3,376 ppm). The core run cost 13.7 CPU seconds per simulated ns at tt, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.4 hours; see the notes on long runs.
+The core bench measures the lock band and pump again and runs ten reference cycles with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim. One run finds the second DIVCLK edge, starts the reference one VCO period after it with the pump enabled, and runs the ten cycles from there. It gives the count and sign rows and the core's mean frequency over the ten cycles. That frequency misses at tt and ss: at tt the core's ring runs 0.41% slow at the preset (0.87% at ss), because the ring bench leaves out the wire loads that `mamvo_core` puts on the eight phases, and the phase step of one VCO period moves the ten-cycle mean by another 0.34% (the settling run's own ten cycles read −3,376 ppm). The core run cost 14.1 CPU seconds per simulated ns at tt, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.5 hours; see the notes on long runs.
 
 | Bench | tt | ss | ff | CPU budget a corner |
 |---|---|---|---|---|
-| loop (CPU minutes) | 11.4 | 9.1 in the settling run, the rest not timed | 12.9 | 6 |
-| core (CPU minutes) | 12.8 | 13.4 | 2.3 before its operating point failed | 12 |
+| loop (CPU minutes) | 11.4 | 11.3 | 12.9 | 6 |
+| core (CPU minutes) | 13.6 | 13.4 | 2.3 before its operating point failed | 12 |
 
 CI took 36 to 38 minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
 
