@@ -117,14 +117,23 @@ def sweep(cor, segments, name, temp=None):
     if not segments:
         raise BenchError(f"{name}: a run needs at least one segment")
     heat = temperature_file(cor, cor.temp if temp is None else temp)
+    steps, failure = STEPS_PER_PERIOD, "the ring ran slower than its windows"
     for _ in range(RETRIES):
         switches, windows = layout(segments)
         stop = float(f"{windows[-1][1]:.6g}")
         windows[-1] = (windows[-1][0], stop)
         params = {"tstop": f"{stop:.6g}", "tenable": f"{ENABLE:.6g}",
-                  "tstep": f"{min(segment.period for segment in segments) / STEPS_PER_PERIOD:.6g}"}
+                  "tstep": f"{min(segment.period for segment in segments) / steps:.6g}"}
         plan = schedule_file(cor, name, segments, switches)
-        run = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop)
+        try:
+            run = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop)
+        except BenchError as error:
+            # A run of slow bands alone has the coarsest step, and trap's step can collapse at an edge there
+            # (band 63 at the window's low end at tt). It is run again with twice the steps.
+            if "timestep too small" not in str(error).lower():
+                raise
+            steps, failure = 2 * steps, str(error)
+            continue
         print(f"{name}: {stop * 1e9:.3g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         table = run.table()
         try:
@@ -132,12 +141,14 @@ def sweep(cor, segments, name, temp=None):
                      for window in windows]
         except ShortWindow:
             segments = [replace(segment, period=2 * segment.period) for segment in segments]
+            failure = "the ring ran slower than its windows"
             continue
         if all(1 / frequency <= segment.period for (frequency, _), segment in zip(found, segments)):
             return found
         segments = [replace(segment, period=max(segment.period, MARGIN / frequency))
                     for (frequency, _), segment in zip(found, segments)]
-    raise BenchError(f"{name}: the ring ran slower than its windows after {RETRIES} runs")
+        failure = "the ring ran slower than its windows"
+    raise BenchError(f"{name}: {failure} after {RETRIES} runs")
 
 
 # PERIOD BOUNDS

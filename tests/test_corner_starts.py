@@ -5,12 +5,14 @@ import numpy as np
 import pytest
 
 import mode_div
+import mode_loop
 import mode_pfdcp
-import mode_ring
 import spicerun
 
-# Each bench's first simulation, at every corner of the limits file. At -40 C Newton's operating point of a deck
-# with latches can end in NaN on every node, and a bench that cannot start gives no figure at that corner.
+# The first simulation of each bench whose deck holds latches, at every corner of the limits file. At -40 C
+# Newton's operating point of such a deck can end in NaN on every node, and a bench that cannot start gives no
+# figure at that corner. The ring and core benches start in their own runs at every corner in sign-off; they cost
+# too much to start here again.
 LIMITS = spicerun.ROOT / "signoff" / "mamvo.limits.toml"
 CORNERS = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
 # An input near the ring's top at tt, so that the anchor run holds a few counts of the reset ratio
@@ -31,11 +33,6 @@ def test_corners_cover_both_temperature_ends():
     assert min(temperatures) == -40 and max(temperatures) == 125
 
 
-def test_ring_starts(corner):
-    slowest, fastest = mode_ring.start(corner)
-    assert 0 < slowest < fastest
-
-
 def test_divider_starts_and_counts(corner):
     period = 1 / DIVIDER_INPUT
     run = mode_div.simulate(corner, "anchor", DIVIDER_INPUT, mode_div.START + 3 * mode_div.ANCHOR_PERIODS * period, [])
@@ -50,3 +47,9 @@ def test_pump_starts(corner):
     low, high = spicerun.window(corner.vdd)
     table, offsets = mode_pfdcp.front_end(corner, (low + high) / 2, [0.0])
     assert np.all(np.isfinite(table)) and offsets == [0.0]
+
+
+def test_loop_front_end_starts(corner):
+    low, high = spicerun.window(corner.vdd)
+    state = mode_loop.front_state(corner, (low + high) / 2, 14, "front")
+    assert state and all(np.isfinite(value) for value in state.values())

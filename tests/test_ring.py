@@ -322,3 +322,43 @@ def test_the_predicted_path_holds_the_band_that_the_search_ends_on(monkeypatch):
 def test_a_prediction_from_one_band_fails():
     with pytest.raises(BenchError):
         mode_ring.search_candidates({0: 6e9}, 4e9)
+
+
+# STEP COLLAPSE
+
+class FakeRun:
+    def __init__(self, table):
+        self.cpu_seconds, self._table = 0.0, table
+
+    def table(self):
+        return self._table
+
+
+def test_a_collapsed_step_is_run_again_with_twice_the_steps(monkeypatch, tmp_path):
+    cor = type("Corner", (), {"folder": tmp_path, "vdd": VDD, "temp": 25.0})()
+    steps = []
+
+    def simulate(cor, deck, name, params, extra, stop):
+        steps.append(float(params["tstep"]))
+        if len(steps) == 1:
+            raise BenchError("ring: ngspice doAnalyses: TRAN:  Timestep too small; time = 1.98e-09")
+        return FakeRun(phases(4e9, stop))
+
+    monkeypatch.setattr(mode_ring.spicerun, "simulate", simulate)
+    (frequency, _), = mode_ring.sweep(cor, [mode_ring.Segment(0, 0.35, 1 / 3.9e9)], "collapse")
+    assert frequency == pytest.approx(4e9, rel=1e-3)
+    assert steps[1] == pytest.approx(steps[0] / 2)
+
+
+def test_other_simulation_failures_are_not_run_again(monkeypatch, tmp_path):
+    cor = type("Corner", (), {"folder": tmp_path, "vdd": VDD, "temp": 25.0})()
+    calls = []
+
+    def simulate(cor, deck, name, params, extra, stop):
+        calls.append(name)
+        raise BenchError("ring: ngspice no convergence in the operating point")
+
+    monkeypatch.setattr(mode_ring.spicerun, "simulate", simulate)
+    with pytest.raises(BenchError, match="no convergence"):
+        mode_ring.sweep(cor, [mode_ring.Segment(0, 0.35, 1 / 3.9e9)], "other")
+    assert len(calls) == 1

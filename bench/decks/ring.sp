@@ -67,10 +67,8 @@ cout3n out3n 0 15f
 .ic v(ph0p)=0 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0 v(ph2p)=0 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0
 * Gmin stepping leaves the held phases in an operating point from which the first time step fails at -40 C;
 * Newton and source stepping alone do not. At ff the step collapses where a bank bit turns off and its channel
-* floats, unless the truncation error is held tighter (trtol=1, about as fast here as the default). With the
-* default chgtol of 10 fC the step also collapsed at tt in band 63 at the window's low end: the kit's FinFET charges
-* lie far below it.
-.option method=trap gminsteps=0 trtol=1 chgtol=1e-16
+* floats, unless the truncation error is held tighter (trtol=1, about as fast here as the default).
+.option method=trap gminsteps=0 trtol=1
 .tran {tstep} {tstop}
 .control
 run
