@@ -28,7 +28,8 @@ Findings of the first review
        35 and 107 °C.
      - high
      - Search ends with a count on the neighbouring band; span at least 30% of f; drift at most 8%.
-     - ring mode prints each lock band's drift. Row ``ramp_window`` (model mode): the model ramps at 3.2, 4.0
+     - ``mamvo_bandcal`` ends with the neighbour count; logic bench case 2 checks it on both sides of a boundary.
+       ring mode prints each lock band's drift. Row ``ramp_window`` (model mode): the model ramps at 3.2, 4.0
        and 4.8 GHz from both ends of the range with the band frozen and prints the least VCTRL margin.
    * - R3
      - A 64-cycle lock window misses a 1.1% frequency error, so loss of lock is never flagged.
@@ -41,7 +42,9 @@ Findings of the first review
      - Calibration that cannot succeed hangs the sequencer.
      - medium
      - Error state with a status code on four conditions.
-     - ``mamvo_seq`` error codes 1 to 4. Logic bench cases: not built yet.
+     - ``mamvo_seq`` error codes 1 to 4. Logic bench cases 3 (target outside the cover), 4 (DIVCLK stopped) and
+       5 (ICP saturation), each with its status code in bounded cycles; the error state's outputs are checked for
+       unknown bits in Icarus.
    * - R5
      - Pump current sized by the approximate loop gain puts bandwidth and phase margin out at the passive corners.
      - medium
@@ -115,13 +118,112 @@ Cases from a second review
    * - S4
      - The range rows pass at the ends of the window where calibration, which forces mid VCTRL, ends in error.
      - medium
-     - Not decided yet.
-     - Open; listed in ``signoff/pending``.
+     - The cover is taken at the 0.50 VDD tap and the overlap over each band's 0.41 to 0.59 VDD extent (T1).
+     - ring mode at every corner (``ring.fmin_ghz``, ``ring.fmax_ghz``, ``ring.overlap_min_pct``).
    * - S5
      - The bandwidth trim counts before the forced VCTRL has settled through the ladder and R1.
      - medium
      - The ladder's largest source resistance is 1.5 kΩ·rscale, and FORCE ties C1's node straight to the tap as
        well as VCTRL; the sequencer must still wait after each FSEL change.
      - Every count waits 160 REF cycles (10.6 time constants at rscale and cscale 1.2) before its window opens.
-       The loop model settles the forced VCTRL and C1 through 1.5 kΩ·rscale; the logic bench's own cases are not
-       built yet.
+       The loop model settles the forced VCTRL and C1 through 1.5 kΩ·rscale, and every logic bench case that
+       calibrates runs through that settling.
+
+Findings of the review of the first loop
+----------------------------------------
+
+The first loop was reviewed with its measured figures. The first six rows are failures of the first cut that
+its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At −40 °C Newton's operating point ended in NaN in every deck with latches, at any process, so pfdcp, div
+       and loop had no figure at ff.
+     - high
+     - div ramps its supply from 0 V with ``uic``; pfdcp starts with ``uic`` from the bias nodes of its own DC
+       sweep; the loop's front end reaches its point with more Newton iterations (``itl1``) and hands it on as
+       ``.ic``; the core starts as its bench describes.
+     - Every bench at ff in CI, and ``tests/test_corner_starts.py``, which starts the divider, the pump and the
+       loop's front end at every corner and fails when one cannot start.
+   * - L2
+     - The ring missed the cover at ff (slowest band 3.50 GHz at the window's low end) and drifted 13.2% over
+       165 °C there.
+     - high
+     - Gate-capacitor bank, whose capacitance follows the drive over the corners, and a starving bias referenced
+       to a diode of the same type in each stage.
+     - ring mode at every corner: cover, overlap, steps, span, ``ring.drift_pct``.
+   * - L3
+     - At ss the ring bench gave no figure: its 1.2 ns window held three periods of the slowest band.
+     - medium
+     - Windows and settling counted in periods of the slowest band in each run, bounded from the start run.
+     - ring mode at ss.
+   * - L4
+     - The divider dropped one count at 6.26 GHz at ss.
+     - high
+     - The register that loads P and EXT had under 4 ps of setup at ss; its clock and DIVCLK's buffer were
+       balanced and its master latch made faster.
+     - row ``divider_counts`` at every corner.
+   * - L5
+     - CI took 153 CPU minutes with half the benches unbuilt; a 2-core machine would need 77 minutes for that
+       alone.
+     - high
+     - Ten transistor cycles in a bench of their own (core), run once; windows in periods; pump bits in one DC
+       run; ring segments in one transient; model fits from a few multi-segment runs.
+     - ``.ci/run`` prints its CPU minutes; the notes on runs keep the CPU of each bench and corner.
+   * - L6
+     - The core's ring ran 0.41% slow at tt against its bench, because the core put wire loads on the eight
+       phases that the ring bench left out.
+     - medium
+     - The phase wire loads belong to ``mamvo_ring``, so every bench sees the core's ring.
+     - row ``lock_core_frequency`` (core mode).
+   * - T1
+     - A cover taken at the 0.41 and 0.59 taps lets 3.2 GHz lock at the 0.41 tap, with less room to the window's
+       end than the ramp needs.
+     - high
+     - Cover at the 0.50 tap, overlap over the 0.41 to 0.59 extents.
+     - ring mode at every corner; the model's ramp rows at 3.2 and 4.8 GHz.
+   * - T2
+     - The trim sees only the ring's gain; a pump unit of 1.15 µA at ss against the 0.79 µA of VDD/Rb puts
+       bandwidth past 6.25 MHz.
+     - high
+     - An off bit's sources are parked at the dump node with their gates off, so their leakage no longer reaches
+       VCTRL; the unit follows VDD/Rb.
+     - pfdcp mode prints ``pfdcp.unit_tracking_pct`` at every corner; rows ``bandwidth_low`` and
+       ``bandwidth_high`` in model mode.
+   * - T3
+     - The CPU budget could not hold with the faults' reruns.
+     - high
+     - As L5; faults aim at short benches.
+     - ``.ci/run``'s CPU minutes; the notes on runs.
+   * - T4
+     - An rms gap against an rms response magnifies a 0.1% ring-fit offset to 20 to 25%.
+     - medium
+     - The largest gap over the first 100 cycles as a share of the step, the model started at the settling
+       run's own frequency at the preset.
+     - row ``model_agreement`` (loop mode).
+   * - T5
+     - A core whose ring runs elsewhere than its bench passes every loop row.
+     - medium
+     - The core's mean DIVCLK frequency over its ten transistor cycles within 0.5% of N·fref.
+     - row ``lock_core_frequency`` (core mode).
+   * - T6
+     - The logic case for a target outside the cover used fixed targets that a correct controller covers.
+     - low
+     - Targets per corner from the model: 0.9 times the slowest band's 0.41-tap frequency and 1.1 times the
+       fastest band's 0.59-tap frequency.
+     - logic bench case 3.
+   * - T7
+     - A slow drift could not be flagged before a cycle slip with the detector as planned.
+     - low
+     - Pass when the flag rises no later than the first slip and no slip goes unflagged. Built by taking DIVCLK's
+       count on REF's falling edge, so that the flag rises at half a cycle of phase error.
+     - logic bench case 6.
+
