@@ -287,8 +287,11 @@ Core's ring slower than its bench
    The first core run at tt read −6,861 ppm over its ten cycles, past the 0.5% of lock_core_frequency. Before
    the pump acted, the core's ring ran at 3.9523 GHz where the ring bench gave 3.9686 GHz at the same band (20)
    and VCTRL (0.3494 V). mamvo_core puts a ``cwire`` load on each of the eight phases, which the ring bench
-   leaves out; with them added the ring bench's deck gives 3.9437 GHz, 0.63% slow. The ring's bench and the
-   core must carry the same phase loads, so that the band search and the loop's fit see the core's own ring.
+   leaves out; with them added the ring bench's deck gives 3.9437 GHz, 0.63% slow. The ring bench's deck now
+   carries the same phase loads, so that the band search and every fit see the core's own ring. Moving the
+   loads into ``mamvo_ring`` instead, together with a reference started without its phase step, left the
+   core's first run at tt with no operating point (the transient fallback's step collapsed), so the core keeps
+   the loads on its own nets.
 
 Preset off lock at ss
    With VCTRL preset 5 mV high the settling run at ss read 18.2 ps, against 0.80 ps at 5 mV low, and 10 mV high
@@ -304,6 +307,12 @@ No operating point of the whole core at ff
    −40 °C and at 25 °C, with trap and with gear, and with the front end held at its own state by ``.ic``. The
    front end alone reaches its point (``itl1``), so what remains is the ring, the phase buffers and the
    divider, whose own bench has no operating point at ff either. The core bench gives no figure at ff yet.
+   A start from a supply ramp with ``uic``, as the divider's bench has, passed the core's second DIVCLK edge at
+   ff once the bench drivers' ideal sources swung 10 mV inside the rails, the pump's internal nodes had
+   ``rshunt`` and the reference's B-source had an ``.ic`` on its start level. The same start left the
+   reference dead at ss (VCTRL fell from 0.332 to 0.217 V under DN alone), since KLU refuses an ``.ic`` on a
+   node that a source drives, and it ran at about 40 CPU seconds a simulated ns at ff against 14 at tt. It was
+   not kept.
 
 Model
 -----

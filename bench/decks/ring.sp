@@ -36,7 +36,16 @@ nstart_rise2 en start_bar vdd vdd pmos_lvt l=20n nfin=2
 xring vctrl band0 band1 band2 band3 band4 band5 en ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n vdd_ring 0 mamvo_ring
 
 * PHASE LOADS
-* One d2s on every phase as in the core, each driving an output buffer into 15 fF.
+* One d2s on every phase as in the core, each driving an output buffer into 15 fF, and the wire load that
+* mamvo_core puts on each phase net, so that the band search and every fit see the core's own ring.
+cw_ph0p ph0p 0 {cwire}
+cw_ph0n ph0n 0 {cwire}
+cw_ph1p ph1p 0 {cwire}
+cw_ph1n ph1n 0 {cwire}
+cw_ph2p ph2p 0 {cwire}
+cw_ph2n ph2n 0 {cwire}
+cw_ph3p ph3p 0 {cwire}
+cw_ph3n ph3n 0 {cwire}
 xd2s0p ph0p ph0n d2s0p vdd 0 mamvo_d2s
 xd2s0n ph0n ph0p d2s0n vdd 0 mamvo_d2s
 xd2s1p ph1p ph1n d2s1p vdd 0 mamvo_d2s
