@@ -72,6 +72,17 @@ def lock_frequency(fb_edges, counts, target):
     return float(np.sum(counts) / (fb_edges[-1] - fb_edges[0]) / target - 1.0)
 
 
+def agreement_pct(model, measured, step, cycles):
+    """Largest gap between two phase-error responses over their first cycles, as a share of the step, in %."""
+    model, measured = np.asarray(model, float), np.asarray(measured, float)
+    if model.size < cycles or measured.size < cycles:
+        raise BenchError(f"{model.size} model and {measured.size} measured cycles, {cycles} wanted")
+    gap = np.abs(model[:cycles] - measured[:cycles])
+    if not np.all(np.isfinite(gap)) or not np.isfinite(step) or step == 0:
+        raise BenchError("the responses or the step are not finite, or the step is zero")
+    return float(gap.max() / abs(step) * 100)
+
+
 def counts(fin_edges, divclk_edges):
     """Input cycles in each divider output period: the input edges after one divider edge, up to the next."""
     fin_edges, divclk_edges = np.asarray(fin_edges, float), np.asarray(divclk_edges, float)

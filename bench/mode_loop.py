@@ -1,5 +1,6 @@
 import json
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,9 @@ import mode_pfdcp
 import mode_ring
 import modulator
 import spicerun
-from model import loopfilter
+from model import loop as core, loopfilter
+from model.pump import PumpFit
+from model.ring import FitError
 from spicerun import BenchError, figure
 
 # FREQUENCY PLAN
@@ -48,6 +51,10 @@ STILL_NODES = re.compile(r"^(xbias|xcp)\.|^ibias$")
 # and bridges drive, on which KLU refuses them, and the filter, which the runs preset.
 HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1)$")
 RESET_TIME = 0.2e-9
+
+# MODEL COMPARISON
+# The row's window: the first 100 reference cycles after the phase step
+AGREE_CYCLES = 100
 
 
 def fits(cor):
@@ -322,6 +329,46 @@ def read_record(folder):
     return data
 
 
+# MODEL COMPARISON
+def describe(text):
+    # The run behind each figure goes to stderr, so that signoff reads no number from it.
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
+def pump_fit(cor):
+    """The pump's DC bit currents over the control window from the loop bench's own sweep, with no reset charge."""
+    (vctrl, up, down, _), _, _ = mode_pfdcp.pump_sweep(cor)
+    low, high = spicerun.window(cor.vdd)
+    inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
+    try:
+        return PumpFit(cor.vdd, vctrl[inside], up[:, inside], down[:, inside], [-1e-9, 1e-9], [0.0, 0.0], 0.0)
+    except FitError as error:
+        raise BenchError(f"pump fit: {error}") from None
+
+
+def model_response(record, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
+    """The model's step response from the settling run's preset, frequency at the preset, counts and step."""
+    try:
+        curve = core.TuningCurve(vdd, record["curve_vctrl"], record["curve_hz"])
+        return core.step_response(curve, record["vpreset"], pump, int(record["icp_code"]), loop_filter,
+                                  record["counts"], record["ratio"], record["phase_step"], cycles,
+                                  frequency=record["f_preset"], reference=record["fref"])
+    except ValueError as error:
+        raise BenchError(f"model: {error}") from None
+
+
+def agreement(folder, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
+    """Largest gap between the model's and the settling run's phase errors over the first cycles, in % of the step.
+
+    Both take the quantization out counted from the first edge. Returns the share, the model's response and the
+    record.
+    """
+    record = read_record(folder)
+    response = model_response(record, vdd, pump, loop_filter, cycles)
+    share = loopmeasure.agreement_pct(response.errors, record["phase_error_from_first"], record["phase_step"], cycles)
+    return share, response, record
+
+
 # MODES
 def prepare(cor, points=mode_ring.LOCK_POINTS):
     """Lock band, curve, preset and pump code at this corner, printed as they are found."""
@@ -349,6 +396,23 @@ def run():
     figure("lock_phase_ps", abs(phase) * 1e12)
     figure("lock_freq_signed_ppm", error * 1e6)
     figure("lock_freq_ppm", abs(error) * 1e6)
+
+    # MODEL COMPARISON
+    try:
+        loop_filter = loopfilter.read_filter().at(cor.rscale, cor.cscale)
+    except loopfilter.FilterError as error:
+        raise BenchError(str(error)) from None
+    pump = pump_fit(cor)
+    share, response, record = agreement(run.folder, cor.vdd, pump, loop_filter)
+    gap = np.abs(response.errors - record["phase_error_from_first"][:AGREE_CYCLES])
+    worst = int(np.argmax(gap))
+    describe(f"model from {run.folder.name}: band {band}, {controls.size} curve points, preset {vctrl:.4f} V at "
+             f"{record['f_preset'] / 1e9:.5f} GHz, code {code} at {pump.current(code, vctrl) * 1e6:.3g} uA (DC sweep, "
+             f"no reset charge), R1 {loop_filter.r1:.4g} ohm, C1 {loop_filter.c1:.4g} F, C2 {loop_filter.c2:.4g} F, "
+             f"step {record['phase_step'] * 1e12:.2f} ps")
+    describe(f"largest gap over {AGREE_CYCLES} cycles at cycle {worst}: model {response.errors[worst] * 1e12:.2f} ps, "
+             f"settling run {record['phase_error_from_first'][worst] * 1e12:.2f} ps")
+    figure("agree_pct", share)
     figure("settle_cpu_s", run.cpu_seconds)
     figure("cpu_s", spicerun.cpu_seconds())
 

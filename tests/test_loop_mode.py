@@ -1,10 +1,14 @@
 import json
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import mode_loop
+from model.loop import TuningCurve, step_response
+from model.loopfilter import LoopFilter
+from model.pump import PumpFit
 from spicerun import BenchError
 
 LOG = """Initial Transient Solution
@@ -177,3 +181,61 @@ def test_a_record_lacking_a_field_fails(short_run, tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(BenchError, match="counts"):
         mode_loop.read_record(tmp_path)
+
+
+# MODEL COMPARISON
+
+FILTER = LoopFilter(6.4e3, 28e-12, 1.2e-12)
+PUMP = PumpFit.plain(0.7, 20e-6, 20e-6)
+
+
+def model_record(folder, offset=0.0, cycles=110):
+    """A settle.json whose response is the model's own from the same inputs, moved by offset times the step."""
+    counts = ratios(cycles + 2)
+    data = {"fref": mode_loop.REFERENCE, "ratio": mode_loop.RATIO, "band": 20, "icp_code": 1, "icp_unit": 20e-6,
+            "vpreset": 0.35, "f_preset": 3.968e9, "phase_step": PERIOD, "r1": FILTER.r1, "c1": FILTER.c1,
+            "c2": FILTER.c2, "curve_vctrl": [0.1, 0.35, 0.6], "curve_hz": [3.3e9, 3.97e9, 4.6e9]}
+    curve = TuningCurve(0.7, data["curve_vctrl"], data["curve_hz"])
+    response = step_response(curve, 0.35, PUMP, 1, FILTER, counts, mode_loop.RATIO, PERIOD, cycles, frequency=3.968e9)
+    errors = (response.errors + offset * PERIOD).tolist()
+    # The settling run keeps one count fewer than its edges
+    data |= {"counts": counts[:cycles - 1].tolist(), "ref_edges": response.reference.tolist(),
+             "fb_edges": response.feedback.tolist(), "phase_error": errors, "phase_error_from_first": errors,
+             "quantization": errors}
+    path = Path(folder) / mode_loop.RECORD
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_the_model_agrees_with_its_own_response(tmp_path):
+    model_record(tmp_path)
+    share, response, record = mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
+    assert share == pytest.approx(0.0, abs=1e-6)
+    # The response moves: the comparison is not of two flat lines
+    assert response.errors[0] == pytest.approx(-PERIOD, rel=1e-6) and abs(response.errors[20]) < 0.1 * PERIOD
+
+
+def test_a_response_moved_by_a_share_of_the_step_reads_that_share(tmp_path):
+    model_record(tmp_path, offset=-0.12)
+    share, _, _ = mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
+    assert share == pytest.approx(12.0, rel=1e-4)
+
+
+def test_a_model_with_twice_the_pump_disagrees(tmp_path):
+    model_record(tmp_path)
+    share, _, _ = mode_loop.agreement(tmp_path, 0.7, PumpFit.plain(0.7, 40e-6, 40e-6), FILTER)
+    assert share > 20.0
+
+
+def test_a_record_shorter_than_the_window_fails(tmp_path):
+    model_record(tmp_path, cycles=90)
+    with pytest.raises(BenchError):
+        mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
+
+
+def test_a_missing_or_garbled_record_gives_no_agreement(tmp_path):
+    with pytest.raises(BenchError):
+        mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
+    (tmp_path / mode_loop.RECORD).write_text("{\"counts\": [16, 15, ")
+    with pytest.raises(BenchError):
+        mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)

@@ -126,3 +126,54 @@ def test_errors_inside_the_dead_zone_are_not_judged():
 def test_unequal_lengths_fail():
     with pytest.raises(BenchError):
         lm.sign_errors([1e-12], [], 2e-12)
+
+
+# MODEL AGREEMENT
+
+STEP = 15.7e-12
+
+
+def settling(cycles=120):
+    """A damped response to a phase step of -STEP."""
+    k = np.arange(cycles)
+    return -STEP * np.exp(-k / 25) * np.cos(k / 12)
+
+
+def test_identical_responses_agree_fully():
+    assert lm.agreement_pct(settling(), settling(), STEP, 100) == 0.0
+
+
+def test_an_offset_response_gives_its_share_of_the_step():
+    assert lm.agreement_pct(settling() + 0.07 * STEP, settling(), STEP, 100) == pytest.approx(7.0)
+    assert lm.agreement_pct(settling(), settling() - 0.07 * STEP, -STEP, 100) == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_gap_is_read_in_either_order(order):
+    model = settling()
+    model[[10, 60][::order]] += np.array([0.03, -0.12])[::order] * STEP
+    assert lm.agreement_pct(model, settling(), STEP, 100) == pytest.approx(12.0)
+    assert lm.agreement_pct(settling(), model, STEP, 100) == pytest.approx(12.0)
+
+
+def test_a_gap_after_the_window_is_left_out():
+    model = settling()
+    model[99] += 0.05 * STEP
+    model[100] += 0.5 * STEP
+    assert lm.agreement_pct(model, settling(), STEP, 100) == pytest.approx(5.0)
+
+
+def test_fewer_cycles_than_the_window_fail():
+    with pytest.raises(BenchError):
+        lm.agreement_pct(settling(99), settling(), STEP, 100)
+    with pytest.raises(BenchError):
+        lm.agreement_pct(settling(), settling(99), STEP, 100)
+
+
+def test_a_response_that_is_not_finite_or_a_zero_step_fails():
+    model = settling()
+    model[40] = np.nan
+    with pytest.raises(BenchError):
+        lm.agreement_pct(model, settling(), STEP, 100)
+    with pytest.raises(BenchError):
+        lm.agreement_pct(settling(), settling(), 0.0, 100)
