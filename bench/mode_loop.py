@@ -347,12 +347,19 @@ def pump_fit(cor):
 
 
 def model_response(record, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
-    """The model's step response from the settling run's preset, frequency at the preset, counts and step."""
+    """The model's step response from the settling run's preset, frequency at the preset, counts and step.
+
+    The step is the settling run's own first FB to REF gap at the PFD. It exceeds the VCO period that the bench
+    asks for by the reference driver's delay and half of its source's edge, 17 ps at ss.
+    """
+    step = -record["phase_error_from_first"][0]
+    if not 0 < step < 0.5 / record["fref"]:
+        raise BenchError(f"the settling run's first REF edge is {step * 1e12:.1f} ps after its FB edge")
     try:
         curve = core.TuningCurve(vdd, record["curve_vctrl"], record["curve_hz"])
         return core.step_response(curve, record["vpreset"], pump, int(record["icp_code"]), loop_filter,
-                                  record["counts"], record["ratio"], record["phase_step"], cycles,
-                                  frequency=record["f_preset"], reference=record["fref"])
+                                  record["counts"], record["ratio"], step, cycles, frequency=record["f_preset"],
+                                  reference=record["fref"])
     except ValueError as error:
         raise BenchError(f"model: {error}") from None
 
@@ -360,8 +367,8 @@ def model_response(record, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
 def agreement(folder, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
     """Largest gap between the model's and the settling run's phase errors over the first cycles, in % of the step.
 
-    Both take the quantization out counted from the first edge. Returns the share, the model's response and the
-    record.
+    Both take the quantization out counted from the first edge. The share is of one VCO period, the step that
+    the bench asks for. Returns the share, the model's response and the record.
     """
     record = read_record(folder)
     response = model_response(record, vdd, pump, loop_filter, cycles)
@@ -409,7 +416,7 @@ def run():
     describe(f"model from {run.folder.name}: band {band}, {controls.size} curve points, preset {vctrl:.4f} V at "
              f"{record['f_preset'] / 1e9:.5f} GHz, code {code} at {pump.current(code, vctrl) * 1e6:.3g} uA (DC sweep, "
              f"no reset charge), R1 {loop_filter.r1:.4g} ohm, C1 {loop_filter.c1:.4g} F, C2 {loop_filter.c2:.4g} F, "
-             f"step {record['phase_step'] * 1e12:.2f} ps")
+             f"step {-response.errors[0] * 1e12:.2f} ps at the PFD, shares of {record['phase_step'] * 1e12:.2f} ps")
     describe(f"largest gap over {AGREE_CYCLES} cycles at cycle {worst}: model {response.errors[worst] * 1e12:.2f} ps, "
              f"settling run {record['phase_error_from_first'][worst] * 1e12:.2f} ps")
     figure("agree_pct", share)

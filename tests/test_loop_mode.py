@@ -189,15 +189,18 @@ FILTER = LoopFilter(6.4e3, 28e-12, 1.2e-12)
 PUMP = PumpFit.plain(0.7, 20e-6, 20e-6)
 
 
-def model_record(folder, offset=0.0, cycles=110):
-    """A settle.json whose response is the model's own from the same inputs, moved by offset times the step."""
+def model_record(folder, offset=0.0, cycles=110, step=PERIOD):
+    """A settle.json whose response is the model's own after the given step, moved from the second cycle on by
+    offset times one VCO period."""
     counts = ratios(cycles + 2)
     data = {"fref": mode_loop.REFERENCE, "ratio": mode_loop.RATIO, "band": 20, "icp_code": 1, "icp_unit": 20e-6,
             "vpreset": 0.35, "f_preset": 3.968e9, "phase_step": PERIOD, "r1": FILTER.r1, "c1": FILTER.c1,
             "c2": FILTER.c2, "curve_vctrl": [0.1, 0.35, 0.6], "curve_hz": [3.3e9, 3.97e9, 4.6e9]}
     curve = TuningCurve(0.7, data["curve_vctrl"], data["curve_hz"])
-    response = step_response(curve, 0.35, PUMP, 1, FILTER, counts, mode_loop.RATIO, PERIOD, cycles, frequency=3.968e9)
-    errors = (response.errors + offset * PERIOD).tolist()
+    response = step_response(curve, 0.35, PUMP, 1, FILTER, counts, mode_loop.RATIO, step, cycles, frequency=3.968e9)
+    errors = response.errors.copy()
+    errors[1:] += offset * PERIOD
+    errors = errors.tolist()
     # The settling run keeps one count fewer than its edges
     data |= {"counts": counts[:cycles - 1].tolist(), "ref_edges": response.reference.tolist(),
              "fb_edges": response.feedback.tolist(), "phase_error": errors, "phase_error_from_first": errors,
@@ -215,8 +218,16 @@ def test_the_model_agrees_with_its_own_response(tmp_path):
     assert response.errors[0] == pytest.approx(-PERIOD, rel=1e-6) and abs(response.errors[20]) < 0.1 * PERIOD
 
 
-def test_a_response_moved_by_a_share_of_the_step_reads_that_share(tmp_path):
-    model_record(tmp_path, offset=-0.12)
+def test_the_model_starts_from_the_runs_own_step(tmp_path):
+    model_record(tmp_path, step=1.07 * PERIOD)
+    share, response, _ = mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
+    assert share == pytest.approx(0.0, abs=1e-6)
+    assert response.errors[0] == pytest.approx(-1.07 * PERIOD, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [PERIOD, 1.07 * PERIOD])
+def test_a_response_moved_by_a_share_of_the_period_reads_that_share(tmp_path, step):
+    model_record(tmp_path, offset=-0.12, step=step)
     share, _, _ = mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
     assert share == pytest.approx(12.0, rel=1e-4)
 
@@ -225,6 +236,12 @@ def test_a_model_with_twice_the_pump_disagrees(tmp_path):
     model_record(tmp_path)
     share, _, _ = mode_loop.agreement(tmp_path, 0.7, PumpFit.plain(0.7, 40e-6, 40e-6), FILTER)
     assert share > 20.0
+
+
+def test_a_run_whose_reference_leads_fails(tmp_path):
+    model_record(tmp_path, step=-0.5 * PERIOD)
+    with pytest.raises(BenchError):
+        mode_loop.agreement(tmp_path, 0.7, PUMP, FILTER)
 
 
 def test_a_record_shorter_than_the_window_fails(tmp_path):
