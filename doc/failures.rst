@@ -343,3 +343,11 @@ Weak peak reported under the detection bound
    At X = 1 the spur run reported a −51.5 dBc peak in its window at 8.24 ms while its floor elsewhere reached
    −44 dBc, so a spur up to −29 dBc in another bin could have gone unseen. The figure of a run is now never below its highest
    floor plus the threshold, whether or not a weaker peak was found.
+
+Model started from the asked step, not the run's own
+   The first comparison of the loop bench's settling run with the model read 6.77% at ss and 7.25% at tt
+   (``signoff sim``, schematic settling run against the model). At ss the largest gap lay at cycle 0, where the
+   model began 252 ps (one VCO period) before REF and the settling run 269 ps. The bench asks for one VCO period
+   at the reference source, but the PFD sees REF later by the driver's delay and half of the source's 20 ps
+   edge. The model now starts from the settling run's own first FB to REF gap, and the gap is still taken as a
+   share of one VCO period. The same records then read 2.49% at ss (cycle 28) and 3.72% at tt (cycle 6).

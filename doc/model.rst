@@ -129,3 +129,21 @@ the settling run's counts and the reference step. It returns FB minus REF of eac
 that the counts alone put on each DIVCLK edge taken out, counted from the first edge, for the row
 ``model_agreement``.
 
+The loop bench runs it after its settling run, from that bench's own runs at the corner and no other bench's
+output:
+
+- the ring is the tuning curve of the lock band that the bench measured for its behavioural ring, with the
+  preset's own points, scaled to pass through the frequency at the preset;
+- the pump holds the DC currents of each bit over the control window from the bench's pump sweep, with no reset
+  charge, at the trimmed code;
+- the filter is R1, C1 and C2 of the built netlist times the corner's rscale and cscale;
+- the counts and the preset are the settling run's, read back from its ``settle.json``, and the step is that
+  run's own first FB to REF gap at the PFD, one VCO period plus the reference driver's delay.
+
+The row is the largest gap over the first 100 reference cycles, as a share of the step,
+
+    agree_pct = 100 · max over k < 100 of |e_model[k] − e_settle[k]| / T_VCO,
+
+where T_VCO is the step that the bench asks for and both phase errors take out sum(counts[:k] − N) periods
+counted from the first edge. The bench describes the inputs and the cycle of the largest gap on stderr.
+
