@@ -351,3 +351,10 @@ Model started from the asked step, not the run's own
    at the reference source, but the PFD sees REF later by the driver's delay and half of the source's 20 ps
    edge. The model now starts from the settling run's own first FB to REF gap, and the gap is still taken as a
    share of one VCO period. The same records then read 2.49% at ss (cycle 28) and 3.72% at tt (cycle 6).
+
+Static phase error left out of the model
+   At ff the loop bench reads 7.79% (``signoff sim``, schematic settling run against the model), its largest gap
+   at cycle 85, against 3.72% at tt with its largest gap at cycle 6. From cycle 60 on the settling run lies 12 to
+   20 ps below the model, which is the run's own static phase error of −16.2 ps at ff. The model's pump holds the
+   DC currents alone, with no reset charge or dead zone, so its loop settles to zero. This is open. A charge run
+   at two offsets, as the model bench takes, would give the reset charge at the cost of one more short transient.
