@@ -350,7 +350,7 @@ Model started from the asked step, not the run's own
    model began 252 ps (one VCO period) before REF and the settling run 269 ps. The bench asks for one VCO period
    at the reference source, but the PFD sees REF later by the driver's delay and half of the source's 20 ps
    edge. The model now starts from the settling run's own first FB to REF gap, and the gap is still taken as a
-   share of one VCO period. The same records then read 2.49% at ss (cycle 28) and 3.72% at tt (cycle 6).
+   share of one VCO period. The loop bench then reads 2.49% at ss (cycle 28) and 3.72% at tt (cycle 6).
 
 Static phase error left out of the model
    At ff the loop bench reads 7.79% (``signoff sim``, schematic settling run against the model), its largest gap

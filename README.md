@@ -42,7 +42,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | lock_phase, lock_frequency (loop) | as above, every corner | as above | 9.42 ps, 23.3 ppm | 6.96 ps, 54.5 ppm | schematic, loop bench | met |
 | lock_count, lock_sign (core) | 0, every corner | as above | 0 of 10, 0 of 11 | no figure: no operating point of the whole core | schematic, core bench | open |
 | lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 6861 | 9434 | no figure | schematic, core bench | open |
-| model_agreement (loop.agree_pct) | ≤ 20% | 3.72 | 2.49 (from the first version's ss record) | 7.79 | loop bench settling run (schematic) against the model | met |
+| model_agreement (loop.agree_pct) | ≤ 20% | 3.72 | 2.49 | 7.79 | loop bench settling run (schematic) against the model | met |
 | wander_standard (ffwander.standard_tracks) | ≥ 1 | 31 | | | model, ffwander mode | met |
 | wander_modified (ffwander.modified_tracks) | 0 | 0 | | | model, ffwander mode | met |
 | logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 3, 8, 0 | | | model with stated rings, logic mode | open: loss of lock flagged after the first slip |
