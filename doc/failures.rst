@@ -314,6 +314,14 @@ No operating point of the whole core at ff
    node that a source drives, and it ran at about 40 CPU seconds a simulated ns at ff against 14 at tt. It was
    not kept.
 
+No operating point of the whole core at tt with the redesigned ring
+   With the gate-capacitor bank, whose off bits leave their channels floating, gmin stepping, source stepping
+   and the transient fallback all fail on the whole core at tt, though they reach it at ss. None of these
+   helped: ``gminsteps=0`` with ``trtol=1`` as in the ring's bench, ``rshunt`` of 1e12, 1e9 and 1e8 Ω, the
+   eight phases held at 0 V by ``.ic`` with and without gmin stepping, ``gminfactor=3``, and ``gminfactor=2``
+   with ``itl1=5000`` and no KLU. The core bench has no figure at tt until the core gets a start that holds at
+   every corner.
+
 Model
 -----
 

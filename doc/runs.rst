@@ -22,7 +22,7 @@ come from schematics.
        why the loop and core benches use the two-run form.
    * - ``loop-preset-ss``
      - The settling run at ss with VCTRL preset 10 and 5 mV above and below lock.
-     - Band 4, gain 5.54 GHz/V, preset 0.3272 V, pump code 13. With the preset 10 mV high, 5 mV high, 5 mV low
+     - Run with the first-cut ring and pump, before their redesign. Band 4, gain 5.54 GHz/V, preset 0.3272 V, pump code 13. With the preset 10 mV high, 5 mV high, 5 mV low
        and 10 mV low the settling run gave 24.3, 16.8, 2.23 and 4.71 ps and 101.2, 61.9, 15.2 and
        52.8 ppm. The 10 mV high case misses both lock rows (20 ps, 100 ppm); the others meet them.
        The signed phase errors are −24.3, −16.8, −2.23 and +4.71 ps against −9.42 ps with the preset
