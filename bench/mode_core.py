@@ -33,6 +33,11 @@ FRONT_NODES = re.compile(r"^(xpfd|xbias|xcp|xlf)\.|^(up|upb|dn|dnb|ibias)$")
 HINT = ".ic"
 # The main run's operating point must hold the preset: ngspice's transient fallback would drop it.
 PRESET_HELD = 1e-3
+# The first run's operating point is taken at 125 C, where source stepping reaches it with every process. At tt
+# and ff at their own temperatures gmin and source stepping and the transient fallback all fail on the whole core
+# with the gate-capacitor bank. Its solution only seeds the ring and divider of the main run, which runs at the
+# corner's temperature, and the front end's nodes come from its own start at the corner.
+OPERATING_POINT_TEMPERATURE = 125.0
 
 # SIGNS
 # Phase errors within this window have no required pump sign.
@@ -71,8 +76,9 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     hints.parent.mkdir(parents=True, exist_ok=True)
     hints.write_text("")
     point = params | {"op_only": 1, "tstop": 2e-12}
+    warm = [mode_ring.temperature_file(cor, OPERATING_POINT_TEMPERATURE), method(cor, OPERATING_POINT_TEMPERATURE)]
+    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints] + warm)
     heat = [mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)]
-    run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints] + heat)
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
     cpu = run.cpu_seconds
 

@@ -208,3 +208,7 @@ def main(modes):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # The bench's own CPU and its simulators', for the notes on runs
+        used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"bench CPU: {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s", file=sys.stderr)

@@ -150,7 +150,8 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
      - high
      - div ramps its supply from 0 V with ``uic``; pfdcp starts with ``uic`` from the bias nodes of its own DC
        sweep; the loop's front end reaches its point with more Newton iterations (``itl1``) and hands it on as
-       ``.ic``; the core starts as its bench describes.
+       ``.ic``; the core's first run takes its operating point at 125 °C, where source stepping reaches it, and
+       seeds the main run at the corner's temperature with it.
      - Every bench at ff in CI, and ``tests/test_corner_starts.py``, which starts the divider, the pump and the
        loop's front end at every corner and fails when one cannot start.
    * - L2
@@ -182,7 +183,8 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
      - The core's ring ran 0.41% slow at tt against its bench, because the core put wire loads on the eight
        phases that the ring bench left out.
      - medium
-     - The phase wire loads belong to ``mamvo_ring``, so every bench sees the core's ring.
+     - The ring bench's deck carries the same phase wire loads, so the band search and every fit see the core's
+       ring.
      - row ``lock_core_frequency`` (core mode).
    * - T1
      - A cover taken at the 0.41 and 0.59 taps lets 3.2 GHz lock at the 0.41 tap, with less room to the window's

@@ -319,8 +319,10 @@ No operating point of the whole core at tt with the redesigned ring
    and the transient fallback all fail on the whole core at tt, though they reach it at ss. None of these
    helped: ``gminsteps=0`` with ``trtol=1`` as in the ring's bench, ``rshunt`` of 1e12, 1e9 and 1e8 Ω, the
    eight phases held at 0 V by ``.ic`` with and without gmin stepping, ``gminfactor=3``, and ``gminfactor=2``
-   with ``itl1=5000`` and no KLU. The core bench has no figure at tt until the core gets a start that holds at
-   every corner.
+   with ``itl1=5000`` and no KLU. At 125 °C source stepping reaches the point with tt and with ff devices, so
+   the core's first run now takes it there, and its solution seeds the ring and divider of the main run at the
+   corner's temperature. At tt the core then counts and corrects right (129 ppm). At ff the main run's step
+   still collapses at −40 °C, at the reference's bench driver, so ff has no figure yet.
 
 Model
 -----

@@ -84,9 +84,9 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 
 * OPERATING POINT
 * Newton alone finds no operating point of the whole core, and ngspice's transient fallback drops the .ic on the
-* filter. So a first run takes the fallback's solution, and initial.spice gives it back to the main run as
-* initial conditions on every node, with the front end's nodes from its own start at the preset. At ff the
-* fallback fails as well, at -40 C and at 25 C alike, so the core bench has no figure there.
+* filter. So a first run at 125 C takes the solution that source stepping reaches there, and initial.spice gives
+* it back to the main run as initial conditions on every node, with the front end's nodes from its own start at
+* the preset and the corner's temperature.
 .ic v(xcore.vctrl)={vpreset} v(xcore.xlf.vc1)={vpreset}
 .include initial.spice
 * minbreak as in the settling run, for the bridges' breakpoints, and itl1 as in the front end's run.
