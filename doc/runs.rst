@@ -137,3 +137,70 @@ the divider (the ring's eight phases give an eighth of a VCO period), cancellati
 pump, or third-order shaping in the modified stage, and each of these changes the architecture. The standard
 MASH 1-1-1 in the same loop would give a floor peak of −55.7 dBc and a figure near −38 dBc, but it brings back
 the wandering spurs.
+
+CPU of the sign-off run
+-----------------------
+
+CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of the commit whose
+README gives its results, 8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own
+Python and its simulators are counted. The whole of ``.ci/run`` took 22 min 56 s of wall time and 106.5 CPU
+minutes, of which the benches took 103.1 and the build and tests the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Budget a corner
+     - Note
+   * - ring
+     - 3.5
+     - 2.4
+     - 4.3
+     - 4
+     - ff over by 0.3
+   * - div
+     - 1.9
+     - 1.6
+     - 2.9
+     - 2
+     - ff over by 0.9
+   * - pfdcp
+     - 1.1
+     - 1.1
+     - 1.4
+     - 3
+     -
+   * - model
+     - 2.8
+     - 2.3
+     - 3.1
+     - 5
+     -
+   * - loop
+     - 14.4
+     - 12.3
+     - 16.8
+     - 6
+     - over; only gear at ``trtol=1`` ran the settling run through every corner
+   * - core
+     - 14.4
+     - 12.7
+     - 3.7
+     - 12
+     - ff stops when its main run's step collapses
+   * - logic
+     - 0.3
+     -
+     -
+     - 10 with flow and ffwander
+     - no corner
+   * - ffwander
+     - 0.1
+     -
+     -
+     -
+     - no corner

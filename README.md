@@ -20,56 +20,56 @@ Mamvo is a spread-spectrum quadrature clock generator for a DRAM interface: a ty
 
 ## Results
 
-Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in CI (run `bash .ci/run` on a clean clone, SIGNOFF OPEN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the feedforward rows, which come from the model. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
+Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the CI run of this commit (`bash .ci/run` on a clean clone, SIGNOFF OPEN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
 
-| Row | Limit | tt | ss | ff | Source, run | State |
+| Row | Limit | tt | ss | ff | Source, bench | State |
 |---|---|---|---|---|---|---|
-| range_low (ring.fmin_ghz) | ≤ 3.2 GHz | 1.86 | no figure | 3.50 | schematic, ring mode | open |
-| range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 7.15 | no figure | 9.82 | schematic, ring mode | open |
-| band_overlap (ring.overlap_min_pct) | ≥ 20% | 90.3 | no figure | 91.1 | schematic, ring mode | open |
-| bandwidth_low, bandwidth_high, phase_margin | 3.75 to 6.25 MHz, ≥ 55° | 5.25, 5.42 MHz, 62.7° | 4.61, 5.60 MHz, 59.2° | no figure | model, model mode (`signoff sim` at each corner, not CI) | open |
-| random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise mode | not built |
-| spur, spur_stretch (model.spur_dbc) | ≤ −35 dBc (stretch −45) | −28.9 (no peak; quantization floor plus threshold) | −28.1 (the same) | no figure | model, model mode (`signoff sim`, not CI) | open |
-| ramp_loss_of_lock, ramp_span, ramp_window | 0, ≥ 165 °C, ≥ 0 mV | 0, 165 °C, 134.2 mV | no figure (4.8 GHz out of reach at −40 °C) | no figure | model, model mode (`signoff sim`, not CI) | open |
-| divider_counts (div.count_errors) | 0 | 0 at 8.57 GHz | 0 at 6.26 GHz | 0 at 11.76 GHz | schematic, div mode (signoff sim at each corner) | met |
-| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad mode | not built |
-| static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 1.46 | 3.14 | no figure | schematic, pfdcp mode | open |
-| power (power.total_mw) | ≤ 20 mW at tt | | | | power mode | not built |
-| lock_tt_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.01 | | | schematic, loop bench settling run | met |
-| lock_tt_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 44.1 | | | schematic, loop bench settling run | met |
-| lock_tt_count (core.count_errors) | 0 | 0 of 10 | | | schematic, core bench | met |
-| lock_tt_sign (core.sign_errors) | 0 | 0 of 11 | | | schematic, core bench | met |
-| lock_phase, lock_frequency (loop) | as above, every corner | as above | 9.42 ps, 23.3 ppm | 6.96 ps, 54.5 ppm | schematic, loop bench | met |
-| lock_count, lock_sign (core) | 0, every corner | as above | 0 of 10, 0 of 11 | no figure: no operating point of the whole core | schematic, core bench | open |
-| lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 6861 | 9434 | no figure | schematic, core bench | open |
-| model_agreement (loop.agree_pct) | ≤ 20% | 3.72 | 2.49 | 7.79 | loop bench settling run (schematic) against the model | met |
-| wander_standard (ffwander.standard_tracks) | ≥ 1 | 31 | | | model, ffwander mode | met |
-| wander_modified (ffwander.modified_tracks) | 0 | 0 | | | model, ffwander mode | met |
-| logic_bench, logic_cases, logic_reset | 0, ≥ 6, 0 | 3, 8, 0 | | | model with stated rings, logic mode | open: loss of lock flagged after the first slip |
-| flow_routing, flow slacks | 0, ≥ 0 ns | | | | flow mode | not built |
+| range_low (ring.fmin_ghz) | ≤ 3.2 GHz | 2.47 | 2.14 | 2.92 | schematic, ring | met |
+| range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 6.32 | 5.24 | 7.87 | schematic, ring | met |
+| band_overlap (ring.overlap_min_pct) | ≥ 20% | 84.7 | 84.6 | 83.3 | schematic, ring | met |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, bw_max_mhz) | 3.75 to 6.25 MHz | 4.94, 5.38 | 5.02, 5.08 | 5.44, 5.53 | model, model | met |
+| phase_margin (model.pm_min_deg) | ≥ 55° | 62.8 | 60.7 | 62.6 | model, model | met |
+| random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise | not built |
+| spur (model.spur_dbc) | ≤ −35 dBc | −28.6 | −29.2 | −27.2 | model, model (detection bound: no peak found) | open |
+| ramp_loss_of_lock (model.ramp_lol_count) | 0 | 0 | 0 | 0 | model, model | met |
+| ramp_span (model.ramp_span_c) | ≥ 165 °C | 165 | 165 | 165 | model, model | met |
+| ramp_window (model.ramp_vctrl_margin_mv) | ≥ 0 mV | 182 | 156 | 182 | model, model | met |
+| divider_counts (div.count_errors) | 0 | 0 at 9.55 GHz | 0 at 7.64 GHz | 0 at 11.85 GHz | schematic, div | met |
+| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad | not built |
+| static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 2.50 | 4.49 | 0.57 | schematic, pfdcp | met |
+| power (power.total_mw) | ≤ 20 mW at tt | | | | power | not built |
+| lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 8.72 | 1.48 | 16.3 | schematic, loop settling run | met |
+| lock_tt_frequency, lock_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 38.6 | 23.6 | 42.3 | schematic, loop settling run | met |
+| lock_tt_count, lock_count (core.count_errors) | 0 | 0 of 10 | 0 of 10 | no figure | schematic, core | open at ff |
+| lock_tt_sign, lock_sign (core.sign_errors) | 0 | 0 of 11 | 0 of 11 | no figure | schematic, core | open at ff |
+| lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 129 | 1622 | no figure | schematic, core | open at ff |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.00 | 2.46 | 9.25 | loop settling run against the model | met |
+| wander_standard, wander_modified (ffwander) | ≥ 1, 0 | 31, 0 | | | model, ffwander | met |
+| logic_bench, logic_cases, logic_reset (logic) | 0, ≥ 6, 0 | 0, 8, 0 | | | RTL and model, logic | met |
+| flow_routing, flow slacks | 0, ≥ 0 ns | | | | flow | not built |
+
+The stretch row spur_stretch (−45 dBc) is missed with the spur row. The spur figures are the least level at which a narrow peak would have shown in some window: no window of the four spur runs holds one, and the modified MASH's quantization through the loop sets a floor of about −44 dBc in a 50 kHz bin near 10 to 15 MHz. Three filter changes gained at most 2.2 dB and each missed a bandwidth or margin row (notes on runs, Spur row).
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
-The lock rows above come from `signoff sim` runs of the loop and core benches on this branch, one corner at a time, not from CI; the rows of the other benches are CI's. The plot comes from the loop bench's settling run at tt (`make plots` draws it with bench/plot_lock.py from build/signoff/mamvo/spec/loop/tt/settle).
+The plot comes from the loop bench's settling run at tt in the CI run (`make plots` draws it with bench/plot_lock.py).
 
-The loop bench measures the lock band and the pump at the corner and runs the settling run. That run has the PFD, bias, pump and filter on transistors, with the ring and divider behavioural: the ring's tuning curve measured at the corner drives an oscillator at the ring's frequency over the ratio, and the ratios are the modulator RTL's own sequence at N = 15.875 (Nint = 15, X = 917,505), with the divider's one count of latency. The ring's gain at lock is 5.8 GHz/V at tt, against the plan's 3 GHz/V, so the pump code comes out at 14 (about 14 µA). The front end starts from its own operating point at the preset, where one REF and one FB edge together reset the PFD. The run stops at the first FB edge, and a second run starts the reference one VCO period after it and goes on for 220 reference cycles; the figures come from the last 50. The phase figure leaves out the offset that the modulator's counts put on each divider edge, and the raw mean at the PFD is printed beside it. The run leaves settle.json beside its waves: the preset, curve, pump code, filter, counts and the phase error of every cycle, for the model's comparison.
+The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
-The core bench measures the lock band and pump again and runs ten reference cycles with every block of `mamvo_core` on transistors and the modulator co-simulated on DIVCLK through d_cosim. One run finds the second DIVCLK edge, starts the reference one VCO period after it with the pump enabled, and runs the ten cycles from there. It gives the count and sign rows and the core's mean frequency over the ten cycles. That frequency misses at tt and ss: at tt the core's ring runs 0.41% slow at the preset (0.87% at ss), because the ring bench leaves out the wire loads that `mamvo_core` puts on the eight phases, and the phase step of one VCO period moves the ten-cycle mean by another 0.34% (the settling run's own ten cycles read −3,376 ppm). The core run cost 14.1 CPU seconds per simulated ns at tt, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.5 hours; see the notes on long runs.
+The loop bench measures the lock band and the pump at the corner and runs the settling run: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step still collapses at −40 °C at the reference's bench driver, so the core rows have no figure there. The core costs about 14 to 15 CPU seconds a simulated ns, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.5 hours; see the notes on runs.
 
-| Bench | tt | ss | ff | CPU budget a corner |
-|---|---|---|---|---|
-| loop (CPU minutes) | 11.4 | 11.3 | 12.9 | 6 |
-| core (CPU minutes) | 13.6 | 13.4 | 2.3 before its operating point failed | 12 |
+The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` runs about 1.0 to 1.5 million reference cycles a second on one core; the logic's evaluation and the model's own event stepping take about half each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
-CI took 36 to 38 minutes on 8 cores, past the 30 minutes it aims at, mostly in the loop bench.
+The CI run took 22 min 56 s of wall time and 106.5 CPU minutes on 8 cores (`.ci/run` prints both at its end). The notes on runs give each bench's CPU at each corner; the loop bench, at 12 to 17 CPU minutes a corner, is over the plan's 6.
 
 ## Use
 
 The project needs the sign-off command `signoff` (installed on the design machines, not part of this repository), ngspice 45 with the OSDI BSIM-CMG model, xschem, Icarus Verilog, Verilator and the ASAP7 kit under `$PDK_ROOT`. Only the last line of `signoff run`, `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the lock of the whole loop at the typical corner:
+Run the lock of the whole loop at the typical corner, the settling run and then the ten cycles of the core on transistors:
 
     make all && signoff sim signoff/mamvo.toml loop --corner tt
+    signoff sim signoff/mamvo.toml core --corner tt
 
 Run the tests:
 
