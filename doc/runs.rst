@@ -141,8 +141,8 @@ the wandering spurs.
 CPU of the sign-off run
 -----------------------
 
-CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of the commit whose
-README gives its results, 8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own
+CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit e3c6253,
+8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own
 Python and its simulators are counted. The whole of ``.ci/run`` took 22 min 56 s of wall time and 106.5 CPU
 minutes, of which the benches took 103.1 and the build and tests the rest.
 

@@ -20,7 +20,7 @@ Mamvo is a spread-spectrum quadrature clock generator for a DRAM interface: a ty
 
 ## Results
 
-Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the CI run of this commit (`bash .ci/run` on a clean clone, SIGNOFF OPEN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
+Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit e3c6253, SIGNOFF OPEN; later commits change only documents and the wording of open items). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
 
 | Row | Limit | tt | ss | ff | Source, bench | State |
 |---|---|---|---|---|---|---|
