@@ -96,13 +96,19 @@ def read_reset_log(log):
     return int(counts[0])
 
 
+def compile_bench(bench, path, what, rtl=RTL):
+    """An Icarus program of one bench around the RTL, in path."""
+    program = path / f"{bench.stem}.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program)] + [str(file) for file in rtl]
+    done = subprocess.run(command + [str(bench)], capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
+        raise BenchError(f"iverilog failed on {what}: {(done.stderr or done.stdout).strip()[:300]}")
+    return program
+
+
 def reset_unknown(path, rtl=RTL):
     """Output bits of mamvo_ctrl unknown or high-impedance after reset, from the Icarus reset test."""
-    program = path / "mamvo_ctrl_reset_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program)] + [str(file) for file in rtl]
-    done = subprocess.run(command + [str(RESET_BENCH)], capture_output=True, text=True)
-    if done.returncode != 0 or not program.exists():
-        raise BenchError(f"iverilog failed on the reset test: {(done.stderr or done.stdout).strip()[:300]}")
+    program = compile_bench(RESET_BENCH, path, "the reset test", rtl)
     done = subprocess.run(["vvp", "-n", program.name], cwd=path, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (path / "reset.log").write_text(log)
@@ -116,12 +122,7 @@ def reset_unknown(path, rtl=RTL):
 # around a behavioural ring of the same bands.
 
 def build_error_test(path, rtl=RTL):
-    program = path / "mamvo_ctrl_error_tb.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program)] + [str(file) for file in rtl]
-    done = subprocess.run(command + [str(ERROR_BENCH)], capture_output=True, text=True)
-    if done.returncode != 0 or not program.exists():
-        raise BenchError(f"iverilog failed on the error-state test: {(done.stderr or done.stdout).strip()[:300]}")
-    return program
+    return compile_bench(ERROR_BENCH, path, "the error-state test", rtl)
 
 
 def read_error_log(log):

@@ -20,29 +20,7 @@ module mamvo_ctrl_error_tb;
   logic [1:0]  fsel, ext;
   logic [3:0]  p;
 
-  mamvo_ctrl dut (
-    .ref_clk     (ref_clk),
-    .div_clk     (div_clk),
-    .rst_n       (rst_n),
-    .psel        (psel),
-    .penable     (penable),
-    .pwrite      (pwrite),
-    .paddr       (paddr),
-    .pwdata      (pwdata),
-    .prdata      (prdata),
-    .pready      (pready),
-    .band        (band),
-    .icp         (icp),
-    .cpen        (cpen),
-    .force_vctrl (force_vctrl),
-    .fsel        (fsel),
-    .en          (en),
-    .p           (p),
-    .ext         (ext),
-    .locked      (locked),
-    .lol         (lol),
-    .error       (error)
-  );
+  mamvo_ctrl dut (.*);
 
   // RING
   // Period of band b at a tap: (1/fastest + b (1/slowest - 1/fastest) / 63) / factor of the tap, with VCTRL
