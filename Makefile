@@ -16,7 +16,8 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots
+.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots \
+	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
 
 all: netlists rtl model-lib
 
@@ -129,3 +130,63 @@ LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
 plots:
 	@mkdir -p doc/plots
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+
+# SWEEPS
+# Outside CI, at most three runs side by side, one folder a run under build/sweeps, then a report of the runs.
+# wireload: every bench that has corners, at the corners of its rows, with cwire = 0.3 fF for layout.
+# crossed: each block's shortest bench at four crossed cases of devices, temperature, supply and passives.
+# The model bench runs two simulations at once, so its runs go after the others, one at a time.
+# A bench that fails is recorded and reported; the reports name the last sign-off run as BASE_RUN.
+SWEEPS := $(BUILD)/sweeps
+SIGNOFF_RUN := $(BUILD)/signoff/mamvo
+BASE_RUN ?= the sign-off run in $(SIGNOFF_RUN)
+COMMIT = $$(git describe --always --dirty)
+
+WIRELOAD := $(SWEEPS)/wireload
+WIRELOAD_ALL := $(addprefix wireload.,$(shell $(PYTHON) bench/report_wireload.py runs))
+WIRELOAD_LONG := $(filter wireload.loop.% wireload.core.%,$(WIRELOAD_ALL))
+WIRELOAD_MODEL := $(filter wireload.model.%,$(WIRELOAD_ALL))
+WIRELOAD_RUNS := $(WIRELOAD_LONG) $(filter-out $(WIRELOAD_LONG) $(WIRELOAD_MODEL),$(WIRELOAD_ALL))
+
+CROSSED := $(SWEEPS)/crossed
+CROSSED_BENCHES := loop ring div pfdcp
+CROSSED_ss_cold := --corner ss --at temp=-40
+CROSSED_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSED_ss_rc_low := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSED_ff_rc_high := --corner ff --at rscale=1.2 --at cscale=1.2
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach case,ss_cold ff_hot_low ss_rc_low ff_rc_high,crossed.$(case).$(bench)))
+
+.PHONY: $(WIRELOAD_ALL) $(CROSSED_RUNS)
+
+# One sim: FOLDER BENCH ARGUMENTS; its printout, exit code and CPU (user, system, wall) beside the folder
+sweep_run = mkdir -p $(dir $(1)); /usr/bin/time -f '%U %S %e' -o $(1).time \
+	$(SIGNOFF) sim signoff/mamvo.toml $(2) $(3) --out $(1) >$(1).log 2>&1; echo $$? >$(1).exit
+
+$(WIRELOAD_ALL): wireload.%:
+	$(call sweep_run,$(WIRELOAD)/$(subst .,-,$*),$(basename $*),--corner $(subst .,,$(suffix $*)) --at cwire=0.3e-15)
+
+$(CROSSED_RUNS): crossed.%:
+	$(call sweep_run,$(CROSSED)/$(subst .,-,$*),$(subst .,,$(suffix $*)),$(CROSSED_$(basename $*)))
+
+wireload-runs: all
+	@mkdir -p $(WIRELOAD)
+	echo $(COMMIT) >$(WIRELOAD)/commit
+	$(MAKE) -j3 $(WIRELOAD_RUNS)
+	$(MAKE) -j1 $(WIRELOAD_MODEL)
+
+wireload-report:
+	$(PYTHON) bench/report_wireload.py report $(WIRELOAD) $(SIGNOFF_RUN) "$(BASE_RUN)" doc/wireload.rst
+
+wireload: wireload-runs
+	$(MAKE) wireload-report
+
+crossed-runs: all
+	@mkdir -p $(CROSSED)
+	echo $(COMMIT) >$(CROSSED)/commit
+	$(MAKE) -j3 $(CROSSED_RUNS)
+
+crossed-report:
+	$(PYTHON) bench/report_crossed.py $(CROSSED) doc/crossed.rst
+
+crossed: crossed-runs
+	$(MAKE) crossed-report
