@@ -32,6 +32,7 @@ MODES = {
     "core": mode("mode_core"),
     "loop-full": lambda: importlib.import_module("mode_core").run_full(),
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
+    "tuning": lambda: importlib.import_module("mode_ring").run_tuning(),
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),

@@ -1,4 +1,5 @@
 import sys
+import threading
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -41,6 +42,14 @@ PAIRS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
 LOCK_TARGET = 4.0e9
 LOCK_POINTS = 9
 TEMPERATURES = (-40.0, 125.0)
+
+# TUNING TABLE
+# Every segment that a run measured, in the run folder, for the tuning plot. The model bench's runs go side by side.
+TABLE = "tuning.csv"
+TABLE_LOCK = threading.Lock()
+# The tuning mode, outside CI: every eighth band over the window
+TUNING_BANDS = tuple(range(0, SLOWEST, 8)) + (SLOWEST,)
+TUNING_POINTS = 9
 
 
 class ShortWindow(BenchError):
@@ -144,11 +153,24 @@ def sweep(cor, segments, name, temp=None):
             failure = "the ring ran slower than its windows"
             continue
         if all(1 / frequency <= segment.period for (frequency, _), segment in zip(found, segments)):
+            record(cor, name, segments, found, cor.temp if temp is None else temp)
             return found
         segments = [replace(segment, period=max(segment.period, MARGIN / frequency))
                     for (frequency, _), segment in zip(found, segments)]
         failure = "the ring ran slower than its windows"
     raise BenchError(f"{name}: {failure} after {RETRIES} runs")
+
+
+def record(cor, name, segments, found, temp):
+    """Append each segment's band, VCTRL and measured frequency to the run folder's tuning table."""
+    path = cor.folder / TABLE
+    with TABLE_LOCK:
+        new = not path.exists()
+        with path.open("a") as table:
+            if new:
+                table.write("run,band,vctrl_v,temp_c,frequency_hz,power_w\n")
+            for segment, (frequency, power) in zip(segments, found):
+                table.write(f"{name},{segment.band},{segment.vctrl:.6g},{temp:g},{frequency:.7g},{power:.5g}\n")
 
 
 # PERIOD BOUNDS
@@ -327,10 +349,11 @@ def band_figures(taps):
     }
 
 
-# MODE
+# MODES
 def run():
     cor = spicerun.corner()
     low, high = spicerun.window(cor.vdd)
+    (cor.folder / TABLE).unlink(missing_ok=True)
 
     # Start from equal outputs at the slowest setting, and the period bounds
     slowest_low, fastest_low = start(cor)
@@ -381,3 +404,17 @@ def run():
     cold, hot = (point(cor, band, vctrl, f"drift_{temp:g}C".replace("-", "minus"), temp)[0] for temp in TEMPERATURES)
     spicerun.figure("drift_pct", 100 * abs(cold - hot) / LOCK_TARGET, 4)
     spicerun.figure("drift_cold_minus_hot_pct", 100 * (cold - hot) / LOCK_TARGET, 4)
+
+
+def run_tuning():
+    """Every eighth band over the control window and at the taps, into the tuning table: the make target tuning."""
+    cor = spicerun.corner()
+    low, high = spicerun.window(cor.vdd)
+    cor.folder.mkdir(parents=True, exist_ok=True)
+    (cor.folder / TABLE).unlink(missing_ok=True)
+    vctrls = sorted(set(np.round(np.linspace(low, high, TUNING_POINTS), 6)) | {round(tap * cor.vdd, 6) for tap in TAPS})
+    start(cor)
+    for band in TUNING_BANDS:
+        tune(cor, band, vctrls, f"tuning_band{band}")
+    spicerun.figure("tuning_segments", len(TUNING_BANDS) * len(vctrls), 3)
+    print(f"tuning table: {cor.folder / TABLE}", file=sys.stderr)
