@@ -125,11 +125,21 @@ loop-preset-ss: all
 
 # PLOTS
 # doc/plots/lock_tt.png comes from the loop bench's settling run at tt, so run the loop bench first.
+# doc/plots/tuning_tt.png comes from the tuning run, every eighth band over the window at tt, with the covers at
+# ss and ff from the ring bench's runs in the last sign-off run.
 LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
+TUNING := $(LONG)/tuning-tt
 
-plots:
+tuning: all
+	@mkdir -p $(LONG)
+	echo $(COMMIT) >$(TUNING).commit
+	/usr/bin/time -f '%U %S %e' -o $(TUNING).time $(PYTHON) bench/mamvo_bench.py tuning tt $(TUNING) 2>&1 | tee $(TUNING).log
+
+plots: tuning
 	@mkdir -p doc/plots
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) bench/plot_tuning.py $(TUNING)/runs/tuning.csv $(SIGNOFF_RUN) "tuning run of commit $$(cat $(TUNING).commit)" \
+	  "$(BASE_RUN)" doc/plots/tuning_tt.png
 
 # SWEEPS
 # Outside CI, at most three runs side by side, one folder a run under build/sweeps, then a report of the runs.

@@ -32,12 +32,14 @@ class Row:
 
     @property
     def limit(self):
-        bounds = [f"≥ {self.minimum:g}"] * (self.minimum is not None) + [f"≤ {self.maximum:g}"] * (self.maximum is not None)
+        bounds = ([f"≥ {self.minimum:g}"] if self.minimum is not None else []) + \
+            ([f"≤ {self.maximum:g}"] if self.maximum is not None else [])
         return " and ".join(bounds) + f" {self.unit}" * bool(self.unit)
 
     def margin(self, value):
         """Distance inside the limit, negative outside it."""
-        sides = [value - self.minimum] * (self.minimum is not None) + [self.maximum - value] * (self.maximum is not None)
+        sides = ([value - self.minimum] if self.minimum is not None else []) + \
+            ([self.maximum - value] if self.maximum is not None else [])
         return min(sides)
 
 
@@ -51,6 +53,14 @@ def rows(limits=LIMITS):
 
 def corners(limits=LIMITS):
     return [entry["name"] for entry in tomllib.loads(Path(limits).read_text())["corner"]]
+
+
+def supplies(limits=LIMITS):
+    return {entry["name"]: entry["vdd"] for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+
+
+def temperatures(limits=LIMITS):
+    return {entry["name"]: entry["temp"] for entry in tomllib.loads(Path(limits).read_text())["corner"]}
 
 
 def cornered_benches(config=CONFIG):
@@ -102,6 +112,13 @@ def bench_cpu(folder):
     log = Path(folder) / "command.log"
     found = re.findall(r"^bench CPU: (\d+) s", log.read_text(errors="replace"), re.M) if log.is_file() else []
     return float(found[-1]) if found else None
+
+
+def run_cpu(base):
+    """User and system CPU seconds of one sim from the file that /usr/bin/time wrote beside its folder, or None."""
+    times = Path(f"{base}.time")
+    found = re.findall(r"^([\d.]+) ([\d.]+) ([\d.]+)$", times.read_text(), re.M) if times.is_file() else []
+    return float(found[-1][0]) + float(found[-1][1]) if found else None
 
 
 def point_folders(spec, bench):
