@@ -8,6 +8,7 @@ CWIRE = 0.3e-15
 # An extracted ring runs at 0.45 to 0.8 of its bare schematic
 EXTRACTED = 0.8
 COVER = (3.2, 4.8)
+MOST = 8
 
 
 def runs():
@@ -54,9 +55,12 @@ def base_side(signoff_run):
 
 # TABLE
 def lines(rows, base, sweep):
-    """One line a row and corner: figures and margins at both loads, and the change."""
+    """One line a row and corner: figures and margins at both loads, and the change.
+
+    Also the rows that fail at 0.3 fF, and the moves of the margin as shares of the margin at 0.15 fF, largest first.
+    """
     base_values, base_errors, texts = base
-    found, failing = [], []
+    found, failing, moved = [], [], []
     for row in rows:
         for corner in row.corners or sweeps.corners():
             key = f"{row.bench}.{corner}"
@@ -81,7 +85,11 @@ def lines(rows, base, sweep):
                                    + " (stretch row, gates nothing)" * row.stretch)
             cells.append(signed(after - before) if None not in (before, after) else "")
             found.append(cells)
-    return found, failing
+            if None not in (before, after) and row.margin(before) > 0 and after != before:
+                share = (row.margin(after) - row.margin(before)) / row.margin(before)
+                moved.append((abs(share), f"{row.name} at {corner}: {number(before)} to {number(after)} {row.unit}, margin "
+                                          f"{number(row.margin(before))} to {number(row.margin(after))} ({100 * share:+.0f}%)"))
+    return found, failing, [text for _, text in sorted(moved, reverse=True)]
 
 
 def cover(base_values, sweep):
@@ -106,7 +114,7 @@ def report(folder, signoff_run, base_name, output):
     rows = [row for row in sweeps.rows() if row.bench in sweeps.cornered_benches()]
     sweep = {run: sweep_side(folder, run) for run in runs()}
     base = base_side(signoff_run)
-    table, failing = lines(rows, base, sweep)
+    table, failing, moved = lines(rows, base, sweep)
     commit_file = Path(folder) / "commit"
     commit = commit_file.read_text().strip() if commit_file.is_file() else "unknown"
     title = "Doubled wire loads"
@@ -122,6 +130,7 @@ def report(folder, signoff_run, base_name, output):
             sweeps.table(["Row", "Figure", "Limit", "Corner", "0.15 fF", "Margin", "0.3 fF", "Margin", "Change"], table)]
     text += ["Rows that fail at 0.3 fF:", ""] + [f"- {line}" for line in failing] + [""] if failing else \
         ["No row fails at 0.3 fF.", ""]
+    text += ["The margins that moved most, as shares of the margin at 0.15 fF:", ""] + [f"- {line}" for line in moved[:MOST]] + [""]
     text += ["An extracted ring runs at 0.45 to 0.8 of its bare schematic. At 0.8 of the ring bench's figures, the",
              "slowest and fastest bands at the 0.50 VDD tap would cover the range as below. This binds nothing.", "",
              sweeps.table(["Corner", "Load", "fmin × 0.8 (GHz)", "fmax × 0.8 (GHz)", "Against 3.2 to 4.8 GHz"],

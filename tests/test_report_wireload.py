@@ -35,22 +35,23 @@ def base():
 
 def test_worse_figures_show_their_change_with_sign(tmp_path):
     sweep = {"ring.tt": report_wireload.sweep_side(run_folder(tmp_path, "values_wire.csv"), "ring.tt")}
-    found, failing = report_wireload.lines(rows("range_high", "band_overlap"), base(), sweep)
+    found, failing, moved = report_wireload.lines(rows("range_high", "band_overlap"), base(), sweep)
     high, overlap = found
     assert high[3:] == ["tt", "6", "1.2", "5.5", "0.7", "-0.5"]
     assert overlap[3:] == ["tt", "84", "64", "86", "66", "+2"]
     assert failing == []
+    assert moved == ["range_high at tt: 6 to 5.5 GHz, margin 1.2 to 0.7 (-42%)", "band_overlap at tt: 84 to 86 %, margin 64 to 66 (+3%)"]
 
 
 def test_a_max_row_that_grows_shows_a_positive_change_and_a_smaller_margin(tmp_path):
     sweep = {"pfdcp.tt": (sweeps.read_values(CASES / "values_wire.csv"), None, tmp_path / "pfdcp-tt", 60.0)}
-    (line,), _ = report_wireload.lines(rows("static_phase_error"), base(), sweep)
+    (line,), _, _ = report_wireload.lines(rows("static_phase_error"), base(), sweep)
     assert line[4:] == ["2.5", "17.5", "3.5", "16.5", "+1"]
 
 
 def test_a_row_past_its_limit_is_listed(tmp_path):
     values = {("range_high", "tt"): 4.7}
-    (line,), failing = report_wireload.lines(rows("range_high"), base(), {"ring.tt": (values, None, tmp_path, 1.0)})
+    (line,), failing, _ = report_wireload.lines(rows("range_high"), base(), {"ring.tt": (values, None, tmp_path, 1.0)})
     assert line[-3:] == ["4.7", "-0.1", "-1.3"]
     assert failing == ["range_high at tt: 4.7 GHz against ≥ 4.8 GHz"]
 
@@ -59,12 +60,12 @@ def test_a_missing_figure_shows_no_figure_with_the_bench_error_line(tmp_path):
     folder = run_folder(tmp_path, "values_wire.csv", error="command_failed.log")
     outcome = report_wireload.sweep_side(folder, "ring.tt")
     values = sweeps.read_values(CASES / "values_base.csv")
-    (line,), failing = report_wireload.lines(rows("lock_count"), (values, {}, {}), {"core.tt": outcome})
+    (line,), failing, _ = report_wireload.lines(rows("lock_count"), (values, {}, {}), {"core.tt": outcome})
     assert line[4:6] == ["0", "0"]
     assert line[6].startswith("no figure: bench failed: core: ngspice doAnalyses")
     assert line[8] == ""
     assert failing == ["lock_count at tt: no figure"]
-    (line,), _ = report_wireload.lines(rows("random_jitter"), (values, {("noise", "tt"): "bench failed: not built"}, {}),
+    (line,), _, _ = report_wireload.lines(rows("random_jitter"), (values, {("noise", "tt"): "bench failed: not built"}, {}),
                                        {"noise.tt": outcome})
     assert line[4] == "no figure: bench failed: not built"
 
