@@ -73,6 +73,9 @@ def report(folder, output):
                   for (case, bench), outcome in outcomes.items()]
     text += ["The runs, with each run's point as signoff named it and its CPU minutes (signoff, the bench and its",
              "simulators):", "", sweeps.table(["Case", "Bench", "Point", "CPU (min)"], runs_table)]
+    recorded = [outcome[3] for outcome in outcomes.values() if outcome[3] is not None]
+    text += [f"The {len(outcomes)} runs took {sum(recorded) / 60:.0f} CPU minutes in all"
+             + f", {len(outcomes) - len(recorded)} of them not recorded" * (len(recorded) < len(outcomes)) + ".", ""]
     Path(output).write_text("\n".join(text))
 
 

@@ -141,6 +141,9 @@ def report(folder, signoff_run, base_name, output):
         runs_table.append([run.split(".")[0], run.split(".")[1], cpu_text, short(error) or "ran"])
     text += ["The runs, with the CPU minutes of each (signoff, the bench and its simulators):", "",
              sweeps.table(["Bench", "Corner", "CPU (min)", "Result"], runs_table)]
+    recorded = [outcome[3] for outcome in sweep.values() if outcome[3] is not None]
+    text += [f"The {len(sweep)} runs took {sum(recorded) / 60:.0f} CPU minutes in all"
+             + f", {len(sweep) - len(recorded)} of them not recorded" * (len(recorded) < len(sweep)) + ".", ""]
     Path(output).write_text("\n".join(text))
 
 
