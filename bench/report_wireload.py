@@ -46,10 +46,16 @@ def base_side(signoff_run):
     spec = Path(signoff_run) / "spec"
     values = sweeps.read_values(spec / "values.csv")
     texts = sweeps.report_texts(Path(signoff_run) / "report.json")
+    # A row that failed at one corner has no values in values.csv at all; its other corners' figures are those
+    # that their benches printed, which signoff read.
     errors = {}
     for bench in sweeps.cornered_benches():
         for corner in sweeps.corners():
             errors[bench, corner] = sweeps.error_line(spec / bench / corner)
+            for name, numbers in sweeps.printed(spec / bench / corner).items():
+                for row in sweeps.rows():
+                    if row.figure == f"{bench}.{name}" and (row.name, corner) not in values:
+                        values[row.name, corner] = min(numbers, key=row.margin)
     return values, errors, texts
 
 
@@ -123,7 +129,8 @@ def report(folder, signoff_run, base_name, output):
             "Nothing is drawn on ASAP7, so we stand in for layout by doubling the estimated load of every local net:",
             f"each bench that has corners ran at the corners of its rows with cwire = 0.3 fF (``signoff sim signoff/mamvo.toml",
             f"BENCH --corner C --at cwire=0.3e-15``), in the sweep of commit {commit}. The figures at 0.15 fF come from",
-            f"{base_name}. Every run's header carried ``.param cwire=3e-16`` and its SIGNOFF_CWIRE was 3e-16.",
+            f"{base_name}, and where a row failed at one corner there, its figures at the other corners come from",
+            "their benches' printouts. Every run's header carried ``.param cwire=3e-16``.",
             "All figures come from schematics with estimated wire loads, except those of the model bench, which come",
             "from the loop model fitted to the schematic benches at the corner. The margin is the distance inside the",
             "limit, negative outside it, and the change is the figure at 0.3 fF less the figure at 0.15 fF.", "",

@@ -107,6 +107,20 @@ def error_line(folder):
     return failed[-1] if failed else None
 
 
+def printed(folder):
+    """{name: [values]} that a bench printed as "name = number" in its command.log; empty if it failed."""
+    log = Path(folder) / "command.log"
+    if not log.is_file() or error_line(folder):
+        return {}
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(errors="replace"), re.M):
+        try:
+            found.setdefault(name, []).append(float(value))
+        except ValueError:
+            continue
+    return {name: values for name, values in found.items() if all(map(math.isfinite, values))}
+
+
 def bench_cpu(folder):
     """CPU seconds that a bench wrote to its command.log, or None."""
     log = Path(folder) / "command.log"

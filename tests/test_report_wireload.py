@@ -111,3 +111,16 @@ def test_every_bench_with_corners_is_run_at_the_corners_of_its_rows():
     found = report_wireload.runs()
     assert {"ring.tt", "ring.ss", "ring.ff", "noise.ff", "quad.ss", "core.ff", "power.tt"} <= set(found)
     assert "power.ss" not in found and not any(run.split(".")[0] in ("logic", "flow", "ffwander") for run in found)
+
+
+def test_a_row_failed_at_one_corner_takes_its_other_corners_from_the_bench_printout(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "core" / "tt").mkdir(parents=True)
+    (spec / "core" / "ff").mkdir(parents=True)
+    shutil.copy(CASES / "values_wire.csv", spec / "values.csv")
+    (spec / "core" / "tt" / "command.log").write_text("count_errors = 0\nfreq_ppm = 129.5\nfreq_ppm = 140\nbench CPU: 800 s\n")
+    shutil.copy(CASES / "command_failed.log", spec / "core" / "ff" / "command.log")
+    (tmp_path / "report.json").write_text('{"checks": {"spec": {"items": []}}}')
+    values, errors, _ = report_wireload.base_side(tmp_path)
+    assert values[("lock_count", "tt")] == 0 and values[("lock_core_frequency", "tt")] == 140
+    assert ("lock_count", "ff") not in values and errors[("core", "ff")].startswith("bench failed: core")
