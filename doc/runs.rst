@@ -2,8 +2,9 @@ Long runs
 =========
 
 Runs that take longer than a sign-off bench may are make targets. Each runs on its own at one corner, from the
-corner's entry in ``signoff/mamvo.limits.toml``, and its result is recorded here, failures too. All figures
-come from schematics.
+corner's entry in ``signoff/mamvo.limits.toml``, and its result is recorded here, failures too. The two sweeps
+run the sign-off benches through ``signoff sim`` at other conditions, at most three runs at once, and write
+their own notes. All figures come from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +35,34 @@ come from schematics.
        plan's figures.
      - 1.0 to 1.2 million reference cycles a second on one core of a loaded machine; the logic and the loop's
        events each take 300 to 600 ns of a cycle.
+   * - ``wireload``
+     - Every bench that has corners, at the corners of its rows, with cwire = 0.3 fF
+       (``--at cwire=0.3e-15``), one folder a run under build/sweeps/wireload, then the notes on doubled wire
+       loads, which compare each row with the last sign-off run. The model bench runs two simulations at once,
+       so its three runs go one at a time after the others.
+     - Run at commit 4e3b3c2 against the CI run of e3c6253. No row changed its verdict: the spur rows miss at
+       both loads and every other row with a figure passes. The top of the range at ss fell from 5.24 to 5.07 GHz (margin 0.44 to 0.27 GHz), the least band
+       overlap by 2.3 to 3.3 points, and the static phase error rose from 2.5, 4.5 and 0.57 ps to 4.8, 7.9 and
+       2.1 ps at tt, ss and ff. The core at ff still has no figure: its step collapsed at 3.02 ns. The quad,
+       noise and power benches failed as not built. 25 runs, 123 CPU minutes, of which loop 41 and core 50.
+   * - ``crossed``
+     - The ring, div, pfdcp and loop benches at four crossed cases: ss devices at −40 °C
+       (``--corner ss --at temp=-40``), ff devices at 125 °C and 0.665 V (``--corner ff --at temp=125
+       --at vdd=0.665``), and ss and ff devices with rscale and cscale at 0.8 and 1.2. One folder a run under
+       build/sweeps/crossed, then the notes on crossed corners.
+     - Run at commit 4e3b3c2. Every row passes in every case. The tightest are the lock phase at 14.3 ps with
+       ff devices and slow passives, and the static phase error at 7.0 ps with ss devices and fast passives.
+       16 runs, 93 CPU minutes, of which the four loop runs took 63; the ring took 5.8 CPU minutes with ff
+       devices and slow passives.
+   * - ``tuning``
+     - Every eighth band (0, 8, ..., 56, 63) at nine VCTRL points over the control window and at the three
+       taps, at tt, through the ring bench's own sweep (``mamvo_bench.py tuning tt``). ``make plots`` runs it
+       and draws the tuning plot with the covers at ss and ff from the ring bench's runs in the last sign-off
+       run.
+     - Run at commit 02b7a2c: 99 segments, 6.6 CPU minutes. Its cover at the 0.50 tap, 2.47 to 6.32 GHz,
+       agrees with the ring bench's in the CI run of e3c6253 (2.47 to 6.32 GHz). The same segments inside the
+       ring bench (2.5 to 4.3 CPU minutes a corner) would more than double it at every corner of every
+       sign-off run, so they run here, once, outside CI.
 
 Spur row
 --------
