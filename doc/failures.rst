@@ -65,6 +65,13 @@ Short settling in the first ring bench
    slowest band after the start and 2.5 after a bit turns off, and takes the bands that need bits turned off
    from the top down, so that the largest change of the bank falls on the carry with the smallest step.
 
+Range at ss short at 0.8 of the schematic
+   With the wire load doubled to 0.3 fF, band 0 at ss runs 5.07 GHz at the 0.50 tap (5.24 GHz at 0.15 fF), so at
+   0.8 of the schematic, the most that an extracted ring is known to keep, the top of the range would be 4.06 GHz
+   against 4.8. At tt and ff the cover holds at 0.8 (4.92 and 6.15 GHz at the top). Nothing is drawn on ASAP7,
+   so this binds nothing, and the ring is unchanged; band 0 at ss needs about 18% more speed before a drawn
+   ring could hold the range there.
+
 Phase detector and pump
 -----------------------
 
@@ -323,6 +330,13 @@ No operating point of the whole core at tt with the redesigned ring
    the core's first run now takes it there, and its solution seeds the ring and divider of the main run at the
    corner's temperature. At tt the core then counts and corrects right (129 ppm). At ff the main run's step
    still collapses at −40 °C, at the reference's bench driver, so ff has no figure yet.
+
+Core at ff with doubled wire loads
+   With cwire at 0.3 fF the core bench's main run at ff went on to 3.02 ns, against 1.36 ns at 0.15 fF, and then
+   its step collapsed the same way, this time at the inner node of the bench driver of band bit 0 (xband0.mid)
+   rather than the reference's. Both are drivers of ideal sources that hold still or switch rarely, so we take
+   it for the same trouble of the whole core at −40 °C, not a fault of the driver. The core rows still have no
+   figure at ff.
 
 Model
 -----
