@@ -112,7 +112,7 @@ signoff: all
 
 # LONG RUNS
 # Runs past the sign-off bench limit, at one corner each, outside signoff; their results are recorded in
-# doc/runs.rst, failures too.
+# doc/runs.rst, failures too. So are tuning (under PLOTS) and the sweeps wireload and crossed (under SWEEPS).
 LONG := $(BUILD)/long
 
 loop-full-tt: all
