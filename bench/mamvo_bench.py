@@ -23,7 +23,7 @@ def unbuilt(name):
 
 MODES = {
     "ring": mode("mode_ring"),
-    "quad": unbuilt("quad"),
+    "quad": mode("mode_quad"),
     "div": mode("mode_div"),
     "pfdcp": mode("mode_pfdcp"),
     "noise": unbuilt("noise"),

@@ -1,0 +1,277 @@
+import re
+import sys
+
+import numpy as np
+
+import mode_ring
+import spicerun
+from spicerun import BenchError, figure
+
+# MISMATCH
+# Thirty fixed seeds. Each seed draws one threshold offset for every device of every leaf instance below, from a
+# normal of sigma sigvt_1fin / sqrt(nfin * m): 15 mV for one fin at every corner of the specification.
+# The kit's BSIM-CMG takes delvtrand as an instance parameter. A positive value lowers |Vth| of both n and p
+# devices: at |Vgs| = 0.35 V and |Vds| = 0.7 V at tt, +15 mV raises the drain current of a one-fin device by 19%
+# and -15 mV lowers it by 18%, n and p alike. The draws are symmetric, so the sign does not bias the figures.
+SEEDS = [1009, 2017, 3001, 4003, 5003, 6007, 7001, 8009, 9001, 10007,
+         11003, 12007, 13001, 14009, 15013, 16001, 17011, 18013, 19001, 20011,
+         21001, 22003, 23003, 24001, 25013, 26003, 27011, 28001, 29009, 30011]
+
+# Leaf instances of the deck and of the ring, each a subcircuit of its own, in the order of the draws
+RING_STAGES = ["stage0", "stage1", "stage2", "stage3"]
+DECK_LEAVES = {
+    "d2s_ip": "mamvo_d2s", "d2s_in": "mamvo_d2s", "d2s_qp": "mamvo_d2s", "d2s_qn": "mamvo_d2s",
+    "d2s_div": "mamvo_d2s", "d2s_dummy1": "mamvo_d2s", "d2s_dummy3": "mamvo_d2s", "d2s_dummy3n": "mamvo_d2s",
+    "obuf_ip": "mamvo_obuf", "obuf_in": "mamvo_obuf", "obuf_qp": "mamvo_obuf", "obuf_qn": "mamvo_obuf",
+}
+STAGE = "mamvo_vco_stage"
+
+# RUN
+# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with about 200 time steps a period for timing.
+TARGET = 4.0e9
+SKIP = 0.5e-9
+PERIODS = 10
+STEPS_PER_PERIOD = 200
+ENABLE = 50e-12
+# The first I edge comes within a period of the skip and the window's last I edge 10 periods later, in periods
+# of a ring up to 3% slower than 4.0 GHz
+SLOW_MARGIN = 1.03
+# Columns of the wave file after time
+COLUMNS = ["clk_ip", "clk_in", "clk_qp", "clk_qn", "ph0p", "ph0n", "ph2p", "ph2n"]
+# Edge pairs: the rising and falling edges of the P outputs and of the N outputs, with the ring's edge behind each
+EDGES = [("rise_p", 1, 3, True), ("fall_p", 1, 3, False), ("rise_n", 2, 4, True), ("fall_n", 2, 4, False)]
+RING_EDGE = {"rise_p": "ring_rise", "fall_p": "ring_fall", "rise_n": "ring_fall", "fall_n": "ring_rise"}
+# The lock point's VCTRL points about the middle of the window
+TUNE_STEP = 0.05
+NOMINAL_LIMIT = 0.5e-12
+
+
+# INSTANCES
+def subcircuits(text):
+    """Each subcircuit of a netlist as its name and list of lines, continuation lines joined."""
+    joined = []
+    for line in text.split("\n"):
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip())
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = [line]
+        elif current is not None:
+            found[current].append(line)
+            if words[0].lower() == ".ends":
+                current = None
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def fins(line):
+    """Fin count of a device line times its multiplier."""
+    found = {key.lower(): value for key, value in re.findall(r"\b(nfin|m)\s*=\s*([\d.eE+-]+)", line, re.I)}
+    if "nfin" not in found:
+        raise BenchError(f"device line without nfin: {line}")
+    return float(found["nfin"]) * float(found.get("m", 1))
+
+
+def devices(lines):
+    """Indices of the device lines (instances of the OSDI model begin with N) of a subcircuit."""
+    return [index for index, line in enumerate(lines) if line[:1].lower() == "n"]
+
+
+def leaf_copy(lines, name, offsets):
+    """A copy of a leaf under its own name, with one delvtrand on each device line."""
+    lines = list(lines)
+    words = lines[0].split()
+    lines[0] = " ".join([words[0], name] + words[2:])
+    for index, offset in zip(devices(lines), offsets, strict=True):
+        if re.search(r"\bdelvtrand\s*=", lines[index], re.I):
+            raise BenchError(f"device line already carries delvtrand: {lines[index]}")
+        lines[index] += f" delvtrand={offset:.6e}"
+    return "\n".join(lines) + "\n"
+
+
+def ring_copy(text):
+    """mamvo_ring as quad_ring, each stage instance calling its own copy of the stage."""
+    ring = subcircuits(text).get("mamvo_ring")
+    if ring is None:
+        raise BenchError("spice/mamvo_ring.spice holds no mamvo_ring")
+    lines = [" ".join([".subckt", "quad_ring"] + ring[0].split()[2:])]
+    stages = set()
+    for line in ring[1:]:
+        words = line.split()
+        if words[0].lower().startswith("x") and words[-1].lower() == STAGE:
+            stage = words[0][1:].lower()
+            stages.add(stage)
+            words[-1] = f"quad_{stage}"
+            line = " ".join(words)
+        lines.append(line)
+    if stages != set(RING_STAGES):
+        raise BenchError(f"mamvo_ring has stages {sorted(stages)}, not {RING_STAGES}")
+    return "\n".join(lines) + "\n"
+
+
+def instances(cells, ring, seed, sigvt):
+    """The per-instance leaves and ring of one seed; seed None gives them with no offsets.
+
+    Returns the netlist text and the offsets drawn, by instance, in volts.
+    """
+    leaves = subcircuits(cells)
+    owners = [(stage, STAGE) for stage in RING_STAGES] + list(DECK_LEAVES.items())
+    missing = sorted({leaf for _, leaf in owners} - set(leaves))
+    if missing:
+        raise BenchError(f"the netlist holds no {', '.join(missing)}")
+    generator = None if seed is None else np.random.default_rng(seed)
+    text, drawn = [], {}
+    for instance, leaf in owners:
+        lines = leaves[leaf]
+        sigmas = np.array([sigvt / np.sqrt(fins(lines[index])) for index in devices(lines)])
+        offsets = np.zeros_like(sigmas) if generator is None else sigmas * generator.standard_normal(sigmas.size)
+        drawn[instance] = offsets
+        text.append(leaf_copy(lines, f"quad_{instance}", offsets))
+    text.append(ring_copy(ring))
+    return "".join(text), drawn
+
+
+# MEASUREMENT
+def spacing_error(time, wave_i, wave_q, level, start, rising=True, periods=PERIODS):
+    """Mean of (t_Q - t_I) - T/4 over a number of periods from the first I edge after start, in seconds.
+
+    t_I are the I output's crossings of the level in one direction and t_Q the Q output's next crossing after each;
+    T is the mean period of the same I edges. A Q edge outside its I period or more than T/8 from its place, or too
+    few edges, gives no figure.
+    """
+    edges_i = spicerun.crossings(time, wave_i, level, rising)
+    edges_i = edges_i[edges_i >= start][:periods + 1]
+    if edges_i.size < periods + 1:
+        raise BenchError(f"{edges_i.size} I edges after {start * 1e9:.3g} ns, not {periods + 1}: no oscillation "
+                         "or too short a run")
+    edges_q = spicerun.crossings(time, wave_q, level, rising)
+    edges_q = edges_q[edges_q > edges_i[0]][:periods]
+    if edges_q.size < periods:
+        raise BenchError(f"{edges_q.size} Q edges after the first I edge, not {periods}")
+    period = (edges_i[-1] - edges_i[0]) / periods
+    errors = edges_q - edges_i[:periods] - period / 4
+    if np.any(edges_q >= edges_i[1:]) or np.any(np.abs(errors) > period / 8):
+        raise BenchError(f"Q edges {np.max(np.abs(errors)) * 1e12:.3g} ps from a quarter period: no quadrature")
+    return float(np.mean(errors))
+
+
+def edge_errors(table, vdd, start):
+    """Spacing error of each output edge pair of EDGES and of the ring's phases 0 and 2, from the quad deck's wave.
+
+    The ring's edges are the zero crossings of PH0P - PH0N and PH2P - PH2N, which the d2s follows: rising for
+    CLK_IP and falling for CLK_IN.
+    """
+    if table.shape[1] != 1 + len(COLUMNS):
+        raise BenchError(f"the wave table has {table.shape[1]} columns, not time and {', '.join(COLUMNS)}")
+    time = table[:, 0]
+    for column, name in enumerate(COLUMNS, 1):
+        wave = table[time >= start, column]
+        if wave.size < 2 or wave.min() > 0.1 * vdd or wave.max() < 0.9 * vdd:
+            raise BenchError(f"{name} does not swing from rail to rail after {start * 1e9:.3g} ns")
+    found = {name: spacing_error(time, table[:, i], table[:, q], vdd / 2, start, rising)
+             for name, i, q, rising in EDGES}
+    phase0, phase2 = table[:, 5] - table[:, 6], table[:, 7] - table[:, 8]
+    found |= {f"ring_{direction}": spacing_error(time, phase0, phase2, 0.0, start, direction == "rise")
+              for direction in ("rise", "fall")}
+    return found
+
+
+def statistic(errors):
+    """|mean| + 3 sigma of the per-seed errors, with the mean and the sample sigma."""
+    errors = np.asarray(errors, float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise BenchError("a spread needs at least two finite per-seed errors")
+    mean, sigma = float(np.mean(errors)), float(np.std(errors, ddof=1))
+    return abs(mean) + 3 * sigma, mean, sigma
+
+
+# SIMULATION
+def lock_point(cor):
+    """Band and VCTRL at which the ring of the ring bench runs at 4.0 GHz, from its own runs at the corner.
+
+    The search measures its band at mid window; one more run adds a point on either side.
+    """
+    low, high = spicerun.window(cor.vdd)
+    middle = (low + high) / 2
+    searched = {}
+    band = mode_ring.band_search(cor, TARGET, searched)
+    below, above = mode_ring.tune(cor, band, [middle - TUNE_STEP, middle + TUNE_STEP], "quad_tune")
+    vctrl, _ = mode_ring.crossing_gain([middle - TUNE_STEP, middle, middle + TUNE_STEP],
+                                       [below, searched[band], above], TARGET)
+    return band, vctrl
+
+
+def simulate(cor, band, vctrl, seed, name):
+    """One run of the quad deck; returns the wave table."""
+    text, _ = instances(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(), seed,
+                        cor.sigvt_1fin)
+    folder = cor.folder / "instances" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "instances.spice"
+    path.write_text(text)
+    period = 1 / TARGET
+    stop = SKIP + (PERIODS + 1) * SLOW_MARGIN * period
+    params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{period / STEPS_PER_PERIOD:.6g}",
+              "tstop": f"{stop:.6g}", "tsave": f"{0.8 * SKIP:.6g}"}
+    params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
+    run = spicerun.simulate(cor, "quad", name, params, extra=[path], stop=stop)
+    print(f"{name}: {stop * 1e9:.3g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+    return run.table()
+
+
+# MODE
+def run():
+    cor = spicerun.corner()
+    band, vctrl = lock_point(cor)
+    print(f"lock point: band {band}, VCTRL {vctrl:.4f} V", file=sys.stderr)
+
+    # Mismatch off
+    table = simulate(cor, band, vctrl, None, "nominal")
+    nominal = edge_errors(table, cor.vdd, SKIP)
+    edges = spicerun.crossings(table[:, 0], table[:, 1], cor.vdd / 2)
+    edges = edges[edges >= SKIP][:PERIODS + 1]
+    figure("frequency_ghz", PERIODS / (edges[-1] - edges[0]) / 1e9, 5)
+    for name, *_ in EDGES:
+        figure(f"spacing_nominal_{name}_ps", nominal[name] * 1e12, 4)
+    worst = max((nominal[name] for name, *_ in EDGES), key=abs)
+    figure("spacing_nominal_ps", worst * 1e12, 4)
+    if abs(worst) >= NOMINAL_LIMIT:
+        print(f"spacing error with mismatch off is {worst * 1e12:.3g} ps, over the plan's "
+              f"{NOMINAL_LIMIT * 1e12:.3g} ps", file=sys.stderr)
+
+    # Seeds
+    errors = {name: [] for name in nominal}
+    for seed in SEEDS:
+        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}"), cor.vdd, SKIP)
+        for name, error in found.items():
+            errors[name].append(error)
+        print(f"seed {seed}: " + " ".join(f"{name} {error * 1e12:+.3f}" for name, error in found.items()) + " ps",
+              file=sys.stderr)
+
+    # Figure
+    # Each output edge pair gets its own statistic and the worst is the figure, so no edge is averaged away.
+    spreads = {name: statistic(errors[name]) for name, *_ in EDGES}
+    for name, (spread, _, _) in spreads.items():
+        figure(f"spacing_3sigma_{name}_ps", spread * 1e12, 4)
+    name = max(spreads, key=lambda key: spreads[key][0])
+    spread, mean, sigma = spreads[name]
+    print(f"the {name} edges set the figure", file=sys.stderr)
+    figure("spacing_3sigma_ps", spread * 1e12, 4)
+    figure("spacing_mean_ps", mean * 1e12, 4)
+    figure("spacing_sigma_ps", sigma * 1e12, 4)
+
+    # Shares of the ring and of the output paths
+    # The path's share is the output's error less the ring's at the same edge: the I path against the Q path.
+    ring = max(statistic(errors[edge])[2] for edge in ("ring_rise", "ring_fall"))
+    paths = max(statistic(np.subtract(errors[name], errors[RING_EDGE[name]]))[2] for name, *_ in EDGES)
+    figure("spacing_ring_sigma_ps", ring * 1e12, 4)
+    figure("spacing_paths_sigma_ps", paths * 1e12, 4)
+    figure("cpu_s", spicerun.cpu_seconds(), 4)
