@@ -27,7 +27,10 @@ DECK_LEAVES = {
 STAGE = "mamvo_vco_stage"
 
 # RUN
-# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with about 200 time steps a period for timing.
+# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with 200 time steps a period for timing.
+# Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
+# 0.03 ps with 100, at half the CPU. With 100 steps, though, trap's step collapsed in the first runs at tt and ff.
+# A run whose step collapses is run again with twice the steps, as in the ring bench.
 TARGET = 4.0e9
 SKIP = 0.5e-9
 PERIODS = 10
@@ -217,14 +220,25 @@ def simulate(cor, band, vctrl, seed, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "instances.spice"
     path.write_text(text)
-    period = 1 / TARGET
-    stop = SKIP + (PERIODS + 1) * SLOW_MARGIN * period
-    params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{period / STEPS_PER_PERIOD:.6g}",
-              "tstop": f"{stop:.6g}", "tsave": f"{0.8 * SKIP:.6g}"}
-    params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
-    run = spicerun.simulate(cor, "quad", name, params, extra=[path], stop=stop)
-    print(f"{name}: {stop * 1e9:.3g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
-    return run.table()
+    for steps in (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
+        # The run ends on a whole step: a last step that lands just short of the end collapses.
+        step = float(f"{1 / (TARGET * steps):.6g}")
+        stop = step * np.ceil((SKIP + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step)
+        params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{step:.6g}",
+                  "tstop": f"{stop:.6g}", "tsave": f"{0.8 * SKIP:.6g}"}
+        params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
+        try:
+            run = spicerun.simulate(cor, "quad", name, params, extra=[path], stop=stop)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: the step collapsed with {steps} steps a period; run again with twice the steps",
+                  file=sys.stderr)
+            failure = error
+            continue
+        print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+        return run.table()
+    raise failure
 
 
 # MODE
