@@ -29,7 +29,8 @@ STAGE = "mamvo_vco_stage"
 # RUN
 # The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with 200 time steps a period for timing.
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
-# 0.03 ps with 100, at half the CPU. With 100 steps, though, trap's step collapsed in the first runs at tt and ff.
+# 0.03 ps with 100, at half the CPU. With 100 steps, though, trap's step collapsed at tt (seed 5003) and at ff
+# (the run with mismatch off).
 # A run whose step collapses is run again with twice the steps, as in the ring bench.
 TARGET = 4.0e9
 SKIP = 0.5e-9

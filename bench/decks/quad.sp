@@ -54,7 +54,8 @@ cload_ip clk_ip 0 15f
 cload_in clk_in 0 15f
 cload_qp clk_qp 0 15f
 cload_qn clk_qn 0 15f
-* The divider's input stands as 15 fF, more than its first cell's gates; it loads only the d2s of phase 1.
+* The divider's cells are not among this bench's cells, so 15 fF stands for its input, more than the 19 fins of
+* gate on FIN of its first cell. It loads only the output of phase 1's d2s.
 cload_divin divin 0 15f
 
 * WIRE LOADS
