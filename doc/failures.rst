@@ -377,3 +377,15 @@ Static phase error left out of the model
    20 ps below the model, which is the run's own static phase error of −16.2 ps at ff. The model's pump holds the
    DC currents alone, with no reset charge or dead zone, so its loop settles to zero. This is open. A charge run
    at two offsets, as the model bench takes, would give the reset charge at the cost of one more short transient.
+
+Quadrature
+----------
+
+Quadrature over its limit at ff
+   The quad bench reads 3.11 ps at ff against 3 ps (``signoff sim``, schematic, 30 seeds, worst of the four edge
+   pairs), with 2.81 ps at tt and 2.52 ps at ss. The ring gives 0.80 to 0.85 ps sigma at ff against the plan's
+   0.45 ps and the two output paths 0.34 to 0.55 ps against 0.62 ps, and runs with one device of stage 1 at three
+   sigma trace two thirds of the ring's variance to each stage's two 30-fin bias diodes, whose offsets move the
+   whole stage's header or floor. A trial copy of the stage with 120-fin diodes and a quarter of their resistors
+   read 2.32 ps at ff (ring 0.55 ps); the stage stays as it is until the ring's other figures and its power are
+   run with the change.
