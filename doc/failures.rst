@@ -387,5 +387,5 @@ Quadrature over its limit at ff
    0.45 ps and the two output paths 0.34 to 0.55 ps against 0.62 ps, and runs with one device of stage 1 at three
    sigma trace two thirds of the ring's variance to each stage's two 30-fin bias diodes, whose offsets move the
    whole stage's header or floor. A trial copy of the stage with 120-fin diodes and a quarter of their resistors
-   read 2.32 ps at ff (ring 0.55 ps); the stage stays as it is until the ring's other figures and its power are
-   run with the change.
+   read 2.32 ps at ff (ring 0.55 ps) and 2.21 ps at tt, where the ring locked one band slower; the stage stays as
+   it is until the ring's other figures and its power are run with the change.
