@@ -27,15 +27,14 @@ DECK_LEAVES = {
 STAGE = "mamvo_vco_stage"
 
 # RUN
-# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with 200 time steps a period for timing.
+# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with 100 time steps a period.
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
-# 0.03 ps with 100, at half the CPU. With 100 steps, though, trap's step collapsed at tt (seed 5003) and at ff
-# (the run with mismatch off).
-# A run whose step collapses is run again with twice the steps, as in the ring bench.
+# 0.03 ps with 100, at half the CPU. With 100 steps trap's step collapsed at tt (seed 5003) and at ff (the run
+# with mismatch off), so a run whose step collapses is run again with twice the steps, as in the ring bench.
 TARGET = 4.0e9
 SKIP = 0.5e-9
 PERIODS = 10
-STEPS_PER_PERIOD = 200
+STEPS_PER_PERIOD = 100
 ENABLE = 50e-12
 # The first I edge comes within a period of the skip and the window's last I edge 10 periods later, in periods
 # of a ring up to 3% slower than 4.0 GHz

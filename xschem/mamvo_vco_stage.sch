@@ -20,46 +20,46 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p_VDD lab=VDD}
 C {devices/iopin.sym} -400 -340 0 0 {name=p_VSS lab=VSS}
 T {STARVING BIAS} -400 -1300 0 0 0.4 0.4 {}
 T {Each starving gate sits at 0.92 of a diode's gate voltage plus 0.051 of VDD. The diode follows the threshold over process and supply, so the header and floor keep nearly one overdrive at every corner. The 0.92 lets the gates fall a little less than the threshold when hot, so the starved devices gain current when hot by about what the full-swing devices and the loads lose. The resistors set only ratios and the diodes' current.} -400 -1270 0 0 0.25 0.25 {}
-C {pfet.sym} 0 -1100 0 0 {name=Ndiode_head l=40n nfin=30}
+C {pfet.sym} 0 -1100 0 0 {name=Ndiode_head l=40n nfin=60}
 C {devices/lab_pin.sym} 20 -1130 0 1 {name=l1 lab=PDIODE}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=l2 lab=PDIODE}
 C {devices/lab_pin.sym} 20 -1070 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 -1100 0 1 {name=l4 lab=VDD}
-T {30 fins at about 20 uA: 0.7 uA a fin} -60 -1055 0 0 0.25 0.25 {}
-C {devices/res.sym} 0 -950 0 0 {name=Rdiode_head value=\{2.1e+04*rscale\} m=1}
+T {60 fins at about 40 uA: 0.7 uA a fin. The diode's offset moves the whole stage, so 60 fins keep the ring's share of the quadrature spacing under its budget} -60 -1055 0 0 0.25 0.25 {}
+C {devices/res.sym} 0 -950 0 0 {name=Rdiode_head value=\{1.05e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 0 -980 0 1 {name=l5 lab=PDIODE}
 C {devices/lab_pin.sym} 0 -920 0 1 {name=l6 lab=VSS}
-T {21 kohm: the diode's 20 uA} -60 -905 0 0 0.25 0.25 {}
-C {devices/res.sym} 250 -1100 0 0 {name=Rhead_diode value=\{2174*rscale\} m=1}
+T {10.5 kohm: the diode's 40 uA} -60 -905 0 0 0.25 0.25 {}
+C {devices/res.sym} 250 -1100 0 0 {name=Rhead_diode value=\{1087*rscale\} m=1}
 C {devices/lab_pin.sym} 250 -1130 0 1 {name=l7 lab=PHEAD}
 C {devices/lab_pin.sym} 250 -1070 0 1 {name=l8 lab=PDIODE}
-T {2.17, 39.2 and 69 kohm: 0.92 of the diode plus 0.051 of VDD, near 2 kohm at PHEAD, which recovers in about 0.2 ns} 190 -1055 0 0 0.25 0.25 {}
-C {devices/res.sym} 250 -950 0 0 {name=Rhead_ground value=\{3.922e+04*rscale\} m=1}
+T {1.09, 19.6 and 34.5 kohm: 0.92 of the diode plus 0.051 of VDD, near 1 kohm at PHEAD, which recovers in about 0.1 ns} 190 -1055 0 0 0.25 0.25 {}
+C {devices/res.sym} 250 -950 0 0 {name=Rhead_ground value=\{1.961e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 250 -980 0 1 {name=l9 lab=PHEAD}
 C {devices/lab_pin.sym} 250 -920 0 1 {name=l10 lab=VSS}
-C {devices/res.sym} 500 -1100 0 0 {name=Rhead_supply value=\{6.897e+04*rscale\} m=1}
+C {devices/res.sym} 500 -1100 0 0 {name=Rhead_supply value=\{3.4485e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 500 -1130 0 1 {name=l11 lab=PHEAD}
 C {devices/lab_pin.sym} 500 -1070 0 1 {name=l12 lab=VDD}
 C {devices/capa.sym} 500 -950 0 0 {name=Chead value=\{50e-15*cscale\} m=1}
 C {devices/lab_pin.sym} 500 -980 0 1 {name=l13 lab=PHEAD}
 C {devices/lab_pin.sym} 500 -920 0 1 {name=l14 lab=VSS}
 T {50 fF: holds PHEAD against the header gate kicks} 440 -905 0 0 0.25 0.25 {}
-C {nfet.sym} 800 -950 0 0 {name=Ndiode_floor l=40n nfin=30}
+C {nfet.sym} 800 -950 0 0 {name=Ndiode_floor l=40n nfin=60}
 C {devices/lab_pin.sym} 820 -980 0 1 {name=l15 lab=NDIODE}
 C {devices/lab_pin.sym} 780 -950 0 0 {name=l16 lab=NDIODE}
 C {devices/lab_pin.sym} 820 -920 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 820 -950 0 1 {name=l18 lab=VSS}
-T {30 fins at about 20 uA, as the header's diode} 740 -905 0 0 0.25 0.25 {}
-C {devices/res.sym} 800 -1150 0 0 {name=Rdiode_floor value=\{2.1e+04*rscale\} m=1}
+T {60 fins at about 40 uA, as the header's diode} 740 -905 0 0 0.25 0.25 {}
+C {devices/res.sym} 800 -1150 0 0 {name=Rdiode_floor value=\{1.05e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 800 -1180 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 800 -1120 0 1 {name=l20 lab=NDIODE}
-C {devices/res.sym} 1050 -1100 0 0 {name=Rfloor_diode value=\{2174*rscale\} m=1}
+C {devices/res.sym} 1050 -1100 0 0 {name=Rfloor_diode value=\{1087*rscale\} m=1}
 C {devices/lab_pin.sym} 1050 -1130 0 1 {name=l21 lab=NFLOOR}
 C {devices/lab_pin.sym} 1050 -1070 0 1 {name=l22 lab=NDIODE}
-C {devices/res.sym} 1050 -950 0 0 {name=Rfloor_supply value=\{3.922e+04*rscale\} m=1}
+C {devices/res.sym} 1050 -950 0 0 {name=Rfloor_supply value=\{1.961e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 1050 -980 0 1 {name=l23 lab=NFLOOR}
 C {devices/lab_pin.sym} 1050 -920 0 1 {name=l24 lab=VDD}
-C {devices/res.sym} 1300 -1100 0 0 {name=Rfloor_ground value=\{6.897e+04*rscale\} m=1}
+C {devices/res.sym} 1300 -1100 0 0 {name=Rfloor_ground value=\{3.4485e+04*rscale\} m=1}
 C {devices/lab_pin.sym} 1300 -1130 0 1 {name=l25 lab=NFLOOR}
 C {devices/lab_pin.sym} 1300 -1070 0 1 {name=l26 lab=VSS}
 C {devices/capa.sym} 1300 -950 0 0 {name=Cfloor value=\{50e-15*cscale\} m=1}
