@@ -1,0 +1,796 @@
+import re
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import spicerun
+from spicerun import BenchError
+
+STAGES = 4
+STAGE = "mamvo_vco_stage"
+PHASES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n"]
+BITS = 6
+BOLTZMANN = 1.380649e-23
+
+# SYMMETRY
+# The four stages are equal in lock (EN high, and stages 1 to 3 carry stage 0's start devices), so a node of stage
+# K has stage 0's sensitivity delayed by K/8 of a period (eight phases, T/8 apart), and the P and N halves of a
+# stage are equal with a delay of half a period. Every stage gives the same cycle averages, so the bench kicks
+# stage 0's P half and its shared nodes only, and counts stage 0 four times. The nodes that both halves share
+# (the header's drain and the bias nodes) repeat every half period, so their kicks cover half a period.
+# Checked at tt, band 23, against a run without kicks: kicks 4 ps before the rising edges of ph0p, ph0n and ph1p
+# gave -1081, -1040 and -1016 s/C, and before the falling edges of ph0p, ph0n and ph2n 758, 768 and 776 s/C; kicks
+# on source_p and source_n gave 696 and 712 s/C. The spread follows the kicks' own order, since each earlier kick
+# moves the edges by about 0.5 ps and the rising edge's sensitivity changes by 4% a ps there.
+HALF = 0.5
+MIRRORED = {"outn": "outp", "source_n": "source_p", "degen_n": "degen_p",
+            **{f"bank{bit}_n": f"bank{bit}_p" for bit in range(BITS)}}
+SUPPLIES = ("vdd", "vss")
+
+# KICKS
+# Each kicked node of stage 0: kicks spread over its repeat (a period, or half of one), the charge of each, and
+# whether its response is slow. The charges keep the largest timing step near 1 ps, where steps stay linear: at tt,
+# 0.5, 0.25, 1, 0.5, 0.25 and 1 fC in turn at one phase of ph0p's rising edge gave -1048, -1018, -976, -927, -904
+# and -861 s/C, a trend with the kicks' order (see above) and none with the charge. The fast nodes settle within
+# FAST_SETTLE of a period (within 10 fs after a fifth of one). The bias nodes recover through their resistors with a time constant of one to two
+# periods, so each of them gets one kick, split into two half charges a quarter period apart: for a sensitivity
+# that repeats every half period the pair reads its cycle average, which is all that the bias network's
+# steady noise sees. Their slow tail is fitted as one exponential. With three periods between slow kicks the
+# fitted steps missed those of kicks left twelve periods to settle by up to 10% (tt); with 4.5 periods by less.
+FAST, SLOW = "fast", "slow"
+KICKS = {
+    "outp": (16, 1.0, 0.5e-15, FAST),
+    "source_p": (8, 1.0, 0.5e-15, FAST),
+    "degen_p": (6, 1.0, 1e-15, FAST),
+    "source_up": (4, HALF, 2e-15, FAST),
+    "phead": (1, HALF, 0.2e-15, SLOW),
+    "nfloor": (1, HALF, 0.2e-15, SLOW),
+    "pdiode": (1, HALF, 0.2e-15, SLOW),
+    "ndiode": (1, HALF, 0.2e-15, SLOW),
+}
+BANK_KICKS = (2, 1.0, 2e-15, FAST)
+KICK_WIDTH = 2e-12
+
+# RUN LENGTHS
+# Counted in periods of the target frequency. The ring runs from its first step (the start holds a state with
+# one edge on its way), and its period settles by 1.5 ps over the first eight periods as the bias nodes recover;
+# the off bank bits' floating channels then drift it by another 0.1 ps over 50 periods, which the fit's slow
+# background takes. Kicks during the first settling gave steps wrong by up to 0.1 ps, since the free steps
+# absorb a background that the polynomial cannot follow; from period 8 on the steps agree with those against
+# a run without kicks within 5 fs. The fit keeps the edges of the two periods before the first kick.
+TARGET = 4.0e9
+STEPS_PER_PERIOD = 200
+START_PERIODS = 8.0
+SKIP_PERIODS = 6.0
+FAST_SPACING = 0.6
+FAST_SETTLE = 0.25
+SLOW_SPACING = 4.5
+SLOW_SETTLE = 0.5
+END_PERIODS = 1.5
+BACKGROUND_ORDER = 4
+TAILS = np.geomspace(0.3, 4.0, 25)
+# Residual of the edge fit above which the run is not trusted
+FIT_LIMIT = 0.02e-12
+
+# BIAS POINTS AND NOISE
+BIAS_POINTS = 20
+NOISE_POINTS_PER_DECADE = 5
+NOISE_LOW = 1e4
+NOISE_HIGH = 1e9
+# Share of the white level by which the density at the ring's frequency may differ from the fit's white level
+WHITE_AGREEMENT = 0.25
+GRID = 2000
+
+# CROSS-CHECK
+# The white device noise as seeded sample-and-hold gaussian currents, each a device's (or a node pair's) density
+# times POWER_SCALE, modulated over the cycle by a PWL envelope at the bias points. A held source of variance
+# s^2 held ts has the one-sided density 2 s^2 ts below 1/ts; ts is a hundredth of a period, so that the density
+# stays flat over the harmonics the sensitivities carry (within 1% to the tenth). The power scale lifts the
+# jitter some 20 times above the run's numerical timing noise (about 5 fs a period at 200 steps a period).
+POWER_SCALE = 100.0
+SEED = 20231
+HOLD_SHARE = 0.01
+CHECK_PERIODS = 120
+CHECK_SPAN = 10
+
+# NOISE GROUPS
+# Devices of the stage by name. Devices whose drain is their source (gate capacitors) carry no channel noise
+# into a node, and the enable inverter holds still and drives only the off start device's gate.
+GROUPS = [("inverters", r"^n(rise|fall)_[pn]$"), ("keepers", r"^nkeep_"), ("start", r"^nstart_"),
+          ("tune", r"^ntune_"), ("floor", r"^nfloor_"), ("head", r"^nhead$"), ("bank", r"^nband\d_"),
+          ("bias", r"^ndiode_"), ("resistors", r"^r")]
+SILENT = r"^n(load_|cap\d_|enable_)"
+
+
+@dataclass
+class RingNoise:
+    frequency: float
+    sources: dict
+    check: dict = field(default_factory=dict)
+    isf: dict = field(default_factory=dict)
+    cpu: dict = field(default_factory=dict)
+
+    def timing_psd(self, offset, group=None):
+        """One-sided PSD in s^2/Hz of the free-running ring's excess edge timing at offset (Hz, array)."""
+        offset = np.asarray(offset, float)
+        names = list(self.sources) if group is None else [group]
+        if any(name not in self.sources for name in names):
+            raise BenchError(f"no noise group {group}")
+        white = sum(self.sources[name][0] for name in names)
+        flicker = sum(self.sources[name][1] for name in names)
+        return (white + flicker / offset) / (2 * np.pi * offset) ** 2
+
+
+# PROBED RING
+def subcircuit(text, name):
+    """Port names and body lines of one .subckt in a netlist, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
+                    return [word.lower() for word in words[2:] if "=" not in word], body
+                if inner.strip() and not inner.lstrip().startswith("*"):
+                    body.append(inner.strip())
+            raise BenchError(f"subcircuit {name} has no .ends")
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def device_nodes(line):
+    """Nodes of a device line: four for a FinFET, two for a resistor, capacitor or source."""
+    words = line.split()
+    count = {"n": 4, "r": 2, "c": 2, "v": 2, "i": 2}.get(words[0][0].lower())
+    if count is None or len(words) < count + 2:
+        raise BenchError(f"unexpected line in the stage: {line}")
+    return [word.lower() for word in words[1:1 + count]]
+
+
+def inner_nodes(ports, body):
+    """Nodes of the stage that are not its ports, in order of first use."""
+    found = []
+    for line in body:
+        for node in device_nodes(line):
+            if node not in ports and node not in found and node != "0":
+                found.append(node)
+    return found
+
+
+def probed_ring(cells, ring, folder):
+    """probed.spice: the ring instance xring with every inner node of stage K as the top-level node sK_NODE.
+
+    The stage is copied from the corner's netlist with its inner nodes added to its ports, and the ring from
+    its own netlist with those ports wired out, so that the copy cannot drift from the built circuit.
+    """
+    ports, body = subcircuit(cells, STAGE)
+    inner = inner_nodes(ports, body)
+    ring_ports, ring_body = subcircuit(ring, "mamvo_ring")
+    stages = [line for line in ring_body if line.split()[-1].lower() == STAGE]
+    if len(stages) != STAGES:
+        raise BenchError(f"the ring has {len(stages)} stages, not {STAGES}")
+    outer = [f"s{index}_{node}" for index in range(STAGES) for node in inner]
+    lines = [f".subckt {STAGE}_probed {' '.join(ports + inner)}", *body, ".ends",
+             f".subckt mamvo_ring_probed {' '.join(ring_ports + outer)}"]
+    for index, line in enumerate(stages):
+        words = line.split()
+        lines.append(" ".join(words[:-1] + [f"s{index}_{node}" for node in inner] + [f"{STAGE}_probed"]))
+    lines += [".ends",
+              "xring vctrl band0 band1 band2 band3 band4 band5 en ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n "
+              f"vdd_ring 0 {' '.join(outer)} mamvo_ring_probed"]
+    path = folder / "probed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, inner
+
+
+def top_node(node):
+    """Top-level name of a node of stage 0."""
+    ports = {"inp": "ph3n", "inn": "ph3p", "outp": "ph0p", "outn": "ph0n", "vdd": "vdd_ring", "vss": "0"}
+    if node in ports:
+        return ports[node]
+    if node in PHASES:
+        return node
+    if re.fullmatch(r"vctrl|en|band\d", node):
+        return node
+    return f"s0_{node}"
+
+
+# KICK PLAN
+@dataclass(frozen=True)
+class Kick:
+    """Charge pulses on one node of stage 0 whose lasting step the fit reads as one: (centre time, charge) each."""
+    node: str
+    pulses: tuple
+    kind: str
+
+    @property
+    def charge(self):
+        return sum(charge for _, charge in self.pulses)
+
+    @property
+    def time(self):
+        return max(time for time, _ in self.pulses)
+
+    @property
+    def centre(self):
+        return float(np.mean([time for time, _ in self.pulses]))
+
+
+def kicked_nodes(band):
+    """The kicked nodes of stage 0 with their plans: every node above and the bank nodes of the bits that are on."""
+    plans = dict(KICKS)
+    plans |= {f"bank{bit}_p": BANK_KICKS for bit in range(BITS) if (band >> bit) & 1}
+    return plans
+
+
+def kick_plan(band, period):
+    """Kicks in time order and the run's end, in seconds, for a ring near the given period.
+
+    A node's kicks take its phases in the order that lands each one soonest after the last kick's spacing.
+    """
+    kicks, time = [], START_PERIODS * period
+    for node, (count, span, charge, kind) in kicked_nodes(band).items():
+        phases = [span * (index + 0.5) / count for index in range(count)]
+        while phases:
+            landings = [time - time % period + phase * period for phase in phases]
+            landings = [landing + period if landing < time else landing for landing in landings]
+            chosen = int(np.argmin(landings))
+            start = landings[chosen]
+            del phases[chosen]
+            if kind == SLOW:
+                pulses = ((start, charge / 2), (start + period / 4, charge / 2))
+                time = start + period / 4 + SLOW_SPACING * period
+            else:
+                pulses = ((start, charge),)
+                time = start + FAST_SPACING * period
+            kicks.append(Kick(node, pulses, kind))
+    return kicks, time + END_PERIODS * period
+
+
+def kick_sources(kicks):
+    """PWL current sources of the kicks, one a node, each pulse a triangle KICK_WIDTH wide."""
+    pulses = {}
+    for kick in kicks:
+        pulses.setdefault(kick.node, []).extend(kick.pulses)
+    lines = []
+    for node, found in pulses.items():
+        points = ["0 0"]
+        for centre, charge in sorted(found):
+            peak = 2 * charge / KICK_WIDTH
+            points.append(f"{centre - KICK_WIDTH / 2:.9g} 0 {centre:.9g} {peak:.6g} {centre + KICK_WIDTH / 2:.9g} 0")
+        lines.append(f"ikick_{node} 0 {top_node(node)} pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+# ISF TRANSIENT
+def inputs(cor, name):
+    """Folder for the files that the bench writes for one run."""
+    folder = cor.folder / "inputs" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def ring_run(cor, band, vctrl, name, sources, stop, period, probes, deck="ring_kick", extra=()):
+    """One transient of the probed ring in lock with the given current sources; returns the run and its table."""
+    folder = inputs(cor, name)
+    probed, inner = probed_ring(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(),
+                                folder)
+    (folder / "kicks.spice").write_text(sources)
+    (folder / "probes.spice").write_text("wrdata wave.txt " + " ".join(f"v({node})" for node in probes) + "\n")
+    params = {"vctrl": f"{vctrl:.6g}", "tstep": f"{period / STEPS_PER_PERIOD:.6g}", "tstop": f"{stop:.6g}"}
+    params |= {f"band{bit}": (band >> bit) & 1 for bit in range(BITS)}
+    run = spicerun.simulate(cor, deck, name, params, stop=stop,
+                            extra=[probed, folder / "kicks.spice", folder / "probes.spice", *extra])
+    table = run.table()
+    if table.shape[1] != 1 + len(probes):
+        raise BenchError(f"{name}: wave.txt has {table.shape[1] - 1} columns, not {len(probes)}")
+    return run, table, inner
+
+
+def edge_classes(time, waves, vdd):
+    """Mid-supply crossings of every phase, rising and falling: one array of times a phase and direction.
+
+    Every phase must swing through 10% and 90% of the supply, and its edges must come about a period apart.
+    """
+    classes = []
+    for wave in waves:
+        if wave.min() > 0.1 * vdd or wave.max() < 0.9 * vdd:
+            raise BenchError("a phase does not swing: no oscillation")
+        for rising in (True, False):
+            classes.append(spicerun.crossings(time, wave, vdd / 2, rising))
+    counts = [edges.size for edges in classes]
+    if min(counts) < 4:
+        raise BenchError(f"only {min(counts)} edges of some phase")
+    return classes
+
+
+# STEP FIT
+def fit_design(classes, kicks, period, tails):
+    """Rows and columns of the edge fit: the kept edges' times and the model's matrix.
+
+    Edge j of class c lies at a_c + T j + B(t) + sum over kicks before it of s_k (1 - r_k exp(-(t - t_k) / tau_k)),
+    with B a slow background polynomial from the second order up, and the tail term only for slow kicks, whose
+    time constants tau come in tails (in periods, by node). Edges from a kick's first pulse to its settling time
+    are left out.
+    """
+    times, rows = [], []
+    for index, edges in enumerate(classes):
+        periods = np.diff(edges)
+        if np.any(np.abs(periods / period - 1) > 0.3):
+            raise BenchError("edges of a phase are not a period apart: a kick too large or a lost edge")
+        for cycle, edge in enumerate(edges):
+            kept = edge > SKIP_PERIODS * period
+            for kick in kicks:
+                settle = FAST_SETTLE if kick.kind == FAST else SLOW_SETTLE
+                first = min(time for time, _ in kick.pulses) - KICK_WIDTH
+                if first <= edge <= kick.time + settle * period:
+                    kept = False
+                    break
+            if kept:
+                times.append(edge)
+                rows.append((index, cycle))
+    times = np.array(times)
+    start, end = times.min(), times.max()
+    if times.size < 3 * len(kicks) + len(classes):
+        raise BenchError(f"only {times.size} edges left for {len(kicks)} kicks")
+    scaled = 2 * (times - start) / (end - start) - 1
+    columns = [np.array([row[0] == index for row in rows], float) for index in range(len(classes))]
+    columns.append(np.array([row[1] for row in rows], float) * period)
+    columns += [scaled ** order for order in range(2, BACKGROUND_ORDER + 1)]
+    for kick in kicks:
+        after = (times > kick.time).astype(float)
+        columns.append(after)
+        if kick.kind == SLOW:
+            columns.append(after * np.exp(-np.clip(times - kick.time, 0, None) / (tails[kick.node] * period)))
+    return times, np.column_stack(columns)
+
+
+def solve(times, matrix):
+    """Least-squares coefficients and the rms residual of the edge model, in seconds."""
+    # The first edges' times set a common offset; solving for the rest in ps keeps the matrix well scaled
+    scale = 1e12
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, times * scale, rcond=None)
+    if rank < matrix.shape[1]:
+        raise BenchError("the edge fit is singular: kicks without edges between them")
+    residual = times * scale - matrix @ coefficients
+    return coefficients / scale, float(np.sqrt(np.mean(residual ** 2))) / scale
+
+
+def step_fit(classes, kicks, period):
+    """Lasting timing step of each kick in seconds (positive: later edges), and the fit's rms residual.
+
+    The slow nodes' tail time constants are chosen one node at a time from TAILS for the least residual.
+    """
+    slow = sorted({kick.node for kick in kicks if kick.kind == SLOW})
+    tails = {node: 1.0 for node in slow}
+    for _ in range(2 if slow else 0):
+        for node in slow:
+            best = None
+            for tail in TAILS:
+                trial = tails | {node: tail}
+                _, residual = solve(*fit_design(classes, kicks, period, trial))
+                if best is None or residual < best[0]:
+                    best = (residual, tail)
+            tails[node] = best[1]
+    times, matrix = fit_design(classes, kicks, period, tails)
+    coefficients, residual = solve(times, matrix)
+    steps, column = [], len(classes) + BACKGROUND_ORDER
+    for kick in kicks:
+        steps.append(coefficients[column])
+        column += 2 if kick.kind == SLOW else 1
+    if not np.isfinite(residual) or residual > FIT_LIMIT:
+        raise BenchError(f"the edge fit leaves {residual * 1e15:.3g} fs rms, above {FIT_LIMIT * 1e15:.3g} fs")
+    return np.array(steps), residual, tails, coefficients[len(classes)] * period
+
+
+def kick_phases(kicks, reference):
+    """Phase of each kick's centre in periods after the last rising edge of ph0p before it."""
+    phases = []
+    for kick in kicks:
+        before = reference[reference < kick.centre]
+        if before.size < 2:
+            raise BenchError(f"a kick on {kick.node} comes before the ring's second edge")
+        phases.append(((kick.centre - before[-1]) / (before[-1] - before[-2])) % 1.0)
+    return np.array(phases)
+
+
+# DEVICES
+@dataclass(frozen=True)
+class Device:
+    """A noisy element of stage 0: its group, its nodes (drain, gate, source, bulk, or two for a resistor)."""
+    name: str
+    group: str
+    nodes: tuple
+    model: str = ""
+    sizes: str = ""
+    resistance: float = 0.0
+
+
+def value(text, cor):
+    """A resistor's value from the netlist: a number or a braced expression of rscale."""
+    text = text.strip("{}").lower().replace("rscale", repr(cor.rscale))
+    if not re.fullmatch(r"[\d.eE+\-*/() ]+", text):
+        raise BenchError(f"resistor value {text} is not a plain expression")
+    return float(eval(text))
+
+
+def stage_devices(cor, body, band):
+    """The stage's noisy devices, each in a group; a device in no group fails, so a new device is not missed."""
+    devices = []
+    for line in body:
+        words = line.split()
+        name = words[0].lower()
+        if name[0] not in "nr" or re.match(SILENT, name):
+            continue
+        group = next((group for group, pattern in GROUPS if re.match(pattern, name)), None)
+        if group is None:
+            raise BenchError(f"stage device {name} is in no noise group")
+        nodes = tuple(device_nodes(line))
+        bank = re.match(r"^nband(\d)_", name)
+        # An off bank bit's switch carries no current and its node no kick
+        if bank and not (band >> int(bank[1])) & 1:
+            continue
+        if name[0] == "r":
+            multiplier = next((float(word[2:]) for word in words[3:] if word.lower().startswith("m=")), 1.0)
+            devices.append(Device(name, group, nodes, resistance=value(words[3], cor) / multiplier))
+        else:
+            devices.append(Device(name, group, nodes, words[5], " ".join(words[6:])))
+    return devices
+
+
+def mirror(name):
+    """The P-half device whose bias the N-half device has half a period later, or None.
+
+    The start devices differ between the halves (a PMOS on OUTN, an NMOS on OUTP), so each is simulated.
+    """
+    if name.endswith("_n") and not name.startswith("nstart"):
+        return name[:-2] + "_p"
+    return None
+
+
+# BIAS POINTS
+def bias_points(table, names, reference, period, end):
+    """Node voltages of stage 0 at BIAS_POINTS phases of the last whole period before end, from ph0p's rising edge.
+
+    Returns the phases and a dict node -> voltages, with the stage's port names and VDD and VSS included.
+    """
+    time = table[:, 0]
+    starts = reference[reference + period <= end]
+    if starts.size == 0:
+        raise BenchError("no whole period for the bias points")
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    moments = starts[-1] + phases * period
+    voltages = {}
+    for column, name in enumerate(names, start=1):
+        voltages[name] = np.interp(moments, time, table[:, column])
+    return phases, voltages
+
+
+def terminal_voltages(device, voltages, vdd, vctrl, band):
+    """Voltages of a device's terminals at every bias point."""
+    fixed = {"vdd": vdd, "vss": 0.0, "vctrl": vctrl, "en": vdd}
+    fixed |= {f"band{bit}": vdd * ((band >> bit) & 1) for bit in range(BITS)}
+    found = []
+    for node in device.nodes:
+        if node in fixed:
+            found.append(np.full(BIAS_POINTS, fixed[node]))
+        elif top_node(node) in voltages:
+            found.append(voltages[top_node(node)])
+        else:
+            raise BenchError(f"no voltage of node {node} for {device.name}")
+    return found
+
+
+# DEVICE NOISE
+def noise_cards(devices, terminals):
+    """Copies of every device at every bias point, each on ideal sources, its drain current sensed into a chain.
+
+    The chain of 1-ohm current-controlled sources sums the drain currents into one output, and ngspice's
+    per-device summary gives each copy's share of it: the copy's drain current noise in A^2/Hz.
+    """
+    lines, previous, names = [], "0", {}
+    for device in devices:
+        for point in range(BIAS_POINTS):
+            copy = f"n{point:02d}_{device.name}"
+            pins = [f"{copy}_{pin}" for pin in "dgsb"]
+            lines.append(f"{copy} {' '.join(pins)} {device.model} {device.sizes}")
+            for pin, voltage in zip(pins, terminals[device.name]):
+                lines.append(f"v{pin} {pin} 0 {voltage[point]:.6g}")
+            lines.append(f"h{copy} chain_{copy} {previous} v{pins[0]} 1")
+            previous = f"chain_{copy}"
+            names[(device.name, point)] = copy
+    lines += ["vinput input 0 0 ac 1", "rinput input 0 1k", f"hinput output {previous} vinput 1"]
+    return "\n".join(lines) + "\n", names
+
+
+def noise_control(names, frequency):
+    """The deck's two noise analyses, each written with every copy: the decade sweep, and the ring's frequency and
+    its double (wrdata needs two rows)."""
+    vectors = " ".join(f"onoise_{copy}" for copy in names.values())
+    sweep = f"dec {NOISE_POINTS_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g}"
+    return ("set wr_singlescale\nset wr_vecnames\n"
+            f"noise v(output) vinput {sweep} 1\nsetplot noise1\nwrdata sweep.txt {vectors}\n"
+            f"noise v(output) vinput lin 2 {frequency:.6g} {2 * frequency:.6g} 1\nsetplot noise3\n"
+            f"wrdata ring.txt {vectors}\n")
+
+
+def read_noise(path, names):
+    """Densities in A^2/Hz by copy from a wrdata file of the noise vectors, and its frequencies."""
+    table = spicerun.read_table(path)
+    header = path.read_text().split("\n", 1)[0].split()
+    wanted = [f"onoise_{copy}" for copy in names.values()]
+    if header[1:] != wanted or table.shape[1] != 1 + len(wanted):
+        raise BenchError(f"{path} does not hold the noise of every device copy")
+    densities = table[:, 1:] ** 2
+    if not np.all(np.isfinite(densities)) or np.any(densities <= 0):
+        raise BenchError(f"{path} holds a density that is not positive")
+    return table[:, 0], {copy: densities[:, index] for index, copy in enumerate(names.values())}
+
+
+def white_flicker(frequencies, density, ring_density, ring_frequency):
+    """White level and flicker coefficient (S = white + flicker / f) of one density, by a relative least squares.
+
+    The white level is the density at the ring's frequency less the flicker part there; it must agree with the
+    sweep's fitted level, so that a density that is not white above the flicker corner gives no figure.
+    """
+    weights = 1 / density
+    matrix = np.column_stack([weights, weights / frequencies])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(density), rcond=None)
+    flicker = max(flicker, 0.0)
+    at_ring = ring_density - flicker / ring_frequency
+    if not at_ring > 0 or abs(at_ring - white) > WHITE_AGREEMENT * at_ring:
+        raise BenchError(f"a device's density is not white above its flicker corner: {white:.3g} A^2/Hz fitted, "
+                         f"{at_ring:.3g} at {ring_frequency / 1e9:.3g} GHz")
+    return at_ring, flicker
+
+
+# COMBINATION
+def periodic(phases, values, grid):
+    """Values at grid phases by linear interpolation between samples of a function of period one."""
+    phases, values = np.asarray(phases, float) % 1.0, np.asarray(values, float)
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    return np.interp(grid, np.concatenate([phases - 1, phases, phases + 1]), np.tile(values, 3))
+
+
+def node_sensitivities(samples, kinds, grid):
+    """h(phase) in s/C on the grid for every node of stage 0, from the kicked nodes' samples by symmetry.
+
+    samples: node -> (phases, h). Nodes that repeat every half period have their samples repeated half a period
+    on; a slow node's pair kicks read its cycle average, which stands for the whole cycle.
+    """
+    found = {supply: np.zeros_like(grid) for supply in SUPPLIES}
+    for node, (phases, values) in samples.items():
+        count, span, _, kind = kinds[node]
+        if kind == SLOW:
+            found[node] = np.full_like(grid, np.mean(values))
+        elif span == HALF:
+            found[node] = periodic(np.concatenate([phases, phases + HALF]), np.tile(values, 2), grid)
+        else:
+            found[node] = periodic(phases, values, grid)
+    for node, source in MIRRORED.items():
+        if source in found:
+            found[node] = periodic(grid + HALF, found[source], grid)
+    return found
+
+
+def device_coefficients(device, sensitivities, white, flicker, grid, phases):
+    """White and flicker coefficients of one device: cycle averages of h^2 S and of h sqrt(S_flicker), squared.
+
+    h is the drain's sensitivity less the source's (a resistor: its first node's less its second's); white and
+    flicker hold the device's white density and flicker coefficient at the bias phases.
+    """
+    first, second = (device.nodes[0], device.nodes[2]) if device.name[0] == "n" else device.nodes
+    if first not in sensitivities or second not in sensitivities:
+        raise BenchError(f"no sensitivity of {first} or {second} for {device.name}")
+    h = sensitivities[first] - sensitivities[second]
+    white_grid = periodic(phases, white, grid)
+    flicker_grid = periodic(phases, flicker, grid)
+    return float(np.mean(h ** 2 * white_grid)), float(np.mean(h * np.sqrt(flicker_grid)) ** 2)
+
+
+def group_coefficients(devices, sensitivities, densities, phases):
+    """Sum of each group's device coefficients over the four stages: name -> (white, flicker)."""
+    grid = (np.arange(GRID) + 0.5) / GRID
+    sources = {}
+    for device in devices:
+        white, flicker = densities[device.name]
+        found = device_coefficients(device, sensitivities, white, flicker, grid, phases)
+        total = sources.get(device.group, (0.0, 0.0))
+        sources[device.group] = (total[0] + STAGES * found[0], total[1] + STAGES * found[1])
+    return sources
+
+
+def device_noise(cor, devices, terminals, frequency, name):
+    """White density and flicker coefficient of every device at every bias point: name -> (white, flicker).
+
+    Devices of the N half take their P twin's figures half a period on; resistors give 4kT/R without flicker.
+    """
+    simulated = [device for device in devices if device.name[0] == "n" and mirror(device.name) is None]
+    folder = inputs(cor, name)
+    cards, names = noise_cards(simulated, terminals)
+    (folder / "devices.spice").write_text(cards)
+    (folder / "analyses.spice").write_text(noise_control(names, frequency))
+    run = spicerun.simulate(cor, "ring_noise", name, extra=[folder / "devices.spice", folder / "analyses.spice"])
+    frequencies, sweep = read_noise(run.folder / "sweep.txt", names)
+    ring_frequencies, ring = read_noise(run.folder / "ring.txt", names)
+    if frequencies[0] > NOISE_LOW * 1.001 or frequencies[-1] < NOISE_HIGH * 0.999 or abs(ring_frequencies[0] / frequency - 1) > 1e-4:
+        raise BenchError(f"{name}: the noise runs did not cover {NOISE_LOW:g} to {NOISE_HIGH:g} Hz and the ring")
+    found = {}
+    for device in simulated:
+        pairs = [white_flicker(frequencies, sweep[names[(device.name, point)]], ring[names[(device.name, point)]][0],
+                               frequency) for point in range(BIAS_POINTS)]
+        found[device.name] = (np.array([pair[0] for pair in pairs]), np.array([pair[1] for pair in pairs]))
+    thermal = 4 * BOLTZMANN * (cor.temp + 273.15)
+    for device in devices:
+        twin = mirror(device.name)
+        if device.name[0] == "r":
+            found[device.name] = (np.full(BIAS_POINTS, thermal / device.resistance), np.zeros(BIAS_POINTS))
+        elif twin is not None:
+            if twin not in found:
+                raise BenchError(f"{device.name} has no P-half twin {twin}")
+            found[device.name] = tuple(np.roll(values, BIAS_POINTS // 2) for values in found[twin])
+    return found, run.cpu_seconds
+
+
+# ISF SUMMARY
+def summary(samples, kinds):
+    """Shape of each kicked node's sensitivity: peak and its phase, cycle mean and rms, all in s/C."""
+    grid = (np.arange(GRID) + 0.5) / GRID
+    found = node_sensitivities(samples, kinds, grid)
+    shapes = {}
+    for node in samples:
+        h = found[node]
+        peak = int(np.argmax(np.abs(h)))
+        shapes[node] = {"kicks": len(samples[node][0]), "peak": float(h[peak]), "peak_phase": float(grid[peak]),
+                        "mean": float(np.mean(h)), "rms": float(np.sqrt(np.mean(h ** 2)))}
+    return shapes
+
+
+# RING NOISE
+def ring_noise(cor, band, vctrl, check=False):
+    """The ring's noise groups at one band and VCTRL, from the kicks' sensitivities and .noise at the bias points.
+
+    check runs the seeded trrandom cross-check as well, which binds no row.
+    """
+    period = 1 / TARGET
+    cells = cor.netlist.read_text()
+    ports, body = subcircuit(cells, STAGE)
+    inner = inner_nodes(ports, body)
+    probes = PHASES + [f"s0_{node}" for node in inner]
+
+    # Kicks
+    kicks, stop = kick_plan(band, period)
+    run, table, _ = ring_run(cor, band, vctrl, "ring_kick", kick_sources(kicks), stop, period, probes)
+    cpu = {"kicks": run.cpu_seconds}
+    classes = edge_classes(table[:, 0], table[:, 1:1 + len(PHASES)].T, cor.vdd)
+    steps, residual, tails, fitted = step_fit(classes, kicks, period)
+    phases = kick_phases(kicks, classes[0])
+    kinds = kicked_nodes(band)
+    samples = {}
+    for kick, step, phase in zip(kicks, steps, phases):
+        found = samples.setdefault(kick.node, ([], []))
+        found[0].append(phase)
+        found[1].append(step / kick.charge)
+    samples = {node: (np.array(found[0]), np.array(found[1])) for node, found in samples.items()}
+    grid = (np.arange(GRID) + 0.5) / GRID
+    sensitivities = node_sensitivities(samples, kinds, grid)
+    print(f"ring_kick: {len(kicks)} kicks in {stop / period:.1f} periods, {run.cpu_seconds:.1f} CPU s, "
+          f"fit residual {residual * 1e15:.1f} fs", file=sys.stderr)
+
+    # Device noise at the bias points
+    bias_phases, voltages = bias_points(table, probes, classes[0], fitted, table[-1, 0])
+    devices = stage_devices(cor, body, band)
+    terminals = {device.name: terminal_voltages(device, voltages, cor.vdd, vctrl, band)
+                 for device in devices if device.name[0] == "n" and mirror(device.name) is None}
+    densities, cpu["noise"] = device_noise(cor, devices, terminals, 1 / fitted, "ring_noise")
+    sources = group_coefficients(devices, sensitivities, densities, bias_phases)
+    print(f"ring_noise: {len(terminals)} devices at {BIAS_POINTS} bias points in {cpu['noise']:.1f} CPU s",
+          file=sys.stderr)
+
+    noise = RingNoise(1 / fitted, sources, isf=summary(samples, kinds), cpu=cpu)
+    noise.isf["fit"] = {"residual": residual, "tails": tails}
+    if check:
+        noise.check, cpu["check"] = cross_check(cor, band, vctrl, noise, devices, densities, bias_phases, fitted,
+                                                 classes[0])
+    return noise
+
+
+# CROSS-CHECK
+def accumulated_estimate(white, span):
+    """Rms growth of the edge timing over span seconds from the white coefficient, in seconds.
+
+    dtau/dt is white noise of one-sided density W = white, so its two-sided density is W/2 and its
+    autocorrelation (W/2) delta(u). Then var(tau(t + span) - tau(t)) = double integral of (W/2) delta(u - v)
+    over the span = W span / 2, and the rms is sqrt(white * span / 2).
+    """
+    if not white > 0 or not span > 0:
+        raise BenchError("an accumulated jitter needs a positive white coefficient and span")
+    return float(np.sqrt(white * span / 2))
+
+
+def variance_growth(classes, period, spans):
+    """Growth of the edge-time variance per period of lag: the slope b of var(N) = a + b N over the spans.
+
+    For every phase and direction, edge times less a straight line (the mean period) give the excess timing x(n);
+    var(N) is the mean of (x(n + N) - x(n))^2 over all of them. The offset a takes the edges' own timing noise,
+    which does not accumulate.
+    """
+    variances = []
+    for lag in spans:
+        squares = []
+        for edges in classes:
+            cycles = np.arange(edges.size)
+            excess = edges - np.polyval(np.polyfit(cycles, edges, 1), cycles)
+            if edges.size <= lag + 2:
+                raise BenchError(f"only {edges.size} edges for a lag of {lag} periods")
+            squares.append((excess[lag:] - excess[:-lag]) ** 2)
+        variances.append(np.mean(np.concatenate(squares)))
+    slope, offset = np.polyfit(np.asarray(spans, float), variances, 1)
+    if not slope > 0:
+        raise BenchError("the edge-time variance does not grow with the lag")
+    return float(slope), float(offset)
+
+
+def noise_sources(devices, densities, phases, period, start, scale, seed):
+    """Seeded held gaussian currents for the white noise of every device of the four stages.
+
+    Devices on the same node pair of a stage (supplies counting as ground) share one source with the sum of their
+    densities. Stage K's envelope is stage 0's delayed by K/8 of a period, and the N half's is the P half's
+    delayed by half a period for the devices simulated on the P side, which their densities already carry.
+    """
+    hold = HOLD_SHARE * period
+    pairs = {}
+    for device in devices:
+        first, second = (device.nodes[0], device.nodes[2]) if device.name[0] == "n" else device.nodes
+        first, second = ("vss" if node in SUPPLIES else node for node in (first, second))
+        if first == second:
+            continue
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + densities[device.name][0]
+    lines = [f".option seed={seed}"]
+    for index, ((first, second), white) in enumerate(sorted(pairs.items())):
+        levels = np.sqrt(scale * white / (2 * hold))
+        points = " ".join(f"{point * period / BIAS_POINTS:.6g} {level:.6g}"
+                          for point, level in enumerate(np.append(levels, levels[0])))
+        for stage in range(STAGES):
+            name = f"{stage}_{index}"
+            nodes = [stage_node(node, stage) for node in (first, second)]
+            lines += [f"vrandom{name} random{name} 0 dc 0 trrandom(1 {hold:.6g} 0 1 0)",
+                      f"venvelope{name} envelope{name} 0 pwl({points}) r=0 td={start + stage * period / 8:.6g}",
+                      f"bnoise{name} {nodes[0]} {nodes[1]} i=v(random{name})*v(envelope{name})"]
+    return "\n".join(lines) + "\n", len(pairs)
+
+
+def stage_node(node, stage):
+    """Top-level name of a node of stage K."""
+    if node == "vss":
+        return "0"
+    if node in ("outp", "outn"):
+        return f"ph{stage}{node[-1]}"
+    return f"s{stage}_{node}"
+
+
+def cross_check(cor, band, vctrl, noise, devices, densities, phases, period, reference):
+    """Accumulated jitter of a transient with seeded white noise sources against the white coefficients' estimate.
+
+    Returns the check dict and the run's CPU seconds. Both figures are the rms timing growth over CHECK_SPAN
+    periods at the devices' own noise (the transient's variance divided by POWER_SCALE).
+    """
+    white = sum(coefficients[0] for coefficients in noise.sources.values())
+    # The envelopes start at a rising edge of ph0p in the kick run, whose start this run repeats
+    start = reference[reference > 1.5 * period][0]
+    sources, count = noise_sources(devices, densities, phases, period, start, POWER_SCALE, SEED)
+    stop = (SKIP_PERIODS + CHECK_PERIODS) * period
+    probes = PHASES
+    run, table, _ = ring_run(cor, band, vctrl, "ring_noise_check", sources, stop, period, probes)
+    classes = edge_classes(table[:, 0], table[:, 1:1 + len(PHASES)].T, cor.vdd)
+    classes = [edges[edges > SKIP_PERIODS * period] for edges in classes]
+    spans = list(range(1, CHECK_SPAN + 1))
+    slope, _ = variance_growth(classes, period, spans)
+    transient = float(np.sqrt(slope * CHECK_SPAN / POWER_SCALE))
+    estimate = accumulated_estimate(white, CHECK_SPAN * period)
+    print(f"ring_noise_check: {count} node pairs a stage, {CHECK_PERIODS} periods in {run.cpu_seconds:.1f} CPU s",
+          file=sys.stderr)
+    return {"estimate_ps": estimate * 1e12, "transient_ps": transient * 1e12, "periods": CHECK_SPAN}, run.cpu_seconds
