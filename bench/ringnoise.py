@@ -33,11 +33,18 @@ SUPPLIES = ("vdd", "vss")
 # whether its response is slow. The charges keep the largest timing step near 1 ps, where steps stay linear: at tt,
 # 0.5, 0.25, 1, 0.5, 0.25 and 1 fC in turn at one phase of ph0p's rising edge gave -1048, -1018, -976, -927, -904
 # and -861 s/C, a trend with the kicks' order (see above) and none with the charge. The fast nodes settle within
-# FAST_SETTLE of a period (within 10 fs after a fifth of one). The bias nodes recover through their resistors with a time constant of one to two
-# periods, so each of them gets one kick, split into two half charges a quarter period apart: for a sensitivity
-# that repeats every half period the pair reads its cycle average, which is all that the bias network's
-# steady noise sees. Their slow tail is fitted as one exponential. With three periods between slow kicks the
-# fitted steps missed those of kicks left twelve periods to settle by up to 10% (tt); with 4.5 periods by less.
+# FAST_SETTLE of a period (within 10 fs after a fifth of one).
+# The bias nodes PHEAD, NFLOOR, PDIODE and NDIODE recover through their resistors with time constants of one to two
+# periods, PDIODE and NDIODE through a second, faster pole too. Each kick on them is split into two half charges a
+# quarter period apart: for a sensitivity that repeats every half period the pair reads its cycle average, which is
+# all that the bias network's steady noise sees. Each node gets a pair and then the opposite pair, SLOW_SPACING
+# apart (SLOW_SIGNS), which share one step and one exponential tail in the fit. A slow step looks much like the slow
+# background, and with 4.5 quiet periods or fewer its fitted size moved by up to 25% with the background's order;
+# with an opposite pair three periods apart, PDIODE and NDIODE still missed by 20%. One pair a node with seven
+# quiet periods reads the steps of kicks left twelve periods to settle within 5%. PDIODE
+# and NDIODE reach the ring only through PHEAD and NFLOOR, but the running ring loads those nodes through its
+# switching gate capacitance: at tt their kicks gave 0.475 and 0.319 of PHEAD's and NFLOOR's, against DC transfers of
+# 0.447 and 0.388 in the resistor network, so they are kicked too.
 FAST, SLOW = "fast", "slow"
 KICKS = {
     "outp": (16, 1.0, 0.5e-15, FAST),
@@ -65,7 +72,8 @@ START_PERIODS = 8.0
 SKIP_PERIODS = 6.0
 FAST_SPACING = 0.6
 FAST_SETTLE = 0.25
-SLOW_SPACING = 4.5
+SLOW_SPACING = 7.0
+SLOW_SIGNS = (1,)
 SLOW_SETTLE = 0.5
 END_PERIODS = 1.5
 BACKGROUND_ORDER = 4
@@ -83,14 +91,15 @@ WHITE_AGREEMENT = 0.25
 GRID = 2000
 
 # CROSS-CHECK
-# The white device noise as seeded sample-and-hold gaussian currents, each a device's (or a node pair's) density
-# times POWER_SCALE, modulated over the cycle by a PWL envelope at the bias points. A held source of variance
-# s^2 held ts has the one-sided density 2 s^2 ts below 1/ts; ts is a hundredth of a period, so that the density
-# stays flat over the harmonics the sensitivities carry (within 1% to the tenth). The power scale lifts the
-# jitter some 20 times above the run's numerical timing noise (about 5 fs a period at 200 steps a period).
+# The white device noise as seeded sample-and-hold gaussian currents (trrandom type 2; type 1 is uniform, with a
+# third of the variance), each a node pair's density times POWER_SCALE, modulated over the cycle by the Fourier
+# series through its 20 bias points, which puts no breakpoints in the run as a PWL envelope would. A held source
+# of variance s^2 held ts has the one-sided density 2 s^2 ts below 1/ts; ts is a 40th of a period, so that the
+# density stays within 5% of flat to the fifth harmonic. The power scale lifts the jitter far above the run's
+# numerical timing noise (about 5 fs a period at 200 steps a period).
 POWER_SCALE = 100.0
 SEED = 20231
-HOLD_SHARE = 0.01
+HOLD_SHARE = 1 / 40
 CHECK_PERIODS = 120
 CHECK_SPAN = 10
 
@@ -227,25 +236,32 @@ def kicked_nodes(band):
 def kick_plan(band, period):
     """Kicks in time order and the run's end, in seconds, for a ring near the given period.
 
-    A node's kicks take its phases in the order that lands each one soonest after the last kick's spacing.
+    The fast kicks come first, each the one left, of any node, that lands soonest after the last kick's spacing;
+    the slow kicks follow, each node's with alternate signs and SLOW_SPACING quiet periods after each.
     """
-    kicks, time = [], START_PERIODS * period
+    def landing(phase, after):
+        found = after - after % period + phase * period
+        return found + period if found < after else found
+
+    fast, slow = [], []
     for node, (count, span, charge, kind) in kicked_nodes(band).items():
-        phases = [span * (index + 0.5) / count for index in range(count)]
-        while phases:
-            landings = [time - time % period + phase * period for phase in phases]
-            landings = [landing + period if landing < time else landing for landing in landings]
-            chosen = int(np.argmin(landings))
-            start = landings[chosen]
-            del phases[chosen]
-            if kind == SLOW:
-                pulses = ((start, charge / 2), (start + period / 4, charge / 2))
-                time = start + period / 4 + SLOW_SPACING * period
-            else:
-                pulses = ((start, charge),)
-                time = start + FAST_SPACING * period
-            kicks.append(Kick(node, pulses, kind))
-    return kicks, time + END_PERIODS * period
+        for index in range(count):
+            (slow if kind == SLOW else fast).append((node, span * (index + 0.5) / count, charge))
+    kicks, time = [], START_PERIODS * period
+    while fast:
+        landings = [landing(phase, time) for _, phase, _ in fast]
+        chosen = int(np.argmin(landings))
+        node, _, charge = fast.pop(chosen)
+        kicks.append(Kick(node, ((landings[chosen], charge),), FAST))
+        time = landings[chosen] + FAST_SPACING * period
+    # A slow pair reads the cycle average at any phase, so it lands at once
+    for node, _, charge in slow:
+        for sign in SLOW_SIGNS:
+            start = time
+            pulses = ((start, sign * charge / 2), (start + period / 4, sign * charge / 2))
+            kicks.append(Kick(node, pulses, SLOW))
+            time = start + period / 4 + SLOW_SPACING * period
+    return kicks, time if slow else time + (END_PERIODS - FAST_SPACING) * period
 
 
 def kick_sources(kicks):
@@ -309,10 +325,10 @@ def edge_classes(time, waves, vdd):
 def fit_design(classes, kicks, period, tails):
     """Rows and columns of the edge fit: the kept edges' times and the model's matrix.
 
-    Edge j of class c lies at a_c + T j + B(t) + sum over kicks before it of s_k (1 - r_k exp(-(t - t_k) / tau_k)),
-    with B a slow background polynomial from the second order up, and the tail term only for slow kicks, whose
-    time constants tau come in tails (in periods, by node). Edges from a kick's first pulse to its settling time
-    are left out.
+    Edge j of class c lies at a_c + T j + B(t) + the kicks' steps before it, with B a slow background polynomial
+    from the second order up. A fast kick adds its own step s_k. The slow kicks of one node share a step per unit
+    charge and a tail, and kick k adds q_k / q (s - r exp(-(t - t_k - settling) / tau)), with tau from tails (in
+    periods, by node). Edges from a kick's first pulse to its settling time are left out.
     """
     times, rows = [], []
     for index, edges in enumerate(classes):
@@ -339,11 +355,23 @@ def fit_design(classes, kicks, period, tails):
     columns.append(np.array([row[1] for row in rows], float) * period)
     columns += [scaled ** order for order in range(2, BACKGROUND_ORDER + 1)]
     for kick in kicks:
-        after = (times > kick.time).astype(float)
-        columns.append(after)
-        if kick.kind == SLOW:
-            columns.append(after * np.exp(-np.clip(times - kick.time, 0, None) / (tails[kick.node] * period)))
+        if kick.kind == FAST:
+            columns.append((times > kick.time).astype(float))
+    for node in slow_nodes(kicks):
+        group = [kick for kick in kicks if kick.kind == SLOW and kick.node == node]
+        step, tail = np.zeros_like(times), np.zeros_like(times)
+        for kick in group:
+            after = (times > kick.time) * kick.charge / abs(group[0].charge)
+            elapsed = times - kick.time - SLOW_SETTLE * period
+            step += after
+            tail += after * np.exp(-np.clip(elapsed, 0, None) / (tails[node] * period))
+        columns += [step, tail]
     return times, np.column_stack(columns)
+
+
+def slow_nodes(kicks):
+    """Nodes of the slow kicks in the order of their first kick."""
+    return list(dict.fromkeys(kick.node for kick in kicks if kick.kind == SLOW))
 
 
 def solve(times, matrix):
@@ -358,11 +386,12 @@ def solve(times, matrix):
 
 
 def step_fit(classes, kicks, period):
-    """Lasting timing step of each kick in seconds (positive: later edges), and the fit's rms residual.
+    """Lasting timing step of each kick in seconds (positive: later edges), the fit's rms residual, the slow
+    nodes' tail time constants in periods and the fitted period.
 
     The slow nodes' tail time constants are chosen one node at a time from TAILS for the least residual.
     """
-    slow = sorted({kick.node for kick in kicks if kick.kind == SLOW})
+    slow = slow_nodes(kicks)
     tails = {node: 1.0 for node in slow}
     for _ in range(2 if slow else 0):
         for node in slow:
@@ -375,10 +404,15 @@ def step_fit(classes, kicks, period):
             tails[node] = best[1]
     times, matrix = fit_design(classes, kicks, period, tails)
     coefficients, residual = solve(times, matrix)
-    steps, column = [], len(classes) + BACKGROUND_ORDER
-    for kick in kicks:
-        steps.append(coefficients[column])
-        column += 2 if kick.kind == SLOW else 1
+    column = len(classes) + BACKGROUND_ORDER
+    fast = iter(coefficients[column:column + sum(kick.kind == FAST for kick in kicks)])
+    column += sum(kick.kind == FAST for kick in kicks)
+    shared = {}
+    for node in slow:
+        first = next(kick for kick in kicks if kick.kind == SLOW and kick.node == node)
+        shared[node] = coefficients[column] / abs(first.charge)
+        column += 2
+    steps = [next(fast) if kick.kind == FAST else shared[kick.node] * kick.charge for kick in kicks]
     if not np.isfinite(residual) or residual > FIT_LIMIT:
         raise BenchError(f"the edge fit leaves {residual * 1e15:.3g} fs rms, above {FIT_LIMIT * 1e15:.3g} fs")
     return np.array(steps), residual, tails, coefficients[len(classes)] * period
@@ -603,7 +637,8 @@ def group_coefficients(devices, sensitivities, densities, phases):
 
 
 def device_noise(cor, devices, terminals, frequency, name):
-    """White density and flicker coefficient of every device at every bias point: name -> (white, flicker).
+    """White density and flicker coefficient of every device at every bias point: name -> (white, flicker), and
+    the run's CPU seconds.
 
     Devices of the N half take their P twin's figures half a period on; resistors give 4kT/R without flicker.
     """
@@ -635,16 +670,15 @@ def device_noise(cor, devices, terminals, frequency, name):
 
 
 # ISF SUMMARY
-def summary(samples, kinds):
+def summary(samples, found, grid):
     """Shape of each kicked node's sensitivity: peak and its phase, cycle mean and rms, all in s/C."""
-    grid = (np.arange(GRID) + 0.5) / GRID
-    found = node_sensitivities(samples, kinds, grid)
     shapes = {}
     for node in samples:
         h = found[node]
         peak = int(np.argmax(np.abs(h)))
-        shapes[node] = {"kicks": len(samples[node][0]), "peak": float(h[peak]), "peak_phase": float(grid[peak]),
-                        "mean": float(np.mean(h)), "rms": float(np.sqrt(np.mean(h ** 2)))}
+        shapes[node] = {"kicks": len(samples[node][0]), "peak": float(h[peak]),
+                        "peak_phase": float(grid[peak]), "mean": float(np.mean(h)),
+                        "rms": float(np.sqrt(np.mean(h ** 2)))}
     return shapes
 
 
@@ -674,8 +708,6 @@ def ring_noise(cor, band, vctrl, check=False):
         found[0].append(phase)
         found[1].append(step / kick.charge)
     samples = {node: (np.array(found[0]), np.array(found[1])) for node, found in samples.items()}
-    grid = (np.arange(GRID) + 0.5) / GRID
-    sensitivities = node_sensitivities(samples, kinds, grid)
     print(f"ring_kick: {len(kicks)} kicks in {stop / period:.1f} periods, {run.cpu_seconds:.1f} CPU s, "
           f"fit residual {residual * 1e15:.1f} fs", file=sys.stderr)
 
@@ -685,15 +717,16 @@ def ring_noise(cor, band, vctrl, check=False):
     terminals = {device.name: terminal_voltages(device, voltages, cor.vdd, vctrl, band)
                  for device in devices if device.name[0] == "n" and mirror(device.name) is None}
     densities, cpu["noise"] = device_noise(cor, devices, terminals, 1 / fitted, "ring_noise")
+    grid = (np.arange(GRID) + 0.5) / GRID
+    sensitivities = node_sensitivities(samples, kinds, grid)
     sources = group_coefficients(devices, sensitivities, densities, bias_phases)
     print(f"ring_noise: {len(terminals)} devices at {BIAS_POINTS} bias points in {cpu['noise']:.1f} CPU s",
           file=sys.stderr)
 
-    noise = RingNoise(1 / fitted, sources, isf=summary(samples, kinds), cpu=cpu)
+    noise = RingNoise(1 / fitted, sources, isf=summary(samples, sensitivities, grid), cpu=cpu)
     noise.isf["fit"] = {"residual": residual, "tails": tails}
     if check:
-        noise.check, cpu["check"] = cross_check(cor, band, vctrl, noise, devices, densities, bias_phases, fitted,
-                                                 classes[0])
+        noise.check, cpu["check"] = cross_check(cor, band, vctrl, noise, devices, densities, fitted, classes[0])
     return noise
 
 
@@ -733,7 +766,20 @@ def variance_growth(classes, period, spans):
     return float(slope), float(offset)
 
 
-def noise_sources(devices, densities, phases, period, start, scale, seed):
+def envelope(levels, period, delay):
+    """B-source expression of the Fourier series through a period's equally spaced levels, delayed by delay."""
+    count = levels.size
+    spectrum = np.fft.rfft(levels) / count
+    terms = [f"{spectrum[0].real:.6g}"]
+    for harmonic in range(1, count // 2 + 1):
+        weight = 1.0 if 2 * harmonic == count else 2.0
+        cosine, sine = weight * spectrum[harmonic].real, -weight * spectrum[harmonic].imag
+        angle = f"{2 * np.pi * harmonic / period:.9g}*(time-{delay:.9g})"
+        terms.append(f"{cosine:+.6g}*cos({angle}){sine:+.6g}*sin({angle})")
+    return "".join(terms)
+
+
+def noise_sources(devices, densities, period, start, scale, seed):
     """Seeded held gaussian currents for the white noise of every device of the four stages.
 
     Devices on the same node pair of a stage (supplies counting as ground) share one source with the sum of their
@@ -752,14 +798,12 @@ def noise_sources(devices, densities, phases, period, start, scale, seed):
     lines = [f".option seed={seed}"]
     for index, ((first, second), white) in enumerate(sorted(pairs.items())):
         levels = np.sqrt(scale * white / (2 * hold))
-        points = " ".join(f"{point * period / BIAS_POINTS:.6g} {level:.6g}"
-                          for point, level in enumerate(np.append(levels, levels[0])))
         for stage in range(STAGES):
             name = f"{stage}_{index}"
             nodes = [stage_node(node, stage) for node in (first, second)]
-            lines += [f"vrandom{name} random{name} 0 dc 0 trrandom(1 {hold:.6g} 0 1 0)",
-                      f"venvelope{name} envelope{name} 0 pwl({points}) r=0 td={start + stage * period / 8:.6g}",
-                      f"bnoise{name} {nodes[0]} {nodes[1]} i=v(random{name})*v(envelope{name})"]
+            lines += [f"vrandom{name} random{name} 0 dc 0 trrandom(2 {hold:.6g} 0 1 0)",
+                      f"bnoise{name} {nodes[0]} {nodes[1]} "
+                      f"i=v(random{name})*({envelope(levels, period, start + stage * period / 8)})"]
     return "\n".join(lines) + "\n", len(pairs)
 
 
@@ -772,7 +816,7 @@ def stage_node(node, stage):
     return f"s{stage}_{node}"
 
 
-def cross_check(cor, band, vctrl, noise, devices, densities, phases, period, reference):
+def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
     """Accumulated jitter of a transient with seeded white noise sources against the white coefficients' estimate.
 
     Returns the check dict and the run's CPU seconds. Both figures are the rms timing growth over CHECK_SPAN
@@ -781,7 +825,7 @@ def cross_check(cor, band, vctrl, noise, devices, densities, phases, period, ref
     white = sum(coefficients[0] for coefficients in noise.sources.values())
     # The envelopes start at a rising edge of ph0p in the kick run, whose start this run repeats
     start = reference[reference > 1.5 * period][0]
-    sources, count = noise_sources(devices, densities, phases, period, start, POWER_SCALE, SEED)
+    sources, count = noise_sources(devices, densities, period, start, POWER_SCALE, SEED)
     stop = (SKIP_PERIODS + CHECK_PERIODS) * period
     probes = PHASES
     run, table, _ = ring_run(cor, band, vctrl, "ring_noise_check", sources, stop, period, probes)

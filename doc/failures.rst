@@ -377,3 +377,25 @@ Static phase error left out of the model
    20 ps below the model, which is the run's own static phase error of −16.2 ps at ff. The model's pump holds the
    DC currents alone, with no reset charge or dead zone, so its loop settles to zero. This is open. A charge run
    at two offsets, as the model bench takes, would give the reset charge at the cost of one more short transient.
+
+Noise
+-----
+
+Kicks during the ring's start
+   The first kick transient kicked from period 3 on and fitted the edges with one period and a polynomial
+   background. Its steps differed from those taken against a run without kicks by up to 0.1 ps at tt, since the
+   period still settled by 1.5 ps over the first eight periods and each free step absorbed the background that
+   the polynomial could not follow. Kicks now start at period 8, and the fit's steps agree with the reference
+   run's within 5 fs.
+
+Bias nodes read from short tails
+   The bias nodes (PHEAD, NFLOOR, PDIODE, NDIODE) recover with time constants of one to two periods, and PDIODE and
+   NDIODE through a second, faster pole. With three or 4.5 periods between slow kicks, a one-exponential tail
+   missed the steps of kicks left twelve periods to settle by up to 12% (tt), and adding a second exponential made
+   it worse. The slow kicks now come seven periods apart, and the fast kicks fill the time between them after
+   the first 1.5 periods, so the run is shorter than before.
+
+Unseeded trrandom under ``set rndseed``
+   Two runs of a trrandom source with ``set rndseed`` in the control section gave different values, so the
+   cross-check could not be repeated. ``.option seed`` in the netlist repeats them; the cross-check's sources
+   carry it.

@@ -77,6 +77,19 @@ def test_a_slow_kick_reads_its_lasting_step_from_its_tail():
     assert np.all(np.abs(steps - [0.7e-12, -0.3e-12]) < 2e-15)
 
 
+def test_a_slow_pair_of_opposite_kicks_shares_one_step_under_a_drift():
+    tail = rn.TAILS[10]
+    first, second = 9.3 * PERIOD, 12.6 * PERIOD
+    kicks = [rn.Kick("nfloor", ((first, -0.1e-15), (first + PERIOD / 4, -0.1e-15)), rn.SLOW),
+             rn.Kick("nfloor", ((second, 0.1e-15), (second + PERIOD / 4, 0.1e-15)), rn.SLOW)]
+    planted = -1.4e-12
+    classes = ring_edges([(first + PERIOD / 4, planted, 0.5, tail), (second + PERIOD / 4, -planted, 0.5, tail)],
+                         periods=24, drift=0.2e-12)
+    steps, _, _, _ = rn.step_fit(classes, kicks, PERIOD)
+    assert close(steps, [planted, -planted], 0.01)
+    assert close(steps / np.array([kick.charge for kick in kicks]), [7e3, 7e3], 0.01)
+
+
 def test_a_lost_edge_fails():
     kicks = [rn.Kick("outp", ((8.3 * PERIOD, 0.5e-15),), rn.FAST)]
     classes = ring_edges([(8.3 * PERIOD, 0.1e-12, 0, 1)])
@@ -176,6 +189,29 @@ def test_variance_growth_reads_a_random_walk():
     slope, offset = rn.variance_growth(classes, PERIOD, range(1, 11))
     assert close(slope, diffusion, 0.3)
     assert not close(slope, 2 * diffusion, 0.3)
+
+
+def test_held_sources_are_sized_for_their_density():
+    density = 7.6e-24
+    devices = [rn.Device("rfloor_diode", "resistors", ("nfloor", "ndiode"), resistance=2174.0)]
+    densities = {"rfloor_diode": (np.full(rn.BIAS_POINTS, density), np.zeros(rn.BIAS_POINTS))}
+    text, count = rn.noise_sources(devices, densities, PERIOD, 0.0, 100.0, 7)
+    line = next(line for line in text.split("\n") if line.startswith("bnoise0_0 "))
+    expression = line.split("i=v(random0_0)*(", 1)[1][:-1].replace("cos", "np.cos").replace("sin", "np.sin")
+    level = eval(expression.replace("time", "3e-11"))
+    hold = rn.HOLD_SHARE * PERIOD
+    # A held source of variance s^2 held ts has the one-sided density 2 s^2 ts
+    assert close(2 * level ** 2 * hold, 100.0 * density, 1e-5)
+    assert count == 1 and text.count("trrandom(2 ") == rn.STAGES and ".option seed=7" in text
+    assert "bnoise3_0 s3_ndiode s3_nfloor " in text
+
+
+def test_the_envelope_passes_through_its_levels():
+    levels = np.abs(np.sin(np.linspace(0, 2 * np.pi, rn.BIAS_POINTS, endpoint=False))) + 0.2
+    expression = rn.envelope(levels, PERIOD, 10e-12).replace("cos", "np.cos").replace("sin", "np.sin")
+    times = 10e-12 + np.arange(rn.BIAS_POINTS) * PERIOD / rn.BIAS_POINTS
+    found = [eval(expression.replace("time", repr(time))) for time in times]
+    assert close(found, levels, 1e-5)
 
 
 # DEVICE NOISE FILES
