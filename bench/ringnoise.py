@@ -37,11 +37,12 @@ SUPPLIES = ("vdd", "vss")
 # The bias nodes PHEAD, NFLOOR, PDIODE and NDIODE recover through their resistors with time constants of one to two
 # periods, PDIODE and NDIODE through a second, faster pole too. Each kick on them is split into two half charges a
 # quarter period apart: for a sensitivity that repeats every half period the pair reads its cycle average, which is
-# all that the bias network's steady noise sees. Each node gets a pair and then the opposite pair, SLOW_SPACING
-# apart (SLOW_SIGNS), which share one step and one exponential tail in the fit. A slow step looks much like the slow
-# background, and with 4.5 quiet periods or fewer its fitted size moved by up to 25% with the background's order;
-# with an opposite pair three periods apart, PDIODE and NDIODE still missed by 20%. One pair a node with seven
-# quiet periods reads the steps of kicks left twelve periods to settle within 5%. PDIODE
+# all that the bias network's steady noise sees. Each node gets one pair with SLOW_SPACING quiet periods after it,
+# its tail fitted as one exponential. A slow step looks much like the slow background: with 4.5 quiet periods or
+# fewer its fitted size moved by up to 25% with the background's order. Further pairs of alternate signs
+# (SLOW_SIGNS) would share one step and tail in the fit, but an opposite pair three periods on still missed PDIODE
+# and NDIODE by 20%. With seven quiet periods the four steps came within 8% of kicks left twelve periods to settle
+# against a run without kicks (tt: -1.4%, -3.1%, -5.7% and +8.2% for PHEAD, NFLOOR, PDIODE and NDIODE). PDIODE
 # and NDIODE reach the ring only through PHEAD and NFLOOR, but the running ring loads those nodes through its
 # switching gate capacitance: at tt their kicks gave 0.475 and 0.319 of PHEAD's and NFLOOR's, against DC transfers of
 # 0.447 and 0.388 in the resistor network, so they are kicked too.
@@ -838,3 +839,23 @@ def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
     print(f"ring_noise_check: {count} node pairs a stage, {CHECK_PERIODS} periods in {run.cpu_seconds:.1f} CPU s",
           file=sys.stderr)
     return {"estimate_ps": estimate * 1e12, "transient_ps": transient * 1e12, "periods": CHECK_SPAN}, run.cpu_seconds
+
+
+# CROSS-CHECK ON ITS OWN
+# The cross-check takes several CPU minutes a corner, beyond the noise bench's budget, so the bench leaves it out.
+# `python3 bench/ringnoise.py check CORNER FOLDER` runs the lock band, the ring's noise and the cross-check.
+def standalone_check():
+    import mode_loop
+    cor = spicerun.corner()
+    band, _, _, vctrl, _ = mode_loop.lock_band(cor, TARGET)
+    noise = ring_noise(cor, band, vctrl, check=True)
+    for name, (white, flicker) in sorted(noise.sources.items()):
+        print(f"{name}: white {white:.4g} s, flicker {flicker:.4g} s/s", file=sys.stderr)
+    spicerun.figure("ring_frequency_ghz", noise.frequency / 1e9)
+    spicerun.figure("check_estimate_ps", noise.check["estimate_ps"], 4)
+    spicerun.figure("check_transient_ps", noise.check["transient_ps"], 4)
+    spicerun.figure("check_periods", noise.check["periods"], 3)
+
+
+if __name__ == "__main__":
+    spicerun.main({"check": standalone_check})

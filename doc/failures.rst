@@ -390,10 +390,19 @@ Kicks during the ring's start
 
 Bias nodes read from short tails
    The bias nodes (PHEAD, NFLOOR, PDIODE, NDIODE) recover with time constants of one to two periods, and PDIODE and
-   NDIODE through a second, faster pole. With three or 4.5 periods between slow kicks, a one-exponential tail
-   missed the steps of kicks left twelve periods to settle by up to 12% (tt), and adding a second exponential made
-   it worse. The slow kicks now come seven periods apart, and the fast kicks fill the time between them after
-   the first 1.5 periods, so the run is shorter than before.
+   NDIODE through a second, faster pole. With 4.5 quiet periods or fewer after a slow kick, a one-exponential tail
+   missed the steps of kicks left twelve periods to settle by up to 12% (tt), and the fitted step moved by up to
+   25% with the order of the background polynomial, which a slow step resembles. Fast kicks in the tail made it
+   worse (20%), and so did an opposite kick three periods later. Each bias node now gets one kick with seven quiet
+   periods, which reads the four steps within 8%, and PDIODE and NDIODE keep their own kicks: the DC transfer of the resistor network to PHEAD and
+   NFLOOR missed their kicks' ratio by up to 22%, since the running ring loads those nodes through its switching
+   gate capacitance.
+
+Uniform noise from trrandom type 1
+   The first cross-check read 0.79 ps of accumulated jitter over ten periods against 1.34 ps from the white
+   coefficients (tt). trrandom's type 1 is uniform between the two limits, with a third of the variance of the
+   gaussian we meant; a test of the source alone read a variance of 0.338. The sources now use type 2, whose
+   variance reads 0.98, and the corrected first run agrees within 3%.
 
 Unseeded trrandom under ``set rndseed``
    Two runs of a trrandom source with ``set rndseed`` in the control section gave different values, so the
