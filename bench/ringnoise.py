@@ -101,8 +101,9 @@ GRID = 2000
 POWER_SCALE = 100.0
 SEED = 20231
 HOLD_SHARE = 1 / 40
-CHECK_PERIODS = 120
+CHECK_PERIODS = 400
 CHECK_SPAN = 10
+CHECK_BLOCKS = 4
 
 # NOISE GROUPS
 # Devices of the stage by name. Devices whose drain is their source (gate capacitors) carry no channel noise
@@ -290,6 +291,8 @@ def inputs(cor, name):
 
 def ring_run(cor, band, vctrl, name, sources, stop, period, probes, deck="ring_kick", extra=()):
     """One transient of the probed ring in lock with the given current sources; returns the run and its table."""
+    # The deck's stop is written to six digits, and the wave must reach that value
+    stop = float(f"{stop:.6g}")
     folder = inputs(cor, name)
     probed, inner = probed_ring(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(),
                                 folder)
@@ -744,27 +747,20 @@ def accumulated_estimate(white, span):
     return float(np.sqrt(white * span / 2))
 
 
-def variance_growth(classes, period, spans):
-    """Growth of the edge-time variance per period of lag: the slope b of var(N) = a + b N over the spans.
+def lag_variance(classes, lag):
+    """Mean square growth of the excess edge timing over lag periods, over every phase and direction.
 
-    For every phase and direction, edge times less a straight line (the mean period) give the excess timing x(n);
-    var(N) is the mean of (x(n + N) - x(n))^2 over all of them. The offset a takes the edges' own timing noise,
-    which does not accumulate.
+    For each class, edge times less a straight line (the mean period) give the excess timing x(n), and the mean of
+    (x(n + lag) - x(n))^2 is taken over all of them.
     """
-    variances = []
-    for lag in spans:
-        squares = []
-        for edges in classes:
-            cycles = np.arange(edges.size)
-            excess = edges - np.polyval(np.polyfit(cycles, edges, 1), cycles)
-            if edges.size <= lag + 2:
-                raise BenchError(f"only {edges.size} edges for a lag of {lag} periods")
-            squares.append((excess[lag:] - excess[:-lag]) ** 2)
-        variances.append(np.mean(np.concatenate(squares)))
-    slope, offset = np.polyfit(np.asarray(spans, float), variances, 1)
-    if not slope > 0:
-        raise BenchError("the edge-time variance does not grow with the lag")
-    return float(slope), float(offset)
+    squares = []
+    for edges in classes:
+        if edges.size <= lag + 2:
+            raise BenchError(f"only {edges.size} edges for a lag of {lag} periods")
+        cycles = np.arange(edges.size)
+        excess = edges - np.polyval(np.polyfit(cycles, edges, 1), cycles)
+        squares.append((excess[lag:] - excess[:-lag]) ** 2)
+    return float(np.mean(np.concatenate(squares)))
 
 
 def envelope(levels, period, delay):
@@ -821,7 +817,8 @@ def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
     """Accumulated jitter of a transient with seeded white noise sources against the white coefficients' estimate.
 
     Returns the check dict and the run's CPU seconds. Both figures are the rms timing growth over CHECK_SPAN
-    periods at the devices' own noise (the transient's variance divided by POWER_SCALE).
+    periods at the devices' own noise (the transient's variance divided by POWER_SCALE); the transient's spread is
+    the standard error over CHECK_BLOCKS consecutive blocks of the run.
     """
     white = sum(coefficients[0] for coefficients in noise.sources.values())
     # The envelopes start at a rising edge of ph0p in the kick run, whose start this run repeats
@@ -832,13 +829,17 @@ def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
     run, table, _ = ring_run(cor, band, vctrl, "ring_noise_check", sources, stop, period, probes)
     classes = edge_classes(table[:, 0], table[:, 1:1 + len(PHASES)].T, cor.vdd)
     classes = [edges[edges > SKIP_PERIODS * period] for edges in classes]
-    spans = list(range(1, CHECK_SPAN + 1))
-    slope, _ = variance_growth(classes, period, spans)
-    transient = float(np.sqrt(slope * CHECK_SPAN / POWER_SCALE))
+    # Consecutive blocks give the figure's spread; ten-period windows of one run are few and share their noise
+    blocks = [lag_variance([np.array_split(edges, CHECK_BLOCKS)[block] for edges in classes], CHECK_SPAN)
+              for block in range(CHECK_BLOCKS)]
+    transient = float(np.sqrt(np.mean(blocks) / POWER_SCALE))
+    spread = float(np.std(np.sqrt(np.array(blocks) / POWER_SCALE)) / np.sqrt(CHECK_BLOCKS))
     estimate = accumulated_estimate(white, CHECK_SPAN * period)
     print(f"ring_noise_check: {count} node pairs a stage, {CHECK_PERIODS} periods in {run.cpu_seconds:.1f} CPU s",
           file=sys.stderr)
-    return {"estimate_ps": estimate * 1e12, "transient_ps": transient * 1e12, "periods": CHECK_SPAN}, run.cpu_seconds
+    check = {"estimate_ps": estimate * 1e12, "transient_ps": transient * 1e12, "transient_spread_ps": spread * 1e12,
+             "periods": CHECK_SPAN, "run_periods": CHECK_PERIODS}
+    return check, run.cpu_seconds
 
 
 # CROSS-CHECK ON ITS OWN

@@ -180,15 +180,15 @@ def test_accumulated_jitter_of_a_white_rate_is_white_times_span_over_two():
     assert not close(np.std(growth), np.sqrt(white * span), 0.1)
 
 
-def test_variance_growth_reads_a_random_walk():
+def test_lag_variance_reads_a_random_walk():
     diffusion, periods = (40e-15) ** 2, 400
     generator = np.random.default_rng(9)
     walk = np.cumsum(generator.standard_normal(periods)) * np.sqrt(diffusion)
-    classes = [np.arange(periods) * PERIOD + index * PERIOD / 16 + walk + 5e-15 * generator.standard_normal(periods)
+    classes = [np.arange(periods) * PERIOD + index * PERIOD / 16 + walk + 1e-15 * generator.standard_normal(periods)
                for index in range(16)]
-    slope, offset = rn.variance_growth(classes, PERIOD, range(1, 11))
-    assert close(slope, diffusion, 0.3)
-    assert not close(slope, 2 * diffusion, 0.3)
+    found = rn.lag_variance(classes, 10) / 10
+    assert close(found, diffusion, 0.3)
+    assert not close(found, 2 * diffusion, 0.3)
 
 
 def test_held_sources_are_sized_for_their_density():
