@@ -1,4 +1,4 @@
-* ring in lock with small charge kicks on its nodes, for the impulse sensitivity function
+* ring in lock with current sources on its nodes: charge kicks for the impulse sensitivity, or seeded noise
 .include header.spice
 .include cells.spice
 .include run.spice
@@ -24,7 +24,7 @@ vband5 band5 0 {vdd * band5}
 * brought out as sK_NODE, so that kicks and probes reach it.
 
 * KICKS
-* kicks.spice holds the PWL current sources of the run, or none.
+* kicks.spice holds the run's current sources: PWL kicks, or the cross-check's seeded held noise sources.
 .include kicks.spice
 
 * PHASE LOADS
