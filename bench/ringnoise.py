@@ -29,11 +29,16 @@ MIRRORED = {"outn": "outp", "source_n": "source_p", "degen_n": "degen_p",
 SUPPLIES = ("vdd", "vss")
 
 # KICKS
-# Each kicked node of stage 0: kicks spread over its repeat (a period, or half of one), the charge of each, and
-# whether its response is slow. The charges keep the largest timing step near 1 ps, where steps stay linear: at tt,
-# 0.5, 0.25, 1, 0.5, 0.25 and 1 fC in turn at one phase of ph0p's rising edge gave -1048, -1018, -976, -927, -904
-# and -861 s/C, a trend with the kicks' order (see above) and none with the charge. The fast nodes settle within
-# FAST_SETTLE of a period (within 10 fs after a fifth of one).
+# Each kicked node of stage 0: the phases of its kicks in periods after ph0p's rising edge (for a node shared by
+# both halves, within the half period that repeats), the charge of each, and whether its response is slow. The
+# sensitivities peak within 0.08 of a period around the edges of OUTP (near -0.03 and 0.47 at every corner), so
+# the kicks crowd there: spread evenly over the period on a ring 0.5% off the planned frequency, 16 kicks fell in
+# eight pairs of like phase and missed the peaks, and the inverters' white coefficient moved by a factor of two
+# between runs. A start run of the ring gives the phase and period that the kicks are planned on. The charges keep
+# the largest timing step near 1 ps, where steps stay linear: at tt, 0.5, 0.25, 1, 0.5, 0.25 and 1 fC in turn at
+# one phase of ph0p's rising edge gave -1048, -1018, -976, -927, -904 and -861 s/C, a trend with the kicks' order
+# (see above) and none with the charge. The fast nodes settle within FAST_SETTLE of a period (within 10 fs after a
+# fifth of one).
 # The bias nodes PHEAD, NFLOOR, PDIODE and NDIODE recover through their resistors with time constants of one to two
 # periods, PDIODE and NDIODE through a second, faster pole too. Each kick on them is split into two half charges a
 # quarter period apart: for a sensitivity that repeats every half period the pair reads its cycle average, which is
@@ -47,17 +52,19 @@ SUPPLIES = ("vdd", "vss")
 # switching gate capacitance: at tt their kicks gave 0.475 and 0.319 of PHEAD's and NFLOOR's, against DC transfers of
 # 0.447 and 0.388 in the resistor network, so they are kicked too.
 FAST, SLOW = "fast", "slow"
+EDGES = (-0.03, 0.47)
+NEAR = (-0.075, -0.045, -0.015, 0.015, 0.045, 0.075)
 KICKS = {
-    "outp": (16, 1.0, 0.5e-15, FAST),
-    "source_p": (8, 1.0, 0.5e-15, FAST),
-    "degen_p": (6, 1.0, 1e-15, FAST),
-    "source_up": (4, HALF, 2e-15, FAST),
-    "phead": (1, HALF, 0.2e-15, SLOW),
-    "nfloor": (1, HALF, 0.2e-15, SLOW),
-    "pdiode": (1, HALF, 0.2e-15, SLOW),
-    "ndiode": (1, HALF, 0.2e-15, SLOW),
+    "outp": (tuple(edge + offset for edge in EDGES for offset in NEAR) + (0.15, 0.3, 0.65, 0.8), 1.0, 0.5e-15, FAST),
+    "source_p": ((0.38, 0.42, 0.46, 0.5, 0.54, 0.58, 0.0, 0.75), 1.0, 0.5e-15, FAST),
+    "degen_p": ((0.4, 0.45, 0.5, 0.55, 0.0, 0.75), 1.0, 1e-15, FAST),
+    "source_up": ((-0.05, -0.02, 0.01, 0.2), HALF, 2e-15, FAST),
+    "phead": ((0.0,), HALF, 0.2e-15, SLOW),
+    "nfloor": ((0.0,), HALF, 0.2e-15, SLOW),
+    "pdiode": ((0.0,), HALF, 0.2e-15, SLOW),
+    "ndiode": ((0.0,), HALF, 0.2e-15, SLOW),
 }
-BANK_KICKS = (2, 1.0, 2e-15, FAST)
+BANK_KICKS = (EDGES, 1.0, 2e-15, FAST)
 KICK_WIDTH = 2e-12
 
 # RUN LENGTHS
@@ -71,8 +78,8 @@ TARGET = 4.0e9
 STEPS_PER_PERIOD = 200
 START_PERIODS = 8.0
 SKIP_PERIODS = 6.0
-FAST_SPACING = 0.6
-FAST_SETTLE = 0.25
+FAST_SPACING = 0.48
+FAST_SETTLE = 0.22
 SLOW_SPACING = 7.0
 SLOW_SIGNS = (1,)
 SLOW_SETTLE = 0.5
@@ -235,20 +242,19 @@ def kicked_nodes(band):
     return plans
 
 
-def kick_plan(band, period):
-    """Kicks in time order and the run's end, in seconds, for a ring near the given period.
+def kick_plan(band, period, reference=0.0):
+    """Kicks in time order and the run's end, in seconds, for a ring of the given period whose ph0p rises at
+    reference.
 
     The fast kicks come first, each the one left, of any node, that lands soonest after the last kick's spacing;
     the slow kicks follow, each node's with alternate signs and SLOW_SPACING quiet periods after each.
     """
     def landing(phase, after):
-        found = after - after % period + phase * period
-        return found + period if found < after else found
+        return reference + period * (np.ceil((after - reference) / period - phase) + phase)
 
     fast, slow = [], []
-    for node, (count, span, charge, kind) in kicked_nodes(band).items():
-        for index in range(count):
-            (slow if kind == SLOW else fast).append((node, span * (index + 0.5) / count, charge))
+    for node, (phases, _, charge, kind) in kicked_nodes(band).items():
+        (slow if kind == SLOW else fast).extend((node, phase, charge) for phase in phases)
     kicks, time = [], START_PERIODS * period
     while fast:
         landings = [landing(phase, time) for _, phase, _ in fast]
@@ -264,6 +270,15 @@ def kick_plan(band, period):
             kicks.append(Kick(node, pulses, SLOW))
             time = start + period / 4 + SLOW_SPACING * period
     return kicks, time if slow else time + (END_PERIODS - FAST_SPACING) * period
+
+
+def ring_start(cor, band, vctrl, period):
+    """The ring's phase and period after its start: the last rising edge of ph0p and the mean of the last periods."""
+    run, table, _ = ring_run(cor, band, vctrl, "ring_start", "", START_PERIODS * period, period, PHASES)
+    edges = spicerun.crossings(table[:, 0], table[:, 1], cor.vdd / 2)
+    if edges.size < START_PERIODS - 2:
+        raise BenchError(f"ring_start: only {edges.size} rising edges of ph0p in {START_PERIODS:g} periods")
+    return edges[-1], float(np.mean(np.diff(edges[-4:]))), run.cpu_seconds
 
 
 def kick_sources(kicks):
@@ -600,7 +615,7 @@ def node_sensitivities(samples, kinds, grid):
     """
     found = {supply: np.zeros_like(grid) for supply in SUPPLIES}
     for node, (phases, values) in samples.items():
-        count, span, _, kind = kinds[node]
+        _, span, _, kind = kinds[node]
         if kind == SLOW:
             found[node] = np.full_like(grid, np.mean(values))
         elif span == HALF:
@@ -698,10 +713,11 @@ def ring_noise(cor, band, vctrl, check=False):
     inner = inner_nodes(ports, body)
     probes = PHASES + [f"s0_{node}" for node in inner]
 
-    # Kicks
-    kicks, stop = kick_plan(band, period)
+    # Kicks on the ring's own phase
+    reference, period, cpu_start = ring_start(cor, band, vctrl, period)
+    kicks, stop = kick_plan(band, period, reference)
     run, table, _ = ring_run(cor, band, vctrl, "ring_kick", kick_sources(kicks), stop, period, probes)
-    cpu = {"kicks": run.cpu_seconds}
+    cpu = {"start": cpu_start, "kicks": run.cpu_seconds}
     classes = edge_classes(table[:, 0], table[:, 1:1 + len(PHASES)].T, cor.vdd)
     steps, residual, tails, fitted = step_fit(classes, kicks, period)
     phases = kick_phases(kicks, classes[0])

@@ -388,6 +388,13 @@ Kicks during the ring's start
    the polynomial could not follow. Kicks now start at period 8, and the fit's steps agree with the reference
    run's within 5 fs.
 
+Kicks spread evenly on a ring off its planned frequency
+   The first plan spread each node's kicks evenly over a period of the planned 4.0 GHz, but the ring ran at 4.01
+   to 4.02 GHz, so its phase slipped by half a percent a period and the 16 kicks on OUTP fell in eight pairs of
+   like phase. They missed the sensitivity's peaks at OUTP's edges, which are 0.15 of a period wide, and the
+   inverters' white coefficient moved by a factor of two between two runs at tt. A short start run now gives the
+   ring's phase and period, and the kicks crowd within 0.08 of a period around the edges.
+
 Bias nodes read from short tails
    The bias nodes (PHEAD, NFLOOR, PDIODE, NDIODE) recover with time constants of one to two periods, and PDIODE and
    NDIODE through a second, faster pole. With 4.5 quiet periods or fewer after a slow kick, a one-exponential tail

@@ -104,15 +104,20 @@ def test_a_kick_phase_counts_from_the_last_rising_edge_of_ph0p():
     assert rn.kick_phases([kick], reference)[0] == pytest.approx(0.3 - 0.1e-12 / PERIOD, abs=1e-9)
 
 
-def test_the_plan_spaces_kicks_and_covers_each_span():
-    kicks, stop = rn.kick_plan(0b010111, PERIOD)
+def test_the_plan_lands_each_kick_at_its_phase_of_the_ring():
+    reference = 0.37 * PERIOD
+    kicks, stop = rn.kick_plan(0b010111, PERIOD, reference)
     times = [kick.time for kick in kicks]
     assert np.all(np.diff(times) >= rn.FAST_SPACING * PERIOD * (1 - 1e-9))
     assert times[0] >= rn.START_PERIODS * PERIOD and stop > times[-1]
-    outp = [kick.centre / PERIOD % 1 for kick in kicks if kick.node == "outp"]
-    assert sorted(np.round(outp, 6)) == pytest.approx((np.arange(16) + 0.5) / 16)
+    outp = [((kick.centre - reference) / PERIOD + 0.5) % 1 - 0.5 for kick in kicks if kick.node == "outp"]
+    wanted = [(phase + 0.5) % 1 - 0.5 for phase in rn.KICKS["outp"][0]]
+    assert sorted(np.round(outp, 9)) == pytest.approx(sorted(wanted), abs=1e-9)
     banks = {kick.node for kick in kicks if kick.node.startswith("bank")}
     assert banks == {"bank0_p", "bank1_p", "bank2_p", "bank4_p"}
+    slow = [kick for kick in kicks if kick.kind == rn.SLOW]
+    assert [kick.node for kick in slow] == ["phead", "nfloor", "pdiode", "ndiode"]
+    assert all(np.diff([kick.time for kick in slow]) >= rn.SLOW_SPACING * PERIOD)
 
 
 # COEFFICIENTS
@@ -161,7 +166,7 @@ def test_groups_count_every_stage_and_sum_their_devices():
 def test_the_n_half_takes_the_p_half_half_a_period_on():
     grid = (np.arange(rn.GRID) + 0.5) / rn.GRID
     phases = np.array([0.1, 0.3, 0.6])
-    kinds = {"outp": (3, 1.0, 1e-15, rn.FAST), "phead": (1, rn.HALF, 1e-15, rn.SLOW)}
+    kinds = {"outp": ((0.1, 0.3, 0.6), 1.0, 1e-15, rn.FAST), "phead": ((0.0,), rn.HALF, 1e-15, rn.SLOW)}
     found = rn.node_sensitivities({"outp": (phases, np.array([1.0, 2.0, 3.0])), "phead": (np.array([0.2]), np.array([7.0]))},
                                   kinds, grid)
     at = lambda node, phase: np.interp(phase, grid, found[node])
