@@ -304,7 +304,7 @@ def inputs(cor, name):
     return folder
 
 
-def ring_run(cor, band, vctrl, name, sources, stop, period, probes, deck="ring_kick", extra=()):
+def ring_run(cor, band, vctrl, name, sources, stop, period, probes):
     """One transient of the probed ring in lock with the given current sources; returns the run and its table."""
     # The deck's stop is written to six digits, and the wave must reach that value
     stop = float(f"{stop:.6g}")
@@ -315,8 +315,8 @@ def ring_run(cor, band, vctrl, name, sources, stop, period, probes, deck="ring_k
     (folder / "probes.spice").write_text("wrdata wave.txt " + " ".join(f"v({node})" for node in probes) + "\n")
     params = {"vctrl": f"{vctrl:.6g}", "tstep": f"{period / STEPS_PER_PERIOD:.6g}", "tstop": f"{stop:.6g}"}
     params |= {f"band{bit}": (band >> bit) & 1 for bit in range(BITS)}
-    run = spicerun.simulate(cor, deck, name, params, stop=stop,
-                            extra=[probed, folder / "kicks.spice", folder / "probes.spice", *extra])
+    run = spicerun.simulate(cor, "ring_kick", name, params, stop=stop,
+                            extra=[probed, folder / "kicks.spice", folder / "probes.spice"])
     table = run.table()
     if table.shape[1] != 1 + len(probes):
         raise BenchError(f"{name}: wave.txt has {table.shape[1] - 1} columns, not {len(probes)}")
@@ -506,7 +506,7 @@ def mirror(name):
 def bias_points(table, names, reference, period, end):
     """Node voltages of stage 0 at BIAS_POINTS phases of the last whole period before end, from ph0p's rising edge.
 
-    Returns the phases and a dict node -> voltages, with the stage's port names and VDD and VSS included.
+    Returns the phases and a dict probe name -> voltages.
     """
     time = table[:, 0]
     starts = reference[reference + period <= end]
@@ -669,7 +669,8 @@ def device_noise(cor, devices, terminals, frequency, name):
     run = spicerun.simulate(cor, "ring_noise", name, extra=[folder / "devices.spice", folder / "analyses.spice"])
     frequencies, sweep = read_noise(run.folder / "sweep.txt", names)
     ring_frequencies, ring = read_noise(run.folder / "ring.txt", names)
-    if frequencies[0] > NOISE_LOW * 1.001 or frequencies[-1] < NOISE_HIGH * 0.999 or abs(ring_frequencies[0] / frequency - 1) > 1e-4:
+    covered = frequencies[0] <= NOISE_LOW * 1.001 and frequencies[-1] >= NOISE_HIGH * 0.999
+    if not covered or abs(ring_frequencies[0] / frequency - 1) > 1e-4:
         raise BenchError(f"{name}: the noise runs did not cover {NOISE_LOW:g} to {NOISE_HIGH:g} Hz and the ring")
     found = {}
     for device in simulated:

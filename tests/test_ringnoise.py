@@ -155,7 +155,8 @@ def test_flicker_goes_through_the_cycle_average_of_the_sensitivity():
 
 def test_groups_count_every_stage_and_sum_their_devices():
     phases = np.arange(rn.BIAS_POINTS) / rn.BIAS_POINTS
-    devices = [rn.Device("rtune_p", "resistors", ("degen_p", "vss")), rn.Device("rtune_n", "resistors", ("degen_n", "vss"))]
+    devices = [rn.Device("rtune_p", "resistors", ("degen_p", "vss")),
+               rn.Device("rtune_n", "resistors", ("degen_n", "vss"))]
     grid = (np.arange(rn.GRID) + 0.5) / rn.GRID
     sensitivities = {"degen_p": np.full_like(grid, 100.0), "degen_n": np.full_like(grid, 200.0), "vss": 0 * grid}
     densities = {name: (np.full(rn.BIAS_POINTS, 1e-23), np.zeros(rn.BIAS_POINTS)) for name in ("rtune_p", "rtune_n")}
@@ -167,8 +168,8 @@ def test_the_n_half_takes_the_p_half_half_a_period_on():
     grid = (np.arange(rn.GRID) + 0.5) / rn.GRID
     phases = np.array([0.1, 0.3, 0.6])
     kinds = {"outp": ((0.1, 0.3, 0.6), 1.0, 1e-15, rn.FAST), "phead": ((0.0,), rn.HALF, 1e-15, rn.SLOW)}
-    found = rn.node_sensitivities({"outp": (phases, np.array([1.0, 2.0, 3.0])), "phead": (np.array([0.2]), np.array([7.0]))},
-                                  kinds, grid)
+    samples = {"outp": (phases, np.array([1.0, 2.0, 3.0])), "phead": (np.array([0.2]), np.array([7.0]))}
+    found = rn.node_sensitivities(samples, kinds, grid)
     at = lambda node, phase: np.interp(phase, grid, found[node])
     assert at("outn", 0.8) == pytest.approx(2.0, abs=3e-3) and at("outn", 0.6) == pytest.approx(1.0, abs=3e-3)
     assert np.all(found["phead"] == 7.0) and np.all(found["vdd"] == 0.0)
