@@ -409,7 +409,8 @@ Uniform noise from trrandom type 1
    The first cross-check read 0.79 ps of accumulated jitter over ten periods against 1.34 ps from the white
    coefficients (tt). trrandom's type 1 is uniform between the two limits, with a third of the variance of the
    gaussian we meant; a test of the source alone read a variance of 0.338. The sources now use type 2, whose
-   variance reads 0.98, and the corrected first run agrees within 3%.
+   variance reads 0.98. With type 2 and 400 periods the cross-check reads 1.45 ± 0.12 ps against an estimate of
+   1.31 ps (tt, schematic); 120 periods had given a spread too wide to judge.
 
 Unseeded trrandom under ``set rndseed``
    Two runs of a trrandom source with ``set rndseed`` in the control section gave different values, so the
