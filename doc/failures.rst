@@ -403,3 +403,42 @@ Quadrature over its limit at ff
    whole stage's header or floor. A trial copy of the stage with 120-fin diodes and a quarter of their resistors
    read 2.32 ps at ff (ring 0.55 ps) and 2.21 ps at tt, where the ring locked one band slower; the stage stays as
    it is until the ring's other figures and its power are run with the change.
+
+Noise
+-----
+
+Kicks during the ring's start
+   The first kick transient kicked from period 3 on and fitted the edges with one period and a polynomial
+   background. Its steps differed from those taken against a run without kicks by up to 0.1 ps at tt, since the
+   period still settled by 1.5 ps over the first eight periods and each free step absorbed the background that
+   the polynomial could not follow. Kicks now start at period 8, and the fit's steps agree with the reference
+   run's within 5 fs.
+
+Kicks spread evenly on a ring off its planned frequency
+   The first plan spread each node's kicks evenly over a period of the planned 4.0 GHz, but the ring ran at 4.01
+   to 4.02 GHz, so its phase slipped by half a percent a period and the 16 kicks on OUTP fell in eight pairs of
+   like phase. They missed the sensitivity's peaks at OUTP's edges, which are 0.15 of a period wide, and the
+   inverters' white coefficient moved by a factor of two between two runs at tt. A short start run now gives the
+   ring's phase and period, and the kicks crowd within 0.08 of a period around the edges.
+
+Bias nodes read from short tails
+   The bias nodes (PHEAD, NFLOOR, PDIODE, NDIODE) recover with time constants of one to two periods, and PDIODE and
+   NDIODE through a second, faster pole. With 4.5 quiet periods or fewer after a slow kick, a one-exponential tail
+   missed the steps of kicks left twelve periods to settle by up to 12% (tt), and the fitted step moved by up to
+   25% with the order of the background polynomial, which a slow step resembles. Fast kicks in the tail made it
+   worse (20%), and so did an opposite kick three periods later. Each bias node now gets one kick with seven quiet
+   periods, which reads the four steps within 8%, and PDIODE and NDIODE keep their own kicks: the DC transfer of the resistor network to PHEAD and
+   NFLOOR missed their kicks' ratio by up to 22%, since the running ring loads those nodes through its switching
+   gate capacitance.
+
+Uniform noise from trrandom type 1
+   The first cross-check read 0.79 ps of accumulated jitter over ten periods against 1.34 ps from the white
+   coefficients (tt). trrandom's type 1 is uniform between the two limits, with a third of the variance of the
+   gaussian we meant; a test of the source alone read a variance of 0.338. The sources now use type 2, whose
+   variance reads 0.98. With type 2 and 400 periods the cross-check reads 1.45 ± 0.12 ps against an estimate of
+   1.31 ps (tt, schematic); 120 periods had given a spread too wide to judge.
+
+Unseeded trrandom under ``set rndseed``
+   Two runs of a trrandom source with ``set rndseed`` in the control section gave different values, so the
+   cross-check could not be repeated. ``.option seed`` in the netlist repeats them; the cross-check's sources
+   carry it.
