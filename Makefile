@@ -123,9 +123,12 @@ loop-preset-ss: all
 	$(PYTHON) bench/mamvo_bench.py loop-preset ss $(LONG)/loop-preset-ss 2>&1 | tee $(LONG)/loop-preset-ss.log
 
 # PLOTS
-# doc/plots/lock_tt.png comes from the loop bench's settling run at tt, so run the loop bench first.
+# doc/plots/lock_tt.png comes from the loop bench's settling run at tt, and doc/plots/phase_noise_tt.png from the
+# noise bench's phase-noise table at tt, so run those benches first.
 LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
+NOISE_RUN := $(BUILD)/signoff/mamvo/spec/noise/tt
 
 plots:
 	@mkdir -p doc/plots
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) bench/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise_tt.png

@@ -26,7 +26,7 @@ MODES = {
     "quad": unbuilt("quad"),
     "div": mode("mode_div"),
     "pfdcp": mode("mode_pfdcp"),
-    "noise": unbuilt("noise"),
+    "noise": mode("mode_noise"),
     "model": mode("mode_model"),
     "loop": mode("mode_loop"),
     "core": mode("mode_core"),

@@ -97,11 +97,11 @@ def lock_band(cor, target, points=mode_ring.LOCK_POINTS):
     return band, controls[order], curve[order], vctrl, gain
 
 
-def pump_code(cor, gain):
+def pump_code(cor, gain, ratio=RATIO):
     """ICP code for the nominal loop gain at this ratio and measured oscillator gain."""
     up, down = mode_pfdcp.pump_current(cor, 1)
     unit = (up + down) / 2
-    wanted = ICP_NOMINAL * RATIO * KVCO_NOMINAL / (16 * gain)
+    wanted = ICP_NOMINAL * ratio * KVCO_NOMINAL / (16 * gain)
     code = int(round(wanted / unit))
     if not 1 <= code < 2 ** ICP_BITS:
         raise BenchError(f"pump code {code} for {wanted * 1e6:.3g} uA at a {unit * 1e6:.3g} uA unit is outside the ICP range")

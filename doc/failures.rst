@@ -377,3 +377,24 @@ Static phase error left out of the model
    20 ps below the model, which is the run's own static phase error of −16.2 ps at ff. The model's pump holds the
    DC currents alone, with no reset charge or dead zone, so its loop settles to zero. This is open. A charge run
    at two offsets, as the model bench takes, would give the reset charge at the cost of one more short transient.
+
+Noise
+-----
+
+PFD's reset loop at mid-rail in the noise operating point
+   The first PFD noise deck held REF and FB low with nodesets of the reset state, and Newton still settled the
+   reset loop at mid-rail (u_q 0.365 V, rst 0.35 V at tt). The latches then carried 20 to 50 mV rms of noise and
+   the PFD read 6.7 ps an edge. The noise is now taken with REF high and FB low, where Newton finds both latches
+   reset.
+
+No noise operating point with the pump attached
+   With REF high, the PFD driving the whole bias and pump gave NaN on every node, and gmin and source stepping
+   failed. Nodesets taken from the transient made it worse, and a second .noise in one run could fail after the
+   first had passed. The PFD's noise deck now loads its outputs with the pump's switch gates alone, runs one
+   .noise, uses no nodesets, and reaches its point by source stepping with itl1=2000 and rshunt=1e12.
+
+One noise analysis a node
+   A .noise for each node of the paths (21 in the PFD, 51 in the output path and divider) took 39 and 100 CPU
+   seconds at tt, and writing every vector of the transients made an 83 MB file. A behavioural source now sums
+   each path's node voltages over their slopes, so one .noise gives the path's timing with the nodes'
+   correlations in it, and the transients write only the nodes that can lie on a path.

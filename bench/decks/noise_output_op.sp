@@ -1,0 +1,27 @@
+* device noise at the nodes of the output path and the divider, in the state before their edges
+.include header.spice
+.include cells.spice
+.include drivers.spice
+.include mamvo_div.spice
+.include run.spice
+.include noise_output.spice
+
+* The supply is the input that .noise refers its gain to; the output noise does not depend on it.
+vdd vdd 0 dc {vdd} ac 1
+vclock_p clock_p 0 {level_p}
+vclock_n clock_n 0 {level_n}
+
+* START
+* state.spice holds a .nodeset of every node from the transient just before the edges, which picks the latches'
+* state.
+.include state.spice
+
+* PROBES
+* probes.spice holds a timing source for each path (the sum of its nodes' noise over their slopes) and one
+* noise analysis of each, each spectrum written to its own file.
+* KLU breaks .noise, so the default solver stays. Newton's gmin stepping fails on the latches from any guess,
+* and source stepping reaches the point only with more iterations (itl1) and a 1e12 ohm shunt on every node,
+* whose own noise lies 10 orders below the devices'.
+.option itl1=2000 rshunt=1e12
+.include probes.spice
+.end
