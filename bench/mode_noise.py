@@ -1,3 +1,4 @@
+import re
 import sys
 from dataclasses import dataclass
 
@@ -300,10 +301,15 @@ def bias_file(cor, vctrl, name, card):
     return path
 
 
-def probe_file(cor, name, paths):
-    """Timing sources of each path and a .control block with one noise analysis each, path P's spectrum in P.txt."""
+def probe_file(cor, name, paths, check=()):
+    """Timing sources of each path and a .control block with one noise analysis each, path P's spectrum in P.txt.
+
+    The nodes in check, if any, are printed from an operating point first.
+    """
     lines = [timing_source(path, found) for path, found in paths.items()]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    if check:
+        lines += ["op", "print " + " ".join(f"v({node})" for node in check)]
     for path in paths:
         lines += [f"noise v(timing_{path}) vdd {SWEEP}", "setplot previous", f"wrdata {path}.txt onoise_spectrum"]
     file = sources(cor, name) / "probes.spice"
@@ -375,8 +381,35 @@ def front_edges(cor, vctrl, code):
     # The pump's net charge follows UP's start less DN's, so the PFD's timing is UP's path less DN's, each node's
     # slope turned over on DN's side.
     difference = {"pfd": paths["u"] | {node: -slope for node, slope in paths["d"].items()}}
-    noise = spicerun.simulate(cor, "noise_pfd_op", "noise_pfd_op", extra=[probe_file(cor, "noise_pfd_op", difference)])
-    return width, path_spectra(noise, difference)["pfd"], paths, [run, noise]
+    noise = pfd_noise(cor, difference)
+    return width, path_spectra(noise[-1], difference)["pfd"], paths, [run] + noise
+
+
+# PFD OPERATING POINT
+# Both latches set and the reset pending: the state that the deck's hold gives at every corner
+HELD_NODES = {"xpfd.u_q": 1, "xpfd.d_q": 1, "upb": 0, "dnb": 0}
+
+
+def pfd_noise(cor, difference):
+    """The PFD's timing noise at its held state, which the run's printed operating point must show."""
+    probes = probe_file(cor, "noise_pfd_op", difference, check=HELD_NODES)
+    run = spicerun.simulate(cor, "noise_pfd_op", "noise_pfd_op", extra=[probes])
+    held = node_levels(run.log, HELD_NODES)
+    wrong = [node for node, high in HELD_NODES.items()
+             if node not in held or abs(held[node] - high * cor.vdd) > 0.1 * cor.vdd]
+    if wrong:
+        raise BenchError(f"the PFD's noise operating point has {', '.join(wrong)} off its rail; see {run.folder / 'run.log'}")
+    return [run]
+
+
+def node_levels(log, nodes):
+    """Node voltages that a print of v(node) wrote to the log."""
+    found = {}
+    for node in nodes:
+        match = re.search(rf"^\s*v\({re.escape(node)}\)\s*=\s*([-+\d.eE]+)", log, re.M)
+        if match:
+            found[node] = float(match[1])
+    return found
 
 
 def state_file(cor, name, header, table, at):

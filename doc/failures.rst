@@ -383,15 +383,13 @@ Noise
 
 PFD's reset loop at mid-rail in the noise operating point
    The first PFD noise deck held REF and FB low with nodesets of the reset state, and Newton still settled the
-   reset loop at mid-rail (u_q 0.365 V, rst 0.35 V at tt). The latches then carried 20 to 50 mV rms of noise and
-   the PFD read 6.7 ps an edge. The noise is now taken with REF high and FB low, where Newton finds both latches
-   reset.
-
-No noise operating point with the pump attached
-   With REF high, the PFD driving the whole bias and pump gave NaN on every node, and gmin and source stepping
-   failed. Nodesets taken from the transient made it worse, and a second .noise in one run could fail after the
-   first had passed. The PFD's noise deck now loads its outputs with the pump's switch gates alone, runs one
-   .noise, uses no nodesets, and reaches its point by source stepping with itl1=2000 and rshunt=1e12.
+   reset loop (five inversions) at mid-rail (u_q 0.365 V, rst 0.35 V at tt). The latches then carried 20 to
+   50 mV rms of noise and the PFD read 6.7 ps an edge. With REF high and FB low, gmin and source stepping
+   failed with the pump attached, reached the mid-rail point again at ff with the PFD alone, and a second .noise
+   in one run could fail after the first had passed; nodesets from the transient steered nothing. A 1 kH
+   inductor from the reset node to ground now breaks the loop at DC and opens above 10 kHz, and with REF and FB
+   high Newton finds both latches set in a few iterations at every corner. The deck loads the PFD with the pump's
+   switch gates alone and checks the printed point.
 
 One noise analysis a node
    A .noise for each node of the paths (21 in the PFD, 51 in the output path and divider) took 39 and 100 CPU

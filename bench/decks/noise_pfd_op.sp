@@ -1,4 +1,4 @@
-* device noise at the PFD's nodes with REF high and FB low, both latches reset
+* device noise at the PFD's nodes with REF and FB high, both latches set and the reset pending
 .include header.spice
 .include cells.spice
 .include drivers.spice
@@ -9,7 +9,7 @@ vdd vdd 0 dc {vdd} ac 1
 
 * INPUTS
 vref ref_s 0 {vdd}
-vfb fb_s 0 0
+vfb fb_s 0 {vdd}
 xref ref_s ref vdd 0 bench_driver
 xfb fb_s fb vdd 0 bench_driver
 
@@ -29,16 +29,16 @@ nload_dn 0 dn 0 0 nmos_lvt l=20n nfin=17
 nload_dnb 0 dnb 0 0 nmos_lvt l=20n nfin=17
 
 * START
-* With both inputs low the reset loop has an operating point at mid-rail, where Newton settles and which puts
-* tens of mV of noise on the latches. With REF high and FB low, Newton finds both latches reset, the state of
-* every path node before its edge but REF's own inverters. Nodesets from the transient made gmin and source
-* stepping fail, and so did a second analysis in the same run.
-* Source stepping reaches the point only with more iterations (itl1) and a 1e12 ohm shunt on every node, whose
-* own noise lies 10 orders below the devices'.
+* The reset loop (five inversions) has an operating point at mid-rail, where Newton settles from any guess at
+* -40 C and from some at the other corners, with tens of mV of noise on the latches. lhold ties the reset node
+* to ground at DC and opens above 10 kHz (60 Mohm there), which breaks the loop: Newton then finds both latches
+* set with the reset pending, every node of both paths held after its edge, in a few iterations. The shunts
+* help the latches' floating inner nodes; their noise lies 10 orders below the devices'.
+lhold xpfd.rst 0 1e3
 .option itl1=2000 rshunt=1e12
 
 * PROBES
-* probes.spice holds the timing source of the PFD's paths (the sum of their nodes' noise over their slopes) and
-* one noise analysis of it. KLU breaks .noise, so the default solver stays.
+* probes.spice holds the timing source of the PFD's paths (the sum of their nodes' noise over their slopes), an
+* operating point that the bench checks, and one noise analysis. KLU breaks .noise, so the default solver stays.
 .include probes.spice
 .end
