@@ -49,8 +49,11 @@ is already on. Gating scales white noise by d and slow (flicker) noise by d^2.
 An edge's timing comes from its path. A short transient gives the slope of every node that crosses mid-supply
 between the path's input edge and its output. A behavioural source then sums each node's voltage over its slope
 with the sign that moves the crossing, and one .noise of that source at a held state gives the path's timing
-PSD. Its whole integral is the edge's variance. The PFD's timing is UP's path (REF to UPB) less DN's (FB to DN),
-since the pump's charge follows their difference. The divider's path runs from its d2s through the first cell's
+PSD. Its whole integral is the edge's variance, since a node that the circuit refreshes every cycle gathers its
+kT/C at low frequency in a held state. The PFD's timing is UP's path (REF to UPB) less DN's (FB to DN), since
+the pump's charge follows their difference. Its held state has REF and FB high and both latches set, with the
+reset node tied to ground at DC through 1 kH, which opens above 10 kHz; without it Newton settles the reset loop
+at mid-rail. The divider's path runs from its d2s through the first cell's
 toggle, the second cell's modulus latch and the DIVCLK driver, and the output path through the I d2s and the
 output buffer into 15 fF.
 
@@ -62,50 +65,70 @@ from the tt run.
 Figures
 -------
 
+Figures of ``signoff sim signoff/mamvo.toml noise`` at each corner, on the schematic. The ring's own noise comes
+from the ring's kicks and .noise in the same run. The row's limit is the specification's 5 ps.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 34 14 14 14
 
    * - Figure
      - tt
      - ss
      - ff
-     - Note
-   * - pump and bias (ps)
-     - 0.59
-     - 0.79
-     - 
-     - 
-   * - R1 (ps)
-     - 1.23
-     - 1.78
-     - 
-     - 
-   * - PFD and divider (ps)
-     - 0.20
-     - 0.35
-     - 
-     - 
+   * - rj_ps, total
+     - 4.08
+     - 4.57
+     - 3.86
+   * - ring (ps, share %)
+     - 3.84, 88.7
+     - 4.12, 81.2
+     - 3.55, 84.7
+   * - pump and bias (ps, share %)
+     - 0.59, 2.1
+     - 0.79, 3.0
+     - 0.48, 1.5
+   * - R1 (ps, share %)
+     - 1.23, 9.0
+     - 1.78, 15.2
+     - 1.43, 13.7
+   * - PFD and divider (ps, share %)
+     - 0.20, 0.25
+     - 0.35, 0.58
+     - 0.12, 0.10
    * - d2s and output buffer (ps)
      - 0.008
      - 0.014
-     - 
-     - 
-   * - PFD edge (fs)
-     - 675
-     - 1098
-     - 
-     - UPB less DN
+     - 0.005
+   * - PFD edge, UPB less DN (fs)
+     - 667
+     - 1082
+     - 437
    * - divider edge (fs)
      - 204
      - 333
-     - 
-     - 
+     - 131
    * - output edge (fs)
      - 32
      - 58
-     - 
-     - 
+     - 18
+   * - lock: band, Kvco (GHz/V), code
+     - 23, 5.30, 16
+     - 14, 6.59, 16
+     - 36, 6.92, 9
+   * - reset overlap (ps)
+     - 47.6
+     - 63.2
+     - 36.1
+   * - bench CPU (s)
+     - 280
+     - 249
+     - 311
 
-These are the loop side's sources from the bench's own runs on the schematic, with a stand-in ring whose noise
-was left out of the figures above.
+The bench's CPU is over the plan's 4 minutes a corner by 9 to 71 s. The lock point (band search, five curve
+points, the pump's DC sweep) takes 76 to 155 s, the ring's kicks 109 to 124 s, and the pump, PFD, divider and
+output runs 38 to 58 s. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
+no check figures.
+
+.. image:: plots/phase_noise_tt.png
+

@@ -29,7 +29,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | band_overlap (ring.overlap_min_pct) | ≥ 20% | 84.7 | 84.6 | 83.3 | schematic, ring | met |
 | bandwidth_low, bandwidth_high (model.bw_min_mhz, bw_max_mhz) | 3.75 to 6.25 MHz | 4.94, 5.38 | 5.02, 5.08 | 5.44, 5.53 | model, model | met |
 | phase_margin (model.pm_min_deg) | ≥ 55° | 62.8 | 60.7 | 62.6 | model, model | met |
-| random_jitter (noise.rj_ps) | ≤ 5 ps | | | | noise | not built |
+| random_jitter (noise.rj_ps) | ≤ 5 ps | 4.08 | 4.57 | 3.86 | schematic estimate from simulated sensitivities and device noise, noise (signoff sim, not yet in CI) | met |
 | spur (model.spur_dbc) | ≤ −35 dBc | −28.6 | −29.2 | −27.2 | model, model (detection bound: no peak found) | open |
 | ramp_loss_of_lock (model.ramp_lol_count) | 0 | 0 | 0 | 0 | model, model | met |
 | ramp_span (model.ramp_span_c) | ≥ 165 °C | 165 | 165 | 165 | model, model | met |
@@ -53,6 +53,10 @@ The stretch row spur_stretch (−45 dBc) is missed with the spur row. The spur f
 ![Settling run at tt](doc/plots/lock_tt.png)
 
 The plot comes from the loop bench's settling run at tt in the CI run (`make plots` draws it with bench/plot_lock.py).
+
+![Phase noise at tt](doc/plots/phase_noise_tt.png)
+
+The phase-noise plot comes from the noise bench's table at tt (`make plots` draws it with bench/plot_phase_noise.py); the notes on the random jitter estimate give each source's share at every corner.
 
 The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
