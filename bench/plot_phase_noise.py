@@ -38,9 +38,10 @@ def main(run_folder, output):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
-    axes.set_title(f"Noise bench at {run_folder.name}, run {run_folder}: {jitter_ps(offset, table['total']):.2f} ps rms "
-                   f"over {offset[0] / 1e3:.0f} kHz to {offset[-1] / 1e6:.0f} MHz\n"
-                   "schematic; estimate from simulated sensitivities and device noise", fontsize=8)
+    axes.set_title(f"Noise bench at {run_folder.name}, run {run_folder}\n"
+                   f"{jitter_ps(offset, table['total']):.2f} ps rms over {offset[0] / 1e3:.0f} kHz to "
+                   f"{offset[-1] / 1e6:.0f} MHz, schematic\nestimate from simulated sensitivities and device noise",
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -121,13 +121,13 @@ from the ring's kicks and .noise in the same run. The row's limit is the specifi
      - 63.2
      - 36.1
    * - bench CPU (s)
-     - 280
+     - 280, 207
      - 249
      - 311
 
-The bench's CPU is over the plan's 4 minutes a corner by 9 to 71 s. The lock point (band search, five curve
-points, the pump's DC sweep) takes 76 to 155 s, the ring's kicks 109 to 124 s, and the pump, PFD, divider and
-output runs 38 to 58 s. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
+The bench's CPU reads 207 to 311 s a corner against the plan's 240 s, and two runs at tt gave 280 and 207 s
+with the machine's load. The lock point (band search, five curve points, the pump's DC sweep) takes 76 to
+155 s, the ring's kicks 83 to 124 s, and the pump, PFD, divider and output runs 29 to 58 s. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
 no check figures.
 
 .. image:: plots/phase_noise_tt.png
