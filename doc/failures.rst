@@ -417,14 +417,11 @@ Unseeded trrandom under ``set rndseed``
    carry it.
 
 PFD's reset loop at mid-rail in the noise operating point
-   The first PFD noise deck held REF and FB low with nodesets of the reset state, and Newton still settled the
-   reset loop (five inversions) at mid-rail (u_q 0.365 V, rst 0.35 V at tt). The latches then carried 20 to
-   50 mV rms of noise and the PFD read 6.7 ps an edge. With REF high and FB low, gmin and source stepping
-   failed with the pump attached, reached the mid-rail point again at ff with the PFD alone, and a second .noise
-   in one run could fail after the first had passed; nodesets from the transient steered nothing. A 1 kH
-   inductor from the reset node to ground now breaks the loop at DC and opens above 10 kHz, and with REF and FB
-   high Newton finds both latches set in a few iterations at every corner. The deck loads the PFD with the pump's
-   switch gates alone and checks the printed point.
+   With REF and FB low and nodesets of the reset state, .noise's operating point settled the PFD's reset loop at
+   mid-rail (u_q 0.365 V, rst 0.35 V at tt), so the latches carried 20 to 50 mV rms of noise and the PFD read
+   6.7 ps an edge. Other input states, nodesets from the transient and solver options failed to converge or
+   found the same point at ff. A 1 kH inductor from the reset node to ground now breaks the loop at DC and opens
+   above 10 kHz, and with REF and FB high Newton finds both latches set in a few iterations at every corner.
 
 One noise analysis a node
    A .noise for each node of the paths (21 in the PFD, 51 in the output path and divider) took 39 and 100 CPU
