@@ -124,10 +124,12 @@ loop-preset-ss: all
 	$(PYTHON) bench/mamvo_bench.py loop-preset ss $(LONG)/loop-preset-ss 2>&1 | tee $(LONG)/loop-preset-ss.log
 
 # PLOTS
-# doc/plots/lock_tt.png comes from the loop bench's settling run at tt, so run the loop bench first.
-# doc/plots/tuning_tt.png comes from the tuning run, every eighth band over the window at tt, with the covers at
-# ss and ff from the ring bench's runs in the last sign-off run.
+# doc/plots/lock_tt.png comes from the loop bench's settling run at tt, and doc/plots/phase_noise_tt.png from the
+# noise bench's phase-noise table at tt, so run those benches first. doc/plots/tuning_tt.png comes from the
+# tuning run, every eighth band over the window at tt, with the covers at ss and ff from the ring bench's runs
+# in the last sign-off run.
 LOOP_RUN := $(BUILD)/signoff/mamvo/spec/loop/tt/settle
+NOISE_RUN := $(BUILD)/signoff/mamvo/spec/noise/tt
 TUNING := $(LONG)/tuning-tt
 
 tuning: all
@@ -138,6 +140,7 @@ tuning: all
 plots: tuning
 	@mkdir -p doc/plots
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+	$(PYTHON) bench/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise_tt.png
 	$(PYTHON) bench/plot_tuning.py $(TUNING)/runs/tuning.csv $(SIGNOFF_RUN) "tuning run of commit $$(cat $(TUNING).commit)" \
 	  "$(BASE_RUN)" doc/plots/tuning_tt.png
 

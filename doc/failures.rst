@@ -442,3 +442,16 @@ Unseeded trrandom under ``set rndseed``
    Two runs of a trrandom source with ``set rndseed`` in the control section gave different values, so the
    cross-check could not be repeated. ``.option seed`` in the netlist repeats them; the cross-check's sources
    carry it.
+
+PFD's reset loop at mid-rail in the noise operating point
+   With REF and FB low and nodesets of the reset state, .noise's operating point settled the PFD's reset loop at
+   mid-rail (u_q 0.365 V, rst 0.35 V at tt), so the latches carried 20 to 50 mV rms of noise and the PFD read
+   6.7 ps an edge. Other input states, nodesets from the transient and solver options failed to converge or
+   found the same point at ff. A 1 kH inductor from the reset node to ground now breaks the loop at DC and opens
+   above 10 kHz, and with REF and FB high Newton finds both latches set in a few iterations at every corner.
+
+One noise analysis a node
+   A .noise for each node of the paths (21 in the PFD, 51 in the output path and divider) took 39 and 100 CPU
+   seconds at tt, and writing every vector of the transients made an 83 MB file. A behavioural source now sums
+   each path's node voltages over their slopes, so one .noise gives the path's timing with the nodes'
+   correlations in it, and the transients write only the nodes that can lie on a path.
