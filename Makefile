@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss plots \
+.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss noise-check-tt plots \
 	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
 
 all: netlists rtl model-lib
@@ -122,6 +122,12 @@ loop-full-tt: all
 loop-preset-ss: all
 	@mkdir -p $(LONG)
 	$(PYTHON) bench/mamvo_bench.py loop-preset ss $(LONG)/loop-preset-ss 2>&1 | tee $(LONG)/loop-preset-ss.log
+
+# The ring noise's cross-check, which binds no row: one transient of the ring with seeded trrandom sources sized
+# from .noise, against the estimate from the kicks, at tt.
+noise-check-tt: all
+	@mkdir -p $(LONG)
+	$(PYTHON) bench/ringnoise.py check tt $(LONG)/noise-check-tt 2>&1 | tee $(LONG)/noise-check-tt.log
 
 # PLOTS
 # doc/plots/lock_tt.png comes from the loop bench's settling run at tt, and doc/plots/phase_noise_tt.png from the

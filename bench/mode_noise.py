@@ -542,7 +542,8 @@ def run():
     # It binds no row, so a ring noise without it gives no check figures rather than failing the bench.
     missing = [key for key in ("estimate_ps", "transient_ps", "periods") if key not in ring.check]
     if missing:
-        describe(f"the ring's trrandom cross-check did not run: its record lacks {', '.join(missing)}")
+        describe(f"the ring's trrandom cross-check did not run here (its record lacks {', '.join(missing)}); "
+                 "make noise-check-tt runs it")
     else:
         figure("check_estimate_ps", ring.check["estimate_ps"])
         figure("check_transient_ps", ring.check["transient_ps"])
