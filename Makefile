@@ -127,7 +127,7 @@ loop-preset-ss: all
 # from .noise, against the estimate from the kicks, at tt.
 noise-check-tt: all
 	@mkdir -p $(LONG)
-	$(PYTHON) bench/ringnoise.py check tt $(LONG)/noise-check-tt 2>&1 | tee $(LONG)/noise-check-tt.log
+	$(PYTHON) bench/mamvo_bench.py noise-check tt $(LONG)/noise-check-tt 2>&1 | tee $(LONG)/noise-check-tt.log
 
 # PLOTS
 # doc/plots/lock_tt.png comes from the loop bench's settling run at tt, and doc/plots/phase_noise_tt.png from the

@@ -33,6 +33,7 @@ MODES = {
     "loop-full": lambda: importlib.import_module("mode_core").run_full(),
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
     "tuning": lambda: importlib.import_module("mode_ring").run_tuning(),
+    "noise-check": lambda: importlib.import_module("ringnoise").standalone_check(),
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),

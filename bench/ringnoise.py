@@ -861,7 +861,7 @@ def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
 
 # CROSS-CHECK ON ITS OWN
 # The cross-check takes several CPU minutes a corner, beyond the noise bench's budget, so the bench leaves it out.
-# `python3 bench/ringnoise.py check CORNER FOLDER` runs the lock band, the ring's noise and the cross-check.
+# `make noise-check-tt` runs the lock band, the ring's noise and the cross-check at tt.
 def standalone_check():
     import mode_loop
     cor = spicerun.corner()
@@ -874,6 +874,3 @@ def standalone_check():
     spicerun.figure("check_transient_ps", noise.check["transient_ps"], 4)
     spicerun.figure("check_periods", noise.check["periods"], 3)
 
-
-if __name__ == "__main__":
-    spicerun.main({"check": standalone_check})
