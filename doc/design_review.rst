@@ -22,7 +22,9 @@ Findings of the first review
        cover at tt misses 3.2 GHz at ff and has no margin for 4.8 GHz at ss.
      - high
      - Cover 2.2 to 6.6 GHz at tt with a 6-bit bank, steps of at most 3.5%.
-     - ring mode (``ring.fmin_ghz``, ``ring.fmax_ghz``) at every corner. Crossed corners outside CI: not run yet.
+     - ring mode (``ring.fmin_ghz``, ``ring.fmax_ghz``) at every corner. Outside CI, ``make crossed`` runs the ring,
+       div, pfdcp and loop benches at ss devices at −40 °C, ff devices at 125 °C and 0.665 V, and both device
+       corners with the passives of the other; the notes on crossed corners give each figure against its row.
    * - R2
      - With the band frozen, a search that ends a step from mid plus 10% drift leaves the control window between
        35 and 107 °C.
@@ -73,7 +75,9 @@ Findings of the first review
      - high
      - Equal loads on all eight phases, with dummy d2s; spacing measured at the outputs.
      - ``mamvo_core`` gives every phase exactly one d2s as INP and one as INN; the ring bench loads every phase the
-       same way. Quad mode: not built yet.
+       same way. The quad mode runs the ring with the core's d2s, the I and Q output buffers and 15 fF on each
+       output: with mismatch off it prints ``quad.spacing_nominal_ps`` (under 0.5 ps), then 30 fixed seeds at
+       every corner give ``quad.spacing_3sigma_ps``.
    * - R9
      - During calibration the ring runs faster than the divider's first cell is rated.
      - high
