@@ -140,7 +140,7 @@ def front_state(cor, vctrl, code, name):
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "cpen": 1, "ref_delay": START_EDGE,
               "tstop": START_TIME, "max_step": "100p"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
-    run = spicerun.simulate(cor, "loop_front_op", f"{name}_op", params)
+    run = spicerun.simulate(cor, "loop_front_op", f"{name}_front", params)
     names, table = read_state(run.folder / "state.txt")
     if table[-1, 0] < START_TIME * (1 - 1e-6):
         raise BenchError(f"{name}: the front end's run stopped at {table[-1, 0]:.4g} s of {START_TIME:.4g} s")
