@@ -338,6 +338,29 @@ Core at ff with doubled wire loads
    it for the same trouble of the whole core at −40 °C, not a fault of the driver. The core rows still have no
    figure at ff.
 
+Step collapse at ff is Newton running away at a fast, lightly loaded node
+   The node that ngspice names at a collapse is not the culprit. It names the first node of the netlist that
+   failed its test, and the bench drivers come first, which is why ``xref`` and ``xband0.mid`` kept turning up.
+   We traced the quad bench's collapse at 0.142 ns through each Newton iteration. The output of the dummy d2s
+   carries only its wire load, and it swung from 0.79 to 0.39 V within one 2.5 ps step. At the next step
+   Newton's first iterate put it at −1.09 V. The kit's BSIM-CMG has no voltage limiting, and with the drain
+   junction forward-biased at −40 °C the iterates ran to 12 V, then 30 V, and on to a singular matrix.
+   Native SPICE models predict their first iterate from their own history. The compiled model starts from
+   the last iterate instead, so every retry with a smaller step began from the runaway and failed again,
+   down to the minimum step.
+
+   The step should have been cut during that swing. But with the default ``chgtol`` of 10 fC the truncation
+   test cannot see the kit's charges, which are below 0.1 fC on such a node, and the step stayed at its bound.
+   With ``chgtol=1e-16``, which the settling, pump and divider decks already use, the quad deck ran through
+   at a 2.5 ps bound. The same option let the core's main run at ff get past the 0.21 ns point where it first
+   collapsed (a short run of the main run's earlier netlist). Without the option, ``resume`` started the
+   analysis over after each collapse, and the later collapses at 1.2 to 1.4 ns came from those restarts.
+
+   With the ring stage's 60-fin bias diodes the core's first run no longer reaches its operating point at ff
+   and 125 °C (band 37, pump code 11). Newton, gmin and source stepping fail, and so does the transient
+   fallback, with or without ``chgtol=1e-16`` and with its step set to 1 ps (``optran``). So the core still
+   has no figure at ff.
+
 Model
 -----
 
