@@ -358,8 +358,17 @@ Step collapse at ff is Newton running away at a fast, lightly loaded node
 
    With the ring stage's 60-fin bias diodes the core's first run no longer reaches its operating point at ff
    and 125 °C (band 37, pump code 11). Newton, gmin and source stepping fail, and so does the transient
-   fallback, with or without ``chgtol=1e-16`` and with its step set to 1 ps (``optran``). So the core still
-   has no figure at ff.
+   fallback, with or without ``chgtol=1e-16`` and with its step set to 1 ps (``optran``), and so does the first
+   run at 75 and 25 °C.
+
+   A first run at ff from a supply ramp with uic at −40 °C does work (200 ps of ramp, ``rshunt=1e12`` and a
+   start level on the reference's and the pump enable's timing nodes, about a CPU minute), and hands the main
+   run a running ring. The main run with ``chgtol=1e-16`` then had no collapse, but at 67 CPU seconds a
+   simulated ns against about 14 at tt; its 49 ns ran into the core bench's 40-minute limit in ``signoff sim``.
+   With ``chgtol=1e-15`` a main run cut to two reference periods after its aligned edge went to 14.75 ns with no
+   collapse, both counts 16 and the pump acting, at 35 CPU seconds a ns, so the whole run would take about 29
+   CPU minutes. Either is past the plan's 12 minutes and near or past the bench's limit, so the bench stays as
+   it was and the core rows have no figure at ff.
 
 Model
 -----
