@@ -50,10 +50,11 @@ their own notes. All figures come from schematics.
        (``--corner ss --at temp=-40``), ff devices at 125 °C and 0.665 V (``--corner ff --at temp=125
        --at vdd=0.665``), and ss and ff devices with rscale and cscale at 0.8 and 1.2. One folder a run under
        build/sweeps/crossed, then the notes on crossed corners.
-     - Run at commit 4e3b3c2. Every row passes in every case. The tightest are the lock phase at 14.3 ps with
-       ff devices and slow passives, and the static phase error at 7.0 ps with ss devices and fast passives.
-       16 runs, 93 CPU minutes, of which the four loop runs took 63; the ring took 5.8 CPU minutes with ff
-       devices and slow passives.
+     - Run at commit ad8a034, with the ring stage's 60-fin bias diodes. Every row passes in every case. The
+       tightest are the lock phase at 16.8 ps with ff devices and slow passives, and the static phase error at
+       7.0 ps with ss devices and fast passives. 16 runs, 88 CPU minutes, of which the four loop runs took 63;
+       the ring took 5.1 CPU minutes with ff devices and slow passives. An earlier run at commit 4e3b3c2, with
+       30-fin diodes, also passed every row (lock phase 14.3 ps at the same case, 93 CPU minutes).
    * - ``tuning``
      - Every eighth band (0, 8, ..., 56, 63) at nine VCTRL points over the control window and at the three
        taps, at tt, through the ring bench's own sweep (``mamvo_bench.py tuning tt``). ``make plots`` runs it
