@@ -433,8 +433,11 @@ Quadrature over its limit at ff
    0.45 ps and the two output paths 0.34 to 0.55 ps against 0.62 ps, and runs with one device of stage 1 at three
    sigma trace two thirds of the ring's variance to each stage's two 30-fin bias diodes, whose offsets move the
    whole stage's header or floor. A trial copy of the stage with 120-fin diodes and a quarter of their resistors
-   read 2.32 ps at ff (ring 0.55 ps) and 2.21 ps at tt, where the ring locked one band slower; the stage stays as
-   it is until the ring's other figures and its power are run with the change.
+   read 2.32 ps at ff (ring 0.55 ps) and 2.21 ps at tt, where the ring locked one band slower, and one with 60-fin
+   diodes and half their resistors read 2.52 ps at ff. We took the 60-fin diodes: every bias voltage stays where
+   it was, and the ring costs about 0.17 mW more. In the CI run of 739948d the quad bench reads 2.37, 2.25 and
+   2.52 ps at tt, ss and ff, the ring bench's cover moved by under 0.2%, and random jitter fell to 3.36, 3.83
+   and 2.84 ps, since the bias resistors' noise was the largest part of the ring's.
 
 Noise
 -----

@@ -62,11 +62,37 @@ The integral runs over 400 log-spaced offsets, and twice as many move the figure
 dBc/Hz) to ``phase_noise.txt`` in its run folder, and ``make plots`` draws ``doc/plots/phase_noise_tt.png``
 from the tt run.
 
+Ring
+----
+
+The ring's noise (``bench/ringnoise.py``) comes from its impulse sensitivity and its devices' noise, on a copy of
+the loaded ring whose stage 0 brings its inner nodes out as ports.
+
+- A short start run gives the ring's period and phase at the lock band and VCTRL.
+- One transient then kicks stage 0's nodes with small charges, 42 to 46 kicks planned on the ring's own phase and
+  crowded near OUTP's edges: OUTP, SOURCE_P, DEGEN_P, SOURCE_UP, the bank nodes of bits that are on, and one split
+  kick on each bias node (PHEAD, NFLOOR, PDIODE, NDIODE) followed by quiet periods. A least-squares fit of the
+  edge times gives each kick's lasting step, and h = step/charge in s/C.
+- The four stages are equal in lock, so a node of stage k takes stage 0's function delayed by k·T/8, and the N
+  half takes the P half's shifted by T/2. At tt, kicks on PH0N and PH1P matched the shifted functions within 2 to
+  6%, and 0.25, 0.5 and 1 fC gave the same sensitivity.
+- One .noise run, on the default solver, takes each device's drain current noise at 20 bias points of the period
+  from the transient's terminal voltages; resistors add 4kT/R. A device acts through h(drain) − h(source).
+- Each group's white part is the cycle average of h²·S_i and its flicker part the square of the cycle average of
+  h·√S_i, which give the free-running S_tau above.
+
+The cross-check runs outside the bench: one transient of 400 periods with seeded gaussian trrandom sources, sized
+from the white part of .noise and scaled up 100 times in power, stands in for the device noise, and its ten-period
+timing growth is set against the estimate (variance = white·t/2). At tt it read 1.14 ps against 0.98 ps
+estimated (``make noise-check-tt``, 60-fin diodes); the bias nodes' kicks read about 8% low against kicks left
+twelve periods to settle, which leaves the estimate about 17% low in power for those nodes.
+
 Figures
 -------
 
-Figures of ``signoff sim signoff/mamvo.toml noise`` at each corner, on the schematic. The ring's own noise comes
-from the ring's kicks and .noise in the same run. The row's limit is the specification's 5 ps.
+Figures of the noise bench in the CI run of 739948d, on the schematic with the ring stage's 60-fin bias diodes.
+The ring's own noise comes from the ring's kicks and .noise in the same run. The row's limit is the
+specification's 5 ps, and each share is of the total variance.
 
 .. list-table::
    :header-rows: 1
@@ -77,25 +103,25 @@ from the ring's kicks and .noise in the same run. The row's limit is the specifi
      - ss
      - ff
    * - rj_ps, total
-     - 4.08
-     - 4.57
-     - 3.86
+     - 3.36
+     - 3.83
+     - 2.84
    * - ring (ps, share %)
-     - 3.84, 88.7
-     - 4.12, 81.2
-     - 3.55, 84.7
+     - 2.88, 73.4
+     - 3.29, 73.7
+     - 2.62, 85.3
    * - pump and bias (ps, share %)
-     - 0.59, 2.1
-     - 0.79, 3.0
-     - 0.48, 1.5
+     - 0.57, 2.8
+     - 0.79, 4.2
+     - 0.39, 1.9
    * - R1 (ps, share %)
-     - 1.23, 9.0
-     - 1.78, 15.2
-     - 1.43, 13.7
+     - 1.63, 23.4
+     - 1.77, 21.3
+     - 1.01, 12.6
    * - PFD and divider (ps, share %)
-     - 0.20, 0.25
-     - 0.35, 0.58
-     - 0.12, 0.10
+     - 0.20, 0.36
+     - 0.35, 0.82
+     - 0.13, 0.20
    * - d2s and output buffer (ps)
      - 0.008
      - 0.014
@@ -113,22 +139,27 @@ from the ring's kicks and .noise in the same run. The row's limit is the specifi
      - 58
      - 18
    * - lock: band, Kvco (GHz/V), code
-     - 23, 5.30, 16
-     - 14, 6.59, 16
-     - 36, 6.92, 9
+     - 24, 7.02, 12
+     - 14, 6.50, 16
+     - 36, 4.97, 13
    * - reset overlap (ps)
-     - 47.6
+     - 47.5
      - 63.2
      - 36.1
    * - bench CPU (s)
-     - 280, 207
-     - 249
-     - 311
+     - 215
+     - 185
+     - 214
 
-The bench's CPU reads 207 to 311 s a corner against the plan's 240 s, and two runs at tt gave 280 and 207 s
-with the machine's load. The lock point (band search, five curve points, the pump's DC sweep) takes 76 to
-155 s, the ring's kicks 83 to 124 s, and the pump, PFD, divider and output runs 29 to 58 s. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
-no check figures.
+The ring's share stands above the plan's 2 ps at every corner, and the total keeps 1.2 to 2.2 ps of margin.
+With the stage's earlier 30-fin diodes and twice their resistors the bench read 4.08, 4.57 and 3.86 ps
+(``signoff sim``), the ring 3.84, 4.12 and 3.55 ps: the bias resistors' thermal noise on PHEAD and NFLOOR was
+the largest part of the ring's, and it falls with the resistance.
+
+The bench's CPU reads 185 to 215 s a corner against the plan's 240 s. The lock point (band search, five curve
+points, the pump's DC sweep) takes 56 to 99 s, the ring's kicks 72 to 91 s, and the pump, PFD, divider and
+output runs the rest. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
+no check figures; ``make noise-check-tt`` runs the check (notes on runs, Long runs).
 
 .. image:: plots/phase_noise_tt.png
 

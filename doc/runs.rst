@@ -30,6 +30,14 @@ their own notes. All figures come from schematics.
        within 2 mV, as the design failures explain (Loop, "Preset off lock at ss"). An earlier cut of the
        bench gave 7.57, 0.80 and 18.2 ps and 62.6, 20.6 and 65.4 ppm at 10 mV low, 5 mV low and 5 mV high,
        and its 10 mV high case did not run to its end. The four runs took 2,184 CPU seconds.
+   * - ``noise-check-tt``
+     - The ring noise's cross-check at tt, which binds no row: the lock band, the ring's kicks and .noise as in
+       the noise bench, then one transient of 400 periods in which seeded gaussian trrandom current sources,
+       sized from the white part of .noise and scaled up 100 times in power, stand in for the device noise on
+       the ring's nodes. Its ten-period timing growth is compared with the estimate from the kicks.
+     - Run at commit ad8a034 (60-fin bias diodes): estimate 0.98 ps, transient 1.14 ps over ten periods, 1,364
+       CPU seconds. With the 30-fin diodes the same check read 1.31 against 1.45 ± 0.12 ps at tt and 1.43
+       against 1.47 ± 0.11 ps at ss. The transient reads 3 to 16% above the estimate.
    * - ``bench-model``
      - One 33 ms ramp of the loop model at 4.0 GHz through the Verilated logic, with a ring and pump of the
        plan's figures.
@@ -40,11 +48,14 @@ their own notes. All figures come from schematics.
        (``--at cwire=0.3e-15``), one folder a run under build/sweeps/wireload, then the notes on doubled wire
        loads, which compare each row with the last sign-off run. The model bench runs two simulations at once,
        so its three runs go one at a time after the others.
-     - Run at commit 4e3b3c2 against the CI run of e3c6253. No row changed its verdict: the spur rows miss at
-       both loads and every other row with a figure passes. The top of the range at ss fell from 5.24 to 5.07 GHz (margin 0.44 to 0.27 GHz), the least band
-       overlap by 2.3 to 3.3 points, and the static phase error rose from 2.5, 4.5 and 0.57 ps to 4.8, 7.9 and
-       2.1 ps at tt, ss and ff. The core at ff still has no figure: its step collapsed at 3.02 ns. The quad,
-       noise and power benches failed as not built. 25 runs, 123 CPU minutes, of which loop 41 and core 50.
+     - Run at commit ad8a034 (60-fin bias diodes) against the CI run of 739948d. No row changed its verdict:
+       the spur rows miss at both loads, the core has no figure at ff and power is not built, and every other
+       row with a figure passes. The top of the range at ss fell from 5.24 to 5.08 GHz (margin 0.44 to
+       0.27 GHz), the least band overlap by 2.3 to 3.3 points, the static phase error rose from 2.5, 4.5 and
+       0.57 ps to 4.8, 7.9 and 2.1 ps at tt, ss and ff, and the least bandwidth at ff fell from 5.50 to 5.15 MHz.
+       Random jitter moved by under 0.12 ps and quadrature by under 0.04 ps. 25 runs, 135 CPU minutes, of which
+       loop 50, core 28 and quad 21. An earlier run at commit 4e3b3c2 (30-fin diodes, against the CI run of
+       e3c6253, without noise and quad) gave the same verdicts.
    * - ``crossed``
      - The ring, div, pfdcp and loop benches at four crossed cases: ss devices at −40 °C
        (``--corner ss --at temp=-40``), ff devices at 125 °C and 0.665 V (``--corner ff --at temp=125
@@ -60,8 +71,8 @@ their own notes. All figures come from schematics.
        taps, at tt, through the ring bench's own sweep (``mamvo_bench.py tuning tt``). ``make plots`` runs it
        and draws the tuning plot with the covers at ss and ff from the ring bench's runs in the last sign-off
        run.
-     - Run at commit 02b7a2c: 99 segments, 6.6 CPU minutes. Its cover at the 0.50 tap, 2.47 to 6.32 GHz,
-       agrees with the ring bench's in the CI run of e3c6253 (2.47 to 6.32 GHz). The same segments inside the
+     - Run at commit b6e4776 (60-fin bias diodes): 99 segments, 5.3 CPU minutes. Its cover at the 0.50 tap
+       agrees with the ring bench's in the CI run of 739948d (2.47 to 6.33 GHz). The same segments inside the
        ring bench (2.5 to 4.3 CPU minutes a corner) would more than double it at every corner of every
        sign-off run, so they run here, once, outside CI.
 
@@ -171,10 +182,10 @@ the wandering spurs.
 CPU of the sign-off run
 -----------------------
 
-CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit e3c6253,
+CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit 739948d,
 8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own
-Python and its simulators are counted. The whole of ``.ci/run`` took 22 min 56 s of wall time and 106.5 CPU
-minutes, of which the benches took 103.1 and the build and tests the rest.
+Python and its simulators are counted. The whole of ``.ci/run`` took 23 min 48 s of wall time and 131.0 CPU
+minutes, of which the benches took about 127 and the build and tests the rest.
 
 .. list-table::
    :header-rows: 1
@@ -187,41 +198,53 @@ minutes, of which the benches took 103.1 and the build and tests the rest.
      - Budget a corner
      - Note
    * - ring
-     - 3.5
-     - 2.4
-     - 4.3
+     - 3.1
+     - 2.6
+     - 3.6
      - 4
-     - ff over by 0.3
+     -
+   * - quad
+     - 6.2
+     - 4.7
+     - 12.4
+     - 6
+     - over at tt and ff; at ff every seed's run collapses at 100 steps a period and runs again at 200
    * - div
-     - 1.9
      - 1.6
-     - 2.9
+     - 1.5
+     - 1.9
      - 2
-     - ff over by 0.9
+     -
    * - pfdcp
-     - 1.1
-     - 1.1
-     - 1.4
+     - 0.7
+     - 0.6
+     - 0.9
      - 3
      -
-   * - model
-     - 2.8
-     - 2.3
+   * - noise
+     - 3.6
      - 3.1
+     - 3.6
+     - 4
+     - the ring's kicks take about 1.7, the lock point 1 to 2
+   * - model
+     - 3.1
+     - 2.6
+     - 3.5
      - 5
      -
    * - loop
-     - 14.4
-     - 12.3
-     - 16.8
+     - 13.4
+     - 11.5
+     - 15.1
      - 6
      - over; only gear at ``trtol=1`` ran the settling run through every corner
    * - core
-     - 14.4
-     - 12.7
-     - 3.7
+     - 13.3
+     - 11.9
+     - 2.5
      - 12
-     - ff stops when its main run's step collapses
+     - over at tt; ff stops when its first run finds no operating point
    * - logic
      - 0.3
      -
@@ -229,7 +252,7 @@ minutes, of which the benches took 103.1 and the build and tests the rest.
      - 10 with flow and ffwander
      - no corner
    * - ffwander
-     - 0.1
+     - 0.0
      -
      -
      -

@@ -20,30 +20,30 @@ Mamvo is a spread-spectrum quadrature clock generator for a DRAM interface: a ty
 
 ## Results
 
-Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit e3c6253, SIGNOFF OPEN; later commits change only documents and the wording of open items). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
+Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit 739948d, SIGNOFF OPEN; later commits change only documents, plots and open items). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
 
 | Row | Limit | tt | ss | ff | Source, bench | State |
 |---|---|---|---|---|---|---|
 | range_low (ring.fmin_ghz) | ≤ 3.2 GHz | 2.47 | 2.14 | 2.92 | schematic, ring | met |
-| range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 6.32 | 5.24 | 7.87 | schematic, ring | met |
-| band_overlap (ring.overlap_min_pct) | ≥ 20% | 84.7 | 84.6 | 83.3 | schematic, ring | met |
-| bandwidth_low, bandwidth_high (model.bw_min_mhz, bw_max_mhz) | 3.75 to 6.25 MHz | 4.94, 5.38 | 5.02, 5.08 | 5.44, 5.53 | model, model | met |
-| phase_margin (model.pm_min_deg) | ≥ 55° | 62.8 | 60.7 | 62.6 | model, model | met |
-| random_jitter (noise.rj_ps) | ≤ 5 ps | 4.08 | 4.57 | 3.86 | schematic estimate from simulated sensitivities and device noise, noise (signoff sim, not yet in CI) | met |
-| spur (model.spur_dbc) | ≤ −35 dBc | −28.6 | −29.2 | −27.2 | model, model (detection bound: no peak found) | open |
+| range_high (ring.fmax_ghz) | ≥ 4.8 GHz | 6.33 | 5.24 | 7.88 | schematic, ring | met |
+| band_overlap (ring.overlap_min_pct) | ≥ 20% | 84.8 | 84.7 | 83.4 | schematic, ring | met |
+| bandwidth_low, bandwidth_high (model.bw_min_mhz, bw_max_mhz) | 3.75 to 6.25 MHz | 4.95, 5.36 | 5.01, 5.03 | 5.50, 5.53 | model, model | met |
+| phase_margin (model.pm_min_deg) | ≥ 55° | 62.8 | 60.8 | 62.6 | model, model | met |
+| random_jitter (noise.rj_ps) | ≤ 5 ps | 3.36 | 3.83 | 2.84 | schematic estimate from simulated sensitivities and device noise, noise | met |
+| spur (model.spur_dbc) | ≤ −35 dBc | −28.7 | −29.3 | −27.1 | model, model (detection bound: no peak found) | open |
 | ramp_loss_of_lock (model.ramp_lol_count) | 0 | 0 | 0 | 0 | model, model | met |
 | ramp_span (model.ramp_span_c) | ≥ 165 °C | 165 | 165 | 165 | model, model | met |
-| ramp_window (model.ramp_vctrl_margin_mv) | ≥ 0 mV | 182 | 156 | 182 | model, model | met |
-| divider_counts (div.count_errors) | 0 | 0 at 9.55 GHz | 0 at 7.64 GHz | 0 at 11.85 GHz | schematic, div | met |
-| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | | | | quad | not built |
+| ramp_window (model.ramp_vctrl_margin_mv) | ≥ 0 mV | 182 | 156 | 183 | model, model | met |
+| divider_counts (div.count_errors) | 0 | 0 at 9.64 GHz | 0 at 7.68 GHz | 0 at 12.04 GHz | schematic, div | met |
+| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | 2.37 | 2.25 | 2.52 | schematic, quad (30 fixed seeds) | met |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 2.50 | 4.49 | 0.57 | schematic, pfdcp | met |
 | power (power.total_mw) | ≤ 20 mW at tt | | | | power | not built |
-| lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 8.72 | 1.48 | 16.3 | schematic, loop settling run | met |
-| lock_tt_frequency, lock_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 38.6 | 23.6 | 42.3 | schematic, loop settling run | met |
+| lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.72 | 1.46 | 13.5 | schematic, loop settling run | met |
+| lock_tt_frequency, lock_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 36.5 | 23.3 | 46.7 | schematic, loop settling run | met |
 | lock_tt_count, lock_count (core.count_errors) | 0 | 0 of 10 | 0 of 10 | no figure | schematic, core | open at ff |
 | lock_tt_sign, lock_sign (core.sign_errors) | 0 | 0 of 11 | 0 of 11 | no figure | schematic, core | open at ff |
-| lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 129 | 1622 | no figure | schematic, core | open at ff |
-| model_agreement (loop.agree_pct) | ≤ 20% | 4.00 | 2.46 | 9.25 | loop settling run against the model | met |
+| lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 2314 | 3455 | no figure | schematic, core | open at ff |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.11 | 2.50 | 6.99 | loop settling run against the model | met |
 | wander_standard, wander_modified (ffwander) | ≥ 1, 0 | 31, 0 | | | model, ffwander | met |
 | logic_bench, logic_cases, logic_reset (logic) | 0, ≥ 6, 0 | 0, 8, 0 | | | RTL and model, logic | met |
 | flow_routing, flow slacks | 0, ≥ 0 ns | | | | flow | not built |
@@ -56,15 +56,21 @@ The plot comes from the loop bench's settling run at tt in the CI run (`make plo
 
 ![Phase noise at tt](doc/plots/phase_noise_tt.png)
 
-The phase-noise plot comes from the noise bench's table at tt (`make plots` draws it with bench/plot_phase_noise.py); the notes on the random jitter estimate give each source's share at every corner.
+The phase-noise plot comes from the noise bench's table at tt in the CI run (`make plots` draws it with bench/plot_phase_noise.py); the notes on the random jitter estimate give each source's share at every corner.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png)
+
+The tuning plot comes from the tuning run at tt (`make tuning`: every eighth band over the control window, the three taps marked), with the covers at ss and ff from the ring bench in the CI run.
+
+The quad bench runs the ring with the core's phase loads, the I and Q output paths and 15 fF on each output at 4.0 GHz, untrimmed: with mismatch off the spacing error is under 0.03 ps, and over 30 fixed seeds of threshold mismatch the worst edge pair reads 2.37, 2.25 and 2.52 ps at tt, ss and ff (notes on quadrature spacing). Outside CI, `make wireload` runs every bench at every corner with the wire load doubled to 0.3 fF, which stands in for layout on ASAP7, and `make crossed` runs the ring, div, pfdcp and loop benches at four crossed cases of devices, temperature, supply and passives. No row changes its verdict under doubled wire loads, and every row holds in every crossed case (notes on doubled wire loads and on crossed corners).
 
 The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
-The loop bench measures the lock band and the pump at the corner and runs the settling run: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step still collapses at −40 °C at the reference's bench driver, so the core rows have no figure there. The core costs about 14 to 15 CPU seconds a simulated ns, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.5 hours; see the notes on runs.
+The loop bench measures the lock band and the pump at the corner and runs the settling run: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the first run finds no operating point at any temperature we tried, and a first run from a supply ramp leads to a main run past the bench's limit, so the core rows have no figure there (design failures, Loop). The core costs about 14 to 15 CPU seconds a simulated ns, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about 3.5 hours; see the notes on runs.
 
 The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` runs about 1.0 to 1.5 million reference cycles a second on one core; the logic's evaluation and the model's own event stepping take about half each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
-The CI run took 22 min 56 s of wall time and 106.5 CPU minutes on 8 cores (`.ci/run` prints both at its end). The notes on runs give each bench's CPU at each corner; the loop bench, at 12 to 17 CPU minutes a corner, is over the plan's 6.
+The CI run took 23 min 48 s of wall time and 131.0 CPU minutes on 8 cores (`.ci/run` prints both at its end). The notes on runs give each bench's CPU at each corner; the loop bench, at 11 to 15 CPU minutes a corner, is over the plan's 6, and so is quad at ff (12.4 against 6).
 
 ## Use
 
