@@ -1,6 +1,4 @@
-import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,15 +17,8 @@ COVER = (3.2, 4.8)
 
 def read_tuning(path, temp):
     """{band: [(vctrl, GHz)]} at one temperature from a ring tuning table, sorted by VCTRL."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} is missing: run the ring bench or make tuning")
-    with path.open(newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != COLUMNS:
-        raise SweepError(f"{path} is garbled: its first line is not {','.join(COLUMNS)}")
     curves = {}
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in sweeps.read_csv(path, COLUMNS, "run the ring bench or make tuning"):
         try:
             band, vctrl, heat, frequency = int(line[1]), float(line[2]), float(line[3]), float(line[4])
         except (IndexError, ValueError):
@@ -48,19 +39,10 @@ def at(curves, band, vctrl):
 
 
 def cover(folder, vdd, temp):
-    """fmin and fmax in GHz at the 0.50 tap from a ring bench's run folder: its tuning table, else its taps lines."""
-    folder = Path(folder)
+    """fmin and fmax in GHz at the 0.50 tap from the tuning table of a ring bench's run folder."""
+    curves = read_tuning(Path(folder) / mode_ring.TABLE, temp)
     middle = round(mode_ring.TAPS[1] * vdd, 6)
-    if (folder / mode_ring.TABLE).is_file():
-        curves = read_tuning(folder / mode_ring.TABLE, temp)
-        return at(curves, mode_ring.SLOWEST, middle), at(curves, 0, middle)
-    log = folder / "command.log"
-    text = log.read_text() if log.is_file() else ""
-    taps = {int(band): [float(word) for word in words.split()]
-            for band, words in re.findall(r"^band (\d+): ([\d. ]+) GHz at the taps$", text, re.M)}
-    if mode_ring.SLOWEST not in taps or 0 not in taps:
-        raise SweepError(f"{folder} holds neither a tuning table nor the ring's taps lines for bands 0 and 63")
-    return taps[mode_ring.SLOWEST][1], taps[0][1]
+    return at(curves, mode_ring.SLOWEST, middle), at(curves, 0, middle)
 
 
 def main(table, signoff_run, run_name, base_name, output):

@@ -76,17 +76,22 @@ def bench_corners(bench, limits=LIMITS):
 
 
 # RUN FILES
-def read_values(path):
-    """{(row, corner): value} from a spec/values.csv; the corner is the first word of its where column."""
+def read_csv(path, header, missing):
+    """The lines after the header of a CSV file, with their line numbers; missing says what to run for it."""
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path} is missing: the run did not finish")
+        raise SweepError(f"{path} is missing: {missing}")
     with path.open(newline="") as stream:
         lines = list(csv.reader(stream))
-    if not lines or lines[0] != HEADER:
-        raise SweepError(f"{path} is garbled: its first line is not {','.join(HEADER)}")
+    if not lines or lines[0] != header:
+        raise SweepError(f"{path} is garbled: its first line is not {','.join(header)}")
+    return list(enumerate(lines[1:], 2))
+
+
+def read_values(path):
+    """{(row, corner): value} from a spec/values.csv; the corner is the first word of its where column."""
     values = {}
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in read_csv(path, HEADER, "the run did not finish"):
         try:
             row, where, value = line[0], line[1].split()[0], float(line[2])
         except (IndexError, ValueError):

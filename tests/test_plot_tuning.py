@@ -10,24 +10,23 @@ from sweeps import SweepError
 
 CASES = Path(__file__).parent / "cases" / "sweeps"
 SCRIPT = Path(__file__).resolve().parent.parent / "bench" / "plot_tuning.py"
-TAPS_LOG = "band 0: 4.8248 5.2352 5.7000 GHz at the taps\nband 63: 1.9767 2.1418 2.3269 GHz at the taps\n"
 
 
-def tuning_table(path, bands=mode_ring.TUNING_BANDS, temp=25):
-    """A table of straight curves, f = 5 - band / 20 + 6 (v - 0.35) GHz, at the tuning mode's points at tt."""
+def tuning_table(path, bands=mode_ring.TUNING_BANDS, temp=25, vdd=0.7):
+    """A table of straight curves, f = 5 - band / 20 + 6 (v - 0.35) GHz, at the window's ends and the taps."""
     lines = ["run,band,vctrl_v,temp_c,frequency_hz,power_w"]
     for band in bands:
-        for vctrl in (0.15, 0.287, 0.35, 0.413, 0.55):
+        for vctrl in [0.15] + [round(tap * vdd, 6) for tap in mode_ring.TAPS] + [vdd - 0.15]:
             lines.append(f"tuning_band{band},{band},{vctrl},{temp},{(5 - band / 20 + 6 * (vctrl - 0.35)) * 1e9:.7g},0.001")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def signoff_run(tmp_path):
-    for corner in ("ss", "ff"):
+    for corner, temp, vdd in (("ss", 125, 0.665), ("ff", -40, 0.735)):
         folder = tmp_path / "signoff" / "spec" / "ring" / corner
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(TAPS_LOG)
+        tuning_table(folder / mode_ring.TABLE, temp=temp, vdd=vdd)
     return tmp_path / "signoff"
 
 
@@ -41,11 +40,14 @@ def test_other_temperatures_are_left_out(tmp_path):
     assert plot_tuning.read_tuning(tuning_table(tmp_path / "t.csv", temp=125), 25) == {}
 
 
-def test_a_corner_cover_from_the_ring_taps_lines_or_its_table(tmp_path):
+def test_a_corner_cover_from_the_ring_bench_table_at_its_temperature(tmp_path):
     run = signoff_run(tmp_path)
-    assert plot_tuning.cover(run / "spec" / "ring" / "ss", 0.665, 125) == (2.1418, 5.2352)
-    tuning_table(run / "spec" / "ring" / "ff" / mode_ring.TABLE, temp=-40)
-    assert plot_tuning.cover(run / "spec" / "ring" / "ff", 0.7, -40) == pytest.approx((5 - 63 / 20, 5.0))
+    low, high = plot_tuning.cover(run / "spec" / "ring" / "ff", 0.735, -40)
+    assert (low, high) == pytest.approx((5 - 63 / 20 + 6 * (0.3675 - 0.35), 5 + 6 * (0.3675 - 0.35)))
+    with pytest.raises(SweepError, match="band 63 was not measured"):
+        plot_tuning.cover(run / "spec" / "ring" / "ss", 0.735, -40)
+    with pytest.raises(SweepError, match="missing"):
+        plot_tuning.cover(tmp_path, 0.7, -40)
 
 
 def test_a_garbled_or_missing_table_fails(tmp_path):
