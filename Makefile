@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss noise-check-tt plots \
+.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss noise-check-tt jitter-spread-tt plots \
 	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
 
 all: netlists rtl model-lib
@@ -128,6 +128,17 @@ loop-preset-ss: all
 noise-check-tt: all
 	@mkdir -p $(LONG)
 	$(PYTHON) bench/mamvo_bench.py noise-check tt $(LONG)/noise-check-tt 2>&1 | tee $(LONG)/noise-check-tt.log
+
+# Jitter with spreading on, a model figure that binds no row: the model bench's ring and pump fits at tt, one
+# simulation at a time, then the model at 4.0 GHz against an ideal clock that follows the spread profile, and
+# the same with spreading off.
+JITTER_SPREAD := $(LONG)/jitter-spread-tt
+
+jitter-spread-tt: all
+	@mkdir -p $(LONG)
+	echo $(COMMIT) >$(JITTER_SPREAD).commit
+	/usr/bin/time -f '%U %S %e' -o $(JITTER_SPREAD).time $(PYTHON) bench/mamvo_bench.py jitter-spread tt $(JITTER_SPREAD) 2>&1 \
+	  | tee $(JITTER_SPREAD).log
 
 # PLOTS
 # doc/plots/lock_tt.png comes from the loop bench's settling run at tt, and doc/plots/phase_noise_tt.png from the

@@ -34,6 +34,7 @@ MODES = {
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
     "tuning": lambda: importlib.import_module("mode_ring").run_tuning(),
     "noise-check": lambda: importlib.import_module("ringnoise").standalone_check(),
+    "jitter-spread": lambda: importlib.import_module("mode_model").run_jitter_spread(),
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),

@@ -8,7 +8,7 @@ import numpy as np
 import mode_pfdcp
 import mode_ring
 import spicerun
-from model import control, loop as core, loopfilter, pump as pumpfit, ring as ringfit, spur
+from model import control, jitter, loop as core, loopfilter, pump as pumpfit, ring as ringfit, spur
 from model.spectrogram import WaveformError
 from spicerun import BenchError, figure
 
@@ -36,6 +36,12 @@ SPREAD_PERIODS = 2
 RAMP_RATIOS = (12.8, 16.0, 19.2)
 RAMP_RATE = 10e3            # C/s
 
+# JITTER WITH SPREADING (binds no row)
+# Whole spread periods at 4.0 GHz with the pump as fitted, spreading on and then off. The fit runs go one at a
+# time, so that the long run keeps to one core.
+JITTER_PERIODS = 8
+JITTER_WORKERS = 1
+
 
 def describe(text):
     # The run behind each figure goes to stderr, so that signoff reads no number from it.
@@ -49,8 +55,8 @@ def controls(vdd):
     return [low] + [tap * vdd for tap in ringfit.TAPS] + [high]
 
 
-def measure(cor, with_charge=True):
-    """Ring and pump runs at the corner, two at a time; returns the fit files' paths.
+def measure(cor, with_charge=True, workers=WORKERS):
+    """Ring and pump runs at the corner, workers at a time; returns the fit files' paths.
 
     Without the charge run the pump fit holds the DC currents alone, with no reset charge.
     """
@@ -78,7 +84,7 @@ def measure(cor, with_charge=True):
     currents = np.array([mode_pfdcp.pump_current(cor, code) for code in single])
     mode_ring.start(cor)
     others = [temp for temp in TEMPERATURES if temp != cor.temp]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         charge_job = pool.submit(charge) if with_charge else None
         fast = pool.submit(ring_sweep, [(0, vctrl) for vctrl in points], "band0")
         slow = pool.submit(ring_sweep, [(63, vctrl) for vctrl in points], "band63")
@@ -212,6 +218,50 @@ def ramps(run, loop, cor, speed):
     figure("ramp_lol_count", flags)
     figure("ramp_span_c", min(spans))
     figure("ramp_vctrl_margin_mv", min(margins) * 1e3)
+
+
+def spread_jitter(run, loop, cor):
+    """Timing error of the ring at 4.0 GHz against an ideal clock, with the spread profile on and off."""
+    frequency = 16 * REFERENCE
+    for spreading, label in ((True, "on"), (False, "off")):
+        lock = run.lock(16, cor.temp, spreading=spreading, x=0)
+        depth, half = run.spread()
+        period = 2 * half
+        samples = JITTER_PERIODS * period
+        ratios = run.ratios(samples + 64)
+        phases = np.zeros(samples)
+        loop.settings[core.RECORD_FROM] = loop.state[core.REF_INDEX]
+        done = loop.run_ratios(ratios, samples, phases=phases)
+        if done < samples:
+            raise BenchError(f"jitter run with spreading {label}: {done} of {samples} cycles")
+        try:
+            # The ideal clock follows the programmed profile, or runs at 16 times the reference
+            ideal = jitter.spread_ideal(ratios, 16, 0, depth, half)[:samples] if spreading else np.zeros(samples)
+            rms, peak = jitter.phase_jitter(phases, ideal, frequency, period)
+            repeating = jitter.repeating_part(phases, ideal, frequency, period)
+            each = [jitter.phase_jitter(phases[start:start + period], ideal[start:start + period], frequency)[0]
+                    for start in range(0, samples, period)]
+        except WaveformError as error:
+            raise BenchError(f"jitter run with spreading {label}: {error}") from None
+        describe(f"jitter, N = 16 with spreading {label}, s1[0] = 1, band {lock.band}, code {lock.code}, "
+                 f"{JITTER_PERIODS} periods of {period} cycles, depth {depth} LSB, no pump mismatch: rms "
+                 f"{rms * 1e12:.3g} ps ({min(each) * 1e12:.3g} to {max(each) * 1e12:.3g} ps a period), peak "
+                 f"{peak * 1e12:.3g} ps, the part that repeats each period {repeating * 1e12:.3g} ps rms")
+        figure(f"spread_{label}_rms_ps", rms * 1e12)
+        figure(f"spread_{label}_peak_ps", peak * 1e12)
+        figure(f"spread_{label}_repeating_ps", repeating * 1e12)
+
+
+def run_jitter_spread():
+    """The ring and pump fits at the corner, then jitter with spreading on and off: the make target
+    jitter-spread-tt."""
+    cor = spicerun.corner()
+    ring_path, pump_path = measure(cor, workers=JITTER_WORKERS)
+    loop = load(cor, ring_path, pump_path)
+    try:
+        spread_jitter(control.Run(loop), loop, cor)
+    except control.LogicError as error:
+        raise BenchError(str(error)) from None
 
 
 def run():
