@@ -17,7 +17,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss noise-check-tt jitter-spread-tt plots \
-	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
+	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning datasheet
 
 all: netlists rtl model-lib
 
@@ -220,3 +220,14 @@ crossed-report:
 
 crossed: crossed-runs
 	$(MAKE) crossed-report
+
+# DATASHEET
+# The datasheet's table of electrical characteristics, doc/datasheet_figures.rst, from spec/values.csv of the last
+# signoff run in this checkout, which the table names by the commit checked out when it is made.
+DATASHEET_COMMIT := $(BUILD)/datasheet.commit
+DATASHEET_RUN ?= the sign-off run of commit $$(cat $(DATASHEET_COMMIT))
+
+datasheet:
+	@mkdir -p $(BUILD)
+	echo $(COMMIT) >$(DATASHEET_COMMIT)
+	$(PYTHON) bench/datasheet_table.py $(SIGNOFF_RUN) "$(DATASHEET_RUN)" doc/datasheet_figures.rst
