@@ -72,6 +72,11 @@ def is_open(row, pending):
     return any(fnmatch.fnmatchcase(f"{NAME}:spec:{row}", key) for key in pending)
 
 
+def escape(text):
+    """Text for a table cell, with the characters that reStructuredText would read as markup escaped."""
+    return re.sub(r"([\\|*`])", r"\\\1", text)
+
+
 def short(line):
     """An error line with every path cut down to the part from build/ on."""
     return re.sub(r"\S*/(build/)", r"\1", line)
@@ -138,7 +143,7 @@ def lines(run, limits=sweeps.LIMITS, pending=PENDING):
             else:
                 cells.append(number(value))
         state = verdict(row, status[row.name], missing, reasons, keys)
-        found.append([f"{about[row.name]} (``{row.name}``)", limit(row)] + cells
+        found.append([f"{escape(about[row.name])} (``{row.name}``)", limit(row)] + cells
                      + [ROW_SOURCES.get(row.name, SOURCES[row.bench]), state])
     return corners, found, [f"{', '.join(names)} at {corner}: {reason}" for (corner, reason), names in notes.items()]
 
@@ -153,7 +158,7 @@ def write(run, label, output, limits=sweeps.LIMITS, pending=PENDING):
             sweeps.table(["Row", "Limit"] + corners + ["Source", "State"], found).replace(
                 "   :header-rows: 1", "   :header-rows: 1\n   :widths: 34 10 " + "7 " * len(corners) + "20 15", 1)]
     if notes:
-        text += ["Corners without a figure, with what their benches wrote:", ""] + [f"- {note}" for note in notes] + [""]
+        text += ["Corners without a figure, with what their benches wrote:", ""] + [f"- {escape(note)}" for note in notes] + [""]
     Path(output).write_text("\n".join(text))
 
 

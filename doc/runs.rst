@@ -4,7 +4,8 @@ Long runs
 Runs that take longer than a sign-off bench may are make targets. Each runs on its own at one corner, from the
 corner's entry in ``signoff/mamvo.limits.toml``, and its result is recorded here, failures too. The two sweeps
 run the sign-off benches through ``signoff sim`` at other conditions, at most three runs at once, and write
-their own notes. All figures come from schematics.
+their own notes. All figures come from schematics, except those of ``jitter-spread-tt``, which come from the
+model fitted to the schematic benches.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +39,16 @@ their own notes. All figures come from schematics.
      - Run at commit ad8a034 (60-fin bias diodes): estimate 0.98 ps, transient 1.14 ps over ten periods, 1,364
        CPU seconds. With the 30-fin diodes the same check read 1.31 against 1.45 ± 0.12 ps at tt and 1.43
        against 1.47 ± 0.11 ps at ss. The transient reads 3 to 16% above the estimate.
+   * - ``jitter-spread-tt``
+     - Jitter with spreading on, a model figure that binds no row. The model bench's ring and pump fits at tt, one
+       simulation at a time, then the model at 4.0 GHz through the Verilated logic over 8 spread periods (64,000
+       reference cycles at N = 16 with s1[0] = 1 and no pump mismatch). The ring's phase at each REF edge is set
+       against an ideal clock that follows the programmed spread profile, and with spreading off against a clock
+       at 16 times the reference.
+     - Run at commit eb6ab8f. With spreading on 8.35 ps rms and 30.2 ps peak, with it off 8.21 ps rms and 30.5 ps
+       peak (model). Nearly all of it is the modulator's quantization through the loop, for which the linear loop
+       gives 7.5 ps, and the spread adds about 1.5 ps in root sum of squares. 121 CPU seconds, of which the
+       ring's six runs took 88.
    * - ``bench-model``
      - One 33 ms ramp of the loop model at 4.0 GHz through the Verilated logic, with a ring and pump of the
        plan's figures.

@@ -36,9 +36,9 @@ def test_a_known_run_gives_the_known_rows():
     assert rows["spur_stretch"][5] == "not met, a stretch row that gates nothing"
 
 
-def test_the_about_text_with_a_bar_matches_its_escaped_line():
+def test_the_about_text_with_a_bar_matches_its_escaped_line_and_is_escaped_again():
     _, found, _ = datasheet_table.lines(CASES / "run", CASES / "limits.toml", CASES / "pending")
-    assert found[2][0] == "Largest spur | any window (``spur``)"
+    assert found[2][0] == "Largest spur \\| any window (``spur``)"
 
 
 # MISSING CORNERS

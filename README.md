@@ -18,6 +18,8 @@ Mamvo is a spread-spectrum quadrature clock generator for a DRAM interface: a ty
                +--------------------------------------------------------- DIVCLK
 ```
 
+The datasheet (`doc/datasheet.rst`) gives the block's pins, registers, operating conditions and every row's figures, with the model figures that bind nothing, and `make datasheet` remakes its table from the last `signoff run` in the checkout.
+
 ## Results
 
 Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit 739948d, SIGNOFF OPEN; later commits change only documents, plots and open items). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner. Rows marked *open* are in `signoff/pending` with their reasons; *not built* means the bench or part that measures it does not exist yet.
