@@ -62,8 +62,8 @@ and sets start. The sequencer then runs on its own:
 - pump on with FORCE released, then lock after 16 windows of 64 REF cycles within one count;
 - spreading on, if enabled, and locked operation with loss-of-lock watch.
 
-In the loop model at every corner of the CI run of 739948d, lock was declared 12,026 to 12,035 REF cycles
-(48 µs) after start. A calibration that cannot succeed ends in the error state with a code in the status
+In the model bench's cold starts at every corner of the CI run of 739948d, lock was declared 12,026 to 12,035
+REF cycles (48 µs) after start. A calibration that cannot succeed ends in the error state with a code in the status
 register (DIVCLK stopped, target outside the band, pump code out of range, or no lock within 100 windows).
 
 Pins
@@ -389,8 +389,9 @@ which took 121 CPU seconds.
      - 24, 15
 
 Nearly all of it is the modulator's quantization, which the loop passes up to its crossover. The linear loop
-at the same lock point, with the modified third stage's shaping (1 − z^−1)(1 − z^−1 − z^−2) on a quantization
-of 1/12 cycle², gives 7.5 ps. The spread adds about 1.5 ps in root sum of squares (8.35 against 8.21 ps). The
+of the model (``model.loop.open_loop``) at the model bench's lock point for N = 16 at tt in the CI run of
+739948d (6.03 GHz/V, 14.8 µA), with the modified third stage's shaping (1 − z^−1)(1 − z^−1 − z^−2) on a white
+quantization of 1/12 cycle², gives 7.5 ps. The spread adds about 1.5 ps in root sum of squares (8.35 against 8.21 ps). The
 part that repeats each period carries the quantization's remainder over 8 periods (8.21/√8 = 2.9 ps, as with
 spreading off), and less that it leaves 1.7 ps, which is the loop's tracking error on the triangle's ramps.
 
@@ -406,7 +407,7 @@ Spur margins
 The spur row takes the ring's phase at the reference rate with 8% pump mismatch, in 20 µs spectrogram windows,
 over two spread periods and 2^21 cycles at each of X = 1, M/4 + 1 and M/2 with s1[0] = 1. No window of any
 case holds a narrow peak. The figure is therefore the detection bound, the highest floor of any bin plus the
-15 dB threshold, and a real spur lies below it. Model figures of the model bench in the CI run of 739948d, in
+15 dB threshold, and any spur lies below it. Model figures of the model bench in the CI run of 739948d, in
 dBc:
 
 .. list-table::
