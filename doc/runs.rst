@@ -99,7 +99,7 @@ The floor is the modulator's quantization through the closed loop. The modified 
 (1 − z^−1)(1 − z^−1 − z^−2) between its error and the divider's phase, so the phase noise is shaped to second
 order, and the loop passes it up to its crossover and flattens it between the crossover and the ripple pole at
 21.6 MHz. The table compares the median over the windows of each bin's floor with
-(2π)²/(12·fref)·|(1 − z^−1)(1 − z^−1 − z^−2)|²·|G/(1 + G)|² in a Hann bin of 75 kHz noise bandwidth, less
+``(2π)²/(12·fref)·|(1 − z^−1)(1 − z^−1 − z^−2)|²·|G/(1 + G)|²`` in a Hann bin of 75 kHz noise bandwidth, less
 1.6 dB for the median of exponential bins (tt, N = 16, band 18 to 20, code 15).
 
 .. list-table::
@@ -176,9 +176,10 @@ each with the tt and ss fits of the runs above.
      - −31.0 dBc
      - 3.43 to 4.16 MHz, 54.8°
 
-At ff the design reads −27.1 dBc, in band 60 to 63 with code 18. Its bandwidth rows have no figure there,
-because the cold start at N = 12.8 ends in the logic's error state (band 63 runs at 4.01 GHz at the 0.50 tap),
-so the attempts were not run at ff.
+At ff the design read −27.1 dBc, in band 60 to 63 with code 18. When the attempts were run its bandwidth rows
+had no figure there, because the cold start at N = 12.8 ended in the logic's error state (band 63 ran at
+4.01 GHz at the 0.50 tap), so the attempts were not run at ff. The CI run of 739948d gives 5.50 and 5.53 MHz at ff, and the attempts
+were not run again there.
 
 Each attempt misses the spur row and also a bandwidth or margin row at ss, so the filter stays as it was. A
 further pole does no better. In the linear loop, which the floor test holds to the model within 0.75 dB, a pole
