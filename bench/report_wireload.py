@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -22,8 +23,8 @@ def shown(path):
 
 
 def short(line):
-    """An error line with the project's root taken out of its paths."""
-    return line.replace(str(sweeps.ROOT) + "/", "") if line else line
+    """An error line with the project's root, or another checkout's, taken out of its paths."""
+    return re.sub(r"(?<![\w.])/\S*?/(build/)", r"\1", line) if line else line
 
 
 # SIDES

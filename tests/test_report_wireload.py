@@ -124,3 +124,10 @@ def test_a_row_failed_at_one_corner_takes_its_other_corners_from_the_bench_print
     values, errors, _ = report_wireload.base_side(tmp_path)
     assert values[("lock_count", "tt")] == 0 and values[("lock_core_frequency", "tt")] == 140
     assert ("lock_count", "ff") not in values and errors[("core", "ff")].startswith("bench failed: core")
+
+
+def test_error_lines_lose_the_checkout_before_build():
+    line = "core_op: Transient op failed; see /work/ci/main/build/signoff/mamvo/spec/core/ff/core_op/run.log"
+    assert report_wireload.short(line) == "core_op: Transient op failed; see build/signoff/mamvo/spec/core/ff/core_op/run.log"
+    assert report_wireload.short("no path here") == "no path here"
+    assert report_wireload.short(None) is None
