@@ -15,11 +15,13 @@ HARNESSES = {"mash_cosim": ROOT / "bench" / "cosim" / "mash_cosim.sv",
 EDGE_TOLERANCE = 10e-12
 
 
-def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", count=256, band=32, icp=28):
+def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="ratio.txt", count=256, band=32, icp=28,
+                    spread=False):
     """Compile a harness of mamvo_ctrl into FOLDER/HARNESS.vvp with its Nint, X, s1[0] and dither fixed.
 
     The harnesses set these, and the band and pump codes, as register reset values with calibration
-    bypassed, and run REF from DIVCLK.
+    bypassed, and run REF from DIVCLK. With spread, mash_cosim starts the logic and brings it through lock
+    to spreading on a clock of its own before DIVCLK takes over.
 
     Compile outside the run folder, which spicerun.simulate empties, and pass the result in its extra list; ngspice
     then loads it by name and the harness writes its ratio file in the run folder.
@@ -36,6 +38,10 @@ def compile_harness(folder, harness, nint, x, seed=1, dither=True, ratio_file="r
                   "RATIO_FILE": f'"{ratio_file}"'}
     if harness == "ratio_sequence":
         parameters["COUNT"] = count
+    if spread:
+        if harness != "mash_cosim":
+            raise BenchError(f"the {harness} harness has no spreading")
+        parameters["SPREAD"] = 1
     output = Path(folder) / f"{harness}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", harness, "-o", str(output)]
     command += [f"-P{harness}.{name}={value}" for name, value in parameters.items()]
@@ -62,10 +68,11 @@ class Ratios:
     ratio: np.ndarray    # ratio launched at that edge
     p: np.ndarray
     ext: np.ndarray
+    word: np.ndarray = None    # Nint * 2^20 + X out of the spread profile after that edge
 
 
 def read_ratios(path):
-    """The harness's ratio file: one line per edge with time in ps, ratio, P and EXT."""
+    """The harness's ratio file: one line per edge with time in ps, ratio, P, EXT and the modulator's word."""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} is missing")
@@ -74,19 +81,21 @@ def read_ratios(path):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 4 or not all(word.isdigit() for word in words):
+        if len(words) != 5 or not all(word.isdigit() for word in words):
             raise BenchError(f"{path}:{number} is garbled: {line[:60]!r}")
         rows.append([int(word) for word in words])
     if not rows:
         raise BenchError(f"{path} holds no edges")
     table = np.array(rows)
-    ratios = Ratios(table[:, 0] * 1e-12, table[:, 1], table[:, 2], table[:, 3])
+    ratios = Ratios(table[:, 0] * 1e-12, table[:, 1], table[:, 2], table[:, 3], table[:, 4])
     if np.any(np.diff(ratios.time) <= 0):
         raise BenchError(f"{path} has edges out of order")
-    bad = np.nonzero((divider_ratio(ratios.p, ratios.ext) != ratios.ratio) | (ratios.ratio < 4) | (ratios.ratio > 31))[0]
+    bad = np.nonzero((divider_ratio(ratios.p, ratios.ext) != ratios.ratio) | (ratios.ratio < 4) | (ratios.ratio > 31)
+                     | (ratios.word < 12 * MODULUS) | (ratios.word >= 20 * MODULUS))[0]
     if bad.size:
         row = bad[0]
-        raise BenchError(f"{path}: line {row + 1} gives ratio {ratios.ratio[row]} with P {ratios.p[row]} EXT {ratios.ext[row]}")
+        raise BenchError(f"{path}: line {row + 1} gives ratio {ratios.ratio[row]} with P {ratios.p[row]} EXT {ratios.ext[row]} "
+                         f"and word {ratios.word[row]}")
     return ratios
 
 

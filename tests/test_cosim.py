@@ -23,8 +23,10 @@ def code_of(ratio):
     return ratio - 4, 0b11
 
 
-def write_ratios(path, times_ps, ratios):
-    lines = [f"{time} {ratio} {code_of(ratio)[0]} {code_of(ratio)[1]}" for time, ratio in zip(times_ps, ratios)]
+def write_ratios(path, times_ps, ratios, words=None):
+    words = [16 * M] * len(ratios) if words is None else words
+    lines = [f"{time} {ratio} {code_of(ratio)[0]} {code_of(ratio)[1]} {word}"
+             for time, ratio, word in zip(times_ps, ratios, words)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -51,6 +53,7 @@ def test_ratio_file_reads_back(tmp_path):
     assert np.allclose(ratios.time, [5.683e-9, 8.183e-9, 10.683e-9])
     assert list(ratios.ratio) == [16, 17, 15]
     assert list(ratios.ext) == [0, 0, 1]
+    assert list(ratios.word) == [16 * M] * 3
 
 
 def test_missing_ratio_file_fails(tmp_path):
@@ -58,8 +61,9 @@ def test_missing_ratio_file_fails(tmp_path):
         modulator.read_ratios(tmp_path / "ratio.txt")
 
 
-@pytest.mark.parametrize("text", ["", "5683 16 0\n", "5683 16 zero 0\n", "5683 16 0 0\n8183 -1 0 0\n",
-                                  "8183 16 0 0\n5683 17 1 0\n", "5683 17 0 0\n", "5683 10 2 0\n"])
+@pytest.mark.parametrize("text", ["", "5683 16 0 0\n", "5683 16 zero 0 16777216\n", "5683 16 0 0 16777216\n8183 -1 0 0 16777216\n",
+                                  "8183 16 0 0 16777216\n5683 17 1 0 16777216\n", "5683 17 0 0 16777216\n",
+                                  "5683 10 2 0 16777216\n", "5683 16 0 0 0\n", "5683 16 0 0 16777216 1\n"])
 def test_garbled_ratio_file_fails(tmp_path, text):
     path = tmp_path / "ratio.txt"
     path.write_text(text)
@@ -199,3 +203,17 @@ def test_demo_deck_carries_the_ratio_file(tmp_path):
     assert modulator.check_code(ratios, table[:, 0], waves["divclk"], waves, VDD) >= 12
     # both EXT codes of 13 to 20 appear, so a stuck EXT bit would show
     assert set(ratios.ext) == {0, 1}
+
+
+def test_spread_harness_moves_the_word_from_the_first_edge(tmp_path):
+    modulator.compile_harness(tmp_path, "mash_cosim", 15, 917505, spread=True)
+    run_deck(tmp_path, ROOT / "bench" / "decks" / "cosim_demo.sp", {"tstop": "20n", "divclk_period": "2.5n"}, kit=True)
+    ratios = modulator.read_ratios(tmp_path / "ratio.txt")
+    # 0.5% of N = 16 over 4,000 cycles is 20.97 LSB a cycle
+    assert ratios.word.size >= 5 and np.all(ratios.word < 15 * M + 917505)
+    assert set(-np.diff(ratios.word)) <= {20, 21}
+
+
+def test_only_the_cosim_harness_spreads(tmp_path):
+    with pytest.raises(BenchError):
+        modulator.compile_harness(tmp_path, "ratio_sequence", 15, 917505, spread=True)
