@@ -24,8 +24,10 @@ ALIGN_TOLERANCE = 1e-13
 
 # OPERATING POINT
 # Nodes left out of the initial conditions that the first run hands to the main run: those that sources and
-# bridges drive, on which KLU refuses them, and the front end's, which come from its own start.
-CORE_SKIPPED = re.compile(r"(_ideal|_bridge|_start)$|^(vdd|rst_n)$|^xcore\.(vctrl|xlf\.vc1|xcp\.(vdump|vrep))$")
+# bridges drive, on which KLU refuses them (the supply meters tie the core's rails to VDD), and the front end's,
+# which come from its own start.
+CORE_SKIPPED = re.compile(r"(_ideal|_bridge|_start)$|^(vdd|vdd_core|rst_n)$|"
+                          r"^xcore\.(vdd_\w+|vctrl|xlf\.vc1|xcp\.(vdump|vrep))$")
 # Nodes of the front end's start run that lie inside the core
 FRONT_NODES = re.compile(r"^(xpfd|xbias|xcp|xlf)\.|^(up|upb|dn|dnb|ibias)$")
 # Newton fails on the whole core even from .nodeset hints, and the transient fallback would drop the preset, so
@@ -64,10 +66,26 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     figures of their last LAST_CYCLES when there are enough of them.
     """
     harness = modulator.compile_harness(fits(cor), "mash_cosim", NINT, FRACTION)
-    period = 1 / (RATIO * REFERENCE)
     core_time = (cycles + CORE_TAIL) / REFERENCE
+    run, cpu = start_in_lock(cor, band, vctrl, code, harness, name, core_time)
+    end, table = run.value("core_end"), run.table()
+    if table[-1, 0] < end * (1 - 1e-9):
+        raise BenchError(f"{name}: the run stopped at {table[-1, 0]:.4g} s of {end:.4g} s")
+    result = measure(table, modulator.read_ratios(run.folder / "ratio.txt"), run.value("aligned"), cycles, cor)
+    return result | {"cpu_s": cpu, "cpu_s_per_ns": cpu / (table[-1, 0] * 1e9)}
+
+
+def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, meters=False):
+    """First run and main run of the whole core, started in lock with the reference one VCO period late.
+
+    The main run goes on core_time from the aligned DIVCLK edge, or with edges set, to that many rising DIVCLK
+    edges after it (core_time then only bounds the run). meters writes the supply meters' currents. Returns the
+    main run, whose VCTRL has been checked to start at the preset, and the CPU seconds of both runs.
+    """
+    period = 1 / (RATIO * REFERENCE)
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": MAX_STEP,
-              "vco_period": f"{period:.9g}", "core_time": f"{core_time:.9g}"}
+              "vco_period": f"{period:.9g}", "core_time": f"{core_time:.9g}", "core_edges": int(edges),
+              "meters": int(meters)}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
     params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
 
@@ -92,15 +110,10 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
     run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints] + heat)
-    aligned, end = run.value("aligned"), run.value("core_end")
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:
         raise BenchError(f"{name}: VCTRL starts at {table[0, 4]:.4g} V, not at the preset {vctrl:.4g} V")
-    if table[-1, 0] < end * (1 - 1e-9):
-        raise BenchError(f"{name}: the run stopped at {table[-1, 0]:.4g} s of {end:.4g} s")
-    cpu += run.cpu_seconds
-    result = measure(table, modulator.read_ratios(run.folder / "ratio.txt"), aligned, cycles, cor)
-    return result | {"cpu_s": cpu, "cpu_s_per_ns": cpu / (table[-1, 0] * 1e9)}
+    return run, cpu + run.cpu_seconds
 
 
 def measure(table, ratios, aligned, cycles, cor):

@@ -3,34 +3,43 @@
 .subckt mamvo_core REF CLK_IP CLK_IN CLK_QP CLK_QN DIVCLK P0 P1 P2 P3 EXT0 EXT1
 + BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 CPEN FORCE FSEL0 FSEL1 EN VDD VSS
 
+* SUPPLY METERS
+* Zero-volt sources between VDD and each block group's rail, whose currents the power bench reads.
+* Every block sits on exactly one of them.
+vfront VDD VDD_FRONT 0 $ PFD, bias, pump and filter ladder
+vring VDD VDD_RING 0 $ four ring stages
+vd2s VDD VDD_D2S 0 $ eight phase converters
+vobuf VDD VDD_OBUF 0 $ four output buffers and their loads
+vdiv VDD VDD_DIV 0 $ divider chain, register and DIVCLK driver
+
 * PHASE DETECTOR AND PUMP
-xpfd REF DIVCLK UP UPB DN DNB VDD VSS mamvo_pfd
-xbias EN IBIAS VDD VSS mamvo_bias
-xcp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 CPEN IBIAS VCTRL VDD VSS mamvo_cp
-xlf VCTRL FORCE FSEL0 FSEL1 VDD VSS mamvo_lf
+xpfd REF DIVCLK UP UPB DN DNB VDD_FRONT VSS mamvo_pfd
+xbias EN IBIAS VDD_FRONT VSS mamvo_bias
+xcp UP UPB DN DNB ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 CPEN IBIAS VCTRL VDD_FRONT VSS mamvo_cp
+xlf VCTRL FORCE FSEL0 FSEL1 VDD_FRONT VSS mamvo_lf
 
 * RING
-xring VCTRL BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 EN PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N VDD VSS mamvo_ring
+xring VCTRL BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 EN PH0P PH0N PH1P PH1N PH2P PH2N PH3P PH3N VDD_RING VSS mamvo_ring
 
 * PHASE BUFFERS
 * Every phase drives exactly one d2s as INP and one as INN, so all eight carry the same load.
-xd2s_ip PH0P PH0N IP VDD VSS mamvo_d2s
-xd2s_in PH0N PH0P IN VDD VSS mamvo_d2s
-xd2s_qp PH2P PH2N QP VDD VSS mamvo_d2s
-xd2s_qn PH2N PH2P QN VDD VSS mamvo_d2s
-xd2s_div PH1P PH1N DIVIN VDD VSS mamvo_d2s
-xd2s_dummy1 PH1N PH1P DUMMY1 VDD VSS mamvo_d2s
-xd2s_dummy3 PH3P PH3N DUMMY3 VDD VSS mamvo_d2s
-xd2s_dummy3n PH3N PH3P DUMMY3N VDD VSS mamvo_d2s
+xd2s_ip PH0P PH0N IP VDD_D2S VSS mamvo_d2s
+xd2s_in PH0N PH0P IN VDD_D2S VSS mamvo_d2s
+xd2s_qp PH2P PH2N QP VDD_D2S VSS mamvo_d2s
+xd2s_qn PH2N PH2P QN VDD_D2S VSS mamvo_d2s
+xd2s_div PH1P PH1N DIVIN VDD_D2S VSS mamvo_d2s
+xd2s_dummy1 PH1N PH1P DUMMY1 VDD_D2S VSS mamvo_d2s
+xd2s_dummy3 PH3P PH3N DUMMY3 VDD_D2S VSS mamvo_d2s
+xd2s_dummy3n PH3N PH3P DUMMY3N VDD_D2S VSS mamvo_d2s
 
 * OUTPUTS
-xobuf_ip IP CLK_IP VDD VSS mamvo_obuf
-xobuf_in IN CLK_IN VDD VSS mamvo_obuf
-xobuf_qp QP CLK_QP VDD VSS mamvo_obuf
-xobuf_qn QN CLK_QN VDD VSS mamvo_obuf
+xobuf_ip IP CLK_IP VDD_OBUF VSS mamvo_obuf
+xobuf_in IN CLK_IN VDD_OBUF VSS mamvo_obuf
+xobuf_qp QP CLK_QP VDD_OBUF VSS mamvo_obuf
+xobuf_qn QN CLK_QN VDD_OBUF VSS mamvo_obuf
 
 * DIVIDER
-xdiv DIVIN P0 P1 P2 P3 EXT0 EXT1 DIVCLK VDD VSS mamvo_div
+xdiv DIVIN P0 P1 P2 P3 EXT0 EXT1 DIVCLK VDD_DIV VSS mamvo_div
 
 * WIRE LOADS
 cw_up UP VSS {cwire}

@@ -58,8 +58,10 @@ ven en_ideal 0 pwl(0 {vdd} 20p {vdd} 30p 0 70p 0 80p {vdd})
 xen en_ideal en vdd 0 bench_driver
 
 * CORE
+* The core's supply is metered apart from the bench drivers, which share vsupply.
+vcore vdd vdd_core 0
 xcore ref clk_ip clk_in clk_qp clk_qn divclk p0 p1 p2 p3 ext0 ext1
-+ band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 icp5 cpen low low low en vdd 0 mamvo_core
++ band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 icp5 cpen low low low en vdd_core 0 mamvo_core
 cclk_ip clk_ip 0 {15f*cscale}
 cclk_in clk_in 0 {15f*cscale}
 cclk_qp clk_qp 0 {15f*cscale}
@@ -91,13 +93,16 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 .include initial.spice
 * minbreak as in the settling run, for the bridges' breakpoints, and itl1 as in the front end's run.
 * method.spice sets gear below 0 C, where trap collapses the step at the PFD's input edges, and trap elsewhere,
-* which takes fewer steps.
+* which takes fewer steps. With the core's supply meters, KLU's default pivot threshold let the first run's
+* first time step end in NaN on every node; pivrel=1e-2 makes it pick larger pivots.
 .include method.spice
-.option klu minbreak=1e-15 itl1=2000
+.option klu minbreak=1e-15 itl1=2000 pivrel=1e-2
 .csparam half_vdd={vdd/2}
 .csparam reset_end={reset_time + 10p}
 .csparam vco_period={vco_period}
 .csparam core_time={core_time}
+.csparam core_edges={core_edges}
+.csparam meters={meters}
 .csparam op_only={op_only}
 .tran 0.5p {tstop} 0 {max_step}
 .control
@@ -109,7 +114,7 @@ end
 * ALIGNMENT
 * The divider's first count starts from its power-up state, so the run stops at the second rising DIVCLK edge
 * after reset, starts the reference one VCO period after it with the pump enabled, and runs the given time
-* from that edge.
+* from that edge, or with core_edges set, until that many more rising DIVCLK edges.
 stop when time > $&reset_end
 run
 delete all
@@ -133,11 +138,27 @@ let core_end = aligned + core_time
 print aligned core_end
 alter vref_start dc = $&ref_begin
 alter vcpen_start dc = $&cpen_begin
-stop when time > $&core_end
-resume
+if core_edges > 0
+  let counted = 0
+  while counted < core_edges
+    stop when v(divclk) < $&half_vdd
+    resume
+    delete all
+    stop when v(divclk) > $&half_vdd
+    resume
+    delete all
+    let counted = counted + 1
+  end
+else
+  stop when time > $&core_end
+  resume
+end
 
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(ref) v(divclk) v(xcore.divin) v(xcore.vctrl) v(xcore.xlf.vc1)
+if meters = 1
+  wrdata supply.txt v(divclk) i(vcore) i(v.xcore.vring) i(v.xcore.vd2s) i(v.xcore.vobuf) i(v.xcore.vdiv) i(v.xcore.vfront)
+end
 .endc
 .end
