@@ -34,7 +34,7 @@ MODES = {
     "loop-preset": lambda: importlib.import_module("mode_loop").run_preset(),
     "tuning": lambda: importlib.import_module("mode_ring").run_tuning(),
     "noise-check": lambda: importlib.import_module("ringnoise").standalone_check(),
-    "power": unbuilt("power"),
+    "power": mode("mode_power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),
     "flow": unbuilt("flow"),
