@@ -199,6 +199,11 @@ Three counts of 16 after reset
    the modulator-only harness, and the settling run 7.62 ps and 38.9 ppm against 6.16 ps and 42.4 ppm. This is
    open: the loop bench could start its counted cycles at the first modulated ratio.
 
+Harness error with a clean exit
+   A ``$fstrobe`` of a concatenation in the harness was refused by Icarus at run time ("only simple signals or
+   constant expressions"), yet ngspice ran on with the logic idle and exited 0 with no ratio file. The harness
+   now logs plain nets, and every bench that reads the ratio file fails when it is missing.
+
 Control logic
 -------------
 
@@ -369,6 +374,13 @@ Step collapse at ff is Newton running away at a fast, lightly loaded node
    collapse, both counts 16 and the pump acting, at 35 CPU seconds a ns, so the whole run would take about 29
    CPU minutes. Either is past the plan's 12 minutes and near or past the bench's limit, so the bench stays as
    it was and the core rows have no figure at ff.
+
+NaN at the first step with supply meters
+   With the zero-volt supply meters in ``mamvo_core``, the core bench's first run at 125 °C reached its operating
+   point by source stepping, but its first time step ended in NaN on every node ("Timestep too small" at
+   0.2 fs). The meter of the d2s group alone was enough to cause it. The default sparse solver ran through, and
+   so did KLU with ``pivrel=1e-2``, which ``loop_core.sp`` now sets; the first run then took 8 instead of 17 CPU
+   seconds.
 
 Model
 -----
