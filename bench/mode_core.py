@@ -107,7 +107,7 @@ def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, met
     hints.write_text(mode_loop.cards(state, HINT))
 
     # MAIN RUN
-    # The deck finds the second DIVCLK edge, aligns the reference to it and runs core_time from it, all in one run.
+    # The deck finds the second DIVCLK edge, aligns the reference to it and runs on from it, all in one run.
     main = params | {"op_only": 0, "tstop": f"{START_BOUND / REFERENCE + core_time:.9g}"}
     run = spicerun.simulate(cor, "loop_core", name, main, extra=[harness, hints] + heat)
     table = run.table()
