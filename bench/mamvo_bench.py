@@ -35,7 +35,7 @@ MODES = {
     "tuning": lambda: importlib.import_module("mode_ring").run_tuning(),
     "noise-check": lambda: importlib.import_module("ringnoise").standalone_check(),
     "jitter-spread": lambda: importlib.import_module("mode_model").run_jitter_spread(),
-    "power": unbuilt("power"),
+    "power": mode("mode_power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),
     "flow": unbuilt("flow"),
