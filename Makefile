@@ -5,6 +5,8 @@ SHELL := bash
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 BUILD := build
 
 LEAVES := mamvo_pfd mamvo_bias mamvo_cp mamvo_lf mamvo_vco_stage mamvo_d2s mamvo_div23 mamvo_obuf \
@@ -16,10 +18,10 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib bench-model test test-rtl test-rtl-long signoff clean loop-full-tt loop-preset-ss noise-check-tt plots \
-	wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
+.PHONY: all netlists rtl lint model-lib flow layout-plot bench-model test test-rtl test-rtl-long signoff clean loop-full-tt \
+	loop-preset-ss noise-check-tt plots wireload wireload-runs wireload-report crossed crossed-runs crossed-report tuning
 
-all: netlists rtl model-lib
+all: netlists rtl model-lib flow
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -89,6 +91,13 @@ $(MODEL_LIB): $(CTRL_RTL) model/ctrl_lib.cpp
 	$(CXX) -std=c++17 -shared -fPIC -O2 -I$(MODEL_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
 	  model/ctrl_lib.cpp $(MODEL_OBJ)/Vmamvo_ctrl__ALL.a $(MODEL_OBJ)/libverilated.a -pthread -o $@
 
+# LAYOUT
+# The stock OpenROAD flow on asap7 under build/flow, then the slack at each library corner and the power from a
+# gate-level run of the routed netlist. ORFS's make and the script's own checks redo only what changed.
+flow:
+	@mkdir -p $(BUILD)/flow
+	/usr/bin/time -f '%U %S %e' -o $(BUILD)/flow/flow.time tclsh flow/mamvo_ctrl.tcl
+
 test-rtl-long: rtl
 	$(VERILATOR_BENCH) +samples=100000000 | tee $(BUILD)/rtl/verilator-long.log
 	@grep -q '^BENCH PASS' $(BUILD)/rtl/verilator-long.log
@@ -143,7 +152,13 @@ tuning: all
 	echo $(COMMIT) >$(TUNING).commit
 	/usr/bin/time -f '%U %S %e' -o $(TUNING).time $(PYTHON) bench/mamvo_bench.py tuning tt $(TUNING) 2>&1 | tee $(TUNING).log
 
-plots: tuning
+# doc/plots/ctrl_layout.png comes from the flow's final GDS.
+layout-plot: flow
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) bench/plot_layout.py $(BUILD)/flow/results/asap7/mamvo_ctrl/base/6_final.gds \
+	  $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/ctrl_layout.png
+
+plots: tuning layout-plot
 	@mkdir -p doc/plots
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
 	$(PYTHON) bench/plot_phase_noise.py $(NOISE_RUN) doc/plots/phase_noise_tt.png

@@ -37,7 +37,7 @@ MODES = {
     "power": unbuilt("power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),
-    "flow": unbuilt("flow"),
+    "flow": mode("mode_flow"),
 }
 
 if __name__ == "__main__":

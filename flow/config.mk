@@ -1,0 +1,38 @@
+# ORFS configuration of mamvo_ctrl on asap7
+FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export PLATFORM     = asap7
+export DESIGN_NAME  = mamvo_ctrl
+export VERILOG_FILES = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+export SDC_FILE     = $(FLOW_DIR)/mamvo_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+# abc aims at the shorter clock, DIVCLK
+export ABC_CLOCK_PERIOD_IN_PS = 2160
+
+# CORNERS
+# Synthesis on the slow library; repair and reports at the slow and fast ones.
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# Hold repaired to 20 ps past the derated need
+export HOLD_SLACK_MARGIN = 20
+
+# FLOORPLAN
+# A square core at 40% utilisation: at 50% (placement density 0.60) the detailed router took a quarter more CPU.
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.50
+
+# TIMING REPAIR AFTER THE TREE
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export MAMVO_SDC    = $(FLOW_DIR)/mamvo_ctrl.sdc
+
+# ROUTING
+# Iterations are bounded by count; the router has ended clean by its fourth.
+export DETAILED_ROUTE_END_ITERATION = 12
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 3
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
