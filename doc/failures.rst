@@ -226,9 +226,11 @@ Logic layout
 Router CPU past the plan's budget
    The first whole run of the flow (core at 50%, placement density 0.60) took 32.6 CPU minutes, 24 of them in
    the detailed router, whose first two passes over 8,200 nets cost 16 minutes alone; the plan gives logic,
-   flow and ffwander 10 together. A core at 40% and density 0.50 brought the router to 19 minutes. Area-driven
-   synthesis (``ABC_AREA``) gave more cells, 6,573 against 6,516, and a long repair at the floorplan, so we left
-   it out. The budget stays unmet; 947 of the nets join a tie cell to a flip-flop's unused set or reset input.
+   flow and ffwander 10 together. A core at 40% with density 0.50 took the router 21 and 23 minutes in two runs
+   of the same files, so the gain over 50% is lost in the spread between runs, and a core at 80% took a third
+   more. Area-driven synthesis (``ABC_AREA``) gave more cells, 6,573 against 6,516, and a long repair at the
+   floorplan, so we left it out. The budget stays unmet; 947 of the nets join a tie cell to a flip-flop's
+   unused set or reset input.
 
 DIVCLK on REF's falling edge in the activity bench
    The activity bench's first DIVCLK edge came 100 ps after time zero, where REF falls, so DIVCLK's edges met

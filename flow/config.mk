@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 20
 
 # FLOORPLAN
-# A square core at 40% utilisation: at 50% (placement density 0.60) the detailed router took a quarter more CPU.
+# A square core at 40%: the router took about as long at 50%, and a third longer at 80% (density 0.94).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

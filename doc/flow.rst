@@ -1,0 +1,259 @@
+Layout of the control logic
+===========================
+
+We lay out ``mamvo_ctrl`` with the stock OpenROAD-flow-scripts (ORFS) on the asap7 platform, from the RTL
+through synthesis, floorplan, placement, clock tree, global and detailed routing to the final GDS. ``make flow``
+runs ``flow/mamvo_ctrl.tcl``, which drives ORFS's own make with ``flow/config.mk`` and ``flow/mamvo_ctrl.sdc``,
+and puts all of its work under ``build/flow``. ORFS's make redoes only the stages whose files changed, and the
+script starts afresh when ``flow/config.mk`` or the clock-tree hook changes, since ORFS tracks files rather than
+settings. After the flow the script writes three files of its own:
+
+- ``build/flow/corner_slack.rpt``: the worst setup and hold slack of the routed block at the slow and the fast
+  library corner, with the routed parasitics and the derate (``flow/corners.tcl``).
+- ``build/flow/activity/activity.vcd``: switching activity from a gate-level Icarus run of the routed netlist
+  (``flow/mamvo_ctrl_activity.sv``).
+- ``build/flow/logic_power.rpt``: the plain ``report_power`` table of the routed block at the typical library
+  corner with that activity (``flow/power.tcl``). The power bench reads its Total row.
+
+The flow bench (``python3 bench/mamvo_bench.py flow``) runs the script, which finds its results current after
+``make all`` or makes them, and prints the router's violations from ORFS's route metrics and the four slacks from
+the corner report. ``make layout-plot`` draws ``doc/plots/ctrl_layout.png`` from the final GDS.
+
+Floorplan
+---------
+
+- A square core at 40% utilisation with a 2 µm margin, on the platform's rows, taps and power grid (M1 and M2
+  rails, M5 and M6 straps). At 50% (placement density 0.60) the detailed router took about as long, and at 80%
+  a third longer.
+- Placement density 0.50, timing-driven and routability-driven global placement.
+- Ports placed by ORFS's pin placer on M4 and M5; signals routed on M2 to M7, clocks from M4 up.
+- Synthesis flattens the design (6,516 cells from Yosys, 944 of them flip-flops). asap7 offers only the
+  set-reset flip-flop with an asynchronous reset, so each flip-flop's unused set or reset input has a tie cell
+  of its own.
+
+Constraints
+-----------
+
+Times are in ps, as the asap7 libraries give them.
+
+.. list-table:: Clocks
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Clock
+     - Period
+     - Reason
+   * - REF (``ref_clk``)
+     - 4,000 ps
+     - 250 MHz reference
+   * - DIVCLK (``div_clk``)
+     - 2,160 ps
+     - shortest divider cycle, 7 VCO periods just below 3.25 GHz
+
+.. list-table:: Port delays
+   :header-rows: 1
+   :widths: 26 12 18 44
+
+   * - Ports
+     - Clock
+     - Delay
+     - Reason
+   * - ``p``, ``ext``
+     - DIVCLK
+     - output, max 360, min 0
+     - The divider loads them on its own DIVCLK edge and they may change until 40 ps before the next. With up to
+       320 ps of DIVCLK wire from the divider to this block, they must settle 2,160 − 40 − 320 = 1,800 ps after
+       our edge; the earliest change is our own edge (a wire of no delay).
+   * - APB inputs
+     - REF
+     - input 1,000
+     - the bus master launches a quarter cycle ahead
+   * - ``prdata``, ``pready``
+     - REF
+     - output 1,000
+     - the bus master samples a quarter cycle after our edge
+   * - analog controls (``band``, ``icp``, ``cpen``, ``force_vctrl``, ``fsel``, ``en``)
+     - REF
+     - output 1,000
+     - static levels into the ring, pump and filter; a quarter cycle of wire
+   * - status (``locked``, ``lol``, ``error``)
+     - REF
+     - output 1,000
+     - flags read on REF
+   * - ``rst_n``
+     - REF
+     - input 0, max delay 2,160, no hold
+     - asserted at once, released through the reset synchronisers of each clock
+
+Outputs carry 2 fF and inputs are driven by a BUFx2 cell.
+
+.. list-table:: Exceptions
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - From, to
+     - Exception
+     - Guard
+   * - REF to ``cross_words.target_data``
+     - max delay 2,160 without clock latency, no hold
+     - toggle handshake: the held word waits for the synchronised request (``mamvo_cross``)
+   * - REF to ``cross_words.sync_request.first``, DIVCLK to ``cross_words.sync_acknowledge.first``
+     - the same
+     - two-flop synchronisers of the handshake (``mamvo_sync``)
+   * - REF to ``count_unit.sync_window.first``, DIVCLK to ``count_unit.sync_done.first``
+     - the same
+     - two-flop synchronisers of the count window and its done toggle (``mamvo_count``)
+   * - DIVCLK to ``count_unit.count``
+     - the same
+     - the held count waits for its synchronised done toggle (``mamvo_count``)
+   * - DIVCLK to ``lockdet.gray_fall``
+     - the same
+     - Gray-coded edge count, taken on REF's falling edge and then synchronised (``mamvo_lockdet``); the bound
+       keeps its bits within one DIVCLK cycle of each other
+   * - ``rst_n``
+     - the same
+     - reset synchronisers (``mamvo_reset_sync``)
+
+Every other path between REF and DIVCLK is timed as it stands. On the synthesised netlist the timer finds no
+crossing beyond these, and ``check_setup`` reports nothing unconstrained.
+
+Corners and derate
+------------------
+
+Synthesis maps to the slow library (``CORNER = WC``). Placement, the clock tree and routing repair timing at two
+corners at once, slow (``WC_NLDM_LIB_FILES``, SS at 0.63 V) and fast (``BC_NLDM_LIB_FILES``, FF at 0.77 V), with
+20 ps of hold margin. The SDC sets a 5% derate, 0.95 early and 1.05 late on cells and nets, which holds at both
+corners. Following the closing notes, ORFS's own repair after the clock tree is skipped and
+``flow/post_cts.tcl`` reads the SDC again with the tree built (propagated clocks), then repairs timing and
+legalises. The detailed router is bounded at 12 passes.
+
+Results
+-------
+
+The figures below come from ``make flow`` on an empty ``build/flow`` with the files of commit e503c85, on
+the routed layout (not a schematic), and the flow bench (``signoff sim signoff/mamvo.toml flow``) printed the
+same route and slack figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Figure
+     - Value
+   * - die, core
+     - 50.9 × 50.9 µm, core 2 µm inside
+   * - cells placed (fill cells aside)
+     - 7,930: 944 flip-flops, 3,954 gates, 1,266 inverters, 947 tie cells, 278 repair buffers, 108 clock
+       buffers and inverters, 433 tap cells
+   * - cell area, utilisation
+     - 961 µm², 44%
+   * - wire, vias
+     - 19.7 mm, 58,004
+   * - router violations (passes 0 to 3: 1,407, 128, 38, 0)
+     - 0
+   * - setup slack, slow corner
+     - 0.0295 ns
+   * - hold slack, slow corner
+     - 0.0547 ns
+   * - setup slack, fast corner
+     - 1.181 ns
+   * - hold slack, fast corner
+     - 0.0236 ns
+   * - logic power at the typical corner (Total row)
+     - 0.687 mW: flip-flops 0.333, clock tree 0.266, gates 0.088
+
+The slow setup slack is the MASH's sum into its output register ``y`` on DIVCLK at 2.16 ns. P and EXT settle
+270 ps after DIVCLK at the slow corner against the 1,800 ps allowed, and change no sooner than 112 ps after it at
+the fast corner. REF's paths keep 1.8 ns and the bounded crossings 1.9 ns.
+
+Power and its activity
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The power is OpenSTA's ``report_power`` on the routed block with the asap7 TT NLDM libraries (0.7 V), the
+routed SPEF, and both clocks at 4 ns: REF at 250 MHz and DIVCLK at N = 16 of 4.0 GHz. The activity is not a
+measurement of silicon. It comes from a bench of our own, ``flow/mamvo_ctrl_activity.sv``, that runs the flow's
+routed netlist (``6_final.v``) in Icarus on the platform's cell models, with no delays:
+
+- REF runs at 4 ns. DIVCLK comes from an ideal loop: each cycle lasts the ratio that P and EXT give times a VCO
+  period of REF's 4 ns over the mean of the last 64 ratios, so DIVCLK keeps step with REF 100 ps behind it.
+- Over APB the bench sets the calibration bypass with BAND 32 and ICP 28, then start, spreading, dither and
+  s1[0] at N = 16. Lock comes after 1,282 REF cycles.
+- The dump holds the first 2,000 REF cycles of spreading, 32 cycles after lock. The bench fails if lock is
+  lost or the mean ratio does not fall by the spread's 20 to 60 counts; it read 15.9805.
+- The netlist's names go straight to the timer, so every pin is annotated: 24,255 pins from the VCD, none left
+  to the timer's default activity.
+
+Time
+~~~~
+
+CPU of the clean run, two threads, from ORFS's own stage logs and ``/usr/bin/time``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Stage
+     - CPU s
+     - Wall s
+   * - synthesis
+     - 23
+     - 23
+   * - floorplan, taps, power grid
+     - 36
+     - 35
+   * - placement
+     - 98
+     - 76
+   * - clock tree and its repair
+     - 47
+     - 31
+   * - global route with repair
+     - 190
+     - 102
+   * - detailed route
+     - 1,389
+     - 724
+   * - fill, final, report, GDS
+     - 67
+     - 60
+   * - corner slacks, activity run, power
+     - 104
+     - 99
+   * - whole flow
+     - 1,955 (32.6 minutes)
+     - 1,151
+
+A second ``make flow`` with nothing changed took 6 CPU s, nearly all of it ORFS's make, which merges the GDS
+again each time. The flow alone is more than three times the plan's 10 CPU minutes for logic, flow and ffwander
+together (design failures, Logic layout). The detailed router's first two passes cost 16 to 17 minutes at
+50%, 40% and 80% alike, and two runs of the same files differed by 10% in the router's CPU.
+
+What was run
+------------
+
+- ``make flow`` from an empty ``build/flow`` with an empty HOME, and again with nothing changed.
+- ``signoff sim signoff/mamvo.toml flow``, and ``make test`` (pytest).
+- ``signoff run signoff/mamvo.toml --only faults`` with the layout fault below.
+- Trial runs of the floorplan: the core at 50% and density 0.60, at 40% with area-driven synthesis (stopped in
+  the floorplan's repair), and at 80% with density 0.94.
+
+Not run: the flow's ``make lvs``, which fails as installed and is left out, and KLayout's DRC deck. Signoff
+does not judge this layout (the configuration is of kind models); its figures are the flow bench's.
+
+Layout fault
+~~~~~~~~~~~~
+
+``tests/faults/router_one_pass.patch`` lowers the detailed router's iteration bound from 12 to one, as a look at
+a first pass's violations would, and leaves it in. The router then stops after its passes 0 and 1 with
+violations that its later passes clear, and the row flow_routing fails. A floorplan slip gave no failing figure: the core at 80% still routed
+clean, and a denser one leaves the placer no room.
+
+In ``signoff run signoff/mamvo.toml --only faults`` the patched copy's flow bench gave route_violations = 128,
+and the row flow_routing failed. The check then started its run of the clean copy with every row of the
+specification, eight at a time, and we stopped it, so the check as a whole ended in an error. It took 32.2 CPU
+minutes, nearly all of them the patched copy's flow.
+
+.. image:: plots/ctrl_layout.png
+   :width: 60%
+
+The picture shows the routing metals M2 to M7 of the final GDS in the kit's colours (``make layout-plot``).
