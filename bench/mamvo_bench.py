@@ -38,7 +38,7 @@ MODES = {
     "power": mode("mode_power"),
     "ffwander": mode("mode_ffwander"),
     "logic": mode("mode_logic"),
-    "flow": unbuilt("flow"),
+    "flow": mode("mode_flow"),
 }
 
 if __name__ == "__main__":
