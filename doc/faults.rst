@@ -1,0 +1,50 @@
+Planted faults
+==============
+
+Each fault in ``signoff/mamvo.toml`` is a patch that the faults check applies to a copy of the project. The
+check then runs the entry's build command and reruns the one row that the entry names, at every corner, and
+the row must fail with a figure where it passes on the clean design. Every patch says in its first lines that
+it is a deliberate test bug. We chose slips that a designer could make and aimed them at short benches, so
+the reruns cost the model bench and the div bench at three corners and the logic bench once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 14 20 20
+
+   * - Patch
+     - Slip
+     - Row it fails
+     - With the patch (tt, ss, ff)
+     - Clean (tt, ss, ff)
+   * - ``loop_filter_c2.patch``
+     - C2 of ``mamvo_lf`` entered as 12 pF in place of 1.2 pF. At unit scale the ripple pole moves from about
+       22 MHz to about 3 MHz, close to the crossover.
+     - phase_margin (model.pm_min_deg, at least 55°)
+     - 26.2°, 23.7°, 28.9°
+     - 62.8°, 60.8°, 62.6°
+   * - ``divider_held_bits.patch``
+     - The held P2 and P3 bits of the divider's ratio register crossed, so the ratio 15 counts 11 and the ratio
+       25 counts 21.
+     - divider_counts (div.count_errors, at most 0)
+     - 2, 2, 2
+     - 0, 0, 0
+   * - ``band_search_distance.patch``
+     - The band search's distance of its last trial copied from the neighbour's line, so both distances read
+       the neighbour's count, tie, and the faster band is kept.
+     - logic_bench (logic.failures, at most 0, no corner)
+     - 10
+     - 0
+
+The figures with a patch come from ``signoff sim`` runs of commit 1d14213 with the patch applied to a copy of
+the project, and the clean figures from the CI run of 739948d. The phase margin comes from the loop model
+fitted to the schematic benches at each corner, and the divider's counts from the schematic.
+
+- The C2 fault also takes the least bandwidth under its limit of 3.75 MHz (2.79, 2.50 and 3.42 MHz at tt, ss
+  and ff). The loop still calibrates and locks at every ratio, so each row of the model bench keeps its figure.
+- The divider fault leaves every ratio that does not use P2 or P3 as it was. Its two wrong counts are the same
+  at every corner, at 9.64, 7.68 and 12.04 GHz.
+- The band search fault fails the slower target of the neighbour case at every corner (three checks) and six
+  of the nine cold starts, which end one band fast (seven checks, one of them a pump code 1.06 steps from the
+  model's at ss). All eight cases run to their end.
+
+The fault in the layout comes with the logic's flow and is described with it.
