@@ -35,16 +35,25 @@ the reruns cost the model bench and the div bench at three corners and the logic
      - 10
      - 0
 
-The figures with a patch come from ``signoff sim`` runs of commit 1d14213 with the patch applied to a copy of
-the project, and the clean figures from the CI run of 739948d. The phase margin comes from the loop model
-fitted to the schematic benches at each corner, and the divider's counts from the schematic.
+The figures with a patch come from the faults check of commit c39ca50 (``signoff run signoff/mamvo.toml --only
+faults -j 1``), and ``signoff sim`` runs of commit 1d14213 with each patch applied to a copy of the project gave
+the same. The clean figures come from the CI run of 739948d, and the clean reference run of that faults check
+repeated them for the phase margin and the divider. The phase margin comes from the loop model fitted to the
+schematic benches at each corner, and the divider's counts from the schematic.
 
 - The C2 fault also takes the least bandwidth under its limit of 3.75 MHz (2.79, 2.50 and 3.42 MHz at tt, ss
   and ff). The loop still calibrates and locks at every ratio, so each row of the model bench keeps its figure.
-- The divider fault leaves every ratio that does not use P2 or P3 as it was. Its two wrong counts are the same
-  at every corner, at 9.64, 7.68 and 12.04 GHz.
+- The divider fault leaves every other ratio of the bench's program as it was. Its two wrong counts are the
+  same at every corner, at 9.64, 7.68 and 12.04 GHz.
 - The band search fault fails the slower target of the neighbour case at every corner (three checks) and six
   of the nine cold starts, which end one band fast (seven checks, one of them a pump code 1.06 steps from the
   model's at ss). All eight cases run to their end.
+
+The reruns of the three faults in that check took 8.8 CPU minutes for the model bench (183, 147 and 196 s at
+tt, ss and ff), 5.5 for the div bench (112, 103 and 115 s) and 0.4 for the logic bench, against the plan's
+shares of about 9, 5 and 1. The div bench is half a minute over its share. The check itself ended in error,
+not in a verdict on the faults: run alone, it also runs a clean reference of every row of the specification
+(ring, quad, noise, model, div and pfdcp had run), one bench at a time, and that run passed its 60-minute
+time-out, so each fault was reported as an error while its own run had failed its row as the table shows.
 
 The fault in the layout comes with the logic's flow and is described with it.
