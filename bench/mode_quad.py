@@ -31,6 +31,8 @@ STAGE = "mamvo_vco_stage"
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
 # 0.03 ps with 100, at half the CPU. With 100 steps trap's step collapsed at tt (seed 5003) and at ff (the run
 # with mismatch off), so a run whose step collapses is run again with twice the steps, as in the ring bench.
+# At ff (-40 C) every run of the CI run of 739948d collapsed at 100 steps, so runs below 0 C start at 200.
+COLD = 0.0
 TARGET = 4.0e9
 SKIP = 0.5e-9
 PERIODS = 10
@@ -220,7 +222,7 @@ def simulate(cor, band, vctrl, seed, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "instances.spice"
     path.write_text(text)
-    for steps in (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
+    for steps in (2 * STEPS_PER_PERIOD,) if cor.temp < COLD else (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
         # The run ends on a whole step: a last step that lands just short of the end collapses.
         step = float(f"{1 / (TARGET * steps):.6g}")
         stop = step * np.ceil((SKIP + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step)
