@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it by arithmetic. The table keeps each
-finding, the fix that went into the plan and the test or run that covers it now. Rows whose test is not built yet
-name the bench or row that will cover them; those items are listed in ``signoff/pending``.
+finding, the fix that went into the plan and the test or run that covers it now. Where that test's row is not
+met, the row stands in ``signoff/pending`` with its best figure.
 
 Findings of the first review
 ----------------------------
@@ -117,8 +117,11 @@ Cases from a second review
      - high
      - A register in the divider loads P and EXT on DIVCLK. They may change from one DIVCLK rising edge until
        40 ps before the next, and the count that starts at that next edge uses them, one count of latency.
-     - div mode: ratio changes at the earliest and latest times of that window. The flow's earliest and latest
-       constraints on P and EXT come with the logic's flow, which is not built yet.
+     - div mode: ratio changes at the earliest and latest times of that window. The logic's flow times P and
+       EXT against DIVCLK at 2.16 ns with a latest arrival that leaves 1.8 ns and an earliest at the edge itself
+       (rows ``flow_setup_*`` and ``flow_hold_*``); on the routed block of commit e503c85 they settle 270 ps
+       after DIVCLK at the slow corner and change no sooner than 112 ps at the fast one (notes on the logic's
+       layout).
    * - S4
      - The range rows pass at the ends of the window where calibration, which forces mid VCTRL, ends in error.
      - medium
@@ -207,8 +210,8 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
    * - T3
      - The CPU budget could not hold with the faults' reruns.
      - high
-     - As L5; faults aim at short benches.
-     - ``.ci/run``'s CPU minutes; the notes on runs.
+     - As L5; faults aim at short benches: the model, div and logic benches and the logic's flow.
+     - ``.ci/run``'s CPU minutes; the notes on runs; the notes on planted faults give each fault's reruns.
    * - T4
      - An rms gap against an rms response magnifies a 0.1% ring-fit offset to 20 to 25%.
      - medium
