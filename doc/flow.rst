@@ -6,7 +6,8 @@ through synthesis, floorplan, placement, clock tree, global and detailed routing
 runs ``flow/mamvo_ctrl.tcl``, which drives ORFS's own make with ``flow/config.mk`` and ``flow/mamvo_ctrl.sdc``,
 and puts all of its work under ``build/flow``. ORFS's make redoes only the stages whose files changed, and the
 script starts afresh when ``flow/config.mk`` or the clock-tree hook changes, since ORFS tracks files rather than
-settings. After the flow the script writes three files of its own:
+settings; a change of the router's settings alone (``flow/detail_route.mk``) redoes detailed routing and what
+follows. After the flow the script writes three files of its own:
 
 - ``build/flow/corner_slack.rpt``: the worst setup and hold slack of the routed block at the slow and the fast
   library corner, with the routed parasitics and the derate (``flow/corners.tcl``).
@@ -244,15 +245,21 @@ does not judge this layout (the configuration is of kind models); its figures ar
 Layout fault
 ~~~~~~~~~~~~
 
-``tests/faults/router_one_pass.patch`` lowers the detailed router's iteration bound from 12 to one, as a look at
-a first pass's violations would, and leaves it in. The router then stops after its passes 0 and 1 with
-violations that its later passes clear, and the row flow_routing fails. A floorplan slip gave no failing figure: the core at 80% still routed
-clean, and a denser one leaves the placer no room.
+``tests/faults/router_one_pass.patch`` sets the detailed router's iteration bound to zero, as a look at the
+violations of its first pass would, and leaves it in. The router then stops after pass 0 with the violations
+that its later passes clear, and the row flow_routing fails. A floorplan slip gave no failing figure: the core
+at 80% still routed clean, and a denser one leaves the placer no room.
 
-In ``signoff run signoff/mamvo.toml --only faults`` the patched copy's flow bench gave route_violations = 128,
-and the row flow_routing failed. The check then started its run of the clean copy with every row of the
-specification, eight at a time, and we stopped it, so the check as a whole ended in an error. It took 32.2 CPU
-minutes, nearly all of them the patched copy's flow.
+The router's settings lie in ``flow/detail_route.mk``, which ``flow/config.mk`` includes. When that file alone
+has changed, the script removes only the detailed route's results and what follows them, so the patched copy
+redoes detailed routing, the final stages, the corner slacks, the activity run and the power, and keeps the
+rest of the build that the fault check copies.
+
+A first check, with the bound at one and the router's settings still in ``flow/config.mk``, ran
+``signoff run signoff/mamvo.toml --only faults``: the patched copy's flow bench gave route_violations = 128 (after
+passes 0 and 1), and the row flow_routing failed. The check then started its run of the clean copy with every
+row of the specification, eight at a time, and we stopped it, so the check as a whole ended in an error. It took
+32.2 CPU minutes, nearly all of them the patched copy's whole flow.
 
 .. image:: plots/ctrl_layout.png
    :width: 60%

@@ -32,7 +32,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export MAMVO_SDC    = $(FLOW_DIR)/mamvo_ctrl.sdc
 
 # ROUTING
-# Iterations are bounded by count; the router has ended clean by its fourth.
-export DETAILED_ROUTE_END_ITERATION = 12
+# The detailed router's settings lie in a file of their own, whose change redoes only detailed routing.
 export MAX_REPAIR_ANTENNAS_ITER_GRT = 3
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
+include $(FLOW_DIR)/detail_route.mk

@@ -4,6 +4,7 @@ set flow [file dirname [file normalize [info script]]]
 set root [file dirname $flow]
 set work $root/build/flow
 set results $work/results/asap7/mamvo_ctrl/base
+set logs $work/logs/asap7/mamvo_ctrl/base
 set log $work/flow.log
 set orfs [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
 set platform $orfs/platforms/asap7
@@ -44,14 +45,21 @@ close $fd
 # settings.
 set orfs_make [list make -C $work -f $orfs/Makefile DESIGN_CONFIG=$flow/config.mk WORK_HOME=$work \
   NUM_CORES=2 OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta] YOSYS_EXE=[auto_execok yosys]]
-# ORFS tracks files, not settings, so a change of our settings or hooks starts the flow afresh.
+# ORFS tracks files, not settings, so a change of our settings or hooks starts the flow afresh. A change of the
+# detailed router's settings alone redoes detailed routing and all that follows it.
 set settings [list $flow/config.mk $flow/post_cts.tcl]
 set stamp $work/settings.stamp
+set route_stamp $work/detail_route.stamp
 if {[stale $stamp $settings]} {
   file delete -force {*}[glob -nocomplain $work/results $work/logs $work/objects $work/reports]
+} elseif {[stale $route_stamp [list $flow/detail_route.mk]]} {
+  file delete -force {*}[glob -nocomplain $results/5_2_* $results/5_3_* $results/5_route.* $results/6_* \
+    $logs/5_2_* $logs/5_3_* $logs/6_* $work/corner_slack.rpt $work/activity $work/logic_activity.rpt \
+    $work/logic_power.rpt]
 }
 run ORFS {*}$orfs_make finish
 close [open $stamp w]
+close [open $route_stamp w]
 
 # CORNER SLACKS
 set routed [list $results/6_final.odb $results/6_final.spef $flow/mamvo_ctrl.sdc]
