@@ -399,6 +399,11 @@ NaN at the first step with supply meters
    so did KLU with ``pivrel=1e-2``, which ``loop_core.sp`` now sets; the first run then took 8 instead of 17 CPU
    seconds.
 
+   With ``pivrel=1e-2`` the first run at ff and 125 °C now reaches its operating point too, which it did not
+   with the 60-fin diodes before. The main run then collapses as before, "timestep too small" at 0.37 and
+   0.56 ns near the reference's first edges (``signoff sim signoff/mamvo.toml core --corner ff``, 206 CPU s), so
+   the core rows still have no figure at ff.
+
 Model
 -----
 
