@@ -340,7 +340,8 @@ Every row of the specification, at each corner, from the sign-off run that the t
 the sign-off command's own verdict. Figures marked schematic come from the schematics with estimated wire loads
 (cwire = 0.15 fF), since nothing is drawn on ASAP7. The model rows come from the loop model fitted to the
 schematic benches at the corner, random jitter is an estimate from simulated sensitivities and device noise,
-the logic rows come from the RTL, and the flow rows from the logic's flow. Where a bench is not built in the run,
+the logic rows come from the RTL, the flow rows from the logic's routed layout, and the power row from the
+schematic of the core with the logic's share from the routed layout (notes on power). Where a bench is not built in the run,
 or gave no figure at a corner, the table says so and gives the bench's own reason beneath it.
 
 .. include:: datasheet_figures.rst
@@ -661,5 +662,7 @@ is an estimate from the schematic's simulated sensitivities and device noise, wi
 
 .. image:: plots/ctrl_layout.png
 
-The routed layout of ``mamvo_ctrl``, from the flow run (the flow bench through the kit's stock OpenROAD flow on
-the ASAP7 cells).
+The routed layout of ``mamvo_ctrl`` (``make layout-plot``, from the final GDS of ``make flow`` at commit e503c85;
+its settings and constraints are unchanged since then), through the kit's stock OpenROAD flow on the ASAP7
+cells: 50.9 by 50.9 µm, 961 µm² of cells at 44%, no router violations, and the slacks of the table above
+(notes on the logic's layout).

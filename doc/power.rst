@@ -68,9 +68,10 @@ spread, since 105 LSB of 2^20 rarely moves a carry of the modulator.
 Results
 -------
 
-Figures of ``signoff sim signoff/mamvo.toml power --corner tt`` on commit cca1534 (schematic with estimated wire
-loads, cwire 0.15 fF, spreading on, band 24, VCTRL 0.3487 V, pump code 14). The word fell by 21 LSB in each of
-the five counted cycles.
+Figures of the power bench in the CI run of 58a5cb0 (``bash .ci/run`` on a clean clone; schematic with estimated
+wire loads, cwire 0.15 fF, spreading on, band 24, pump code 14). The word fell by 21 LSB in each of the five
+counted cycles. The logic's share is the Total row of the flow's power report in the same run (the routed
+block, not a schematic).
 
 .. list-table::
    :header-rows: 1
@@ -100,31 +101,26 @@ the five counted cycles.
      - 0.129
      - 0.5
      - ``power.front_mw``
-   * - core on transistors
-     - 1.686
-     - 10
-     - ``power.total_mw`` less ``power.logic_mw``
-   * - logic
-     - not measured
+   * - logic (routed, activity from its gate-level run)
+     - 0.687
      - 2
      - ``power.logic_mw``
    * - total
-     - not measured
+     - 2.373
      - 12 (limit 20)
      - ``power.total_mw``
 
-The core draws 1.69 mW, under a fifth of its 10 mW of the plan, and the ring takes three quarters of it. The
-output buffers drive only the 15 fF of the next stage and wire, so they take 0.15 mW against the plan's 4.
+The whole block draws 2.37 mW against the 20 mW limit and the plan's 12. The ring takes over half of it and the
+logic, whose flip-flops and clock tree take most of its share, nearly a third. The output buffers drive only
+the 15 fF of the next stage and wire, so they take 0.15 mW against the plan's 4.
 
-The logic's share was not measured, because the flow that writes its report is not built yet. In a checkout
-without the report the bench fails, as it must. The run above read a report in ``report_power``'s format that
-held the plan's 2 mW for the logic in its place, so the 3.69 mW that it printed as ``power.total_mw`` is the
-transistors' 1.69 mW plus the plan's allocation, not a measured total. With the logic inside its 2 mW the total
-would stay far under the 20 mW limit.
+With the wire load doubled (cwire 0.3 fF, ``signoff sim signoff/mamvo.toml power --corner tt --at
+cwire=0.3e-15`` on commit d158873 with the logic's report of the flow run of e503c85) the total read 2.38 mW:
+ring 1.289, phase converters 0.098, output buffers 0.154, divider 0.026 and front end 0.131 mW.
 
-The bench took 477 CPU seconds, of which 358 for the first and main runs of 26.7 simulated ns, on a machine
-shared with other runs, against the plan's 6 minutes. The main run cannot take a coarser step: with a 4 ps
-limit in place of the core bench's 2 ps its step collapsed right after the reset.
+The bench took 613 CPU seconds in the CI run, of which 514 for the first and main runs, against the plan's
+6 minutes. The main run cannot take a coarser step: with a 4 ps limit in place of the core bench's 2 ps its
+step collapsed right after the reset.
 
 The supply meters do not move the core bench. ``signoff sim signoff/mamvo.toml core --corner tt`` after the change
 gave 0 count errors in 10, 0 sign errors in 11 and 2320.9 ppm, against 0, 0 and 2313.6 ppm in the CI run of
@@ -133,5 +129,4 @@ gave 0 count errors in 10, 0 sign errors in 11 and 2320.9 ppm, against 0, 0 and 
 Not run
 -------
 
-- The logic's share and therefore the row's total, until ``make flow`` writes its report.
-- The row at doubled wire loads (cwire 0.3 fF), and the slow and fast corners, which the row does not have.
+- The slow and fast corners, which the row does not have, and the crossed corners.
