@@ -56,4 +56,10 @@ not in a verdict on the faults: run alone, it also runs a clean reference of eve
 (ring, quad, noise, model, div and pfdcp had run), one bench at a time, and that run passed its 60-minute
 time-out, so each fault was reported as an error while its own run had failed its row as the table shows.
 
+In the CI run of 58a5cb0 (``bash .ci/run`` on a clean clone, a whole ``signoff run``) the faults check passed,
+4 of 4, in 508 s of wall time: each patched copy failed its row (phase_margin, divider_counts, logic_bench,
+flow_routing with 1,407 router violations after one pass). In a whole run the check took its clean figures from
+the run itself and started no clean reference run. The reruns took 3.0, 2.8 and 4.3 CPU minutes for the model
+bench, 1.9, 1.8 and 2.9 for the div bench and 0.4 for the logic bench.
+
 The fault in the layout comes with the logic's flow and is described with it.

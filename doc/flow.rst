@@ -230,6 +230,42 @@ again each time. The flow alone is more than three times the plan's 10 CPU minut
 together (design failures, Logic layout). The detailed router's first two passes cost 16 to 17 minutes at
 50%, 40% and 80% alike, and two runs of the same files differed by 10% in the router's CPU.
 
+Trials on a branch
+~~~~~~~~~~~~~~~~~~
+
+After the CI run of 58a5cb0 we tried cheaper settings on a branch (commit 71e3a49), each run from synthesis or
+placement with two threads on a loaded machine, so its CPU figures move by 10 to 20%; violation counts repeat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settings
+     - Router CPU s
+     - Violations by pass
+     - Slow setup slack ps
+   * - as in CI (40%, density 0.50)
+     - 1,227
+     - 1407, 128, 38, 0
+     - 29.5
+   * - placement padding 2 and 1 sites
+     - 1,190
+     - 1284, 60, 8, 0
+     - 13.9
+   * - padding, signals on M2 to M5
+     - 1,121
+     - 1354, 77, 6, 0
+     - 33.4
+   * - padding, M2 to M5, M2 derated 0.9 for the global router
+     - 861
+     - 843, 22, 1, 0
+     - 44.8
+
+The last routed clean with all four slacks positive, and its whole flow took 22.9 CPU minutes against 32.6.
+The router's passes 0 and 1 reroute every net whatever violations are left, and make up 95% of its CPU; one
+thread in place of two gave the same CPU. One shared tie cell for all flip-flops made pin access and global
+routing dearer. The branch was not run in CI and is not merged.
+
 What was run
 ------------
 

@@ -194,10 +194,11 @@ the wandering spurs.
 CPU of the sign-off run
 -----------------------
 
-CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit 739948d,
-8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own
-Python and its simulators are counted. The whole of ``.ci/run`` took 23 min 48 s of wall time and 131.0 CPU
-minutes, of which the benches took about 127 and the build and tests the rest.
+CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit 58a5cb0,
+8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own Python and its
+simulators are counted. Every bench that ran in the CI run of 739948d as well took 10 to 55% more CPU here for
+the same figures (div at tt 2.5 against 1.6 minutes, the ring at tt 3.7 against 3.1), so the machine's load
+moved these readings; the table gives them as read.
 
 .. list-table::
    :header-rows: 1
@@ -210,55 +211,61 @@ minutes, of which the benches took about 127 and the build and tests the rest.
      - Budget a corner
      - Note
    * - ring
-     - 3.1
-     - 2.6
-     - 3.6
+     - 3.7
+     - 2.8
+     - 4.7
      - 4
      -
    * - quad
-     - 6.2
-     - 4.7
-     - 12.4
+     - 8.8
+     - 6.7
+     - 12.9
      - 6
-     - over at tt and ff; at ff every seed's run collapses at 100 steps a period and runs again at 200
+     - over; at ff the runs start at 200 steps a period
    * - div
-     - 1.6
-     - 1.5
-     - 1.9
+     - 2.5
+     - 2.3
+     - 2.8
      - 2
-     -
+     - over by half a minute
    * - pfdcp
-     - 0.7
-     - 0.6
+     - 0.9
+     - 0.8
      - 0.9
      - 3
      -
    * - noise
-     - 3.6
-     - 3.1
-     - 3.6
+     - 4.5
+     - 3.9
+     - 4.8
      - 4
-     - the ring's kicks take about 1.7, the lock point 1 to 2
+     - over at tt and ff
    * - model
-     - 3.1
-     - 2.6
      - 3.5
+     - 3.0
+     - 4.0
      - 5
      -
    * - loop
-     - 13.4
-     - 11.5
-     - 15.1
+     - 16.6
+     - 14.4
+     - 18.9
      - 6
      - over; only gear at ``trtol=1`` ran the settling run through every corner
    * - core
-     - 13.3
-     - 11.9
-     - 2.5
+     - 15.9
+     - 15.1
+     - 4.1
      - 12
-     - over at tt; ff stops when its first run finds no operating point
+     - over at tt and ss; ff stops when its main run collapses
+   * - power
+     - 10.2
+     -
+     -
+     - 6
+     - over; tt only
    * - logic
-     - 0.3
+     - 0.2
      -
      -
      - 10 with flow and ffwander
@@ -269,3 +276,24 @@ minutes, of which the benches took about 127 and the build and tests the rest.
      -
      -
      - no corner
+   * - flow
+     - 0.1
+     -
+     -
+     -
+     - no corner; the bench finds the flow of ``make all`` current
+
+The four planted faults reran their rows in copies of the project: the model bench for loop_filter_c2 took
+3.0, 2.8 and 4.3 CPU minutes at tt, ss and ff, the div bench for divider_held_bits 1.9, 1.8 and 2.9, and the logic
+bench for band_search_distance 0.4. The layout fault's copy redid detailed routing and what follows it, which
+took 13.6 CPU minutes when the same patch was run by hand in a copy (the run's logs do not give the copy's build
+CPU), and its flow bench took 7 CPU seconds. ``make all`` took about 37 CPU minutes, 34.2 of them the flow (1,934 s user and 118 s system), and
+``make test`` about 3.5.
+
+The whole of ``.ci/run`` took 63 min 12 s of wall time and 239.0 CPU minutes, past the plan's budget of about
+170 and past 200, which a 2-core machine needs 100 minutes for. The flow adds 34 CPU minutes to the build, its
+fault about 14, the power bench 10, the other faults 17, and every bench read 10 to 55% above the CI run of
+739948d for the same figures. ``signoff/pending`` lists this under cpu-run. A branch of the flow with padded
+placement, signals on M2 to M5 and M2 derated to 0.9 for the global router routed clean at 22.9 CPU minutes
+with its fault at 18.1 (its router bound at one), on a loaded machine; it was not run in CI and is not merged
+(notes on the logic's layout, Time).
