@@ -66,8 +66,8 @@ Findings of the first review
      - 200 transistor cycles take 32 to 50 minutes a corner, past the run limit.
      - medium
      - Two-run form: a behavioural settling run of 200 cycles and ten transistor cycles started in lock.
-     - core mode prints the CPU seconds per simulated ns of the transistor core (15.2 at tt in the last CI run,
-       so 220 cycles would take about 3.7 hours); CI uses the two-run form, and the whole transistor run is the
+     - core mode prints the CPU seconds per simulated ns of the transistor core (17.6 at tt in the CI run of 58a5cb0,
+       so 220 cycles would take about 4.3 hours); CI uses the two-run form, and the whole transistor run is the
        make target ``loop-full-tt``.
    * - R8
      - Phase 0 also drove the divider's d2s, so stage 0 carried 15% more load and the I to Q spacing was off by
