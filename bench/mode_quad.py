@@ -27,18 +27,21 @@ DECK_LEAVES = {
 STAGE = "mamvo_vco_stage"
 
 # RUN
-# The plan's window: 10 periods at 4.0 GHz after 0.5 ns, with 100 time steps a period.
+# The plan's window: 5 periods at 4.0 GHz after 0.6 ns, with 100 time steps a period.
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
-# 0.03 ps with 100, at half the CPU. With 100 steps trap's step collapsed at tt (seed 5003) and at ff (the run
-# with mismatch off), so a run whose step collapses is run again with twice the steps, as in the ring bench.
-# At ff (-40 C) every run of the CI run of 739948d collapsed at 100 steps, so runs below 0 C start at 200.
+# 0.03 ps with 100, at half the CPU. With 100 steps trap's step collapsed at tt (seeds 5003 and 1009) and at ff
+# (every run), so a run whose step collapses is run again with twice the steps, as in the ring bench, and runs
+# below 0 C start at 200.
+# The bias is still settling after the start, so five periods read a little high when taken early. Against ten
+# periods after 0.5 ns, five after 0.6 ns read every edge pair within 0.023 ps at tt and 0.012 ps at ff, five
+# after 0.5 ns within 0.026 ps, and after 0.3 ns within 0.10 ps.
 COLD = 0.0
 TARGET = 4.0e9
-SKIP = 0.5e-9
-PERIODS = 10
+SKIP = 0.6e-9
+PERIODS = 5
 STEPS_PER_PERIOD = 100
 ENABLE = 50e-12
-# The first I edge comes within a period of the skip and the window's last I edge 10 periods later, in periods
+# The first I edge comes within a period of the skip and the window's last I edge 5 periods later, in periods
 # of a ring up to 3% slower than 4.0 GHz
 SLOW_MARGIN = 1.03
 # Columns of the wave file after time

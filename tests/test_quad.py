@@ -82,8 +82,11 @@ def test_a_seed_with_no_output_edges_fails():
 
 
 def test_too_short_a_run_fails():
+    # One I edge short of the window: the edges after the start fall at 0.75 ns and every period on
+    stop = 0.6e-9 + mode_quad.PERIODS * PERIOD
     with pytest.raises(BenchError, match="I edges"):
-        mode_quad.edge_errors(outputs(stop=2.5e-9), VDD, 0.5e-9)
+        mode_quad.edge_errors(outputs(stop=stop), VDD, 0.6e-9)
+    mode_quad.edge_errors(outputs(stop=stop + PERIOD), VDD, 0.6e-9)
 
 
 def test_a_table_without_its_columns_fails():
