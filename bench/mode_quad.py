@@ -232,13 +232,14 @@ def simulate(cor, band, vctrl, seed, name):
         params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{step:.6g}",
                   "tstop": f"{stop:.6g}", "tsave": f"{0.8 * SKIP:.6g}"}
         params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
+        before = spicerun.cpu_seconds()
         try:
             run = spicerun.simulate(cor, "quad", name, params, extra=[path], stop=stop)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"{name}: the step collapsed with {steps} steps a period; run again with twice the steps",
-                  file=sys.stderr)
+            print(f"{name}: the step collapsed with {steps} steps a period after "
+                  f"{spicerun.cpu_seconds() - before:.1f} CPU s; run again with twice the steps", file=sys.stderr)
             failure = error
             continue
         print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
@@ -250,7 +251,7 @@ def simulate(cor, band, vctrl, seed, name):
 def run():
     cor = spicerun.corner()
     band, vctrl = lock_point(cor)
-    print(f"lock point: band {band}, VCTRL {vctrl:.4f} V", file=sys.stderr)
+    print(f"lock point: band {band}, VCTRL {vctrl:.4f} V after {spicerun.cpu_seconds():.1f} CPU s", file=sys.stderr)
 
     # Mismatch off
     table = simulate(cor, band, vctrl, None, "nominal")
