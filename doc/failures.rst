@@ -378,6 +378,14 @@ Step collapse at ff is Newton running away at a fast, lightly loaded node
    collapsed (a short run of the main run's earlier netlist). Without the option, ``resume`` started the
    analysis over after each collapse, and the later collapses at 1.2 to 1.4 ns came from those restarts.
 
+   In the quad deck ``chgtol=1e-16`` cost 35 to 46 CPU s for five periods after 0.5 ns at ff and tt, against
+   20 to 23 at 200 steps a period, so the bench keeps 200 steps below 0 °C. At ff with 100 steps, trap with
+   ``xmu=0.4``, gear, ``chgtol=1e-15``, ``newtrunc`` and the wire load on the bench drivers' inner nodes each
+   collapsed again, and 125 and 150 steps collapsed in four of six runs. With each dummy d2s output loaded as
+   a live one (an output buffer and 15 fF) the ff deck ran through at 100 steps in three runs of three, but
+   100 steps read an output edge pair 0.18 ps off the 200-step figure at ff, so 200 steps stay there
+   (notes on quadrature spacing, CPU).
+
    With the ring stage's 60-fin bias diodes the core's first run no longer reaches its operating point at ff
    and 125 °C (band 37, pump code 11). Newton, gmin and source stepping fail, and so does the transient
    fallback, with or without ``chgtol=1e-16`` and with its step set to 1 ps (``optran``), and so does the first

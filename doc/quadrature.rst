@@ -19,7 +19,8 @@ The quad bench (``bench/mode_quad.py``, mode ``quad``) runs, at each corner:
 - one run with mismatch off, printed as ``quad.spacing_nominal_ps``, then 30 runs with fixed seeds;
 - in each seeded run, a threshold offset (``delvtrand``) for every device of the four stages, eight d2s and four
   output buffers, each instance drawn on its own from a normal of sigma sigvt_1fin/√(nfin·m), 15 mV for one fin;
-- 10 periods after 0.5 ns, at 100 time steps a period. A run whose step collapses runs again at 200.
+- 5 periods after 0.6 ns, at 100 time steps a period. A run whose step collapses runs again at 200, and runs
+  below 0 °C start at 200.
 
 Each of the four edge pairs (rising and falling edges of the P outputs and of the N outputs) gets its own
 |mean| + 3σ over the seeds, and ``quad.spacing_3sigma_ps`` is the worst of the four. The bench also prints the
@@ -83,5 +84,178 @@ variance, since a diode's offset moves the whole stage's header or floor. Doubli
 resistors keeps every bias voltage and brought ff to 2.52 ps, for about 0.17 mW more in the ring (design
 failures, Quadrature).
 
-At ff every seed's run collapses its step at 100 steps a period and runs again at 200, which doubles the CPU
-there; the notes on runs keep the CPU of each corner.
+
+CPU
+---
+
+The plan gives the bench 6 CPU minutes a corner. In the CI run of 58a5cb0 it took 8.8, 6.7 and 12.9 at tt, ss
+and ff with ten periods after 0.5 ns, every run at ff at 200 steps a period. The bench now measures five
+periods after 0.6 ns.
+
+Five periods against ten
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran mismatch off and seeds 1009, 2017 and 3001 at tt (100 and 200 steps a period) and mismatch off and seeds
+1009 and 2017 at ff (200 and 400 steps), each for ten periods after 0.5 ns, and read five periods from the same
+waves after other skips. The run up to the end of the shorter window is the same run, since the step is bound
+by the period and not by the stop time: the bench's own runs at tt below read every edge of mismatch off and of
+seeds 2017 and 3001 within 0.001 ps of these windows. The table gives, for each seed, the largest gap over the four output
+edge pairs and the ring's two edges. The numerical noise is the gap between the two step counts over ten periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 22 20 22
+
+   * - Corner, seed
+     - Steps
+     - Five after 0.6 ns against ten (ps)
+     - Numerical noise of ten (ps)
+     - First against last five of ten (ps)
+   * - tt, mismatch off
+     - 100, 200
+     - 0.013, 0.014
+     - 0.008
+     - 0.024, 0.023
+   * - tt, 1009
+     - 200
+     - 0.012
+     - no figure: collapsed at 100
+     - 0.021
+   * - tt, 2017
+     - 100, 200
+     - 0.016, 0.012
+     - 0.017
+     - 0.026, 0.023
+   * - tt, 3001
+     - 100, 200
+     - 0.023, 0.016
+     - 0.017
+     - 0.023, 0.024
+   * - ff, mismatch off
+     - 200, 400
+     - 0.012, 0.012
+     - 0.002
+     - 0.022, 0.021
+   * - ff, 1009
+     - 200, 400
+     - 0.010, 0.010
+     - 0.005
+     - 0.018, 0.018
+   * - ff, 2017
+     - 200, 400
+     - 0.011, 0.009
+     - 0.004
+     - 0.018, 0.018
+
+At tt five periods after 0.6 ns stay within 0.023 ps of ten, about the 0.008 to 0.017 ps that the step count
+moves ten. At ff they stay within 0.012 ps, two to five times the 0.002 to 0.005 ps between 200 and 400 steps.
+The gap is what is left of the start. The bias is still settling, so a seed's edge pairs read on average
+0.002 to 0.006 ps higher over five periods, and the ten-period figure carries the same residue: its first and
+last five periods differ by 0.018 to 0.026 ps. Earlier windows read further off. Five periods after 0.5 ns read
+up to 0.026 ps from ten at tt and 0.022 at ff, after 0.4 ns 0.041 and 0.035, and after 0.3 ns 0.105 and 0.081.
+The ring's start therefore allows no shorter skip than 0.5 ns, and 0.6 ns costs 0.1 ns more a run.
+
+Figures with five periods
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/mamvo.toml quad`` at each corner on commit e79156c (schematic with estimated wire loads,
+30 seeds), one corner at a time. The row holds at every corner, and every figure is within 0.015 ps of the CI
+run's in Results, which are rounded to hundredths. The bench gives no ``quad.phase_step_sigma_ps`` yet, since the phase select is not built, so
+the phase_step row has no figure and each run ends non-zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, VCTRL (V)
+     - 24, 0.3541
+     - 14, 0.3357
+     - 36, 0.3661
+   * - frequency (GHz)
+     - 4.005
+     - 3.999
+     - 4.004
+   * - spacing_nominal_ps, mismatch off
+     - 0.031
+     - 0.038
+     - 0.023
+   * - spacing_3sigma_ps (limit 3 ps)
+     - 2.37
+     - 2.26
+     - 2.51
+   * - edge pair that sets it
+     - N falling
+     - N falling
+     - P rising (N rising 2.50)
+   * - mean, sigma (ps)
+     - 0.20, 0.72
+     - 0.20, 0.69
+     - 0.07, 0.82
+   * - ring's sigma (ps)
+     - 0.60
+     - 0.54
+     - 0.66
+   * - I and Q paths' sigma (ps)
+     - 0.42
+     - 0.42
+     - 0.52
+   * - cpu_s
+     - 469.4
+     - 418.8
+     - 713.9
+
+Where the CPU goes, in CPU seconds, from each run's log:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - band and VCTRL: ring start run, six search runs, one tuning run
+     - 102.0
+     - 75.7
+     - 129.9
+   * - runs through at their first step count (mismatch off and 30 seeds)
+     - 239.9, 25 runs at 100 steps
+     - 343.3, 31 runs at 100 steps
+     - 583.9, 31 runs at 200 steps
+   * - collapsed runs at 100 steps, up to the collapse
+     - 30.6, 6 runs
+     - none
+     - none
+   * - their reruns at 200 steps
+     - 97.2
+     - none
+     - none
+   * - cpu_s
+     - 469.4
+     - 418.8
+     - 713.9
+
+A run of 2.145 ns took 9.6 CPU s on average at 100 steps at tt, 11.1 at ss, and 16.2 and 18.8 at 200 steps at
+tt and ff. At tt seeds 1009, 9001, 10007, 18013, 20011 and 29009 collapsed at 100 steps, after 2.0 to 8.9
+CPU s each, and cost 128 CPU s with their reruns. The machine was shared while these ran, and a run's CPU moved by up to half
+between runs of the same length: ss took 418.8 CPU s with five periods against 402 in the CI run with ten.
+
+Against the bench as it was, on the same machine: we ran commit 77b6b11 (ten periods after 0.5 ns) at tt right
+after the ff run above. It read 2.365 ps, mean 0.185 and sigma 0.727 ps, ring 0.602 and paths 0.417 ps, with
+cpu_s 625.8: 94.0 for the band and VCTRL, 14.6 CPU s for a run at 100 steps on average, and the same six seeds
+collapsing. Five periods read the figure 0.004 ps higher and its mean 0.011 ps higher, for 25% less CPU in the
+bench and 34% less in a run.
+
+The budget is still missed at every corner here. What is left is the band and VCTRL preparation (a fifth to a
+quarter of the bench) and the step at ff. At 200 steps a run costs 1.5 to 1.7 times one at 100. The collapse
+is Newton running away at a dummy d2s output, which carries its wire load alone and swings rail to rail within
+one 2.5 ps step (design failures, Loop). We tried loading each dummy output as a live one, with an output buffer
+and 15 fF, in the ff deck outside the bench. At 100 steps mismatch off and seeds 1009 and 2017 ran through in
+11.8 to 14.5 CPU s, where all three collapse unloaded. At 200 steps the load moved no edge pair of mismatch off
+by more than 0.001 ps, but 100 steps read the P rising pair 0.198 ps against 0.014 ps at 200. At ff the step
+count is set by accuracy as well as by the collapse, so loading the dummies, a change of mamvo_core that the
+bench would follow, would not by itself let ff run at 100 steps.
