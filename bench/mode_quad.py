@@ -30,8 +30,9 @@ STAGE = "mamvo_vco_stage"
 # The plan's window: 5 periods at 4.0 GHz after 0.6 ns, with 100 time steps a period.
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
 # 0.03 ps with 100, for about 60% of the CPU. With 100 steps trap's step collapsed at tt (six of the 31 runs)
-# and at ff (every run), so a run whose step collapses is run again with twice the steps, as in the ring bench, and runs
-# below 0 C start at 200. At ff 100 steps also read an edge pair 0.18 ps off where a trial run got through.
+# and at ff (every run), so a run whose step collapses is run again with twice the steps, as in the ring bench,
+# and runs below 0 C start at 200. At ff 100 steps also read an edge pair 0.18 ps off where a trial run got
+# through.
 # The bias is still settling after the start, so five periods read a little high when taken early. Against ten
 # periods after 0.5 ns, five after 0.6 ns read every edge pair within 0.023 ps at tt and 0.012 ps at ff, five
 # after 0.5 ns within 0.026 ps, and after 0.3 ns within 0.10 ps.
