@@ -97,10 +97,11 @@ Five periods against ten
 
 We ran mismatch off and seeds 1009, 2017 and 3001 at tt (100 and 200 steps a period) and mismatch off and seeds
 1009 and 2017 at ff (200 and 400 steps), each for ten periods after 0.5 ns, and read five periods from the same
-waves after other skips. The run up to the end of the shorter window is the same run, since the step is bound
-by the period and not by the stop time: the bench's own runs at tt below read every edge of mismatch off and of
-seeds 2017 and 3001 within 0.001 ps of these windows. The table gives, for each seed, the largest gap over the four output
-edge pairs and the ring's two edges. The numerical noise is the gap between the two step counts over ten periods.
+waves after other skips. The run up to the end of the shorter window is the same run, since the step is bound by
+the period and not by the stop time: the bench's own runs at tt below read every edge of mismatch off and of seeds
+2017 and 3001 within 0.001 ps of these windows. The table gives, for each seed, the largest gap over the four
+output edge pairs and the ring's two edges. The numerical noise is the gap between the two step counts over ten
+periods.
 
 .. list-table::
    :header-rows: 1
@@ -158,10 +159,12 @@ The ring's start therefore allows no shorter skip than 0.5 ns, and 0.6 ns costs 
 Figures with five periods
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/mamvo.toml quad`` at each corner on commit e79156c (schematic with estimated wire loads,
-30 seeds), one corner at a time. The row holds at every corner, and every figure is within 0.015 ps of the CI
-run's in Results, which are rounded to hundredths. The bench gives no ``quad.phase_step_sigma_ps`` yet, since the phase select is not built, so
-the phase_step row has no figure and each run ends non-zero.
+``signoff sim signoff/mamvo.toml quad`` at each corner on commit e79156c, whose bench later commits change only in
+comments (schematic with estimated wire loads, 30 seeds), one corner at a time. The row holds at every corner, and
+every spacing figure is within 0.015 ps of the CI run's in Results, which are rounded to hundredths there. At ff
+the P rising pair now sets the figure, 0.008 ps above the N rising pair that set it in CI. The bench gives no
+``quad.phase_step_sigma_ps`` yet, since the phase select is not built, so the phase_step row has no figure and each
+run ends non-zero.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +242,10 @@ Where the CPU goes, in CPU seconds, from each run's log:
      - 418.8
      - 713.9
 
-A run of 2.145 ns took 9.6 CPU s on average at 100 steps at tt, 11.1 at ss, and 16.2 and 18.8 at 200 steps at
-tt and ff. At tt seeds 1009, 9001, 10007, 18013, 20011 and 29009 collapsed at 100 steps, after 2.0 to 8.9
-CPU s each, and cost 128 CPU s with their reruns. The machine was shared while these ran, and a run's CPU moved by up to half
-between runs of the same length: ss took 418.8 CPU s with five periods against 402 in the CI run with ten.
+A run of 2.145 ns took 9.6 CPU s on average at 100 steps at tt, 11.1 at ss, and 16.2 and 18.8 at 200 steps at tt
+and ff. At tt seeds 1009, 9001, 10007, 18013, 20011 and 29009 collapsed at 100 steps, after 2.0 to 8.9 CPU s each,
+and cost 128 CPU s with their reruns. The machine was shared while these ran, and runs of the same length and step
+took 7.4 to 14.8 CPU s at tt, and ss took 418.8 CPU s with five periods against 402 in the CI run with ten.
 
 Against the bench as it was, on the same machine: we ran commit 77b6b11 (ten periods after 0.5 ns) at tt right
 after the ff run above. It read 2.365 ps, mean 0.185 and sigma 0.727 ps, ring 0.602 and paths 0.417 ps, with
