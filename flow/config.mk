@@ -26,12 +26,22 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.50
 
+# PLACEMENT
+# Padding in sites on each side of a cell; it spaces the pins that the detailed router's first passes must reach.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # TIMING REPAIR AFTER THE TREE
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export MAMVO_SDC    = $(FLOW_DIR)/mamvo_ctrl.sdc
 
 # ROUTING
+# Signals on M2 to M5, clocks on M4 and M5; the ports lie on M4 and M5.
+export MIN_ROUTING_LAYER = M2
+export MAX_ROUTING_LAYER = M5
+# The global router's layers and capacities, with M2 derated
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # The detailed router's settings lie in a file of their own, whose change redoes only detailed routing.
 export MAX_REPAIR_ANTENNAS_ITER_GRT = 3
 include $(FLOW_DIR)/detail_route.mk

@@ -47,7 +47,7 @@ set orfs_make [list make -C $work -f $orfs/Makefile DESIGN_CONFIG=$flow/config.m
   NUM_CORES=2 OPENROAD_EXE=[auto_execok openroad] OPENSTA_EXE=[auto_execok sta] YOSYS_EXE=[auto_execok yosys]]
 # ORFS tracks files, not settings, so a change of our settings or hooks starts the flow afresh. A change of the
 # detailed router's settings alone redoes detailed routing and all that follows it.
-set settings [list $flow/config.mk $flow/post_cts.tcl]
+set settings [list $flow/config.mk $flow/fastroute.tcl $flow/post_cts.tcl]
 set stamp $work/settings.stamp
 set route_stamp $work/detail_route.stamp
 if {[stale $stamp $settings]} {
