@@ -237,6 +237,14 @@ Router CPU past the plan's budget
    floorplan, so we left it out. The budget stays unmet; 947 of the nets join a tie cell to a flip-flop's
    unused set or reset input.
 
+Trial settings past the budget on a loaded machine
+   Placement padding, signals on M2 to M5, M2 derated for the global router and ``-no_pin_access`` were to take
+   the flow to about 21 CPU minutes, after 22.9 on a trial branch without the last. Two runs of ``make flow``
+   with them (commit c0cea61, six other jobs sharing the machine's 8 cores) took 42.3 and 37.0 minutes and the
+   layout fault 14.2 against 9, while the router's violations by pass were the trial's exactly. The same pass 0
+   took 577 to 780 CPU s across runs, so the load moves these figures by a third; we have no run on a quiet
+   machine, and both budgets stay open.
+
 DIVCLK on REF's falling edge in the activity bench
    The activity bench's first DIVCLK edge came 100 ps after time zero, where REF falls, so DIVCLK's edges met
    the lock detector's falling-edge sample and lock was lost as soon as spreading began. DIVCLK now starts

@@ -5,7 +5,8 @@ Each fault in ``signoff/mamvo.toml`` is a patch that the faults check applies to
 check then runs the entry's build command and reruns the one row that the entry names, at every corner, and
 the row must fail with a figure where it passes on the clean design. Every patch says in its first lines that
 it is a deliberate test bug. We chose slips that a designer could make and aimed them at short benches, so
-the reruns cost the model bench and the div bench at three corners and the logic bench once.
+the reruns cost the model bench and the div bench at three corners, the logic bench once, and for the layout
+fault the flow from detailed routing on.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +35,14 @@ the reruns cost the model bench and the div bench at three corners and the logic
      - logic_bench (logic.failures, at most 0, no corner)
      - 10
      - 0
+   * - ``router_one_pass.patch``
+     - The detailed router's iteration bound set to zero, as for a look at the violations of its first pass,
+       and left in.
+     - flow_routing (flow.route_violations, at most 0, no corner)
+     - 843
+     - 0
 
-The figures with a patch come from the faults check of commit c39ca50 (``signoff run signoff/mamvo.toml --only
+The figures of the first three patches come from the faults check of commit c39ca50 (``signoff run signoff/mamvo.toml --only
 faults -j 1``), and ``signoff sim`` runs of commit 1d14213 with each patch applied to a copy of the project gave
 the same. The clean figures come from the CI run of 739948d, and the clean reference run of that faults check
 repeated them for the phase margin and the divider. The phase margin comes from the loop model fitted to the
@@ -62,4 +69,12 @@ flow_routing with 1,407 router violations after one pass). In a whole run the ch
 the run itself and started no clean reference run. The reruns took 3.0, 2.8 and 4.3 CPU minutes for the model
 bench, 1.9, 1.8 and 2.9 for the div bench and 0.4 for the logic bench.
 
-The fault in the layout comes with the logic's flow and is described with it.
+The layout fault's figures come from its patch applied by hand to a copy of the project with its build at
+commit c0cea61, where ``make flow`` redid detailed routing and what follows it and ``signoff sim
+signoff/mamvo.toml flow`` read 843 violations after pass 0 (row flow_routing missed); its clean figure comes
+from ``make flow`` on an empty build at that commit. Both are from the routed layout. The four slacks of the
+patched copy stayed positive (45.4 and 53.1 ps at the slow corner, 1,187 and 20.9 ps at the fast one), so
+only the route row fails. The copy's ``make flow`` took 14.2 CPU minutes against the plan's 9 for this fault:
+pass 0 alone took 9.6 of them, the rest of the route step 0.7, the final stages 1.7, and the corner slacks,
+activity run and power 2.2. The faults check itself was not run with this patch. The layout fault comes with the
+logic's flow and is described with it (notes on the logic's layout, Layout fault).

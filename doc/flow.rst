@@ -26,8 +26,13 @@ Floorplan
 - A square core at 40% utilisation with a 2 µm margin, on the platform's rows, taps and power grid (M1 and M2
   rails, M5 and M6 straps). At 50% (placement density 0.60) the detailed router took about as long, and at 80%
   a third longer.
-- Placement density 0.50, timing-driven and routability-driven global placement.
-- Ports placed by ORFS's pin placer on M4 and M5; signals routed on M2 to M7, clocks from M4 up.
+- Placement density 0.50, timing-driven and routability-driven global placement, with each cell padded by 2
+  sites on either side for global placement and 1 for detailed placement, which spaces the pins that the
+  detailed router must reach.
+- Ports placed by ORFS's pin placer on M4 and M5; signals routed on M2 to M5, clocks on M4 and M5.
+- The global router keeps the platform's 25% capacity derate on M2 to M5, but derates M2 by 90%
+  (``flow/fastroute.tcl``), so its guides leave M2 to the pins and the rails and the detailed router meets
+  fewer violations in its first pass.
 - Synthesis flattens the design (6,516 cells from Yosys, 944 of them flip-flops). asap7 offers only the
   set-reset flip-flop with an asynchronous reset, so each flip-flop's unused set or reset input has a tie cell
   of its own.
@@ -127,46 +132,66 @@ corners at once, slow (``WC_NLDM_LIB_FILES``, SS at 0.63 V) and fast (``BC_NLDM_
 20 ps of hold margin. The SDC sets a 5% derate, 0.95 early and 1.05 late on cells and nets, which holds at both
 corners. Following the closing notes, ORFS's own repair after the clock tree is skipped and
 ``flow/post_cts.tcl`` reads the SDC again with the tree built (propagated clocks), then repairs timing and
-legalises. The detailed router is bounded at 12 passes.
+legalises. The detailed router is bounded at 12 passes. The global route step already finds every pin's access
+points, and the detailed router reuses them (``-no_pin_access``) rather than searching again; its arguments
+replace ORFS's own in ``flow/detail_route.mk``.
 
 Results
 -------
 
-The figures below come from ``make flow`` on an empty ``build/flow`` with the files of commit e503c85, on
-the routed layout (not a schematic), and the flow bench (``signoff sim signoff/mamvo.toml flow``) printed the
-same route and slack figures.
+The figures below come from two runs of ``make flow`` on an empty ``build/flow`` with an empty HOME, with the
+flow's files of commit c0cea61, on the routed layout (not a schematic). Both runs gave the same figures and the
+same routed netlist, and the flow bench (``signoff sim signoff/mamvo.toml flow``) printed the same route and
+slack figures after each. The earlier settings' column is the run of the files of commit e503c85, which the CI
+run of 58a5cb0 repeated.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 54
+   :widths: 34 36 30
 
    * - Figure
-     - Value
+     - Now (c0cea61)
+     - Earlier settings (e503c85)
    * - die, core
      - 50.9 × 50.9 µm, core 2 µm inside
+     - the same
    * - cells placed (fill cells aside)
-     - 7,930: 944 flip-flops, 3,954 gates, 1,266 inverters, 947 tie cells, 278 repair buffers, 108 clock
+     - 7,957: 944 flip-flops, 3,954 gates, 1,266 inverters, 947 tie cells, 298 repair buffers, 115 clock
        buffers and inverters, 433 tap cells
+     - 7,930, with 278 repair buffers and 108 clock buffers and inverters
    * - cell area, utilisation
+     - 963 µm², 44%
      - 961 µm², 44%
    * - wire, vias
+     - 20.7 mm, 57,853
      - 19.7 mm, 58,004
-   * - router violations (passes 0 to 3: 1,407, 128, 38, 0)
+   * - router violations by pass
+     - 843, 22, 1, 0
+     - 1,407, 128, 38, 0
+   * - router violations at the end
+     - 0
      - 0
    * - setup slack, slow corner
+     - 0.0448 ns
      - 0.0295 ns
    * - hold slack, slow corner
+     - 0.0539 ns
      - 0.0547 ns
    * - setup slack, fast corner
+     - 1.188 ns
      - 1.181 ns
    * - hold slack, fast corner
+     - 0.0215 ns
      - 0.0236 ns
    * - logic power at the typical corner (Total row)
+     - 0.692 mW: flip-flops 0.333, clock tree 0.270, gates 0.089
      - 0.687 mW: flip-flops 0.333, clock tree 0.266, gates 0.088
 
-The slow setup slack is the MASH's sum into its output register ``y`` on DIVCLK at 2.16 ns. P and EXT settle
-270 ps after DIVCLK at the slow corner against the 1,800 ps allowed, and change no sooner than 112 ps after it at
-the fast corner. REF's paths keep 1.8 ns and the bounded crossings 1.9 ns.
+The slow setup slack is still the MASH's sum into its output register ``y`` on DIVCLK at 2.16 ns (from
+``ssc.offset[0]`` to ``modulator.mash.y[3]`` in ORFS's final report of these runs). The fast hold slack is the
+MASH's LFSR, one flip-flop into the next. From the run of e503c85: P and EXT settle 270 ps after DIVCLK at the
+slow corner against the 1,800 ps allowed, and change no sooner than 112 ps after it at the fast corner; REF's
+paths keep 1.8 ns and the bounded crossings 1.9 ns. These were not read again.
 
 Power and its activity
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -182,59 +207,130 @@ routed netlist (``6_final.v``) in Icarus on the platform's cell models, with no 
   s1[0] at N = 16. Lock comes after 1,282 REF cycles.
 - The dump holds the first 2,000 REF cycles of spreading, 32 cycles after lock. The bench fails if lock is
   lost or the mean ratio does not fall by the spread's 20 to 60 counts; it read 15.9805.
-- The netlist's names go straight to the timer, so every pin is annotated: 24,255 pins from the VCD, none left
-  to the timer's default activity.
+- The netlist's names go straight to the timer, so every pin is annotated: 24,309 pins from the VCD in the
+  runs of c0cea61 (24,255 in that of e503c85), none left to the timer's default activity.
 
 Time
 ~~~~
 
-CPU of the clean run, two threads, from ORFS's own stage logs and ``/usr/bin/time``:
+CPU and wall seconds of the two clean runs of c0cea61 (two threads, six other jobs sharing the machine's 8
+cores), from ORFS's own stage logs and ``build/flow/flow.time``, beside the CPU of the run of e503c85:
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 30 16 12 16 12 14
 
    * - Stage
-     - CPU s
+     - First run, CPU s
      - Wall s
+     - Second run, CPU s
+     - Wall s
+     - e503c85, CPU s
    * - synthesis
-     - 23
+     - 38
+     - 38
+     - 31
+     - 31
      - 23
    * - floorplan, taps, power grid
+     - 54
+     - 52
+     - 52
+     - 51
      - 36
-     - 35
    * - placement
+     - 199
+     - 175
+     - 168
+     - 134
      - 98
-     - 76
    * - clock tree and its repair
+     - 94
+     - 68
+     - 75
+     - 56
      - 47
-     - 31
    * - global route with repair
+     - 162
+     - 101
+     - 135
+     - 85
      - 190
-     - 102
    * - detailed route
+     - 1,748
+     - 915
+     - 1,536
+     - 800
      - 1,389
-     - 724
    * - fill, final, report, GDS
+     - 92
+     - 83
+     - 86
+     - 76
      - 67
-     - 60
    * - corner slacks, activity run, power
+     - 148
+     - 147
+     - 135
+     - 129
      - 104
-     - 99
    * - whole flow
+     - 2,535 (42.3 minutes)
+     - 1,578
+     - 2,218 (37.0 minutes)
+     - 1,360
      - 1,955 (32.6 minutes)
-     - 1,151
 
-A second ``make flow`` with nothing changed took 6 CPU s, nearly all of it ORFS's make, which merges the GDS
-again each time. The flow alone is more than three times the plan's 10 CPU minutes for logic, flow and ffwander
-together (design failures, Logic layout). The detailed router's first two passes cost 16 to 17 minutes at
-50%, 40% and 80% alike, and two runs of the same files differed by 10% in the router's CPU.
+The router's passes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Pass
+     - Violations after it
+     - First run, CPU s
+     - Second run, CPU s
+     - Wirelength µm
+   * - 0
+     - 843
+     - 780
+     - 626
+     - 20,855
+   * - 1
+     - 22
+     - 867
+     - 800
+     - 20,717
+   * - 2
+     - 1
+     - 60
+     - 62
+     - 20,714
+   * - 3
+     - 0
+     - 2
+     - 2
+     - 20,714
+
+Passes 0 and 1 reroute every net and took 93 to 94% of the router's CPU. Both runs are far past the plan's 21 CPU
+minutes for the flow, and past the trial branch's 22.9 with nearly the same settings (below), while the
+router's violations by pass repeat the trial's exactly. The same files took 42.3 and 37.0 minutes, and the same
+pass 0 took 780, 626 and, in the layout fault's copy, 577 CPU s, so the machine's load moves these figures by a
+third; we have no run on a quiet machine. The budget stays open (design failures, Logic layout).
+
+A second ``make flow`` with nothing changed took 6 CPU s with the earlier settings, nearly all of it ORFS's
+make, which merges the GDS again each time; with these settings it was not timed, but the flow bench's run
+after the first clean run, which found everything current, took 11 CPU s in all. With the earlier settings the
+router's first two passes cost 16 to 17 minutes at 50%, 40% and 80% alike, and two runs of the same files
+differed by 10% in the router's CPU.
 
 Trials on a branch
 ~~~~~~~~~~~~~~~~~~
 
-After the CI run of 58a5cb0 we tried cheaper settings on a branch (commit 71e3a49), each run from synthesis or
-placement with two threads on a loaded machine, so its CPU figures move by 10 to 20%; violation counts repeat.
+After the CI run of 58a5cb0 we tried cheaper settings on a branch that the repository does not hold, each run
+from synthesis or placement with two threads on a loaded machine, so its CPU figures move by 10 to 20%;
+violation counts repeat.
 
 .. list-table::
    :header-rows: 1
@@ -262,12 +358,31 @@ placement with two threads on a loaded machine, so its CPU figures move by 10 to
      - 44.8
 
 The last routed clean with all four slacks positive, and its whole flow took 22.9 CPU minutes against 32.6.
+Pin access runs twice, in the global route step and again at the start of detailed routing; a further trial
+with ``-no_pin_access`` on the detailed router gave the same violations by pass, wirelength and vias for 11%
+less CPU (the plan, Model and benches).
 The router's passes 0 and 1 reroute every net whatever violations are left, and make up 95% of its CPU; one
 thread in place of two gave the same CPU. One shared tie cell for all flip-flops made pin access and global
-routing dearer. The branch was not run in CI and is not merged.
+routing dearer. The branch was not run in CI. We rebuilt its last settings from this description, with
+``-no_pin_access`` added, and they are now the flow's (Floorplan above): the router's violations by pass
+repeated exactly, 843, 22, 1 and 0, but the CPU did not (Time).
 
 What was run
 ------------
+
+With the settings of c0cea61:
+
+- ``make flow`` twice, each from an empty ``build/flow`` with an empty HOME, each followed by
+  ``signoff sim signoff/mamvo.toml flow``.
+- The layout fault's patch by hand in a copy of the project with its build: ``make flow`` under
+  ``/usr/bin/time``, then ``signoff sim signoff/mamvo.toml flow``.
+- ``python3 -m pytest -q tests``.
+
+Not run with these settings: the faults check (``signoff run signoff/mamvo.toml --only faults``), the power
+bench, which reads the flow's Total row, and ``make layout-plot``; the picture below is of the earlier settings'
+layout.
+
+With the earlier settings:
 
 - ``make flow`` from an empty ``build/flow`` with an empty HOME, and again with nothing changed.
 - ``signoff sim signoff/mamvo.toml flow``, and ``make test`` (pytest).
@@ -291,6 +406,43 @@ has changed, the script removes only the detailed route's results and what follo
 redoes detailed routing, the final stages, the corner slacks, the activity run and the power, and keeps the
 rest of the build that the fault check copies.
 
+With the settings above, the patch applied by hand to a copy of the project with its build at commit c0cea61
+(``patch -p1``, then ``make flow`` under ``/usr/bin/time`` and ``signoff sim signoff/mamvo.toml flow``) gave
+route_violations = 843, the count after pass 0 of the clean run, and the row flow_routing failed with that
+figure; the four slacks stayed positive. The copy's ``make flow`` took 14.2 CPU minutes (809 s user, 43 s
+system, 551 s wall) against the plan's 9:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step of the patched copy
+     - CPU s
+     - Wall s
+   * - detailed route, pass 0
+     - 577
+     - 296
+   * - detailed route, the rest of the step
+     - 41
+     - 25
+   * - fill, final, report, GDS
+     - 102
+     - 100
+   * - corner slacks, activity run, power, make
+     - 131
+     - 130
+   * - whole
+     - 852 (14.2 minutes)
+     - 551
+
+Pass 0 alone is past the 9 minutes. The same pass, on the same files, took 780 and 626 CPU s in the two clean
+runs and 577 s here, so on this shared machine the load moves it by a third. We looked for a cheaper slip in the router's
+settings and found none that ends in a figure. From our reading of ORFS's variables and the router's arguments,
+every other setting within reach (the layers, via generation, the antenna repair's rounds) still has pass 0
+route every net, and ``SKIP_DETAILED_ROUTE`` writes the route stage without detailed routes and without a
+violation count, which the flow bench takes as a failed run, not a figure. None of these was run, and the
+fault's share stays open.
+
 A first check, with the bound at one and the router's settings still in ``flow/config.mk``, ran
 ``signoff run signoff/mamvo.toml --only faults``: the patched copy's flow bench gave route_violations = 128 (after
 passes 0 and 1), and the row flow_routing failed. The check then started its run of the clean copy with every
@@ -300,4 +452,5 @@ row of the specification, eight at a time, and we stopped it, so the check as a 
 .. image:: plots/ctrl_layout.png
    :width: 60%
 
-The picture shows the routing metals M2 to M7 of the final GDS in the kit's colours (``make layout-plot``).
+The picture shows the routing metals M2 to M7 of the earlier settings' final GDS in the kit's colours (``make
+layout-plot``); it was not drawn again for the settings now in the flow, which route signals on M2 to M5.
