@@ -312,6 +312,20 @@ Looser step control in the settling run
    settling run took a quarter fewer steps, but at tt it collapsed the step at a feedback edge 262 or 290 ns
    in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. It stays at 1.
 
+Settling run without A devices
+   To keep the default ``trtol`` we replaced the divider's d_osc, d_state and bridges with analog parts: the
+   ring's phase as the charge of a capacitor fed with ring_hz(VCTRL), a PWL table of the modulator's ratios
+   against that phase, and a B-source FB that rises at each table edge and falls with REF. Alone, with a fixed
+   VCTRL and a 1 ps step, its edges fell where the table puts them. In the settling deck at tt the step
+   collapsed at the first FB edge, at the drivers' inner nodes, with trap and with gear: the edge starts between
+   two time points with no breakpoint, and Newton runs away as at ff (the entry on step collapse at ff above).
+   A tanh edge and a ramp in time did the same, and so did two kit inverters driven by a 1 GHz sine under a
+   100 ps step bound; a pulse source's edge, which sets breakpoints, ran through. Stops before each edge, each
+   of which sets a breakpoint, carried the first run through, but the settling run then collapsed at the
+   twelfth edge (one stop 2 ps before each ramp) or right after one of its first stops (stops through each
+   ramp), with trap at a ``trtol`` of 7 and of 1 and with gear at 1. The settling run keeps its XSPICE divider
+   and ``trtol`` of 1.
+
 Core's ring slower than its bench
    The first core run at tt read −6,861 ppm over its ten cycles, past the 0.5% of lock_core_frequency. Before
    the pump acted, the core's ring ran at 3.9523 GHz where the ring bench gave 3.9686 GHz at the same band (20)
