@@ -283,7 +283,9 @@ Operating point at −40 °C
 
 Trap at −40 °C
    At −40 °C trap collapsed the step at the first REF and FB edges, with the PFD and its drivers alone too,
-   whatever the step bound or ``chgtol``. Gear runs through them, and the settling run uses it at every corner.
+   whatever the step bound or ``chgtol``. Gear runs through them, and the settling run uses it below 0 °C.
+   Trap runs through at tt and ss, and at tt it gives the same edges within 0.36 ps in a quarter fewer steps
+   (notes on runs, CPU of the sign-off run).
 
 ``uic`` and the devices' internal nodes
    ``uic`` starts the OSDI devices' internal nodes at 0 V whatever the ``.ic`` on their terminals, so every

@@ -297,3 +297,25 @@ fault about 14, the power bench 10, the other faults 17, and every bench read 10
 placement, signals on M2 to M5 and M2 derated to 0.9 for the global router routed clean at 22.9 CPU minutes
 with its fault at 18.1 (its router bound at one), on a loaded machine; it was not run in CI and is not merged
 (notes on the logic's layout, Time).
+
+The loop's settling run since the CI run. These runs were made on the design machine while other runs shared
+it, so their CPU reads 26 to 49% above the CI run's for the same deck (the loop bench at tt read 24.8 minutes
+against 16.6, at ff 23.8 against 18.9); compare them with each other, not with the table. All figures come from
+the schematic.
+
+- Gear at every corner, the deck of commit 77b6b11 (``signoff sim`` loop at tt): 6.72 ps, 36.5 ppm, 4.11%,
+  settle_cpu_s 1,332, cpu_s 1,490; 75,403 time points, 340 a reference cycle, median step 1.0 ps.
+- Trap at tt, gear below 0 °C (commit 4e49326, ``signoff sim`` loop at each corner): at tt 6.83 ps,
+  35.7 ppm, 4.06%, settle_cpu_s 878, cpu_s 998 (16.6 minutes); 56,571 time points, a quarter fewer. Against
+  gear at tt every REF edge moved by at most 0.13 ps and every FB edge by at most 0.36 ps (median 0.08 ps), and
+  the signed lock phase by 0.11 ps. At ss 1.52 ps, 23.6 ppm, 2.52%, settle_cpu_s 794, cpu_s 894 (14.9
+  minutes), against 1.46 ps, 23.3 ppm and 2.50% with gear in the CI run. At ff, with gear as before, 13.5 ps,
+  46.7 ppm, 6.99% as in the CI run, settle_cpu_s 1,242, cpu_s 1,429 (23.8 minutes).
+- A step bound of 400 ps instead of 100 ps, with trap at tt (the settling run alone, from the tt run's preset,
+  pump code and ring fit): its first run's step collapsed at 1.82 ns. Not kept.
+- The divider and ratio sequence without A devices, which would keep the default ``trtol``: the step
+  collapsed at the FB edges (design failures, Loop, "Settling run without A devices"). Not kept.
+
+Scaled by the CI run's reading at tt, trap would put the loop bench near 11 CPU minutes at tt and 10 at ss,
+still past the plan's 9; ff is unchanged at about 19 against 12. The plan's 6 minutes a corner needs the
+default ``trtol``, which this deck cannot have while its divider is XSPICE.
