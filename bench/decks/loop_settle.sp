@@ -55,7 +55,8 @@ afb [fb_digital] [fb_bridge] output_bridge
 .tran 5p {tstop} 0 {max_step}
 .control
 * XSPICE cuts trtol to 1 in any deck with A devices. A trtol of 3 or 7 saves a quarter of the steps but
-* collapsed the step at a feedback edge a few hundred ns into the run, so it stays at 1.
+* collapsed the step at a feedback edge a few hundred ns into the run, so it stays at 1. An analog divider,
+* which would keep the default, collapsed the step at its feedback edges, which set no breakpoints.
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
