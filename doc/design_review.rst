@@ -210,7 +210,7 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
    * - T3
      - The CPU budget could not hold with the faults' reruns.
      - high
-     - As L5; faults aim at short benches: the model, div and logic benches and the logic's flow.
+     - As L5; faults aim at short benches: the model, pfdcp and logic benches and the logic's flow.
      - ``.ci/run``'s CPU minutes; the notes on runs; the notes on planted faults give each fault's reruns.
    * - T4
      - An rms gap against an rms response magnifies a 0.1% ring-fit offset to 20 to 25%.

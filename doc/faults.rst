@@ -5,7 +5,7 @@ Each fault in ``signoff/mamvo.toml`` is a patch that the faults check applies to
 check then runs the entry's build command and reruns the one row that the entry names, at every corner, and
 the row must fail with a figure where it passes on the clean design. Every patch says in its first lines that
 it is a deliberate test bug. We chose slips that a designer could make and aimed them at short benches, so
-the reruns cost the model bench and the div bench at three corners and the logic bench once.
+the reruns cost the model bench and the pfdcp bench at three corners and the logic bench once.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +22,12 @@ the reruns cost the model bench and the div bench at three corners and the logic
      - phase_margin (model.pm_min_deg, at least 55°)
      - 26.2°, 23.7°, 28.9°
      - 62.8°, 60.8°, 62.6°
-   * - ``divider_held_bits.patch``
-     - The held P2 and P3 bits of the divider's ratio register crossed, so the ratio 15 counts 11 and the ratio
-       25 counts 21.
-     - divider_counts (div.count_errors, at most 0)
-     - 2, 2, 2
-     - 0, 0, 0
+   * - ``pump_dump_grounded.patch``
+     - The drain of NPD3 in ``mamvo_cp``, the switch that steers bit 3's up current to the dump node while UP
+       is low, wired to VSS in place of the dump node.
+     - static_phase_error (pfdcp.spe_ps, at most 20 ps)
+     - 22.85 ps, 26.54 ps, 19.97 ps
+     - 2.50 ps, 4.49 ps, 0.57 ps
    * - ``band_search_distance.patch``
      - The band search's distance of its last trial copied from the neighbour's line, so both distances read
        the neighbour's count, tie, and the faster band is kept.
@@ -35,19 +35,35 @@ the reruns cost the model bench and the div bench at three corners and the logic
      - 10
      - 0
 
-The figures with a patch come from the faults check of commit c39ca50 (``signoff run signoff/mamvo.toml --only
-faults -j 1``), and ``signoff sim`` runs of commit 1d14213 with each patch applied to a copy of the project gave
-the same. The clean figures come from the CI run of 739948d, and the clean reference run of that faults check
-repeated them for the phase margin and the divider. The phase margin comes from the loop model fitted to the
-schematic benches at each corner, and the divider's counts from the schematic.
+The figures of the C2 and band search faults come from the faults check of commit c39ca50 (``signoff run
+signoff/mamvo.toml --only faults -j 1``), and ``signoff sim`` runs of commit 1d14213 with each patch applied to a
+copy of the project gave the same. Their clean figures come from the CI run of 739948d, and the clean reference
+run of that faults check repeated them for the phase margin. The phase margin comes from the loop model fitted
+to the schematic benches at each corner.
+
+The pump fault's figures come from our own runs, not from a CI run or the faults check: we applied the patch
+with ``patch -p1`` to a copy of the project at commit 283c9c6 with its build, ran ``make netlists``, and ran
+``signoff sim signoff/mamvo.toml pfdcp --corner C`` for tt, ss and ff, one after the other. Its clean figures
+are those of the CI run of 58a5cb0, and ``signoff sim`` of the clean pfdcp bench gave the same at tt in the
+worktree of 283c9c6 (2.50 ps) and at ss and ff in a clean copy of 77b6b11 (4.49 and 0.57 ps). All of them come
+from the schematic.
 
 - The C2 fault also takes the least bandwidth under its limit of 3.75 MHz (2.79, 2.50 and 3.42 MHz at tt, ss
   and ff). The loop still calibrates and locks at every ratio, so each row of the model bench keeps its figure.
-- The divider fault leaves every other ratio of the bench's program as it was. Its two wrong counts are the
-  same at every corner, at 9.64, 7.68 and 12.04 GHz.
+- The pump fault fails the row at tt and ss and leaves it met at ff, at 19.97 ps against 20: the check catches
+  it at two corners of three. The worst end is the window's high end at every corner. There the charge of the
+  zero-offset cycle falls from −0.094, −0.132 and −0.135 fC (clean, at tt, ss and ff) to −0.801, −0.748 and
+  −0.927 fC, read from the runs' waves with the bench's own cycle charge. The error at the low end rises from
+  1.09, 0.37 and −0.25 ps to 14.98, 18.80 and 11.13 ps. The unit current, tracking and mismatch keep their
+  values to 0.02 points and the reset overlap to 0.1 ps (53.4, 73.9 and 40.4 ps), since the DC sweep measures
+  the up currents with UP high, where the slipped switch is off.
 - The band search fault fails the slower target of the neighbour case at every corner (three checks) and six
   of the nine cold starts, which end one band fast (seven checks, one of them a pump code 1.06 steps from the
   model's at ss). All eight cases run to their end.
+
+Before the pump fault, the fault on a transistor row was ``divider_held_bits``: the held P2 and P3 bits of the
+divider's ratio register crossed, which failed divider_counts with two wrong counts at every corner and reran
+the div bench. The next two paragraphs are runs with that fault.
 
 The reruns of the three faults in that check took 8.8 CPU minutes for the model bench (183, 147 and 196 s at
 tt, ss and ff), 5.5 for the div bench (112, 103 and 115 s) and 0.4 for the logic bench, against the plan's
@@ -61,5 +77,107 @@ In the CI run of 58a5cb0 (``bash .ci/run`` on a clean clone, a whole ``signoff r
 flow_routing with 1,407 router violations after one pass). In a whole run the check took its clean figures from
 the run itself and started no clean reference run. The reruns took 3.0, 2.8 and 4.3 CPU minutes for the model
 bench, 1.9, 1.8 and 2.9 for the div bench and 0.4 for the logic bench.
+
+The pump fault's reruns of the pfdcp bench took 98, 86 and 98 CPU seconds at tt, ss and ff in our runs, 4.7
+CPU minutes, on a machine shared with other runs. On the same machine the clean bench took 75, 81 and 102 s, and
+in the CI run of 58a5cb0 it took 0.9, 0.8 and 0.9 minutes, so we expect the fault to cost about 2.6 CPU minutes
+in CI, within the plan's share of 3, against the div bench's 6.6 for the divider fault in that run. No CI run or
+faults check has run the pump fault yet.
+
+Trials for the fault on a transistor row
+----------------------------------------
+
+We tried one slip at a time in a line of the netlisted ``mamvo_cp``, in copies of commits 77b6b11 and 283c9c6,
+whose schematics are the same, and ran the pfdcp bench with ``signoff sim`` at ss and ff, the corners with the
+longest and shortest reset overlap. The
+bench reads the error where the net charge crosses zero between offsets of −30 and +30 ps, so a slip must put
+the error between 20 and 30 ps at every corner, or the bench stops with no figure. Where it stopped, the table
+gives the crossing of a straight line fitted to the five charges, as an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Slip
+     - ss (ps)
+     - ff (ps)
+     - Note
+   * - Down steering switch of bit 4 (NND4) at 16 fins in place of 4
+     - 9.15
+     - 2.72
+     - met
+   * - Up dump switch of bit 3 (NPD3's drain) on VSS
+     - 26.54
+     - 19.97
+     - chosen; 22.85 at tt
+   * - Up dump switch of bit 4 (NPD4's drain) on VSS
+     - no figure
+     - no figure
+     - about 48 and 41 by the fit
+   * - Up dump switch of bit 3 (NPD3's drain) on VDD
+     - 8.70
+     - 8.35
+     - met
+   * - Up dump switch of bit 4 (NPD4's drain) on VDD
+     - 29.34
+     - 21.79
+     - 18.35 at tt, met
+   * - Up dump switch of the off bit 5 (NPD5's drain) on VDD
+     - no figure
+     - no figure
+     - about −61 and −62 at the low end by the fit
+   * - Up dump switch of the off bit 5 (NPD5's drain) on VSS
+     - no figure
+     - 22.52
+     - about 38 at ss by the fit
+   * - Up dump switch of the off bit 5 (NPD5's drain) on DNB
+     - 12.84
+     - no figure
+     - met at ss; at ff the DC sweep's operating point failed
+   * - Up dump switch of bit 3 (NPD3's gate) on VDD
+     - no figure
+     -
+     - the DC sweep had not ended after 4 CPU minutes, so we stopped it
+   * - Down dump switch of bit 3 (NNX3's drain) on VDD
+     - 22.03
+     - 17.65
+     - met at ff
+   * - Down dump switch of bit 4 (NNX4's drain) on VDD
+     - no figure
+     - no figure
+     - about −43 and −39 at the low end by the fit
+   * - Down dump switch of bit 4 (NNX4's drain) on its own gate, DNB
+     - no figure
+     - no figure
+     - about −39 and −37 at the low end by the fit
+   * - Down dump switch of bit 4 (NNX4's drain) on UPB
+     - no figure
+     - no figure
+     - about −51 at the low end at both corners by the fit
+   * - Down dump switch of bit 4 (NNX4's drain) on VSS
+     - 7.75
+     - 5.95
+     - met
+   * - Down dump switch of the off bit 5 (NNX5's drain) on VDD or VSS
+     - no figure
+     - no figure
+     - the low end's charge no longer rises with the offset
+   * - Replica up source (NRPS) at 20 nm in place of 40 nm
+     - no figure
+     - no figure
+     - about 74 and 57 by the fit
+   * - Down source of bit 3 (NNS3) at 20 nm in place of 40 nm
+     - 27.39
+     - 17.67
+     - the bit's down current about 1.7 times its up current at both corners
+
+- A slip of a source or the replica changes the ratio of up to down current, and moves the error in proportion
+  to the reset overlap, 73.9 ps at ss against 40.4 ps at ff. With the clean errors added, we estimate that no
+  ratio puts both corners between 20 and 30 ps; the 20 nm down source of bit 3 shows it, 27.39 ps at ss and
+  17.67 ps at ff for the same current ratio.
+- A dump switch wired to a rail gives an error much closer from corner to corner, but its size comes in steps
+  of two with the bit: bit 3 gives about 20 ps and bit 4 about 40 ps. Bit 3's up switch on VSS and bit 4's up
+  switch on VDD each failed the row at two corners with a figure at every corner. The second lies 0.7 ps from the
+  30 ps bound at ss, so we chose the first.
 
 The fault in the layout comes with the logic's flow and is described with it.
