@@ -7,7 +7,8 @@ import mode_loop
 import mode_ring
 import modulator
 import spicerun
-from mode_loop import FRACTION, ICP_BITS, NINT, RATIO, REFERENCE, RESET_TIME, bits, edges, fits
+from lockpoint import FRACTION, ICP_BITS, NINT, RATIO, REFERENCE, prepare
+from mode_loop import RESET_TIME, bits, edges, fits
 from model import loopfilter
 from spicerun import BenchError, figure
 
@@ -72,7 +73,9 @@ def core(cor, band, vctrl, code, cycles, name="core"):
     if table[-1, 0] < end * (1 - 1e-9):
         raise BenchError(f"{name}: the run stopped at {table[-1, 0]:.4g} s of {end:.4g} s")
     result = measure(table, modulator.read_ratios(run.folder / "ratio.txt"), run.value("aligned"), cycles, cor)
-    return result | {"cpu_s": cpu, "cpu_s_per_ns": cpu / (table[-1, 0] * 1e9)}
+    seconds = cpu["first"] + cpu["main"]
+    return result | {"cpu_s": seconds, "cpu_s_per_ns": seconds / (table[-1, 0] * 1e9)} | \
+        {f"{part}_cpu_s": value for part, value in cpu.items()}
 
 
 def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, meters=False):
@@ -80,7 +83,8 @@ def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, met
 
     The main run goes on core_time from the aligned DIVCLK edge, or with edges set, to that many rising DIVCLK
     edges after it (core_time then only bounds the run). meters writes the supply meters' currents. Returns the
-    main run, whose VCTRL has been checked to start at the preset, and the CPU seconds of both runs.
+    main run, whose VCTRL has been checked to start at the preset, and the CPU seconds of the first run, the
+    front end's start and the main run.
     """
     period = 1 / (RATIO * REFERENCE)
     params = {"fref": REFERENCE, "vpreset": f"{vctrl:.6g}", "reset_time": RESET_TIME, "max_step": MAX_STEP,
@@ -98,11 +102,13 @@ def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, met
     run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints] + warm)
     heat = [mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)]
     state = mode_loop.log_state(run.log, CORE_SKIPPED)
-    cpu = run.cpu_seconds
+    cpu = {"first": run.cpu_seconds}
 
     # The fallback's point has VCTRL wherever the ring and pump left it, so the front end's nodes come from the
     # settling run's own start at the preset instead.
+    before = spicerun.cpu_seconds()
     front = mode_loop.front_state(cor, vctrl, code, name)
+    cpu["front"] = spicerun.cpu_seconds() - before
     state |= {f"xcore.{node}": value for node, value in front.items() if FRONT_NODES.search(node)}
     hints.write_text(mode_loop.cards(state, HINT))
 
@@ -113,7 +119,7 @@ def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, met
     table = run.table()
     if abs(table[0, 4] - vctrl) > PRESET_HELD:
         raise BenchError(f"{name}: VCTRL starts at {table[0, 4]:.4g} V, not at the preset {vctrl:.4g} V")
-    return run, cpu + run.cpu_seconds
+    return run, cpu | {"main": run.cpu_seconds}
 
 
 def measure(table, ratios, aligned, cycles, cor):
@@ -169,20 +175,22 @@ def measure(table, ratios, aligned, cycles, cor):
 # MODES
 def run():
     cor = spicerun.corner()
-    band, _, _, vctrl, code, _ = mode_loop.prepare(cor)
+    band, _, _, vctrl, code, _ = prepare(cor)
     result = core(cor, band, vctrl, code, CORE_CYCLES)
     for name in ("count_errors", "counted_cycles", "sign_errors", "signed_cycles", "freq_signed_ppm"):
         figure(name, result[name])
     figure("freq_ppm", abs(result["freq_signed_ppm"]))
     figure("core_cpu_s", result["cpu_s"])
     figure("core_cpu_s_per_ns", result["cpu_s_per_ns"])
+    for part in ("first", "front", "main"):
+        figure(f"{part}_cpu_s", result[f"{part}_cpu_s"])
     figure("cpu_s", spicerun.cpu_seconds())
 
 
 def run_full():
     """Every reference cycle of the settling run on transistors: the make target loop-full-tt."""
     cor = spicerun.corner()
-    band, _, _, vctrl, code, _ = mode_loop.prepare(cor)
+    band, _, _, vctrl, code, _ = prepare(cor)
     result = core(cor, band, vctrl, code, mode_loop.SETTLE_CYCLES, "full")
     for name, value in result.items():
         figure(f"full_{name}", value)

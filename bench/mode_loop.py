@@ -7,33 +7,18 @@ import numpy as np
 
 import loopmeasure
 import mode_pfdcp
-import mode_ring
 import modulator
 import spicerun
+from lockpoint import FRACTION, ICP_BITS, NINT, RATIO, REFERENCE, prepare
 from model import loop as core, loopfilter
 from model.pump import PumpFit
 from model.ring import FitError
 from spicerun import BenchError, figure
 
-# FREQUENCY PLAN
-# N = 15.875 asks the divider for 12 to 19, so counts cross 16 in both directions.
-REFERENCE = 250e6
-NINT = 15
-FRACTION = 917505
-RATIO = NINT + FRACTION / modulator.MODULUS
-
-# LOOP DESIGN
-# Icp0 is the pump current for the plan's nominal gain at N = 16; the trim scales it by N/Kvco.
-ICP_NOMINAL = 28e-6
-KVCO_NOMINAL = 3.0e9
-ICP_BITS = 6
-
 # RUN LENGTHS
 # Counts, never seconds: 220 reference cycles cover five time constants of the slowest closed-loop pole at ss.
 SETTLE_CYCLES = 220
 LAST_CYCLES = 50
-PRESET_TOLERANCE = 2e-3
-PRESET_STEPS = 4
 MAX_STEP = "100p"
 # The first feedback edge of both runs and of the wave are the same crossing.
 ALIGN_TOLERANCE = 1e-13
@@ -66,46 +51,6 @@ def fits(cor):
 
 def bits(code, count):
     return {index: (code >> index) & 1 for index in range(count)}
-
-
-def lock_band(cor, target, points=mode_ring.LOCK_POINTS):
-    """Band, tuning curve, preset VCTRL and gain at lock, from short open-loop runs of the ring."""
-    low, high = spicerun.window(cor.vdd)
-    searched = {}
-    band = mode_ring.band_search(cor, target, searched)
-
-    # CURVE
-    # The search has measured the band at mid window already.
-    controls = np.linspace(low, high, points)
-    middle = points // 2
-    curve = mode_ring.tune(cor, band, np.delete(controls, middle), "lock_band")
-    curve = np.array(curve[:middle] + [searched[band]] + curve[middle:])
-    vctrl, gain = mode_ring.crossing_gain(controls, curve, target)
-
-    # PRESET
-    # Secant steps on the ring itself until the frequency left is under the tolerance times the gain.
-    for step in range(PRESET_STEPS):
-        found = mode_ring.tune(cor, band, [vctrl], f"preset_{step}")[0]
-        controls, curve = np.append(controls, vctrl), np.append(curve, found)
-        offset = (target - found) / gain
-        if abs(offset) < PRESET_TOLERANCE:
-            break
-        vctrl += offset
-    else:
-        raise BenchError(f"VCTRL not within {PRESET_TOLERANCE * 1e3:g} mV of lock after {PRESET_STEPS} steps")
-    order = np.argsort(controls)
-    return band, controls[order], curve[order], vctrl, gain
-
-
-def pump_code(cor, gain, ratio=RATIO):
-    """ICP code for the nominal loop gain at this ratio and measured oscillator gain."""
-    up, down = mode_pfdcp.pump_current(cor, 1)
-    unit = (up + down) / 2
-    wanted = ICP_NOMINAL * ratio * KVCO_NOMINAL / (16 * gain)
-    code = int(round(wanted / unit))
-    if not 1 <= code < 2 ** ICP_BITS:
-        raise BenchError(f"pump code {code} for {wanted * 1e6:.3g} uA at a {unit * 1e6:.3g} uA unit is outside the ICP range")
-    return code, unit
 
 
 def vco_fit(cor, controls, curve):
@@ -377,19 +322,6 @@ def agreement(folder, vdd, pump, loop_filter, cycles=AGREE_CYCLES):
 
 
 # MODES
-def prepare(cor, points=mode_ring.LOCK_POINTS):
-    """Lock band, curve, preset and pump code at this corner, printed as they are found."""
-    target = RATIO * REFERENCE
-    band, controls, curve, vctrl, gain = lock_band(cor, target, points)
-    code, unit = pump_code(cor, gain)
-    figure("band", band)
-    figure("kvco_ghz_per_v", gain / 1e9)
-    figure("vctrl_preset_v", vctrl)
-    figure("icp_unit_ua", unit * 1e6)
-    figure("icp_code", code)
-    return band, controls, curve, vctrl, code, unit
-
-
 def run():
     cor = spicerun.corner()
     band, controls, curve, vctrl, code, unit = prepare(cor)

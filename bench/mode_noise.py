@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import lockpoint
 import mode_loop
 import mode_pfdcp
 import spicerun
@@ -11,12 +12,10 @@ from model import loop as core, loopfilter
 from spicerun import BenchError, figure
 
 # OPERATING POINT
-# Integer mode at 4.0 GHz with the modulator held. Five curve points give the local gain from a quadratic on the
-# three around lock, as nine do, for half the runs.
+# Integer mode at 4.0 GHz with the modulator held
 REFERENCE = 250e6
 RATIO = 16
 TARGET = RATIO * REFERENCE
-CURVE_POINTS = 5
 
 # INTEGRATION
 # Output timing PSD from 10 kHz to 125 MHz on a log grid; twice the points move rj_ps by far less than 1%.
@@ -480,8 +479,8 @@ def run():
 
     # LOCK POINT
     before = spicerun.cpu_seconds()
-    band, controls, curve, vctrl, gain = mode_loop.lock_band(cor, TARGET, CURVE_POINTS)
-    code, unit = mode_loop.pump_code(cor, gain, RATIO)
+    band, controls, curve, vctrl, gain = lockpoint.lock_band(cor, TARGET)
+    code, unit = lockpoint.pump_code(cor, gain, RATIO)
     icp = mode_loop.pump_fit(cor).current(code, vctrl)
     cpu["lock"] = spicerun.cpu_seconds() - before
     figure("band", band)

@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 
 import mode_core
-import mode_loop
 import modulator
 import spicerun
-from mode_loop import FRACTION, NINT, REFERENCE, RESET_TIME, edges, fits
+from lockpoint import FRACTION, NINT, REFERENCE, prepare
+from mode_loop import RESET_TIME, edges, fits
 from spicerun import ROOT, BenchError, figure
 
 # RUN LENGTH
@@ -152,7 +152,7 @@ def run():
 
     # The logic's share is read first: without it the row has no total, and the transistor run is not made.
     logic = read_logic_power()
-    band, _, _, vctrl, code, _ = mode_loop.prepare(cor)
+    band, _, _, vctrl, code, _ = prepare(cor)
 
     # FIVE CYCLES WITH SPREADING
     folder = fits(cor) / "spread"
@@ -167,5 +167,7 @@ def run():
     figure("spread_step_lsb", float(np.mean(steps)))
     for name, value in shares(power, logic).items():
         figure(name, value)
-    figure("power_cpu_s", cpu)
+    figure("power_cpu_s", cpu["first"] + cpu["main"])
+    for part, seconds in cpu.items():
+        figure(f"{part}_cpu_s", seconds)
     figure("cpu_s", spicerun.cpu_seconds())

@@ -863,9 +863,9 @@ def cross_check(cor, band, vctrl, noise, devices, densities, period, reference):
 # The cross-check takes several CPU minutes a corner, beyond the noise bench's budget, so the bench leaves it out.
 # `make noise-check-tt` runs the lock band, the ring's noise and the cross-check at tt.
 def standalone_check():
-    import mode_loop
+    import lockpoint
     cor = spicerun.corner()
-    band, _, _, vctrl, _ = mode_loop.lock_band(cor, TARGET)
+    band, _, _, vctrl, _ = lockpoint.lock_band(cor, TARGET)
     noise = ring_noise(cor, band, vctrl, check=True)
     for name, (white, flicker) in sorted(noise.sources.items()):
         print(f"{name}: white {white:.4g} s, flicker {flicker:.4g} s/s", file=sys.stderr)
