@@ -21,8 +21,8 @@ ICP_BITS = 6
 
 # CURVE
 # The band search measures its band at mid window; one run adds a point TUNE_STEP either side, the spacing of
-# the ring bench's nine lock points at 0.7 V. The nearest band lies within half a band step of the target,
-# about 10 mV at tt, so the three points hold the crossing.
+# the ring bench's nine lock points at 0.7 V. The search's band runs within half a band step of the target at
+# mid window, about 5 mV at tt, so the three points hold the crossing.
 TUNE_STEP = 0.05
 
 # PRESET

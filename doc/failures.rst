@@ -404,6 +404,14 @@ NaN at the first step with supply meters
    0.56 ns near the reference's first edges (``signoff sim signoff/mamvo.toml core --corner ff``, 206 CPU s), so
    the core rows still have no figure at ff.
 
+Noise bench's gain read off lock
+   The ring's crossing_gain fits its quadratic to the last curve point below the crossing and the two above
+   it. On the noise bench's five points, 0.1 V apart, with lock at 0.353 V at tt, that was 0.35, 0.45 and
+   0.55 V, and the gain read 7.02 GHz/V where the curve's tangent at lock is 5.89, so the pump code was 12 for
+   14. The nine points of the loop, core and power benches, 50 mV apart at tt, had the crossing in the lower
+   interval of their trio at tt and ss. The lock point now fits the search's mid-window point and one 50 mV either side, and
+   takes the tangent at the preset; rj_ps at tt moved from 3.36 to 3.26 ps.
+
 Model
 -----
 

@@ -9,8 +9,9 @@ taken on the schematic at the corner that signoff gives.
 Lock point
 ----------
 
-The bench finds the lock band, VCTRL and the ring's gain at 4.0 GHz with the loop bench's band search and tuning
-runs (five curve points), and sets the pump code by the trim rule at N = 16. The pump's current at that code and
+The bench finds the lock band, VCTRL and the ring's gain at 4.0 GHz with the loop's lock point (notes on runs,
+Lock point and the core's CPU): the band search, 50 mV either side of mid window and a run at the preset, the
+gain the tangent there. It sets the pump code by the trim rule at N = 16. The pump's current at that code and
 VCTRL comes from the PFD and pump bench's DC sweep. The loop is the model's open-loop gain
 G = Icp·Kvco·Z(s)/(N·s) with the half-cycle sampling delay and the filter at the corner.
 
@@ -158,7 +159,15 @@ the largest part of the ring's, and it falls with the resistance.
 
 The bench's CPU reads 185 to 215 s a corner against the plan's 240 s. The lock point (band search, five curve
 points, the pump's DC sweep) takes 56 to 99 s, the ring's kicks 72 to 91 s, and the pump, PFD, divider and
-output runs the rest. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
+output runs the rest.
+
+The table comes from the five-point curve, whose gain was the tangent of the quadratic through the last point
+below the crossing and the two above it: at tt 0.35, 0.45 and 0.55 V for a lock at 0.353 V, which read the gain
+19% high (design failures, Loop). With the lock point's three points about mid window (``signoff sim``, commit 3d1bb51 against
+77b6b11, tt only) the gain reads 5.89 GHz/V against 7.02, the code 14 against 12, and rj_ps 3.26 against 3.36:
+the ring 2.90 ps (79.3%), R1 1.38 ps (17.9%), the pump and bias 0.51 ps. The lock point's CPU read 98 s
+against 151 s, of which the curve's run 2.51 ns of ring against 4.05 ns, and the bench 286 s against 398 s on
+a shared machine. ss and ff were not run again. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
 no check figures; ``make noise-check-tt`` runs the check (notes on runs, Long runs).
 
 .. image:: plots/phase_noise_tt.png

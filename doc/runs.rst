@@ -297,3 +297,109 @@ fault about 14, the power bench 10, the other faults 17, and every bench read 10
 placement, signals on M2 to M5 and M2 derated to 0.9 for the global router routed clean at 22.9 CPU minutes
 with its fault at 18.1 (its router bound at one), on a loaded machine; it was not run in CI and is not merged
 (notes on the logic's layout, Time).
+
+Lock point and the core's CPU
+-----------------------------
+
+Every bench that runs the loop first finds its lock point at the corner (``bench/lockpoint.py``). The band
+search at the 0.50 VDD tap is as before. One run of the ring then adds the points 50 mV either side of mid
+window, and the preset goes where the quadratic through the three points crosses the target. One run of the
+ring at the preset checks it, and a secant step follows only while the frequency left exceeds 2 mV times the
+gain. The gain is the quadratic's tangent at the preset, and the pump's unit comes from its DC sweep as before.
+Until commit 77b6b11 the curve held nine points over the whole window (noise: five), and the gain came from the
+quadratic on the three around lock.
+
+What each bench takes from the lock point:
+
+- core and power: the band, the preset and the pump code; the gain acts only through the code;
+- loop: the same, and the curve for the settling run's behavioural ring and for the model, both piecewise
+  linear and flat beyond the points, which now span mid window ± 50 mV with the preset between;
+- noise: the band, the preset, the gain and the pump code at N = 16.
+
+The loop bench at tt with the new lock point (``signoff sim``, commit 3d1bb51) read lock_phase 6.75 ps,
+lock_freq 36.3 ppm and agree_pct 4.10%, against 6.72 ps, 36.5 ppm and 4.11% in the CI run of 58a5cb0, with
+band 24, preset 0.34872 V and code 14. Its settling run kept VCTRL between 0.343 and 0.353 V, inside the
+curve's 0.30 to 0.40 V. It took 1,174 CPU seconds, of which the lock point 113 and the settling run 1,055. The
+noise bench's gain moved, since its five-point curve had read it off lock (notes on the random jitter
+estimate).
+
+We ran the core and power benches with ``signoff sim`` on a machine whose eight cores were shared with other
+jobs, at commit 77b6b11 (before) and at 3d1bb51 (after). The same run of the ring read from 19.6 to 35.8 CPU
+seconds from one bench to the next there, so the simulated time is the measure that the change moves, and each
+CPU figure is as read. The pump's sweep, the first run and the front end's start of the runs before are wall
+times of one-thread runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Part of the core bench
+     - tt, before
+     - tt, after
+     - ss, before
+     - ss, after
+   * - ring's start run, bands 0 and 63 at the window's low end
+     - 5.68 ns, 31.4 s
+     - 5.68 ns, 19.6 s
+     - 5.68 ns, 23.7 s
+     - 5.68 ns, 21.0 s
+   * - band search, six runs
+     - 10.62 ns, 57.2 s
+     - 10.62 ns, 40.3 s
+     - 10.94 ns, 53.6 s
+     - 10.94 ns, 47.5 s
+   * - curve
+     - 8 points, 7.12 ns, 40.5 s
+     - 2 points, 2.51 ns, 9.2 s
+     - 8 points, 7.19 ns, 26.3 s
+     - 2 points, 2.53 ns, 11.5 s
+   * - preset, one run
+     - 1.74 ns, 10.0 s
+     - 1.74 ns, 5.7 s
+     - 1.76 ns, 8.0 s
+     - 1.76 ns, 8.1 s
+   * - pump's DC sweep
+     - 16.4 s
+     - 11.5 s
+     - 10.8 s
+     - 10.9 s
+   * - first run, 125 °C
+     - 16.7 s
+     - 12.2 s
+     - 41.1 s
+     - 22.9 s
+   * - front end's start
+     - 5.5 s
+     - 3.3 s
+     - 5.3 s
+     - 10.7 s
+   * - main run
+     - 48.8 ns, 1,156 s
+     - 48.8 ns, 952 s
+     - 48.7 ns, 1,010 s
+     - 48.7 ns, 950 s
+   * - whole bench (``core.cpu_s``)
+     - 1,334 s
+     - 1,054 s
+     - 1,179 s
+     - 1,082 s
+
+The figures held: 0 wrong counts and signs at both corners; at tt band 24, preset 0.34872 V and code 14, and
+2,321 ppm before and 2,320 after; at ss band 14 and code 19, the preset 0.33008 V before and 0.33006 V after,
+and 3,456 ppm before and 3,466 after. The gain read 5.800 and 5.805 GHz/V at tt, 5.574 and 5.546 at ss, the
+tangent now taken at the preset rather than at the quadratic's root, and from points 50 mV apart where the
+nine points at ss lie 45.6 mV apart.
+
+The preparation's ring time fell from 25.2 to 20.6 ns at tt and from 25.6 to 20.9 ns at ss, by 18%, which is
+2 to 3% of the core bench. The main run takes 86 to 90% of it: it steps at its 2 ps bound throughout, 24,460
+steps at tt and 24,401 at ss, and 3,234 and 3,175 of them come before the aligned DIVCLK edge (the ring's
+start, the divider's first count from power-up, at 2.38 ns at tt, then one count to 6.41 ns). The power bench
+is the same run with five cycles: at tt it read 705 CPU seconds before and 709 after, of which the preparation
+118 s, the first run 16 s, the front end's start 4 s and the main run 570 s (26.7 ns, 13,389 steps, 3,366
+before the aligned edge), and the same figures, 2.378 mW in all, 1.293 of it the ring and 0.692 the logic.
+Neither the ten cycles nor the five may shrink, and the plan names neither the 2 ps bound nor the start before
+the aligned edge as a cut, so the core stays near its 15 minutes at tt and power stays over its 6.
+
+A trial of the pump at three points: the pump's DC sweep with two steps over the window in place of twenty
+took 35.6 CPU seconds against 15.9 (both at tt, run by hand in a copy of the core bench's sweep folder), since
+each large step needs more Newton iterations. The sweep stays at twenty steps.
