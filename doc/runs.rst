@@ -306,7 +306,7 @@ search at the 0.50 VDD tap is as before. One run of the ring then adds the point
 window, and the preset goes where the quadratic through the three points crosses the target. One run of the
 ring at the preset checks it, and a secant step follows only while the frequency left exceeds 2 mV times the
 gain. The gain is the quadratic's tangent at the preset, and the pump's unit comes from its DC sweep as before.
-Until commit 77b6b11 the curve held nine points over the whole window (noise: five), and the gain came from the
+At commit 77b6b11 the curve held nine points over the whole window (noise: five), and the gain came from the
 quadratic on the three around lock.
 
 What each bench takes from the lock point:
