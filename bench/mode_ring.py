@@ -34,6 +34,10 @@ MEASURE = 2.0
 MARGIN = 1.05
 # 75 steps in a bounded period leave about 50 at the top of the window
 STEPS_PER_PERIOD = 75
+# With trtol=1 a step much longer than an edge is rejected at most edges and taken again, so no run steps longer
+# than a share of band 0's bound, which follows the edges' speed from corner to corner. At ff the lock run took
+# 63 CPU s at 4.0 ps (1174 steps rejected) and 45 at 3.0 ps (752), with frequencies within 0.06%.
+EDGE_STEPS = 50
 RETRIES = 3
 STEP_TIME = 20e-12
 
@@ -126,13 +130,13 @@ def sweep(cor, segments, name, temp=None):
     if not segments:
         raise BenchError(f"{name}: a run needs at least one segment")
     heat = temperature_file(cor, cor.temp if temp is None else temp)
-    steps, failure = STEPS_PER_PERIOD, "the ring ran slower than its windows"
+    refine, failure = 1, "the ring ran slower than its windows"
     for _ in range(RETRIES):
         switches, windows = layout(segments)
         stop = float(f"{windows[-1][1]:.6g}")
         windows[-1] = (windows[-1][0], stop)
         params = {"tstop": f"{stop:.6g}", "tenable": f"{ENABLE:.6g}",
-                  "tstep": f"{min(segment.period for segment in segments) / steps:.6g}"}
+                  "tstep": f"{time_step(cor, segments) / refine:.6g}"}
         plan = schedule_file(cor, name, segments, switches)
         try:
             run = spicerun.simulate(cor, "ring", name, params, extra=[heat, plan], stop=stop)
@@ -141,7 +145,7 @@ def sweep(cor, segments, name, temp=None):
             # (band 63 at the window's low end at tt). It is run again with twice the steps.
             if "timestep too small" not in str(error).lower():
                 raise
-            steps, failure = 2 * steps, str(error)
+            refine, failure = 2 * refine, str(error)
             continue
         print(f"{name}: {stop * 1e9:.3g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         table = run.table()
@@ -159,6 +163,14 @@ def sweep(cor, segments, name, temp=None):
                     for (frequency, _), segment in zip(found, segments)]
         failure = "the ring ran slower than its windows"
     raise BenchError(f"{name}: {failure} after {RETRIES} runs")
+
+
+def time_step(cor, segments):
+    """A run's largest time step: a share of its fastest bound, and once the start has run, of band 0's bound."""
+    step = min(segment.period for segment in segments) / STEPS_PER_PERIOD
+    if str(cor.folder) in _ENDS:
+        step = min(step, bound(cor, 0) / EDGE_STEPS)
+    return step
 
 
 def record(cor, name, segments, found, temp):

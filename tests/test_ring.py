@@ -350,6 +350,17 @@ def test_a_collapsed_step_is_run_again_with_twice_the_steps(monkeypatch, tmp_pat
     assert steps[1] == pytest.approx(steps[0] / 2)
 
 
+def test_the_step_is_held_to_a_share_of_band_0_once_the_ends_are_known(monkeypatch, tmp_path):
+    cor = type("Corner", (), {"folder": tmp_path, "vdd": VDD, "temp": 25.0})()
+    slow = [mode_ring.Segment(40, 0.35, 330e-12)]
+    assert mode_ring.time_step(cor, slow) == pytest.approx(330e-12 / 75)
+    monkeypatch.setitem(mode_ring._ENDS, str(tmp_path), (180e-12, 470e-12))
+    assert mode_ring.time_step(cor, slow) == pytest.approx(1.05 * 180e-12 / 50)
+    fast = [mode_ring.Segment(0, 0.35, 150e-12)]
+    assert mode_ring.time_step(cor, fast) == pytest.approx(150e-12 / 75)
+    assert mode_ring.time_step(cor, fast + slow) == mode_ring.time_step(cor, slow + fast)
+
+
 def test_other_simulation_failures_are_not_run_again(monkeypatch, tmp_path):
     cor = type("Corner", (), {"folder": tmp_path, "vdd": VDD, "temp": 25.0})()
     calls = []
