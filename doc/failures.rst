@@ -65,6 +65,13 @@ Short settling in the first ring bench
    slowest band after the start and 2.5 after a bit turns off, and takes the bands that need bits turned off
    from the top down, so that the largest change of the bank falls on the carry with the smallest step.
 
+Rejected steps in the ring bench's longer runs
+   The search, lock and drift runs stepped at 75 steps of their own bound, up to 4.1 ps, and with ``trtol=1`` the
+   truncation error rejected a step at most edges: at ff the lock run rejected 1,174 steps against 2,975 accepted
+   and took about 60 CPU s. No run now steps longer than band 0's bound over 50 (3.07 ps at ff), which took the
+   lock run's deck outside the bench from 63.2 to 44.6 CPU s with its frequencies within 0.06% (notes on the
+   ring bench).
+
 Range at ss short at 0.8 of the schematic
    With the wire load doubled to 0.3 fF, band 0 at ss runs 5.07 GHz at the 0.50 tap (5.24 GHz at 0.15 fF), so at
    0.8 of the schematic, the most that an extracted ring is known to keep, the top of the range would be 4.06 GHz

@@ -215,7 +215,7 @@ moved these readings; the table gives them as read.
      - 2.8
      - 4.7
      - 4
-     -
+     - the search, lock and drift runs step shorter since (notes on the ring bench)
    * - quad
      - 8.8
      - 6.7
