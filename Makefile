@@ -77,19 +77,24 @@ test-rtl: rtl lint
 
 # MODEL LIBRARY
 # The Verilated mamvo_ctrl and its C interface in one shared library, which the model calls through
-# ctypes. Everything is compiled with -fPIC -O2.
+# ctypes. Everything is compiled with -fPIC -O3 -fno-semantic-interposition. Without the last, every call
+# between the library's own functions goes through the PLT and none is inlined, which cost the logic about a
+# sixth of its instructions. The object folder is built afresh, since the Verilated makefile does not see a
+# change of flags.
 MODEL_OBJ := $(BUILD)/model/obj
 MODEL_LIB := $(BUILD)/model/libmamvo_ctrl.so
 VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT)
-MODEL_FLAGS := OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2
+MODEL_OPT := -O3 -fno-semantic-interposition
+MODEL_FLAGS := OPT_FAST="$(MODEL_OPT)" OPT_SLOW="$(MODEL_OPT)" OPT_GLOBAL="$(MODEL_OPT)"
 
 model-lib: $(MODEL_LIB)
 
 $(MODEL_LIB): $(CTRL_RTL) model/ctrl_lib.cpp
+	@rm -rf $(MODEL_OBJ)
 	@mkdir -p $(MODEL_OBJ)
 	verilator --cc -Wall --top-module mamvo_ctrl -Mdir $(MODEL_OBJ) -CFLAGS -fPIC $(CTRL_RTL) >$(BUILD)/model/build.log
 	$(MAKE) -j 2 -C $(MODEL_OBJ) -f Vmamvo_ctrl.mk $(MODEL_FLAGS) Vmamvo_ctrl__ALL.a libverilated.a >>$(BUILD)/model/build.log
-	$(CXX) -std=c++17 -shared -fPIC -O2 -I$(MODEL_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
+	$(CXX) -std=c++17 -shared -fPIC $(MODEL_OPT) -I$(MODEL_OBJ) -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd \
 	  model/ctrl_lib.cpp $(MODEL_OBJ)/Vmamvo_ctrl__ALL.a $(MODEL_OBJ)/libverilated.a -pthread -o $@
 
 # LAYOUT

@@ -23,27 +23,51 @@ int divider_ratio() {
   }
 }
 
-// REF's falling edge, if ctrl_ref_rise left one pending
+// CLOCK EDGES
+// No process runs on DIVCLK's falling edge, and REF's falling edge only loads the lock detector's sample of
+// the DIVCLK count, which no DIVCLK process reads. So a falling edge is only set on its pin, and evaluated
+// with the next edge: a rising edge of the other clock, or just before the next rising edge of its own. A
+// cycle then takes two or three evaluations in place of four, with the same state after each rising edge.
+bool ref_fall_pending = false;
+bool div_fall_pending = false;
+
+void evaluate() {
+  control->eval();
+  ref_fall_pending = false;
+  div_fall_pending = false;
+}
+
+// Falling edges set but not yet evaluated
+void settle() {
+  if (ref_fall_pending || div_fall_pending) evaluate();
+}
+
+// REF's falling edge, if a rising edge left one to come
 void ref_fall() {
   if (control->ref_clk) {
     control->ref_clk = 0;
-    control->eval();
+    ref_fall_pending = true;
   }
 }
 
-void ref_cycle() {
+void ref_rise() {
   ref_fall();
+  if (ref_fall_pending) evaluate();
   control->ref_clk = 1;
-  control->eval();
-  control->ref_clk = 0;
-  control->eval();
+  evaluate();
+}
+
+void ref_cycle() {
+  ref_rise();
+  ref_fall();
 }
 
 void div_cycle() {
+  if (div_fall_pending) evaluate();
   control->div_clk = 1;
-  control->eval();
+  evaluate();
   control->div_clk = 0;
-  control->eval();
+  div_fall_pending = true;
 }
 
 }  // namespace
@@ -57,8 +81,9 @@ int ctrl_outputs(void) {
 }
 
 void ctrl_reset(int rst_n) {
+  settle();
   control->rst_n = rst_n ? 1 : 0;
-  control->eval();
+  evaluate();
 }
 
 void ctrl_init(void) {
@@ -75,9 +100,9 @@ void ctrl_init(void) {
   control->pwdata = 0;
   // The reset is asynchronous, so it must fall to act.
   control->rst_n = 1;
-  control->eval();
+  evaluate();
   control->rst_n = 0;
-  control->eval();
+  evaluate();
   for (int cycle = 0; cycle < 4; cycle++) {
     ref_cycle();
     div_cycle();
@@ -85,7 +110,7 @@ void ctrl_init(void) {
   // Two edges of each clock then carry the release through the synchronisers, so that both
   // domains are out of reset on return.
   control->rst_n = 1;
-  control->eval();
+  evaluate();
   for (int cycle = 0; cycle < 2; cycle++) {
     ref_cycle();
     div_cycle();
@@ -100,9 +125,7 @@ int ctrl_ref_edge(void) {
 // The lock detector samples DIVCLK's count on REF's falling edge, so a loop that places DIVCLK edges
 // between the two REF edges calls them apart.
 int ctrl_ref_rise(void) {
-  ref_fall();
-  control->ref_clk = 1;
-  control->eval();
+  ref_rise();
   return ctrl_outputs();
 }
 
@@ -124,6 +147,7 @@ int ctrl_div_run(int count, int *ratios) {
 }
 
 void ctrl_apb_write(int address, unsigned int data) {
+  settle();
   control->psel = 1;
   control->penable = 0;
   control->pwrite = 1;
@@ -135,22 +159,23 @@ void ctrl_apb_write(int address, unsigned int data) {
   control->psel = 0;
   control->penable = 0;
   control->pwrite = 0;
-  control->eval();
+  evaluate();
 }
 
 unsigned int ctrl_apb_read(int address) {
+  settle();
   control->psel = 1;
   control->penable = 0;
   control->pwrite = 0;
   control->paddr = address & 0x3f;
   ref_cycle();
   control->penable = 1;
-  control->eval();
+  evaluate();
   unsigned int data = control->prdata;
   ref_cycle();
   control->psel = 0;
   control->penable = 0;
-  control->eval();
+  evaluate();
   return data;
 }
 

@@ -61,7 +61,13 @@ LEAST, GREATEST, LOL_RISES, FIRST_LOL, COLDEST, HOTTEST, FIRST_LOCK, ERROR, LAST
 SUMMARY_SIZE = 9
 
 
-@njit(cache=True, error_model="numpy")
+# The stepping helpers run without numba's reference counts (its _nrt option). With them, every call put an
+# atomic count on each array argument, which took about a third of a ramp's CPU. Every array is the caller's
+# and outlives the call, and no helper allocates one; _prepare, which copies slices, keeps the counts.
+stepping = njit(cache=True, error_model="numpy", _nrt=False)
+
+
+@stepping
 def _place(settings, vctrl):
     """Index and fraction of VCTRL on the uniform grid over 0 to VDD; beyond it the end segments go on."""
     place = vctrl * settings[GRID_SCALE]
@@ -92,7 +98,7 @@ def _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table):
         now[4, :] = (now[2, :] + now[3, :]) / 2
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _frequency(now, settings, vctrl, temperature):
     """Ring frequency in Hz and its slope in Hz/V."""
     shift = temperature - settings[FIT_TEMPERATURE]
@@ -107,7 +113,7 @@ def _frequency(now, settings, vctrl, temperature):
     return frequency, -slope * frequency * frequency
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _pump(now, settings, vctrl):
     """Up and down currents of the code in force at the applied mismatch."""
     index, fraction = _place(settings, vctrl)
@@ -116,7 +122,7 @@ def _pump(now, settings, vctrl):
     return up * (1 + settings[MISMATCH] / 2), down * (1 - settings[MISMATCH] / 2)
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _filter(state, settings, current, forced, tap, duration):
     """Advance the capacitor voltages by duration at a constant pump current; returns the mean of VCTRL."""
     if duration <= 0:
@@ -145,7 +151,7 @@ def _filter(state, settings, current, forced, tap, duration):
     return charge_area + settings[NODE_SHARE] * difference_area
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _reset_charge(state, settings, now, offsets, residual, offset):
     """Charge that the PFD's reset adds beyond the straight pulse: the fitted residual and the mismatch's share."""
     nominal = settings[NOMINAL_CURRENT]
@@ -162,7 +168,7 @@ def _reset_charge(state, settings, now, offsets, residual, offset):
     return charge + settings[MISMATCH] * mean * settings[RESET]
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _tap(select):
     """Fraction of VDD at the ladder tap that FSEL selects: 00 the middle, 01 the low, 10 the high one."""
     if select == 1:
@@ -172,7 +178,7 @@ def _tap(select):
     return TAPS[1]
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _advance(state, settings, controls, now, horizon):
     """Advance to the next DIVCLK edge or to horizon (a time), whichever is first; True at a DIVCLK edge."""
     forced = controls[FORCE] != 0
@@ -229,7 +235,7 @@ def _advance(state, settings, controls, now, horizon):
     return True
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _pfd_edge(state, settings, controls, now, offsets, residual, reference):
     """PFD state change at a REF edge (reference True) or a DIVCLK edge, with the reset's charge."""
     direction = 1.0 if reference else -1.0
@@ -244,12 +250,12 @@ def _pfd_edge(state, settings, controls, now, offsets, residual, reference):
         state[PFD] = 0.0
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _ref_time(state, settings):
     return settings[REF_OFFSET] + state[REF_INDEX] * settings[PERIOD]
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _keep(state, settings, summary, records, phases, feedback):
     """Per-cycle records at a REF edge, before the edge acts: the extremes of VCTRL, C1's voltage (VCTRL without
     the pump's ripple) and the ring's phase against the nominal ratio, in cycles."""
@@ -265,7 +271,7 @@ def _keep(state, settings, summary, records, phases, feedback):
         phases[slot] = (state[TOTAL] - index * whole) + state[PHASE] - index * (settings[NOMINAL_RATIO] - whole)
 
 
-@njit(cache=True, error_model="numpy")
+@stepping
 def _temperature(settings, index):
     """Temperature of a REF cycle: held, then up at the ramp rate to the far end, then back, then held."""
     start, low, high, rate = settings[RAMP_START], settings[RAMP_LOW], settings[RAMP_HIGH], settings[RAMP_RATE]
@@ -313,10 +319,10 @@ def run_ratios(cycles, state, settings, controls, fixed, bank, weights, up_table
     return done
 
 
-# Speed: each cycle costs about as much in the Verilated logic (a REF and a DIVCLK edge, each a rising and a
-# falling evaluation) as in the loop's own events (two filter spans, each with an exponential, and Newton steps
-# for the DIVCLK edge). The lock detector must see REF and DIVCLK edges interleaved, so a run that watches it
-# cannot take its counts from ctrl_div_run in bulk.
+# Speed: each cycle costs about as much in the Verilated logic (two or three evaluations: REF's and DIVCLK's
+# rising edges, with the falling edges carried by the next evaluation) as in the loop's own events (two filter
+# spans, each with an exponential, and Newton steps for the DIVCLK edge). The lock detector must see REF and
+# DIVCLK edges interleaved, so a run that watches it cannot take its counts from ctrl_div_run in bulk.
 @njit(cache=True, error_model="numpy")
 def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table, down_table, offsets, residual,
               summary, records, phases, feedback, after_lock, ref_rise, ref_fall, div_edge):
@@ -361,7 +367,9 @@ def run_logic(cycles, state, settings, controls, fixed, bank, weights, up_table,
         controls[FORCE] = (outputs >> 13) & 1
         controls[TAP] = (outputs >> 14) & 3
         controls[ENABLE] = (outputs >> 16) & 1
-        _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
+        # new tables only when band or code changes
+        if controls[BAND] != keys[0] or controls[CODE] != keys[1]:
+            _prepare(now, keys, controls, fixed, bank, weights, up_table, down_table)
         summary[LAST_OUTPUTS] = outputs
         index = state[REF_INDEX]
         state[REF_INDEX] += 1
