@@ -19,6 +19,14 @@ falling edge comes half a reference period after the rising edge. It changes not
 calls it just before the first DIVCLK edge or REF rising edge that follows it, and splits no filter span there.
 A run that ends on a rising edge leaves its fall to the next run, which places it the same way.
 
+The library sets a falling edge on its pin and evaluates it with the next edge, not on its own. No process of
+``mamvo_ctrl`` runs on DIVCLK's falling edge, and REF's falling edge only loads the lock detector's sample of
+the DIVCLK count, which no DIVCLK process reads. So a REF fall evaluated together with the DIVCLK rise that
+follows it samples the count from before that rise, as it would alone, and a DIVCLK fall can go with any later
+edge. A rising edge of a clock whose own fall is still unevaluated evaluates that fall first, and so do APB
+accesses and ``ctrl_reset``. A cycle takes two evaluations when its DIVCLK edge comes after REF's fall and
+three when it comes between REF's two edges, against four when each edge was evaluated on its own.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -32,12 +40,13 @@ A run that ends on a rising edge leaves its fall to the next run, which places i
    * - ``ctrl_ref_rise()``
      - REF's rising edge, after any falling edge still pending; returns the packed outputs
    * - ``ctrl_ref_fall()``
-     - REF's falling edge, if one is pending
+     - REF's falling edge, if one is pending; evaluated with the next edge
    * - ``ctrl_ref_edge()``
-     - one whole REF cycle, rise and fall at one time; returns the packed outputs
+     - one whole REF cycle, rise and fall at one time, the fall evaluated with the next edge; returns the packed
+       outputs
    * - ``ctrl_div_edge()``
-     - one DIVCLK cycle; returns the ratio the divider counts from this edge on, or 0 for a code the map never
-       gives
+     - one DIVCLK cycle, the fall evaluated with the next edge; returns the ratio the divider counts from this
+       edge on, or 0 for a code the map never gives
    * - ``ctrl_div_run(count, ratios)``
      - count DIVCLK cycles with no REF edge between them, writing each ratio
    * - ``ctrl_outputs()``
@@ -115,10 +124,18 @@ Speed
 -----
 
 ``make bench-model`` runs one 33 ms ramp at 4.0 GHz through the logic with a ring and pump of the plan's figures
-and prints reference cycles a second. Two things share each cycle about equally: the Verilated logic (a REF and a
-DIVCLK edge, each a rising and a falling evaluation, 300 to 400 ns) and the loop's own events (two filter spans
-with an exponential each and two or three Newton steps for the DIVCLK edge, 400 to 500 ns). The ramps cannot use
-``ctrl_div_run``, because the lock detector must see the REF and DIVCLK edges interleaved.
+and prints reference cycles a second. Two things share each cycle about equally: the Verilated logic (two or
+three evaluations) and the loop's own events (two filter spans with an exponential each and two or three Newton
+steps for the DIVCLK edge). The ramps cannot use ``ctrl_div_run``, because the lock detector must see the REF and
+DIVCLK edges interleaved. The notes on runs (Speed of the model) give the figures.
+
+- The stepping helpers in ``model/loop.py`` run without numba's reference counts, whose atomic count on each
+  array argument of each call took about a third of a ramp's CPU; ``run_logic`` builds the band and pump tables
+  again only when the band or pump code changes.
+- The library is compiled with ``-O3 -fno-semantic-interposition``; without the latter every call between its
+  own functions went through the PLT.
+- About a quarter of the logic's time is Verilator's own work in each ``eval()`` (a mutex, a thread-local
+  message queue), which the public interface does not let us skip.
 
 Comparison with the settling run
 --------------------------------

@@ -52,8 +52,8 @@ model fitted to the schematic benches.
    * - ``bench-model``
      - One 33 ms ramp of the loop model at 4.0 GHz through the Verilated logic, with a ring and pump of the
        plan's figures.
-     - 1.0 to 1.2 million reference cycles a second on one core of a loaded machine; the logic and the loop's
-       events each take 300 to 600 ns of a cycle.
+     - 1.04 to 1.19 million reference cycles a second on one core of a loaded machine at commit e48bc52,
+       against 0.43 to 0.59 million at commit 28fac98 (Speed of the model, below).
    * - ``wireload``
      - Every bench that has corners, at the corners of its rows, with cwire = 0.3 fF
        (``--at cwire=0.3e-15``), one folder a run under build/sweeps/wireload, then the notes on doubled wire
@@ -425,3 +425,72 @@ the aligned edge as a cut, so the core stays near its 15 minutes at tt and power
 A trial of the pump at three points: the pump's DC sweep with two steps over the window in place of twenty
 took 35.6 CPU seconds against 15.9 (both at tt, run by hand in a copy of the core bench's sweep folder), since
 each large step needs more Newton iterations. The sweep stays at twenty steps.
+
+Speed of the model
+------------------
+
+The model bench runs the loop model with the Verilated ``mamvo_ctrl`` at every REF and DIVCLK edge, and its six
+temperature ramps of 8.25 M reference cycles each took most of its own CPU. Commit e48bc52 changes three things
+and leaves the RTL as it is (notes on the loop model, Speed):
+
+- the control library evaluates each falling edge with the next edge, two or three evaluations a cycle in
+  place of four;
+- the library is compiled with ``-O3 -fno-semantic-interposition`` in place of ``-O2``;
+- the loop's stepping helpers run without numba's reference counts, and the band and pump tables are built
+  again only when the band or code changes.
+
+We ran each figure at commit 28fac98 (before) and on the tree of commit e48bc52 (after), on cores 2 and 3 of
+the design machine while a CI run and another worker used the others. The load average is the one-minute
+figure at the start and end of each run. All speeds come from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Before, 28fac98
+     - After, e48bc52
+   * - ``taskset -c 2 make bench-model``
+     - 0.588 M cycles a second, ramp 14.0 CPU s; load 4.1 to 4.5
+     - 1.17, 1.19 and 1.04 M, ramp 7.1, 6.9 and 7.9 CPU s; load 4.7 to 5.9
+   * - ``bench/model_speed.py`` of each commit in turn, three times each, core 2
+     - 0.443, 0.429 and 0.426 M
+     - 0.999, 1.024 and 1.005 M; load 4.6 to 5.5 over the six
+   * - ``signoff sim`` model at tt, cores 2 and 3: speed over the ramps
+     - 0.59 M
+     - 1.18 M
+   * - the same: CPU in the bench and model, in ngspice, whole bench
+     - 115 s, 136 s, 251 s; load 4.5 to 5.6
+     - 66 s, 167 s, 233 s; load 5.4 to 5.6
+   * - the library alone in the loop's order of calls, DIVCLK after and between REF's edges in turn
+       (callgrind)
+     - 2,771 instructions a cycle
+     - 1,743
+
+Every figure line of the model bench at tt is the same before and after: the five locks with their bands,
+codes, VCTRL, gains and lock times, the bandwidth and margin rows with the pump's low and high codes, the four
+spur runs, and the six ramps with their bands, VCTRL spans, flags and spans held. The fit files ring.json and
+pump.json are the same byte for byte. Only the speed and CPU lines moved. ngspice ran the same six simulations
+both times, so its rise from 136 to 167 s is the machine's load. The logic bench (``signoff sim`` logic) also
+printed the same lines before and after, and ``python3 -m pytest -q tests`` passed, 608 tests in 286 s on core 2.
+
+We checked the library in two more ways. A driver that loads the library of each commit side by side gave the
+same result from every call over 3,000 random sequences (40.8 M calls: DIVCLK before, between or after REF's
+edges, falling edges sometimes left to the next call, slips of zero or two edges, APB reads, whole REF cycles
+and ``ctrl_div_run``). The same driver against a library that evaluates a pending REF fall after the DIVCLK rise
+in place of with it differed within 22,000 calls, and so did ``tests/test_ctrl_lib.py``. A run of the loop model
+with five cold starts to lock, 500,000 ramp cycles with every record kept and a spur-like run on the logic's
+ratios gave the same state, records and phases to the last bit before and after.
+
+Of the library's 1,743 instructions a cycle, about a quarter is Verilator's own work in each ``eval()`` (a mutex
+and a thread-local message queue), which the public interface does not let us skip. The evaluations alone take
+it from 2,771 to 2,131, and ``-fno-semantic-interposition`` to 1,769 at ``-O2``, since every call between the
+library's own functions went through the PLT before. These made no difference and are left out:
+
+- Verilator's ``-O3``, ``--x-assign fast`` and ``--x-initial fast``: the generated evaluation is the same
+  (``--x-assign fast`` is the default, and ``--x-initial fast`` only changes the constructor's initial values);
+- ``-fno-plt`` and ``-flto``: about 1% fewer instructions, less than the scatter of the timings;
+- numba inlining of the stepping helpers into their callers: the ramp ran slower.
+
+The plan's 5 M cycles a second is 200 ns a cycle. After the change the logic and the loop's events take about
+half of a cycle each, near 400 to 500 ns apiece on this machine, so neither alone reaches it.
