@@ -18,7 +18,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/spice/%.spice)
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl lint model-lib flow layout-plot bench-model test test-rtl test-rtl-long signoff clean loop-full-tt \
+.PHONY: all netlists rtl lint model-lib flow flow-layout layout-plot bench-model test test-rtl test-rtl-long signoff clean loop-full-tt \
 	loop-preset-ss noise-check-tt jitter-spread-tt plots wireload wireload-runs wireload-report crossed crossed-runs \
 	crossed-report tuning datasheet
 
@@ -98,6 +98,11 @@ $(MODEL_LIB): $(CTRL_RTL) model/ctrl_lib.cpp
 flow:
 	@mkdir -p $(BUILD)/flow
 	/usr/bin/time -f '%U %S %e' -o $(BUILD)/flow/flow.time tclsh flow/mamvo_ctrl.tcl
+
+# The layout and its corner slacks without the activity run and power, for the layout fault's copy
+flow-layout:
+	@mkdir -p $(BUILD)/flow
+	tclsh flow/mamvo_ctrl.tcl layout
 
 test-rtl-long: rtl
 	$(VERILATOR_BENCH) +samples=100000000 | tee $(BUILD)/rtl/verilator-long.log

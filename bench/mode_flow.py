@@ -70,8 +70,9 @@ def read(path, reader):
 
 
 def run():
-    # The script finds the layout current after 'make all', or makes it; its own log holds the tools' output.
-    done = subprocess.run(["tclsh", str(SCRIPT)], cwd=ROOT, capture_output=True, text=True)
+    # The script finds the layout current after 'make flow', or makes it up to the corner slacks; its own log
+    # holds the tools' output.
+    done = subprocess.run(["tclsh", str(SCRIPT), "layout"], cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="", file=sys.stderr)
     if done.returncode != 0:
         tail = FLOW_LOG.read_text().splitlines()[-5:] if FLOW_LOG.exists() else []

@@ -31,6 +31,8 @@ SPREAD_HALF = 4000
 # LOGIC
 # The flow's report_power of the routed logic at 4.0 GHz with activity from a simulation
 LOGIC_REPORT = ROOT / "build" / "flow" / "logic_power.rpt"
+# The routed layout that the report must be newer than; the flow bench remakes the layout without the power.
+ROUTED = ROOT / "build" / "flow" / "results" / "asap7" / "mamvo_ctrl" / "base" / "6_final.odb"
 # Each power figure of the report has three significant digits by default.
 REPORT_ROUNDING = 1e-2
 
@@ -110,12 +112,16 @@ def spread_steps(ratios, start, end, cycles=CYCLES, nint=NINT, x=FRACTION):
 
 
 # LOGIC
-def read_logic_power(path=LOGIC_REPORT):
-    """Total power in W from the Total row of OpenSTA's report_power."""
-    path = Path(path)
+def read_logic_power(path=LOGIC_REPORT, routed=ROUTED):
+    """Total power in W from the Total row of OpenSTA's report_power, which must be newer than the routed layout."""
+    path, routed = Path(path), Path(routed)
     remedy = "run make flow, which writes it"
     if not path.exists():
         raise BenchError(f"the logic's power report {path} is missing: {remedy}")
+    if not routed.exists():
+        raise BenchError(f"the routed layout {routed} is missing: {remedy}")
+    if routed.stat().st_mtime > path.stat().st_mtime:
+        raise BenchError(f"the logic's power report {path} is older than the routed layout: {remedy}")
     lines = path.read_text(errors="replace").split("\n")
     if not any("Power (Watts)" in line for line in lines):
         raise BenchError(f"{path} has no report_power header in watts: {remedy}")

@@ -1,5 +1,6 @@
 # Layout of mamvo_ctrl through the stock OpenROAD-flow-scripts on asap7, then its slack at each library corner
-# and its power. Run with tclsh from anywhere; the work goes under build/flow.
+# and its power. Run with tclsh from anywhere; the work goes under build/flow. With the argument 'layout' it stops
+# after the corner slacks, which is all that the flow bench reads.
 set flow [file dirname [file normalize [info script]]]
 set root [file dirname $flow]
 set work $root/build/flow
@@ -8,6 +9,7 @@ set logs $work/logs/asap7/mamvo_ctrl/base
 set log $work/flow.log
 set orfs [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
 set platform $orfs/platforms/asap7
+set layout_only [expr {[lindex $argv 0] eq "layout"}]
 
 # Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long.
 set ::env(TMPDIR) /tmp
@@ -68,6 +70,9 @@ if {[stale $corners [concat $routed $flow/corners.tcl]]} {
   set ::env(MAMVO_REPORT) $corners.part
   run "corner slacks" {*}$orfs_make run RUN_SCRIPT=$flow/corners.tcl RUN_LOG_NAME_STEM=7_corners
   file rename -force $corners.part $corners
+}
+if {$layout_only} {
+  exit 0
 }
 
 # ACTIVITY

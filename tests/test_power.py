@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import numpy as np
@@ -196,20 +197,44 @@ def test_ratio_rows_short_of_the_window_fail():
 
 
 # LOGIC REPORT
-def test_report_power_total_is_read():
+def routed_before(path, tmp_path, seconds=-60):
+    """A stand-in for the routed layout, older than the report by the given seconds (newer when positive)."""
+    routed = tmp_path / "6_final.odb"
+    routed.write_text("")
+    stamp = Path(path).stat().st_mtime + seconds
+    os.utime(routed, (stamp, stamp))
+    return routed
+
+
+def test_report_power_total_is_read(tmp_path):
     # OpenSTA's report_power of three asap7 cells at 4.0 GHz
-    assert mode_power.read_logic_power(CASES / "logic_power.rpt") == pytest.approx(6.29e-6, rel=1e-9)
+    routed = routed_before(CASES / "logic_power.rpt", tmp_path)
+    assert mode_power.read_logic_power(CASES / "logic_power.rpt", routed) == pytest.approx(6.29e-6, rel=1e-9)
+
+
+def test_a_report_older_than_the_layout_fails(tmp_path):
+    path = tmp_path / "logic_power.rpt"
+    path.write_text((CASES / "logic_power.rpt").read_text())
+    with pytest.raises(BenchError, match="older than the routed layout"):
+        mode_power.read_logic_power(path, routed_before(path, tmp_path, seconds=60))
+
+
+def test_a_report_without_its_layout_fails(tmp_path):
+    with pytest.raises(BenchError, match="routed layout .* is missing"):
+        mode_power.read_logic_power(CASES / "logic_power.rpt", tmp_path / "6_final.odb")
 
 
 @pytest.mark.parametrize("name", ["logic_power_no_total.rpt", "logic_power_garbled.rpt", "logic_power_truncated.rpt",
                                   "waveform_empty.txt", "missing.rpt"])
-def test_bad_reports_fail(name):
+def test_bad_reports_fail(name, tmp_path):
+    path = CASES / name
+    routed = routed_before(path, tmp_path) if path.exists() else tmp_path / "6_final.odb"
     with pytest.raises(BenchError, match="make flow"):
-        mode_power.read_logic_power(CASES / name)
+        mode_power.read_logic_power(path, routed)
 
 
 def test_a_report_whose_parts_miss_its_total_fails(tmp_path):
     path = tmp_path / "logic_power.rpt"
     path.write_text((CASES / "logic_power.rpt").read_text().replace("6.29e-06 100.0%", "1.26e-05 100.0%"))
     with pytest.raises(BenchError):
-        mode_power.read_logic_power(path)
+        mode_power.read_logic_power(path, routed_before(path, tmp_path))
