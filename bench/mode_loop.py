@@ -73,15 +73,6 @@ def sequence_states(cor, ratios):
     return path
 
 
-def settle_method(cor, name):
-    """method.spice of a settling run: gear below 0 C, where trap collapses the step at the PFD's input edges,
-    and trap elsewhere, which takes fewer steps for the same edges."""
-    path = fits(cor) / name / "method.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f".option method={'gear' if cor.temp < 0 else 'trap'}\n")
-    return path
-
-
 def edges(table, column, vdd, after=0.0):
     """Rising mid-supply crossings of one column after a time, which leaves out the blocks' power-up."""
     found = spicerun.crossings(table[:, 0], table[:, column], vdd / 2)
@@ -180,7 +171,7 @@ def settle(cor, vctrl, code, fit, name="settle"):
               "cpen": 1, "settle_time": f"{(SETTLE_CYCLES + 1.5) / REFERENCE:.9g}",
               "tstop": f"{(SETTLE_CYCLES + 4) / REFERENCE:.9g}"}
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
-    files = [fit, states, initial, settle_method(cor, name)]
+    files = [fit, states, initial]
     run = spicerun.simulate(cor, "loop_settle", f"{name}_align", params | {"ref_delay": 1.0, "align_only": 1}, extra=files)
     aligned = run.value("aligned")
 

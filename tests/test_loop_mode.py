@@ -1,7 +1,6 @@
 import json
 import re
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -262,14 +261,7 @@ def test_a_missing_or_garbled_record_gives_no_agreement(tmp_path):
 # INTEGRATION METHOD
 
 
-@pytest.mark.parametrize("temp, method", [(-40, "gear"), (-0.5, "gear"), (0, "trap"), (25, "trap"), (125, "trap")])
-def test_gear_only_below_zero(tmp_path, temp, method):
-    path = mode_loop.settle_method(SimpleNamespace(folder=tmp_path, temp=temp), "settle")
-    assert path.name == "method.spice" and path.parent.name == "settle"
-    assert path.read_text() == f".option method={method}\n"
-
-
-def test_each_run_has_its_own_method(tmp_path):
-    hot = mode_loop.settle_method(SimpleNamespace(folder=tmp_path, temp=125), "hot")
-    cold = mode_loop.settle_method(SimpleNamespace(folder=tmp_path, temp=-40), "cold")
-    assert hot != cold and "trap" in hot.read_text() and "gear" in cold.read_text()
+def test_the_settling_deck_runs_trap_at_every_corner():
+    deck = (Path(mode_loop.__file__).parent / "decks" / "loop_settle.sp").read_text().lower()
+    options = " ".join(line for line in deck.split("\n") if line.startswith(".option"))
+    assert "method=trap" in options and "gear" not in options and "method.spice" not in deck
