@@ -298,9 +298,24 @@ Operating point at −40 °C
 
 Trap at −40 °C
    At −40 °C trap collapsed the step at the first REF and FB edges, with the PFD and its drivers alone too,
-   whatever the step bound or ``chgtol``. Gear runs through them, and the settling run uses it below 0 °C.
-   Trap runs through at tt and ss, and at tt it gives the same edges within 0.36 ps in a quarter fewer steps
-   (notes on runs, CPU of the sign-off run).
+   whatever the step bound or ``chgtol``, so the settling run took gear below 0 °C. At commit 28fac98 trap runs
+   through at ff: two whole settling runs, the first run, 15 cycles with the preset 5 and 10 mV off either side,
+   and 4 cycles with the reference moved by −252, ±50 and ±3 ps against the first FB edge; so does the whole
+   settling run with ss devices at −40 °C. We did not find which change removed the collapse. The settling run
+   now uses trap at every corner, which gives the same edges as gear within the spread of gear itself in a
+   quarter fewer time points (notes on runs, CPU of the sign-off run). Should the collapse come back, ngspice
+   honours ``option method=trap`` at a ``stop``: gear over the first three reference cycles and trap after it
+   took 5% more Newton iterations than trap over the first 20 cycles at ff.
+
+Settling run at ff past its CPU share
+   With trap the loop bench at ff still takes about 15 CPU minutes against 12, scaled to the CI run. About 80%
+   of the settling run's CPU is the evaluation of the FinFET model, so it follows the Newton iterations, and
+   the step is set by the truncation error at ``trtol=1`` and ``chgtol=1e-16``, which the tt run uses too.
+   Over the first 20 cycles at ff, gear took 36,274 iterations (11,359 time points, 3,000 of them rejected)
+   and trap 27,025 (8,282 and 2,094). Trap with ``xmu=0.45`` or 0.3 took 26,953 and 27,223, and over the
+   whole run ``xmu=0.45`` put its FB edges up to 0.43 ps from gear (median 0.20 ps) against 0.41 ps (median
+   0.11 ps) with plain trap from the same start. ``itl4=40`` and ``newtrunc`` with trap, and ``maxord=3``
+   with gear, left the iterations exactly as they were. None is kept.
 
 ``uic`` and the devices' internal nodes
    ``uic`` starts the OSDI devices' internal nodes at 0 V whatever the ``.ic`` on their terminals, so every

@@ -315,10 +315,24 @@ the schematic.
   pump code and ring fit): its first run's step collapsed at 1.82 ns. Not kept.
 - The divider and ratio sequence without A devices, which would keep the default ``trtol``: the step
   collapsed at the FB edges (design failures, Loop, "Settling run without A devices"). Not kept.
+- Trap at ff too (commit 5baa748, ``signoff sim`` loop at ff, against gear at commit 28fac98, both pinned to two
+  cores of the shared machine): 13.72 ps, 46.0 ppm, 7.44%, settle_cpu_s 1,009, cpu_s 1,185 (19.8 minutes),
+  against 13.53 ps, 46.1 ppm, 7.38%, settle_cpu_s 1,318, cpu_s 1,472 (24.5 minutes) with gear, from the same band
+  37, preset 0.37027 V and code 11. It took 62,381 time points against 84,068, and every REF edge moved by at
+  most 0.09 ps and every FB edge by at most 0.33 ps (median 0.08 ps). Gear itself moves its FB edges by up to
+  0.36 ps (median 0.12 ps, first 70 cycles) and its REF edges by 0.01 ps when its step bound goes from 100 to 90
+  ps; we take this to come from the behavioural divider, whose oscillator integrates the ring's frequency over
+  the time points. At tt the deck is the same simulation as before: 6.80 ps, 38.2 ppm, 3.96%, settle_cpu_s 902,
+  cpu_s 1,025 (17.1 minutes), and the old deck's first 21 cycles gave the same time points. The crossed case of
+  ss devices at −40 °C, which took gear before, ran through with trap as well (``signoff sim`` loop at ss with
+  ``--at temp=-40``, commit 5baa748): 1.11 ps, 29.2 ppm, 2.58%, settle_cpu_s 884, cpu_s 1,012.
 
-Scaled by the CI run's reading at tt, trap would put the loop bench near 11 CPU minutes at tt and 10 at ss,
-still past the plan's 9; ff is unchanged at about 19 against 12. The plan's 6 minutes a corner needs the
-default ``trtol``, which this deck cannot have while its divider is XSPICE.
+Scaled by the CI run's reading at tt, trap would put the loop bench near 11 CPU minutes at tt and 10 at ss, still
+past the plan's 9. Scaled by the CI run's reading at ff (18.9 minutes with gear against 24.5 here), trap puts ff
+near 15 against 12. The settling run's CPU follows its Newton iterations, since 80% of it is the FinFET model's
+evaluation, and its steps are set by the truncation error at ``trtol=1``; ``xmu``, ``itl4`` and ``newtrunc`` left
+trap's iterations at ff within 1% (design failures, Loop, "Settling run at ff past its CPU share"). The plan's 6
+minutes a corner needs the default ``trtol``, which this deck cannot have while its divider is XSPICE.
 
 Lock point and the core's CPU
 -----------------------------
