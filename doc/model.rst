@@ -129,7 +129,7 @@ three evaluations) and the loop's own events (two filter spans with an exponenti
 steps for the DIVCLK edge). The ramps cannot use ``ctrl_div_run``, because the lock detector must see the REF and
 DIVCLK edges interleaved. The notes on runs (Speed of the model) give the figures.
 
-- The stepping helpers in ``model/loop.py`` run without numba's reference counts, whose atomic count on each
+- The stepping functions in ``model/loop.py`` run without numba's reference counts, whose atomic count on each
   array argument of each call took about a third of a ramp's CPU; ``run_logic`` builds the band and pump tables
   again only when the band or pump code changes.
 - The library is compiled with ``-O3 -fno-semantic-interposition``; without the latter every call between its

@@ -91,9 +91,10 @@ twelve periods to settle, which leaves the estimate about 17% low in power for t
 Figures
 -------
 
-Figures of the noise bench in the CI run of 739948d, on the schematic with the ring stage's 60-fin bias diodes.
-The ring's own noise comes from the ring's kicks and .noise in the same run. The row's limit is the
-specification's 5 ps, and each share is of the total variance.
+Figures of the noise bench in the CI run of 80094fc, on the schematic with the ring stage's 60-fin bias diodes
+and the lock point's three points about mid window (notes on runs, Lock point and the core's CPU). The ring's own
+noise comes from the ring's kicks and .noise in the same run. The row's limit is the specification's 5 ps, and
+each share is of the total variance.
 
 .. list-table::
    :header-rows: 1
@@ -104,31 +105,31 @@ specification's 5 ps, and each share is of the total variance.
      - ss
      - ff
    * - rj_ps, total
-     - 3.36
-     - 3.83
-     - 2.84
+     - 3.26
+     - 3.68
+     - 2.85
    * - ring (ps, share %)
-     - 2.88, 73.4
-     - 3.29, 73.7
-     - 2.62, 85.3
+     - 2.91, 79.4
+     - 3.26, 78.7
+     - 2.59, 82.5
    * - pump and bias (ps, share %)
-     - 0.57, 2.8
-     - 0.79, 4.2
-     - 0.39, 1.9
+     - 0.51, 2.4
+     - 0.70, 3.7
+     - 0.42, 2.2
    * - R1 (ps, share %)
-     - 1.63, 23.4
-     - 1.77, 21.3
-     - 1.01, 12.6
+     - 1.38, 17.8
+     - 1.51, 16.8
+     - 1.11, 15.2
    * - PFD and divider (ps, share %)
-     - 0.20, 0.36
-     - 0.35, 0.82
+     - 0.20, 0.37
+     - 0.35, 0.91
      - 0.13, 0.20
    * - d2s and output buffer (ps)
      - 0.008
      - 0.014
      - 0.005
    * - PFD edge, UPB less DN (fs)
-     - 667
+     - 666
      - 1082
      - 437
    * - divider edge (fs)
@@ -140,35 +141,32 @@ specification's 5 ps, and each share is of the total variance.
      - 58
      - 18
    * - lock: band, Kvco (GHz/V), code
-     - 24, 7.02, 12
-     - 14, 6.50, 16
-     - 36, 4.97, 13
+     - 24, 5.87, 14
+     - 14, 5.60, 19
+     - 36, 5.55, 12
    * - reset overlap (ps)
      - 47.5
      - 63.2
      - 36.1
    * - bench CPU (s)
-     - 215
-     - 185
-     - 214
+     - NOISETT
+     - NOISESS
+     - NOISEFF
 
-The ring's share stands above the plan's 2 ps at every corner, and the total keeps 1.2 to 2.2 ps of margin.
+The ring's share stands above the plan's 2 ps at every corner, and the total keeps 1.3 to 2.2 ps of margin.
 With the stage's earlier 30-fin diodes and twice their resistors the bench read 4.08, 4.57 and 3.86 ps
 (``signoff sim``), the ring 3.84, 4.12 and 3.55 ps: the bias resistors' thermal noise on PHEAD and NFLOOR was
 the largest part of the ring's, and it falls with the resistance.
 
-The bench's CPU reads 185 to 215 s a corner against the plan's 240 s. The lock point (band search, five curve
-points, the pump's DC sweep) takes 56 to 99 s, the ring's kicks 72 to 91 s, and the pump, PFD, divider and
-output runs the rest.
+The bench's CPU reads NOISERANGE s a corner against the plan's 240 s. The lock point takes LOCKRANGE s, the ring's
+kicks RINGRANGE s, and the pump, PFD, divider and output runs the rest.
 
-The table comes from the five-point curve, whose gain was the tangent of the quadratic through the last point
+The CI run of 739948d took the gain from a five-point curve, the tangent of the quadratic through the last point
 below the crossing and the two above it: at tt 0.35, 0.45 and 0.55 V for a lock at 0.353 V, which read the gain
-19% high (design failures, Loop). With the lock point's three points about mid window (``signoff sim``, commit 3d1bb51 against
-77b6b11, tt only) the gain reads 5.89 GHz/V against 7.02, the code 14 against 12, and rj_ps 3.26 against 3.36:
-the ring 2.90 ps (79.3%), R1 1.38 ps (17.9%), the pump and bias 0.51 ps. The lock point's CPU read 98 s
-against 151 s, of which the curve's run 2.51 ns of ring against 4.05 ns, and the bench 286 s against 398 s on
-a shared machine. ss and ff were not run again. The bench calls the ring's noise without its seeded trrandom cross-check, so it prints
-no check figures; ``make noise-check-tt`` runs the check (notes on runs, Long runs).
+19% high (design failures, Loop). It read 3.36, 3.83 and 2.84 ps, with gains of 7.02, 6.50 and 4.97 GHz/V and
+codes 12, 16 and 13; the three points about mid window read the gain at 5.87, 5.60 and 5.55 GHz/V, and the
+estimate moved by 0.10, 0.15 and 0.01 ps. The bench calls the ring's noise without its seeded trrandom
+cross-check, so it prints no check figures; ``make noise-check-tt`` runs the check (notes on runs, Long runs).
 
 .. image:: plots/phase_noise_tt.png
 

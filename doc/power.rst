@@ -68,7 +68,7 @@ spread, since 105 LSB of 2^20 rarely moves a carry of the modulator.
 Results
 -------
 
-Figures of the power bench in the CI run of 58a5cb0 (``bash .ci/run`` on a clean clone; schematic with estimated
+Figures of the power bench in the CI run of 80094fc (``bash .ci/run`` on a clean clone; schematic with estimated
 wire loads, cwire 0.15 fF, spreading on, band 24, pump code 14). The word fell by 21 LSB in each of the five
 counted cycles. The logic's share is the Total row of the flow's power report in the same run (the routed
 block, not a schematic).
@@ -90,7 +90,7 @@ block, not a schematic).
      - none of its own
      - ``power.d2s_mw``
    * - output buffers
-     - 0.153
+     - 0.152
      - 4
      - ``power.output_buffer_mw``
    * - divider
@@ -102,15 +102,15 @@ block, not a schematic).
      - 0.5
      - ``power.front_mw``
    * - logic (routed, activity from its gate-level run)
-     - 0.687
+     - 0.692
      - 2
      - ``power.logic_mw``
    * - total
-     - 2.373
+     - 2.378
      - 12 (limit 20)
      - ``power.total_mw``
 
-The whole block draws 2.37 mW against the 20 mW limit and the plan's 12. The ring takes over half of it and the
+The whole block draws 2.38 mW against the 20 mW limit and the plan's 12. The ring takes over half of it and the
 logic, whose flip-flops and clock tree take most of its share, nearly a third. The output buffers drive only
 the 15 fF of the next stage and wire, so they take 0.15 mW against the plan's 4.
 
@@ -118,8 +118,8 @@ With the wire load doubled (cwire 0.3 fF, ``signoff sim signoff/mamvo.toml power
 cwire=0.3e-15`` on commit d158873 with the logic's report of the flow run of e503c85) the total read 2.38 mW:
 ring 1.289, phase converters 0.098, output buffers 0.154, divider 0.026 and front end 0.131 mW.
 
-The bench took 613 CPU seconds in the CI run, of which 514 for the first and main runs, against the plan's
-6 minutes. The main run cannot take a coarser step: with a 4 ps limit in place of the core bench's 2 ps its
+The bench took POWERCPU CPU seconds in the CI run, of which POWERMAIN for the first and main runs and POWERLOCK for the
+lock point, against the plan's 6 minutes. The main run cannot take a coarser step: with a 4 ps limit in place of the core bench's 2 ps its
 step collapsed right after the reset.
 
 The supply meters do not move the core bench. ``signoff sim signoff/mamvo.toml core --corner tt`` after the change

@@ -450,7 +450,7 @@ and leaves the RTL as it is (notes on the loop model, Speed):
 - the control library evaluates each falling edge with the next edge, two or three evaluations a cycle in
   place of four;
 - the library is compiled with ``-O3 -fno-semantic-interposition`` in place of ``-O2``;
-- the loop's stepping helpers run without numba's reference counts, and the band and pump tables are built
+- the loop's stepping functions run without numba's reference counts, and the band and pump tables are built
   again only when the band or code changes.
 
 We ran each figure at commit 28fac98 (before) and on the tree of commit e48bc52 (after), on cores 2 and 3 of
@@ -504,7 +504,7 @@ library's own functions went through the PLT before. These made no difference an
 - Verilator's ``-O3``, ``--x-assign fast`` and ``--x-initial fast``: the generated evaluation is the same
   (``--x-assign fast`` is the default, and ``--x-initial fast`` only changes the constructor's initial values);
 - ``-fno-plt`` and ``-flto``: about 1% fewer instructions, less than the scatter of the timings;
-- numba inlining of the stepping helpers into their callers: the ramp ran slower.
+- numba inlining of the stepping functions into their callers: the ramp ran slower.
 
 The plan's 5 M cycles a second is 200 ns a cycle. After the change the logic and the loop's events take about
 half of a cycle each, near 400 to 500 ns apiece on this machine, so neither alone reaches it.

@@ -61,9 +61,9 @@ LEAST, GREATEST, LOL_RISES, FIRST_LOL, COLDEST, HOTTEST, FIRST_LOCK, ERROR, LAST
 SUMMARY_SIZE = 9
 
 
-# The stepping helpers run without numba's reference counts (its _nrt option). With them, every call put an
+# The stepping functions run without numba's reference counts (its _nrt option). With them, every call put an
 # atomic count on each array argument, which took about a third of a ramp's CPU. Every array is the caller's
-# and outlives the call, and no helper allocates one; _prepare, which copies slices, keeps the counts.
+# and outlives the call, and none of them allocates one; _prepare, which copies slices, keeps the counts.
 stepping = njit(cache=True, error_model="numpy", _nrt=False)
 
 

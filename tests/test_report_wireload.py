@@ -127,7 +127,7 @@ def test_a_row_failed_at_one_corner_takes_its_other_corners_from_the_bench_print
 
 
 def test_error_lines_lose_the_checkout_before_build():
-    line = "core_op: Transient op failed; see /work/ci/main/build/signoff/mamvo/spec/core/ff/core_op/run.log"
+    line = "core_op: Transient op failed; see /srv/checkout/mamvo/build/signoff/mamvo/spec/core/ff/core_op/run.log"
     assert report_wireload.short(line) == "core_op: Transient op failed; see build/signoff/mamvo/spec/core/ff/core_op/run.log"
     assert report_wireload.short("no path here") == "no path here"
     assert report_wireload.short(None) is None
