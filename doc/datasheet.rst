@@ -398,7 +398,7 @@ spreading off), and less that it leaves 1.7 ps, which is the loop's tracking err
 
 The random jitter row is taken in integer mode with the modulator held, so it leaves this part out. If the two
 are independent, the root sum of squares with the random jitter estimate at tt (3.26 ps from 10 kHz to 125 MHz,
-noise bench in the CI run of 80094fc) gives about 9.0 ps rms with spreading on and 8.8 ps with it off. This is
+noise bench in the CI run of 28fac98) gives about 9.0 ps rms with spreading on and 8.8 ps with it off. This is
 an estimate, and it binds nothing. The model's phase is sampled at the reference rate, so it covers the same
 band up to 125 MHz, and its record reaches down to 4 kHz.
 

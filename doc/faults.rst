@@ -98,8 +98,18 @@ logic's flow and is described with it (notes on the logic's layout, Layout fault
 The pump fault's reruns of the pfdcp bench took 98, 86 and 98 CPU seconds at tt, ss and ff in our runs, 4.7
 CPU minutes, on a machine shared with other runs. On the same machine the clean bench took 75, 81 and 102 s, and
 in the CI run of 58a5cb0 it took 0.9, 0.8 and 0.9 minutes, so we expect the fault to cost about 2.6 CPU minutes
-in CI, within the plan's share of 3, against the div bench's 6.6 for the divider fault in that run. No CI run or
-faults check has run the pump fault yet.
+in CI, within the plan's share of 3, against the div bench's 6.6 for the divider fault in that run.
+
+In the CI run of 28fac98 (``bash .ci/run`` on a clean clone pinned to two cores, a whole ``signoff run``) the
+faults check passed, 4 of 4, in 1,244 s of wall time. The pump fault read 22.85, 26.54 and 19.97 ps at tt, ss
+and ff, as in our runs, and its pfdcp reruns took 93, 70 and 101 CPU s (4.4 minutes, past the plan's 3). The C2
+fault read a phase margin of 26.2, 23.7 and 28.9° and a least bandwidth of 2.79, 2.50 and 3.42 MHz, with model
+reruns of 324, 259 and 323 CPU s (15.1 minutes against 9); the band search fault failed 10 checks of the logic
+bench (54 CPU s); the layout fault's copy read 843 violations, and its flow bench took 10 CPU s after the copy's
+``make flow`` (not in the logs). Since that run the layout fault's build is ``make flow-layout``, which stops
+after the corner slacks: in a copy of the project with its build and the patch it took 848 CPU s, on two cores
+of a machine that other jobs shared, and ``signoff sim signoff/mamvo.toml flow`` then read 843 violations with the
+four slacks at 45.4, 53.1, 1,187 and 20.9 ps.
 
 Trials for the fault on a transistor row
 ----------------------------------------

@@ -317,7 +317,11 @@ Passes 0 and 1 reroute every net and took 93 to 94% of the router's CPU. Both ru
 minutes for the flow, and past the trial branch's 22.9 with nearly the same settings (below), while the
 router's violations by pass repeat the trial's exactly. The same files took 42.3 and 37.0 minutes, and the same
 pass 0 took 780, 626 and, in the layout fault's copy, 577 CPU s, so the machine's load moves these figures by a
-third; we have no run on a quiet machine. The budget stays open (design failures, Logic layout).
+third. Two CI runs of the same files since then, each in a clean clone on two cores of its own
+(``taskset -c 0,1``), took 31.2 CPU minutes (commit 28fac98, 1,227 s of wall time, pass 0 516 CPU s and pass 1
+580) and 40.8 (commit 80094fc, 1,562 s, pass 0 715 and pass 1 811), the second with one other job at most on the
+machine. The router's violations by pass repeated, 843, 22, 1 and 0, in both. The budget stays open (design
+failures, Logic layout).
 
 A second ``make flow`` with nothing changed took 6 CPU s with the earlier settings, nearly all of it ORFS's
 make, which merges the GDS again each time; with these settings it was not timed, but the flow bench's run
@@ -402,9 +406,12 @@ that its later passes clear, and the row flow_routing fails. A floorplan slip ga
 at 80% still routed clean, and a denser one leaves the placer no room.
 
 The router's settings lie in ``flow/detail_route.mk``, which ``flow/config.mk`` includes. When that file alone
-has changed, the script removes only the detailed route's results and what follows them, so the patched copy
-redoes detailed routing, the final stages, the corner slacks, the activity run and the power, and keeps the
-rest of the build that the fault check copies.
+has changed, the script removes only the detailed route's results and what follows them. The fault's build is
+``make flow-layout``, which runs the script with the argument ``layout``: the patched copy redoes detailed
+routing, the final stages and the corner slacks, and keeps the rest of the build that the fault check copies.
+The flow bench runs the script the same way, since it reads only the route metrics and the corner slacks; the
+power bench refuses a logic power report older than the routed layout, so that a layout remade by the flow
+bench alone is never reported with the power of the one before.
 
 With the settings above, the patch applied by hand to a copy of the project with its build at commit c0cea61
 (``patch -p1``, then ``make flow`` under ``/usr/bin/time`` and ``signoff sim signoff/mamvo.toml flow``) gave

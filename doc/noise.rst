@@ -91,7 +91,7 @@ twelve periods to settle, which leaves the estimate about 17% low in power for t
 Figures
 -------
 
-Figures of the noise bench in the CI run of 80094fc, on the schematic with the ring stage's 60-fin bias diodes
+Figures of the noise bench in the CI run of 28fac98, on the schematic with the ring stage's 60-fin bias diodes
 and the lock point's three points about mid window (notes on runs, Lock point and the core's CPU). The ring's own
 noise comes from the ring's kicks and .noise in the same run. The row's limit is the specification's 5 ps, and
 each share is of the total variance.
@@ -149,17 +149,17 @@ each share is of the total variance.
      - 63.2
      - 36.1
    * - bench CPU (s)
-     - NOISETT
-     - NOISESS
-     - NOISEFF
+     - 252
+     - 231
+     - 318
 
 The ring's share stands above the plan's 2 ps at every corner, and the total keeps 1.3 to 2.2 ps of margin.
 With the stage's earlier 30-fin diodes and twice their resistors the bench read 4.08, 4.57 and 3.86 ps
 (``signoff sim``), the ring 3.84, 4.12 and 3.55 ps: the bias resistors' thermal noise on PHEAD and NFLOOR was
 the largest part of the ring's, and it falls with the resistance.
 
-The bench's CPU reads NOISERANGE s a corner against the plan's 240 s. The lock point takes LOCKRANGE s, the ring's
-kicks RINGRANGE s, and the pump, PFD, divider and output runs the rest.
+The bench's CPU reads 231 to 318 s a corner against the plan's 240 s, on a machine that other jobs shared. The
+lock point takes 65 to 117 s, the ring's kicks 97 to 126 s, and the pump, PFD, divider and output runs the rest.
 
 The CI run of 739948d took the gain from a five-point curve, the tangent of the quadratic through the last point
 below the crossing and the two above it: at tt 0.35, 0.45 and 0.55 V for a lock at 0.353 V, which read the gain

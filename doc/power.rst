@@ -68,7 +68,7 @@ spread, since 105 LSB of 2^20 rarely moves a carry of the modulator.
 Results
 -------
 
-Figures of the power bench in the CI run of 80094fc (``bash .ci/run`` on a clean clone; schematic with estimated
+Figures of the power bench in the CI run of 28fac98 (``bash .ci/run`` on a clean clone; schematic with estimated
 wire loads, cwire 0.15 fF, spreading on, band 24, pump code 14). The word fell by 21 LSB in each of the five
 counted cycles. The logic's share is the Total row of the flow's power report in the same run (the routed
 block, not a schematic).
@@ -118,8 +118,8 @@ With the wire load doubled (cwire 0.3 fF, ``signoff sim signoff/mamvo.toml power
 cwire=0.3e-15`` on commit d158873 with the logic's report of the flow run of e503c85) the total read 2.38 mW:
 ring 1.289, phase converters 0.098, output buffers 0.154, divider 0.026 and front end 0.131 mW.
 
-The bench took POWERCPU CPU seconds in the CI run, of which POWERMAIN for the first and main runs and POWERLOCK for the
-lock point, against the plan's 6 minutes. The main run cannot take a coarser step: with a 4 ps limit in place of the core bench's 2 ps its
+The bench took 671 CPU seconds in the CI run, of which 578 for the first and main runs and 89 for the lock
+point, against the plan's 6 minutes; the run shared the machine with other jobs. The main run cannot take a coarser step: with a 4 ps limit in place of the core bench's 2 ps its
 step collapsed right after the reset.
 
 The supply meters do not move the core bench. ``signoff sim signoff/mamvo.toml core --corner tt`` after the change

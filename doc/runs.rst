@@ -194,112 +194,128 @@ the wandering spurs.
 CPU of the sign-off run
 -----------------------
 
-CPU minutes of each bench at each corner in the last CI run (``bash .ci/run`` on a clean clone of commit 58a5cb0,
-8 cores), from the line ``bench CPU`` that each bench writes to its log; the bench's own Python and its
-simulators are counted. Every bench that ran in the CI run of 739948d as well took 10 to 55% more CPU here for
-the same figures (div at tt 2.5 against 1.6 minutes, the ring at tt 3.7 against 3.1), so the machine's load
-moved these readings; the table gives them as read.
+CPU minutes of each bench at each corner in the last CI run, ``bash .ci/run`` on a clean clone of commit
+28fac98 pinned to two cores (``taskset -c 0,1``, so ``signoff run -j 2``), from the line ``bench CPU`` that each
+bench writes to its log; the bench's own Python and its simulators are counted. Other jobs used the machine's
+other six cores for most of the run. The last column gives the CI run of 58a5cb0 on eight cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 28
+   :widths: 16 10 10 10 18 24
 
    * - Bench
      - tt
      - ss
      - ff
-     - Budget a corner
-     - Note
+     - Plan's budget a corner
+     - 58a5cb0: tt, ss, ff
    * - ring
-     - 3.7
-     - 2.8
-     - 4.7
-     - 4
-     - the search, lock and drift runs step shorter since (notes on the ring bench)
-   * - quad
-     - 8.8
-     - 6.7
-     - 12.9
-     - 6
-     - over; at ff the runs start at 200 steps a period
-   * - div
-     - 2.5
-     - 2.3
-     - 2.8
-     - 2
-     - over by half a minute
-   * - pfdcp
-     - 0.9
-     - 0.8
-     - 0.9
-     - 3
-     -
-   * - noise
-     - 4.5
-     - 3.9
-     - 4.8
-     - 4
-     - over at tt and ff
-   * - model
+     - 4.3
      - 3.5
-     - 3.0
+     - 5.8
+     - 3
+     - 3.7, 2.8, 4.7
+   * - quad
+     - 8.5
+     - 7.4
+     - 12.2
+     - 6
+     - 8.8, 6.7, 12.9 (ten periods)
+   * - div
+     - 2.4
+     - 2.6
      - 4.0
-     - 5
-     -
+     - 2.5
+     - 2.5, 2.3, 2.8
+   * - pfdcp
+     - 1.3
+     - 1.2
+     - 1.6
+     - 1
+     - 0.9, 0.8, 0.9
+   * - noise
+     - 4.2
+     - 3.9
+     - 5.3
+     - 4
+     - 4.5, 3.9, 4.8
+   * - model
+     - 5.3
+     - 3.6
+     - 4.2
+     - 3
+     - 3.5, 3.0, 4.0
    * - loop
-     - 16.6
-     - 14.4
-     - 18.9
-     - 6
-     - over; only gear at ``trtol=1`` ran the settling run through every corner
+     - 17.4
+     - 16.5
+     - 25.6
+     - 9, 9 and 12
+     - 16.6, 14.4, 18.9
    * - core
-     - 15.9
-     - 15.1
-     - 4.1
-     - 12
-     - over at tt and ss; ff stops when its main run collapses
+     - 21.3
+     - 18.8
+     - 4.3
+     - 15
+     - 15.9, 15.1, 4.1
    * - power
-     - 10.2
-     -
-     -
+     - 11.2
+     - 
+     - 
      - 6
-     - over; tt only
+     - 10.2
    * - logic
+     - 0.5
+     - 
+     - 
+     - 2 with ffwander
      - 0.2
-     -
-     -
-     - 10 with flow and ffwander
-     - no corner
    * - ffwander
-     - 0.0
-     -
-     -
-     -
-     - no corner
-   * - flow
      - 0.1
-     -
-     -
-     -
-     - no corner; the bench finds the flow of ``make all`` current
+     - 
+     - 
+     - 
+     - 0.0
+   * - flow bench
+     - 0.1
+     - 
+     - 
+     - 
+     - 0.1
 
-The four planted faults reran their rows in copies of the project: the model bench for loop_filter_c2 took
-3.0, 2.8 and 4.3 CPU minutes at tt, ss and ff, the div bench for divider_held_bits 1.9, 1.8 and 2.9, and the logic
-bench for band_search_distance 0.4. The layout fault's copy redid detailed routing and what follows it, which
-took 13.6 CPU minutes when the same patch was run by hand in a copy (the run's logs do not give the copy's build
-CPU), and its flow bench took 7 CPU seconds. ``make all`` took about 37 CPU minutes, 34.2 of them the flow (1,934 s user and 118 s system), and
-``make test`` about 3.5.
+The benches took 197.0 CPU minutes, against the plan's 133 for the benches at every corner and 6 for power. Every
+line is past its share but pfdcp's at ss, div's at tt, and the core's at ff, where the main run stops at its
+collapse and gives no figure. The loop bench, 59.5 minutes, is the largest: its settling run took 922 CPU s at tt
+of the bench's 1,043. The core's main run took 1,009 and 1,132 s at tt and ss, 21 and 23 CPU s a simulated ns.
 
-The whole of ``.ci/run`` took 63 min 12 s of wall time and 239.0 CPU minutes, past the plan's budget of about
-170 and past 200, which a 2-core machine needs 100 minutes for. The flow adds 34 CPU minutes to the build, its
-fault about 14, the power bench 10, the other faults 17, and every bench read 10 to 55% above the CI run of
-739948d for the same figures. ``signoff/pending`` lists this under cpu-run. A branch of the flow with padded
-placement, signals on M2 to M5 and M2 derated to 0.9 for the global router routed clean at 22.9 CPU minutes
-with its fault at 18.1 (its router bound at one), on a loaded machine; it was not run in CI and is not merged
-(notes on the logic's layout, Time).
+The faults check passed, 4 of 4, in 1,244 s of wall time. The reruns took 324, 259 and 323 CPU s for the model
+bench (loop_filter_c2), 93, 70 and 101 s for the pfdcp bench (pump_dump_grounded), 54 s for the logic bench
+(band_search_distance) and 10 s for the flow bench (router_one_pass), 20.6 minutes in all; the copies' builds
+are not in the logs, and the layout fault's ``make flow`` redid detailed routing and all that follows it. The
+flow took 31.2 CPU minutes in the build (1,770 s user and 102 s system, 20 min 27 s of wall time beside
+``make test``), and pytest 5 minutes.
 
-The loop's settling run since the CI run. These runs were made on the design machine while other runs shared
-it, so their CPU reads 26 to 49% above the CI run's for the same deck (the loop bench at tt read 24.8 minutes
+The whole of ``.ci/run`` took 142 min 38 s of wall time and 272.2 CPU minutes, past the plan's 105 minutes on two
+cores and its bound of 200, and past the 120 minutes that CI allows. ``signoff/pending`` lists this under cpu-run
+and cpu-benches. The machine's speed moves the readings by up to a third: the same flow took 40.8 CPU minutes
+(2,320 s user and 126 s system) in the next clean clone, of commit 80094fc, on the same two cores with at most
+one other job, and the detailed router's pass 0 took 516, 626, 683 and 715 CPU s in four runs of the same layout.
+
+Cuts since the CI run, each measured by ``signoff sim`` against the same bench at commit 28fac98:
+
+- the model's ramps run twice as fast (Speed of the model, below): the model bench's own part took 66 s against
+  115 s at tt, and every figure printed the same;
+- the settling run integrates with trap at ff as well: 19.8 CPU minutes against 24.5 with gear (below);
+- the layout fault's copy remakes the layout and its corner slacks only (``make flow-layout``), not the activity
+  run and power, about a minute less; ``make flow-layout`` in a copy with the patch took 848 CPU s and the flow
+  bench then read 843 violations.
+
+A trial of the quad bench with warm starts from the nominal run and a lock point from the two bands next to 4.0
+GHz read 312, 357 and 593 CPU s at tt, ss and ff against 456, 421 and 783 s before, on two shared cores; its
+figure moved from 2.397 to 2.329 ps at tt, toward 2.351 ps from all 30 seeds at 400 steps a period. It was not
+run in CI and is not merged.
+
+The loop's settling run since the CI run of 58a5cb0. These runs were made on the design machine while other runs
+shared it, so their CPU reads 26 to 49% above that run's for the same deck (the loop bench at tt read 24.8 minutes
 against 16.6, at ff 23.8 against 18.9); compare them with each other, not with the table. All figures come from
 the schematic.
 
@@ -327,9 +343,9 @@ the schematic.
   ss devices at −40 °C, which took gear before, ran through with trap as well (``signoff sim`` loop at ss with
   ``--at temp=-40``, commit 5baa748): 1.11 ps, 29.2 ppm, 2.58%, settle_cpu_s 884, cpu_s 1,012.
 
-Scaled by the CI run's reading at tt, trap would put the loop bench near 11 CPU minutes at tt and 10 at ss, still
-past the plan's 9. Scaled by the CI run's reading at ff (18.9 minutes with gear against 24.5 here), trap puts ff
-near 15 against 12. The settling run's CPU follows its Newton iterations, since 80% of it is the FinFET model's
+Scaled by the reading of the CI run of 58a5cb0 at tt, trap would put the loop bench near 11 CPU minutes at tt and
+10 at ss, still past the plan's 9; the CI run of 28fac98 read 17.4 and 16.5. Scaled by the reading of 58a5cb0 at
+ff (18.9 minutes with gear against 24.5 here), trap puts ff near 15 against 12. The settling run's CPU follows its Newton iterations, since 80% of it is the FinFET model's
 evaluation, and its steps are set by the truncation error at ``trtol=1``; ``xmu``, ``itl4`` and ``newtrunc`` left
 trap's iterations at ff within 1% (design failures, Loop, "Settling run at ff past its CPU share"). The plan's 6
 minutes a corner needs the default ``trtol``, which this deck cannot have while its divider is XSPICE.
