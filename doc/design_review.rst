@@ -66,8 +66,8 @@ Findings of the first review
      - 200 transistor cycles take 32 to 50 minutes a corner, past the run limit.
      - medium
      - Two-run form: a behavioural settling run of 200 cycles and ten transistor cycles started in lock.
-     - core mode prints the CPU seconds per simulated ns of the transistor core (17.6 at tt in the CI run of 58a5cb0,
-       so 220 cycles would take about 4.3 hours); CI uses the two-run form, and the whole transistor run is the
+     - core mode prints the CPU seconds per simulated ns of the transistor core (21.1 at tt in the CI run of 28fac98,
+       so 220 cycles would take about 5.2 hours); CI uses the two-run form, and the whole transistor run is the
        make target ``loop-full-tt``.
    * - R8
      - Phase 0 also drove the divider's d2s, so stage 0 carried 15% more load and the I to Q spacing was off by
@@ -211,7 +211,8 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
      - The CPU budget could not hold with the faults' reruns.
      - high
      - As L5; faults aim at short benches: the model, pfdcp and logic benches and the logic's flow.
-     - ``.ci/run``'s CPU minutes; the notes on runs; the notes on planted faults give each fault's reruns.
+     - ``.ci/run``'s CPU minutes (272.2 and 142 min 38 s on two cores in the CI run of 28fac98, open as cpu-run);
+       the notes on runs; the notes on planted faults give each fault's reruns.
    * - T4
      - An rms gap against an rms response magnifies a 0.1% ring-fit offset to 20 to 25%.
      - medium
