@@ -90,7 +90,8 @@ CPU
 
 The plan gives the bench 6 CPU minutes a corner. In the CI run of 58a5cb0 it took 8.8, 6.7 and 12.9 at tt, ss
 and ff with ten periods after 0.5 ns, every run at ff at 200 steps a period. The bench now measures five
-periods after 0.6 ns.
+periods after 0.6 ns, and in the CI run of 28fac98, on two cores of a machine that other jobs shared, it took
+8.5, 7.4 and 12.2: the lock point 97 s at tt, the nominal run 14 s and each seed 12 to 14 s.
 
 Five periods against ten
 ~~~~~~~~~~~~~~~~~~~~~~~~
