@@ -230,8 +230,8 @@ Loss of lock flagged after the first slip
 Register read after a deferred falling edge
    The model library's first version with falling edges evaluated together with the next edge left REF's
    falling edge unevaluated when an APB read followed, so the read returned a register's value from before that
-   edge. A driver that ran the old and new libraries side by side over 40.8 M calls found it. Every APB access
-   now evaluates any pending falling edge first, and the two libraries then agreed on every call.
+   edge. A driver that ran the old and new libraries side by side found it. Every APB access now evaluates any
+   pending falling edge first, and the two libraries then agreed on all 40.8 M calls of that driver.
 
 Nearest band closer than one count
    At ff the stated ring's bands 60 and 61 lie 15.36 and 15.33 MHz from 3.2 GHz. Their counts differ from the
