@@ -38,6 +38,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | ramp_window (model.ramp_vctrl_margin_mv) | ≥ 0 mV | 183 | 155 | 183 | model, model | met |
 | divider_counts (div.count_errors) | 0 | 0 at 9.64 GHz | 0 at 7.68 GHz | 0 at 12.04 GHz | schematic, div | met |
 | quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | 2.40 | 2.26 | 2.51 | schematic, quad (30 fixed seeds) | met |
+| phase_step (quad.phase_step_sigma_ps) | ≤ 1 ps | no figure | no figure | no figure | not built: the phase select and its measurement in quad | open |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 2.50 | 4.49 | 0.57 | schematic, pfdcp | met |
 | power (power.total_mw) | ≤ 20 mW at tt | 2.38 | | | schematic core and routed logic, power (spreading on) | met |
 | lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.80 | 1.54 | 13.5 | schematic, loop settling run | met |
@@ -51,7 +52,7 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | flow_routing (flow.route_violations) | 0 | 0 | | | routed logic, flow | met |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | ≥ 0 ns | 0.0448, 0.0539, 1.19, 0.0215 | | | routed logic at the slow and fast library corners with a 5% derate, flow | met |
 
-The stretch row spur_stretch (−45 dBc) is missed with the spur row. The spur figures are the least level at which a narrow peak would have shown in some window: no window of the four spur runs holds one, and the modified MASH's quantization through the loop sets a floor of about −44 dBc in a 50 kHz bin near 10 to 15 MHz. Three filter changes gained at most 2.2 dB and each missed a bandwidth or margin row (notes on runs, Spur row).
+The stretch row spur_stretch (−45 dBc) is missed with the spur row. The spur figures are the least level at which a narrow peak would have shown in some window: no window of the four spur runs holds one, and the modified MASH's quantization through the loop sets a floor of about −44 dBc in a 50 kHz bin near 10 to 15 MHz. Three filter changes gained at most 2.2 dB at tt and 2.6 dB at ss and each missed a bandwidth or margin row (notes on runs, Spur row).
 
 ![Settling run at tt](doc/plots/lock_tt.png)
 
