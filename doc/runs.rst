@@ -283,7 +283,7 @@ other six cores for most of the run. The last column gives the CI run of 58a5cb0
      - 0.1
 
 The benches took 197.0 CPU minutes, against the plan's 133 for the benches at every corner and 6 for power. Every
-line is past its share but pfdcp's at ss, div's at tt, and the core's at ff, where the main run stops at its
+line is past its share but div's at tt, noise's at ss, and the core's at ff, where the main run stops at its
 collapse and gives no figure. The loop bench, 59.5 minutes, is the largest: its settling run took 922 CPU s at tt
 of the bench's 1,043. The core's main run took 1,009 and 1,132 s at tt and ss, 21 and 23 CPU s a simulated ns.
 
