@@ -300,6 +300,12 @@ and cpu-benches. The machine's speed moves the readings by up to a third: the sa
 (2,320 s user and 126 s system) in the next clean clone, of commit 80094fc, on the same two cores with at most
 one other job, and the detailed router's pass 0 took 516, 626, 683 and 715 CPU s in four runs of the same layout.
 
+The next CI run, ``bash .ci/run`` on a clean clone of commit 80094fc on the same two cores with at most one other job on the
+machine, took 143 min 6 s of wall time and 274.3 CPU minutes (SIGNOFF OPEN, faults 4 of 4). Its benches
+took 193.7 CPU minutes at tt, ss and ff: ring 4.7, 3.8, 5.6; quad 7.7, 6.4, 12.9; div 2.4, 2.7, 3.4; pfdcp 1.4, 1.2, 1.3; noise 5.3, 4.9, 5.8; model 3.5, 3.4, 3.7; loop 17.8, 16.7, 20.5; core 21.3, 19.2, 4.1; power 13.2; the faults' benches 18.1. It read the loop bench's
+settling run with trap at every corner: lock_phase 6.79877, 1.54494 and 13.7208 ps, lock_freq 38.2077,
+23.526 and 46.0002 ppm, agree_pct 3.95965, 2.52586 and 7.44393%.
+
 Cuts since the CI run, each measured by ``signoff sim`` against the same bench at commit 28fac98:
 
 - the model's ramps run twice as fast (Speed of the model, below): the model bench's own part took 66 s against

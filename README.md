@@ -76,7 +76,7 @@ The loop bench finds the lock point at the corner (the band search at the 0.50 V
 
 The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` ran 1.04 to 1.19 million reference cycles a second on one core of the design machine while other runs shared it (notes on runs, Speed of the model), against the plan's aim of 5 million; the logic's evaluation and the model's own stepping take 400 to 500 ns a cycle each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
-The CI run took 142 min 38 s of wall time and 272.2 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), while other jobs used the machine's other six cores. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows: the loop bench took 59.5 CPU minutes over the three corners, the core 44.3, quad 28.1, the flow 31.2 in the build, and the faults' reruns 20.6 in their benches besides the layout fault's remake of the layout. Since that run the model's ramps run twice as fast, the settling run at ff integrates with trap, and the layout fault's copy no longer remakes the power; the machine's own speed moves from run to run by more than these cuts, since the same flow took 40.8 CPU minutes in the next clean clone, of commit 80094fc, on the same two cores with at most one other job on the machine. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
+The CI run took 142 min 38 s of wall time and 272.2 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), while other jobs used the machine's other six cores. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows: the loop bench took 59.5 CPU minutes over the three corners, the core 44.3, quad 28.1, the flow 31.2 in the build, and the faults' reruns 20.6 in their benches besides the layout fault's remake of the layout. Since that run the model's ramps run twice as fast, the settling run at ff integrates with trap, and the layout fault's copy no longer remakes the power; the machine's own speed moves from run to run by more than these cuts, since the same flow took 40.8 CPU minutes in the next clean clone, of commit 80094fc, on the same two cores with at most one other job on the machine. The next CI run, of commit 80094fc on the same two cores with at most one other job on the machine, took 143 min 6 s of wall time and 274.3 CPU minutes (SIGNOFF OPEN, spec 31 of 36, faults 4 of 4): the benches 193.7, the faults' benches 18.1, the flow 40.8 in the build. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
 
 ## Use
 
