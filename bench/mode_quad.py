@@ -27,13 +27,14 @@ DECK_LEAVES = {
 STAGE = "mamvo_vco_stage"
 
 # RUN
-# The plan's window: 5 periods at 4.0 GHz after 0.6 ns, with 100 time steps a period.
+# The plan's window: 5 periods at 4.0 GHz with 100 time steps a period, after 0.6 ns of the ring's held start in
+# the nominal run and after 0.1 ns of each seed's warm start (WARM START).
 # Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
 # 0.03 ps with 100, for about 60% of the CPU. With 100 steps trap's step collapsed at tt (six of the 31 runs)
 # and at ff (every run), so a run whose step collapses is run again with twice the steps, as in the ring bench,
 # and runs below 0 C start at 200. At ff 100 steps also read an edge pair 0.18 ps off where a trial run got
 # through.
-# The bias is still settling after the start, so five periods read a little high when taken early. Against ten
+# The bias is still settling after the held start, so five periods read a little high when taken early. Against ten
 # periods after 0.5 ns, five after 0.6 ns read every edge pair within 0.023 ps at tt and 0.012 ps at ff, five
 # after 0.5 ns within 0.026 ps, and after 0.3 ns within 0.10 ps.
 COLD = 0.0
@@ -53,6 +54,22 @@ RING_EDGE = {"rise_p": "ring_rise", "fall_p": "ring_fall", "rise_n": "ring_fall"
 # The lock point's VCTRL points about the middle of the window
 TUNE_STEP = 0.05
 NOMINAL_LIMIT = 0.5e-12
+# Mid window runs 1.165, 1.177 and 1.154 times as fast as the start run's bounds put the window's low end at tt,
+# ss and ff (bands 23 and 24, 13 and 14, 36 and 37). The search's first guess takes the middle ratio; every later
+# guess scales from the band run last, so a wrong ratio costs runs, never the band.
+MIDDLE_RATIO = 1.165
+
+# WARM START
+# Each seed starts from the nominal run's last point with EN high, so no seed runs the ring's start. Each stage's
+# bias nodes run a few mV above their DC level, and a seed's offsets move that level by a few mV more, which then
+# settles with a time constant near 0.2 ns. Each bias node therefore starts at its nominal value plus the seed's
+# own DC shift, the difference of the held start's operating points with and without the seed's offsets. At
+# 400 steps a period at tt, seed 8009 read its first period 0.10 ps under its settled spacing with the nominal
+# bias and within 0.015 ps with its own shift, and its five periods after 0.6 ns of held start 0.029 ps over.
+WARM_SKIP = 0.1e-9
+BIAS_NODES = ("pdiode", "phead", "ndiode", "nfloor")
+HELD = ".ic " + " ".join(f"v({phase})=0" for phase in mode_ring.PHASES) + "\n"
+NODE_VOLTAGE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", re.I)
 
 
 # INSTANCES
@@ -148,6 +165,51 @@ def instances(cells, ring, seed, sigvt):
     return "".join(text), drawn
 
 
+# WARM START
+def node_voltages(text):
+    """Node voltages of an ngspice wrnodev file, by lower-case node name."""
+    found = {}
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.fullmatch(line)
+        if match is None:
+            raise BenchError(f"garbled node voltage line: {line}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"garbled node voltage line: {line}") from None
+        if not np.isfinite(value):
+            raise BenchError(f"node {match[1]} has no finite voltage")
+        found[match[1].lower()] = value
+    if not found:
+        raise BenchError("the node voltage file holds no node")
+    return found
+
+
+def warm_start(last, nominal, seed):
+    """The .ic lines of a seed's warm start.
+
+    last holds the nominal run's last point, nominal and seed the operating points of the held start without and
+    with the seed's offsets. Every node starts at its last value, and each stage's bias nodes add the seed's DC
+    shift.
+    """
+    bias = sorted(node for node in last if node.rsplit(".", 1)[-1] in BIAS_NODES)
+    if len(bias) != len(BIAS_NODES) * len(RING_STAGES):
+        raise BenchError(f"the nominal run's last point holds {len(bias)} bias nodes, not "
+                         f"{len(BIAS_NODES)} in each of {len(RING_STAGES)} stages")
+    missing = [node for node in bias if node not in nominal or node not in seed]
+    if missing:
+        raise BenchError(f"no operating point of {', '.join(missing)}")
+    lines = []
+    for node, value in last.items():
+        if node in bias:
+            value += seed[node] - nominal[node]
+        lines.append(f".ic v({node})={value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
 # MEASUREMENT
 def spacing_error(time, wave_i, wave_q, level, start, rising=True, periods=PERIODS):
     """Mean of (t_Q - t_I) - T/4 over a number of periods from the first I edge after start, in seconds.
@@ -203,6 +265,57 @@ def statistic(errors):
 
 
 # SIMULATION
+def next_band(measured, target, periods, faster, slower):
+    """The band that the search runs next, strictly between the bands faster and slower.
+
+    measured maps each band run so far, in the order run, to its frequency at mid window; periods(band) is the
+    period at the window's low end, linear in the code as in the ring bench's bounds. Mid window is taken to run
+    a fixed ratio faster than the low end: MIDDLE_RATIO before any run, then the ratio of the band run last.
+    Before any run and after a band below the target, the guess is the last band predicted at or above the
+    target; after a band at or above it, the first band predicted below.
+    """
+    if not slower - faster > 1:
+        raise BenchError(f"no band lies between {faster} and {slower}")
+    ratio, above = MIDDLE_RATIO, False
+    if measured:
+        band, frequency = list(measured.items())[-1]
+        ratio, above = frequency * periods(band), frequency >= target
+    crossing = mode_ring.SLOWEST * (ratio / target - periods(0)) / (periods(mode_ring.SLOWEST) - periods(0))
+    if not np.isfinite(crossing):
+        raise BenchError("the start run's periods give no crossing of the target")
+    guess = int(np.floor(min(max(crossing, -1), mode_ring.SLOWEST + 1))) + above
+    return min(max(guess, faster + 1), slower - 1)
+
+
+def band_search(cor, target, measured):
+    """The band that mode_ring.band_search finds, from the bands next to the target alone.
+
+    The binary search keeps the slowest band at or above the target, then the nearer of it and the next slower
+    band; since a higher code is slower, only those two decide. The start run's period bounds place the target
+    between two bands, and each run of a band at mid window narrows the bracket until the two are neighbours.
+    Each run is the binary search's own run of that band, so the band's frequency, and with it VCTRL, is the
+    same. measured collects the mid-window frequency of every band run.
+    """
+    low, high = spicerun.window(cor.vdd)
+    middle = (low + high) / 2
+    slowest, fastest = mode_ring.start(cor)
+
+    def periods(band):
+        return 1 / fastest + (1 / slowest - 1 / fastest) * band / mode_ring.SLOWEST
+
+    # Nearest bands known at or above and below the target; -1 and 64 stand for the ends
+    faster, slower = -1, mode_ring.SLOWEST + 1
+    while slower - faster > 1:
+        band = next_band(measured, target, periods, faster, slower)
+        measured[band] = mode_ring.tune(cor, band, [middle], f"search_band{band}")[0]
+        if measured[band] >= target:
+            faster = band
+        else:
+            slower = band
+    candidates = [band for band in (faster, slower) if band in measured]
+    return min(candidates, key=lambda band: abs(measured[band] - target))
+
+
 def lock_point(cor):
     """Band and VCTRL at which the ring of the ring bench runs at 4.0 GHz, from its own runs at the corner.
 
@@ -211,31 +324,39 @@ def lock_point(cor):
     low, high = spicerun.window(cor.vdd)
     middle = (low + high) / 2
     searched = {}
-    band = mode_ring.band_search(cor, TARGET, searched)
+    band = band_search(cor, TARGET, searched)
     below, above = mode_ring.tune(cor, band, [middle - TUNE_STEP, middle + TUNE_STEP], "quad_tune")
     vctrl, _ = mode_ring.crossing_gain([middle - TUNE_STEP, middle, middle + TUNE_STEP],
                                        [below, searched[band], above], TARGET)
     return band, vctrl
 
 
-def simulate(cor, band, vctrl, seed, name):
-    """One run of the quad deck; returns the wave table."""
+def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
+    """One run of the quad deck: the held start, or from the .ic lines of start; returns the run.
+
+    With operating set, the run stops at its operating point and writes only operating.txt.
+    """
     text, _ = instances(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(), seed,
                         cor.sigvt_1fin)
     folder = cor.folder / "instances" / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "instances.spice"
     path.write_text(text)
+    initial = folder / "start.spice"
+    initial.write_text(HELD if start is None else start)
+    skip = SKIP if start is None else WARM_SKIP
     for steps in (2 * STEPS_PER_PERIOD,) if cor.temp < COLD else (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
         # The run ends on a whole step: a last step that lands just short of the end collapses.
         step = float(f"{1 / (TARGET * steps):.6g}")
-        stop = step * np.ceil((SKIP + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step)
+        stop = step * (1 if operating else np.ceil((skip + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step))
         params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{step:.6g}",
-                  "tstop": f"{stop:.6g}", "tsave": f"{0.8 * SKIP:.6g}"}
+                  "tstop": f"{stop:.6g}", "tsave": f"{0 if operating else 0.8 * skip:.6g}",
+                  "warm": int(start is not None), "operating": int(operating)}
         params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
         before = spicerun.cpu_seconds()
         try:
-            run = spicerun.simulate(cor, "quad", name, params, extra=[path], stop=stop)
+            run = spicerun.simulate(cor, "quad", name, params, extra=[path, initial],
+                                    stop=None if operating else stop)
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
@@ -243,9 +364,25 @@ def simulate(cor, band, vctrl, seed, name):
                   f"{spicerun.cpu_seconds() - before:.1f} CPU s; run again with twice the steps", file=sys.stderr)
             failure = error
             continue
-        print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
-        return run.table()
+        if operating:
+            print(f"{name}: operating point in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+        else:
+            print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+        return run
     raise failure
+
+
+def operating_point(cor, band, vctrl, seed, name):
+    """Node voltages at the held start's operating point, with the seed's offsets or none."""
+    run = simulate(cor, band, vctrl, seed, name, operating=True)
+    return node_voltages(read_text(run.folder / "operating.txt"))
+
+
+def read_text(path):
+    """A file that a run must have written."""
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
 
 
 # MODE
@@ -255,7 +392,8 @@ def run():
     print(f"lock point: band {band}, VCTRL {vctrl:.4f} V after {spicerun.cpu_seconds():.1f} CPU s", file=sys.stderr)
 
     # Mismatch off
-    table = simulate(cor, band, vctrl, None, "nominal")
+    nominal_run = simulate(cor, band, vctrl, None, "nominal")
+    table = nominal_run.table()
     nominal = edge_errors(table, cor.vdd, SKIP)
     edges = spicerun.crossings(table[:, 0], table[:, 1], cor.vdd / 2)
     edges = edges[edges >= SKIP][:PERIODS + 1]
@@ -267,11 +405,14 @@ def run():
     if abs(worst) >= NOMINAL_LIMIT:
         print(f"spacing error with mismatch off is {worst * 1e12:.3g} ps, over the plan's "
               f"{NOMINAL_LIMIT * 1e12:.3g} ps", file=sys.stderr)
+    last = node_voltages(read_text(nominal_run.folder / "last.txt"))
+    held = operating_point(cor, band, vctrl, None, "nominal_operating")
 
     # Seeds
     errors = {name: [] for name in nominal}
     for seed in SEEDS:
-        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}"), cor.vdd, SKIP)
+        start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating"))
+        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start).table(), cor.vdd, WARM_SKIP)
         for name, error in found.items():
             errors[name].append(error)
         print(f"seed {seed}: " + " ".join(f"{name} {error * 1e12:+.3f}" for name, error in found.items()) + " ps",

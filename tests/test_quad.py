@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import mode_quad
+import mode_ring
 import spicerun
 from spicerun import BenchError
 
@@ -165,3 +166,119 @@ def test_a_missing_leaf_fails():
     cells = (CASES / "quad_cells.spice").read_text().replace("mamvo_obuf", "other_obuf")
     with pytest.raises(BenchError, match="mamvo_obuf"):
         mode_quad.instances(cells, RING, 1009, 0.015)
+
+
+# WARM START
+
+NODES = """* Intermediate Transient Solution
+* Recorded at simulation time: 2.145e-09
+.ic v(vdd) = 0.7
+.ic v(ph0p) = 0.691661
+.ic v(xring.xstage0.phead) = 0.404738
+.ic v(xring.xstage0.bank0_n) = -2.1022e-05
+"""
+
+
+def stage_nodes(value, other=0.5):
+    """Node voltages with every bias node of the four stages at value and one phase at other."""
+    nodes = {f"xring.xstage{n}.{bias}": value for n in range(4) for bias in mode_quad.BIAS_NODES}
+    return nodes | {"ph0p": other}
+
+
+def test_node_voltages_known_answer():
+    found = mode_quad.node_voltages(NODES)
+    assert found == {"vdd": 0.7, "ph0p": 0.691661, "xring.xstage0.phead": 0.404738,
+                     "xring.xstage0.bank0_n": -2.1022e-05}
+
+
+@pytest.mark.parametrize("line", [".ic v(ph0p) = nan", ".ic v(ph0p) = 0.6x", ".ic v(ph0p)", "v(ph0p) = 0.6"])
+def test_a_garbled_node_voltage_fails(line):
+    with pytest.raises(BenchError, match="node"):
+        mode_quad.node_voltages(NODES + line + "\n")
+
+
+def test_an_empty_node_voltage_file_fails():
+    with pytest.raises(BenchError, match="no node"):
+        mode_quad.node_voltages("* Intermediate Transient Solution\n")
+
+
+def test_warm_start_adds_the_seeds_dc_shift_to_the_bias_nodes_alone():
+    last, nominal, seed = stage_nodes(0.404, 0.69), stage_nodes(0.400, 0.0), stage_nodes(0.403, 0.3)
+    seed["xring.xstage2.phead"] = 0.398
+    found = mode_quad.node_voltages(mode_quad.warm_start(last, nominal, seed))
+    assert found["ph0p"] == 0.69
+    assert found["xring.xstage0.phead"] == pytest.approx(0.407)
+    assert found["xring.xstage2.phead"] == pytest.approx(0.402)
+    assert found["xring.xstage3.nfloor"] == pytest.approx(0.407)
+    assert set(found) == set(last)
+
+
+def test_warm_start_without_every_bias_node_fails():
+    last = stage_nodes(0.404)
+    del last["xring.xstage3.ndiode"]
+    with pytest.raises(BenchError, match="bias nodes"):
+        mode_quad.warm_start(last, stage_nodes(0.4), stage_nodes(0.4))
+    seed = stage_nodes(0.4)
+    del seed["xring.xstage1.pdiode"]
+    with pytest.raises(BenchError, match="xstage1.pdiode"):
+        mode_quad.warm_start(stage_nodes(0.404), stage_nodes(0.4), seed)
+
+
+# BAND SEARCH
+
+
+class Ring:
+    """Stands in for the ring bench's runs: the period at mid window rises with the code, a little bent, and the
+    start run's low end runs ratio times slower."""
+
+    def __init__(self, monkeypatch, ratio=1.16, bend=0.0, top=6.3e9, bottom=2.5e9):
+        self.ratio, self.bend, self.top, self.bottom = ratio, bend, top, bottom
+        self.runs = []
+        monkeypatch.setattr(mode_ring, "tune", self.tune)
+        monkeypatch.setattr(mode_ring, "start", self.start)
+
+    def middle(self, band):
+        share = band / mode_ring.SLOWEST
+        return 1 / (1 / self.top + (1 / self.bottom - 1 / self.top) * (share + self.bend * share * (1 - share)))
+
+    def start(self, cor):
+        return self.middle(mode_ring.SLOWEST) / self.ratio, self.middle(0) / self.ratio
+
+    def tune(self, cor, band, vctrls, name):
+        assert vctrls == [pytest.approx(0.35)] and name == f"search_band{band}"
+        self.runs.append(band)
+        return [self.middle(band) * (1 + vctrl - 0.35) for vctrl in vctrls]
+
+
+class Corner:
+    vdd = VDD
+
+
+@pytest.mark.parametrize("ratio, bend", [(1.16, 0.0), (1.16, 0.2), (1.05, 0.1), (1.4, -0.2)])
+@pytest.mark.parametrize("target", [2.4e9, 2.9e9, 3.2e9, 3.61e9, 4.0e9, 4.8e9, 5.5e9, 6.4e9])
+def test_the_search_finds_the_binary_searchs_band(monkeypatch, ratio, bend, target):
+    ring = Ring(monkeypatch, ratio, bend)
+    binary = mode_ring.band_search(Corner(), target)
+    ring.runs.clear()
+    measured = {}
+    assert mode_quad.band_search(Corner(), target, measured) == binary
+    assert sorted(measured) == sorted(ring.runs)
+    assert measured[binary] == ring.middle(binary)
+
+
+def test_a_good_guess_runs_the_two_bands_about_the_target(monkeypatch):
+    ring = Ring(monkeypatch)
+    band = mode_quad.band_search(Corner(), 4.0e9, {})
+    assert sorted(ring.runs) == [band, band + 1] or sorted(ring.runs) == [band - 1, band]
+
+
+def test_next_band_known_answers():
+    # Bands 0 and 63 at 5.433 and 2.131 GHz at the low end: the crossing at MIDDLE_RATIO lies at 23.68, and at the
+    # ratio of band 23 run at 4.0475 GHz at 23.76
+    periods = lambda band: 1 / 5.432878e9 + (1 / 2.131356e9 - 1 / 5.432878e9) * band / mode_ring.SLOWEST
+    assert mode_quad.next_band({}, 4.0e9, periods, -1, 64) == 23
+    assert mode_quad.next_band({23: 4.047506e9}, 4.0e9, periods, 23, 64) == 24
+    assert mode_quad.next_band({24: 3.979384e9}, 4.0e9, periods, -1, 24) == 23
+    assert mode_quad.next_band({30: 3.8e9}, 4.0e9, periods, 20, 22) == 21
+    with pytest.raises(BenchError, match="no band"):
+        mode_quad.next_band({23: 4.05e9, 24: 3.98e9}, 4.0e9, periods, 23, 24)

@@ -24,8 +24,10 @@ xband4 band4_ideal band4 vdd 0 bench_driver
 xband5 band5_ideal band5 vdd 0 bench_driver
 
 * START
-* As the ring bench: all phases held at 0 V through the operating point with EN low, then EN rises.
-vstart start 0 pwl(0 0 {tenable} 0 {tenable + 20p} {vdd})
+* Held (the nominal run and the seeds' operating points): as the ring bench, every phase at 0 V through the
+* operating point with EN low, then EN rises. Warm (the seeds' runs): EN high throughout and every node from the
+* nominal run's last point. The bench writes the .ic lines of either into start.spice.
+vstart start 0 pwl(0 {warm * vdd} {tenable} {warm * vdd} {tenable + 20p} {vdd})
 nstart_fall1 start_bar start 0 0 nmos_lvt l=20n nfin=2
 nstart_rise1 start_bar start vdd vdd pmos_lvt l=20n nfin=2
 nstart_fall2 en start_bar 0 0 nmos_lvt l=20n nfin=2
@@ -78,14 +80,26 @@ cw_dummy3 dummy3 0 {cwire}
 cw_dummy3n dummy3n 0 {cwire}
 
 * RUN
-* The options are the ring bench's: no gmin stepping from the held phases, and trtol=1.
-.ic v(ph0p)=0 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0 v(ph2p)=0 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0
-.option method=trap gminsteps=0 trtol=1
+* The options are the ring bench's: no gmin stepping from the held phases, and trtol=1. Newton's direct attempt
+* at the operating point failed in every held start at tt, ss and ff and in the warm start at tt, and source
+* stepping reached it each time. At tt the failed attempt took 100 of about 160 iterations, so noopiter goes to
+* source stepping at once.
+.include start.spice
+.option method=trap gminsteps=0 noopiter trtol=1
 .tran {tstep} {tstop} {tsave}
+.csparam operating = {operating}
 .control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(clk_ip) v(clk_in) v(clk_qp) v(clk_qn) v(ph0p) v(ph0n) v(ph2p) v(ph2n)
+if operating
+  * The operating point alone, which is the first point saved when tsave is 0
+  stop after 1
+  run
+  wrnodev operating.txt
+else
+  run
+  wrnodev last.txt
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wave.txt v(clk_ip) v(clk_in) v(clk_qp) v(clk_qn) v(ph0p) v(ph0n) v(ph2p) v(ph2n)
+end
 .endc
 .end
