@@ -29,11 +29,12 @@ STAGE = "mamvo_vco_stage"
 # RUN
 # The plan's window: 5 periods at 4.0 GHz with 100 time steps a period, after 0.6 ns of the ring's held start in
 # the nominal run and after 0.1 ns of each seed's warm start (WARM START).
-# Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within
-# 0.03 ps with 100, for about 60% of the CPU. With 100 steps trap's step collapsed at tt (six of the 31 runs)
-# and at ff (every run), so a run whose step collapses is run again with twice the steps, as in the ring bench,
-# and runs below 0 C start at 200. At ff 100 steps also read an edge pair 0.18 ps off where a trial run got
-# through.
+# Against 400 steps, seeds 1009 and 3001 at tt read every edge pair within 0.005 ps with 200 steps and within 0.03
+# ps with 100, for about 60% of the CPU. Over all 30 seeds at tt from their warm starts, 100 steps read the output
+# edge pairs 0.018 to 0.038 ps rms from 400 steps and at most 0.144 ps off. With 100 steps trap's step collapsed
+# at tt (six of the 31 runs) and at ff (every run), so a run whose step collapses is run again with twice the
+# steps, as in the ring bench, and runs below 0 C start at 200. At ff 100 steps also read an edge pair 0.18 ps off
+# where a trial run got through.
 # The bias is still settling after the held start, so five periods read a little high when taken early. Against ten
 # periods after 0.5 ns, five after 0.6 ns read every edge pair within 0.023 ps at tt and 0.012 ps at ff, five
 # after 0.5 ns within 0.026 ps, and after 0.3 ns within 0.10 ps.

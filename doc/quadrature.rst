@@ -14,13 +14,14 @@ The quad bench (``bench/mode_quad.py``, mode ``quad``) runs, at each corner:
 - the ring with every phase loaded as in ``mamvo_core``: the I, Q, divider and dummy d2s, the core's wire loads
   on the phases and d2s outputs, the I and Q output buffers, and 15 fF on each of CLK_IP, CLK_IN, CLK_QP and
   CLK_QN. The divider's d2s drives 15 fF in place of the divider's first cell, whose cells are not in the bench;
-- the band and VCTRL at which this ring runs at 4.0 GHz, from the ring's own band search and one tuning run at
-  the corner, untrimmed;
-- one run with mismatch off, printed as ``quad.spacing_nominal_ps``, then 30 runs with fixed seeds;
+- the band and VCTRL at which this ring runs at 4.0 GHz, from the ring bench's runs at the corner, untrimmed:
+  its start run, the bands next to 4.0 GHz at mid window and one tuning run;
+- one run with mismatch off from the ring's held start, printed as ``quad.spacing_nominal_ps``, then 30 runs with
+  fixed seeds, each started from the nominal run's last point with its own bias shift (CPU, Warm starts);
 - in each seeded run, a threshold offset (``delvtrand``) for every device of the four stages, eight d2s and four
   output buffers, each instance drawn on its own from a normal of sigma sigvt_1fin/√(nfin·m), 15 mV for one fin;
-- 5 periods after 0.6 ns, at 100 time steps a period. A run whose step collapses runs again at 200, and runs
-  below 0 °C start at 200.
+- 5 periods at 100 time steps a period, after 0.6 ns in the nominal run and after 0.1 ns in a seed's. A run whose
+  step collapses runs again at 200, and runs below 0 °C start at 200.
 
 Each of the four edge pairs (rising and falling edges of the P outputs and of the N outputs) gets its own
 |mean| + 3σ over the seeds, and ``quad.spacing_3sigma_ps`` is the worst of the four. The bench also prints the
@@ -90,7 +91,7 @@ CPU
 
 The plan gives the bench 6 CPU minutes a corner. In the CI run of 58a5cb0 it took 8.8, 6.7 and 12.9 at tt, ss
 and ff with ten periods after 0.5 ns, every run at ff at 200 steps a period. The bench now measures five
-periods after 0.6 ns.
+periods, and its seeds start warm (Warm starts and the band search, below).
 
 Five periods against ten
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -262,3 +263,178 @@ and 15 fF, in the ff deck outside the bench. At 100 steps mismatch off and seeds
 by more than 0.001 ps, but 100 steps read the P rising pair 0.198 ps against 0.014 ps at 200. At ff the step
 count is set by accuracy as well as by the collapse, so loading the dummies, a change of mamvo_core that the
 bench would follow, would not by itself let ff run at 100 steps.
+
+Warm starts and the band search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two changes took 15 to 32% off the bench's CPU in our runs, with the same band and VCTRL at every corner:
+
+- Each seed starts from the nominal run's last point, at 2.145 ns, instead of the ring's held start. The nominal
+  run writes every node's voltage there, and a seed's run starts from them with EN high and the seed's offsets in
+  its devices. Its window opens at the first edges after 0.1 ns, so a seed runs 1.645 ns against 2.145.
+- The lock point runs only the bands next to 4.0 GHz. The binary search keeps the slowest band at or above the
+  target and then the nearer of it and the next slower band, and a higher code is slower, so those two bands
+  alone decide. The start run's period bounds, scaled to mid window, place the target between two codes, and
+  each run narrows the bracket until it holds two neighbours. Every run is the binary search's own run of its
+  band, so the band's frequency and VCTRL come out the same: two runs at every corner against six, 3.45 to
+  3.49 ns of ring time against 10.26 to 10.88.
+
+Each stage's four bias nodes (the two diodes and the filtered header and floor gates) run a few mV above their
+DC level, and a seed's diode offsets move that level by a few mV more, which settles with a time constant near
+0.2 ns. A seed that started from the nominal bias would carry that settling into its window, so each bias node
+starts at its nominal value plus the seed's own DC shift: the difference between the held start's operating
+points with and without the seed's offsets. That costs one more ngspice run a seed, stopped at its operating
+point. Seed 8009 at tt, 400 steps a period, against its settled spacing (five periods after 1.9 ns of a held
+start):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Start
+     - Window opens
+     - Gap of the six edge pairs from settled (ps)
+   * - held, as the bench was
+     - after 0.6 ns
+     - +0.011 to +0.028
+   * - warm, nominal bias
+     - after 0.1 ns
+     - −0.012 to −0.053
+   * - warm, the seed's own bias shift
+     - after 0.1 ns
+     - −0.001 to −0.004
+
+The operating point now goes straight to source stepping (``noopiter``): Newton's direct attempt failed in every
+run before, after 100 iterations at tt. The nominal run's edge pairs moved by at most 0.00002 ps with it.
+Loading and expanding the kit and the netlist takes 0.03 CPU s of a run by ngspice's own accounting, so several
+seeds in one ngspice process would save next to nothing, and each seed keeps its own run.
+
+``signoff sim signoff/mamvo.toml quad`` at each corner, before on commit 28fac98 and after on commit 930980e
+(schematic with estimated wire loads, 30 seeds), on two cores that also ran our other runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - band, VCTRL (V)
+     - 24, 0.3535
+     - 24, 0.3535
+     - 14, 0.3357
+     - 14, 0.3357
+     - 36, 0.3656
+     - 36, 0.3656
+   * - spacing_nominal_ps
+     - 0.0378
+     - 0.0378
+     - 0.0375
+     - 0.0375
+     - 0.0239
+     - 0.0239
+   * - spacing_3sigma_ps
+     - 2.397
+     - 2.329
+     - 2.261
+     - 2.219
+     - 2.511
+     - 2.491
+   * - edge pair that sets it
+     - P rising
+     - P rising
+     - N falling
+     - N falling
+     - P rising
+     - P rising
+   * - mean, sigma (ps)
+     - 0.105, 0.764
+     - 0.073, 0.752
+     - 0.197, 0.688
+     - 0.174, 0.682
+     - 0.065, 0.816
+     - 0.051, 0.813
+   * - ring's sigma, paths' sigma (ps)
+     - 0.605, 0.431
+     - 0.600, 0.426
+     - 0.541, 0.424
+     - 0.538, 0.426
+     - 0.656, 0.519
+     - 0.655, 0.517
+   * - largest change of a seed's edge pair (ps)
+     -
+     - 0.261
+     -
+     - 0.084
+     -
+     - 0.036
+   * - cpu_s
+     - 456.0
+     - 312.1
+     - 420.6
+     - 357.4
+     - 782.9
+     - 593.1
+
+Where the CPU goes after, in CPU seconds from each run's log:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - ring's start run
+     - 25.0
+     - 20.8
+     - 45.0
+   * - two band runs and the tuning run
+     - 29.4
+     - 27.2
+     - 34.5
+   * - nominal run
+     - 11.9
+     - 12.3
+     - 14.1
+   * - 31 operating points
+     - 7.4
+     - 9.5
+     - 24.2
+   * - 30 seeds of 1.645 ns
+     - 238.6
+     - 287.6
+     - 475.4, 200 steps
+   * - cpu_s
+     - 312.1
+     - 357.4
+     - 593.1
+
+Before, the band and VCTRL took 80.5, 71.8 and 135.9 CPU s and the seeds 362.9, 334.1 and 626.1 (at tt two of
+them collapsed at 100 steps and ran again at 200; none collapsed after). The same start run read 24.0 to 29.3 CPU
+s at tt from one run to the next, so the simulated time is the measure: 23% less for the seeds and 37 to 39%
+less for the band and VCTRL.
+
+``spacing_3sigma_ps`` reads 0.020 to 0.068 ps lower, and its mean and sigma with it. The held start leaves a seed's
+error about 1 to 3% high after 0.6 ns, while the bias settles, and the warm start does not. We ran every seed of the
+run at tt again from its own warm start at 400 steps a period. Against those runs the bench before read the output
+edge pairs 0.010 to 0.031 ps high on average (least-squares slope 1.011 to 1.013) and the bench after within 0.007
+ps (slope 0.980 to 0.997). At 400 steps the figure reads 2.351 ps (mean 0.080, sigma 0.757), against 2.397 before
+and 2.329 after.
+
+The largest change of a seed at tt is 100 steps' error, not the start. Seed 23003's N falling pair reads 1.147 ps
+before and 0.886 ps after, and 1.059 and 1.030 ps from the same two starts at 400 steps: 100 steps put it 0.088 ps
+high in one run and 0.144 ps low in the other. From the same warm starts, 100 steps read the seeds' output edge
+pairs 0.018 to 0.038 ps rms from 400 steps, at most 0.144 ps, and the ring's within 0.006 ps rms. The 0.03 ps that
+the notes on five periods against ten and the bench's comments give for two or three seeds understates single seeds.
+At ff, at 200 steps, no seed's edge pair moved by more than 0.036 ps, and the mean changes of 0.008 to 0.022 ps are
+the held start's settling.
+
+The plan's 6 CPU minutes a corner are now met at tt and, narrowly, at ss, and missed at ff by about 4 minutes.
+At ff the seeds at 200 steps a period take four fifths of the bench, the start run of the ring bench 45 s, and
+the operating points 0.8 s each against 0.2 to 0.3 s at tt and ss.
