@@ -438,5 +438,5 @@ the held start's settling.
 The plan's 6 CPU minutes a corner are now met at tt and, narrowly, at ss, and missed at ff by about 4 minutes.
 At ff the seeds at 200 steps a period take four fifths of the bench, the start run of the ring bench 45 s, and
 the operating points 0.8 s each against 0.2 to 0.3 s at tt and ss. From the warm starts of the run at ff, 200
-steps read seeds 1009 to 5003 within 0.010 ps of 400 steps on every edge pair, and 150 steps collapsed in five of
-seeds 1009 to 10007, so the step rule below 0 °C stays.
+steps read the first five seeds within 0.010 ps of 400 steps on every edge pair, and 150 steps collapsed in five
+of the first ten, so the step rule below 0 °C stays.
