@@ -55,10 +55,6 @@ RING_EDGE = {"rise_p": "ring_rise", "fall_p": "ring_fall", "rise_n": "ring_fall"
 # The lock point's VCTRL points about the middle of the window
 TUNE_STEP = 0.05
 NOMINAL_LIMIT = 0.5e-12
-# Mid window runs 1.165, 1.177 and 1.154 times as fast as the start run's bounds put the window's low end at tt,
-# ss and ff (bands 23 and 24, 13 and 14, 36 and 37). The search's first guess takes the middle ratio; every later
-# guess scales from the band run last, so a wrong ratio costs runs, never the band.
-MIDDLE_RATIO = 1.165
 
 # WARM START
 # Each seed starts from the nominal run's last point with EN high, so no seed runs the ring's start. Each stage's
@@ -266,57 +262,6 @@ def statistic(errors):
 
 
 # SIMULATION
-def next_band(measured, target, periods, faster, slower):
-    """The band that the search runs next, strictly between the bands faster and slower.
-
-    measured maps each band run so far, in the order run, to its frequency at mid window; periods(band) is the
-    period at the window's low end, linear in the code as in the ring bench's bounds. Mid window is taken to run
-    a fixed ratio faster than the low end: MIDDLE_RATIO before any run, then the ratio of the band run last.
-    Before any run and after a band below the target, the guess is the last band predicted at or above the
-    target; after a band at or above it, the first band predicted below.
-    """
-    if not slower - faster > 1:
-        raise BenchError(f"no band lies between {faster} and {slower}")
-    ratio, above = MIDDLE_RATIO, False
-    if measured:
-        band, frequency = list(measured.items())[-1]
-        ratio, above = frequency * periods(band), frequency >= target
-    crossing = mode_ring.SLOWEST * (ratio / target - periods(0)) / (periods(mode_ring.SLOWEST) - periods(0))
-    if not np.isfinite(crossing):
-        raise BenchError("the start run's periods give no crossing of the target")
-    guess = int(np.floor(min(max(crossing, -1), mode_ring.SLOWEST + 1))) + above
-    return min(max(guess, faster + 1), slower - 1)
-
-
-def band_search(cor, target, measured):
-    """The band that mode_ring.band_search finds, from the bands next to the target alone.
-
-    The binary search keeps the slowest band at or above the target, then the nearer of it and the next slower
-    band; since a higher code is slower, only those two decide. The start run's period bounds place the target
-    between two bands, and each run of a band at mid window narrows the bracket until the two are neighbours.
-    Each run is the binary search's own run of that band, so the band's frequency, and with it VCTRL, is the
-    same. measured collects the mid-window frequency of every band run.
-    """
-    low, high = spicerun.window(cor.vdd)
-    middle = (low + high) / 2
-    slowest, fastest = mode_ring.start(cor)
-
-    def periods(band):
-        return 1 / fastest + (1 / slowest - 1 / fastest) * band / mode_ring.SLOWEST
-
-    # Nearest bands known at or above and below the target; -1 and 64 stand for the ends
-    faster, slower = -1, mode_ring.SLOWEST + 1
-    while slower - faster > 1:
-        band = next_band(measured, target, periods, faster, slower)
-        measured[band] = mode_ring.tune(cor, band, [middle], f"search_band{band}")[0]
-        if measured[band] >= target:
-            faster = band
-        else:
-            slower = band
-    candidates = [band for band in (faster, slower) if band in measured]
-    return min(candidates, key=lambda band: abs(measured[band] - target))
-
-
 def lock_point(cor):
     """Band and VCTRL at which the ring of the ring bench runs at 4.0 GHz, from its own runs at the corner.
 
@@ -325,7 +270,7 @@ def lock_point(cor):
     low, high = spicerun.window(cor.vdd)
     middle = (low + high) / 2
     searched = {}
-    band = band_search(cor, TARGET, searched)
+    band = mode_ring.band_search(cor, TARGET, searched)
     below, above = mode_ring.tune(cor, band, [middle - TUNE_STEP, middle + TUNE_STEP], "quad_tune")
     vctrl, _ = mode_ring.crossing_gain([middle - TUNE_STEP, middle, middle + TUNE_STEP],
                                        [below, searched[band], above], TARGET)

@@ -202,11 +202,16 @@ def start(cor):
     return slowest, fastest
 
 
-def bound(cor, band):
-    """Upper bound on the period of a band at the window's low end."""
+def ends(cor):
+    """Periods of bands 0 and 63 at the window's low end, from the start run, which runs once in a process."""
     if str(cor.folder) not in _ENDS:
         start(cor)
-    fastest, slowest = _ENDS[str(cor.folder)]
+    return _ENDS[str(cor.folder)]
+
+
+def bound(cor, band):
+    """Upper bound on the period of a band at the window's low end."""
+    fastest, slowest = ends(cor)
     return MARGIN * (fastest + (slowest - fastest) * band / SLOWEST)
 
 
@@ -220,57 +225,78 @@ def tune(cor, band, vctrls, name):
     return [frequency for frequency, _ in sweep(cor, [Segment(band, vctrl, bound(cor, band)) for vctrl in vctrls], name)]
 
 
-def band_search(cor, f_target, measured=None):
-    """The band whose mid-window frequency is nearest f_target, by a binary search and one neighbour check.
+# BAND SEARCH
+# Mid window runs 1.165, 1.177 and 1.154 times as fast as the start run's bounds put the window's low end at tt,
+# ss and ff (bands 23 and 24, 13 and 14, 36 and 37). The search's first guess takes the middle ratio; every later
+# guess scales from the bracket's end run last, so a wrong ratio costs runs, never the band.
+MIDDLE_RATIO = 1.165
 
-    A higher code is slower. The search keeps each bit that leaves the band at or above the target, so that it ends
-    on the slowest band still above it; the next slower band is then measured and the nearer one kept. measured, when
-    given, collects the mid-window frequency of every band tried, and any band already in it is not run again.
+
+def next_band(measured, target, periods, faster, slower):
+    """The band that the search runs next, strictly between the bands faster and slower.
+
+    measured maps each band known so far, in the order found, to its frequency at mid window; periods(band) is the
+    period at the window's low end, linear in the code as in the bounds. Mid window is taken to run a fixed ratio
+    faster than the low end: MIDDLE_RATIO while neither end of the bracket is known, then the ratio of the end
+    found last. Before any end is known and after one below the target, the guess is the last band predicted at or
+    above the target; after one at or above it, the first band predicted below.
+    """
+    if not slower - faster > 1:
+        raise BenchError(f"no band lies between {faster} and {slower}")
+    ratio, above = MIDDLE_RATIO, False
+    known = [band for band in measured if band in (faster, slower)]
+    if known:
+        band = known[-1]
+        ratio, above = measured[band] * periods(band), measured[band] >= target
+    crossing = SLOWEST * (ratio / target - periods(0)) / (periods(SLOWEST) - periods(0))
+    if not np.isfinite(crossing):
+        raise BenchError("the start run's periods give no crossing of the target")
+    guess = int(np.floor(min(max(crossing, -1), SLOWEST + 1))) + above
+    return min(max(guess, faster + 1), slower - 1)
+
+
+def bracket(measured, target):
+    """The slowest known band at or above target and the fastest known band below it; -1 and 64 stand for the ends.
+
+    Every known frequency must fall with the code, or the bracket means nothing.
+    """
+    codes = sorted(measured)
+    frequencies = np.array([measured[code] for code in codes], float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) >= 0):
+        table = ", ".join(f"{code}: {measured[code] / 1e9:.4f}" for code in codes)
+        raise BenchError(f"the mid-window frequency does not fall with the band code ({table} GHz)")
+    faster = max((code for code in codes if measured[code] >= target), default=-1)
+    slower = min((code for code in codes if measured[code] < target), default=SLOWEST + 1)
+    return faster, slower
+
+
+def band_search(cor, f_target, measured=None):
+    """The band whose mid-window frequency is nearest f_target, from the bands next to the target alone.
+
+    A higher code is slower, so only the slowest band at or above the target and the next slower band decide, and
+    the nearer of the two is kept, the faster on a tie. The start run's period bounds place the target between two
+    bands, and each run of a band at mid window narrows the bracket until the two are neighbours. measured, when
+    given, collects the mid-window frequency of every band run; bands already in it bound the bracket from the
+    start and are not run again.
     """
     low, high = spicerun.window(cor.vdd)
     middle = (low + high) / 2
     measured = {} if measured is None else measured
+    fastest, slowest = ends(cor)
+    if not slowest > fastest > 0:
+        raise BenchError(f"band {SLOWEST} is not slower than band 0 at the window's low end: "
+                         f"{1e12 * slowest:.1f} against {1e12 * fastest:.1f} ps")
 
-    def frequency(band):
-        if band not in measured:
-            measured[band] = tune(cor, band, [middle], f"search_band{band}")[0]
-        return measured[band]
+    def periods(band):
+        return fastest + (slowest - fastest) * band / SLOWEST
 
-    code = 0
-    for bit in reversed(range(BITS)):
-        trial = code | (1 << bit)
-        if frequency(trial) >= f_target:
-            code = trial
-    candidates = [code] + ([code + 1] if code < SLOWEST else [])
-    return min(candidates, key=lambda band: abs(frequency(band) - f_target))
-
-
-def search_candidates(middles, f_target, margin=0.015):
-    """Bands that the binary search may visit, predicted from the mid-tap frequencies of the bands measured so far.
-
-    The period is interpolated on the code between measured bands. Where a decision lies within margin of the
-    target, both ways are followed. Bands already measured are left out.
-    """
-    codes = sorted(middles)
-    if len(codes) < 2:
-        raise BenchError("a search prediction needs at least two measured bands")
-    periods = [1 / middles[code] for code in codes]
-    found = set()
-
-    def walk(code, bit):
-        if bit < 0:
-            found.update({code, min(code + 1, SLOWEST)})
-            return
-        trial = code | (1 << bit)
-        found.add(trial)
-        predicted = 1 / np.interp(trial, codes, periods)
-        if predicted >= f_target * (1 - margin):
-            walk(trial, bit - 1)
-        if predicted < f_target * (1 + margin):
-            walk(code, bit - 1)
-
-    walk(0, BITS - 1)
-    return sorted(found - set(codes))
+    faster, slower = bracket(measured, f_target)
+    while slower - faster > 1:
+        band = next_band(measured, f_target, periods, faster, slower)
+        measured[band] = tune(cor, band, [middle], f"search_band{band}")[0]
+        faster, slower = bracket(measured, f_target)
+    candidates = [band for band in (faster, slower) if band in measured]
+    return min(candidates, key=lambda band: abs(measured[band] - f_target))
 
 
 # MEASUREMENTS
@@ -391,13 +417,8 @@ def run():
     for name, value in band_figures(taps).items():
         spicerun.figure(name, value)
 
-    # Lock band at 4.0 GHz: the bands that the search may visit run in one transient at the 0.50 tap first
+    # Lock band at 4.0 GHz: the bands run at the 0.50 tap bound the search's bracket
     searched = {band: frequencies[1] for band, frequencies in taps.items()}
-    middle = TAPS[1] * cor.vdd
-    visits = search_candidates(searched, LOCK_TARGET)
-    if visits:
-        found = sweep(cor, [Segment(band, middle, bound(cor, band)) for band in visits], "search")
-        searched.update({band: frequency for band, (frequency, _) in zip(visits, found)})
     band = band_search(cor, LOCK_TARGET, searched)
     spicerun.figure("lock_band", band, 2)
     vctrls = np.linspace(low, high, LOCK_POINTS)

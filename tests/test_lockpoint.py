@@ -21,6 +21,8 @@ class Ring:
         self.top, self.slope, self.bend, self.spacing = top, slope, bend, spacing
         self.runs = []
         monkeypatch.setattr(mode_ring, "tune", self.tune)
+        # The start run's low end 1.16 times slower than mid window
+        monkeypatch.setattr(mode_ring, "ends", lambda cor: (1.16 / top, 1.16 * (1 + spacing * mode_ring.SLOWEST) / top))
 
     def frequency(self, band, vctrl):
         offset = vctrl - MIDDLE

@@ -224,61 +224,21 @@ def test_warm_start_without_every_bias_node_fails():
         mode_quad.warm_start(stage_nodes(0.404), stage_nodes(0.4), seed)
 
 
-# BAND SEARCH
+# LOCK POINT
 
 
-class Ring:
-    """Stands in for the ring bench's runs: the period at mid window rises with the code, a little bent, and the
-    start run's low end runs ratio times slower."""
+def test_the_lock_point_takes_the_ring_benchs_band_search(monkeypatch):
+    # Each code 2.6% slower at mid window, 1.5 times the frequency a volt about it, the low end 1.16 times slower
+    middle = lambda band: 6.3e9 / (1 + 0.026 * band)
+    runs = []
 
-    def __init__(self, monkeypatch, ratio=1.16, bend=0.0, top=6.3e9, bottom=2.5e9):
-        self.ratio, self.bend, self.top, self.bottom = ratio, bend, top, bottom
-        self.runs = []
-        monkeypatch.setattr(mode_ring, "tune", self.tune)
-        monkeypatch.setattr(mode_ring, "start", self.start)
+    def tune(cor, band, vctrls, name):
+        runs.append(name)
+        return [middle(band) * (1 + 1.5 * (vctrl - 0.35)) for vctrl in vctrls]
 
-    def middle(self, band):
-        share = band / mode_ring.SLOWEST
-        return 1 / (1 / self.top + (1 / self.bottom - 1 / self.top) * (share + self.bend * share * (1 - share)))
-
-    def start(self, cor):
-        return self.middle(mode_ring.SLOWEST) / self.ratio, self.middle(0) / self.ratio
-
-    def tune(self, cor, band, vctrls, name):
-        assert vctrls == [pytest.approx(0.35)] and name == f"search_band{band}"
-        self.runs.append(band)
-        return [self.middle(band) * (1 + vctrl - 0.35) for vctrl in vctrls]
-
-
-class Corner:
-    vdd = VDD
-
-
-@pytest.mark.parametrize("ratio, bend", [(1.16, 0.0), (1.16, 0.2), (1.05, 0.1), (1.4, -0.2)])
-@pytest.mark.parametrize("target", [2.4e9, 2.9e9, 3.2e9, 3.61e9, 4.0e9, 4.8e9, 5.5e9, 6.4e9])
-def test_the_search_finds_the_binary_searchs_band(monkeypatch, ratio, bend, target):
-    ring = Ring(monkeypatch, ratio, bend)
-    binary = mode_ring.band_search(Corner(), target)
-    ring.runs.clear()
-    measured = {}
-    assert mode_quad.band_search(Corner(), target, measured) == binary
-    assert sorted(measured) == sorted(ring.runs)
-    assert measured[binary] == ring.middle(binary)
-
-
-def test_a_good_guess_runs_the_two_bands_about_the_target(monkeypatch):
-    ring = Ring(monkeypatch)
-    band = mode_quad.band_search(Corner(), 4.0e9, {})
-    assert sorted(ring.runs) == [band, band + 1] or sorted(ring.runs) == [band - 1, band]
-
-
-def test_next_band_known_answers():
-    # Bands 0 and 63 at 5.433 and 2.131 GHz at the low end: the crossing at MIDDLE_RATIO lies at 23.68, and at the
-    # ratio of band 23 run at 4.0475 GHz at 23.76
-    periods = lambda band: 1 / 5.432878e9 + (1 / 2.131356e9 - 1 / 5.432878e9) * band / mode_ring.SLOWEST
-    assert mode_quad.next_band({}, 4.0e9, periods, -1, 64) == 23
-    assert mode_quad.next_band({23: 4.047506e9}, 4.0e9, periods, 23, 64) == 24
-    assert mode_quad.next_band({24: 3.979384e9}, 4.0e9, periods, -1, 24) == 23
-    assert mode_quad.next_band({30: 3.8e9}, 4.0e9, periods, 20, 22) == 21
-    with pytest.raises(BenchError, match="no band"):
-        mode_quad.next_band({23: 4.05e9, 24: 3.98e9}, 4.0e9, periods, 23, 24)
+    monkeypatch.setattr(mode_ring, "tune", tune)
+    monkeypatch.setattr(mode_ring, "ends", lambda cor: (1.16 / middle(0), 1.16 / middle(mode_ring.SLOWEST)))
+    band, vctrl = mode_quad.lock_point(type("Corner", (), {"vdd": 0.7})())
+    assert band == min(range(64), key=lambda code: abs(middle(code) - 4.0e9))
+    assert runs[-1] == "quad_tune" and all(name.startswith("search_band") for name in runs[:-1])
+    assert vctrl == pytest.approx(0.35 + (4.0e9 / middle(band) - 1) / 1.5, abs=1e-9)

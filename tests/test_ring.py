@@ -255,73 +255,136 @@ def test_a_falling_or_short_curve_fails():
 
 
 class Ring:
-    """Stands in for tune: band 0 at 6.6 GHz, each code 2.6% slower at mid window."""
+    """Stands in for the ring's runs: the period at mid window rises with the code, a little bent, and the start
+    run's low end runs ratio times slower. table, when given, maps bands to frequencies that replace the curve's."""
 
-    def __init__(self, monkeypatch, top=6.6e9):
-        self.top = top
-        self.calls = []
+    def __init__(self, monkeypatch, ratio=1.16, bend=0.0, top=6.3e9, bottom=2.5e9, table=None):
+        self.ratio, self.bend, self.top, self.bottom = ratio, bend, top, bottom
+        self.table = {} if table is None else table
+        self.runs = []
         monkeypatch.setattr(mode_ring, "tune", self.tune)
+        monkeypatch.setattr(mode_ring, "ends", self.ends)
 
-    def frequency(self, band):
-        return self.top / (1 + 0.026 * band)
+    def middle(self, band):
+        if band in self.table:
+            return self.table[band]
+        share = band / mode_ring.SLOWEST
+        return 1 / (1 / self.top + (1 / self.bottom - 1 / self.top) * (share + self.bend * share * (1 - share)))
+
+    def ends(self, cor):
+        return self.ratio / self.middle(0), self.ratio / self.middle(mode_ring.SLOWEST)
 
     def tune(self, cor, band, vctrls, name):
-        self.calls.append(band)
-        return [self.frequency(band)]
+        assert vctrls == [pytest.approx(VDD / 2)] and name == f"search_band{band}"
+        self.runs.append(band)
+        return [self.middle(band)]
 
 
 class Corner:
     vdd = VDD
 
 
-@pytest.mark.parametrize("target", [4.0e9, 3.2e9, 4.8e9, 2.3e9, 6.5e9])
-def test_band_search_finds_the_nearest_band(monkeypatch, target):
-    ring = Ring(monkeypatch)
-    nearest = min(range(64), key=lambda band: abs(ring.frequency(band) - target))
-    assert mode_ring.band_search(Corner(), target) == nearest
-    assert len(set(ring.calls)) <= 8
+def binary_search(frequency, target):
+    """The six-band binary search that the bracket replaces: the slowest band at or above target, then the nearer
+    of it and the next slower band."""
+    code = 0
+    for bit in reversed(range(mode_ring.BITS)):
+        if frequency(code | (1 << bit)) >= target:
+            code |= 1 << bit
+    candidates = [code] + ([code + 1] if code < mode_ring.SLOWEST else [])
+    return min(candidates, key=lambda band: abs(frequency(band) - target))
 
 
-@pytest.mark.parametrize("fraction", [0.1, 0.9])
-def test_band_search_keeps_the_nearer_neighbour(monkeypatch, fraction):
-    ring = Ring(monkeypatch)
-    target = ring.frequency(20) + fraction * (ring.frequency(21) - ring.frequency(20))
-    assert mode_ring.band_search(Corner(), target) == (20 if fraction < 0.5 else 21)
-
-
-def test_band_search_past_either_end_stops_at_the_end(monkeypatch):
-    ring = Ring(monkeypatch)
-    assert mode_ring.band_search(Corner(), 9e9) == 0
-    assert mode_ring.band_search(Corner(), 1e9) == 63
-
-
-def test_band_search_hands_back_what_it_measured(monkeypatch):
-    ring = Ring(monkeypatch)
+@pytest.mark.parametrize("ratio, bend", [(1.16, 0.0), (1.16, 0.2), (1.05, 0.1), (1.4, -0.2)])
+@pytest.mark.parametrize("target", [2.4e9, 2.9e9, 3.2e9, 3.61e9, 4.0e9, 4.8e9, 5.5e9, 6.4e9])
+def test_the_search_finds_the_binary_searchs_band(monkeypatch, ratio, bend, target):
+    ring = Ring(monkeypatch, ratio, bend)
     measured = {}
-    band = mode_ring.band_search(Corner(), 4.0e9, measured)
-    assert band in measured and measured[band] == pytest.approx(ring.frequency(band))
-    assert set(measured) == set(ring.calls)
+    band = mode_ring.band_search(Corner(), target, measured)
+    assert band == binary_search(ring.middle, target)
+    assert band == min(range(64), key=lambda code: abs(ring.middle(code) - target))
+    assert sorted(measured) == sorted(ring.runs) and len(ring.runs) <= 6
+    assert measured[band] == ring.middle(band)
 
 
-# SEARCH PREDICTION
-
-
-def test_the_predicted_path_holds_the_band_that_the_search_ends_on(monkeypatch):
+@pytest.mark.parametrize("fraction", [0.1, 0.49, 0.51, 0.9])
+def test_the_nearer_neighbour_is_kept_in_either_order(monkeypatch, fraction):
     ring = Ring(monkeypatch)
-    measured = {band: ring.frequency(band) for band in (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)}
+    target = ring.middle(20) + fraction * (ring.middle(21) - ring.middle(20))
+    assert mode_ring.band_search(Corner(), target) == (20 if fraction < 0.5 else 21)
+    assert sorted(ring.runs) == [20, 21]
+
+
+def test_a_tie_keeps_the_faster_band(monkeypatch):
+    # 50 MHz a code in whole hertz, so that 5.375 GHz lies exactly halfway between bands 20 and 21
+    ring = Ring(monkeypatch, table={band: 6.4e9 - 5e7 * band for band in range(64)})
+    assert mode_ring.band_search(Corner(), 5.375e9) == 20 == binary_search(ring.middle, 5.375e9)
+
+
+def test_a_target_past_either_end_stops_at_the_end(monkeypatch):
+    ring = Ring(monkeypatch)
+    assert mode_ring.band_search(Corner(), 9e9) == 0 == binary_search(ring.middle, 9e9)
+    assert 0 in ring.runs
+    ring.runs.clear()
+    assert mode_ring.band_search(Corner(), 1e9) == 63 == binary_search(ring.middle, 1e9)
+    assert 63 in ring.runs
+
+
+def test_a_good_guess_runs_the_two_bands_about_the_target(monkeypatch):
+    ring = Ring(monkeypatch)
+    band = mode_ring.band_search(Corner(), 4.0e9)
+    assert sorted(ring.runs) == [band, band + 1] or sorted(ring.runs) == [band - 1, band]
+
+
+def test_known_bands_bound_the_bracket_and_are_not_run_again(monkeypatch):
+    ring = Ring(monkeypatch)
+    taps = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
     for target in (3.2e9, 4.0e9, 4.8e9):
-        visits = mode_ring.search_candidates(measured, target)
-        seeded = dict(measured) | {band: ring.frequency(band) for band in visits}
-        ring.calls.clear()
-        band = mode_ring.band_search(Corner(), target, seeded)
-        assert ring.calls == []
-        assert band == min(range(64), key=lambda code: abs(ring.frequency(code) - target))
-        assert len(visits) <= 12
+        ring.runs.clear()
+        measured = {band: ring.middle(band) for band in taps}
+        band = mode_ring.band_search(Corner(), target, measured)
+        assert band == binary_search(ring.middle, target)
+        assert not set(ring.runs) & set(taps) and len(ring.runs) <= 4
+    ring.runs.clear()
+    measured = {band: ring.middle(band) for band in (15, 16)}
+    assert mode_ring.band_search(Corner(), ring.middle(15) - 1e6, measured) == 15 and ring.runs == []
 
 
-def test_a_prediction_from_one_band_fails():
-    with pytest.raises(BenchError):
-        mode_ring.search_candidates({0: 6e9}, 4e9)
+def test_a_garbled_table_fails(monkeypatch):
+    # Bands 16 to 31 rise with the code, as from a bank bit of the wrong sign: the search meets them about 4.0 GHz
+    rising = {band: 3.6e9 + 0.04e9 * (band - 16) for band in range(16, 32)}
+    Ring(monkeypatch, table=rising)
+    with pytest.raises(BenchError, match="does not fall with the band code"):
+        mode_ring.band_search(Corner(), 4.0e9)
+
+
+def test_a_garbled_known_band_fails_before_any_run(monkeypatch):
+    ring = Ring(monkeypatch)
+    measured = {band: ring.middle(band) for band in (0, 16, 31, 63)} | {31: ring.middle(8)}
+    with pytest.raises(BenchError, match="does not fall with the band code"):
+        mode_ring.band_search(Corner(), 4.0e9, measured)
+    assert ring.runs == []
+
+
+def test_a_start_run_with_band_63_faster_fails(monkeypatch):
+    ring = Ring(monkeypatch)
+    monkeypatch.setattr(mode_ring, "ends", lambda cor: (ring.ratio / ring.middle(63), ring.ratio / ring.middle(0)))
+    with pytest.raises(BenchError, match="not slower than band 0"):
+        mode_ring.band_search(Corner(), 4.0e9)
+
+
+def test_next_band_known_answers():
+    # Bands 0 and 63 at 5.433 and 2.131 GHz at the low end: the crossing at MIDDLE_RATIO lies at 23.68, and at the
+    # ratio of band 23 run at 4.0475 GHz at 23.76
+    periods = lambda band: 1 / 5.432878e9 + (1 / 2.131356e9 - 1 / 5.432878e9) * band / mode_ring.SLOWEST
+    assert mode_ring.next_band({}, 4.0e9, periods, -1, 64) == 23
+    assert mode_ring.next_band({23: 4.047506e9}, 4.0e9, periods, 23, 64) == 24
+    assert mode_ring.next_band({24: 3.979384e9}, 4.0e9, periods, -1, 24) == 23
+    assert mode_ring.next_band({30: 3.8e9}, 4.0e9, periods, 20, 22) == 21
+    # Known bands off the bracket lend no ratio
+    assert mode_ring.next_band({23: 4.047506e9, 63: 2.5e9}, 4.0e9, periods, 23, 64) == 24
+    with pytest.raises(BenchError, match="no band"):
+        mode_ring.next_band({23: 4.05e9, 24: 3.98e9}, 4.0e9, periods, 23, 24)
 
 
 # STEP COLLAPSE
