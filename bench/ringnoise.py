@@ -349,6 +349,12 @@ def fit_design(classes, kicks, period, tails):
     charge and a tail, and kick k adds q_k / q (s - r exp(-(t - t_k - settling) / tau)), with tau from tails (in
     periods, by node). Edges from a kick's first pulse to its settling time are left out.
     """
+    times, fixed = fixed_design(classes, kicks, period)
+    return times, np.column_stack(fixed + slow_columns(times, kicks, period, tails))
+
+
+def fixed_design(classes, kicks, period):
+    """The kept edges' times and every column of the edge fit that does not depend on the slow nodes' tails."""
     times, rows = [], []
     for index, edges in enumerate(classes):
         periods = np.diff(edges)
@@ -376,6 +382,12 @@ def fit_design(classes, kicks, period, tails):
     for kick in kicks:
         if kick.kind == FAST:
             columns.append((times > kick.time).astype(float))
+    return times, columns
+
+
+def slow_columns(times, kicks, period, tails):
+    """The step and tail columns of each slow node, with its tail time constant from tails in periods."""
+    columns = []
     for node in slow_nodes(kicks):
         group = [kick for kick in kicks if kick.kind == SLOW and kick.node == node]
         step, tail = np.zeros_like(times), np.zeros_like(times)
@@ -385,7 +397,7 @@ def fit_design(classes, kicks, period, tails):
             step += after
             tail += after * np.exp(-np.clip(elapsed, 0, None) / (tails[node] * period))
         columns += [step, tail]
-    return times, np.column_stack(columns)
+    return columns
 
 
 def slow_nodes(kicks):
@@ -412,17 +424,18 @@ def step_fit(classes, kicks, period):
     """
     slow = slow_nodes(kicks)
     tails = {node: 1.0 for node in slow}
+    # The kept edges and the columns that no tail changes are found once for every trial
+    times, fixed = fixed_design(classes, kicks, period)
     for _ in range(2 if slow else 0):
         for node in slow:
             best = None
             for tail in TAILS:
                 trial = tails | {node: tail}
-                _, residual = solve(*fit_design(classes, kicks, period, trial))
+                _, residual = solve(times, np.column_stack(fixed + slow_columns(times, kicks, period, trial)))
                 if best is None or residual < best[0]:
                     best = (residual, tail)
             tails[node] = best[1]
-    times, matrix = fit_design(classes, kicks, period, tails)
-    coefficients, residual = solve(times, matrix)
+    coefficients, residual = solve(times, np.column_stack(fixed + slow_columns(times, kicks, period, tails)))
     column = len(classes) + BACKGROUND_ORDER
     fast = iter(coefficients[column:column + sum(kick.kind == FAST for kick in kicks)])
     column += sum(kick.kind == FAST for kick in kicks)

@@ -19,9 +19,11 @@ vclock_n clock_n 0 {level_n}
 * PROBES
 * probes.spice holds a timing source for each path (the sum of its nodes' noise over their slopes) and one
 * noise analysis of each, each spectrum written to its own file.
-* KLU breaks .noise, so the default solver stays. Newton's gmin stepping fails on the latches from any guess,
-* and source stepping reaches the point only with more iterations (itl1) and a 1e12 ohm shunt on every node,
-* whose own noise lies 10 orders below the devices'.
-.option itl1=2000 rshunt=1e12
+* KLU breaks .noise, so the default solver stays. Newton's direct attempt fails on the latches from any guess,
+* and the stepping reaches the point only with more iterations (itl1) and a 1e12 ohm shunt on every node, whose
+* own noise lies 10 orders below the devices'. Each noise analysis solves the point again, and at tt the failed
+* direct attempt took 7 of its 11 CPU s, so noopiter goes straight to the stepping: the node voltages moved by
+* 16 uV at most.
+.option itl1=2000 rshunt=1e12 noopiter
 .include probes.spice
 .end
