@@ -592,3 +592,11 @@ One noise analysis a node
    seconds at tt, and writing every vector of the transients made an 83 MB file. A behavioural source now sums
    each path's node voltages over their slopes, so one .noise gives the path's timing with the nodes'
    correlations in it, and the transients write only the nodes that can lie on a path.
+
+Source stepping alone for the output path's noise point
+   The output path and divider's noise deck solves its operating point once for each of its two noise analyses,
+   and at tt Newton's direct attempt used up its 2,000 iterations (itl1) before dynamic gmin stepping found the
+   point: 10.6 CPU s for the point alone. With ``gminsteps=0`` as well as ``noopiter``, which the quad deck uses
+   to go straight to source stepping, the point was not found (``DC solution failed``) after 117 CPU s, and 133
+   with ``gminsteps=0`` alone. ``noopiter`` alone goes straight to gmin stepping, which found the point in 3.7 CPU
+   s with every node voltage within 16 uV of the old point's; the deck now has it.

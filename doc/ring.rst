@@ -27,9 +27,9 @@ Runs
      - 32.8
      - 2.58
    * - search
-     - the bands that the band search may visit, at the 0.50 tap
-     - 8.4
-     - 3.84
+     - the bands next to 4.0 GHz inside the bracket that the bands run leaves, one run each, at the 0.50 tap
+     - 1.71 to 1.74 each, two at tt
+     - 3.87
    * - lock
      - the lock band at 9 VCTRL points over the window
      - 7.89
