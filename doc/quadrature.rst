@@ -279,7 +279,8 @@ Two changes took 15 to 32% off the bench's CPU in our runs, with the same band a
   alone decide. The start run's period bounds, scaled to mid window, place the target between two codes, and
   each run narrows the bracket until it holds two neighbours. Every run is the binary search's own run of its
   band, so the band's frequency and VCTRL come out the same: two runs at every corner against six, 3.45 to
-  3.49 ns of ring time against 10.26 to 10.88.
+  3.49 ns of ring time against 10.26 to 10.88. This search is now the ring bench's band search, which every
+  bench uses (notes on runs, CPU of the sign-off run).
 
 Each stage's four bias nodes (the two diodes and the filtered header and floor gates) run a few mV above their
 DC level, and a seed's diode offsets move that level by a few mV more, which settles with a time constant near

@@ -50,6 +50,10 @@ every point. The other runs step longer, and there the truncation error with ``t
 edges: rerunning the lock run of tt with ``rusage`` gave 2,350 accepted points, 542 rejected and 12,737 Newton
 iterations. At ff the lock run rejected 1,174 steps against 2,975 accepted.
 
+The search now runs one band at a time inside the bracket that the bands run's twelve bands leave about 4.0 GHz:
+two runs at tt and ff, 3.45 ns of ring time against 8.40 ns for the seven bands that the binary search might have
+visited at tt, with the same lock band and figures (notes on runs, CPU of the sign-off run).
+
 Step limit
 ----------
 

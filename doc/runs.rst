@@ -320,6 +320,119 @@ GHz read 312, 357 and 593 CPU s at tt, ss and ff against 456, 421 and 783 s befo
 figure moved from 2.397 to 2.329 ps at tt, toward 2.351 ps from all 30 seeds at 400 steps a period. It was not
 run in CI and is not merged.
 
+Since the CI run of 80094fc the band search is one search for every bench. The start run's period bounds, scaled
+to mid window, place the target between two codes; each run of one band at mid window narrows the bracket until
+it holds two neighbours, and the nearer of the two is kept, the faster on a tie. This is the band that the binary
+search gave, since a higher code is slower and only those two bands decided it. Bands already measured bound the
+bracket from the start (in the ring bench, the twelve bands of its bands run at the 0.50 tap), and a table that
+does not fall with the code fails the bench. The quad bench's lock point, the lock point of the noise, loop, core
+and power benches, and the ring bench's lock band all use it. Two more cuts in the noise bench leave its figures
+as they were:
+
+- The ring's edge fit tries 25 tail time constants for each of the four bias nodes twice and rebuilt the whole
+  fit, mostly in Python, for each of the 200 trials. The columns that no tail changes are now built once: on the
+  edges of the tt run it gives the same steps, residual, tails and period to the last bit, in 1.1 CPU s against
+  18.1.
+- The output path's noise deck solves its operating point once for each of its two noise analyses, and Newton's
+  direct attempt used up its 2,000 iterations each time before gmin stepping found the point. ``noopiter`` goes
+  straight to gmin stepping (design failures, Noise).
+
+Each run below is ``signoff sim`` of one bench at one corner on the schematic, pinned to two cores
+(``taskset -c 6,7``) with at most one other of our runs beside it; other jobs used the machine's other cores.
+Base is commit 66ec171, the search commit a13d484, the noise cuts commit b22679e. The same deck moved by up to 63%
+in CPU from run to run (the ring's start run read 18.7 and 29.5 CPU s at tt, 26.8 and 43.7 at ff), so the
+simulated time is the firmer measure of the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Noise bench at tt
+     - 66ec171
+     - a13d484
+     - b22679e
+   * - band, VCTRL, kvco
+     - 24, 0.353524 V, 5.87488 GHz/V
+     - the same
+     - the same
+   * - rj_ps
+     - 3.26125
+     - 3.26125
+     - 3.26125
+   * - edge_divider_fs, share_pfd_div_pct
+     - 204.164, 0.374422
+     - 204.164, 0.374422
+     - 204.163, 0.374421
+   * - every other figure
+     -
+     - the same
+     - the same
+   * - band search
+     - 6 runs, 10.26 ns, 46.9 s
+     - 2 runs, 3.45 ns, 15.9 s
+     - 2 runs, 3.45 ns, 16.1 s
+   * - lock_cpu_s
+     - 102.3
+     - 70.8
+     - 82.1
+   * - ring_cpu_s
+     - 146.1
+     - 155.5
+     - 143.5
+   * - output_divider_cpu_s
+     - 52.1
+     - 55.7
+     - 33.0
+   * - bench CPU (minutes)
+     - 342 s (5.7)
+     - 326 s (5.4)
+     - 277 s (4.6)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Ring bench
+     - tt, 66ec171
+     - tt, a13d484
+     - ff, 66ec171
+     - ff, a13d484
+   * - lock_band
+     - 24
+     - 24
+     - 36
+     - 36
+   * - every figure
+     -
+     - the same
+     -
+     - the same
+   * - search
+     - 7 bands, 8.40 ns, 42.4 s
+     - 2 runs, 3.45 ns, 18.7 s
+     - 7 bands, 9.46 ns, 61.4 s
+     - 2 runs, 3.44 ns, 22.5 s
+   * - bands run
+     - 32.8 ns, 167.0 s
+     - 32.8 ns, 176.0 s
+     - 27.0 ns, 184.1 s
+     - 27.0 ns, 180.7 s
+   * - bench CPU (minutes)
+     - 294 s (4.9)
+     - 287 s (4.8)
+     - 344 s (5.7)
+     - 328 s (5.5)
+
+Both benches stay past the plan's shares, noise's 4 and the ring's 3 minutes a corner:
+
+- Noise: the kick run takes 125 to 137 CPU s at tt for 59.2 periods at 200 steps a period, all of which the fit
+  reads; the lock point 71 to 82 (start run 19 to 26, the pump's DC sweep 14); the output path's transient about
+  23. The ring's start run of 8 periods repeats the kick run's first 8, but the kicks are planned from it.
+- Ring: the bands run takes 53 to 61% of the bench, and nearly every one of its steps is the limit of 75 steps in
+  band 0's bound. Split into a run of bands 0 to 8 and one of bands 15 to 63, its layouts would hold 18 to 20%
+  fewer steps at tt and ff (counted from the runs' own bounds, not run), but the slow bands would step 37 to 40% longer,
+  and the step moved the lock run's top point by up to 0.17% (notes on the ring bench, Step limit).
+
 The loop's settling run since the CI run of 58a5cb0. These runs were made on the design machine while other runs
 shared it, so their CPU reads 26 to 49% above that run's for the same deck (the loop bench at tt read 24.8 minutes
 against 16.6, at ff 23.8 against 18.9); compare them with each other, not with the table. All figures come from
