@@ -388,6 +388,12 @@ simulated time is the firmer measure of the search.
      - 326 s (5.4)
      - 277 s (4.6)
 
+At ff the noise bench read band 36, VCTRL 0.365642 V and rj_ps 2.84881 at both 66ec171 and b22679e, every
+figure the same but edge_divider_fs, 131.322 against 131.324. Its search took 3.44 ns and 22.7 CPU s against
+10.60 ns and 62.8 s, lock_cpu_s 97.3 against 132.7, and the bench 314 CPU s (5.2 minutes) against 379 (6.3). At
+ff the output path's noise point gains little from ``noopiter``: Newton's direct attempt fails there within a
+second, and the point took 6.7 CPU s against 7.7.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
