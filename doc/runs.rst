@@ -338,7 +338,8 @@ as they were:
   straight to gmin stepping (design failures, Noise).
 
 Each run below is ``signoff sim`` of one bench at one corner on the schematic, pinned to two cores
-(``taskset -c 6,7``) with at most one other of our runs beside it; other jobs used the machine's other cores.
+(``taskset -c 6,7``) with one other of our runs beside it, and for a few minutes of the ring runs at ff
+(a13d484) and at tt (66ec171) two more; other jobs used the machine's other cores.
 Base is commit 66ec171, the search commit a13d484, the noise cuts commit b22679e. The same deck moved by up to 63%
 in CPU from run to run (the ring's start run read 18.7 and 29.5 CPU s at tt, 26.8 and 43.7 at ff), so the
 simulated time is the firmer measure of the search.
