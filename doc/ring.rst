@@ -27,9 +27,9 @@ Runs
      - 32.8
      - 2.58
    * - search
-     - the bands that the band search may visit, at the 0.50 tap
-     - 8.4
-     - 3.84
+     - the bands next to 4.0 GHz inside the bracket that the bands run leaves, one run each, at the 0.50 tap
+     - 1.71 to 1.74 each, two at tt
+     - 3.87
    * - lock
      - the lock band at 9 VCTRL points over the window
      - 7.89
@@ -49,6 +49,10 @@ the fewest that its bands allow in one run. Its step comes from band 0's bound a
 every point. The other runs step longer, and there the truncation error with ``trtol=1`` rejects steps at most
 edges: rerunning the lock run of tt with ``rusage`` gave 2,350 accepted points, 542 rejected and 12,737 Newton
 iterations. At ff the lock run rejected 1,174 steps against 2,975 accepted.
+
+The search now runs one band at a time inside the bracket that the bands run's twelve bands leave about 4.0 GHz:
+two runs at tt and ff, 3.45 ns of ring time against 8.40 ns for the seven bands that the binary search might have
+visited at tt, with the same lock band and figures (notes on runs, CPU of the sign-off run).
 
 Step limit
 ----------
