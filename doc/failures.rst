@@ -472,6 +472,32 @@ Noise bench's gain read off lock
    interval of their trio at tt and ss. The lock point now fits the search's mid-window point and one 50 mV either side, and
    takes the tangent at the preset; rj_ps at tt moved from 3.36 to 3.26 ps.
 
+Coarser step in the core's main run
+   The main run steps at its 2 ps bound: 99.8% of its 24,462 time points at tt, none rejected, 3.8 Newton
+   iterations a point, and 90% of its CPU in ngspice's device load. The default ``chgtol`` hides the kit's
+   charges from the truncation test, so the bound alone sets the step and the edges' accuracy. We ran the
+   main run's deck by hand to 8 ns at tt (band 24, preset 0.34817 V, code 14). With a 2.5 ps bound it took a
+   fifth fewer points at 4.3 iterations each, but the second DIVCLK edge, the one the reference is aligned to,
+   came 0.67 ps early and the divider input's edges before it up to 1.84 ps off. With 3 ps the step collapsed
+   at 4.33 ns. The bound stays at 2 ps.
+
+Ideal sources on the core's static codes
+   The band and pump codes and the low inputs never switch in the core's runs, so we drove them with ideal
+   sources in place of their 13 drivers, 52 of the deck's 1,039 FinFETs (hand run of the main run's deck to
+   8 ns at tt). The evaluation took 2% less time but the iterations rose by 1.3%, and the aligned DIVCLK edge
+   moved by 0.40 ps, the divider input's edges by up to 0.54 ps, drifting by 0.01 to 0.02 ps a VCO period.
+   The drivers held the pins at 51 µV and 0.69997 V, not at the rails, and through their own impedance; we
+   take the drift to come from the ring's bank, which the band pins set. Not kept.
+
+Shorter count before the aligned edge
+   The count from the first DIVCLK edge to the aligned one is not counted, so we held EXT0 high over the first
+   edge (the divider loads 8 there in place of the reset's 16) and let it go 20 ps after it, as the modulator's
+   codes change. The aligned edge came at 4.40 ns against 6.42 ns, the reference's edges from it matched within
+   5 fs and VCTRL at that edge within 5 µV, but the first two counted DIVCLK edges came 0.87 and 1.44 ps late
+   and the divider input's 1.62 ps late after 47 VCO periods (hand run of the main run's deck to 16.4 ns at
+   tt). The ring's period is still falling by about 0.04 ps a ns between 3.5 and 6.4 ns, so a ring 2 ns
+   younger at the aligned edge runs slower through the counted cycles. Not kept.
+
 Model
 -----
 
