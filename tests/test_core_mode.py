@@ -80,3 +80,12 @@ def test_a_run_too_short_for_its_cycles_fails():
     table, ratios, aligned = core_table()
     with pytest.raises(BenchError):
         mode_core.measure(table[table[:, 0] < aligned + 6e-9], ratios, aligned, 10, CORNER)
+
+
+def test_the_core_deck_saves_every_vector_it_reads():
+    deck = (mode_core.spicerun.DECKS / "loop_core.sp").read_text().lower()
+    lines = [line.strip() for line in deck.split("\n")]
+    saved = {word for line in lines if line.startswith(".save") for word in line.split()[1:]}
+    written = {word for line in lines if line.startswith("wrdata") for word in line.split()[2:]}
+    stopped = {word for line in lines if line.startswith("stop when v(") for word in line.split()[2:3]}
+    assert written and stopped and written | stopped <= saved

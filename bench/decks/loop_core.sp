@@ -104,6 +104,9 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 .csparam core_edges={core_edges}
 .csparam meters={meters}
 .csparam op_only={op_only}
+* Only what the run measures is kept: every node at every step took four times the run's memory.
+.save v(ref) v(divclk) v(xcore.divin) v(xcore.vctrl) v(xcore.xlf.vc1)
+.save i(vcore) i(v.xcore.vring) i(v.xcore.vd2s) i(v.xcore.vobuf) i(v.xcore.vdiv) i(v.xcore.vfront)
 .tran 0.5p {tstop} 0 {max_step}
 .control
 if op_only = 1
