@@ -486,8 +486,8 @@ Ideal sources on the core's static codes
    sources in place of their 13 drivers, 52 of the deck's 1,039 FinFETs (hand run of the main run's deck to
    8 ns at tt). The evaluation took 2% less time but the iterations rose by 1.3%, and the aligned DIVCLK edge
    moved by 0.40 ps, the divider input's edges by up to 0.54 ps, drifting by 0.01 to 0.02 ps a VCO period.
-   The drivers held the pins at 51 µV and 0.69997 V, not at the rails, and through their own impedance; we
-   take the drift to come from the ring's bank, which the band pins set. Not kept.
+   The drivers hold the pins through their own impedance and off the rails by their leakage (51 and 32 µV in
+   the first run at 125 °C); we take the drift to come from the ring's bank, which the band pins set. Not kept.
 
 Shorter count before the aligned edge
    The count from the first DIVCLK edge to the aligned one is not counted, so we held EXT0 high over the first

@@ -356,6 +356,61 @@ evaluation, and its steps are set by the truncation error at ``trtol=1``; ``xmu`
 trap's iterations at ff within 1% (design failures, Loop, "Settling run at ff past its CPU share"). The plan's 6
 minutes a corner needs the default ``trtol``, which this deck cannot have while its divider is XSPICE.
 
+The core's and power's main runs since the CI run of 80094fc. We ran them with ``signoff sim`` at tt (band 24,
+preset 0.34817 V, code 14) and at ss (band 14, preset 0.33006 V, code 19), pinned to two cores of the shared
+machine (``taskset -c 4,5``), while one other of our runs shared those cores. The figures come from the schematic.
+At tt the core's main run steps at its 2 ps bound at 99.8% of its 24,462 time points. It rejects none and takes
+3.8 Newton iterations a point, and ngspice's device load takes 90% of its time. The default ``chgtol`` hides the
+kit's charges from the truncation test, so the bound alone sets the step. A bound of 2.5 ps, ideal sources on the
+static codes and a shorter count before the aligned edge each moved the DIVCLK edges by 0.4 ps or more, and one of
+3 ps collapsed the step (design failures, Loop).
+
+We kept one change: the deck saves only the vectors that the benches read (commit a79d03e; d66f9b1 changes
+only its comment). The wave, ratio and supply files came out the same to the last byte, and so did every printed
+figure. We checked the saving with ngspice's own account (``rusage``) in hand runs of the main run to 24 ns
+at tt, which took the same 12,047 time points and 46,444 iterations. Outside the device load, the matrix and
+the truncation test they took 16.0 s of 442 with every node kept and 9.4 s of 500 with the saved vectors (the
+machine ran the second 13% slower), so the saving is 1.5 to 2% of the main run. The whole runs below differ by
+more than that, since the machine moves such readings. The lock point, the same work in each pair, read 94 and
+114 CPU s in the core's pair and 124 and 82 s in power's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - Run
+     - Main run (CPU s)
+     - Bench (CPU s)
+     - Figures
+   * - core at tt, 66ec171
+     - 1,062
+     - 1,177
+     - 0 of 10 counts, 0 of 11 signs wrong, 2,829.93 ppm
+   * - core at tt, a79d03e
+     - 938
+     - 1,072
+     - the same
+   * - power at tt, 66ec171
+     - 575
+     - 719
+     - 2.37769 mW: ring 1.29294, phase converters 0.0907913, output buffers 0.152395, divider 0.0202997, front
+       end 0.129263, logic 0.692
+   * - power at tt, a79d03e
+     - 558
+     - 657
+     - the same
+   * - core at ss, CI run of 28fac98 (``taskset -c 0,1``)
+     - 1,009
+     - 1,125
+     - 0 of 10, 0 of 11, 3,466.37 ppm
+   * - core at ss, a79d03e
+     - 864
+     - 960
+     - the same; the wave and ratio files the same to the last byte as the CI run's
+
+The core's main run read 18 to 22 CPU s a simulated ns, so the core bench stays at 16 to 20 CPU minutes at tt
+and ss and the power bench at 11 to 12 at tt, against the plan's 15 and 6.
+
 Lock point and the core's CPU
 -----------------------------
 

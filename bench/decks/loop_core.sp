@@ -105,7 +105,7 @@ xp0 p0_bridge p0 vdd 0 bench_driver
 .csparam meters={meters}
 .csparam op_only={op_only}
 * Only what the benches read is kept: every node at every step held 390 MB in the power bench's main run
-* against 32 MB, and its storing took about 1% of the main run's CPU.
+* against 32 MB, and storing it took 1.5 to 2% of the main run's CPU.
 .save v(ref) v(divclk) v(xcore.divin) v(xcore.vctrl) v(xcore.xlf.vc1)
 .save i(vcore) i(v.xcore.vring) i(v.xcore.vd2s) i(v.xcore.vobuf) i(v.xcore.vdiv) i(v.xcore.vfront)
 .tran 0.5p {tstop} 0 {max_step}
