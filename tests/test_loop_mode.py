@@ -265,3 +265,20 @@ def test_the_settling_deck_runs_trap_at_every_corner():
     deck = (Path(mode_loop.__file__).parent / "decks" / "loop_settle.sp").read_text().lower()
     options = " ".join(line for line in deck.split("\n") if line.startswith(".option"))
     assert "method=trap" in options and "gear" not in options and "method.spice" not in deck
+
+
+def test_the_settling_deck_sets_trtol_2():
+    deck = (Path(mode_loop.__file__).parent / "decks" / "loop_settle.sp").read_text().lower()
+    assert re.findall(r"^set xtrtol\s*=\s*(\S+)", deck, re.M) == ["2"]
+
+
+# STATIC CODES
+
+
+def test_the_static_codes_are_ideal_sources_left_out_of_the_hints():
+    front = (Path(mode_loop.__file__).parent / "decks" / "loop_front.spice").read_text().lower()
+    drivers = [line.split()[2] for line in front.split("\n") if line.endswith("bench_driver")]
+    assert sorted(drivers) == ["fb", "ref"]
+    for net in ("icp0", "icp5", "cpen", "en", "low"):
+        assert re.search(rf"^v{net} {net} 0 ", front, re.M) and mode_loop.HINTS_SKIPPED.search(net)
+    assert not any(mode_loop.HINTS_SKIPPED.search(net) for net in ("xlf.low", "xbias.enb", "xcp.en0", "up"))

@@ -52,9 +52,11 @@ afb [fb_digital] [fb_bridge] output_bridge
 .csparam align_only={align_only}
 .tran 5p {tstop} 0 {max_step}
 .control
-* XSPICE cuts trtol to 1 in any deck with A devices. A trtol of 3 or 7 saves a quarter of the steps but
-* collapsed the step at a feedback edge a few hundred ns into the run, so it stays at 1. An analog divider,
-* which would keep the default, collapsed the step at its feedback edges, which set no breakpoints.
+* XSPICE cuts trtol to 1 in any deck with A devices, and xtrtol sets it. 2 gives the edges of 1 within 0.31 ps
+* over the whole run at tt in a fifth fewer time points. Over 20 cycles 3 moved FB edges by 0.4 ps and 7 by
+* 2.2 ps, and 3 and 7 collapsed the step at a feedback edge a few hundred ns in. An analog divider, which would keep the default of 7, collapsed the step at
+* its feedback edges, which set no breakpoints.
+set xtrtol=2
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
