@@ -33,8 +33,9 @@ STILL_SHARE = 0.2
 STILL_VOLTAGE = 1e-3
 STILL_NODES = re.compile(r"^(xbias|xcp)\.|^ibias$")
 # Nodes left out of the initial conditions that the front end's run gives the settling run: those that sources
-# and bridges drive, on which KLU refuses them (the static codes among them), and the filter, which the runs preset.
-HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1|icp\d|cpen|en|low)$")
+# and bridges drive, on which KLU refuses them, and the filter, which the runs preset. The settling run drives the
+# static codes from ideal sources, so their nets and their start's drivers are left out too.
+HINTS_SKIPPED = re.compile(r"(_ideal|_bridge)$|^(vdd|vctrl|xlf\.vc1|icp\d|cpen|en|low)$|^x(icp\d|cpen|en|low)\.")
 RESET_TIME = 0.2e-9
 
 # MODEL COMPARISON

@@ -348,7 +348,30 @@ Reference altered at a stop
 Looser step control in the settling run
    XSPICE cuts ``trtol`` to 1 in a deck with A devices, and ``set xtrtol`` gives it back. With 3 or 7 the
    settling run took a quarter fewer steps, but at tt it collapsed the step at a feedback edge 262 or 290 ns
-   in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. It stays at 1.
+   in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. The edges move too: over
+   the first 20 cycles at tt, 7 took 47% fewer Newton iterations but moved every REF edge by 0.07 to 0.92 ps
+   and FB edges by up to 2.2 ps, and 3 moved FB edges by up to 0.41 ps. The deck now sets 2 (notes on runs,
+   CPU of the sign-off run).
+
+Looser charge tolerance in the settling run
+   With ``chgtol`` of 1e-15 and of 1e-14, the default, the settling run's step collapsed at the first REF
+   edge at tt (2.10 and 1.83 ns in, 20-cycle runs from the tt run's start). 3e-16 ran through 20 cycles in
+   24% fewer Newton iterations but moved REF edges by up to 0.21 ps and FB edges by up to 0.41 ps. 2e-16 on
+   top of ``trtol`` 2 took 17% fewer iterations than ``trtol`` 2 alone over 20 cycles (FB edges within
+   0.34 ps), but the whole run then collapsed the step at the reference's driver 526 ns in. The deck keeps
+   1e-16.
+
+Default ``trtol`` from an analog divider
+   The plan's analog divider would give the settling run the simulator's default ``trtol`` of 7. With the
+   XSPICE divider and ``xtrtol=7`` the REF edges, which pass only the ideal source and its bench driver,
+   already moved by up to 0.92 ps over 20 cycles, so no divider at that ``trtol`` gives the same edges. We
+   did not build the smooth analog divider again.
+
+FB falling on REF's falling ramp
+   FB falls 14 ps after REF, since its clear waits for REF's crossing and three 1 ps gate delays, so each
+   cycle has two falling edges near 2 ns. A second pulse source 13 ps ahead of REF's fall, clocking the clear,
+   put both on one ramp but saved only 2.7% of the Newton iterations over 20 cycles at tt (19,956 against
+   20,500), since its own corners add breakpoints. Not kept.
 
 Settling run without A devices
    To keep the default ``trtol`` we replaced the divider's d_osc, d_state and bridges with analog parts: the

@@ -267,18 +267,22 @@ def test_the_settling_deck_runs_trap_at_every_corner():
     assert "method=trap" in options and "gear" not in options and "method.spice" not in deck
 
 
-def test_the_settling_deck_sets_trtol_2():
-    deck = (Path(mode_loop.__file__).parent / "decks" / "loop_settle.sp").read_text().lower()
-    assert re.findall(r"^set xtrtol\s*=\s*(\S+)", deck, re.M) == ["2"]
-
 
 # STATIC CODES
 
 
-def test_the_static_codes_are_ideal_sources_left_out_of_the_hints():
-    front = (Path(mode_loop.__file__).parent / "decks" / "loop_front.spice").read_text().lower()
-    drivers = [line.split()[2] for line in front.split("\n") if line.endswith("bench_driver")]
-    assert sorted(drivers) == ["fb", "ref"]
+def test_the_settling_run_drives_the_static_codes_from_ideal_sources():
+    decks = Path(mode_loop.__file__).parent / "decks"
+    settle, start = ((decks / name).read_text().lower() for name in ("loop_settle.sp", "loop_front_op.sp"))
+    driven = [line.split()[2] for line in (decks / "loop_front.spice").read_text().split("\n") if line.endswith("bench_driver")]
+    assert sorted(driven) == ["fb", "ref"] and "bench_driver" not in settle
     for net in ("icp0", "icp5", "cpen", "en", "low"):
-        assert re.search(rf"^v{net} {net} 0 ", front, re.M) and mode_loop.HINTS_SKIPPED.search(net)
-    assert not any(mode_loop.HINTS_SKIPPED.search(net) for net in ("xlf.low", "xbias.enb", "xcp.en0", "up"))
+        assert re.search(rf"^v{net} {net} 0 ", settle, re.M)
+        assert re.search(rf"^x{net} {net}_ideal {net} vdd 0 bench_driver", start, re.M)
+
+
+def test_the_static_codes_and_their_drivers_are_left_out_of_the_hints():
+    for node in ("icp0", "icp5", "cpen", "en", "low", "xicp3.mid", "xen.mid", "xlow.mid"):
+        assert mode_loop.HINTS_SKIPPED.search(node)
+    for node in ("xlf.low", "xbias.enb", "xcp.en0", "up", "xref.mid", "xfb.mid"):
+        assert not mode_loop.HINTS_SKIPPED.search(node)

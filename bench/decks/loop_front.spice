@@ -1,21 +1,8 @@
-* Loop front end of the settling run: reference, codes, PFD, bias, pump and filter
+* Loop front end of the settling run: reference, PFD, bias, pump and filter; each deck sets the codes
 
 * REFERENCE
 vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
 xref ref_ideal ref vdd 0 bench_driver
-
-* STATIC CODES
-* The codes never switch, so ideal sources at the logic levels stand in for bench drivers, which were a tenth
-* of the settling run's devices.
-vicp0 icp0 0 {icp0*vdd}
-vicp1 icp1 0 {icp1*vdd}
-vicp2 icp2 0 {icp2*vdd}
-vicp3 icp3 0 {icp3*vdd}
-vicp4 icp4 0 {icp4*vdd}
-vicp5 icp5 0 {icp5*vdd}
-vcpen cpen 0 {cpen*vdd}
-ven en 0 {vdd}
-vlow low 0 0
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd ref fb up upb dn dnb vdd 0 mamvo_pfd

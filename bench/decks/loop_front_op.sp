@@ -5,6 +5,26 @@
 .include run.spice
 .include loop_front.spice
 
+* STATIC CODES
+vicp0 icp0_ideal 0 {icp0*vdd}
+vicp1 icp1_ideal 0 {icp1*vdd}
+vicp2 icp2_ideal 0 {icp2*vdd}
+vicp3 icp3_ideal 0 {icp3*vdd}
+vicp4 icp4_ideal 0 {icp4*vdd}
+vicp5 icp5_ideal 0 {icp5*vdd}
+vcpen cpen_ideal 0 {cpen*vdd}
+ven en_ideal 0 {vdd}
+vlow low_ideal 0 0
+xicp0 icp0_ideal icp0 vdd 0 bench_driver
+xicp1 icp1_ideal icp1 vdd 0 bench_driver
+xicp2 icp2_ideal icp2 vdd 0 bench_driver
+xicp3 icp3_ideal icp3 vdd 0 bench_driver
+xicp4 icp4_ideal icp4 vdd 0 bench_driver
+xicp5 icp5_ideal icp5 vdd 0 bench_driver
+xcpen cpen_ideal cpen vdd 0 bench_driver
+xen en_ideal en vdd 0 bench_driver
+xlow low_ideal low vdd 0 bench_driver
+
 vsupply vdd 0 {vdd}
 .ic v(vctrl)={vpreset} v(xlf.vc1)={vpreset}
 * The operating point leaves the PFD's latches half way, where they stay until an edge moves them. FB rises

@@ -8,6 +8,20 @@
 .include loop_front.spice
 vsupply vdd 0 {vdd}
 
+* STATIC CODES
+* The codes never switch, so ideal sources at the logic levels stand in for the bench drivers of the front end's
+* start, which would be a tenth of the devices here. The start keeps its drivers: at ff and -40 C its operating
+* point fails without them.
+vicp0 icp0 0 {icp0*vdd}
+vicp1 icp1 0 {icp1*vdd}
+vicp2 icp2 0 {icp2*vdd}
+vicp3 icp3 0 {icp3*vdd}
+vicp4 icp4 0 {icp4*vdd}
+vicp5 icp5 0 {icp5*vdd}
+vcpen cpen 0 {cpen*vdd}
+ven en 0 {vdd}
+vlow low 0 0
+
 * BEHAVIOURAL RING AND DIVIDER
 * vco_fit.spice holds ring_hz(v), the ring's tuning curve measured at this corner. An oscillator at the ring's
 * frequency over the ratio gives the divider's output directly: its phase advances one cycle for every ratio
@@ -52,11 +66,10 @@ afb [fb_digital] [fb_bridge] output_bridge
 .csparam align_only={align_only}
 .tran 5p {tstop} 0 {max_step}
 .control
-* XSPICE cuts trtol to 1 in any deck with A devices, and xtrtol sets it. 2 gives the edges of 1 within 0.31 ps
-* over the whole run at tt in a fifth fewer time points. Over 20 cycles 3 moved FB edges by 0.4 ps and 7 by
-* 2.2 ps, and 3 and 7 collapsed the step at a feedback edge a few hundred ns in. An analog divider, which would keep the default of 7, collapsed the step at
+* XSPICE cuts trtol to 1 in any deck with A devices. 2 (set xtrtol) saves a sixth of the Newton iterations but
+* moved FB edges by 0.54 ps at ff, 3 and 7 moved them further, and 3 and 7 collapsed the step at a feedback edge
+* a few hundred ns in, so it stays at 1. An analog divider, which would keep the default of 7, collapsed the step at
 * its feedback edges, which set no breakpoints.
-set xtrtol=2
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
