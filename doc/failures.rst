@@ -350,8 +350,11 @@ Looser step control in the settling run
    settling run took a quarter fewer steps, but at tt it collapsed the step at a feedback edge 262 or 290 ns
    in (four runs, trap and gear alike), and ``rshunt`` or ``cshunt`` did not help. The edges move too: over
    the first 20 cycles at tt, 7 took 47% fewer Newton iterations but moved every REF edge by 0.07 to 0.92 ps
-   and FB edges by up to 2.2 ps, and 3 moved FB edges by up to 0.41 ps. The deck now sets 2 (notes on runs,
-   CPU of the sign-off run).
+   and FB edges by up to 2.2 ps, and 3 moved FB edges by up to 0.41 ps. ``xtrtol`` takes whole numbers only
+   (1.5 ran as 1). With 2 the whole loop bench at tt ran through, its settling run in 29% less CPU, with REF
+   edges within 0.16 ps and FB edges within 0.35 ps of ``trtol`` 1. At ff, over the first 20 cycles, 2 took
+   18% fewer Newton iterations, but every FB edge from the third on moved by 0.25 to 0.54 ps, where a step
+   bound of 90 ps instead of 100 moves them by at most 0.22 ps. It stays at 1.
 
 Looser charge tolerance in the settling run
    With ``chgtol`` of 1e-15 and of 1e-14, the default, the settling run's step collapsed at the first REF
@@ -366,6 +369,12 @@ Default ``trtol`` from an analog divider
    XSPICE divider and ``xtrtol=7`` the REF edges, which pass only the ideal source and its bench driver,
    already moved by up to 0.92 ps over 20 cycles, so no divider at that ``trtol`` gives the same edges. We
    did not build the smooth analog divider again.
+
+Ideal static codes in the front end's start
+   With ideal sources in place of the bench drivers of the static codes, Newton's operating point of the
+   front end's start failed at ff and −40 °C (transient operating point, timestep too small), and the test of
+   the front end's start failed at ss and 125 °C too. The start keeps its drivers, and only the settling run,
+   which starts from the start's node voltages, takes ideal sources.
 
 FB falling on REF's falling ramp
    FB falls 14 ps after REF, since its clear waits for REF's crossing and three 1 ps gate delays, so each

@@ -356,6 +356,76 @@ evaluation, and its steps are set by the truncation error at ``trtol=1``; ``xmu`
 trap's iterations at ff within 1% (design failures, Loop, "Settling run at ff past its CPU share"). The plan's 6
 minutes a corner needs the default ``trtol``, which this deck cannot have while its divider is XSPICE.
 
+The settling run with ideal sources on its static codes (commit 835b3b0): the nine bench drivers of ICP, CPEN,
+EN and the filter's low inputs never switch, so the settling deck drives those nets from ideal sources at the
+logic levels; the front end's start keeps its drivers. We ran ``signoff sim`` loop at tt and ff on two cores of
+the shared machine (``taskset -c 2,3``), against the bench at commit 66ec171 on the same cores the same hour.
+All figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 12 14 12 12
+
+   * - Corner, deck
+     - lock_phase (ps)
+     - lock_freq (ppm)
+     - agree_pct
+     - settle_cpu_s
+     - cpu_s (minutes)
+     - Largest REF, FB edge change (ps)
+     - Time points
+   * - tt, 66ec171
+     - 6.7988
+     - 38.208
+     - 3.9596
+     - 835
+     - 930 (15.5)
+     - 
+     - 56,563
+   * - tt, 835b3b0
+     - 6.7965
+     - 37.874
+     - 4.0508
+     - 755
+     - 892 (14.9)
+     - 0.05, 0.27
+     - 56,587
+   * - ff, 66ec171
+     - 13.721
+     - 46.000
+     - 7.4439
+     - 956
+     - 1,119 (18.6)
+     - 
+     - 62,381
+   * - ff, 835b3b0
+     - 13.722
+     - 46.931
+     - 7.3527
+     - 884
+     - 1,042 (17.4)
+     - 0.03, 0.34
+     - 62,281
+
+The median FB edge moved by 0.04 ps at tt and 0.11 ps at ff, the time points and Newton iterations stayed within
+about 1%, and each figure lies inside the spread of earlier runs (46.1 to 47.4 ppm and 6.99 to 7.42% at ff). The lock
+point's own share read 124 s at tt against 92 s in the base run for the same work, so the machine moved by a
+third within the hour; paired runs of the first 20 cycles, one after the other on the same cores, give the saving
+itself: 17 to 20% of the settling run's CPU at tt (116 against 93 s, 87 against 72 s) and 7% at ff (104 against
+96 s, 108 against 100 s), for the same iterations. The bench stays past the plan's 9 and 12 minutes.
+
+Other settings of the settling run, measured over its first 20 cycles from the tt run's start (design failures,
+Loop):
+
+- ``xtrtol=2`` with the ideal codes: 20,500 Newton iterations against 24,629, FB edges within 0.17 ps; over the
+  whole run at tt (the bench at commit 479a0c2) settle_cpu_s 597 and cpu_s 717 (11.9 minutes), 45,153 time
+  points, 6.7738 ps, 38.295 ppm, 4.0198%, but REF edges within 0.16 ps and FB edges within 0.35 ps. At ff it
+  moved FB edges by up to 0.54 ps in 20 cycles, against 0.22 ps for a step bound of 90 ps. Not kept.
+- ``xtrtol`` of 3 and 7: 18,482 and 13,162 iterations, FB edges moved by up to 0.41 and 2.2 ps. Not kept.
+- ``chgtol`` of 1e-15 and 1e-14: the step collapsed at the first REF edge. 3e-16: 18,476 iterations with the
+  drivers, FB edges within 0.41 ps. 2e-16 with ``xtrtol=2``: 17,102, and the whole run collapsed 526 ns in.
+- FB cleared on REF's falling ramp by a second pulse source: 19,956 iterations against 20,500. Not kept.
+
 Lock point and the core's CPU
 -----------------------------
 
