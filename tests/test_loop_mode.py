@@ -267,7 +267,6 @@ def test_the_settling_deck_runs_trap_at_every_corner():
     assert "method=trap" in options and "gear" not in options and "method.spice" not in deck
 
 
-
 # STATIC CODES
 
 

@@ -6,6 +6,7 @@
 .include loop_front.spice
 
 * STATIC CODES
+* Through bench drivers: at ff and -40 C the operating point fails with ideal sources on these nets.
 vicp0 icp0_ideal 0 {icp0*vdd}
 vicp1 icp1_ideal 0 {icp1*vdd}
 vicp2 icp2_ideal 0 {icp2*vdd}
