@@ -273,8 +273,9 @@ def test_the_settling_deck_runs_trap_at_every_corner():
 def test_the_settling_run_drives_the_static_codes_from_ideal_sources():
     decks = Path(mode_loop.__file__).parent / "decks"
     settle, start = ((decks / name).read_text().lower() for name in ("loop_settle.sp", "loop_front_op.sp"))
-    driven = [line.split()[2] for line in (decks / "loop_front.spice").read_text().split("\n") if line.endswith("bench_driver")]
-    assert sorted(driven) == ["fb", "ref"] and "bench_driver" not in settle
+    driven = [line.split()[2] for line in (settle + (decks / "loop_front.spice").read_text()).split("\n")
+              if line.endswith("bench_driver")]
+    assert sorted(driven) == ["fb", "ref"]
     for net in ("icp0", "icp5", "cpen", "en", "low"):
         assert re.search(rf"^v{net} {net} 0 ", settle, re.M)
         assert re.search(rf"^x{net} {net}_ideal {net} vdd 0 bench_driver", start, re.M)

@@ -1,8 +1,4 @@
-* Loop front end of the settling run: reference, PFD, bias, pump and filter; each deck sets the codes
-
-* REFERENCE
-vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
-xref ref_ideal ref vdd 0 bench_driver
+* Loop front end of the settling run: PFD, bias, pump and filter; each deck sets the reference and the codes
 
 * PHASE DETECTOR, PUMP AND FILTER
 xpfd ref fb up upb dn dnb vdd 0 mamvo_pfd

@@ -3,10 +3,15 @@
 .include cells.spice
 .include drivers.spice
 .include run.spice
-.include loop_front.spice
+
+* REFERENCE
+vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+xref ref_ideal ref vdd 0 bench_driver
 
 * STATIC CODES
-* Through bench drivers: at ff and -40 C the operating point fails with ideal sources on these nets.
+* Through bench drivers: at ff and -40 C the operating point fails with ideal sources on these nets. The
+* reference and the codes stay ahead of the front end, since the netlist's order moves the filter's slowest node
+* at the end of this run by up to 1.2 mV.
 vicp0 icp0_ideal 0 {icp0*vdd}
 vicp1 icp1_ideal 0 {icp1*vdd}
 vicp2 icp2_ideal 0 {icp2*vdd}
@@ -25,6 +30,8 @@ xicp5 icp5_ideal icp5 vdd 0 bench_driver
 xcpen cpen_ideal cpen vdd 0 bench_driver
 xen en_ideal en vdd 0 bench_driver
 xlow low_ideal low vdd 0 bench_driver
+
+.include loop_front.spice
 
 vsupply vdd 0 {vdd}
 .ic v(vctrl)={vpreset} v(xlf.vc1)={vpreset}

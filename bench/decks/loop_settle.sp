@@ -5,6 +5,10 @@
 .include run.spice
 .include vco_fit.spice
 
+* REFERENCE
+vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+xref ref_ideal ref vdd 0 bench_driver
+
 .include loop_front.spice
 vsupply vdd 0 {vdd}
 
