@@ -3,6 +3,34 @@
 .include cells.spice
 .include drivers.spice
 .include run.spice
+
+* REFERENCE
+vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+xref ref_ideal ref vdd 0 bench_driver
+
+* STATIC CODES
+* Through bench drivers: at ff and -40 C the operating point fails with ideal sources on these nets. The
+* reference and the codes stay ahead of the front end, since the netlist's order moves the filter's slowest node
+* at the end of this run by up to 1.2 mV.
+vicp0 icp0_ideal 0 {icp0*vdd}
+vicp1 icp1_ideal 0 {icp1*vdd}
+vicp2 icp2_ideal 0 {icp2*vdd}
+vicp3 icp3_ideal 0 {icp3*vdd}
+vicp4 icp4_ideal 0 {icp4*vdd}
+vicp5 icp5_ideal 0 {icp5*vdd}
+vcpen cpen_ideal 0 {cpen*vdd}
+ven en_ideal 0 {vdd}
+vlow low_ideal 0 0
+xicp0 icp0_ideal icp0 vdd 0 bench_driver
+xicp1 icp1_ideal icp1 vdd 0 bench_driver
+xicp2 icp2_ideal icp2 vdd 0 bench_driver
+xicp3 icp3_ideal icp3 vdd 0 bench_driver
+xicp4 icp4_ideal icp4 vdd 0 bench_driver
+xicp5 icp5_ideal icp5 vdd 0 bench_driver
+xcpen cpen_ideal cpen vdd 0 bench_driver
+xen en_ideal en vdd 0 bench_driver
+xlow low_ideal low vdd 0 bench_driver
+
 .include loop_front.spice
 
 vsupply vdd 0 {vdd}

@@ -5,8 +5,26 @@
 .include run.spice
 .include vco_fit.spice
 
+* REFERENCE
+vref ref_ideal 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref - 20p} {1/fref})
+xref ref_ideal ref vdd 0 bench_driver
+
 .include loop_front.spice
 vsupply vdd 0 {vdd}
+
+* STATIC CODES
+* The codes never switch, so ideal sources at the logic levels stand in for the bench drivers of the front end's
+* start, which would be a tenth of the devices here. The start keeps its drivers: at ff and -40 C its operating
+* point fails without them.
+vicp0 icp0 0 {icp0*vdd}
+vicp1 icp1 0 {icp1*vdd}
+vicp2 icp2 0 {icp2*vdd}
+vicp3 icp3 0 {icp3*vdd}
+vicp4 icp4 0 {icp4*vdd}
+vicp5 icp5 0 {icp5*vdd}
+vcpen cpen 0 {cpen*vdd}
+ven en 0 {vdd}
+vlow low 0 0
 
 * BEHAVIOURAL RING AND DIVIDER
 * vco_fit.spice holds ring_hz(v), the ring's tuning curve measured at this corner. An oscillator at the ring's
@@ -52,9 +70,10 @@ afb [fb_digital] [fb_bridge] output_bridge
 .csparam align_only={align_only}
 .tran 5p {tstop} 0 {max_step}
 .control
-* XSPICE cuts trtol to 1 in any deck with A devices. A trtol of 3 or 7 saves a quarter of the steps but
-* collapsed the step at a feedback edge a few hundred ns into the run, so it stays at 1. An analog divider,
-* which would keep the default, collapsed the step at its feedback edges, which set no breakpoints.
+* XSPICE cuts trtol to 1 in any deck with A devices. 2 (set xtrtol) saves a sixth of the Newton iterations but
+* moved FB edges by 0.54 ps at ff, 3 and 7 moved them further, and 3 and 7 collapsed the step at a feedback edge
+* a few hundred ns in, so it stays at 1. An analog divider, which would keep the default of 7, collapsed the step at
+* its feedback edges, which set no breakpoints.
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
