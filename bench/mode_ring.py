@@ -247,12 +247,13 @@ def next_band(measured, target, periods, faster, slower):
     known = [band for band in measured if band in (faster, slower)]
     if known:
         band = known[-1]
-        ratio, above = measured[band] * periods(band), measured[band] >= target
+        # bool and int keep the band a Python integer when the runs give numpy floats, as JSON needs.
+        ratio, above = measured[band] * periods(band), bool(measured[band] >= target)
     crossing = SLOWEST * (ratio / target - periods(0)) / (periods(SLOWEST) - periods(0))
     if not np.isfinite(crossing):
         raise BenchError("the start run's periods give no crossing of the target")
     guess = int(np.floor(min(max(crossing, -1), SLOWEST + 1))) + above
-    return min(max(guess, faster + 1), slower - 1)
+    return int(min(max(guess, faster + 1), slower - 1))
 
 
 def bracket(measured, target):
@@ -296,7 +297,7 @@ def band_search(cor, f_target, measured=None):
         measured[band] = tune(cor, band, [middle], f"search_band{band}")[0]
         faster, slower = bracket(measured, f_target)
     candidates = [band for band in (faster, slower) if band in measured]
-    return min(candidates, key=lambda band: abs(measured[band] - f_target))
+    return int(min(candidates, key=lambda band: abs(measured[band] - f_target)))
 
 
 # MEASUREMENTS

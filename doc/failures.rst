@@ -353,8 +353,12 @@ Looser step control in the settling run
    and FB edges by up to 2.2 ps, and 3 moved FB edges by up to 0.41 ps. ``xtrtol`` takes whole numbers only
    (1.5 ran as 1). With 2 the whole loop bench at tt ran through, its settling run in 29% less CPU, with REF
    edges within 0.16 ps and FB edges within 0.35 ps of ``trtol`` 1. At ff, over the first 20 cycles, 2 took
-   18% fewer Newton iterations, but every FB edge from the third on moved by 0.25 to 0.54 ps, where a step
-   bound of 90 ps instead of 100 moves them by at most 0.22 ps. It stays at 1.
+   18% fewer Newton iterations, and every FB edge from the third on moved by 0.25 to 0.54 ps, where a step
+   bound of 90 ps instead of 100 moves them by at most 0.22 ps and trap against gear by 0.33 ps. Over the
+   whole run at ff, with the ideal codes, it took 49,345 time points against 62,381, and FB edges moved by up
+   to 0.70 ps (median 0.27 ps). The whole bench at ff then ran through with lock_phase 13.47 ps, lock_freq
+   45.7 ppm and agree_pct 7.28% against 13.72 ps, 46.0 ppm and 7.44% with 1, and so did ss. Edges that move
+   by about as much as between two settings that both hold are no reason to refuse it, and the deck now sets 2.
 
 Looser charge tolerance in the settling run
    With ``chgtol`` of 1e-15 and of 1e-14, the default, the settling run's step collapsed at the first REF

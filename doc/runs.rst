@@ -594,8 +594,12 @@ Loop):
 
 - ``xtrtol=2`` with the ideal codes: 20,500 Newton iterations against 24,629, FB edges within 0.17 ps; over the
   whole run at tt (the bench at commit 479a0c2) settle_cpu_s 597 and cpu_s 717 (11.9 minutes), 45,153 time
-  points, 6.7738 ps, 38.295 ppm, 4.0198%, but REF edges within 0.16 ps and FB edges within 0.35 ps. At ff it
-  moved FB edges by up to 0.54 ps in 20 cycles, against 0.22 ps for a step bound of 90 ps. Not kept.
+  points, 6.7738 ps, 38.295 ppm, 4.0198%, with REF edges within 0.16 ps and FB edges within 0.35 ps. At ff it
+  moved FB edges by up to 0.54 ps in 20 cycles, against 0.22 ps for a step bound of 90 ps and 0.33 ps for trap
+  against gear, and by up to 0.70 ps (median 0.27 ps) over the whole run (49,345 time points against 62,381, a
+  hand run from the ff run's start). The whole bench at ff with it (commit 835b3b0 with ``set xtrtol=2``, ``taskset -c 4``) read
+  13.4726 ps, 45.683 ppm and 7.2831%, settle_cpu_s 793 and cpu_s 986, inside the spread of earlier runs. The
+  deck now sets 2.
 - ``xtrtol`` of 3 and 7: 18,482 and 13,162 iterations, FB edges moved by up to 0.41 and 2.2 ps. Not kept.
 - ``chgtol`` of 1e-15 and 1e-14: the step collapsed at the first REF edge. 3e-16: 18,476 iterations with the
   drivers, FB edges within 0.41 ps. 2e-16 with ``xtrtol=2``: 17,102, and the whole run collapsed 526 ns in.

@@ -267,6 +267,13 @@ def test_the_settling_deck_runs_trap_at_every_corner():
     assert "method=trap" in options and "gear" not in options and "method.spice" not in deck
 
 
+def test_the_settling_deck_sets_trtol_2_in_its_control_block():
+    deck = (Path(mode_loop.__file__).parent / "decks" / "loop_settle.sp").read_text().lower()
+    control = deck[deck.index("\n.control"):deck.index("\n.endc")]
+    assert re.findall(r"^set xtrtol\s*=\s*(\S+)", deck, re.M) == ["2"]
+    assert "set xtrtol=2" in control.split("\nrun\n")[0]
+
+
 # STATIC CODES
 
 

@@ -387,6 +387,14 @@ def test_next_band_known_answers():
         mode_ring.next_band({23: 4.05e9, 24: 3.98e9}, 4.0e9, periods, 23, 24)
 
 
+def test_next_band_is_a_python_integer_after_numpy_frequencies():
+    # A run's frequency is a numpy float; the band goes into the loop bench's JSON record.
+    periods = lambda band: 1 / 5.432878e9 + (1 / 2.131356e9 - 1 / 5.432878e9) * band / mode_ring.SLOWEST
+    for measured, faster, slower in [({23: np.float64(4.047506e9)}, 23, 64), ({24: np.float64(3.979384e9)}, -1, 24)]:
+        band = mode_ring.next_band(measured, 4.0e9, periods, faster, slower)
+        assert type(band) is int and band in (23, 24)
+
+
 # STEP COLLAPSE
 
 class FakeRun:

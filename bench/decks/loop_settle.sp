@@ -70,10 +70,11 @@ afb [fb_digital] [fb_bridge] output_bridge
 .csparam align_only={align_only}
 .tran 5p {tstop} 0 {max_step}
 .control
-* XSPICE cuts trtol to 1 in any deck with A devices. 2 (set xtrtol) saves a sixth of the Newton iterations but
-* moved FB edges by 0.54 ps at ff, 3 and 7 moved them further, and 3 and 7 collapsed the step at a feedback edge
-* a few hundred ns in, so it stays at 1. An analog divider, which would keep the default of 7, collapsed the step at
-* its feedback edges, which set no breakpoints.
+* XSPICE cuts trtol to 1 in any deck with A devices, and xtrtol sets it. 2 saves a sixth of the Newton
+* iterations and ran whole at tt, ss and ff, with FB edges within 0.54 ps of 1; 3 and 7 moved them further and
+* collapsed the step at a feedback edge a few hundred ns in. An analog divider, which would keep the default of
+* 7, collapsed the step at its feedback edges, which set no breakpoints.
+set xtrtol=2
 
 * ALIGNMENT
 * Both runs stop at the first rising FB edge after reset and print its time. The first run ends there; the
