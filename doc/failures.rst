@@ -79,6 +79,13 @@ Range at ss short at 0.8 of the schematic
    so this binds nothing, and the ring is unchanged; band 0 at ss needs about 18% more speed before a drawn
    ring could hold the range there.
 
+Band search's band as a numpy integer
+   The loop bench at ss ran its settling run through and then failed writing its record: the band was a numpy
+   integer, which JSON refuses. The bracket search's next guess added the comparison of a run's numpy frequency
+   with the target, a numpy bool, to a Python integer. At tt and ff the search ended on a guess made before any
+   such comparison, so only ss showed it. The search now keeps its guess and its result Python integers, with a
+   test that feeds it numpy frequencies.
+
 Phase detector and pump
 -----------------------
 
