@@ -71,7 +71,7 @@ afb [fb_digital] [fb_bridge] output_bridge
 .tran 5p {tstop} 0 {max_step}
 .control
 * XSPICE cuts trtol to 1 in any deck with A devices, and xtrtol sets it. 2 saves a sixth of the Newton
-* iterations and ran whole at tt, ss and ff, with FB edges within 0.54 ps of 1; 3 and 7 moved them further and
+* iterations and ran whole at tt, ss and ff, with FB edges within 0.7 ps of 1; 3 and 7 moved them further and
 * collapsed the step at a feedback edge a few hundred ns in. An analog divider, which would keep the default of
 * 7, collapsed the step at its feedback edges, which set no breakpoints.
 set xtrtol=2
