@@ -211,7 +211,7 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
      - The CPU budget could not hold with the faults' reruns.
      - high
      - As L5; faults aim at short benches: the model, pfdcp and logic benches and the logic's flow.
-     - ``.ci/run``'s CPU minutes (272.2 and 142 min 38 s on two cores in the CI run of 28fac98, open as cpu-run);
+     - ``.ci/run``'s CPU minutes (263.4 and 136 min 56 s on two cores in the CI run of a627aa7, 272.2 and 142 min 38 s in that of 28fac98, open as cpu-run);
        the notes on runs; the notes on planted faults give each fault's reruns.
    * - T4
      - An rms gap against an rms response magnifies a 0.1% ring-fit offset to 20 to 25%.

@@ -195,6 +195,107 @@ CPU of the sign-off run
 -----------------------
 
 CPU minutes of each bench at each corner in the last CI run, ``bash .ci/run`` on a clean clone of commit
+a627aa7 pinned to two cores (``taskset -c 0,1``, so ``signoff run -j 2``) with no other job on the machine, from
+the line ``bench CPU`` that each bench writes to its log. The last column gives the CI run of 28fac98 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 18 24
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Plan's budget a corner
+     - 28fac98: tt, ss, ff
+   * - ring
+     - 3.8
+     - 3.2
+     - 5.6
+     - 3
+     - 4.3, 3.5, 5.8
+   * - quad
+     - 6.2
+     - 5.5
+     - 10.9
+     - 6
+     - 8.5, 7.4, 12.2
+   * - div
+     - 3.8
+     - 3.4
+     - 4.2
+     - 2.5
+     - 2.4, 2.6, 4.0
+   * - pfdcp
+     - 1.6
+     - 1.4
+     - 1.8
+     - 1
+     - 1.3, 1.2, 1.6
+   * - noise
+     - 5.1
+     - 4.5
+     - 6.3
+     - 4
+     - 4.2, 3.9, 5.3
+   * - model
+     - 4.7
+     - 3.8
+     - 4.9
+     - 3
+     - 5.3, 3.6, 4.2
+   * - loop
+     - 14.4
+     - 14.0
+     - 17.1
+     - 9, 9 and 12
+     - 17.4, 16.5, 25.6
+   * - core
+     - 22.8
+     - 21.1
+     - 3.4
+     - 15
+     - 21.3, 18.8, 4.3
+   * - power
+     - 13.0
+     -
+     -
+     - 6
+     - 11.2
+   * - logic
+     - 0.5
+     -
+     -
+     - 2 with ffwander
+     - 0.5
+   * - ffwander
+     - 0.1
+     -
+     -
+     -
+     - 0.1
+   * - flow bench
+     - 0.1
+     -
+     -
+     -
+     - 0.1
+
+The benches took 187.0 CPU minutes, the faults' reruns 17.8 in their benches besides the layout
+fault's remake of the layout, and the flow 37.1 in the build. The whole of ``.ci/run`` took 136 min 56 s of
+wall time and 263.4 CPU minutes (SIGNOFF OPEN, spec 31 of 36, faults 4 of 4 in 1,038 s),
+still past the plan's 105 minutes on two cores, its bound of 200 CPU minutes and the 120 minutes that CI allows.
+This run holds every cut measured since the CI run of 28fac98: the model's ramps twice as fast, trap at ff,
+the layout fault without the power, warm quad seeds, one band search, the noise bench's fit and noise point,
+the core deck's saved vectors, and the settling run's ideal static codes and ``trtol`` 2 (below). The machine's
+speed moved again: the same ring run of the model bench at ff (band 63, 6.46 ns) took 41.1 CPU s in the run of
+28fac98 and 132.5 s in this one, and the core's main run at tt, the same deck but for its saved vectors, 1,253
+CPU s against 1,132, while the flow took 37.1 minutes against 31.2 and 40.8.
+
+Earlier CI runs
+~~~~~~~~~~~~~~~
+
+CPU minutes of each bench at each corner in the CI run of 28fac98, ``bash .ci/run`` on a clean clone of commit
 28fac98 pinned to two cores (``taskset -c 0,1``, so ``signoff run -j 2``), from the line ``bench CPU`` that each
 bench writes to its log; the bench's own Python and its simulators are counted. Other jobs used the machine's
 other six cores for most of the run. The last column gives the CI run of 58a5cb0 on eight cores.

@@ -22,7 +22,7 @@ The datasheet (`doc/datasheet.rst`) gives the block's pins, registers, operating
 
 ## Results
 
-Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit 28fac98, pinned to two cores, SIGNOFF OPEN). Later commits change the settling run's integration at ff from gear to trap, which read 13.72 ps, 46.0 ppm and 7.44% there (`signoff sim`, notes on runs), the model's speed, which leaves every figure as it was, and the layout fault's copy, which no longer remakes the power. All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner, and the flow rows and the logic's share of power, which come from the logic's routed layout. Rows marked *open* are in `signoff/pending` with their reasons.
+Every locked row of the specification, with the figure that `signoff run signoff/mamvo.toml` gave in the last CI run (`bash .ci/run` on a clean clone of commit a627aa7, pinned to two cores, SIGNOFF OPEN). All figures come from schematics with estimated wire loads (nothing is drawn on ASAP7), except the model rows, which come from the loop model fitted to the schematic benches at each corner, and the flow rows and the logic's share of power, which come from the logic's routed layout. Rows marked *open* are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss | ff | Source, bench | State |
 |---|---|---|---|---|---|---|
@@ -37,16 +37,16 @@ Every locked row of the specification, with the figure that `signoff run signoff
 | ramp_span (model.ramp_span_c) | ≥ 165 °C | 165 | 165 | 165 | model, model | met |
 | ramp_window (model.ramp_vctrl_margin_mv) | ≥ 0 mV | 183 | 155 | 183 | model, model | met |
 | divider_counts (div.count_errors) | 0 | 0 at 9.64 GHz | 0 at 7.68 GHz | 0 at 12.04 GHz | schematic, div | met |
-| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | 2.40 | 2.26 | 2.51 | schematic, quad (30 fixed seeds) | met |
+| quadrature (quad.spacing_3sigma_ps) | ≤ 3 ps | 2.33 | 2.22 | 2.49 | schematic, quad (30 fixed seeds) | met |
 | phase_step (quad.phase_step_sigma_ps) | ≤ 1 ps | no figure | no figure | no figure | not built: the phase select and its measurement in quad | open |
 | static_phase_error (pfdcp.spe_ps) | ≤ 20 ps | 2.50 | 4.49 | 0.57 | schematic, pfdcp | met |
 | power (power.total_mw) | ≤ 20 mW at tt | 2.38 | | | schematic core and routed logic, power (spreading on) | met |
-| lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.80 | 1.54 | 13.5 | schematic, loop settling run | met |
-| lock_tt_frequency, lock_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 38.2 | 23.5 | 46.1 | schematic, loop settling run | met |
+| lock_tt_phase, lock_phase (loop.lock_phase_ps) | ≤ 20 ps | 6.77 | 1.49 | 13.5 | schematic, loop settling run | met |
+| lock_tt_frequency, lock_frequency (loop.lock_freq_ppm) | ≤ 100 ppm | 38.5 | 23.8 | 46.0 | schematic, loop settling run | met |
 | lock_tt_count, lock_count (core.count_errors) | 0 | 0 of 10 | 0 of 10 | no figure | schematic, core | open at ff |
 | lock_tt_sign, lock_sign (core.sign_errors) | 0 | 0 of 11 | 0 of 11 | no figure | schematic, core | open at ff |
 | lock_core_frequency (core.freq_ppm) | ≤ 5000 ppm | 2830 | 3466 | no figure | schematic, core | open at ff |
-| model_agreement (loop.agree_pct) | ≤ 20% | 3.96 | 2.53 | 7.38 | loop settling run against the model | met |
+| model_agreement (loop.agree_pct) | ≤ 20% | 4.02 | 2.47 | 7.31 | loop settling run against the model | met |
 | wander_standard, wander_modified (ffwander) | ≥ 1, 0 | 31, 0 | | | model, ffwander | met |
 | logic_bench, logic_cases, logic_reset (logic) | 0, ≥ 6, 0 | 0, 8, 0 | | | RTL and model, logic | met |
 | flow_routing (flow.route_violations) | 0 | 0 | | | routed logic, flow | met |
@@ -66,17 +66,17 @@ The phase-noise plot comes from the noise bench's table at tt in the CI run (`ma
 
 The tuning plot comes from the tuning run at tt (`make tuning`: every eighth band over the control window, the three taps marked), with the covers at ss and ff from the ring bench in the CI run.
 
-The quad bench runs the ring with the core's phase loads, the I and Q output paths and 15 fF on each output at 4.0 GHz, untrimmed: with mismatch off the spacing error is under 0.03 ps, and over 30 fixed seeds of threshold mismatch the worst edge pair reads 2.40, 2.26 and 2.51 ps at tt, ss and ff (notes on quadrature spacing). Outside CI, `make wireload` runs every bench at every corner with the wire load doubled to 0.3 fF, which stands in for layout on ASAP7, and `make crossed` runs the ring, div, pfdcp and loop benches at four crossed cases of devices, temperature, supply and passives. No row changes its verdict under doubled wire loads, and every row holds in every crossed case (notes on doubled wire loads and on crossed corners).
+The quad bench runs the ring with the core's phase loads, the I and Q output paths and 15 fF on each output at 4.0 GHz, untrimmed: with mismatch off the spacing error is under 0.03 ps, and over 30 fixed seeds of threshold mismatch, each started warm from the nominal run with its own bias shift, the worst edge pair reads 2.33, 2.22 and 2.49 ps at tt, ss and ff (notes on quadrature spacing). Outside CI, `make wireload` runs every bench at every corner with the wire load doubled to 0.3 fF, which stands in for layout on ASAP7, and `make crossed` runs the ring, div, pfdcp and loop benches at four crossed cases of devices, temperature, supply and passives. No row changes its verdict under doubled wire loads, and every row holds in every crossed case (notes on doubled wire loads and on crossed corners).
 
 The logic goes through the kit's stock OpenROAD flow by one Tcl script (`make flow`, part of `make all`): 6,516 cells from synthesis and 7,957 placed with taps, ties and repair buffers, 963 µm² at 44% on a 50.9 µm square, routed with no violation, and timed at the slow and fast library corners with a 5% derate, with REF at 4 ns and DIVCLK at 2.16 ns (notes on the logic's layout). The power bench runs five reference cycles of the whole core on transistors, started in lock with the modulator and spreading acting through d_cosim, and adds the logic's share from the flow's power report with activity from a gate-level run of the routed netlist: 2.38 mW at tt, of which the ring takes 1.29 and the logic 0.69 (notes on power). Four planted faults, each a patch that signoff applies to a copy, fail phase_margin (a loop-filter capacitor ten times too large), static_phase_error (a dump switch of the pump wired to ground: 22.85 and 26.54 ps at tt and ss, and 19.97 ps at ff, which stays met), logic_bench (the band search's neighbour check tied) and flow_routing (the router stopped after one pass, 843 violations); the CI run's faults check caught all four, and the notes on planted faults give their figures. The layout fault's copy remakes the layout and its corner slacks only (`make flow-layout`), which is all that the flow bench reads.
 
 The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
-The loop bench finds the lock point at the corner (the band search at the 0.50 VDD tap, points 50 mV either side of mid window, the preset where the quadratic through the three crosses the target, checked by one run of the ring) and the pump's unit, and runs the settling run with trap at every corner: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step collapses near the reference's first edges, and the settings that carry it through (chgtol of 1 fC or less) cost 35 to 67 CPU seconds a simulated ns, past the bench's limit and the run's CPU budget, so the core rows have no figure there (design failures, Loop). The core's main run cost 21 to 23 CPU seconds a simulated ns at tt and ss in the CI run, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about five hours; see the notes on runs.
+The loop bench finds the lock point at the corner (the band search at the 0.50 VDD tap, points 50 mV either side of mid window, the preset where the quadratic through the three crosses the target, checked by one run of the ring) and the pump's unit, and runs the settling run with trap and `trtol` 2 at every corner: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step collapses near the reference's first edges, and the settings that carry it through (chgtol of 1 fC or less) cost 35 to 67 CPU seconds a simulated ns, past the bench's limit and the run's CPU budget, so the core rows have no figure there (design failures, Loop). The core's main run cost 24 to 26 CPU seconds a simulated ns at tt and ss in the CI run, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about five hours; see the notes on runs.
 
 The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` ran 1.04 to 1.19 million reference cycles a second on one core of the design machine while other runs shared it (notes on runs, Speed of the model), against the plan's aim of 5 million; the logic's evaluation and the model's own stepping take 400 to 500 ns a cycle each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
-The CI run took 142 min 38 s of wall time and 272.2 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), while other jobs used the machine's other six cores. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows: the loop bench took 59.5 CPU minutes over the three corners, the core 44.3, quad 28.1, the flow 31.2 in the build, and the faults' reruns 20.6 in their benches besides the layout fault's remake of the layout. Since that run the model's ramps run twice as fast, the settling run at ff integrates with trap, and the layout fault's copy no longer remakes the power; the machine's own speed moves from run to run by more than these cuts, since the same flow took 40.8 CPU minutes in the next clean clone, of commit 80094fc, on the same two cores with at most one other job on the machine. The next CI run, of commit 80094fc on the same two cores with at most one other job on the machine, took 143 min 6 s of wall time and 274.3 CPU minutes (SIGNOFF OPEN, spec 31 of 36, faults 4 of 4): the benches 193.7, the faults' benches 18.1, the flow 40.8 in the build. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
+The CI run of a627aa7 took 136 min 56 s of wall time and 263.4 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), with no other job on the machine. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows: the benches took 187.0 CPU minutes, of which the loop bench 45.5 over the three corners, the core 47.2, quad 22.6 and power 13.0; the flow took 37.1 in the build, and the faults' reruns 17.8 in their benches besides the layout fault's remake of the layout. The CI run of 28fac98 took 272.2 CPU minutes and 142 min 38 s; since then the quad seeds start warm, one band search serves every bench, the settling run takes ideal static codes and `trtol` 2, the noise bench's fit and noise point cost less, and the model's ramps run twice as fast. The machine's speed moves from run to run: the same ring run read 41 and 133 CPU s in the two. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
 
 ## Use
 
