@@ -341,20 +341,14 @@ def edge_classes(time, waves, vdd):
 
 
 # STEP FIT
-def fit_design(classes, kicks, period, tails):
-    """Rows and columns of the edge fit: the kept edges' times and the model's matrix.
+def fixed_design(classes, kicks, period):
+    """The kept edges' times and every column of the edge fit that does not depend on the slow nodes' tails.
 
     Edge j of class c lies at a_c + T j + B(t) + the kicks' steps before it, with B a slow background polynomial
     from the second order up. A fast kick adds its own step s_k. The slow kicks of one node share a step per unit
     charge and a tail, and kick k adds q_k / q (s - r exp(-(t - t_k - settling) / tau)), with tau from tails (in
-    periods, by node). Edges from a kick's first pulse to its settling time are left out.
+    periods, by node; slow_columns). Edges from a kick's first pulse to its settling time are left out.
     """
-    times, fixed = fixed_design(classes, kicks, period)
-    return times, np.column_stack(fixed + slow_columns(times, kicks, period, tails))
-
-
-def fixed_design(classes, kicks, period):
-    """The kept edges' times and every column of the edge fit that does not depend on the slow nodes' tails."""
     times, rows = [], []
     for index, edges in enumerate(classes):
         periods = np.diff(edges)
@@ -426,16 +420,20 @@ def step_fit(classes, kicks, period):
     tails = {node: 1.0 for node in slow}
     # The kept edges and the columns that no tail changes are found once for every trial
     times, fixed = fixed_design(classes, kicks, period)
+
+    def design(tails):
+        return np.column_stack(fixed + slow_columns(times, kicks, period, tails))
+
     for _ in range(2 if slow else 0):
         for node in slow:
             best = None
             for tail in TAILS:
                 trial = tails | {node: tail}
-                _, residual = solve(times, np.column_stack(fixed + slow_columns(times, kicks, period, trial)))
+                _, residual = solve(times, design(trial))
                 if best is None or residual < best[0]:
                     best = (residual, tail)
             tails[node] = best[1]
-    coefficients, residual = solve(times, np.column_stack(fixed + slow_columns(times, kicks, period, tails)))
+    coefficients, residual = solve(times, design(tails))
     column = len(classes) + BACKGROUND_ORDER
     fast = iter(coefficients[column:column + sum(kick.kind == FAST for kick in kicks)])
     column += sum(kick.kind == FAST for kick in kicks)
