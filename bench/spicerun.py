@@ -80,6 +80,24 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-
 FAILED_MEASURE = re.compile(r"^\s*(\w+)\s*=\s*failed|measure\s+\w+\s+(\w+).*failed", re.I | re.M)
 
 
+def run_own(command, folder):
+    """Run a command in folder; its exit code, its output and error text, and its own CPU seconds.
+
+    A bench keeps two simulators going at once, so the growth of the process's children's CPU over one run would
+    also count every other run that ended meanwhile. wait4 gives this child's own.
+    """
+    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        text = out.read() + err.read()
+    (folder / "stdout.txt").unlink()
+    (folder / "stderr.txt").unlink()
+    return process.returncode, text, usage.ru_utime + usage.ru_stime
+
+
 def simulate(cor, deck, name, params=None, extra=(), stop=None):
     """Run bench/decks/DECK.sp in its own folder with .param lines for this point.
 
@@ -99,16 +117,12 @@ def simulate(cor, deck, name, params=None, extra=(), stop=None):
     lines = [f".param {key}={value}" for key, value in (params or {}).items()]
     (folder / "run.spice").write_text("\n".join(lines) + "\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+    returncode, log, cpu = run_own(["ngspice", "-b", "deck.sp"], folder)
     (folder / "run.log").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     failures = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
-    if done.returncode != 0 or failures:
-        raise BenchError(f"{name}: ngspice {'; '.join(failures[:2]) or f'exit {done.returncode}'}; see {folder / 'run.log'}")
+    if returncode != 0 or failures:
+        raise BenchError(f"{name}: ngspice {'; '.join(failures[:2]) or f'exit {returncode}'}; see {folder / 'run.log'}")
     failed = {match[1] or match[2] for match in FAILED_MEASURE.finditer(log)}
     values = {key.lower(): float(number) for key, number in VALUE.findall(log) if key not in failed}
     if stop is not None:

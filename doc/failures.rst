@@ -669,3 +669,14 @@ Source stepping alone for the output path's noise point
    to go straight to source stepping, the point was not found (``DC solution failed``) after 117 CPU s, and 133
    with ``gminsteps=0`` alone. ``noopiter`` alone goes straight to gmin stepping, which found the point in 3.7 CPU
    s with every node voltage within 16 uV of the old point's; the deck now has it.
+
+Bench measurements
+------------------
+
+Per-run CPU counting other runs
+   Each simulation's CPU line in a bench's log was the growth of the bench's children's CPU over that run. A bench
+   keeps two simulators going at once, so a line also counted every other run that ended meanwhile: the model
+   bench's band-63 run at ff read 41.1 CPU s in the CI run of 28fac98 and 132.5 s in that of a627aa7, though both
+   took the same 2,493 time points, and the second line held three other runs. We read it as the machine's speed
+   moving. Each run now takes its own CPU from the operating system when it ends (wait4), with a test in which a
+   short run overlaps a busy one's end. The bench's total line was right all along.

@@ -1,3 +1,6 @@
+import sys
+import threading
+
 import numpy as np
 import pytest
 
@@ -80,3 +83,42 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(BenchError):
         spicerun.corner()
+
+
+# OWN CPU OF A RUN
+BUSY = [sys.executable, "-c", "sum(range(40_000_000))"]
+SHORT = [sys.executable, "-c", "pass"]
+
+
+def test_own_cpu_of_a_busy_child(tmp_path):
+    code, text, cpu = spicerun.run_own(BUSY, tmp_path)
+    assert code == 0 and text == ""
+    assert 0.2 < cpu < 20
+    assert not list(tmp_path.iterdir())
+
+
+def test_own_cpu_leaves_out_a_child_that_ends_meanwhile(tmp_path):
+    busy_folder, short_folder = tmp_path / "busy", tmp_path / "short"
+    busy_folder.mkdir()
+    short_folder.mkdir()
+    found = {}
+    worker = threading.Thread(target=lambda: found.update(busy=spicerun.run_own(BUSY, busy_folder)[2]))
+    worker.start()
+    short = []
+    while worker.is_alive():
+        short.append(spicerun.run_own(SHORT, short_folder)[2])
+    worker.join()
+    assert found["busy"] > 0.2
+    assert max(short) < found["busy"] / 4
+
+
+def test_own_run_gives_exit_code_and_both_streams(tmp_path):
+    command = [sys.executable, "-c", "import sys; print('out'); print('err', file=sys.stderr); sys.exit(3)"]
+    code, text, _ = spicerun.run_own(command, tmp_path)
+    assert code == 3
+    assert text == "out\nerr\n"
+
+
+def test_own_run_of_a_missing_command_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spicerun.run_own([str(tmp_path / "nothing")], tmp_path)
