@@ -1,4 +1,5 @@
 import numpy as np
+from numba import njit
 
 from model.spectrogram import WaveformError, spectrogram
 
@@ -28,11 +29,57 @@ def bin_levels(spec, window=WINDOW):
 
 
 def floors(level):
-    """Median level of the FLOOR_BINS bins on each side of every bin, its own lobe left out; ends reflected."""
+    """Median level of the FLOOR_BINS bins on each side of every bin, its own lobe left out; ends reflected.
+
+    level is one window's row of bin levels, or a table of them, one row a window.
+    """
+    level = np.asarray(level, float)
+    rows = np.atleast_2d(level)
+    if rows.ndim != 2 or rows.shape[1] < 2:
+        raise WaveformError("a floor needs at least two bins in each row")
     reach = LOBE_BINS + FLOOR_BINS
-    padded = np.pad(level, reach, mode="reflect")
-    around = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
-    return np.median(np.concatenate([around[:, :FLOOR_BINS], around[:, -FLOOR_BINS:]], axis=1), axis=1)
+    if not np.all(np.isfinite(rows)):
+        # A level that is not finite has no place in a sorted window, so such rows take numpy's median
+        padded = np.pad(rows, ((0, 0), (reach, reach)), mode="reflect")
+        around = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1, axis=1)
+        result = np.median(np.concatenate([around[..., :FLOOR_BINS], around[..., -FLOOR_BINS:]], axis=2), axis=2)
+    else:
+        result = _running_median(np.pad(rows, ((0, 0), (reach, reach)), mode="reflect"), FLOOR_BINS, reach + LOBE_BINS + 1)
+    return result if level.ndim == 2 else result[0]
+
+
+# The median of each bin's 2 * FLOOR_BINS neighbours comes from one sorted copy of them, which takes two values
+# out and two in from one bin to the next. It gives np.median's figures exactly: the mean of the two middle
+# values of the same set.
+@njit(cache=True, error_model="numpy")
+def _running_median(padded, width, far):
+    rows, size = padded.shape[0], padded.shape[1] - (far + width) + 1
+    result = np.empty((rows, size))
+    half = width
+    for row in range(rows):
+        values = padded[row]
+        window = np.sort(np.concatenate((values[:width], values[far:far + width])))
+        result[row, 0] = (window[half - 1] + window[half]) / 2
+        for place in range(1, size):
+            _replace(window, values[place - 1], values[place - 1 + width])
+            _replace(window, values[place - 1 + far], values[place - 1 + far + width])
+            result[row, place] = (window[half - 1] + window[half]) / 2
+    return result
+
+
+@njit(cache=True, error_model="numpy")
+def _replace(window, old, new):
+    """Take old out of the sorted window and put new in, keeping it sorted."""
+    index = np.searchsorted(window, old)
+    if new >= old:
+        while index + 1 < window.size and window[index + 1] < new:
+            window[index] = window[index + 1]
+            index += 1
+    else:
+        while index > 0 and window[index - 1] > new:
+            window[index] = window[index - 1]
+            index -= 1
+    window[index] = new
 
 
 def spur_dbc(phase, reference, window=WINDOW, detrend=2):
@@ -50,8 +97,7 @@ def spur_dbc(phase, reference, window=WINDOW, detrend=2):
     levels = bin_levels(spec, window)
     inside = np.arange(LOWEST_BIN, levels.shape[1] - 1)
     best, when, limit = -np.inf, None, -np.inf
-    for time, level in zip(spec.times, levels):
-        floor = floors(level)[inside]
+    for time, level, floor in zip(spec.times, levels, floors(levels)[:, inside]):
         middle, left, right = level[inside], level[inside - 1], level[inside + 1]
         standing = (middle > left) & (middle >= right) & (middle >= floor + THRESHOLD_DB)
         limit = max(limit, float(np.max(floor)) + THRESHOLD_DB)

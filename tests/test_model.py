@@ -151,6 +151,43 @@ def median_floor(phase):
     return np.median([spur.floors(row) for row in spur.bin_levels(spec)], axis=0), spec.frequencies
 
 
+def plain_floors(level):
+    """The floors as the plain median of each bin's neighbours, the running median's reference."""
+    reach = spur.LOBE_BINS + spur.FLOOR_BINS
+    padded = np.pad(level, reach, mode="reflect")
+    around = np.lib.stride_tricks.sliding_window_view(padded, 2 * reach + 1)
+    return np.median(np.concatenate([around[:, :spur.FLOOR_BINS], around[:, -spur.FLOOR_BINS:]], axis=1), axis=1)
+
+
+def test_floor_of_a_straight_line_is_the_line():
+    # The neighbours sit evenly on both sides of every bin that the reflection leaves alone
+    level = np.arange(300.0)
+    reach = spur.LOBE_BINS + spur.FLOOR_BINS
+    assert np.array_equal(spur.floors(level)[reach:-reach], level[reach:-reach])
+
+
+@pytest.mark.parametrize("size", [3, 50, 2501])
+def test_running_floor_matches_the_plain_median(size):
+    # Ties too: whole numbers and levels rounded to a tenth
+    rng = np.random.default_rng(11)
+    rows = np.stack([rng.normal(-60, 10, size), np.round(rng.normal(size=size), 1), rng.integers(0, 3, size).astype(float)])
+    table = spur.floors(rows)
+    assert np.array_equal(table, [plain_floors(row) for row in rows])
+    assert np.array_equal(spur.floors(rows[1]), plain_floors(rows[1]))
+
+
+def test_floor_of_a_row_that_is_not_finite_takes_the_plain_median():
+    level = np.random.default_rng(12).normal(size=400)
+    level[200] = np.nan
+    np.testing.assert_array_equal(spur.floors(level), plain_floors(level))
+
+
+@pytest.mark.parametrize("level", [np.zeros((2, 2, 100)), np.zeros(1), np.zeros((3, 1))])
+def test_floor_refuses_garbled_levels(level):
+    with pytest.raises(spur.WaveformError):
+        spur.floors(level)
+
+
 def test_floor_reads_white_noise():
     # A bin of white phase noise of variance s^2 holds 1.5 s^2 / WINDOW through the Hann taper; the median of
     # the bins' exponential power is ln 2 of their mean
