@@ -10,6 +10,16 @@ namespace {
 std::unique_ptr<VerilatedContext> context;
 std::unique_ptr<Vmamvo_ctrl> control;
 
+}  // namespace
+
+// Verilator's evaluation of the design itself, which Vmamvo_ctrl::eval() wraps. The wrapper adds a lock of the
+// garbage list and a flush of the message queue of threaded models at every call, about a fifth of a ramp's
+// time; this design holds neither garbage nor threads. The model's first eval() must still go through the
+// wrapper, which runs the initial blocks and settles. The name follows Verilator 5's generated code.
+void Vmamvo_ctrl___024root___eval(Vmamvo_ctrl___024root* vlSelf);
+
+namespace {
+
 // DIVIDER COUNT
 // EXT = 00 counts 16 + P, 01 counts 8 + P[2:0], 11 counts 4 + P[1:0]; a code the map never gives
 // reads as 0.
@@ -32,7 +42,7 @@ bool ref_fall_pending = false;
 bool div_fall_pending = false;
 
 void evaluate() {
-  control->eval();
+  Vmamvo_ctrl___024root___eval(control->rootp);
   ref_fall_pending = false;
   div_fall_pending = false;
 }
@@ -87,7 +97,8 @@ void ctrl_reset(int rst_n) {
 }
 
 void ctrl_init(void) {
-  if (!control) {
+  const bool fresh = !control;
+  if (fresh) {
     context = std::make_unique<VerilatedContext>();
     control = std::make_unique<Vmamvo_ctrl>(context.get());
   }
@@ -100,6 +111,8 @@ void ctrl_init(void) {
   control->pwdata = 0;
   // The reset is asynchronous, so it must fall to act.
   control->rst_n = 1;
+  // A new model's first evaluation runs its initial blocks and settles
+  if (fresh) control->eval();
   evaluate();
   control->rst_n = 0;
   evaluate();
