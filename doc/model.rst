@@ -134,8 +134,13 @@ DIVCLK edges interleaved. The notes on runs (Speed of the model) give the figure
   again only when the band or pump code changes.
 - The library is compiled with ``-O3 -fno-semantic-interposition``; without the latter every call between its
   own functions went through the PLT.
-- About a quarter of the logic's time is Verilator's own work in each ``eval()`` (a mutex, a thread-local
-  message queue), which the public interface does not let us skip.
+- After the model's first ``eval()``, which runs the initial blocks, the library calls Verilator's generated
+  evaluation of the design directly. The wrapper's own work at each call (a lock of its garbage list and a
+  flush of the message queue of threaded models, neither of which this design uses) took about a quarter of
+  the logic's time. The generated function's name is Verilator 5's.
+- Each spur window's floors come from one sorted copy of a bin's 80 neighbours, which takes two values out and
+  two in from one bin to the next. It gives the plain median's figures to the last bit, and the four spur runs
+  take about a fifth of the time that ``np.median`` over every bin took.
 
 Comparison with the settling run
 --------------------------------

@@ -53,7 +53,9 @@ model fitted to the schematic benches.
      - One 33 ms ramp of the loop model at 4.0 GHz through the Verilated logic, with a ring and pump of the
        plan's figures.
      - 1.04 to 1.19 million reference cycles a second on one core of a loaded machine at commit e48bc52,
-       against 0.43 to 0.59 million at commit 28fac98 (Speed of the model, below).
+       against 0.43 to 0.59 million at commit 28fac98 (Speed of the model, below). At commit dffe550, five runs
+       taken in turn with five of commit 5cf166e on core 4: 1.23 to 1.58 million against 0.91 to 1.46 million
+       (CPU of the sign-off run, Model bench).
    * - ``wireload``
      - Every bench that has corners, at the corners of its rows, with cwire = 0.3 fF
        (``--at cwire=0.3e-15``), one folder a run under build/sweeps/wireload, then the notes on doubled wire
@@ -288,9 +290,118 @@ still past the plan's 105 minutes on two cores, its bound of 200 CPU minutes and
 This run holds every cut measured since the CI run of 28fac98: the model's ramps twice as fast, trap at ff,
 the layout fault without the power, warm quad seeds, one band search, the noise bench's fit and noise point,
 the core deck's saved vectors, and the settling run's ideal static codes and ``trtol`` 2 (below). The machine's
-speed moved again: the same ring run of the model bench at ff (band 63, 6.46 ns) took 41.1 CPU s in the run of
-28fac98 and 132.5 s in this one, and the core's main run at tt, the same deck but for its saved vectors, 1,253
-CPU s against 1,132, while the flow took 37.1 minutes against 31.2 and 40.8.
+speed moved again: the core's main run at tt, the same deck but for its saved vectors, took 1,253 CPU s against
+1,132, while the flow took 37.1 minutes against 31.2 and 40.8. The model bench's ring run at ff (band 63,
+6.46 ns) read 41.1 CPU s in the run of 28fac98 and 132.5 s in this one, but those lines do not give a run's own
+CPU (Model bench, below).
+
+Model bench
+~~~~~~~~~~~
+
+The line that the model bench prints after each ring run (``band63: 6.46 ns in 132.5 CPU s``) is the growth of
+the CPU of the bench's finished simulators over that run. The bench keeps two simulations in flight, so the line
+also counts every other run that ended meanwhile; only ``bench CPU`` and the ngspice total are right. In the CI
+run of a627aa7 at ff the band 63 run began as band 0 ended and ended last, so its 132.5 s hold the charge run,
+bits (40.2 s on its own line) and ends_125C (21.8 s) besides its own. In the CI run of 28fac98 its 41.1 s held
+band 0, whose own line held the charge run. The run does the same work every time: 2,493 accepted time points in
+both CI logs and in ours. A hand run of its deck at ff with ``rusage all`` (``taskset -c 4``) took 2,493 accepted and 607
+rejected time points and 12,680 Newton iterations in 29.1 CPU s, of which the device load took 26.5 s.
+
+Each simulation's own CPU, the bench's fit runs one at a time at commit 5cf166e on core 4 (``taskset -c 4``).
+These runs take their header and cells from the long runs' standalone set-up, not from signoff, and their ring
+fits agree with the CI run's within 2 parts in 10^8:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Run
+     - tt (CPU s)
+     - ff (CPU s)
+   * - pump's DC sweep
+     - 13.8
+     - 11.7
+   * - ring's start run, 5.68 ns
+     - 25.3
+     - 28.5
+   * - charge run
+     - 12.8
+     - 12.7
+   * - band 0 at five points
+     - 3.05 ns, 12.5
+     - 2.43 ns, 12.0
+   * - band 63 at five points
+     - 7.69 ns, 30.6
+     - 6.46 ns, 35.9
+   * - bits, bands 7, 8, 16 and 32
+     - 5.99 ns, 31.9
+     - 4.94 ns, 33.0
+   * - bands 0 and 63 at −40 °C
+     - 3.39 ns, 14.4
+     -
+   * - bands 0 and 63 at 125 °C
+     - 3.39 ns, 16.1
+     - 2.84 ns, 17.1
+   * - all
+     - 157.4
+     - 151.1
+
+The ring runs step at the ring bench's bound (band 0's bounded period over 50, or over 75 in the band 0 run), and
+the bits run spends 2.5 periods of band 32's bound after each bit turns off, since its four bands share no bit.
+The model bench picks only the bands and points, and every figure of the model follows them, so we left the
+simulations as they are. Two cuts in the model's own part leave every figure as it was:
+
+- the spur measure takes each bin's floor from a running median of its 80 neighbours (commit 7e51712), which gives
+  ``np.median``'s floors to the last bit;
+- the control library calls Verilator's generated evaluation of the design directly after its first ``eval()``
+  (commit dffe550), which leaves out the wrapper's garbage lock and message flush at each evaluation. Under
+  callgrind, the library alone in the ramp's order of calls (REF's fall, REF's rise, DIVCLK) took 1,429
+  instructions a cycle against 1,930.
+
+``signoff sim`` of the model bench at commit 5cf166e (base) and dffe550, one after the other on core 4, so that
+the bench's two simulations share one core. All figures come from the model fitted to the schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt, base
+     - tt, cut
+     - ff, base
+     - ff, cut
+   * - CPU in ngspice (s)
+     - 192
+     - 148
+     - 171
+     - 154
+   * - CPU in the bench and model (s)
+     - 70
+     - 54
+     - 75
+     - 44
+   * - ``bench CPU`` (s)
+     - 262 (4.4 min)
+     - 202 (3.4 min)
+     - 246 (4.1 min)
+     - 198 (3.3 min)
+   * - cycles a second over the ramps
+     - 1.12 M
+     - 1.14 M
+     - 1.01 M
+     - 1.45 M
+
+Every figure line is the same in each pair and the same as in the CI run of a627aa7, and the fit files are the
+same byte for byte, so ngspice ran the same simulations twice; its 192 against 148 s at tt is the machine's
+drift within the pair. The model's own part, run alone from the fit files of the CI run at tt (its groups of rows
+only, base and cut in turn, twice each), took 75.0 and 72.2 CPU s before and 49.1 and 44.9 s after: the spur
+runs 23.6 and 25.1 s against 8.3 and 8.3, the ramps 49.8 and 45.1 s against 38.8 and 35.0, with the same lines.
+The logic bench (``signoff sim`` logic) printed the same lines with either library.
+
+The bench stays past the plan's 3 minutes a corner, since ngspice takes three quarters of it. In the ramps the
+loop's own stepping (numba, with its exponentials) takes about three fifths of a cycle and the logic two fifths,
+two evaluations at about 1,430 instructions a cycle. numba calls the library's entry points natively, and
+those functions, pins and outputs included, take about 3% of a ramp's samples (``perf``, one ramp at tt).
 
 Earlier CI runs
 ~~~~~~~~~~~~~~~
@@ -879,4 +990,6 @@ library's own functions went through the PLT before. These made no difference an
 - numba inlining of the stepping functions into their callers: the ramp ran slower.
 
 The plan's 5 M cycles a second is 200 ns a cycle. After the change the logic and the loop's events take about
-half of a cycle each, near 400 to 500 ns apiece on this machine, so neither alone reaches it.
+half of a cycle each, near 400 to 500 ns apiece on this machine, so neither alone reaches it. Since commit
+dffe550 the library leaves out ``eval()``'s wrapper, and the logic takes about two fifths of a cycle (CPU of the
+sign-off run, Model bench).
