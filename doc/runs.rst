@@ -396,7 +396,9 @@ same byte for byte, so ngspice ran the same simulations twice; its 192 against 1
 drift within the pair. The model's own part, run alone from the fit files of the CI run at tt (its groups of rows
 only, base and cut in turn, twice each), took 75.0 and 72.2 CPU s before and 49.1 and 44.9 s after: the spur
 runs 23.6 and 25.1 s against 8.3 and 8.3, the ramps 49.8 and 45.1 s against 38.8 and 35.0, with the same lines.
-The logic bench (``signoff sim`` logic) printed the same lines with either library.
+The logic bench (``signoff sim`` logic) printed the same lines with either library. At ss, dffe550 alone on
+core 4 printed the same lines as the CI run of a627aa7 in 193 CPU s (ngspice 143, the bench and model 50),
+against 228 s (149 and 79) there; that is no pair, so the machine's drift is in it.
 
 The bench stays past the plan's 3 minutes a corner, since ngspice takes three quarters of it. In the ramps the
 loop's own stepping (numba, with its exponentials) takes about three fifths of a cycle and the logic two fifths,
