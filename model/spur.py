@@ -53,17 +53,17 @@ def floors(level):
 # values of the same set.
 @njit(cache=True, error_model="numpy")
 def _running_median(padded, width, far):
+    """Median of the width values from each place and the width values from far after it, in each row."""
     rows, size = padded.shape[0], padded.shape[1] - (far + width) + 1
     result = np.empty((rows, size))
-    half = width
     for row in range(rows):
         values = padded[row]
         window = np.sort(np.concatenate((values[:width], values[far:far + width])))
-        result[row, 0] = (window[half - 1] + window[half]) / 2
+        result[row, 0] = (window[width - 1] + window[width]) / 2
         for place in range(1, size):
             _replace(window, values[place - 1], values[place - 1 + width])
             _replace(window, values[place - 1 + far], values[place - 1 + far + width])
-            result[row, place] = (window[half - 1] + window[half]) / 2
+            result[row, place] = (window[width - 1] + window[width]) / 2
     return result
 
 
