@@ -66,6 +66,16 @@ NOMINAL_LIMIT = 0.5e-12
 WARM_SKIP = 0.1e-9
 BIAS_NODES = ("pdiode", "phead", "ndiode", "nfloor")
 HELD = ".ic " + " ".join(f"v({phase})=0" for phase in mode_ring.PHASES) + "\n"
+# Newton's direct attempt at the operating point failed in every held start at tt, ss and ff and in the warm
+# start at tt, and source stepping reached it each time; at tt the failed attempt took 100 of about 160
+# iterations. Those runs go to source stepping at once. A seed's operating point instead starts Newton from
+# the nominal one (SEED HINTS).
+SOURCE_STEPPING = ".option noopiter\n"
+
+# SEED HINTS
+# Source stepping took 0.2 to 2.0 CPU s for a seed's operating point at ff, against 0.04 to 0.08 s for Newton
+# from the nominal point. Against the same point at reltol 1e-6 (seed 1009, ff), the hinted point was within
+# 0.06 mV and source stepping's within 0.13 mV.
 NODE_VOLTAGE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", re.I)
 
 
@@ -207,6 +217,14 @@ def warm_start(last, nominal, seed):
     return "\n".join(lines) + "\n"
 
 
+def hints(nominal):
+    """The .nodeset lines of a seed's operating point: every node at its nominal value but the held phases."""
+    if not nominal:
+        raise BenchError("no nominal operating point to start a seed's from")
+    held = {phase.lower() for phase in mode_ring.PHASES}
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nominal.items() if node not in held)
+
+
 # MEASUREMENT
 def spacing_error(time, wave_i, wave_q, level, start, rising=True, periods=PERIODS):
     """Mean of (t_Q - t_I) - T/4 over a number of periods from the first I edge after start, in seconds.
@@ -277,10 +295,11 @@ def lock_point(cor):
     return band, vctrl
 
 
-def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
+def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=None):
     """One run of the quad deck: the held start, or from the .ic lines of start; returns the run.
 
-    With operating set, the run stops at its operating point and writes only operating.txt.
+    With operating set, the run stops at its operating point and writes only operating.txt; with nominal, the
+    node voltages of the nominal operating point, that point starts from them.
     """
     text, _ = instances(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(), seed,
                         cor.sigvt_1fin)
@@ -289,7 +308,10 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
     path = folder / "instances.spice"
     path.write_text(text)
     initial = folder / "start.spice"
-    initial.write_text(HELD if start is None else start)
+    if start is not None:
+        initial.write_text(start + SOURCE_STEPPING)
+    else:
+        initial.write_text(HELD + (SOURCE_STEPPING if nominal is None else hints(nominal)))
     skip = SKIP if start is None else WARM_SKIP
     for steps in (2 * STEPS_PER_PERIOD,) if cor.temp < COLD else (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
         # The run ends on a whole step: a last step that lands just short of the end collapses.
@@ -318,9 +340,9 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
     raise failure
 
 
-def operating_point(cor, band, vctrl, seed, name):
-    """Node voltages at the held start's operating point, with the seed's offsets or none."""
-    run = simulate(cor, band, vctrl, seed, name, operating=True)
+def operating_point(cor, band, vctrl, seed, name, nominal=None):
+    """Node voltages at the held start's operating point, with the seed's offsets or none; from nominal when given."""
+    run = simulate(cor, band, vctrl, seed, name, operating=True, nominal=nominal)
     return node_voltages(read_text(run.folder / "operating.txt"))
 
 
@@ -357,7 +379,7 @@ def run():
     # Seeds
     errors = {name: [] for name in nominal}
     for seed in SEEDS:
-        start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating"))
+        start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating", held))
         found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start).table(), cor.vdd, WARM_SKIP)
         for name, error in found.items():
             errors[name].append(error)

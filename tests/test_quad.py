@@ -224,6 +224,16 @@ def test_warm_start_without_every_bias_node_fails():
         mode_quad.warm_start(stage_nodes(0.404), stage_nodes(0.4), seed)
 
 
+def test_hints_start_every_node_but_the_held_phases_at_its_nominal_value():
+    found = mode_quad.hints({"vdd": 0.7, "ph0p": 0.0, "ph3n": 0.0, "xring.xstage0.phead": 0.404738})
+    assert found == ".nodeset v(vdd)=0.7\n.nodeset v(xring.xstage0.phead)=0.404738\n"
+
+
+def test_hints_without_a_nominal_point_fail():
+    with pytest.raises(BenchError, match="nominal operating point"):
+        mode_quad.hints({})
+
+
 # LOCK POINT
 
 

@@ -26,7 +26,8 @@ xband5 band5_ideal band5 vdd 0 bench_driver
 * START
 * Held (the nominal run and the seeds' operating points): as the ring bench, every phase at 0 V through the
 * operating point with EN low, then EN rises. Warm (the seeds' runs): EN high throughout and every node from the
-* nominal run's last point. The bench writes the .ic lines of either into start.spice.
+* nominal run's last point. The bench writes the .ic lines of either into start.spice, and for a seed's operating
+* point .nodeset lines from the nominal one.
 vstart start 0 pwl(0 {warm * vdd} {tenable} {warm * vdd} {tenable + 20p} {vdd})
 nstart_fall1 start_bar start 0 0 nmos_lvt l=20n nfin=2
 nstart_rise1 start_bar start vdd vdd pmos_lvt l=20n nfin=2
@@ -80,12 +81,10 @@ cw_dummy3 dummy3 0 {cwire}
 cw_dummy3n dummy3n 0 {cwire}
 
 * RUN
-* The options are the ring bench's: no gmin stepping from the held phases, and trtol=1. Newton's direct attempt
-* at the operating point failed in every held start at tt, ss and ff and in the warm start at tt, and source
-* stepping reached it each time. At tt the failed attempt took 100 of about 160 iterations, so noopiter goes to
-* source stepping at once.
+* The options are the ring bench's: no gmin stepping from the held phases, and trtol=1. start.spice adds noopiter
+* where the operating point goes to source stepping at once.
 .include start.spice
-.option method=trap gminsteps=0 noopiter trtol=1
+.option method=trap gminsteps=0 trtol=1
 .tran {tstep} {tstop} {tsave}
 .csparam operating = {operating}
 .control
