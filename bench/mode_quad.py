@@ -65,6 +65,15 @@ NOMINAL_LIMIT = 0.5e-12
 # bias and within 0.015 ps with its own shift, and its five periods after 0.6 ns of held start 0.029 ps over.
 WARM_SKIP = 0.1e-9
 BIAS_NODES = ("pdiode", "phead", "ndiode", "nfloor")
+
+# ALIGNED START
+# The nominal run goes on from its planned end to phase 0's next crossing of mid-rail, so every seed starts
+# with its ring edges at 0 and T/2 and the output edges within 35 ps after each (tt, ss and ff). The first edge
+# of each pair after WARM_SKIP then comes 25 to 185 ps after the start, and a seed's run ends after the last
+# one's fifth period, where five periods from 1.03 periods after WARM_SKIP took up to 60 ps more. From the
+# nominal run's end, a seed's first edges came 5 ps early to 9 ps late at tt, ss and ff; an edge pair due within
+# ALIGN_GUARD after WARM_SKIP is taken a period later.
+ALIGN_GUARD = 15e-12
 HELD = ".ic " + " ".join(f"v({phase})=0" for phase in mode_ring.PHASES) + "\n"
 # Newton's direct attempt at the operating point failed in every held start at tt, ss and ff and in the warm
 # start at tt, and source stepping reached it each time; at tt the failed attempt took 100 of about 160
@@ -225,6 +234,29 @@ def hints(nominal):
     return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nominal.items() if node not in held)
 
 
+def warm_stop(table, vdd):
+    """End time of a seed's run from the nominal run's wave, whose last point is the seeds' start.
+
+    Each edge pair's first I edge after WARM_SKIP is placed from the nominal run's last edge of that kind and its
+    mean period, and the run goes on for PERIODS more, all stretched by SLOW_MARGIN, and ALIGN_GUARD after that.
+    """
+    if table.shape[1] != 1 + len(COLUMNS):
+        raise BenchError(f"the wave table has {table.shape[1]} columns, not time and {', '.join(COLUMNS)}")
+    time, end = table[:, 0], table[-1, 0]
+    waves = [(table[:, i], vdd / 2, rising) for _, i, _, rising in EDGES]
+    waves += [(table[:, 5] - table[:, 6], 0.0, rising) for rising in (True, False)]
+    firsts, periods = [], []
+    for wave, level, rising in waves:
+        edges = spicerun.crossings(time, wave, level, rising)
+        if edges.size < 2:
+            raise BenchError(f"{edges.size} edges of a kind in the nominal run: no start for the seeds")
+        period = (edges[-1] - edges[0]) / (edges.size - 1)
+        first = WARM_SKIP + (edges[-1] - end - WARM_SKIP) % period
+        firsts.append(first + period if first < WARM_SKIP + ALIGN_GUARD else first)
+        periods.append(period)
+    return (max(firsts) + PERIODS * max(periods)) * SLOW_MARGIN + ALIGN_GUARD
+
+
 # MEASUREMENT
 def spacing_error(time, wave_i, wave_q, level, start, rising=True, periods=PERIODS):
     """Mean of (t_Q - t_I) - T/4 over a number of periods from the first I edge after start, in seconds.
@@ -295,11 +327,12 @@ def lock_point(cor):
     return band, vctrl
 
 
-def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=None):
-    """One run of the quad deck: the held start, or from the .ic lines of start; returns the run.
+def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=None, end=None):
+    """One run of the quad deck: the held start, or from the .ic lines of start up to end; returns the run.
 
     With operating set, the run stops at its operating point and writes only operating.txt; with nominal, the
-    node voltages of the nominal operating point, that point starts from them.
+    node voltages of the nominal operating point, that point starts from them. The held start's transient goes on
+    to phase 0's first crossing of mid-rail after its planned end (ALIGNED START).
     """
     text, _ = instances(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(), seed,
                         cor.sigvt_1fin)
@@ -316,10 +349,14 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=
     for steps in (2 * STEPS_PER_PERIOD,) if cor.temp < COLD else (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
         # The run ends on a whole step: a last step that lands just short of the end collapses.
         step = float(f"{1 / (TARGET * steps):.6g}")
-        stop = step * (1 if operating else np.ceil((skip + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step))
+        if end is None:
+            end = skip + (PERIODS + 1) * SLOW_MARGIN / TARGET
+        stop = step * (1 if operating else np.ceil(end / step))
+        # Phase 0 crosses mid-rail twice a period, so a period more always holds a crossing.
+        tran = stop if start is not None or operating else step * np.ceil((end + SLOW_MARGIN / TARGET) / step)
         params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{step:.6g}",
-                  "tstop": f"{stop:.6g}", "tsave": f"{0 if operating else 0.8 * skip:.6g}",
-                  "warm": int(start is not None), "operating": int(operating)}
+                  "tstop": f"{tran:.6g}", "tsave": f"{0 if operating else 0.8 * skip:.6g}",
+                  "talign": f"{stop:.6g}", "warm": int(start is not None), "operating": int(operating)}
         params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
         before = spicerun.cpu_seconds()
         try:
@@ -335,7 +372,8 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=
         if operating:
             print(f"{name}: operating point in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         else:
-            print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+            last = run.table()[-1, 0] if start is None else stop
+            print(f"{name}: {last * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         return run
     raise failure
 
@@ -374,13 +412,14 @@ def run():
         print(f"spacing error with mismatch off is {worst * 1e12:.3g} ps, over the plan's "
               f"{NOMINAL_LIMIT * 1e12:.3g} ps", file=sys.stderr)
     last = node_voltages(read_text(nominal_run.folder / "last.txt"))
+    end = warm_stop(table, cor.vdd)
     held = operating_point(cor, band, vctrl, None, "nominal_operating")
 
     # Seeds
     errors = {name: [] for name in nominal}
     for seed in SEEDS:
         start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating", held))
-        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start).table(), cor.vdd, WARM_SKIP)
+        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start, end=end).table(), cor.vdd, WARM_SKIP)
         for name, error in found.items():
             errors[name].append(error)
         print(f"seed {seed}: " + " ".join(f"{name} {error * 1e12:+.3f}" for name, error in found.items()) + " ps",

@@ -234,6 +234,33 @@ def test_hints_without_a_nominal_point_fail():
         mode_quad.hints({})
 
 
+def test_warm_stop_covers_the_last_edge_pairs_fifth_period():
+    # The nominal run ends 0.8 periods after a P rising edge. From the seeds' start the first edges after the skip
+    # come 75 ps on (P falling and N rising), 180 ps (ring rising) and 200 ps (P rising and N falling).
+    stop = 2.2e-9
+    table = outputs(stop=stop)
+    assert table[-1, 0] == pytest.approx(stop)
+    expected = (mode_quad.WARM_SKIP + 200e-12 + 5 * PERIOD) * mode_quad.SLOW_MARGIN + mode_quad.ALIGN_GUARD
+    assert mode_quad.warm_stop(table, VDD) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_warm_stop_takes_an_edge_pair_due_just_after_the_skip_a_period_later():
+    # Ending 105 ps before a ring falling edge puts it 5 ps after the skip, within the guard.
+    stop = 8 * PERIOD + PERIOD / 2 - 20e-12 - 105e-12
+    table = outputs(stop=stop)
+    expected = (mode_quad.WARM_SKIP + 5e-12 + 6 * PERIOD) * mode_quad.SLOW_MARGIN + mode_quad.ALIGN_GUARD
+    assert mode_quad.warm_stop(table, VDD) == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_warm_stop_without_edges_fails():
+    table = outputs()
+    table[:, 1] = 0.0
+    with pytest.raises(BenchError, match="no start for the seeds"):
+        mode_quad.warm_stop(table, VDD)
+    with pytest.raises(BenchError, match="columns"):
+        mode_quad.warm_stop(table[:, :5], VDD)
+
+
 # LOCK POINT
 
 

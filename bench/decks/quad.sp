@@ -87,6 +87,9 @@ cw_dummy3n dummy3n 0 {cwire}
 .option method=trap gminsteps=0 trtol=1
 .tran {tstep} {tstop} {tsave}
 .csparam operating = {operating}
+.csparam warm = {warm}
+.csparam talign = {talign}
+.csparam half = {vdd / 2}
 .control
 if operating
   * The operating point alone, which is the first point saved when tsave is 0
@@ -94,7 +97,20 @@ if operating
   run
   wrnodev operating.txt
 else
-  run
+  if warm
+    run
+  else
+    * The held start goes on from talign to phase 0's next crossing of mid-rail, where the seeds start.
+    stop when time > $&talign
+    run
+    delete all
+    if v(ph0p)[length(time) - 1] > half
+      stop when v(ph0p) < $&half
+    else
+      stop when v(ph0p) > $&half
+    end
+    resume
+  end
   wrnodev last.txt
   set wr_singlescale
   set wr_vecnames
