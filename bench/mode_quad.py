@@ -67,12 +67,12 @@ WARM_SKIP = 0.1e-9
 BIAS_NODES = ("pdiode", "phead", "ndiode", "nfloor")
 
 # ALIGNED START
-# The nominal run goes on from its planned end to phase 0's next crossing of mid-rail, so every seed starts
-# with its ring edges at 0 and T/2 and the output edges within 35 ps after each (tt, ss and ff). The first edge
-# of each pair after WARM_SKIP then comes 25 to 185 ps after the start, and a seed's run ends after the last
-# one's fifth period, where five periods from 1.03 periods after WARM_SKIP took up to 60 ps more. From the
-# nominal run's end, a seed's first edges came 5 ps early to 9 ps late at tt, ss and ff; an edge pair due within
-# ALIGN_GUARD after WARM_SKIP is taken a period later.
+# The nominal run goes on from its planned end to phase 0's next crossing of mid-rail, and every seed starts
+# there: its ring edges fall at 0 and T/2 and the output edges within 35 ps after each (tt, ss and ff). The six
+# edge pairs' first edges after WARM_SKIP then come 20 to 180 ps after it, and a seed's run ends after the last
+# pair's fifth period, 60 to 68 ps sooner than 1.03 times six periods after WARM_SKIP at tt and ff. A seed's
+# first edges came 5 ps early to 9 ps late against the nominal run's, so an edge pair due within ALIGN_GUARD
+# after WARM_SKIP is taken a period later.
 ALIGN_GUARD = 15e-12
 HELD = ".ic " + " ".join(f"v({phase})=0" for phase in mode_ring.PHASES) + "\n"
 # Newton's direct attempt at the operating point failed in every held start at tt, ss and ff and in the warm

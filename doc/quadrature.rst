@@ -17,7 +17,8 @@ The quad bench (``bench/mode_quad.py``, mode ``quad``) runs, at each corner:
 - the band and VCTRL at which this ring runs at 4.0 GHz, from the ring bench's runs at the corner, untrimmed:
   its start run, the bands next to 4.0 GHz at mid window and one tuning run;
 - one run with mismatch off from the ring's held start, printed as ``quad.spacing_nominal_ps``, then 30 runs with
-  fixed seeds, each started from the nominal run's last point with its own bias shift (CPU, Warm starts);
+  fixed seeds, each started from the nominal run's last point, a crossing of phase 0, with its own bias shift
+  (CPU, Warm starts; Seed operating points and aligned starts);
 - in each seeded run, a threshold offset (``delvtrand``) for every device of the four stages, eight d2s and four
   output buffers, each instance drawn on its own from a normal of sigma sigvt_1fin/√(nfin·m), 15 mV for one fin;
 - 5 periods at 100 time steps a period, after 0.6 ns in the nominal run and after 0.1 ns in a seed's. A run whose
@@ -443,3 +444,36 @@ At ff the seeds at 200 steps a period take four fifths of the bench, the start r
 the operating points 0.8 s each against 0.2 to 0.3 s at tt and ss. From the warm starts of the run at ff, 200
 steps read the first five seeds within 0.010 ps of 400 steps on every edge pair, and 150 steps collapsed in five
 of the first ten, so the step rule below 0 °C stays.
+
+Seed operating points and aligned starts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff the bench costs nearly twice what it costs at tt because its runs take 200 steps a period against 100.
+No run collapsed at any corner in the CI run of a627aa7 or in ours, and none ran longer than at tt. ngspice's
+own account of seed 1009 at ff (a hand run of the bench's deck) gives 1,330 time points, none rejected, 3.6
+Newton iterations a point and the device load 91% of the analysis. Two cuts take what the step leaves:
+
+- A seed's operating point starts Newton from the nominal point's node voltages (``.nodeset``), with no
+  ``noopiter``. The nominal point, the nominal run and the seeds' runs still go straight to source stepping. The
+  30 points took 3.0 CPU s against 22.3 at ff, and 2.2 against 7.4 at tt. Against the same point at reltol 1e-6
+  (seed 1009, ff), the hinted point was within 0.06 mV and source stepping's within 0.13 mV. No seed's edge
+  pair at ff moved by more than 0.004 ps.
+- The nominal run goes on from 2.145 ns to phase 0's next crossing of mid-rail (2.247 ns at ff, 2.239 at tt),
+  and the seeds start there. Before, one edge pair's first edge fell just before 0.1 ns at every corner, so the
+  runs used up to 1.638 of their 1.645 ns. Now the ring's edges fall at 0 and T/2 and the output edges follow
+  within 35 ps. The six pairs' first edges after 0.1 ns then come 20 to 180 ps after it. A seed's run ends after
+  the last pair's fifth period, stretched by 3%, plus 15 ps: at 1.5775 ns at ff and 1.585 ns at tt, 4.1 and
+  3.6% shorter. The slowest seed at ff (7001, 3.90 GHz) kept 23 ps in hand. The nominal run's window ends
+  before 2.145 ns, so its figures stay the same.
+
+The new start moves the seeds by less than 0.005 ps. At 400 steps a period, seeds 15013 and 23003 at tt and
+19001 at ff read every edge pair within that from both starts. At the bench's own step the same pairs moved by
+up to 0.20 ps at tt and 0.024 ps at ff, which is the step's own error falling differently from another start:
+
+- Over all 30 seeds at tt the changes are 0.025 to 0.054 ps rms per output edge pair. That is √2 times the
+  0.018 to 0.038 ps rms by which 100 steps miss 400 (above).
+- Seed 15013's P rising pair reads 1.469 ps at 400 steps from either start. At 100 steps it reads 1.382 from
+  the old start and 1.583 from the new one.
+
+The figure moved from 2.329 to 2.375 ps at tt, about the 400-step reference of 2.351 ps, and from 2.491 to 2.493
+ps at ff.

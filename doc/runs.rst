@@ -706,6 +706,88 @@ Loop):
   drivers, FB edges within 0.41 ps. 2e-16 with ``xtrtol=2``: 17,102, and the whole run collapsed 526 ns in.
 - FB cleared on REF's falling ramp by a second pulse source: 19,956 iterations against 20,500. Not kept.
 
+The quad bench since the CI run of a627aa7. At ff it took 10.9 CPU minutes against 6.2 at tt in that run, since
+its runs there take 200 steps a period against 100; no run collapsed or was taken again. Two cuts take what the
+step leaves (notes on quadrature spacing, Seed operating points and aligned starts):
+
+- A seed's operating point starts Newton from the nominal point (commit f839e9e).
+- The nominal run ends at a crossing of phase 0, and each seed's run ends after its last edge pair's fifth
+  period (commit ed54feb). This takes a seed's run from 1.645 ns to 1.5775 ns at ff and 1.585 ns at tt.
+
+We ran ``signoff sim`` quad on one core (``taskset -c 6``), base commit 5cf166e and the change one after the
+other, on the schematic. The figures of a commit repeat to the last digit from run to run. The lock point is
+the same work in every row, and it read 42 to 79 CPU s, so the machine's speed moved by more than the cuts. The
+parts that changed are the firmer measure:
+
+- the seeds' operating points fell from 22.1 and 22.3 CPU s to 2.5 to 3.3 at ff, and from 7.4 to 2.2 at tt;
+- the seeds' runs simulate 4.1% less time at ff and 3.6% less at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 14 14 12 14
+
+   * - Corner, commit
+     - Lock point (CPU s)
+     - Nominal run
+     - 31 operating points
+     - 30 seeds' runs
+     - Bench CPU
+     - spacing_3sigma_ps
+   * - ff, 5cf166e
+     - 58.3
+     - 12.8
+     - 22.3
+     - 416.4
+     - 511
+     - 2.491
+   * - ff, f839e9e
+     - 70.4
+     - 15.1
+     - 3.0
+     - 402.0
+     - 491
+     - 2.491
+   * - ff, ed54feb
+     - 68.5
+     - 15.6
+     - 3.3
+     - 405.2
+     - 493
+     - 2.493
+   * - ff, 5cf166e
+     - 78.6
+     - 19.4
+     - 22.1
+     - 433.0
+     - 555
+     - 2.491
+   * - ff, ed54feb
+     - 51.1
+     - 12.6
+     - 2.7
+     - 381.5
+     - 449
+     - 2.493
+   * - tt, 5cf166e
+     - 49.2
+     - 10.1
+     - 7.4
+     - 228.7
+     - 296
+     - 2.329
+   * - tt, ed54feb
+     - 42.2
+     - 7.2
+     - 2.2
+     - 228.3
+     - 301
+     - 2.375
+
+Scaled to the CI run's readings, the two cuts take about 40 CPU s at ff and 15 s at tt: 0.7 and 0.3 of its 10.9
+and 6.2 minutes. That is an estimate, not a run. The bench stays past the plan's 6 minutes at ff, where the seeds
+at 200 steps take four fifths of it. The tt figure moved by 0.046 ps, and per-seed edge pairs by up to 0.20 ps.
+That is 100 steps' own error from another start: at 400 steps both starts agree within 0.005 ps.
+
 Lock point and the core's CPU
 -----------------------------
 
