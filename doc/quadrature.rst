@@ -476,4 +476,6 @@ up to 0.20 ps at tt and 0.024 ps at ff, which is the step's own error falling di
   the old start and 1.583 from the new one.
 
 The figure moved from 2.329 to 2.375 ps at tt, about the 400-step reference of 2.351 ps, and from 2.491 to 2.493
-ps at ff.
+ps at ff. At ss one run of commit ed54feb read 2.233 ps against 2.219 in the CI run of a627aa7, whose quad bench
+is that of 5cf166e. Its edge pairs moved by up to 0.11 ps (0.013 to 0.033 ps rms), its seeds' runs took 1.5925 ns,
+and the slowest seed kept 38 ps in hand.
