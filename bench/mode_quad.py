@@ -65,7 +65,26 @@ NOMINAL_LIMIT = 0.5e-12
 # bias and within 0.015 ps with its own shift, and its five periods after 0.6 ns of held start 0.029 ps over.
 WARM_SKIP = 0.1e-9
 BIAS_NODES = ("pdiode", "phead", "ndiode", "nfloor")
+
+# ALIGNED START
+# The nominal run goes on from its planned end to phase 0's next crossing of mid-rail, and every seed starts
+# there: its ring edges fall at 0 and T/2 and the output edges within 35 ps after each (tt, ss and ff). The six
+# edge pairs' first edges after WARM_SKIP then come 20 to 180 ps after it, and a seed's run ends after the last
+# pair's fifth period, 60 to 68 ps sooner than 1.03 times six periods after WARM_SKIP at tt and ff. A seed's
+# first edges came 5 ps early to 9 ps late against the nominal run's, so an edge pair due within ALIGN_GUARD
+# after WARM_SKIP is taken a period later.
+ALIGN_GUARD = 15e-12
 HELD = ".ic " + " ".join(f"v({phase})=0" for phase in mode_ring.PHASES) + "\n"
+# Newton's direct attempt at the operating point failed in every held start at tt, ss and ff and in the warm
+# start at tt, and source stepping reached it each time; at tt the failed attempt took 100 of about 160
+# iterations. Those runs go to source stepping at once. A seed's operating point instead starts Newton from
+# the nominal one (SEED HINTS).
+SOURCE_STEPPING = ".option noopiter\n"
+
+# SEED HINTS
+# Source stepping took 0.2 to 2.0 CPU s for a seed's operating point at ff, against 0.04 to 0.08 s for Newton
+# from the nominal point. Against the same point at reltol 1e-6 (seed 1009, ff), the hinted point was within
+# 0.06 mV and source stepping's within 0.13 mV.
 NODE_VOLTAGE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", re.I)
 
 
@@ -207,6 +226,37 @@ def warm_start(last, nominal, seed):
     return "\n".join(lines) + "\n"
 
 
+def hints(nominal):
+    """The .nodeset lines of a seed's operating point: every node at its nominal value but the held phases."""
+    if not nominal:
+        raise BenchError("no nominal operating point to start a seed's from")
+    held = {phase.lower() for phase in mode_ring.PHASES}
+    return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in nominal.items() if node not in held)
+
+
+def warm_stop(table, vdd):
+    """End time of a seed's run from the nominal run's wave, whose last point is the seeds' start.
+
+    Each edge pair's first I edge after WARM_SKIP is placed from the nominal run's last edge of that kind and its
+    mean period, and the run goes on for PERIODS more, all stretched by SLOW_MARGIN, and ALIGN_GUARD after that.
+    """
+    if table.shape[1] != 1 + len(COLUMNS):
+        raise BenchError(f"the wave table has {table.shape[1]} columns, not time and {', '.join(COLUMNS)}")
+    time, end = table[:, 0], table[-1, 0]
+    waves = [(table[:, i], vdd / 2, rising) for _, i, _, rising in EDGES]
+    waves += [(table[:, 5] - table[:, 6], 0.0, rising) for rising in (True, False)]
+    firsts, periods = [], []
+    for wave, level, rising in waves:
+        edges = spicerun.crossings(time, wave, level, rising)
+        if edges.size < 2:
+            raise BenchError(f"{edges.size} edges of a kind in the nominal run: no start for the seeds")
+        period = (edges[-1] - edges[0]) / (edges.size - 1)
+        first = WARM_SKIP + (edges[-1] - end - WARM_SKIP) % period
+        firsts.append(first + period if first < WARM_SKIP + ALIGN_GUARD else first)
+        periods.append(period)
+    return (max(firsts) + PERIODS * max(periods)) * SLOW_MARGIN + ALIGN_GUARD
+
+
 # MEASUREMENT
 def spacing_error(time, wave_i, wave_q, level, start, rising=True, periods=PERIODS):
     """Mean of (t_Q - t_I) - T/4 over a number of periods from the first I edge after start, in seconds.
@@ -277,10 +327,12 @@ def lock_point(cor):
     return band, vctrl
 
 
-def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
-    """One run of the quad deck: the held start, or from the .ic lines of start; returns the run.
+def simulate(cor, band, vctrl, seed, name, start=None, operating=False, nominal=None, end=None):
+    """One run of the quad deck: the held start, or from the .ic lines of start up to end; returns the run.
 
-    With operating set, the run stops at its operating point and writes only operating.txt.
+    With operating set, the run stops at its operating point and writes only operating.txt; with nominal, the
+    node voltages of the nominal operating point, that point starts from them. The held start's transient goes on
+    to phase 0's first crossing of mid-rail after its planned end (ALIGNED START).
     """
     text, _ = instances(cor.netlist.read_text(), (spicerun.ROOT / "spice" / "mamvo_ring.spice").read_text(), seed,
                         cor.sigvt_1fin)
@@ -289,15 +341,22 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
     path = folder / "instances.spice"
     path.write_text(text)
     initial = folder / "start.spice"
-    initial.write_text(HELD if start is None else start)
+    if start is not None:
+        initial.write_text(start + SOURCE_STEPPING)
+    else:
+        initial.write_text(HELD + (SOURCE_STEPPING if nominal is None else hints(nominal)))
     skip = SKIP if start is None else WARM_SKIP
     for steps in (2 * STEPS_PER_PERIOD,) if cor.temp < COLD else (STEPS_PER_PERIOD, 2 * STEPS_PER_PERIOD):
         # The run ends on a whole step: a last step that lands just short of the end collapses.
         step = float(f"{1 / (TARGET * steps):.6g}")
-        stop = step * (1 if operating else np.ceil((skip + (PERIODS + 1) * SLOW_MARGIN / TARGET) / step))
+        if end is None:
+            end = skip + (PERIODS + 1) * SLOW_MARGIN / TARGET
+        stop = step * (1 if operating else np.ceil(end / step))
+        # Phase 0 crosses mid-rail twice a period, so a period more always holds a crossing.
+        tran = stop if start is not None or operating else step * np.ceil((end + SLOW_MARGIN / TARGET) / step)
         params = {"vctrl": f"{vctrl:.6g}", "tenable": f"{ENABLE:.6g}", "tstep": f"{step:.6g}",
-                  "tstop": f"{stop:.6g}", "tsave": f"{0 if operating else 0.8 * skip:.6g}",
-                  "warm": int(start is not None), "operating": int(operating)}
+                  "tstop": f"{tran:.6g}", "tsave": f"{0 if operating else 0.8 * skip:.6g}",
+                  "talign": f"{stop:.6g}", "warm": int(start is not None), "operating": int(operating)}
         params |= {f"band{bit}": (band >> bit) & 1 for bit in range(mode_ring.BITS)}
         before = spicerun.cpu_seconds()
         try:
@@ -313,14 +372,15 @@ def simulate(cor, band, vctrl, seed, name, start=None, operating=False):
         if operating:
             print(f"{name}: operating point in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         else:
-            print(f"{name}: {stop * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
+            last = run.table()[-1, 0] if start is None else stop
+            print(f"{name}: {last * 1e9:.4g} ns in {run.cpu_seconds:.1f} CPU s", file=sys.stderr)
         return run
     raise failure
 
 
-def operating_point(cor, band, vctrl, seed, name):
-    """Node voltages at the held start's operating point, with the seed's offsets or none."""
-    run = simulate(cor, band, vctrl, seed, name, operating=True)
+def operating_point(cor, band, vctrl, seed, name, nominal=None):
+    """Node voltages at the held start's operating point, with the seed's offsets or none; from nominal when given."""
+    run = simulate(cor, band, vctrl, seed, name, operating=True, nominal=nominal)
     return node_voltages(read_text(run.folder / "operating.txt"))
 
 
@@ -352,13 +412,14 @@ def run():
         print(f"spacing error with mismatch off is {worst * 1e12:.3g} ps, over the plan's "
               f"{NOMINAL_LIMIT * 1e12:.3g} ps", file=sys.stderr)
     last = node_voltages(read_text(nominal_run.folder / "last.txt"))
+    end = warm_stop(table, cor.vdd)
     held = operating_point(cor, band, vctrl, None, "nominal_operating")
 
     # Seeds
     errors = {name: [] for name in nominal}
     for seed in SEEDS:
-        start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating"))
-        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start).table(), cor.vdd, WARM_SKIP)
+        start = warm_start(last, held, operating_point(cor, band, vctrl, seed, f"seed{seed}_operating", held))
+        found = edge_errors(simulate(cor, band, vctrl, seed, f"seed{seed}", start, end=end).table(), cor.vdd, WARM_SKIP)
         for name, error in found.items():
             errors[name].append(error)
         print(f"seed {seed}: " + " ".join(f"{name} {error * 1e12:+.3f}" for name, error in found.items()) + " ps",
