@@ -58,6 +58,10 @@ OUTPUT_MAX_STEP = 4e-12
 FIRST_COUNT = 4
 # The first DIVCLK edge comes within this time of the phases' start (0.34 ns at tt).
 FIRST_DIVCLK = 0.5e-9
+# The run first stops this many periods after FIRST_DIVCLK, past the measured edge at every corner (12 periods
+# after the first at tt and ff), and runs again to RATIO periods only if that edge is not in it. Up to the shorter
+# stop both runs take the same steps, so the measured edge and its state are the same.
+SHORT_COUNT = 12.5
 # The state for the node noise is taken this long before the input edge that starts the measured path.
 STATE_LEAD = 20e-12
 
@@ -429,28 +433,33 @@ def output_edges(cor):
     Both paths start at the same rising edge of phase_p, the one that ends the measured count.
     """
     period = 1 / TARGET
-    stop = PHASE_DELAY + FIRST_DIVCLK + RATIO * period
-    params = {"fout": TARGET, "tramp": RAMP, "tdelay": PHASE_DELAY, "tedge": PHASE_EDGE, "tstep": OUTPUT_STEP,
-              "tstop": f"{stop:.6g}", "tmax": OUTPUT_MAX_STEP}
-    run, header, table = transient(cor, "noise_output_tran", "noise_output_tran", params, [], stop, "output.txt")
-    time, level = table[:, 0], cor.vdd / 2
-    column = lambda name: table[:, header.index(name)]
+    runs = []
+    for stop in output_stops(period):
+        params = {"fout": TARGET, "tramp": RAMP, "tdelay": PHASE_DELAY, "tedge": PHASE_EDGE, "tstep": OUTPUT_STEP,
+                  "tstop": f"{stop:.6g}", "tmax": OUTPUT_MAX_STEP}
+        run, header, table = transient(cor, "noise_output_tran", "noise_output_tran", params, [], stop, "output.txt")
+        runs.append(run)
+        time, level = table[:, 0], cor.vdd / 2
+        column = lambda name: table[:, header.index(name)]
 
-    # EDGES
-    phases = spicerun.crossings(time, column("phase_p"), level)
-    divclk = spicerun.crossings(time, column("divclk"), level)
-    if phases.size <= FIRST_COUNT or not np.any(divclk > phases[FIRST_COUNT]):
+        # EDGES
+        phases = spicerun.crossings(time, column("phase_p"), level)
+        divclk = spicerun.crossings(time, column("divclk"), level)
+        edge = counted_edge(phases, divclk)
+        if edge is not None:
+            break
+    else:
         raise BenchError(f"no DIVCLK edge {FIRST_COUNT} periods after the phases start: the divider does not count")
 
     # PATHS
-    start = float(phases[phases < divclk[-1]][-1])
+    start = float(phases[phases < edge][-1])
     output = first_after(time, column("clk_ip"), level, start, True)
     output_nodes = [name for name in header if name.startswith(("xd2s_ip.", "xobuf_ip."))] + ["ip", "clk_ip"]
     divider_nodes = [name for name in header if name.startswith(("xd2s_div.", "xdiv."))] + ["divin", "divclk"]
     paths = {"output": slopes(header, table, output_nodes, start, output, level),
-             "divider": slopes(header, table, divider_nodes, start, divclk[-1], level)}
+             "divider": slopes(header, table, divider_nodes, start, edge, level)}
     describe(f"phase to CLK_IP: {(output - start) * 1e12:.1f} ps through {len(paths['output'])} nodes; phase to DIVCLK: "
-             f"{(divclk[-1] - start) * 1e12:.1f} ps through {len(paths['divider'])} nodes")
+             f"{(edge - start) * 1e12:.1f} ps through {len(paths['divider'])} nodes")
 
     # NODE NOISE
     # The state just before the phase edge, with the ideal phases held at their levels then
@@ -459,7 +468,19 @@ def output_edges(cor):
               "level_n": f"{np.interp(before, time, column('clock_n')):.6g}"}
     files = [state_file(cor, "noise_output_op", header, table, before), probe_file(cor, "noise_output_op", paths)]
     noise = spicerun.simulate(cor, "noise_output_op", "noise_output_op", levels, extra=files)
-    return path_spectra(noise, paths), paths, [run, noise]
+    return path_spectra(noise, paths), paths, runs + [noise]
+
+
+def output_stops(period):
+    """Stops of the output run: the shorter one first, then the whole count."""
+    return (PHASE_DELAY + FIRST_DIVCLK + SHORT_COUNT * period, PHASE_DELAY + FIRST_DIVCLK + RATIO * period)
+
+
+def counted_edge(phases, divclk):
+    """The last DIVCLK edge of a run if it comes FIRST_COUNT periods or more after the phases start, else None."""
+    if phases.size <= FIRST_COUNT or not np.any(divclk > phases[FIRST_COUNT]):
+        return None
+    return float(divclk[-1])
 
 
 # MODE

@@ -283,3 +283,24 @@ def test_plot_reads_back_the_jitter_of_its_table(tmp_path):
     assert plot_phase_noise.jitter_ps(read_offset, table["total"]) == pytest.approx(expected, rel=1e-3)
     plot_phase_noise.main(tmp_path, tmp_path / "plot.png")
     assert (tmp_path / "plot.png").stat().st_size > 1000
+
+
+# OUTPUT RUN
+
+
+def test_the_short_output_run_stops_before_the_whole_count():
+    short, whole = mode_noise.output_stops(0.25e-9)
+    assert short == pytest.approx(0.15e-9 + 0.5e-9 + 12.5 * 0.25e-9)
+    assert whole == pytest.approx(0.15e-9 + 0.5e-9 + 16 * 0.25e-9)
+
+
+def test_the_counted_edge_is_the_last_after_the_first_periods():
+    phases = 0.164e-9 + 0.25e-9 * np.arange(15)
+    assert mode_noise.counted_edge(phases, np.array([0.492e-9, 3.493e-9])) == pytest.approx(3.493e-9)
+
+
+def test_a_run_that_ends_before_the_counted_edge_gives_none():
+    phases = 0.164e-9 + 0.25e-9 * np.arange(15)
+    assert mode_noise.counted_edge(phases, np.array([0.492e-9])) is None
+    assert mode_noise.counted_edge(phases[:4], np.array([0.492e-9, 3.493e-9])) is None
+    assert mode_noise.counted_edge(phases, np.array([])) is None
