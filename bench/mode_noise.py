@@ -58,9 +58,9 @@ OUTPUT_MAX_STEP = 4e-12
 FIRST_COUNT = 4
 # The first DIVCLK edge comes within this time of the phases' start (0.34 ns at tt).
 FIRST_DIVCLK = 0.5e-9
-# The run first stops this many periods after FIRST_DIVCLK, past the measured edge at every corner (12 periods
-# after the first at tt and ff), and runs again to RATIO periods only if that edge is not in it. Up to the shorter
-# stop both runs take the same steps, so the measured edge and its state are the same.
+# The run first stops this many periods after FIRST_DIVCLK, past the measured edge at tt and ff (12 periods after
+# the first), and runs again to RATIO periods only if that edge is not in it. Up to the shorter stop both runs
+# take the same steps, so the measured edge and its state are the same.
 SHORT_COUNT = 12.5
 # The state for the node noise is taken this long before the input edge that starts the measured path.
 STATE_LEAD = 20e-12

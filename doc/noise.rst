@@ -56,7 +56,9 @@ the pump's charge follows their difference. Its held state has REF and FB high a
 reset node tied to ground at DC through 1 kH, which opens above 10 kHz; without it Newton settles the reset loop
 at mid-rail. The divider's path runs from its d2s through the first cell's
 toggle, the second cell's modulus latch and the DIVCLK driver, and the output path through the I d2s and the
-output buffer into 15 fF.
+output buffer into 15 fF. Their transient first stops 12.5 periods after the latest time of the first DIVCLK
+edge (3.775 ns), past the measured edge at tt and ff (3.49 and 3.47 ns), and runs to the whole count of 16 only
+if that edge is not in it; up to the shorter stop both take the same steps.
 
 The integral runs over 400 log-spaced offsets, and twice as many move the figure by far under 1%
 (``tests/test_mode_noise.py``). The bench writes the phase-noise table (L(f) of each source and the total in

@@ -292,6 +292,67 @@ speed moved again: the same ring run of the model bench at ff (band 63, 6.46 ns)
 28fac98 and 132.5 s in this one, and the core's main run at tt, the same deck but for its saved vectors, 1,253
 CPU s against 1,132, while the flow took 37.1 minutes against 31.2 and 40.8.
 
+Start run and output run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two cuts since the CI run of a627aa7, each measured by ``signoff sim`` on the schematic on one core
+(``taskset -c 1``), commit 5cf166e and then the cut one after the other:
+
+- The ring's start run takes band 0 first and band 63 after it, so it needs no wait for an off bit's channel
+  (notes on the ring bench): 4.42 ns of ring time against 5.68. Every bench that runs the ring runs it once a
+  corner, about 27 times in a CI run. Its own deck, run outside the bench: at tt 7,402 Newton iterations, 1,328
+  accepted and 303 rejected time points against 8,780, 1,636 and 401, in 21.7, 18.5 and 19.0 CPU s against
+  20.9, 25.9 and 26.6, taken in turn; at ff 10,981 iterations against 12,862, 30.1 CPU s against 37.6.
+- The noise bench's output and divider run stops at 3.775 ns, past the measured DIVCLK edge (3.49 ns at tt and
+  3.47 at ff), instead of 4.65 ns, and runs the whole count only if that edge is missing (notes on the noise
+  bench). It holds 1,391 points against 1,715 at tt and 1,496 against 1,845 at ff, every one the same to the bit
+  as the longer run's, so the edge figures do not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Bench
+     - 5cf166e
+     - cut
+   * - ring tt
+     - start 20.5 CPU s; bench 225 s
+     - start 16.0 CPU s; bench 217 s
+   * - ring ff
+     - start 45.9 CPU s; bench 269 s
+     - start 35.3 CPU s; bench 306 s
+   * - div tt
+     - start 22.6 CPU s; bench 175 s
+     - start 21.1 CPU s; bench 172 s
+   * - noise tt
+     - start 21.1, output and divider 23.0 CPU s; bench 198 s
+     - start 25.1, output and divider 27.8 CPU s; bench 272 s
+   * - noise ff
+     - start 39.5, output and divider 47.1 CPU s; bench 258 s
+     - start 33.3, output and divider 37.5 CPU s; bench 294 s
+
+The machine slowed between the runs of a pair: the unchanged kick run of the noise bench took 92.3 and 126.5
+CPU s at tt and 93.0 and 121.9 at ff, and the ring's search and lock runs at ff rose by 43 to 68%. The benches'
+totals therefore show the machine, not the cuts; the simulated time and the iterations above show the cuts.
+
+The figures moved within the numerical noise. As the noise we take a base run whose ring deck went straight to
+source stepping for its operating point (``noopiter``), which changes only how Newton reaches that point:
+
+- Ring at tt: the bands run's frequencies moved by up to 0.020% (rms 0.0055%) against up to 0.016% (rms
+  0.0037%) in the noise run. range_low read 2.472 GHz in all three runs, range_high 6.3252 and 6.32518 GHz,
+  band_overlap 84.8388 and 84.8006% (84.83 in the noise run), kvco 6.231 and 6.229 GHz/V (6.224). drift_pct
+  moved from 0.627 to 0.6457%, as the 125 °C run moved by 0.017%, the size of one frequency's noise. lock_power
+  moved from 1.301 to 1.299 mW: its window holds no whole number of periods, and the segment powers moved by up
+  to 0.32% against 0.12% in the noise run.
+- Ring at ff: range_low 2.91931 and 2.9193 GHz, range_high 7.88281 and 7.88272 GHz, band_overlap 83.4228 and
+  83.3819%, kvco 5.516 and 5.519 GHz/V, drift_pct 2.992 and 2.989%, lock band 36 in both.
+- div at tt: the input at 9.6433 and 9.6428 GHz, no wrong count in either.
+- Noise: rj_ps 3.26125 and 3.26123 at tt (3.2589 in the noise run) and 2.84881 and 2.85076 at ff, the same lock
+  band and pump code, VCTRL within 23 µV.
+
+Two settings of the ring deck gave nothing: ``noopiter`` (the operating point takes 68 of the start run's 8,780
+iterations) and KLU (31.5 CPU s against 22.6 for the same start deck).
+
 Earlier CI runs
 ~~~~~~~~~~~~~~~
 
