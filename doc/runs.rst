@@ -350,8 +350,9 @@ source stepping for its operating point (``noopiter``), which changes only how N
 - Noise: rj_ps 3.26125 and 3.26123 at tt (3.2589 in the noise run) and 2.84881 and 2.85076 at ff, the same lock
   band and pump code, VCTRL within 23 µV.
 
-Two settings of the ring deck gave nothing: ``noopiter`` (the operating point takes 68 of the start run's 8,780
-iterations) and KLU (31.5 CPU s against 22.6 for the same start deck).
+Three settings of the start run gave nothing: ``noopiter`` (the operating point takes 68 of its 8,780
+iterations at tt), KLU (31.5 CPU s against 22.6 for the same deck) and a 3 ps step in place of 4.17 (with band 0
+first, 10,355 iterations against 10,981 at ff, and 6,123 against 4,827 at ss, where no step was rejected).
 
 Earlier CI runs
 ~~~~~~~~~~~~~~~
