@@ -11,6 +11,12 @@ STEP = 0.5e-12
 # At tt and the window's high end, 10 ps steps put the static phase error at 2.50 ps against 1.94 ps with 1 ps
 # steps (2 ps steps: 1.88), for a fifth of the CPU time
 MAX_STEP = 10e-12
+# The static phase error runs bound the step at 40 ps. The bound holds only between the edges: after each source
+# breakpoint the step starts near 2 ps whatever the bound, and the charges differ from those of 10 ps steps in the
+# edges' first half nanosecond alone. At tt the high end read 2.48, 2.51 and 2.49 ps at 20, 40 and 100 ps, and the
+# low end 1.36, 1.09, 0.84, 0.86 and 0.85 ps at 5, 10, 20, 40 and 100 ps. At ff and the low end gear's step
+# collapsed at a REF edge with 20 ps, so a run whose step collapses runs again at MAX_STEP.
+COARSE_STEP = 40e-12
 BITS = 6
 
 # Unit current at tt, the mean of up and down at code 1 in the middle of the window, as this bench printed it
@@ -165,8 +171,11 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def front_end(cor, vctrl, offsets):
-    """One transient of PFD, pump and filter with VCTRL preset; one offset a cycle after a settling cycle."""
+def front_end(cor, vctrl, offsets, max_step=MAX_STEP):
+    """One transient of PFD, pump and filter with VCTRL preset; one offset a cycle after a settling cycle.
+
+    A run bounded above MAX_STEP whose step collapses runs again at MAX_STEP.
+    """
     offsets = [float(offset) for offset in offsets]
     if not offsets:
         raise BenchError("a charge curve needs offsets")
@@ -177,8 +186,14 @@ def front_end(cor, vctrl, offsets):
     hints = source.parent / "bias.spice"
     hints.write_text(bias_hints(cor, vctrl))
     stop = FIRST_EDGE - 1e-9 + (SETTLE_CYCLES + len(offsets)) * PERIOD + 20e-12
-    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", "tmax": f"{MAX_STEP:.3g}", **code_bits(NOMINAL_CODE)}
-    run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
+    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", "tmax": f"{max_step:.3g}", **code_bits(NOMINAL_CODE)}
+    try:
+        run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
+    except BenchError as error:
+        if max_step <= MAX_STEP or "timestep too small" not in str(error).lower():
+            raise
+        params["tmax"] = f"{MAX_STEP:.3g}"
+        run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
     table = run.table()
     if table.shape[1] != 6:
         raise BenchError(f"{name}: the wave file holds {table.shape[1]} columns, not 6")
@@ -245,7 +260,7 @@ def run():
     spicerun.figure("leakage_na", abs(worst(idle)) * 1e9)
 
     # Static phase error at both window ends, one run after the other
-    ends = [front_end(cor, voltage, OFFSETS) for voltage in (low, high)]
+    ends = [front_end(cor, voltage, OFFSETS, COARSE_STEP) for voltage in (low, high)]
     errors = []
     for label, (table, offsets) in zip(("low", "high"), ends):
         charges = cycle_charges(table[:, 0], table[:, 1], len(offsets))

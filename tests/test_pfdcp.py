@@ -213,3 +213,47 @@ def test_bias_hints_rename_and_interpolate(tmp_path, monkeypatch):
     assert mode_pfdcp.bias_hints(cor, 0.25).split("\n")[:2] == [".ic v(xbias.pgate)=0.41", ".ic v(xpump.vdump)=0.2"]
     with pytest.raises(BenchError):
         mode_pfdcp.bias_hints(cor, 0.60)
+
+
+class FrontEndSimulator:
+    """Stands in for ngspice: collapses at the bounds in collapse, else writes a six-column wave of stop."""
+
+    def __init__(self, monkeypatch, tmp_path, collapse=(), error="Timestep too small; time = 1e-08"):
+        self.bounds, self.collapse, self.error, self.folder = [], collapse, error, tmp_path
+        monkeypatch.setattr(mode_pfdcp, "bias_hints", lambda cor, vctrl: "")
+        monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", self.simulate)
+
+    def simulate(self, cor, deck, name, params, extra=(), stop=None):
+        self.bounds.append(float(params["tmax"]))
+        if float(params["tmax"]) in self.collapse:
+            raise BenchError(f"{name}: ngspice doAnalyses: TRAN:  {self.error}")
+        time = np.linspace(0, stop, 50)
+        table = np.column_stack([time] + [np.zeros_like(time)] * 5)
+        return type("Run", (), {"table": lambda run: table})()
+
+
+def front_end_corner(tmp_path):
+    return type("Corner", (), {"folder": tmp_path, "vdd": 0.7})()
+
+
+def test_a_coarse_run_that_collapses_runs_again_at_the_fine_bound(monkeypatch, tmp_path):
+    simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.COARSE_STEP,))
+    table, offsets = mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0, 15 * PS], mode_pfdcp.COARSE_STEP)
+    assert simulator.bounds == [mode_pfdcp.COARSE_STEP, mode_pfdcp.MAX_STEP]
+    assert table.shape[1] == 6 and offsets == [0.0, 15 * PS]
+
+
+def test_a_coarse_run_that_holds_runs_once(monkeypatch, tmp_path):
+    simulator = FrontEndSimulator(monkeypatch, tmp_path)
+    mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0], mode_pfdcp.COARSE_STEP)
+    assert simulator.bounds == [mode_pfdcp.COARSE_STEP]
+
+
+def test_a_collapse_at_the_fine_bound_or_another_failure_is_kept(monkeypatch, tmp_path):
+    FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.MAX_STEP,))
+    with pytest.raises(BenchError, match="too small"):
+        mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0])
+    simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.COARSE_STEP,), error="no convergence")
+    with pytest.raises(BenchError, match="no convergence"):
+        mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0], mode_pfdcp.COARSE_STEP)
+    assert simulator.bounds == [mode_pfdcp.COARSE_STEP]
