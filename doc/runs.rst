@@ -467,6 +467,49 @@ Three settings of the start run gave nothing: ``noopiter`` (the operating point 
 iterations at tt), KLU (31.5 CPU s against 22.6 for the same deck) and a 3 ps step in place of 4.17 (with band 0
 first, 10,355 iterations against 10,981 at ff, and 6,123 against 4,827 at ss, where no step was rejected).
 
+Pump bench
+~~~~~~~~~~
+
+The pfdcp bench's two static phase error runs bound gear's step at 40 ps in place of 10 ps (commit 01f326b). The
+bound binds only between edges, since after each breakpoint of the REF and FB sources the step starts near 2 ps.
+A run whose step collapses runs again at 10 ps: at ff the low end's run collapsed at a REF edge with a 20 ps
+bound, though not with 40 or 100 ps. ``signoff sim`` of the bench at commit 5cf166e and the cut, one after the
+other on one core, took 66 and 50 CPU s at tt and 89 and 55 s at ff. Every figure of the DC sweep is unchanged.
+The static phase error moved within the spread of the same deck over step bounds of 1 to 100 ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure (ps)
+     - tt: 5cf166e, cut
+     - ss: a627aa7 in CI, cut
+     - ff: 5cf166e, cut
+   * - spe_low_ps
+     - 1.086, 0.857
+     - 0.370, -0.016
+     - -0.253, 0.171
+   * - spe_ps (high end)
+     - 2.501, 2.510
+     - 4.488, 4.459
+     - 0.573, 0.568
+   * - reset_ps
+     - 53.34, 53.46
+     - 74.03, 74.37
+     - 40.44, 40.48
+
+At tt the low end read 1.057, 1.365, 1.086, 0.837, 0.857 and 0.850 ps at bounds of 1, 5, 10, 20, 40 and 100 ps.
+With the cut, the fault pump_dump_grounded read static_phase_error 22.64, 26.33 and 20.08 ps at tt, ss and ff
+(22.85, 26.54 and 19.97 in the CI run of a627aa7).
+
+Two further cuts were measured and left out. The div bench's anchor and ratio runs at ``chgtol`` 1e-15 took 30%
+fewer Newton iterations at tt, but every DIVCLK edge came 1.3 to 1.6 ps later (periods within 0.21 ps), ff gains
+nothing since its step collapses there and runs again at 1e-16, and the bench's CPU moved by less than the
+machine's drift. The power bench with its own deck that counts 4 to the aligned edge, and its lock point without
+the core's check run, took 566 and 593 CPU s against 639 and 642 at tt with the same power to 0.1 uW in each
+block, but it copies the core's deck, and its counted edges came 1.1 to 1.7 ps late, since the ring had run
+3 ns less.
+
 Earlier CI runs
 ~~~~~~~~~~~~~~~
 
