@@ -45,3 +45,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 # The detailed router's settings lie in a file of their own, whose change redoes only detailed routing.
 export MAX_REPAIR_ANTENNAS_ITER_GRT = 3
 include $(FLOW_DIR)/detail_route.mk
+
+# REPORTS
+# Nothing reads ORFS's timing reports at each stage or its IR drop: the flow bench times the routed block at
+# both library corners (corners.tcl), and the kit's rails carry a few mW.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

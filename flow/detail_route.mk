@@ -6,3 +6,5 @@ export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
 # router reuses them rather than searching again.
 export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -no_pin_access -verbose 1 \
   -drc_report_iter_step 5
+# Passes 1 and 2 rip up only the nets at violations (detail_route.tcl).
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/detail_route.tcl

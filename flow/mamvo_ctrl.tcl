@@ -54,7 +54,7 @@ set stamp $work/settings.stamp
 set route_stamp $work/detail_route.stamp
 if {[stale $stamp $settings]} {
   file delete -force {*}[glob -nocomplain $work/results $work/logs $work/objects $work/reports]
-} elseif {[stale $route_stamp [list $flow/detail_route.mk]]} {
+} elseif {[stale $route_stamp [list $flow/detail_route.mk $flow/detail_route.tcl]]} {
   file delete -force {*}[glob -nocomplain $results/5_2_* $results/5_3_* $results/5_route.* $results/6_* \
     $logs/5_2_* $logs/5_3_* $logs/6_* $work/corner_slack.rpt $work/activity $work/logic_activity.rpt \
     $work/logic_power.rpt]
