@@ -39,7 +39,7 @@ fault the flow from detailed routing on.
      - The detailed router's iteration bound set to zero, as for a look at the violations of its first pass,
        and left in.
      - flow_routing (flow.route_violations, at most 0, no corner)
-     - 843
+     - 1,415 (843 before commit 87f0847)
      - 0
 
 The figures of the C2 and band search faults come from the faults check of commit c39ca50 (``signoff run
@@ -110,6 +110,12 @@ bench (54 CPU s); the layout fault's copy read 843 violations, and its flow benc
 after the corner slacks: in a copy of the project with its build and the patch it took 848 CPU s, on two cores
 of a machine that other jobs shared, and ``signoff sim signoff/mamvo.toml flow`` then read 843 violations with the
 four slacks at 45.4, 53.1, 1,187 and 20.9 ps.
+
+Since commit 87f0847 the router's pass 0 takes one maze iteration in each window (notes on the logic's layout,
+Pass schedule). In a copy of the project at that commit with its build and the patch, ``make flow-layout`` took
+684 CPU s (387 s of wall time) against 829 s (470 s) in the same kind of copy at commit 5cf166e run just after
+it, and ``signoff sim signoff/mamvo.toml flow`` read 1,415 violations against 843, with the four slacks at
+45.5, 52.9, 1,187 and 20.8 ps against 45.4, 53.1, 1,187 and 20.9 ps; row flow_routing missed in both.
 
 Trials for the fault on a transistor row
 ----------------------------------------

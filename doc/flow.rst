@@ -6,8 +6,8 @@ through synthesis, floorplan, placement, clock tree, global and detailed routing
 runs ``flow/mamvo_ctrl.tcl``, which drives ORFS's own make with ``flow/config.mk`` and ``flow/mamvo_ctrl.sdc``,
 and puts all of its work under ``build/flow``. ORFS's make redoes only the stages whose files changed, and the
 script starts afresh when ``flow/config.mk`` or the clock-tree hook changes, since ORFS tracks files rather than
-settings; a change of the router's settings alone (``flow/detail_route.mk``) redoes detailed routing and what
-follows. After the flow the script writes three files of its own:
+settings; a change of the router's settings alone (``flow/detail_route.mk`` and its pass schedule
+``flow/detail_route.tcl``) redoes detailed routing and what follows. After the flow the script writes three files of its own:
 
 - ``build/flow/corner_slack.rpt``: the worst setup and hold slack of the routed block at the slow and the fast
   library corner, with the routed parasitics and the derate (``flow/corners.tcl``).
@@ -134,7 +134,11 @@ corners. Following the closing notes, ORFS's own repair after the clock tree is 
 ``flow/post_cts.tcl`` reads the SDC again with the tree built (propagated clocks), then repairs timing and
 legalises. The detailed router is bounded at 12 passes. The global route step already finds every pin's access
 points, and the detailed router reuses them (``-no_pin_access``) rather than searching again; its arguments
-replace ORFS's own in ``flow/detail_route.mk``.
+replace ORFS's own in ``flow/detail_route.mk``. Its passes follow OpenROAD's own schedule with two changes
+(``flow/detail_route.tcl``, which ORFS sources before it routes): pass 0 takes one maze iteration in each
+window instead of three, and passes 1 and 2 rip up only the nets at violations instead of every net of a
+window that holds one (Time, Pass schedule). ORFS's timing reports at each stage and its IR drop analysis are
+off, since nothing reads them.
 
 Results
 -------
@@ -328,6 +332,82 @@ make, which merges the GDS again each time; with these settings it was not timed
 after the first clean run, which found everything current, took 11 CPU s in all. With the earlier settings the
 router's first two passes cost 16 to 17 minutes at 50%, 40% and 80% alike, and two runs of the same files
 differed by 10% in the router's CPU.
+
+Pass schedule
+~~~~~~~~~~~~~
+
+OpenROAD's schedule rips up every net of a window in passes 0 to 2, and from pass 1 on it skips only the windows
+that hold no violation. The 843 violations after pass 0 lie all over the core, so pass 1 cost as much as pass 0.
+``flow/detail_route.tcl`` replaces the schedule's first three passes:
+
+- pass 0 takes one maze iteration in each window instead of three;
+- passes 1 and 2 rip up only the nets at violations, as the schedule's passes from 3 on do.
+
+Every other setting of each pass is OpenROAD's, and ``-droute_end_iter`` still bounds the passes, so the layout
+fault still stops after pass 0. ORFS's timing reports at each stage and its IR drop analysis are off
+(``SKIP_REPORT_METRICS``, and no supply nets for IR drop); nothing read them.
+
+We ran ``make flow`` on an empty ``build/flow`` at commit 5cf166e and then at commit 87f0847, one after the other,
+each with two threads on the same two cores (``taskset -c 2,3``) while other jobs used the other six cores. We
+then made the layout fault's build (``make flow-layout``) in a copy of each with its build and the patch, in the
+order 87f0847, then 5cf166e. All figures come from the routed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 5cf166e
+     - 87f0847
+   * - router violations by pass
+     - 843, 22, 1, 0
+     - 1,415, 15, 6, 1, 1, 0
+   * - router CPU s by pass
+     - 638, 792, 72, 2
+     - 574, 645, 19, 7, 2, 123
+   * - route step, CPU s
+     - 1,549
+     - 1,410
+   * - stages that wrote timing reports, CPU s
+     - 358
+     - 215
+   * - whole flow, CPU
+     - 2,177 s (36.3 minutes)
+     - 1,936 s (32.3 minutes)
+   * - whole flow, wall
+     - 1,330 s
+     - 1,185 s
+   * - slacks: slow setup, slow hold, fast setup, fast hold
+     - 44.84, 53.88, 1,187.85, 21.51 ps
+     - 44.74, 53.36, 1,186.34, 21.06 ps
+   * - layout fault: violations, pass 0 CPU s
+     - 843, 686
+     - 1,415, 572
+   * - layout fault's ``make flow-layout``: CPU, wall
+     - 829 s (13.8 minutes), 470 s
+     - 684 s (11.4 minutes), 387 s
+
+The stages with timing reports are the floorplan, the resize and detailed placement, the clock tree, the global
+route and the final report. The stages that neither change touches (synthesis, the floorplan's macro, tap and
+grid steps, the first two placements) took 18 to 50% more CPU in the second run, so the cut is likely larger
+than these runs show. The flow bench (``signoff sim signoff/mamvo.toml flow``) read 0 violations and 0.04474,
+0.05336, 1.186 and 0.02106 ns at 87f0847; the corner report of 5cf166e gives 0.04484, 0.05388, 1.188 and
+0.02151 ns, as in the CI run of a627aa7. The new routing moves the slacks by 0.1 to 1.5 ps, and all four stay
+positive; the same files route to the same slacks in every run, so this is no run-to-run noise.
+In the patched copies the flow bench read 1,415 violations at 87f0847 and 843 at 5cf166e, and row flow_routing
+missed in both.
+
+Runs of the router alone, from the global route of the run of 5cf166e with two threads on the same two cores,
+tell the two changes apart:
+
+- passes 1 and 2 at violations only, pass 0 as OpenROAD's: 843, 7, 1, 1, 0 violations; 705, 611, 8, 2 and 116
+  CPU s by pass, 1,452 s in all;
+- with pass 0 at one maze iteration as well: 1,415, 15, 6, 1, 1, 0; 552, 643, 18, 7, 3 and 126 CPU s, 1,359 s.
+
+Pass 1 at violations only still visits nearly every window and gains about a fifth; one maze iteration in
+pass 0 gains a fifth of pass 0 and costs pass 1 little. Pass 0 at one iteration read 552, 574 and 572 CPU s in three runs, OpenROAD's pass 0 638,
+686 and 705. Both budgets stay open: the flow at 32.3 minutes against the plan's 21, the layout fault at 11.4
+against 9.
 
 Trials on a branch
 ~~~~~~~~~~~~~~~~~~

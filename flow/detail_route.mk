@@ -1,5 +1,5 @@
 # Detailed router of mamvo_ctrl, included by config.mk
-# Iterations are bounded by count; the router has ended clean by its fourth.
+# Iterations are bounded by count; the router has ended clean by its sixth.
 export DETAILED_ROUTE_END_ITERATION = 12
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
 # These replace ORFS's own arguments. The global route step has found the pins' access points already, and the

@@ -68,7 +68,7 @@ The tuning plot comes from the tuning run at tt (`make tuning`: every eighth ban
 
 The quad bench runs the ring with the core's phase loads, the I and Q output paths and 15 fF on each output at 4.0 GHz, untrimmed: with mismatch off the spacing error is under 0.03 ps, and over 30 fixed seeds of threshold mismatch, each started warm from the nominal run with its own bias shift, the worst edge pair reads 2.33, 2.22 and 2.49 ps at tt, ss and ff (notes on quadrature spacing). Outside CI, `make wireload` runs every bench at every corner with the wire load doubled to 0.3 fF, which stands in for layout on ASAP7, and `make crossed` runs the ring, div, pfdcp and loop benches at four crossed cases of devices, temperature, supply and passives. No row changes its verdict under doubled wire loads, and every row holds in every crossed case (notes on doubled wire loads and on crossed corners).
 
-The logic goes through the kit's stock OpenROAD flow by one Tcl script (`make flow`, part of `make all`): 6,516 cells from synthesis and 7,957 placed with taps, ties and repair buffers, 963 µm² at 44% on a 50.9 µm square, routed with no violation, and timed at the slow and fast library corners with a 5% derate, with REF at 4 ns and DIVCLK at 2.16 ns (notes on the logic's layout). The power bench runs five reference cycles of the whole core on transistors, started in lock with the modulator and spreading acting through d_cosim, and adds the logic's share from the flow's power report with activity from a gate-level run of the routed netlist: 2.38 mW at tt, of which the ring takes 1.29 and the logic 0.69 (notes on power). Four planted faults, each a patch that signoff applies to a copy, fail phase_margin (a loop-filter capacitor ten times too large), static_phase_error (a dump switch of the pump wired to ground: 22.85 and 26.54 ps at tt and ss, and 19.97 ps at ff, which stays met), logic_bench (the band search's neighbour check tied) and flow_routing (the router stopped after one pass, 843 violations); the CI run's faults check caught all four, and the notes on planted faults give their figures. The layout fault's copy remakes the layout and its corner slacks only (`make flow-layout`), which is all that the flow bench reads.
+The logic goes through the kit's stock OpenROAD flow by one Tcl script (`make flow`, part of `make all`): 6,516 cells from synthesis and 7,957 placed with taps, ties and repair buffers, 963 µm² at 44% on a 50.9 µm square, routed with no violation, and timed at the slow and fast library corners with a 5% derate, with REF at 4 ns and DIVCLK at 2.16 ns (notes on the logic's layout). The power bench runs five reference cycles of the whole core on transistors, started in lock with the modulator and spreading acting through d_cosim, and adds the logic's share from the flow's power report with activity from a gate-level run of the routed netlist: 2.38 mW at tt, of which the ring takes 1.29 and the logic 0.69 (notes on power). Four planted faults, each a patch that signoff applies to a copy, fail phase_margin (a loop-filter capacitor ten times too large), static_phase_error (a dump switch of the pump wired to ground: 22.85 and 26.54 ps at tt and ss, and 19.97 ps at ff, which stays met), logic_bench (the band search's neighbour check tied) and flow_routing (the router stopped after one pass, 843 violations in the CI run and 1,415 since its pass 0 takes one maze iteration); the CI run's faults check caught all four, and the notes on planted faults give their figures. The layout fault's copy remakes the layout and its corner slacks only (`make flow-layout`), which is all that the flow bench reads.
 
 The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
