@@ -7,7 +7,8 @@ runs ``flow/mamvo_ctrl.tcl``, which drives ORFS's own make with ``flow/config.mk
 and puts all of its work under ``build/flow``. ORFS's make redoes only the stages whose files changed, and the
 script starts afresh when ``flow/config.mk`` or the clock-tree hook changes, since ORFS tracks files rather than
 settings; a change of the router's settings alone (``flow/detail_route.mk`` and its pass schedule
-``flow/detail_route.tcl``) redoes detailed routing and what follows. After the flow the script writes three files of its own:
+``flow/detail_route.tcl``) redoes detailed routing and what follows. After the flow the script writes three
+files of its own:
 
 - ``build/flow/corner_slack.rpt``: the worst setup and hold slack of the routed block at the slow and the fast
   library corner, with the routed parasitics and the derate (``flow/corners.tcl``).
@@ -348,7 +349,7 @@ fault still stops after pass 0. ORFS's timing reports at each stage and its IR d
 (``SKIP_REPORT_METRICS``, and no supply nets for IR drop); nothing read them.
 
 We ran ``make flow`` on an empty ``build/flow`` at commit 5cf166e and then at commit 87f0847, one after the other,
-each with two threads on the same two cores (``taskset -c 2,3``) while other jobs used the other six cores. We
+each with two threads on the same two cores (``taskset -c 2,3``) while other jobs shared the machine. We
 then made the layout fault's build (``make flow-layout``) in a copy of each with its build and the patch, in the
 order 87f0847, then 5cf166e. All figures come from the routed layout.
 
@@ -394,23 +395,22 @@ than these runs show. The flow bench (``signoff sim signoff/mamvo.toml flow``) r
 0.05336, 1.186 and 0.02106 ns at 87f0847; the corner report of 5cf166e gives 0.04484, 0.05388, 1.188 and
 0.02151 ns, as in the CI run of a627aa7. The new routing moves the slacks by 0.1 to 1.5 ps, and all four stay
 positive; the same files route to the same slacks in every run, so this is no run-to-run noise. The logic's
-power report read 0.692 mW in its Total row at 87f0847, as in the CI run of a627aa7.
-In the patched copies the flow bench read 1,415 violations at 87f0847 and 843 at 5cf166e, and row flow_routing
-missed in both.
+power report read 0.692 mW in its Total row at 87f0847, as in the CI run of a627aa7. In the patched copies
+the flow bench read 1,415 violations at 87f0847 and 843 at 5cf166e, and row flow_routing missed in both.
 
 Runs of the router alone, from the global route of the run of 5cf166e with two threads on the same two cores,
 tell the two changes apart:
 
 - passes 1 and 2 at violations only, pass 0 as OpenROAD's: 843, 7, 1, 1, 0 violations; 705, 611, 8, 2 and 116
   CPU s by pass, 1,452 s in all;
-- with pass 0 at one maze iteration as well: 1,415, 15, 6, 1, 1, 0; 552, 643, 18, 7, 3 and 126 CPU s, 1,359 s.
+- with pass 0 at one maze iteration as well: 1,415, 15, 6, 1, 1, 0; 552, 643, 18, 7, 3 and 126 CPU s, 1,359 s;
 - pass 0 at one maze iteration alone, then the same with ``OMP_WAIT_POLICY=PASSIVE`` so that idle threads
   sleep at once: 581 and 644 CPU s. Not kept.
 
 Pass 1 at violations only still visits nearly every window and gains about a fifth; one maze iteration in
-pass 0 gains a fifth of pass 0 and costs pass 1 little. Pass 0 at one iteration read 552, 574, 572 and 581 CPU s in four runs, OpenROAD's pass 0 638,
-686 and 705. Both budgets stay open: the flow at 32.3 minutes against the plan's 21, the layout fault at 11.4
-against 9.
+pass 0 gains a fifth of pass 0 and costs pass 1 little. Pass 0 at one iteration read 552, 574, 572 and 581 CPU s
+in four runs, OpenROAD's pass 0 638, 686 and 705. Both budgets stay open: the flow at 32.3 minutes against the
+plan's 21, the layout fault at 11.4 against 9.
 
 Trials on a branch
 ~~~~~~~~~~~~~~~~~~
