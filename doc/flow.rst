@@ -351,7 +351,8 @@ fault still stops after pass 0. ORFS's timing reports at each stage and its IR d
 We ran ``make flow`` on an empty ``build/flow`` at commit 5cf166e and then at commit 87f0847, one after the other,
 each with two threads on the same two cores (``taskset -c 2,3``) while other jobs shared the machine. We
 then made the layout fault's build (``make flow-layout``) in a copy of each with its build and the patch, in the
-order 87f0847, then 5cf166e. All figures come from the routed layout.
+order 87f0847, then 5cf166e, and last ran ``make flow`` at 5cf166e again in its copy. All figures come from the
+routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -389,9 +390,10 @@ order 87f0847, then 5cf166e. All figures come from the routed layout.
      - 684 s (11.4 minutes), 387 s
 
 The stages with timing reports are the floorplan, the resize and detailed placement, the clock tree, the global
-route and the final report. The stages that neither change touches (synthesis, the floorplan's macro, tap and
-grid steps, the first two placements) took 18 to 50% more CPU in the second run, so the cut is likely larger
-than these runs show. The flow bench (``signoff sim signoff/mamvo.toml flow``) read 0 violations and 0.04474,
+route and the final report. The second run of 5cf166e took 2,152 CPU s (1,313 s of wall time): the router 1,484 s
+(620, 777, 48 and 1 s by pass, with the same violations), the stages with timing reports 394 s, and the same
+slacks and power. The stages that neither change touches (synthesis, the floorplan's macro, tap and grid steps,
+the first two placements) took 66 and 75 CPU s in the two runs of 5cf166e and 86 s at 87f0847. The flow bench (``signoff sim signoff/mamvo.toml flow``) read 0 violations and 0.04474,
 0.05336, 1.186 and 0.02106 ns at 87f0847; the corner report of 5cf166e gives 0.04484, 0.05388, 1.188 and
 0.02151 ns, as in the CI run of a627aa7. The new routing moves the slacks by 0.1 to 1.5 ps, and all four stay
 positive; the same files route to the same slacks in every run, so this is no run-to-run noise. The logic's

@@ -292,9 +292,10 @@ speed moved again: the same ring run of the model bench at ff (band 63, 6.46 ns)
 28fac98 and 132.5 s in this one, and the core's main run at tt, the same deck but for its saved vectors, 1,253
 CPU s against 1,132, while the flow took 37.1 minutes against 31.2 and 40.8.
 
-The flow since the CI run of a627aa7: ``make flow`` on an empty ``build/flow`` took 2,177 CPU s (36.3 minutes,
-1,330 s of wall time) at commit 5cf166e and 1,936 s (32.3 minutes, 1,185 s) at commit 87f0847, one after the
-other with two threads on the same two cores while other jobs shared the machine. At 87f0847 the detailed
+The flow since the CI run of a627aa7: ``make flow`` on an empty ``build/flow`` took 2,177 and 2,152 CPU s (36.3
+and 35.9 minutes, 1,330 and 1,313 s of wall time) in two runs at commit 5cf166e, one before and one after a run
+at commit 87f0847, which took 1,936 s (32.3 minutes, 1,185 s), each with two threads on the same two cores while
+other jobs shared the machine. At 87f0847 the detailed
 router's passes 1 and 2 rip up only the nets at violations and its pass 0 takes one maze iteration, and ORFS
 writes no timing report at each stage and no IR drop; routing still ends clean and the four slacks moved by at
 most 1.5 ps. The layout fault's ``make flow-layout`` took 829 CPU s at 5cf166e and 684 s at 87f0847 (notes on the
