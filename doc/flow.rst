@@ -393,9 +393,11 @@ The stages with timing reports are the floorplan, the resize and detailed placem
 route and the final report. The second run of 5cf166e took 2,152 CPU s (1,313 s of wall time): the router 1,484 s
 (620, 777, 48 and 1 s by pass, with the same violations), the stages with timing reports 394 s, and the same
 slacks and power. The stages that neither change touches (synthesis, the floorplan's macro, tap and grid steps,
-the first two placements) took 66 and 75 CPU s in the two runs of 5cf166e and 86 s at 87f0847. The flow bench (``signoff sim signoff/mamvo.toml flow``) read 0 violations and 0.04474,
-0.05336, 1.186 and 0.02106 ns at 87f0847; the corner report of 5cf166e gives 0.04484, 0.05388, 1.188 and
-0.02151 ns, as in the CI run of a627aa7. The new routing moves the slacks by 0.1 to 1.5 ps, and all four stay
+the first two placements) took 66 and 75 CPU s in the two runs of 5cf166e and 86 s at 87f0847.
+
+The flow bench (``signoff sim signoff/mamvo.toml flow``) read 0 violations and 0.04474, 0.05336, 1.186 and
+0.02106 ns at 87f0847; the corner report of 5cf166e gives 0.04484, 0.05388, 1.188 and 0.02151 ns, as in the CI
+run of a627aa7. The new routing moves the slacks by 0.1 to 1.5 ps, and all four stay
 positive; the same files route to the same slacks in every run, so this is no run-to-run noise. The logic's
 power report read 0.692 mW in its Total row at 87f0847, as in the CI run of a627aa7. In the patched copies
 the flow bench read 1,415 violations at 87f0847 and 843 at 5cf166e, and row flow_routing missed in both.
