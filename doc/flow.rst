@@ -413,7 +413,7 @@ tell the two changes apart:
 
 Pass 1 at violations only still visits nearly every window and gains about a fifth; one maze iteration in
 pass 0 gains a fifth of pass 0 and costs pass 1 little. Pass 0 at one iteration read 552, 574, 572 and 581 CPU s
-in four runs, OpenROAD's pass 0 638, 686 and 705. Both budgets stay open: the flow at 32.3 minutes against the
+in four runs, OpenROAD's pass 0 620, 638, 686 and 705. Both budgets stay open: the flow at 32.3 minutes against the
 plan's 21, the layout fault at 11.4 against 9.
 
 Trials on a branch
