@@ -510,6 +510,15 @@ the core's check run, took 566 and 593 CPU s against 639 and 642 at tt with the 
 block, but it copies the core's deck, and its counted edges came 1.1 to 1.7 ps late, since the ring had run
 3 ns less.
 
+The flow since the CI run of a627aa7: ``make flow`` on an empty ``build/flow`` took 2,177 and 2,152 CPU s (36.3
+and 35.9 minutes, 1,330 and 1,313 s of wall time) in two runs at commit 5cf166e, one before and one after a run
+at commit 87f0847, which took 1,936 s (32.3 minutes, 1,185 s), each with two threads on the same two cores while
+other jobs shared the machine. At 87f0847 the detailed
+router's passes 1 and 2 rip up only the nets at violations and its pass 0 takes one maze iteration, and ORFS
+writes no timing report at each stage and no IR drop; routing still ends clean and the four slacks moved by at
+most 1.5 ps. The layout fault's ``make flow-layout`` took 829 CPU s at 5cf166e and 684 s at 87f0847 (notes on the
+logic's layout, Pass schedule). Both stay past the plan's 21 and 9 minutes.
+
 Earlier CI runs
 ~~~~~~~~~~~~~~~
 
