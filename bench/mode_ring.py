@@ -191,15 +191,13 @@ _ENDS = {}
 
 
 def start(cor):
-    """The start run: band 0 at the window's low end from equal outputs, then band 63 there.
+    """The start run: band 63 at the window's low end from equal outputs, then band 0 there.
 
-    Returns the frequencies of bands 63 and 0 in Hz and keeps their periods as the bounds of later runs in this
-    process.
+    Returns both frequencies in Hz and keeps their periods as the bounds of later runs in this process.
     """
     low, _ = spicerun.window(cor.vdd)
-    # Band 63 turns bits on only, so it needs no wait for an off bit's channel
-    segments = [Segment(0, low, FIRST_GUESS / 2), Segment(SLOWEST, low, FIRST_GUESS)]
-    (fastest, _), (slowest, _) = sweep(cor, segments, "start")
+    segments = [Segment(SLOWEST, low, FIRST_GUESS), Segment(0, low, FIRST_GUESS / 2)]
+    (slowest, _), (fastest, _) = sweep(cor, segments, "start")
     _ENDS[str(cor.folder)] = (1 / fastest, 1 / slowest)
     return slowest, fastest
 

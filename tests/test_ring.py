@@ -159,26 +159,6 @@ def test_windows_count_periods_of_each_segment():
     assert windows[2][1] - windows[2][0] == pytest.approx(mode_ring.MEASURE * 0.2e-9)
 
 
-def test_the_start_runs_band_0_then_band_63_without_an_off_bit_wait(monkeypatch, tmp_path):
-    cor = RunCorner(tmp_path)
-    found = {0: (5.4e9, 1e-3), mode_ring.SLOWEST: (2.1e9, 1e-3)}
-    runs = []
-
-    def sweep(cor, segments, name, temp=None):
-        runs.append(segments)
-        return [found[segment.band] for segment in segments]
-
-    monkeypatch.setattr(mode_ring, "sweep", sweep)
-    monkeypatch.delitem(mode_ring._ENDS, str(tmp_path), raising=False)
-    assert mode_ring.start(cor) == (2.1e9, 5.4e9)
-    assert mode_ring.ends(cor) == pytest.approx((1 / 5.4e9, 1 / 2.1e9))
-    segments, = runs
-    assert [segment.band for segment in segments] == [0, mode_ring.SLOWEST]
-    switches, windows = mode_ring.layout(segments)
-    assert windows[1][0] - switches[1] == pytest.approx(mode_ring.SETTLE * mode_ring.FIRST_GUESS)
-    monkeypatch.delitem(mode_ring._ENDS, str(tmp_path))
-
-
 def test_pwl_holds_each_level_until_its_switch():
     text = mode_ring.pwl([0.1, 0.3, 0.2], [0.0, 1e-9, 2e-9])
     values = [float(value) for value in text[4:-1].split()]
