@@ -426,6 +426,15 @@ Preset off lock at ss
    it (−16.8 and −2.2 ps at ±5 mV, −24.3 and +4.7 ps at ±10 mV). This comes from the settling runs, not from the model. The lock rows at
    ss hold only while calibration leaves VCTRL within about 6 mV of lock, less than half a band step.
 
+Core's operating point lost at ss by a 6 µV move of the preset
+   With the ring's start run reordered (band 0 first), the lock point at ss moved from 0.330064 to 0.330058 V,
+   and the core bench's first run, the operating point at 125 °C, failed: dynamic gmin stepping, source stepping
+   and the transient fallback all gave up (``Transient op failed``), so lock_count, lock_sign and
+   lock_core_frequency had no figure at ss. The same deck at 0.330064 V found its point. The point of the whole
+   core hangs on the path that Newton takes through the ring's latches and the pump's dump switches, which a
+   change far below any figure's noise can tip. We restored the start's order, which gives the old preset; the
+   operating point itself is not yet made robust.
+
 No operating point of the whole core at ff
    At ff Newton, gmin stepping, source stepping and the transient fallback all fail on the whole core, at
    −40 °C and at 25 °C, with trap and with gear, and with the front end held at its own state by ``.ic``. The

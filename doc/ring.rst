@@ -19,8 +19,8 @@ Runs
      - ns at tt
      - Step at tt (ps), after
    * - start
-     - band 0, then band 63, at the window's low end, from a guess; they bound every later run
-     - 4.42
+     - band 63, then band 0, at the window's low end, from a guess; they bound every later run
+     - 5.68
      - 4.17
    * - bands
      - the carry pairs and both end bands at the three taps, the end bands also at the window's high end
@@ -50,11 +50,10 @@ every point. The other runs step longer, and there the truncation error with ``t
 edges: rerunning the lock run of tt with ``rusage`` gave 2,350 accepted points, 542 rejected and 12,737 Newton
 iterations. At ff the lock run rejected 1,174 steps against 2,975 accepted.
 
-The start run takes band 0 first and band 63 after it. Band 63 only turns bits on, so it settles within half
-of its own period and the run needs no wait for an off bit's channel: 4.42 ns against 5.68 with band 63 first.
-Band 0 now reads from the start, not 2.5 periods after its bits turned off, and reads 0.37% faster at tt and
-0.51% at ff, which shortens the bounds of the fast bands by as much; band 63 reads within 0.01% (notes on runs,
-Start run and output run).
+The start run takes band 63 first and band 0 after it. With band 0 first the run needs no wait for an off bit's
+channel (4.42 ns against 5.68), and band 0 read 0.37% faster at tt and 0.51% at ff, which shortens the fast
+bands' bounds by as much. That order moved the lock point at ss by 6 µV, and the core's operating point failed
+there, so the start keeps band 63 first (design failures, Loop; notes on runs, Start run and output run).
 
 The search now runs one band at a time inside the bracket that the bands run's twelve bands leave about 4.0 GHz:
 two runs at tt and ff, 3.45 ns of ring time against 8.40 ns for the seven bands that the binary search might have

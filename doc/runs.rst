@@ -408,8 +408,8 @@ those functions, pins and outputs included, take about 3% of a ramp's samples (`
 Start run and output run
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two cuts since the CI run of a627aa7, each measured by ``signoff sim`` on the schematic on one core
-(``taskset -c 1``), commit 5cf166e and then the cut one after the other:
+Two cuts tried since the CI run of a627aa7, each measured by ``signoff sim`` on the schematic on one core
+(``taskset -c 1``), commit 5cf166e and then the cut one after the other; the second is kept:
 
 - The ring's start run takes band 0 first and band 63 after it, so it needs no wait for an off bit's channel
   (notes on the ring bench): 4.42 ns of ring time against 5.68. Every bench that runs the ring runs it once a
@@ -462,6 +462,11 @@ source stepping for its operating point (``noopiter``), which changes only how N
 - div at tt: the input at 9.6433 and 9.6428 GHz, no wrong count in either.
 - Noise: rj_ps 3.26125 and 3.26123 at tt (3.2589 in the noise run) and 2.84881 and 2.85076 at ff, the same lock
   band and pump code, VCTRL within 23 µV.
+
+The start with band 0 first is not kept. In the CI run of 3ab21dc on two cores it moved the lock point at ss
+from 0.330064 to 0.330058 V, and the core bench's operating point at 125 °C failed there (``Transient op failed``)
+after 74 CPU s, so the core rows had no figure at ss. The same deck with the preset at 0.330064 V finds its point.
+The start runs band 63 first again (commit 9e3f2f4).
 
 Three settings of the start run gave nothing: ``noopiter`` (the operating point takes 68 of its 8,780
 iterations at tt), KLU (31.5 CPU s against 22.6 for the same deck) and a 3 ps step in place of 4.17 (with band 0
