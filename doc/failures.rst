@@ -430,10 +430,9 @@ Core's operating point lost at ss by a 6 µV move of the preset
    With the ring's start run reordered (band 0 first), the lock point at ss moved from 0.330064 to 0.330058 V,
    and the core bench's first run, the operating point at 125 °C, failed: dynamic gmin stepping, source stepping
    and the transient fallback all gave up (``Transient op failed``), so lock_count, lock_sign and
-   lock_core_frequency had no figure at ss. The same deck at 0.330064 V found its point. The point of the whole
-   core hangs on the path that Newton takes through the ring's latches and the pump's dump switches, which a
-   change far below any figure's noise can tip. We restored the start's order, which gives the old preset; the
-   operating point itself is not yet made robust.
+   lock_core_frequency had no figure at ss. The same deck at 0.330064 V found its point, so a change far below
+   any figure's noise decides whether Newton reaches the whole core's point; we have not traced which node. We
+   restored the start's order, which gives the old preset; the operating point itself is not yet made robust.
 
 No operating point of the whole core at ff
    At ff Newton, gmin stepping, source stepping and the transient fallback all fail on the whole core, at
