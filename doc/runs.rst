@@ -295,6 +295,77 @@ speed moved again: the core's main run at tt, the same deck but for its saved ve
 6.46 ns) read 41.1 CPU s in the run of 28fac98 and 132.5 s in this one, but those lines do not give a run's own
 CPU (Model bench, below).
 
+CI run of 3ab21dc on two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` on a clean clone of commit 3ab21dc pinned to two cores (``taskset -c 0,1``) took 133 min 8 s of
+wall time and printed 193.0 CPU minutes, SIGNOFF OPEN (spec 31 of 36 in 5,873 s, faults 4 of 4 in 1,007 s).
+Its ring start ran band 0 first, which moved the lock point at ss by 6 µV, and the core bench's operating point
+failed there after 74 CPU s (design failures, Loop); at ff the lock point moved by 9 µV and the core's main run
+did not collapse, but ran on until signoff stopped the bench at its 40-minute limit, and the CPU of that killed
+run is not in the printed total. From its 87th minute a second CI run, of 9e3f2f4, used the other six cores. The
+flow took 27.9 CPU minutes (17.7 of wall time) in the build, the faults' reruns 16.1 in their benches. Bench CPU
+in minutes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 18
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Plan's budget a corner
+   * - ring
+     - 3.7
+     - 3.4
+     - 4.0
+     - 3
+   * - quad
+     - 5.0
+     - 3.8
+     - 8.0
+     - 6
+   * - div
+     - 2.5
+     - 2.5
+     - 3.0
+     - 2.5
+   * - pfdcp
+     - 1.1
+     - 0.8
+     - 1.1
+     - 1
+   * - noise
+     - 3.8
+     - 3.4
+     - 4.3
+     - 4
+   * - model
+     - 2.7
+     - 2.8
+     - 3.4
+     - 3
+   * - loop
+     - 10.9
+     - 10.9
+     - 13.0
+     - 9, 9 and 12
+   * - core
+     - 18.8
+     - 1.2 (stopped)
+     - killed at 40 min
+     - 15
+   * - power
+     - 10.3
+     -
+     -
+     - 6
+
+The loop bench ran the same decks as in the run of a627aa7 and took 10.9 against 14.4 CPU minutes at tt, and the
+core's main run at tt 941 against 1,253 CPU s in a bench run on one core between the two CI runs: the machine
+was faster, so this table and that of a627aa7 differ by more than the cuts.
+
 Model bench
 ~~~~~~~~~~~
 

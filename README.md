@@ -76,7 +76,7 @@ The loop bench finds the lock point at the corner (the band search at the 0.50 V
 
 The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` ran 1.04 to 1.19 million reference cycles a second on one core of the design machine while other runs shared it (notes on runs, Speed of the model), against the plan's aim of 5 million; the logic's evaluation and the model's own stepping take 400 to 500 ns a cycle each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
-The CI run of a627aa7 took 136 min 56 s of wall time and 263.4 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), with no other job on the machine. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows: the benches took 187.0 CPU minutes, of which the loop bench 45.5 over the three corners, the core 47.2, quad 22.6 and power 13.0; the flow took 37.1 in the build, and the faults' reruns 17.8 in their benches besides the layout fault's remake of the layout. The CI run of 28fac98 took 272.2 CPU minutes and 142 min 38 s; since then the quad seeds start warm, one band search serves every bench, the settling run takes ideal static codes and `trtol` 2, the noise bench's fit and noise point cost less, and the model's ramps run twice as fast. The machine's speed moves from run to run: the same ring run read 41 and 133 CPU s in the two. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
+The CI run of a627aa7 took 136 min 56 s of wall time and 263.4 CPU minutes on two cores (`taskset -c 0,1`; `.ci/run` prints both at its end), with no other job on the machine. That is past the plan's 105 minutes of wall time and its bound of 200 CPU minutes, and past the 120 minutes that CI allows. The CI run of 3ab21dc on two cores took 133 min 8 s and printed 193.0 CPU minutes, which leave out the core bench at ff, killed at the bench's 40-minute limit, while its core bench at ss stopped at its operating point (design failures, Loop); its benches took 125.0 CPU minutes besides that one, of which the loop bench 34.8 over the three corners, the core 18.8 at tt, quad 16.8 and power 10.3, the flow 27.9 in the build, and the faults' reruns 16.1 in their benches. Since a627aa7 the router takes its own pass schedule, the model's spur floors and logic calls cost less, quad's seeds start from the nominal point and run shorter, the noise bench's output run stops after its edge, and the pump bench's step is longer between edges. The machine's speed moves from run to run by up to a third for the same decks. The notes on runs give each bench's CPU at each corner, and `signoff/pending` lists the budget as open (cpu-benches, cpu-run).
 
 ## Use
 
