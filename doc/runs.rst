@@ -362,9 +362,9 @@ in minutes:
      -
      - 6
 
-The loop bench ran the same decks as in the run of a627aa7 and took 10.9 against 14.4 CPU minutes at tt, and the
-core's main run at tt 941 against 1,253 CPU s in a bench run on one core between the two CI runs: the machine
-was faster, so this table and that of a627aa7 differ by more than the cuts.
+The settling run at tt ran the same deck as in the run of a627aa7 and took 576 against 765 CPU s, and the core's
+main run at tt, also the same deck, 1,046 against 1,253 CPU s: the machine was faster, so this table and that of
+a627aa7 differ by more than the cuts.
 
 Model bench
 ~~~~~~~~~~~
