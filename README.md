@@ -72,7 +72,7 @@ The logic goes through the kit's stock OpenROAD flow by one Tcl script (`make fl
 
 The ring has a gate-capacitor bank, whose capacitance follows the drive over the kit's corners, and a starving bias referenced to a diode in each stage, so one bank covers 3.2 to 4.8 GHz at the 0.50 VDD tap at every corner with drift under 3.1% over 165 °C. Its gain at lock is 5.5 to 6.2 GHz/V against the plan's 3 GHz/V. The pump unit follows VDD/Rb within 0.8% at every corner.
 
-The loop bench finds the lock point at the corner (the band search at the 0.50 VDD tap, points 50 mV either side of mid window, the preset where the quadratic through the three crosses the target, checked by one run of the ring) and the pump's unit, and runs the settling run with trap and `trtol` 2 at every corner: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step collapsed near the reference's first edges in the CI run of a627aa7, and ran on to the bench's 40-minute limit in those of 3ab21dc and 9e3f2f4; the settings that carry it through (chgtol of 1 fC or less) cost 35 to 67 CPU seconds a simulated ns, past the bench's limit and the run's CPU budget, so the core rows have no figure there (design failures, Loop). The core's main run cost 24 to 26 CPU seconds a simulated ns at tt and ss in the CI run, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about five hours; see the notes on runs.
+The loop bench finds the lock point at the corner (the band search at the 0.50 VDD tap, points 50 mV either side of mid window, the preset where the quadratic through the three crosses the target, checked by one run of the ring) and the pump's unit, and runs the settling run with trap and `trtol` 2 at every corner: PFD, bias, pump and filter on transistors, ring and divider behavioural from the ring's curve at the corner, the ratios from the modulator RTL at N = 15.875, 220 reference cycles with the reference one VCO period late, figures from the last 50. It then starts the loop model from the same preset frequency, step and counts and prints the largest gap of the first 100 cycles as a share of the step. The core bench measures the band and pump again and runs ten reference cycles of the whole core on transistors with the controller co-simulated on DIVCLK through d_cosim, giving the count and sign rows and the core's mean frequency. Its first run takes the core's operating point at 125 °C, where source stepping reaches it, and seeds the main run at the corner's temperature with it; the front end's nodes come from its own start at the corner. At ff the main run's step collapsed near the reference's first edges in the CI run of a627aa7 and ran on to the bench's 40-minute limit in that of 3ab21dc; the settings that carry it through (chgtol of 1 fC or less) cost 35 to 67 CPU seconds a simulated ns, past the bench's limit and the run's CPU budget, so the core rows have no figure there (design failures, Loop). The core's main run cost 24 to 26 CPU seconds a simulated ns at tt and ss in the CI run, so the whole 220 cycles on transistors (make target `loop-full-tt`) would take about five hours; see the notes on runs.
 
 The model bench fits the ring (per band, with its temperature coefficient) and the pump from its own runs at the corner, then runs the loop model with the Verilated `mamvo_ctrl` at every REF and DIVCLK edge: cold starts through the band search and trim at 3.2 to 4.8 GHz, the spur runs and the temperature ramps. `make bench-model` ran 1.04 to 1.19 million reference cycles a second on one core of the design machine while other runs shared it (notes on runs, Speed of the model), against the plan's aim of 5 million; the logic's evaluation and the model's own stepping take 400 to 500 ns a cycle each, and the ramps cannot batch the logic's calls because the lock detector needs REF and DIVCLK edges interleaved.
 
