@@ -86,15 +86,18 @@ def run_own(command, folder):
     A bench keeps two simulators going at once, so the growth of the process's children's CPU over one run would
     also count every other run that ended meanwhile. wait4 gives this child's own.
     """
-    with open(folder / "stdout.txt", "w+") as out, open(folder / "stderr.txt", "w+") as err:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        out.seek(0)
-        err.seek(0)
-        text = out.read() + err.read()
-    (folder / "stdout.txt").unlink()
-    (folder / "stderr.txt").unlink()
+    streams = [folder / "stdout.txt", folder / "stderr.txt"]
+    try:
+        with open(streams[0], "w+") as out, open(streams[1], "w+") as err:
+            process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            text = out.read() + err.read()
+    finally:
+        for stream in streams:
+            stream.unlink(missing_ok=True)
     return process.returncode, text, usage.ru_utime + usage.ru_stime
 
 

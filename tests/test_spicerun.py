@@ -122,3 +122,4 @@ def test_own_run_gives_exit_code_and_both_streams(tmp_path):
 def test_own_run_of_a_missing_command_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         spicerun.run_own([str(tmp_path / "nothing")], tmp_path)
+    assert not list(tmp_path.iterdir())
