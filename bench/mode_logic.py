@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+import mode_ring
 import spicerun
 from model import control, loop as core, loopfilter, pump as pumpfit, ring as ringfit
 from model.control import (COUNT_HIGH, COUNT_LOW, COUNT_MID, CTRL, DITHER, FRAC, NINT, OVERRIDE, SEED, SPREAD, START,
@@ -39,14 +40,6 @@ CONTROL_POINTS = 9
 UNIT = 1e-6                 # pump unit at tt
 COVER = (3.2e9, 4.8e9)
 LARGEST_STEP = 0.035
-
-# TRIM
-# The trim's reference: K0 = 3 GHz/V at 0.7 V gives ICP0 = 28 at N = 16. The pump unit follows VDD, so the
-# code that holds the loop gain is ICP0 (N/16) K0 0.7 V / (Kvco VDD), with Kvco the model's gain between the
-# trim taps.
-K0 = 3e9
-K0_SUPPLY = 0.7
-ICP0 = 28
 
 # SEQUENCE
 # A calibration is the bias wait and at most nine counts, each a settling wait and a window that closes or
@@ -212,7 +205,7 @@ def plan_ring(vdd, temp, speed, span=SPAN):
 
 def plan_pump(vdd, rscale):
     """Pump of 1 uA a unit at tt following VDD/Rb, up and down equal, no reset charge."""
-    unit = UNIT * vdd / K0_SUPPLY / rscale
+    unit = UNIT * vdd / mode_ring.K0_SUPPLY / rscale
     currents = np.outer(2.0 ** np.arange(pumpfit.BITS), [unit, unit])
     return pumpfit.PumpFit(vdd, [0.0, vdd], currents, currents, [-1e-9, 1e-9], [0.0, 0.0], 0.0)
 
@@ -247,9 +240,8 @@ def nearest_bands(middle, target):
 
 
 def expected_code(row, vdd, ratio):
-    """ICP0 (N/16) K0 0.7 V / (Kvco VDD) with Kvco the model's gain between the trim taps."""
-    gain = (row[2] - row[0]) / ((TAPS[2] - TAPS[0]) * vdd)
-    return ICP0 * ratio / 16 * K0 * K0_SUPPLY / (gain * vdd)
+    """The trim's code with Kvco the model's gain between the trim taps."""
+    return mode_ring.trim_code(row[0], row[2], vdd, ratio)
 
 
 def out_of_cover_targets(table):

@@ -1,5 +1,9 @@
+from dataclasses import replace
+
 import numpy as np
 
+import mode_quad
+import mode_ring
 import spicerun
 from spicerun import BenchError
 
@@ -17,6 +21,9 @@ MAX_STEP = 10e-12
 # low end 1.36, 1.09, 0.84, 0.86 and 0.85 ps at 5, 10, 20, 40 and 100 ps. At ff and the low end gear's step
 # collapsed at a REF edge with 20 ps, so a run whose step collapses runs again at MAX_STEP.
 COARSE_STEP = 40e-12
+# A run whose step collapses runs again at the next finer of these bounds. At ff one seed of the mismatch run
+# collapsed at a REF edge with 40 and 10 ps and went through with 5 ps.
+FINER_STEPS = (MAX_STEP, MAX_STEP / 2)
 BITS = 6
 
 # Unit current at tt, the mean of up and down at code 1 in the middle of the window, as this bench printed it
@@ -30,6 +37,21 @@ SWEEPS = {}
 # Icp0 of the loop design, the code the static phase error is read at
 NOMINAL_CODE = 28
 OFFSETS = np.arange(-30, 31, 15) * 1e-12
+
+# MISMATCH
+# Ten fixed seeds. Each draws one threshold offset (delvtrand) for every device of the PFD, bias and pump from a
+# normal of sigma sigvt_1fin / sqrt(nfin * m), 15 mV for one fin, as the quad bench draws them. The drivers and
+# the filter stay matched.
+MISMATCH_SEEDS = [101, 211, 307, 401, 503, 601, 701, 809, 907, 1009]
+MISMATCH_LEAVES = ("mamvo_pfd", "mamvo_bias", "mamvo_cp")
+# The error is read at the trim's code at N = 16 with VCTRL at mid window. Each seed's transient starts from its
+# own idle operating point at that code, so the bias and the dump buffer have settled before the first edge. The
+# offsets step by 20 ps with 0 among them, so that the two straddling the zero lie on one side of the kink at 0.
+TRIM_RATIO = 16
+REFERENCE = 250e6
+MISMATCH_OFFSETS = np.arange(-60, 61, 20) * 1e-12
+# A seed whose net charge keeps one sign over the offsets runs once more with them moved this far toward its zero
+WIDEN = 120e-12
 
 
 # PUMP CURRENTS
@@ -171,29 +193,32 @@ def pulse_widths(time, wave, level, start, stop):
     return np.array(widths)
 
 
-def front_end(cor, vctrl, offsets, max_step=MAX_STEP):
+def front_end(cor, vctrl, offsets, max_step=MAX_STEP, code=NOMINAL_CODE, start=None, name=None):
     """One transient of PFD, pump and filter with VCTRL preset; one offset a cycle after a settling cycle.
 
-    A run bounded above MAX_STEP whose step collapses runs again at MAX_STEP.
+    start holds the .ic lines of the bias and pump nodes; by default they come from the idle pump of the sweep.
+    A run whose step collapses runs again at each finer bound of FINER_STEPS in turn.
     """
     offsets = [float(offset) for offset in offsets]
     if not offsets:
         raise BenchError("a charge curve needs offsets")
-    name = f"charge_{vctrl * 1000:.0f}mv"
+    name = name or f"charge_{vctrl * 1000:.0f}mv"
     source = cor.folder / "sources" / name / "feedback.spice"
     source.parent.mkdir(parents=True, exist_ok=True)
     source.write_text(feedback_source(offsets, cor.vdd))
     hints = source.parent / "bias.spice"
-    hints.write_text(bias_hints(cor, vctrl))
+    hints.write_text(bias_hints(cor, vctrl) if start is None else start)
     stop = FIRST_EDGE - 1e-9 + (SETTLE_CYCLES + len(offsets)) * PERIOD + 20e-12
-    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", "tmax": f"{max_step:.3g}", **code_bits(NOMINAL_CODE)}
-    try:
-        run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
-    except BenchError as error:
-        if max_step <= MAX_STEP or "timestep too small" not in str(error).lower():
-            raise
-        params["tmax"] = f"{MAX_STEP:.3g}"
-        run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
+    params = {"vstart": f"{vctrl:.6g}", "tstop": f"{stop:.6g}", "tstep": f"{STEP:.3g}", "tmax": f"{max_step:.3g}", **code_bits(code)}
+    bounds = [max_step] + [bound for bound in FINER_STEPS if bound < max_step]
+    for bound in bounds:
+        params["tmax"] = f"{bound:.3g}"
+        try:
+            run = spicerun.simulate(cor, "pfdcp_tran", name, params, extra=[source, hints], stop=stop)
+            break
+        except BenchError as error:
+            if bound == bounds[-1] or "timestep too small" not in str(error).lower():
+                raise
     table = run.table()
     if table.shape[1] != 6:
         raise BenchError(f"{name}: the wave file holds {table.shape[1]} columns, not 6")
@@ -224,6 +249,73 @@ def zero_crossing(offsets, charges):
         return float(offsets[index])
     fraction = -charges[index] / (charges[index + 1] - charges[index])
     return float(offsets[index] + fraction * (offsets[index + 1] - offsets[index]))
+
+
+# MISMATCH
+
+def trim_code(cor):
+    """Band, gain in Hz/V and pump code of the trim at N = 16, from runs of the ring at this corner.
+
+    The search picks the band nearest N times the reference at mid window, and the gain is the ring's between the
+    trim taps of that band.
+    """
+    band = mode_ring.band_search(cor, TRIM_RATIO * REFERENCE)
+    taps = [mode_ring.TAPS[0] * cor.vdd, mode_ring.TAPS[2] * cor.vdd]
+    low, high = mode_ring.tune(cor, band, taps, "trim_taps")
+    code = int(round(mode_ring.trim_code(low, high, cor.vdd, TRIM_RATIO)))
+    code_bits(code)
+    return band, (high - low) / (taps[1] - taps[0]), code
+
+
+def seed_cells(text, seed, sigvt, leaves=MISMATCH_LEAVES):
+    """The cells netlist with a threshold offset on every device of the leaves, drawn from one seed.
+
+    Returns the netlist's subcircuits, the leaves' under their own names, and the offsets drawn, by leaf, in volts.
+    """
+    found = mode_quad.subcircuits(text)
+    missing = [leaf for leaf in leaves if leaf not in found]
+    if missing:
+        raise BenchError(f"the netlist holds no {', '.join(missing)}")
+    generator = np.random.default_rng(seed)
+    drawn = {}
+    for leaf in leaves:
+        lines = found[leaf]
+        sigmas = np.array([sigvt / np.sqrt(mode_quad.fins(lines[index])) for index in mode_quad.devices(lines)])
+        drawn[leaf] = sigmas * generator.standard_normal(sigmas.size)
+    parts = [mode_quad.leaf_copy(lines, name, drawn[name]) if name in drawn else "\n".join(lines) + "\n"
+             for name, lines in found.items()]
+    return "".join(parts), drawn
+
+
+def idle_start(cor, code, vctrl):
+    """.ic lines of every bias and pump node at their idle operating point with this code and VCTRL."""
+    run = spicerun.simulate(cor, "pfdcp_idle", "idle", {"vstart": f"{vctrl:.6g}", **code_bits(code)})
+    if not (run.folder / "idle.txt").exists():
+        raise BenchError(f"the idle run wrote no node voltages; see {run.folder / 'run.log'}")
+    nodes = mode_quad.node_voltages((run.folder / "idle.txt").read_text())
+    kept = {node: value for node, value in nodes.items() if node == "ibias" or node.startswith(("xbias.", "xpump."))}
+    if not any(node.startswith("xpump.") for node in kept) or not any(node.startswith("xbias.") for node in kept):
+        raise BenchError(f"the idle operating point holds no bias or pump node; see {run.folder / 'run.log'}")
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in sorted(kept.items()))
+
+
+def seed_error(cor, seed, code, vctrl):
+    """Static phase error in s of one seed of mismatch (None: matched devices) at this code and VCTRL."""
+    folder = cor.folder / ("matched" if seed is None else f"seed{seed}")
+    folder.mkdir(parents=True, exist_ok=True)
+    own = replace(cor, folder=folder)
+    if seed is not None:
+        text, _ = seed_cells(cor.netlist.read_text(), seed, cor.sigvt_1fin)
+        own = replace(own, netlist=folder / "cells.spice")
+        own.netlist.write_text(text)
+    start = idle_start(own, code, vctrl)
+    offsets = MISMATCH_OFFSETS
+    for attempt in range(2):
+        table, offsets = front_end(own, vctrl, offsets, COARSE_STEP, code, start, f"charge_{attempt}")
+        charges = cycle_charges(table[:, 0], table[:, 1], len(offsets))
+        if np.any(charges > 0) and np.any(charges < 0) or attempt:
+            return zero_crossing(offsets, charges)
+        offsets = np.asarray(offsets) - np.sign(charges[0]) * WIDEN
 
 
 def worst(values):
@@ -279,3 +371,17 @@ def run():
     spicerun.figure("reset_ps", (widths[0][0] + widths[1][0]) / 2 * 1e12)
     supply = -integrate(table[:, 0], table[:, 5], FIRST_EDGE - 1e-9 + SETTLE_CYCLES * PERIOD, table[-1, 0])
     spicerun.figure("pfd_uw", supply * cor.vdd / (table[-1, 0] - FIRST_EDGE + 1e-9 - SETTLE_CYCLES * PERIOD) * 1e6)
+
+    # Static phase error over the seeds at the trim's code
+    band, gain, code = trim_code(cor)
+    spicerun.figure("trim_band", band)
+    spicerun.figure("trim_kvco_ghz_per_v", gain / 1e9)
+    spicerun.figure("trim_code", code)
+    spicerun.figure("spe_trim_ps", seed_error(cor, None, code, middle(cor)) * 1e12)
+    errors = []
+    for seed in MISMATCH_SEEDS:
+        errors.append(seed_error(cor, seed, code, middle(cor)))
+        spicerun.figure(f"spe_seed{seed}_ps", errors[-1] * 1e12)
+    spicerun.figure("spe_mismatch_mean_ps", np.mean(errors) * 1e12)
+    spicerun.figure("spe_mismatch_sigma_ps", np.std(errors, ddof=1) * 1e12)
+    spicerun.figure("spe_mismatch_ps", abs(worst(errors)) * 1e12)

@@ -15,6 +15,13 @@ SLOWEST = 2 ** BITS - 1
 # The band search forces VCTRL to the 0.50 VDD tap and the trim counts at the 0.41 and 0.59 taps.
 TAPS = (0.41, 0.50, 0.59)
 
+# TRIM
+# The trim's reference: K0 = 3 GHz/V at 0.7 V gives ICP0 = 28 at N = 16. The pump unit follows VDD, so the
+# code that holds the loop gain is ICP0 (N/16) K0 0.7 V / (Kvco VDD), with Kvco the gain between the trim taps.
+K0 = 3e9
+K0_SUPPLY = 0.7
+ICP0 = 28
+
 # RUN LENGTHS
 # Every window counts periods, never seconds. Before a run, each segment's period is bounded from the periods of
 # bands 0 and 63 at the window's low end, which the start run measures: the bank adds capacitance in equal steps,
@@ -298,6 +305,14 @@ def band_search(cor, f_target, measured=None):
         faster, slower = bracket(measured, f_target)
     candidates = [band for band in (faster, slower) if band in measured]
     return int(min(candidates, key=lambda band: abs(measured[band] - f_target)))
+
+
+def trim_code(low, high, vdd, ratio):
+    """The trim's pump code, unrounded, from the ring's frequencies in Hz at the 0.41 and 0.59 VDD taps."""
+    gain = (high - low) / ((TAPS[2] - TAPS[0]) * vdd)
+    if not gain > 0:
+        raise BenchError(f"the ring's frequency does not rise between the trim taps: {low:.4g} to {high:.4g} Hz")
+    return ICP0 * ratio / 16 * K0 * K0_SUPPLY / (gain * vdd)
 
 
 # MEASUREMENTS

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import mode_pfdcp
-from spicerun import BenchError, read_table
+from spicerun import BenchError, Corner, read_table
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -243,17 +243,165 @@ def test_a_coarse_run_that_collapses_runs_again_at_the_fine_bound(monkeypatch, t
     assert table.shape[1] == 6 and offsets == [0.0, 15 * PS]
 
 
+def test_a_run_that_collapses_at_the_fine_bound_runs_again_finer(monkeypatch, tmp_path):
+    simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.COARSE_STEP, mode_pfdcp.MAX_STEP))
+    mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0], mode_pfdcp.COARSE_STEP)
+    assert simulator.bounds == [mode_pfdcp.COARSE_STEP, mode_pfdcp.MAX_STEP, mode_pfdcp.MAX_STEP / 2]
+    simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.MAX_STEP,))
+    mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0])
+    assert simulator.bounds == [mode_pfdcp.MAX_STEP, mode_pfdcp.MAX_STEP / 2]
+
+
 def test_a_coarse_run_that_holds_runs_once(monkeypatch, tmp_path):
     simulator = FrontEndSimulator(monkeypatch, tmp_path)
     mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0], mode_pfdcp.COARSE_STEP)
     assert simulator.bounds == [mode_pfdcp.COARSE_STEP]
 
 
-def test_a_collapse_at_the_fine_bound_or_another_failure_is_kept(monkeypatch, tmp_path):
-    FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.MAX_STEP,))
+def test_a_collapse_at_the_finest_bound_or_another_failure_is_kept(monkeypatch, tmp_path):
+    simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.MAX_STEP, mode_pfdcp.MAX_STEP / 2))
     with pytest.raises(BenchError, match="too small"):
         mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0])
+    assert simulator.bounds == [mode_pfdcp.MAX_STEP, mode_pfdcp.MAX_STEP / 2]
     simulator = FrontEndSimulator(monkeypatch, tmp_path, collapse=(mode_pfdcp.COARSE_STEP,), error="no convergence")
     with pytest.raises(BenchError, match="no convergence"):
         mode_pfdcp.front_end(front_end_corner(tmp_path), 0.15, [0.0], mode_pfdcp.COARSE_STEP)
     assert simulator.bounds == [mode_pfdcp.COARSE_STEP]
+
+
+# MISMATCH SEEDS
+
+CELLS = """* cells
+.subckt mamvo_pfd REF FB VDD VSS
+NA ref_b REF VSS VSS nmos_lvt l=20n nfin=1
+NB ref_b REF VDD VDD pmos_lvt l=20n nfin=4
+.ends
+.subckt mamvo_lf VCTRL VSS
+R1 VCTRL vc1 6.4k
+NFORCE vc1 VSS VSS VSS nmos_lvt l=20n nfin=16
+.ends
+.subckt mamvo_cp IBIAS VCTRL VDD VSS
+NSOURCE VCTRL IBIAS VSS VSS nmos_lvt l=40n nfin=2 m=8
+CBP VCTRL VSS 2p
+.ends
+"""
+
+
+def offsets_of(text, leaf):
+    lines = mode_pfdcp.mode_quad.subcircuits(text)[leaf]
+    return [float(re.search(r"delvtrand=(\S+)", line)[1]) for line in lines if line.startswith("N")]
+
+
+def test_a_seed_offsets_every_device_of_the_leaves_alone():
+    text, drawn = mode_pfdcp.seed_cells(CELLS, 5, 0.015, ("mamvo_pfd", "mamvo_cp"))
+    draws = np.random.default_rng(5).standard_normal(3)
+    assert offsets_of(text, "mamvo_pfd") == pytest.approx([0.015 * draws[0], 0.0075 * draws[1]], rel=1e-5)
+    assert offsets_of(text, "mamvo_cp") == pytest.approx([0.015 / 4 * draws[2]], rel=1e-5)
+    assert drawn["mamvo_cp"] == pytest.approx([0.015 / 4 * draws[2]])
+    assert "delvtrand" not in "\n".join(mode_pfdcp.mode_quad.subcircuits(text)["mamvo_lf"])
+    assert "CBP VCTRL VSS 2p" in text and text.count(".subckt") == 3
+
+
+def test_seeds_differ_and_repeat():
+    leaves = ("mamvo_pfd", "mamvo_cp")
+    first, _ = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
+    again, _ = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
+    other, _ = mode_pfdcp.seed_cells(CELLS, 6, 0.015, leaves)
+    assert first == again and first != other
+
+
+def test_a_netlist_without_a_leaf_fails():
+    with pytest.raises(BenchError, match="mamvo_bias"):
+        mode_pfdcp.seed_cells(CELLS, 5, 0.015)
+
+
+def idle_corner(tmp_path, text):
+    def simulate(cor, deck, name, params, extra=(), stop=None):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        if text is not None:
+            (folder / "idle.txt").write_text(text)
+        return type("Run", (), {"folder": folder})()
+    return simulate
+
+
+def test_the_idle_start_keeps_the_bias_and_pump_nodes(monkeypatch, tmp_path):
+    text = "* op\n.ic v(vdd) = 0.7\n.ic v(ibias) = 0.31\n.ic v(xbias.pgate) = 0.42\n.ic v(xpump.vbp) = 0.435\n"
+    monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", idle_corner(tmp_path, text))
+    lines = mode_pfdcp.idle_start(None, 15, 0.35).split("\n")
+    assert lines[:3] == [".ic v(ibias)=0.31", ".ic v(xbias.pgate)=0.42", ".ic v(xpump.vbp)=0.435"]
+
+
+def test_an_idle_start_without_its_nodes_fails(monkeypatch, tmp_path):
+    for text in (None, "* op\n.ic v(vdd) = 0.7\n.ic v(xbias.pgate) = 0.42\n", "* op\n.ic v(xpump.vbp) = nan\n",
+                 "* op\n.ic v(xpump.vbp) 0.4\n"):
+        monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", idle_corner(tmp_path, text))
+        with pytest.raises(BenchError):
+            mode_pfdcp.idle_start(None, 15, 0.35)
+
+
+class SeedFrontEnd:
+    """Stands in for the front end: net charge per cycle rising through zero at the given error."""
+
+    def __init__(self, monkeypatch, error):
+        self.error, self.runs = error, []
+        monkeypatch.setattr(mode_pfdcp, "idle_start", lambda cor, code, vctrl: "")
+        monkeypatch.setattr(mode_pfdcp, "front_end", self.front_end)
+
+    def front_end(self, cor, vctrl, offsets, max_step, code, start, name):
+        self.runs.append(list(offsets))
+        offsets = [float(offset) for offset in offsets]
+        return np.column_stack(pump_wave([offset - self.error for offset in offsets], leakage=0.0)), offsets
+
+
+def seed_corner(tmp_path):
+    return Corner("tt", "tt", 0.7, 25, 1.0, 1.0, 0.15e-15, 0.015, tmp_path / "header.spice", tmp_path / "cells.spice",
+                  tmp_path)
+
+
+def test_a_seed_reads_its_error_on_either_side(monkeypatch, tmp_path):
+    cor = seed_corner(tmp_path)
+    for error in (-23 * PS, 14 * PS):
+        runs = SeedFrontEnd(monkeypatch, error)
+        assert mode_pfdcp.seed_error(cor, None, 15, 0.35) == pytest.approx(error, abs=0.2 * PS)
+        assert len(runs.runs) == 1
+
+
+def test_a_seed_beyond_the_offsets_runs_again_toward_its_zero(monkeypatch, tmp_path):
+    cor = seed_corner(tmp_path)
+    for error in (-90 * PS, 130 * PS):
+        runs = SeedFrontEnd(monkeypatch, error)
+        assert mode_pfdcp.seed_error(cor, None, 15, 0.35) == pytest.approx(error, abs=0.5 * PS)
+        assert len(runs.runs) == 2 and np.sign(runs.runs[1][0] - runs.runs[0][0]) == np.sign(error)
+    SeedFrontEnd(monkeypatch, -400 * PS)
+    with pytest.raises(BenchError):
+        mode_pfdcp.seed_error(cor, None, 15, 0.35)
+
+
+# TRIM CODE
+
+
+def trim_corner(monkeypatch, tmp_path, low, high, vdd=0.7):
+    monkeypatch.setattr(mode_pfdcp.mode_ring, "band_search", lambda cor, target: 24 if target == 4e9 else -1)
+    monkeypatch.setattr(mode_pfdcp.mode_ring, "tune", lambda cor, band, vctrls, name: [low, high])
+    cor = seed_corner(tmp_path)
+    cor.vdd = vdd
+    return cor
+
+
+def test_the_trim_code_follows_the_gain_between_the_taps(monkeypatch, tmp_path):
+    # 3 GHz/V at 0.7 V over the 0.18 VDD between the taps gives ICP0 = 28, and twice the gain half of it
+    cor = trim_corner(monkeypatch, tmp_path, 3.8e9, 3.8e9 + 3e9 * 0.18 * 0.7)
+    band, gain, code = mode_pfdcp.trim_code(cor)
+    assert (band, code) == (24, 28) and gain == pytest.approx(3e9)
+    cor = trim_corner(monkeypatch, tmp_path, 3.8e9, 3.8e9 + 6e9 * 0.18 * 0.7)
+    assert mode_pfdcp.trim_code(cor)[2] == 14
+    cor = trim_corner(monkeypatch, tmp_path, 3.8e9, 3.8e9 + 5.72e9 * 0.18 * 0.7)
+    assert mode_pfdcp.trim_code(cor)[2] == 15
+
+
+def test_a_trim_code_from_a_falling_or_flat_ring_fails(monkeypatch, tmp_path):
+    for low, high in ((4.2e9, 3.8e9), (4e9, 4e9), (4e9, 4e9 + 1e6)):
+        cor = trim_corner(monkeypatch, tmp_path, low, high)
+        with pytest.raises(BenchError):
+            mode_pfdcp.trim_code(cor)
