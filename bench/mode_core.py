@@ -93,23 +93,24 @@ def start_in_lock(cor, band, vctrl, code, harness, name, core_time, edges=0, met
     params |= {f"icp{index}": bit for index, bit in bits(code, ICP_BITS).items()}
     params |= {f"band{index}": bit for index, bit in bits(band, mode_ring.BITS).items()}
 
+    # FRONT END
+    # The front end's nodes come from the settling run's own start at the preset.
+    before = spicerun.cpu_seconds()
+    front = mode_loop.front_state(cor, vctrl, code, name)
+    front = {f"xcore.{node}": value for node, value in front.items() if FRONT_NODES.search(node)}
+    cpu = {"front": spicerun.cpu_seconds() - before}
+
     # OPERATING POINT
+    # The front end is held at its own state here too, so that Newton solves only the ring and the divider.
     hints = fits(cor) / name / "initial.spice"
     hints.parent.mkdir(parents=True, exist_ok=True)
-    hints.write_text("")
+    hints.write_text(mode_loop.cards(front, HINT))
     point = params | {"op_only": 1, "tstop": 2e-12}
     warm = [mode_ring.temperature_file(cor, OPERATING_POINT_TEMPERATURE), method(cor, OPERATING_POINT_TEMPERATURE)]
     run = spicerun.simulate(cor, "loop_core", f"{name}_op", point, extra=[harness, hints] + warm)
     heat = [mode_ring.temperature_file(cor, cor.temp), method(cor, cor.temp)]
-    state = mode_loop.log_state(run.log, CORE_SKIPPED)
-    cpu = {"first": run.cpu_seconds}
-
-    # The fallback's point has VCTRL wherever the ring and pump left it, so the front end's nodes come from the
-    # settling run's own start at the preset instead.
-    before = spicerun.cpu_seconds()
-    front = mode_loop.front_state(cor, vctrl, code, name)
-    cpu["front"] = spicerun.cpu_seconds() - before
-    state |= {f"xcore.{node}": value for node, value in front.items() if FRONT_NODES.search(node)}
+    state = mode_loop.log_state(run.log, CORE_SKIPPED) | front
+    cpu["first"] = run.cpu_seconds
     hints.write_text(mode_loop.cards(state, HINT))
 
     # MAIN RUN

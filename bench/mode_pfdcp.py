@@ -47,9 +47,11 @@ MISMATCH_LEAVES = ("mamvo_pfd", "mamvo_bias", "mamvo_cp")
 # The error is read at the trim's code at N = 16 with VCTRL at mid window. Each seed's transient starts from its
 # own idle operating point at that code, so the bias and the dump buffer have settled before the first edge. The
 # offsets step by 20 ps with 0 among them, so that the two straddling the zero lie on one side of the kink at 0.
+# With the first cut of the pump, seed 101 at tt read -31.49, -31.62 and -31.56 ps after one, three and ten
+# settling cycles, so one is kept.
 TRIM_RATIO = 16
 REFERENCE = 250e6
-MISMATCH_OFFSETS = np.arange(-60, 61, 20) * 1e-12
+MISMATCH_OFFSETS = np.arange(-40, 41, 20) * 1e-12
 # A seed whose net charge keeps one sign over the offsets runs once more with them moved this far toward its zero
 WIDEN = 120e-12
 

@@ -295,7 +295,11 @@ Operating conditions
 
 Every figure below is taken at one of three corners. A corner moves devices, supply, temperature and passives
 together. The passives are ideal with ±20% spread: rscale multiplies every resistor and cscale every capacitor.
-Every local net carries an estimated wire load (cwire), and threshold mismatch is 15 mV sigma for one fin.
+Every local net carries an estimated wire load (cwire). Threshold mismatch, 15 mV sigma for one fin and falling
+with the square root of the fin count, enters two rows as fixed seeds of offsets, quadrature (30 seeds on the
+ring, phase converters and output buffers) and static_phase_error_mismatch (ten seeds on the PFD, pump and bias),
+and will enter phase_step once the phase select is built. The spur row applies 8% pump mismatch in the model.
+Every other row, static_phase_error among them, comes from matched devices.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +349,14 @@ schematic of the core with the logic's share from the routed layout (notes on po
 or gave no figure at a corner, the table says so and gives the bench's own reason beneath it.
 
 .. include:: datasheet_figures.rst
+
+Loop bandwidth is the open-loop unity-gain frequency of the linearized loop with the sampling delay, and the phase
+margin is read there.
+
+static_phase_error is read at pump code 28, the loop design's Icp0, at both ends of the control window.
+static_phase_error_mismatch is read at the code that the trim sets at N = 16 at the corner (15, 16 and 15 at tt,
+ss and ff), with VCTRL at 0.50 VDD.
+In both benches REF and FB reach the PFD through equal two-inverter bench drivers.
 
 The spur row is missed at every corner and stands among the open items with its three attempts. The figure is a
 detection bound, as the next section explains.

@@ -236,4 +236,8 @@ its own runs showed; T1 to T7 were found by arithmetic on the revised plan.
      - Pass when the flag rises no later than the first slip and no slip goes unflagged. Built by taking DIVCLK's
        count on REF's falling edge, so that the flag rises at half a cycle of phase error.
      - logic bench case 6.
-
+   * - T8
+     - No bench put threshold offsets on the PFD, pump and bias; ten seeds at the trim's code read 31.5 ps at tt.
+     - high
+     - Replica sources 128 fins, unit 8 fins, dump buffer eight times larger.
+     - row ``static_phase_error_mismatch`` (pfdcp mode).

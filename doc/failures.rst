@@ -135,6 +135,25 @@ Time steps past 0.5 ps
    with chgtol at 0.1 fC or not. Gear with 10 ps steps holds at every corner and cuts the front end's run from
    about 7 CPU minutes to under half a minute.
 
+Static phase error under threshold mismatch
+   With threshold offsets on every device of the PFD, bias and pump (15 mV for one fin, ten fixed seeds), the
+   error at the trim's code and mid window read −31.5 to +17.0 ps at tt and up to 30.8 ps at ss, against
+   −2.7 ps with matched devices. The sources, their mirrors and the replica run in weak inversion, where 15 mV
+   moves a current by about 40%. Offsets on one group of devices at a time gave, as rms over the seeds at tt:
+   the replica's up and down sources (8 fins each) 10.8 ps, the code's sources (2 fins a unit) 6.5 ps, the dump
+   buffer 5.3 ps, the bias 3.1 ps, the PFD 2.5 ps, the replica amplifier 0.7 ps and the switches 0.3 ps. The
+   dump buffer's offset moves every switched source node between the dump level and VCTRL, so its charge adds
+   to each cycle. We now give the replica's sources 128 fins at four times the current, the unit 8 fins (the
+   diode 71), and the dump buffer eight times and the bias's mirror and amplifier four times their fins. The
+   worst seed reads 10.0, 9.1 and 9.3 ps at tt, ss and ff, and the matched error at code 28 rose from 2.5 to
+   3.4 ps at tt and from 4.5 to 6.6 ps at ss, since the larger sources put more charge on the switched nodes.
+
+Whole core's operating point lost at ss with the resized pump
+   The core bench's first run, the operating point of the whole core at 125 °C, failed at ss with the resized
+   pump at the same preset as before (gmin stepping, source stepping and the transient fallback). The front
+   end's nodes now come from its own start before that run and are held there by ``.ic``, so Newton solves
+   only the ring and the divider, and the point is found at tt and ss.
+
 Divider
 -------
 

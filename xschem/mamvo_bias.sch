@@ -51,48 +51,48 @@ C {devices/res.sym} 420 200 0 0 {name=RTL value=\{200k*rscale\} m=1}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l25 lab=tail_t}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l26 lab=vtail}
 T {about 2 uA into the tail diode} 450 180 0 0 0.15 0.15 {}
-C {nfet.sym} 840 200 0 0 {name=NTLD l=40n nfin=2}
+C {nfet.sym} 840 200 0 0 {name=NTLD l=40n nfin=8}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l27 lab=vtail}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 lab=vtail}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l30 lab=VSS}
-T {tail diode, 2 fins at 40 nm} 930 180 0 0 0.15 0.15 {}
+T {tail diode, 8 fins at 40 nm} 930 180 0 0 0.15 0.15 {}
 C {nfet.sym} 1260 200 0 0 {name=NTLO l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 170 0 1 {name=l31 lab=vtail}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l32 lab=enb}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l34 lab=VSS}
 T {pulls the tail bias low when disabled} 1350 180 0 0 0.15 0.15 {}
-C {nfet.sym} 1680 200 0 0 {name=NTL l=40n nfin=2}
+C {nfet.sym} 1680 200 0 0 {name=NTL l=40n nfin=8}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l36 lab=vtail}
 C {devices/lab_pin.sym} 1700 230 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l38 lab=VSS}
 T {tail, same size as its diode} 1770 180 0 0 0.15 0.15 {}
-C {nfet.sym} 2100 200 0 0 {name=NINP l=40n nfin=4}
+C {nfet.sym} 2100 200 0 0 {name=NINP l=40n nfin=16}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l39 lab=ota_d}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l40 lab=vrb}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l42 lab=VSS}
-T {input pair, 4 fins at 40 nm for offset} 2190 180 0 0 0.15 0.15 {}
-C {nfet.sym} 0 400 0 0 {name=NINM l=40n nfin=4}
+T {input pair, 16 fins at 40 nm for offset} 2190 180 0 0 0.15 0.15 {}
+C {nfet.sym} 0 400 0 0 {name=NINM l=40n nfin=16}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l43 lab=pgate}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l44 lab=vref}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l46 lab=VSS}
-T {input pair, 4 fins at 40 nm} 90 380 0 0 0.15 0.15 {}
-C {pfet.sym} 420 400 0 0 {name=NLDD l=40n nfin=2}
+T {input pair, 16 fins at 40 nm} 90 380 0 0 0.15 0.15 {}
+C {pfet.sym} 420 400 0 0 {name=NLDD l=40n nfin=8}
 C {devices/lab_pin.sym} 440 370 0 1 {name=l47 lab=ota_d}
 C {devices/lab_pin.sym} 400 400 0 0 {name=l48 lab=ota_d}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 440 400 0 1 {name=l50 lab=VDD}
-T {mirror load, 2 fins at 40 nm} 510 380 0 0 0.15 0.15 {}
-C {pfet.sym} 840 400 0 0 {name=NLDO l=40n nfin=2}
+T {mirror load, 8 fins at 40 nm} 510 380 0 0 0.15 0.15 {}
+C {pfet.sym} 840 400 0 0 {name=NLDO l=40n nfin=8}
 C {devices/lab_pin.sym} 860 370 0 1 {name=l51 lab=pgate}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l52 lab=ota_d}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 860 400 0 1 {name=l54 lab=VDD}
-T {mirror load, 2 fins at 40 nm} 930 380 0 0 0.15 0.15 {}
+T {mirror load, 8 fins at 40 nm} 930 380 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1260 400 0 0 {name=CCMP value=\{1p*cscale\} m=1}
 C {devices/lab_pin.sym} 1260 370 0 1 {name=l55 lab=pgate}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l56 lab=VDD}
@@ -103,17 +103,17 @@ C {devices/lab_pin.sym} 1660 400 0 0 {name=l58 lab=EN}
 C {devices/lab_pin.sym} 1700 430 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1700 400 0 1 {name=l60 lab=VDD}
 T {turns the mirror off when disabled} 1770 380 0 0 0.15 0.15 {}
-C {pfet.sym} 2100 400 0 0 {name=NMST l=40n nfin=16}
+C {pfet.sym} 2100 400 0 0 {name=NMST l=40n nfin=64}
 C {devices/lab_pin.sym} 2120 370 0 1 {name=l61 lab=vrb}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l62 lab=pgate}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l64 lab=VDD}
-T {master, 8 uA at 0.5 uA a fin} 2190 380 0 0 0.15 0.15 {}
+T {master, 8 uA, 64 fins for matching} 2190 380 0 0 0.15 0.15 {}
 C {devices/res.sym} 0 600 0 0 {name=RB value=\{48.1k*rscale\} m=1}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l65 lab=vrb}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l66 lab=VSS}
 T {sets 8 uA at 0.385 V; scales with R1 so Icp*R1 holds} 30 580 0 0 0.15 0.15 {}
-C {pfet.sym} 420 600 0 0 {name=NOUT l=40n nfin=16}
+C {pfet.sym} 420 600 0 0 {name=NOUT l=40n nfin=64}
 C {devices/lab_pin.sym} 440 570 0 1 {name=l67 lab=IBIAS}
 C {devices/lab_pin.sym} 400 600 0 0 {name=l68 lab=pgate}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l69 lab=VDD}
