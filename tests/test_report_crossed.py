@@ -44,8 +44,10 @@ def test_the_typical_rows_are_left_out_at_another_corner():
 def test_a_failed_bench_shows_no_figure_with_its_error_line(tmp_path):
     folder = case_folder(tmp_path, "ff_hot_low", "pfdcp", "values_wire.csv", error="command_failed.log")
     outcome = report_crossed.run(folder, "ff_hot_low", "pfdcp")
-    (line,) = report_crossed.lines("ff_hot_low", "pfdcp", outcome, sweeps.rows())
-    assert line[4] == "no figure" and line[5].startswith("bench failed: core: ngspice")
+    found = report_crossed.lines("ff_hot_low", "pfdcp", outcome, sweeps.rows())
+    assert [line[2] for line in found] == ["static_phase_error", "static_phase_error_mismatch"]
+    for line in found:
+        assert line[4] == "no figure" and line[5].startswith("bench failed: core: ngspice")
 
 
 def test_two_conditions_must_both_reach_the_header(tmp_path):
