@@ -290,12 +290,18 @@ def seed_cells(text, seed, sigvt, leaves=MISMATCH_LEAVES):
 
 
 def idle_start(cor, code, vctrl):
-    """.ic lines of every bias and pump node at their idle operating point with this code and VCTRL."""
+    """.ic lines of every bias and pump node at their idle operating point with this code and VCTRL.
+
+    The deck sweeps VCTRL up to the point, and its last row holds every node's voltage.
+    """
     run = spicerun.simulate(cor, "pfdcp_idle", "idle", {"vstart": f"{vctrl:.6g}", **code_bits(code)})
-    if not (run.folder / "idle.txt").exists():
-        raise BenchError(f"the idle run wrote no node voltages; see {run.folder / 'run.log'}")
-    nodes = mode_quad.node_voltages((run.folder / "idle.txt").read_text())
-    kept = {node: value for node, value in nodes.items() if node == "ibias" or node.startswith(("xbias.", "xpump."))}
+    path = run.folder / "idle.txt"
+    table = spicerun.read_table(path)
+    names = path.read_text().split("\n", 1)[0].split()
+    if len(names) != table.shape[1] or abs(table[-1, 0] - vctrl) > 1e-6:
+        raise BenchError(f"{path} is garbled: {len(names)} names for {table.shape[1]} columns, or no row at {vctrl:.4g} V")
+    kept = {name: value for name, value in zip(names, table[-1])
+            if "#" not in name and (name == "ibias" or name.startswith(("xbias.", "xpump.")))}
     if not any(node.startswith("xpump.") for node in kept) or not any(node.startswith("xbias.") for node in kept):
         raise BenchError(f"the idle operating point holds no bias or pump node; see {run.folder / 'run.log'}")
     return "".join(f".ic v({node})={value:.9g}\n" for node, value in sorted(kept.items()))

@@ -148,6 +148,12 @@ Static phase error under threshold mismatch
    worst seed reads 10.0, 9.1 and 9.3 ps at tt, ss and ff, and the matched error at code 28 rose from 2.5 to
    3.4 ps at tt and from 4.5 to 6.6 ps at ss, since the larger sources put more charge on the switched nodes.
 
+Seed's idle operating point at ff with the dump fault
+   The mismatch run starts each seed from the bias and pump's operating point at its code. With the planted
+   dump fault (a dump switch wired to VSS) Newton's point failed at ff, and so did gmin and source stepping and
+   the transient fallback, even from the DC sweep's node voltages as ``.nodeset``. A sweep of VCTRL up from the
+   window's low end finds it, as the DC sweep of the bits does, and for one seed only without KLU.
+
 Whole core's operating point lost at ss with the resized pump
    The core bench's first run, the operating point of the whole core at 125 °C, failed at ss with the resized
    pump at the same preset as before (gmin stepping, source stepping and the transient fallback). The front

@@ -325,16 +325,21 @@ def idle_corner(tmp_path, text):
     return simulate
 
 
-def test_the_idle_start_keeps_the_bias_and_pump_nodes(monkeypatch, tmp_path):
-    text = "* op\n.ic v(vdd) = 0.7\n.ic v(ibias) = 0.31\n.ic v(xbias.pgate) = 0.42\n.ic v(xpump.vbp) = 0.435\n"
-    monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", idle_corner(tmp_path, text))
+def idle_table(last=0.35, pgate="0.42"):
+    return (" v-sweep         ibias           vdd             xbias.pgate     xpump.vbp       n.xpump.nbd#di  vhold#branch\n"
+            f" 1.50000000e-01  0.30 0.7 0.41 0.43 0.1 1e-9\n {last:.8e}  0.31 0.7 {pgate} 0.435 0.1 2e-9\n")
+
+
+def test_the_idle_start_keeps_the_bias_and_pump_nodes_of_the_last_point(monkeypatch, tmp_path):
+    monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", idle_corner(tmp_path, idle_table()))
     lines = mode_pfdcp.idle_start(None, 15, 0.35).split("\n")
-    assert lines[:3] == [".ic v(ibias)=0.31", ".ic v(xbias.pgate)=0.42", ".ic v(xpump.vbp)=0.435"]
+    assert lines == [".ic v(ibias)=0.31", ".ic v(xbias.pgate)=0.42", ".ic v(xpump.vbp)=0.435", ""]
 
 
 def test_an_idle_start_without_its_nodes_fails(monkeypatch, tmp_path):
-    for text in (None, "* op\n.ic v(vdd) = 0.7\n.ic v(xbias.pgate) = 0.42\n", "* op\n.ic v(xpump.vbp) = nan\n",
-                 "* op\n.ic v(xpump.vbp) 0.4\n"):
+    no_pump = idle_table().replace("xpump.vbp", "vbp      ")
+    short = "\n".join(idle_table().split("\n")[:2]) + "\n"
+    for text in (None, no_pump, short, idle_table(last=0.30), idle_table(pgate="nan"), idle_table(pgate="0.4x")):
         monkeypatch.setattr(mode_pfdcp.spicerun, "simulate", idle_corner(tmp_path, text))
         with pytest.raises(BenchError):
             mode_pfdcp.idle_start(None, 15, 0.35)

@@ -31,9 +31,14 @@ xbias high ibias vdd 0 mamvo_bias
 xpump low high low high code0 code1 code2 code3 code4 code5 high ibias pump vdd 0 mamvo_cp
 vhold pump 0 {vstart}
 
-.option klu
+* With a dump switch wired to VSS at ff, Newton's operating point failed for most seeds, and so did a sweep of
+* VCTRL with KLU for one seed, whose point the default solver finds. The sweep runs from the window's low end,
+* as in the DC sweep of the bits, and its last point is the one wanted.
+.dc vhold {window_low} {vstart} {(vstart - window_low) / 10}
 .control
-op
-wrnodev idle.txt
+run
+set wr_singlescale
+set wr_vecnames
+wrdata idle.txt all
 .endc
 .end
