@@ -467,8 +467,10 @@ Margins under doubled wire loads
 
 Nothing is drawn on ASAP7, so every bench with corners was run again with the wire load of every local net
 doubled to 0.3 fF, in the sweep of commit ad8a034 against the CI run of 739948d (notes on doubled wire loads).
-No row changed its verdict. The table gives each row at its worst corner, and at the corner where it moved
-most where that is another. The model rows come from the
+No row changed its verdict. The pump was then sized for threshold matching, and only the pfdcp bench ran again
+at 0.3 fF, at commit 9448437: its two rows give that run against the CI run of 9448437, and every other row comes
+from the earlier sweep with the first-cut pump. The table gives each row at its worst corner, and at the corner
+where it moved most where that is another. The model rows come from the
 model, the random jitter from the noise estimate, and the rest from the schematic.
 
 .. list-table::
@@ -544,8 +546,14 @@ model, the random jitter from the noise estimate, and the rest from the schemati
    * - static_phase_error
      - ≤ 20 ps
      - ss
-     - 4.49
-     - 7.91
+     - 6.56
+     - 10.4
+     - schematic
+   * - static_phase_error_mismatch
+     - ≤ 20 ps
+     - tt
+     - 10.0
+     - 16.9
      - schematic
    * - lock_phase
      - ≤ 20 ps
@@ -578,7 +586,8 @@ model, the random jitter from the noise estimate, and the rest from the schemati
      - 6.71
      - schematic against model
 
-The static phase error and the top of the range at ss move most. The divider, ramp and lock count rows keep
+The static phase error rows and the top of the range at ss move most. Under mismatch the error rises from
+10.0 to 16.9 ps at tt, 9.2 to 15.5 ps at ss and 9.2 to 11.6 ps at ff. The divider, ramp and lock count rows keep
 their zeros, and the core has no figure at ff at either load. At 0.8 of the ring bench's figures, the most that
 an extracted ring is known to keep, the fastest band at ss would reach only 4.06 GHz at 0.3 fF against 4.8 GHz.
 This binds nothing, but a drawn ring would need about 18% more speed in band 0 at ss.
@@ -586,7 +595,7 @@ This binds nothing, but a drawn ring would need about 18% more speed in band 0 a
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-Each block's shortest bench ran at four crossed cases in the sweep of commit ad8a034, on the schematic with
+Each block's shortest bench ran at four crossed cases in the sweep of commit 9448437, on the schematic with
 estimated wire loads (notes on crossed corners). Every row passes in every case. The model rows were not run
 there.
 
@@ -617,7 +626,7 @@ there.
      - 85.7
      - 82.2
      - 81.7
-     - 84.6
+     - 84.5
    * - divider_counts
      - 0
      - 0
@@ -626,31 +635,40 @@ there.
      - 0
    * - static_phase_error (ps)
      - ≤ 20
-     - 4.06
-     - 2.28
-     - 7.02
-     - 3.52
+     - 4.58
+     - 4.23
+     - 8.12
+     - 1.47
+   * - static_phase_error_mismatch (ps)
+     - ≤ 20
+     - 14.4
+     - 7.88
+     - 13.6
+     - 19.2
    * - lock_phase (ps)
      - ≤ 20
-     - 0.99
-     - 9.39
-     - 1.41
-     - 16.8
+     - 3.65
+     - 2.31
+     - 7.04
+     - 9.93
    * - lock_frequency (ppm)
      - ≤ 100
-     - 25.4
-     - 46.4
-     - 45.2
-     - 22.3
+     - 29.2
+     - 48.3
+     - 47.8
+     - 24.3
    * - model_agreement (%)
      - ≤ 20
-     - 2.10
-     - 6.30
-     - 5.67
-     - 6.92
+     - 4.05
+     - 5.21
+     - 8.51
+     - 3.89
 
-The tightest figures are the lock phase with fast devices and slow passives (16.8 ps against 20 ps) and the
-static phase error with slow devices and fast passives (7.0 ps).
+The tightest figure is the static phase error under mismatch with fast devices and slow passives (19.2 ps
+against 20 ps). There the trim sets code 13, the unit is 0.89 µA, and the error with matched devices is already
+−9.3 ps, against −0.7 ps at ff with its own passives and code 15. In our runs at ff with code 13 that offset
+followed rscale, not cscale, and twice the current in the dump buffer or the replica amplifier, or four times
+their capacitors, moved it by at most 0.4 ps. We have not traced it further.
 
 Plots
 -----
@@ -663,13 +681,13 @@ the CI run of 739948d.
 
 .. image:: plots/lock_tt.png
 
-The loop bench's settling run at tt in the CI run of 739948d, with the PFD, bias, pump and filter on the
+The loop bench's settling run at tt in the CI run of 9448437, with the PFD, bias, pump and filter on the
 schematic and the ring and divider behavioural, fitted to their benches at tt. The phase error is shown at the
 PFD and with the modulator's quantization taken out, and the shaded cycles give the lock rows.
 
 .. image:: plots/phase_noise_tt.png
 
-The phase noise at tt of the noise bench in the CI run of 739948d, in integer mode with the modulator held. It
+The phase noise at tt of the noise bench in the CI run of 9448437, in integer mode with the modulator held. It
 is an estimate from the schematic's simulated sensitivities and device noise, with each source's share.
 
 .. image:: plots/ctrl_layout.png

@@ -27,8 +27,8 @@ fault the flow from detailed routing on.
      - The drain of NPD3 in ``mamvo_cp``, the switch that steers bit 3's up current to the dump node while UP
        is low, wired to VSS in place of the dump node.
      - static_phase_error (pfdcp.spe_ps, at most 20 ps)
-     - 22.85 ps, 26.54 ps, 19.97 ps
-     - 2.50 ps, 4.49 ps, 0.57 ps
+     - 21.81 ps, 28.01 ps, 16.48 ps
+     - 3.45 ps, 6.56 ps, 1.18 ps
    * - ``band_search_distance.patch``
      - The band search's distance of its last trial copied from the neighbour's line, so both distances read
        the neighbour's count, tie, and the faster band is kept.
@@ -48,22 +48,18 @@ copy of the project gave the same. Their clean figures come from the CI run of 7
 run of that faults check repeated them for the phase margin. The phase margin comes from the loop model fitted
 to the schematic benches at each corner.
 
-The pump fault's figures come from our own runs, not from a CI run or the faults check: we applied the patch
-with ``patch -p1`` to a copy of the project at commit 283c9c6 with its build, ran ``make netlists``, and ran
-``signoff sim signoff/mamvo.toml pfdcp --corner C`` for tt, ss and ff, one after the other. Its clean figures
-are those of the CI run of 58a5cb0, and ``signoff sim`` of the clean pfdcp bench gave the same at tt in the
-worktree of 283c9c6 (2.50 ps) and at ss and ff in a clean copy of 77b6b11 (4.49 and 0.57 ps). All of them come
-from the schematic.
+The pump fault's figures, with the pump sized for threshold matching, come from the faults check of the CI run
+of 9448437 and its clean figures from the same run, all from the schematic. Our own runs of the pfdcp bench on a
+patched copy with the same schematics and bench gave the same. With the first-cut pump the fault read 22.85, 26.54 and 19.97 ps
+against 2.50, 4.49 and 0.57 ps clean (CI run of 28fac98).
 
 - The C2 fault also takes the least bandwidth under its limit of 3.75 MHz (2.79, 2.50 and 3.42 MHz at tt, ss
   and ff). The loop still calibrates and locks at every ratio, so each row of the model bench keeps its figure.
-- The pump fault fails the row at tt and ss and leaves it met at ff, at 19.97 ps against 20: the check catches
-  it at two corners of three. The worst end is the window's high end at every corner. There the charge of the
-  zero-offset cycle falls from −0.094, −0.132 and −0.135 fC (clean, at tt, ss and ff) to −0.801, −0.748 and
-  −0.927 fC, read from the runs' waves with the bench's own cycle charge. The error at the low end rises from
-  1.09, 0.37 and −0.25 ps to 14.98, 18.80 and 11.13 ps. The unit current, tracking and mismatch keep their
-  values to 0.02 points and the reset overlap to 0.1 ps (53.4, 73.9 and 40.4 ps), since the DC sweep measures
-  the up currents with UP high, where the slipped switch is off.
+- The pump fault fails the row at tt and ss and leaves it met at ff, at 16.48 ps against 20: the check catches
+  it at two corners of three. The worst end is the window's high end at every corner. The unit current,
+  tracking and mismatch keep their values, since the DC sweep measures the up currents with UP high, where the
+  slipped switch is off. The same run's mismatch row reads 23.4, 30.2 and 17.0 ps with the fault, though the
+  check reruns only static_phase_error.
 - The band search fault fails the slower target of the neighbour case at every corner (three checks) and six
   of the nine cold starts, which end one band fast (seven checks, one of them a pump code 1.06 steps from the
   model's at ss). All eight cases run to their end.
@@ -95,8 +91,10 @@ pass 0 alone took 9.6 of them, the rest of the route step 0.7, the final stages 
 activity run and power 2.2. The faults check itself was not run with this patch. The layout fault comes with the
 logic's flow and is described with it (notes on the logic's layout, Layout fault).
 
-The pump fault's reruns of the pfdcp bench took 98, 86 and 98 CPU seconds at tt, ss and ff in our runs, 4.7
-CPU minutes, on a machine shared with other runs. On the same machine the clean bench took 75, 81 and 102 s, and
+In the CI run of 9448437 the pump fault's reruns of the pfdcp bench took 174, 154 and 179 CPU seconds at tt, ss
+and ff, since the bench now runs its ten seeds of mismatch and the ring for the trim's code as well. Before that,
+they took 98, 86 and 98 CPU seconds at tt, ss and ff in our runs, 4.7 CPU minutes, on a machine shared with
+other runs. On the same machine the clean bench took 75, 81 and 102 s, and
 in the CI run of 58a5cb0 it took 0.9, 0.8 and 0.9 minutes, so we expect the fault to cost about 2.6 CPU minutes
 in CI, within the plan's share of 3, against the div bench's 6.6 for the divider fault in that run.
 

@@ -295,6 +295,81 @@ speed moved again: the core's main run at tt, the same deck but for its saved ve
 6.46 ns) read 41.1 CPU s in the run of 28fac98 and 132.5 s in this one, but those lines do not give a run's own
 CPU (Model bench, below).
 
+CI run of 9448437 on eight cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bash .ci/run`` on a clean clone of commit 9448437, with all eight cores of the design machine (``signoff run
+-j 8``) and no other job on it, took 27 min 39 s of wall time and printed 117.8 CPU minutes (SIGNOFF OPEN, spec
+32 of 37, faults 4 of 4 in 337 s). The benches took 81.6 CPU minutes, the faults' reruns 14.4 in their benches
+besides the layout fault's remake of the layout, and the flow 13.2 in the build (475 s of wall time). CPU minutes
+of each bench, from the line ``bench CPU`` of its log:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 18
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Plan's budget a corner
+   * - ring
+     - 1.9
+     - 1.7
+     - 2.3
+     - 3
+   * - quad
+     - 2.7
+     - 2.1
+     - 3.9
+     - 6
+   * - div
+     - 1.4
+     - 1.4
+     - 1.7
+     - 2.5
+   * - pfdcp
+     - 2.8
+     - 2.2
+     - 3.6
+     - 1
+   * - noise
+     - 2.0
+     - 1.8
+     - 2.5
+     - 4
+   * - model
+     - 1.6
+     - 1.4
+     - 1.7
+     - 3
+   * - loop
+     - 5.5
+     - 5.1
+     - 6.5
+     - 9, 9 and 12
+   * - core
+     - 9.0
+     - 8.6
+     - 2.4
+     - 15
+   * - power
+     - 5.5
+     -
+     -
+     - 6
+   * - logic, ffwander, flow bench
+     - 0.2, 0.1, 0.1
+     -
+     -
+     - 2 with ffwander
+
+The pfdcp bench now runs the ring's band search and trim taps for the trim's code at N = 16, and eleven front-end
+runs of five offsets each (matched, then ten seeds of mismatch), besides its DC sweep and its two runs at code
+28. The core at ff stopped at its step collapse, 0.23 ns into the main run, rather than running to the bench's
+limit. The same decks took about half the CPU of the two-core runs below, so the figures compare only with runs
+of the same kind.
+
 CI run of 3ab21dc on two cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
