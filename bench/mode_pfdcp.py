@@ -270,10 +270,7 @@ def trim_code(cor):
 
 
 def seed_cells(text, seed, sigvt, leaves=MISMATCH_LEAVES):
-    """The cells netlist with a threshold offset on every device of the leaves, drawn from one seed.
-
-    Returns the netlist's subcircuits, the leaves' under their own names, and the offsets drawn, by leaf, in volts.
-    """
+    """The netlist's subcircuits, with a threshold offset drawn from one seed on every device of the leaves."""
     found = mode_quad.subcircuits(text)
     missing = [leaf for leaf in leaves if leaf not in found]
     if missing:
@@ -286,7 +283,7 @@ def seed_cells(text, seed, sigvt, leaves=MISMATCH_LEAVES):
         drawn[leaf] = sigmas * generator.standard_normal(sigmas.size)
     parts = [mode_quad.leaf_copy(lines, name, drawn[name]) if name in drawn else "\n".join(lines) + "\n"
              for name, lines in found.items()]
-    return "".join(parts), drawn
+    return "".join(parts)
 
 
 def idle_start(cor, code, vctrl):
@@ -313,9 +310,8 @@ def seed_error(cor, seed, code, vctrl):
     folder.mkdir(parents=True, exist_ok=True)
     own = replace(cor, folder=folder)
     if seed is not None:
-        text, _ = seed_cells(cor.netlist.read_text(), seed, cor.sigvt_1fin)
         own = replace(own, netlist=folder / "cells.spice")
-        own.netlist.write_text(text)
+        own.netlist.write_text(seed_cells(cor.netlist.read_text(), seed, cor.sigvt_1fin))
     start = idle_start(own, code, vctrl)
     offsets = MISMATCH_OFFSETS
     for attempt in range(2):

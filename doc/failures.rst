@@ -146,7 +146,7 @@ Static phase error under threshold mismatch
    to each cycle. We now give the replica's sources 128 fins at four times the current, the unit 8 fins (the
    diode 71), and the dump buffer eight times and the bias's mirror and amplifier four times their fins. The
    worst seed reads 10.0, 9.1 and 9.3 ps at tt, ss and ff, and the matched error at code 28 rose from 2.5 to
-   3.4 ps at tt and from 4.5 to 6.6 ps at ss, since the larger sources put more charge on the switched nodes.
+   3.4 ps at tt and from 4.5 to 6.6 ps at ss, a rise we have not traced.
 
 Seed's idle operating point at ff with the dump fault
    The mismatch run starts each seed from the bias and pump's operating point at its code. With the planted

@@ -293,20 +293,19 @@ def offsets_of(text, leaf):
 
 
 def test_a_seed_offsets_every_device_of_the_leaves_alone():
-    text, drawn = mode_pfdcp.seed_cells(CELLS, 5, 0.015, ("mamvo_pfd", "mamvo_cp"))
+    text = mode_pfdcp.seed_cells(CELLS, 5, 0.015, ("mamvo_pfd", "mamvo_cp"))
     draws = np.random.default_rng(5).standard_normal(3)
     assert offsets_of(text, "mamvo_pfd") == pytest.approx([0.015 * draws[0], 0.0075 * draws[1]], rel=1e-5)
     assert offsets_of(text, "mamvo_cp") == pytest.approx([0.015 / 4 * draws[2]], rel=1e-5)
-    assert drawn["mamvo_cp"] == pytest.approx([0.015 / 4 * draws[2]])
     assert "delvtrand" not in "\n".join(mode_pfdcp.mode_quad.subcircuits(text)["mamvo_lf"])
     assert "CBP VCTRL VSS 2p" in text and text.count(".subckt") == 3
 
 
 def test_seeds_differ_and_repeat():
     leaves = ("mamvo_pfd", "mamvo_cp")
-    first, _ = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
-    again, _ = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
-    other, _ = mode_pfdcp.seed_cells(CELLS, 6, 0.015, leaves)
+    first = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
+    again = mode_pfdcp.seed_cells(CELLS, 5, 0.015, leaves)
+    other = mode_pfdcp.seed_cells(CELLS, 6, 0.015, leaves)
     assert first == again and first != other
 
 
